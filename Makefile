@@ -1,0 +1,42 @@
+# dhotrio: tests, benches at one corner, and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+CORNER ?= tt
+RUNS := runs
+
+.PHONY: all venv test lane signoff benches channel-plot hold-code-steps clean
+
+all: test
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	touch $@
+
+venv: $(VENV)/.done
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+# the main job: the transistor lane at one corner
+lane: venv
+	$(SIGNOFF) sim signoff/dhotrio.toml lane --corner $(CORNER)
+
+signoff: venv
+	$(SIGNOFF) run signoff/dhotrio.toml
+
+# design benches, recorded under runs/
+BENCHES := comp_dc comp_ac comp_ramp delay clock_path sampler_demux term
+benches: venv
+	mkdir -p $(RUNS)
+	for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/dhotrio.toml $$bench --corner $(CORNER) > $(RUNS)/$$bench.$(CORNER).txt 2>&1 || exit 1; \
+	done
+
+channel-plot: venv
+	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,116 @@
+* comp_pair: wire-pair comparator, CTLE, level shift, transimpedance gain and CMOS restore
+
+.subckt comp_pair inp inn bias_n bias_gm eq1 eq0 en edge out outb vdd vss
+
+* control inverters
+Noffp off en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
+Noffn off en vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
+Ntrim0p trim0_gate eq0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
+Ntrim0n trim0_gate eq0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
+Ntrim1p trim1_gate eq1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
+Ntrim1n trim1_gate eq1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
+
+* CTLE tails
+* The tails copy the beta multiplier's reference device (16 fins, l=40n) at
+* 8 times its current. The longer channel keeps their drain conductance from
+* shunting the degeneration.
+Ntailp src_p bias_gm vdd vdd pmos_slvt l=40n nfin=128 $ 128 fins: 8x the gm reference, about 86 uA, low vdssat
+Ntailn src_n bias_gm vdd vdd pmos_slvt l=40n nfin=128 $ 128 fins: as Ntailp
+
+* CTLE input pair
+Ninp ctle_n inp src_p vdd pmos_slvt l=20n nfin=48 $ 48 fins: 2.2 mV threshold sigma, under 2 fF a pin
+Ninn ctle_p inn src_n vdd pmos_slvt l=20n nfin=48 $ 48 fins: as Ninp
+
+* degeneration
+Rs src_p src_n {7.3k*rscale}
+Cs src_p src_n {9.49f*cscale}
+
+* zero trim, eq0 adds 2.39 fF and eq1 4.78 fF across the sources
+* The 1 MOhm bleeds only give the floating segment nodes a DC level.
+Ctrim0p src_p trim0_p {4.78f*cscale}
+Ntrim0 trim0_p trim0_gate trim0_n vdd pmos_slvt l=20n nfin=8 $ 8 fins: 1.3 kOhm on, segment pole near 40 GHz
+Ctrim0n trim0_n src_n {4.78f*cscale}
+Rbleed0p trim0_p src_p {1Meg*rscale}
+Rbleed0n trim0_n src_n {1Meg*rscale}
+Ctrim1p src_p trim1_p {9.56f*cscale}
+Ntrim1 trim1_p trim1_gate trim1_n vdd pmos_slvt l=20n nfin=16 $ 16 fins: twice Ntrim0 for twice the capacitance
+Ctrim1n trim1_n src_n {9.56f*cscale}
+Rbleed1p trim1_p src_p {1Meg*rscale}
+Rbleed1n trim1_n src_n {1Meg*rscale}
+
+* CTLE loads
+Rloadp ctle_p vss {2k*rscale}
+Rloadn ctle_n vss {2k*rscale}
+
+* level shift, PMOS pair with NMOS mirror load
+Nshift_tail shift_src bias_gm vdd vdd pmos_slvt l=40n nfin=96 $ 96 fins: 6x the gm reference, about 65 uA
+Nshift_out shift_out ctle_n shift_src vdd pmos_lvt l=20n nfin=24 $ 24 fins: 3 mV sigma, lvt for headroom over the mirror
+Nshift_ref shift_diode ctle_p shift_src vdd pmos_lvt l=20n nfin=24 $ 24 fins: as Nshift_out
+Nmirror_ref shift_diode shift_diode vss vss nmos_lvt l=20n nfin=24 $ 24 fins: diode near the 0.27 V trip point
+Nmirror_out shift_out shift_diode vss vss nmos_lvt l=20n nfin=24 $ 24 fins: as Nmirror_ref
+Nshift_off shift_out off vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the chain static while off
+
+* transimpedance gain
+* Every inverter from here to edge has the same 1:2 ratio, so each input
+* sits at the same trip point (about 0.27 V) and the mirror current decides
+* edge. The strong NMOS keeps the trip low, which leaves the level-shift pair
+* its headroom.
+* The feedback switches open while off, so no resistor carries current then.
+Ntia1p tia1 shift_out vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: holds shift_out at its trip point
+Ntia1n tia1 shift_out vss vss nmos_slvt l=20n nfin=4 $ 4 fins: as Ntia1p
+Rtia1 tia1 tia1_fb {12k*rscale}
+Ntia1_swn tia1_fb en shift_out vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside 12 kOhm
+Ntia1_swp tia1_fb off shift_out vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia1_swn
+Ngainp gain tia1 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: transconductance into tia2
+Ngainn gain tia1 vss vss nmos_slvt l=20n nfin=6 $ 6 fins: as Ngainp
+Ntia2p tia2 gain vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: low input impedance for the gain stage
+Ntia2n tia2 gain vss vss nmos_slvt l=20n nfin=6 $ 6 fins: as Ntia2p
+Rtia2 tia2 tia2_fb {8k*rscale}
+Ntia2_swn tia2_fb en gain vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside 8 kOhm
+Ntia2_swp tia2_fb off gain vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia2_swn
+
+* first rail-to-rail stage
+Nedgep edge tia2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the one-shot input and the splitter
+Nedgen edge tia2 vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Nedgep
+
+* data delay and complementary split
+* split_n is an inverter and split_p a pass gate, so both paths are two stages
+* long. The rvt devices and gate loads set D near 19 ps.
+Nsplitn_p split_n edge vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: slow on purpose, sets D
+Nsplitn_n split_n edge vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as Nsplitn_p
+Npass_n edge vdd split_p vss nmos_rvt l=20n nfin=1 $ 1 fin: matched to the split_n inverter
+Npass_p edge vss split_p vdd pmos_rvt l=20n nfin=1 $ 1 fin: as Npass_n
+Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=3 $ 3 fins: gate load, sets D
+Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=6 $ 6 fins: gate load, aligns outb with out
+Noutp out split_n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives an 8-fin sampler input
+Noutn out split_n vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
+Noutbp outb split_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
+Noutbn outb split_p vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
+Nkeep1p outb out vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: cross-coupled pair pulls out and outb into line
+Nkeep1n outb out vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Nkeep1p
+Nkeep2p out outb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Nkeep1p
+Nkeep2n out outb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Nkeep1p
+
+* wire loads
+Cw_off off vss {cwire}
+Cw_trim0_gate trim0_gate vss {cwire}
+Cw_trim1_gate trim1_gate vss {cwire}
+Cw_src_p src_p vss {cwire}
+Cw_src_n src_n vss {cwire}
+Cw_trim0_p trim0_p vss {cwire}
+Cw_trim0_n trim0_n vss {cwire}
+Cw_trim1_p trim1_p vss {cwire}
+Cw_trim1_n trim1_n vss {cwire}
+Cw_ctle_p ctle_p vss {cwire}
+Cw_ctle_n ctle_n vss {cwire}
+Cw_shift_src shift_src vss {cwire}
+Cw_shift_diode shift_diode vss {cwire}
+Cw_shift_out shift_out vss {cwire}
+Cw_tia1 tia1 vss {cwire}
+Cw_tia1_fb tia1_fb vss {cwire}
+Cw_gain gain vss {cwire}
+Cw_tia2 tia2 vss {cwire}
+Cw_tia2_fb tia2_fb vss {cwire}
+Cw_split_n split_n vss {cwire}
+Cw_split_p split_p vss {cwire}
+.ends comp_pair

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by readers who had only
+the requirements and the plan and who worked concrete cases through it. Each
+finding below was fixed in the plan. A second reading of the plan added C1 to
+C3. The last column says which test or run covers the finding and whether it
+exists yet. Results quoted here are from the schematic at tt unless a row says
+otherwise; the runs are named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Past the rearm limit a set pulse straddles the end of the rearm, rclk
+       drops for about 10 ps, a starved delay swallows the gap, dclk stays high
+       and every recovered clock stops during the code sweep.
+     - blocks the product
+     - Precharge-dominant dynamic one-shot; hold_delay delays only the rising
+       edge so a short low gap always reaches dclk; stuck-set release after the
+       code-63 delay plus 2 UI; cdr_en pulsed low at every code change and a
+       refclk watchdog in the logic.
+     - ``make hold-code-steps`` (codes 1, 4, 6, 10, 63, 1 behind the channel,
+       cdr_en high, dclk in every 4-UI window), tt recorded. The logic bench
+       case with a stopped word_clk is not built yet.
+   * - R2
+     - The code-0 sampling edge landed at 87 to 108 ps at ss, after the next
+       symbol's first edge, and the rearm inequality was written wrongly.
+     - blocks the hold margin
+     - Dynamic OR one-shot with one inverter to rclk, a self-timed precharge
+       pulse as the rearm, a fixed data delay D of 15 to 25 ps, and the bounds
+       L + t_p + W < R < N + t_p + W - t_set.
+     - ``clock_path`` bench (code-0 edge, R, shortest spacing caught, latest
+       toggle masked), tt recorded; other corners and doubled cwire not run
+       yet. Lane setup and hold margins at both slow corners are printed by
+       every signoff run.
+   * - R3
+     - Through the two unterminated drops the latest transition of a symbol
+       waits for the stub echo, so L and N were 36 to 48 and 87 to 99 ps
+       against the plan's 25 and 110.
+     - blocks the product
+     - Budgets of L and N are placeholders until the model gives them per
+       corner with the drops in.
+     - The lane prints L and N over the 127 payload symbols with the drops in,
+       at every corner. The model's per-corner run is not built yet.
+   * - R4
+     - With a fixed bias current the mid-code delay moves 2.6 ps per 10 mV at
+       ss (limit 1.5).
+     - blocks delay_supply
+     - Cell current blended about 70% from vdd/R and 30% from the bench
+       mirror.
+     - ``delay`` bench prints supply_shift_ps at codes 31 and 32; row
+       delay_supply at both slow corners.
+   * - R5
+     - A 16-fin input pair and a 4 mV/ps crossing slope underestimated offset
+       skew; the delay spread was budgeted for a 40 ps edge.
+     - degrades margin
+     - Input pair of 36 fins or more; offset skew carried in the model; delay
+       spread of at most 4 ps over 1.5 to 8 mV/ps.
+     - ``comp_ramp`` bench over slopes and overdrives, tt recorded. The
+       ``mismatch`` bench is not built yet.
+   * - R6
+     - A half-ratio tail mirror as the planted comparator fault slows every
+       edge alike, so training absorbs it and nothing fails.
+     - blocks sign-off
+     - The planted fault is an input pair left at one fin, which closes the
+       weak eye and drops mismatch_margin.
+     - Not built yet (the fault needs the model and the mismatch bench).
+   * - R7
+     - When the line stops, the last symbols wait in the data-clocked pipeline
+       for the next burst.
+     - blocks the invariant
+     - Bursts end with an end word and 32 flush symbols, then the last state
+       is held.
+     - The lane sends the flush and compares exactly the 127 payload symbols.
+       The logic bench with bursts ending at every offset is not built yet.
+   * - R8
+     - Word-clock flops stop with word_valid and sync-found set, and a
+       synchronised clear can't arrive on a stopped clock.
+     - blocks the invariant
+     - Asynchronous clear through idle, released by a reset synchroniser on
+       word_clk; sync-found as an event of the current wake.
+     - Logic bench, not built yet.
+   * - R9
+     - Idle during the sweep left hold_code at a sweep value past the rearm
+       limit, and wake reused it.
+     - blocks the product
+     - Sweep register apart from the trained register and flag; idle during
+       training restores the trained setting.
+     - Logic bench, not built yet.
+   * - R10
+     - Peak distortion and the 127-symbol lane measure different windows, 30
+       to 100% apart.
+     - blocks model_agreement
+     - The model replays the lane's exact sequence, code and supply for the
+       agreement row.
+     - Model and model_agreement, not built yet.
+   * - R11
+     - With only an inner drop terminated, the two-thirds crossings wait for
+       the open-end echo and a third of the states are wrong.
+     - limits the product
+     - The rows are held at the far drop; termination enable is a register of
+       its own; the datasheet states the inner-drop result.
+     - Make target for lanes at the 96 and 108 mm drops, not built yet.
+   * - R12
+     - Block tables, mismatch seeds in series and faults at every corner
+       pushed CI past 30 minutes.
+     - degrades the CI aim
+     - One delay table a transient, short benches for faults, a CPU budget
+       per bench.
+     - CI prints each bench's CPU time and the whole run's wall time.
+   * - R13
+     - With the drops in and ideal comparators the eye at the pads is 0.385
+       UI, under the 0.40 UI row.
+     - blocks the eye row
+     - The comparator's first stage is a CTLE of 12 to 13 dB with its zero
+       near 2 GHz.
+     - ``comp_ac`` bench prints peaking, zero and poles per eq setting, tt
+       recorded; lane eye at both slow corners in every signoff run.
+   * - R14
+     - The CTLE's output common mode sits near 0.2 V, where an inverter's
+       NMOS is off.
+     - blocks the product
+     - A second PMOS-input stage with NMOS loads lifts the level to the
+       inverter trip point.
+     - ``comp_dc`` bench over every legal pair of wire levels and crossing
+       common modes, with each device's Vds - Vdsat, tt recorded.
+   * - R15
+     - Read as delay spread, the CTLE's intended lead of 35 to 45 ps failed
+       the 4 ps budget, and the model would have applied the CTLE twice.
+     - blocks model_agreement
+     - The spread is the transistor comparator less the model's CTLE on the
+       same ramps.
+     - ``comp_ramp`` prints the raw lead at tt. The difference from the model
+       waits for the model.
+   * - R16
+     - With bench-current tails, gm Rs and the peaking rise at ss_cold to the
+       glitching case; the RC spread moves the zero by 32%.
+     - blocks the eye row
+     - Constant-gm tail bias with a resistor of the kind of Rs, and a 2-bit
+       zero trim (eq) that training chooses.
+     - ``comp_ac`` per eq setting, tt recorded; the lane picks the eq setting
+       whose zero is nearest 2 GHz at its corner.
+   * - R17
+     - Tail and second-stage mismatch add about 24 and 10 to 16 mV at 3
+       sigma to the input-pair offset.
+     - degrades margin
+     - The budget is the honest sum, carried into the model as skew; an
+       offset trim follows only if the model shows the margin missing.
+     - ``mismatch`` bench and mismatch_margin, not built yet.
+   * - C1
+     - Every 32-bit value is a legal payload word, so a payload word equal
+       to the end word cut the burst short; 127 symbols also end mid-word.
+     - blocks the invariant
+     - A length word follows the sync word and the payload is padded to
+       whole words, so the receiver ends the payload by count and never by
+       matching the end word.
+     - ``tests/test_code.py`` receives a payload that holds the end word. The
+       logic's aligner is not built yet and must count words the same way.
+   * - C2
+     - A code that passes the sweep by chance was written to the trained
+       register before the final check failed, so the good code was lost and
+       later wakes reused the bad one.
+     - blocks the product
+     - The candidate code and eq stay in the sweep register during the check;
+       the trained register and flag are written only after a clean check,
+       otherwise cal_fail is set and both are left unchanged.
+     - Logic bench, not built yet.
+   * - C3
+     - An abandoned retraining restored hold_code but left eq where the
+       sweep had put it, so wake reused the old code with the wrong eq.
+     - blocks the eye row
+     - hold_code and eq are restored together from the trained register when
+       a sweep is abandoned or fails, and on every wake.
+     - Logic bench checking both outputs, not built yet.

@@ -1,0 +1,1 @@
+"""dhotrio receiver model and measurement code."""
