@@ -35,6 +35,11 @@ benches: venv
 	  $(SIGNOFF) sim signoff/dhotrio.toml $$bench --corner $(CORNER) > $(RUNS)/$$bench.$(CORNER).txt 2>&1 || exit 1; \
 	done
 
+# clock must never stop while the code steps (1, 4, 6, 10, 63, 1) with cdr_en high
+hold-code-steps: venv
+	mkdir -p $(RUNS)
+	$(SIGNOFF) sim signoff/dhotrio.toml hold_code_steps --corner $(CORNER) | tee $(RUNS)/hold_code_steps.$(CORNER).txt
+
 channel-plot: venv
 	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png
 

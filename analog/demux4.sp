@@ -57,10 +57,9 @@ Cw_mx mx vss {cwire}
 xclk1 clk clk_n vdd vss demux4_inv nf=3 pf=3 $ 3+3 fins: light load on dclk
 xclk2 clk_n clk_in vdd vss demux4_inv nf=12 pf=12 $ 12+12 fins: drives 23 flops
 
-* Each symbol's bits are taken on the next clk rising edge. The sampler's q moves
-* 15 to 25 ps after clk rises and then passes two inverters here, so it arrives
-* well after the flops' hold window even with the clock buffer's delay. Taking it
-* on the falling edge would leave only the 25 ps high phase.
+* Each symbol's bits are taken on the next clk rising edge, because the falling edge
+* can come only 25 ps after the rise. Four inverters delay q so that it reaches the
+* first flops at least 12 ps after their buffered clk, against a flop hold of about 4 ps.
 xina1 q_a qa_1 vdd vss demux4_inv nf=1 pf=1 $ 1+1 fins: one light input on the sampler
 xina2 qa_1 qa_2 vdd vss demux4_inv nf=1 pf=1 $ 1+1 fins: delay
 xina3 qa_2 qa_3 vdd vss demux4_inv nf=1 pf=1 $ 1+1 fins: delay

@@ -2,6 +2,7 @@
 """PRBS7 lane: blocks at the corner, hold code from their figures, then the transistor lane."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -11,11 +12,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import code, measure, spice  # noqa: E402
+from model import code, cost, measure, spice  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import delay as delay_bench  # noqa: E402
 
 UI = 125e-12
 EDGE = 20e-12
-SETTLE = 1.0e-9
+SETTLE = 3.0e-9
+RAMP = 0.5e-9
+TMAX = "2p"
+CHANNEL = 1.5e-9
+WORD_OUT = 8
 OPEN_CIRCUIT = (0.0, 0.2, 0.4)
 COMPARATORS = ("ab", "bc", "ca")
 SYM = [f"sym{bit}" for bit in range(12)]
@@ -46,13 +54,10 @@ def transmitter(burst):
 # decks
 
 def controls(hold_code, eq):
+    """Static controls from the board supply or ground through 1 kOhm."""
     bits = {f"code{bit}": (hold_code >> bit) & 1 for bit in range(6)}
     bits |= {"eq1": (eq >> 1) & 1, "eq0": eq & 1, "term_en": 1, "bias_en": 1, "cdr_en": 1}
-    lines = []
-    for name, level in bits.items():
-        lines.append(f"vctl_{name} ctl_{name} 0 {{{'vdd' if level else 0}}}")
-        lines.append(f"rctl_{name} ctl_{name} {name} 1k")
-    return "\n".join(lines)
+    return "\n".join(f"rctl_{name} {'vdd_board' if level else 0} {name} 1k" for name, level in bits.items())
 
 
 def lane_body(burst, hold_code, eq):
@@ -60,7 +65,7 @@ def lane_body(burst, hold_code, eq):
         transmitter(burst),
         "xtx src_a src_b src_c tx_a tx_b tx_c tx_trio",
         "xflex tx_a tx_b tx_c pad_a pad_b pad_c drop96_a drop96_b drop96_c drop108_a drop108_b drop108_c flex_trio",
-        "vboard vdd_board 0 {vdd}",
+        f"vboard vdd_board 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
         "xpackage vdd_board vdd vss rx_package",
         "vground vss 0 0",
         "xibias ibias vss bench_bias",
@@ -88,10 +93,12 @@ def netlist_with_stand_ins(names, folder):
     return path
 
 
-def run_lane(name, burst, hold_code, eq, netlist=None):
-    stop = SETTLE + len(burst.symbols) * UI + 2e-9
+def run_lane(name, burst, hold_code, eq, netlist=None, symbols=None):
+    """Run the lane until the given number of symbols has reached the receiver and left demux4."""
+    symbols = symbols or len(burst.symbols)
+    stop = SETTLE + symbols * UI + CHANNEL
     return spice.run(name, lane_body(burst, hold_code, eq), VECTORS, f"{stop * 1e12:.0f}p",
-                     includes=["benches/channel.sp", "analog/rx_afe.sp"], step="0.5p", netlist=netlist)
+                     includes=["benches/channel.sp", "analog/rx_afe.sp"], step="0.5p", tmax=TMAX, netlist=netlist, uic=True)
 
 
 # measurements
@@ -105,6 +112,13 @@ def received_states(waves, vdd):
         bits = [np.interp(instant, time, waves[f"v({name})"]) > vdd / 2 for name in SYM]
         words.append(sum(int(bit) << index for index, bit in enumerate(bits)))
     return code.states_from_words(words)
+
+
+def choose_eq():
+    """The eq setting whose CTLE zero lies nearest 2 GHz at this corner, from the comparator's AC bench."""
+    figures = spice.run_deck("eq_choice", spice.deck_body("benches/comp_ac.sp"))
+    zeros = [figures[f"zero_ghz_eq{setting}"] for setting in range(4)]
+    return int(np.argmin(np.abs(np.array(zeros) - 2.0))), zeros
 
 
 def symbol_window(burst, part):
@@ -144,19 +158,20 @@ def main():
     parser.add_argument("--stand-in", default=os.environ.get("DHOTRIO_STAND_IN", ""),
                         help="comma-separated cells to replace with behavioural stand-ins (development only)")
     parser.add_argument("--code", type=int, help="hold code for a development run, in place of the chooser")
+    parser.add_argument("--eq", type=int, help="eq setting for a development run, in place of the chooser")
     args = parser.parse_args()
     stand_ins = [name for name in args.stand_in.split(",") if name]
     vdd = spice.corner_parameter("vdd")
     _, _, folder = spice.environment()
     netlist = netlist_with_stand_ins(stand_ins, folder) if stand_ins else None
     burst = code.burst(code.prbs7_symbols(127))
-    eq = 1
+    eq, zeros = (args.eq, None) if args.eq is not None else choose_eq()
 
     # hold code from the clock path's code-0 edge and the comparator outputs
     table = None
     if args.code is None:
-        table = delay_table(netlist)
-        first = run_lane("lane_code0", burst, 0, eq, netlist)
+        table = np.array(delay_bench.delays("delay_table", list(range(64)), vdd)) * 1e-12
+        first = run_lane("lane_code0", burst, 0, eq, netlist, burst.parts["payload"].stop + 2)
         found = transitions(first, burst, vdd)
         code0 = sampling(first, found, vdd)
         settle, spacing = np.max(found.settle), np.min(found.spacing)
@@ -166,12 +181,16 @@ def main():
     else:
         hold_code = args.code
 
-    waves = run_lane("lane", burst, hold_code, eq, netlist)
+    waves = run_lane("lane", burst, hold_code, eq, netlist, burst.parts["end"].start + WORD_OUT)
     errors, checked = compare(waves, burst, vdd)
     found = transitions(waves, burst, vdd)
     margins = sampling(waves, found, vdd)
     window = (found.first[0], found.first[-1])
-    energy = measure.energy_per_bit(waves["time"], waves["i(vboard)"], vdd, window, 2 * len(burst.payload))
+    try:
+        energy = measure.energy_per_bit(waves["time"], waves["i(vboard)"], vdd, window, 2 * len(burst.payload))
+    except measure.MeasurementError as error:
+        print(f"lane: energy not measured ({error})")
+        energy = math.nan
 
     prefix = "dev_" if stand_ins else ""
     figures = {
@@ -188,6 +207,8 @@ def main():
         "glitches": found.glitches,
         "missing_toggles": found.missing,
     }
+    if zeros is not None:
+        figures["eq_zero_ghz"] = zeros[eq]
     if table is not None:
         figures |= {"code0_edge_ps": offset * 1e12, "step_ps": float(np.mean(np.diff(table))) * 1e12}
     for name, value in figures.items():
@@ -195,6 +216,7 @@ def main():
             print(f"{prefix}{name} = {value:.6g}")
         else:
             print(f"lane: {name} not measured, {value}")
+    print("\n".join(cost.report()))
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ def project_file(relative):
     return path
 
 
-def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", options="", netlist=None):
+def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", options="", netlist=None, uic=False, tmax=None):
     """Run one transient deck and return its waveforms.
 
     body holds the circuit; includes are project files; vectors are written
@@ -55,7 +55,7 @@ def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", option
     lines += [f'.include "{project_file(path)}"' for path in includes]
     lines += [body, f".options {options}" if options else "", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step} {stop} 0 {step}",
+              f"tran {step} {stop} 0 {tmax or step}{' uic' if uic else ''}",
               f"wrdata {data} {' '.join(vectors)}", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     started = time.process_time()
@@ -74,6 +74,40 @@ def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", option
     if missing:
         raise SimulationError(f"{name}: wrdata wrote no {', '.join(missing)}")
     return {column_name(vector): waves[column_name(vector)] for vector in vectors} | {"time": waves["time"]}
+
+
+def run_deck(name, body, includes=(), folder=None):
+    """Run a deck whose own .control section prints figures as 'name = number'.
+
+    Returns {name: value}. Any ngspice error, or a figure that is not a
+    number, raises.
+    """
+    header, netlist, run_folder = environment()
+    folder = Path(folder or run_folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{project_file(path)}"' for path in includes]
+    deck.write_text("\n".join(lines + [body, ".end"]) + "\n")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
+    if match := FAILURE.search(text):
+        raise SimulationError(f"{name}: ngspice printed '{match[0].strip()}'; see {log}")
+    figures = {}
+    for key, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text):
+        try:
+            figures[key.lower()] = float(value)
+        except ValueError:
+            raise SimulationError(f"{name}: {key} = {value} is not a number; see {log}") from None
+    return figures
+
+
+def deck_body(relative):
+    """A project deck without its title line and .end, for run_deck."""
+    lines = project_file(relative).read_text().split("\n")[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
 def column_name(vector):

@@ -1,0 +1,274 @@
+* Coded hold delay: rclk rising edge to dclk, 64 codes
+
+* One switched load. In a full row the load hangs on its own bus through the
+* column switch or on the next row's bus through the spare switch, never
+* neither, so the column lines can count through a later row without
+* changing the load of a full one. In the row being filled the next bus is
+* open, so the spare switch connects nothing. Every bus is emptied while rclk
+* is low, open or not, so no unit carries charge into a later code.
+.subckt hold_delay_unit bus next column column_n vdd vss
+Ncolumn load column bus vss nmos_slvt l=20n nfin=2 $ 2 fins: unit switch
+Nspare load column_n next vss nmos_slvt l=20n nfin=2 $ 2 fins: same channel as the column switch
+Cload load vss {0.5f*cscale}
+Cw_load load vss {cwire}
+.ends hold_delay_unit
+
+* Three-bit thermometer: level k is high when the value exceeds k
+.subckt hold_delay_thermometer bit2 bit1 bit0 level0 level1 level2 level3 level4 level5 level6 vdd vss
+* inputs
+Na bit2_n bit2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nb bit2_n bit2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nc bit1_n bit1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nd bit1_n bit1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* low pair, inverted: either_n = !(bit1 | bit0), both_n = !(bit1 & bit0)
+Ne1 either_n bit1 ne vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ne2 ne bit0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ne3 either_n bit1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ne4 either_n bit0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nb1 both_n bit1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nb2 both_n bit0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nb3 both_n bit1 nb vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nb4 nb bit0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level0 = bit2 | bit1 | bit0
+Np0a level0 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Np0b level0 either_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn0a level0 bit2_n n0 vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn0b n0 either_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level1 = bit2 | bit1
+Np1a level1 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Np1b level1 bit1_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn1a level1 bit2_n n1 vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn1b n1 bit1_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level2 = bit2 | (bit1 & bit0)
+Np2a level2 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Np2b level2 both_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn2a level2 bit2_n n2 vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn2b n2 both_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level3 = bit2
+Np3 level3 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn3 level3 bit2_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level4 = bit2 & (bit1 | bit0)
+Np4a p4 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Np4b level4 either_n p4 vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn4a level4 bit2_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn4b level4 either_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level5 = bit2 & bit1
+Np5a p5 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Np5b level5 bit1_n p5 vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn5a level5 bit2_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn5b level5 bit1_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* level6 = bit2 & bit1 & bit0
+Np6a p6 bit2_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Np6b level6 both_n p6 vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn6a level6 bit2_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Nn6b level6 both_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* local wires
+Cw_bit2_n bit2_n vss {cwire}
+Cw_bit1_n bit1_n vss {cwire}
+Cw_either_n either_n vss {cwire}
+Cw_both_n both_n vss {cwire}
+Cw_ne ne vss {cwire}
+Cw_nb nb vss {cwire}
+Cw_n0 n0 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_p4 p4 vss {cwire}
+Cw_p5 p5 vss {cwire}
+Cw_p6 p6 vss {cwire}
+.ends hold_delay_thermometer
+
+.subckt hold_delay rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss
+
+* code decode
+xrows code5 code4 code3 row0 row1 row2 row3 row4 row5 row6 vdd vss hold_delay_thermometer
+xcolumns code2 code1 code0 col0 col1 col2 col3 col4 col5 col6 vdd vss hold_delay_thermometer
+
+* column complements for the spare switches
+Ncol0_p col0_n col0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol0_n col0_n col0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol1_p col1_n col1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol1_n col1_n col1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol2_p col2_n col2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol2_n col2_n col2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol3_p col3_n col3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol3_n col3_n col3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol4_p col4_n col4 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol4_n col4_n col4 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol5_p col5_n col5 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol5_n col5_n col5 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol6_p col6_n col6 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static line
+Ncol6_n col6_n col6 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static line
+
+* ramp bias
+* The ramp current is a plain mirror of bias_n. The receiver trip follows
+* vdd/2 and the output conductance of the source adds supply gain of its own,
+* so a vdd/R share in the diode current only made the supply shift worse.
+* The wide diode leaves Nmirror enough drain voltage to hold its current.
+Nmirror bias_p bias_n vss vss nmos_lvt l=20n nfin=6 $ 6 fins: 30 uA at 5 uA a fin
+Ndiode bias_p bias_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: reference for the ramp source
+Cdecap bias_p vdd {20f*cscale}
+
+* starved ramp: slow rise through the source, fast fall through Nreset
+Nrin_p rin rclk vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: drives the reset
+Nrin_n rin rclk vss vss nmos_slvt l=20n nfin=8 $ 8 fins: starts the ramp
+Nsource starve bias_p vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: ramp current, mirrors the diode
+Nswitch ramp rin starve vdd pmos_lvt l=20n nfin=14 $ 14 fins: matches the source
+Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: pulls the ramp below the trip within a short rclk gap
+
+* y = !(ramp & rclk), so dclk falls straight from rclk whatever the ramp is doing
+Ny_pa y ramp vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
+Ny_pb y rclk vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: fast rise when rclk falls
+Ny_na y ramp yn1 vss nmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
+Ny_nb yn1 rclk vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
+
+* dclk driver
+Ndclk_p dclk y vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: three sampler clocks and the demux
+Ndclk_n dclk y vss vss nmos_slvt l=20n nfin=10 $ 10 fins: three sampler clocks and the demux
+
+* rearm pulse, a light copy of y and dclk
+* The pulse ends only when rclk has fallen and the copy has risen again, so the
+* precharge always runs to completion and any later set gives a full low gap.
+Nyr_pa yr ramp vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: light load on the ramp
+Nyr_pb yr rclk vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: ends the pulse when rclk falls
+Nyr_na yr ramp yrn vss nmos_slvt l=20n nfin=2 $ 2 fins: light load on the ramp
+Nyr_nb yrn rclk vss vss nmos_slvt l=20n nfin=2 $ 2 fins: series pair
+Nrearm_p rearm yr vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: drives the one-shot precharge NOR
+Nrearm_n rearm yr vss vss nmos_slvt l=20n nfin=4 $ 4 fins: drives the one-shot precharge NOR
+
+* switched loads, one bus a row
+* row 0
+Nbus0 bus0 vdd ramp vss nmos_slvt l=20n nfin=8 $ 8 fins: always on, matches the other buses
+Nempty0 bus0 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus0 bus0 vss {cwire}
+xu00 bus0 bus1 col0 col0_n vdd vss hold_delay_unit
+xu01 bus0 bus1 col1 col1_n vdd vss hold_delay_unit
+xu02 bus0 bus1 col2 col2_n vdd vss hold_delay_unit
+xu03 bus0 bus1 col3 col3_n vdd vss hold_delay_unit
+xu04 bus0 bus1 col4 col4_n vdd vss hold_delay_unit
+xu05 bus0 bus1 col5 col5_n vdd vss hold_delay_unit
+xu06 bus0 bus1 col6 col6_n vdd vss hold_delay_unit
+
+* row 1
+Nbus1 bus1 row0 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty1 bus1 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus1 bus1 vss {cwire}
+xu10 bus1 bus2 col0 col0_n vdd vss hold_delay_unit
+xu11 bus1 bus2 col1 col1_n vdd vss hold_delay_unit
+xu12 bus1 bus2 col2 col2_n vdd vss hold_delay_unit
+xu13 bus1 bus2 col3 col3_n vdd vss hold_delay_unit
+xu14 bus1 bus2 col4 col4_n vdd vss hold_delay_unit
+xu15 bus1 bus2 col5 col5_n vdd vss hold_delay_unit
+xu16 bus1 bus2 col6 col6_n vdd vss hold_delay_unit
+
+* row 2
+Nbus2 bus2 row1 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty2 bus2 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus2 bus2 vss {cwire}
+xu20 bus2 bus3 col0 col0_n vdd vss hold_delay_unit
+xu21 bus2 bus3 col1 col1_n vdd vss hold_delay_unit
+xu22 bus2 bus3 col2 col2_n vdd vss hold_delay_unit
+xu23 bus2 bus3 col3 col3_n vdd vss hold_delay_unit
+xu24 bus2 bus3 col4 col4_n vdd vss hold_delay_unit
+xu25 bus2 bus3 col5 col5_n vdd vss hold_delay_unit
+xu26 bus2 bus3 col6 col6_n vdd vss hold_delay_unit
+
+* row 3
+Nbus3 bus3 row2 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty3 bus3 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus3 bus3 vss {cwire}
+xu30 bus3 bus4 col0 col0_n vdd vss hold_delay_unit
+xu31 bus3 bus4 col1 col1_n vdd vss hold_delay_unit
+xu32 bus3 bus4 col2 col2_n vdd vss hold_delay_unit
+xu33 bus3 bus4 col3 col3_n vdd vss hold_delay_unit
+xu34 bus3 bus4 col4 col4_n vdd vss hold_delay_unit
+xu35 bus3 bus4 col5 col5_n vdd vss hold_delay_unit
+xu36 bus3 bus4 col6 col6_n vdd vss hold_delay_unit
+
+* row 4
+Nbus4 bus4 row3 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty4 bus4 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus4 bus4 vss {cwire}
+xu40 bus4 bus5 col0 col0_n vdd vss hold_delay_unit
+xu41 bus4 bus5 col1 col1_n vdd vss hold_delay_unit
+xu42 bus4 bus5 col2 col2_n vdd vss hold_delay_unit
+xu43 bus4 bus5 col3 col3_n vdd vss hold_delay_unit
+xu44 bus4 bus5 col4 col4_n vdd vss hold_delay_unit
+xu45 bus4 bus5 col5 col5_n vdd vss hold_delay_unit
+xu46 bus4 bus5 col6 col6_n vdd vss hold_delay_unit
+
+* row 5
+Nbus5 bus5 row4 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty5 bus5 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus5 bus5 vss {cwire}
+xu50 bus5 bus6 col0 col0_n vdd vss hold_delay_unit
+xu51 bus5 bus6 col1 col1_n vdd vss hold_delay_unit
+xu52 bus5 bus6 col2 col2_n vdd vss hold_delay_unit
+xu53 bus5 bus6 col3 col3_n vdd vss hold_delay_unit
+xu54 bus5 bus6 col4 col4_n vdd vss hold_delay_unit
+xu55 bus5 bus6 col5 col5_n vdd vss hold_delay_unit
+xu56 bus5 bus6 col6 col6_n vdd vss hold_delay_unit
+
+* row 6
+Nbus6 bus6 row5 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty6 bus6 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus6 bus6 vss {cwire}
+xu60 bus6 bus7 col0 col0_n vdd vss hold_delay_unit
+xu61 bus6 bus7 col1 col1_n vdd vss hold_delay_unit
+xu62 bus6 bus7 col2 col2_n vdd vss hold_delay_unit
+xu63 bus6 bus7 col3 col3_n vdd vss hold_delay_unit
+xu64 bus6 bus7 col4 col4_n vdd vss hold_delay_unit
+xu65 bus6 bus7 col5 col5_n vdd vss hold_delay_unit
+xu66 bus6 bus7 col6 col6_n vdd vss hold_delay_unit
+
+* row 7 never fills, so its spare switches hold idle units at vss
+Nbus7 bus7 row6 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
+Nempty7 bus7 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Cw_bus7 bus7 vss {cwire}
+xu70 bus7 vss col0 col0_n vdd vss hold_delay_unit
+xu71 bus7 vss col1 col1_n vdd vss hold_delay_unit
+xu72 bus7 vss col2 col2_n vdd vss hold_delay_unit
+xu73 bus7 vss col3 col3_n vdd vss hold_delay_unit
+xu74 bus7 vss col4 col4_n vdd vss hold_delay_unit
+xu75 bus7 vss col5 col5_n vdd vss hold_delay_unit
+xu76 bus7 vss col6 col6_n vdd vss hold_delay_unit
+
+* local wires
+Cw_bias_p bias_p vss {cwire}
+Cw_rin rin vss {cwire}
+Cw_starve starve vss {cwire}
+Cw_ramp ramp vss {cwire}
+Cw_y y vss {cwire}
+Cw_yn1 yn1 vss {cwire}
+Cw_yr yr vss {cwire}
+Cw_yrn yrn vss {cwire}
+Cw_row0 row0 vss {cwire}
+Cw_row1 row1 vss {cwire}
+Cw_row2 row2 vss {cwire}
+Cw_row3 row3 vss {cwire}
+Cw_row4 row4 vss {cwire}
+Cw_row5 row5 vss {cwire}
+Cw_row6 row6 vss {cwire}
+Cw_col0 col0 vss {cwire}
+Cw_col1 col1 vss {cwire}
+Cw_col2 col2 vss {cwire}
+Cw_col3 col3 vss {cwire}
+Cw_col4 col4 vss {cwire}
+Cw_col5 col5 vss {cwire}
+Cw_col6 col6 vss {cwire}
+Cw_col0_n col0_n vss {cwire}
+Cw_col1_n col1_n vss {cwire}
+Cw_col2_n col2_n vss {cwire}
+Cw_col3_n col3_n vss {cwire}
+Cw_col4_n col4_n vss {cwire}
+Cw_col5_n col5_n vss {cwire}
+Cw_col6_n col6_n vss {cwire}
+.ends hold_delay

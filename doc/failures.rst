@@ -1,0 +1,101 @@
+Design failures
+===============
+
+Each note says what failed, the cause and the fix. They are grouped by block
+and kept in the order they were met.
+
+Comparator (comp_pair)
+----------------------
+
+Slow, uneven mirror stage
+   The level-shift mirror drove a plain inverter, and edge came 11 to 33 ps
+   after the CTLE crossing depending on slope, with rise and fall 4 to 8 ps
+   apart. The high-impedance mirror output drove a high-gain inverter with its
+   Miller load, and the mirror diode discharged slowly. Transimpedance
+   inverters now alternate with a transconductance inverter, all at one 1:2
+   ratio, which brought the spread after the CTLE to about 4.5 ps and rise and
+   fall within 1 ps.
+
+DC hysteresis from a keeper
+   A keeper on the splitter midpoints held edge until the input was 15 mV past
+   zero, because the latch drove back into edge through the pass gate. The
+   keeper moved to out and outb.
+
+Latching gain stage
+   Cross-coupled inverters on a pseudo-differential stage latched, so DC
+   decisions failed. With no resistive load such a pair always latches. The
+   mirror stage replaced it.
+
+Systematic offset of 22 mV
+   After a resize the level-shift pair sat in triode against a 0.35 V inverter
+   trip and the two mirror sides saw different Vds. A 1:2 inverter ratio with
+   slvt NMOS sets a 0.27 V trip, the mirror is sized to that level, and the
+   pair is lvt for headroom.
+
+Too little peaking at first sizing
+   The first CTLE gave 8 dB. Tails of l=20n sat near triode and their drain
+   conductance shunted the degeneration. The tails are now l=40n at a lower
+   current density with a larger Rs.
+
+Peaking low at ss_hot
+   The constant-gm current rises with temperature, the CTLE output level rises
+   with it and pushes the input pair towards triode. 128-fin tails with a
+   16-fin reference and a 48-fin input pair brought eq1 from 9.6 to 10.8 dB
+   there, still short of 12 dB. This stays open.
+
+Bias (bias_gen)
+---------------
+
+Beta multiplier did not start
+   bias_gm stayed at 0.69 V because the start-up kick flowed into the loop
+   node and lost its gate drive as that node rose. The kick is now a switched
+   20 uA path from bias_n to vss, cut off by an inverter on the loop node.
+
+Kick partly on at ff_cold
+   The kick inverter's trip was too close to the running loop level, so 0.6 to
+   3.6 uA stayed on and bent gm Rs by up to 35%. Two-fin loop sinks put the
+   loop at 0.34 V, with a 4-fin pull-down and an l=40n pull-up in the kick
+   inverter.
+
+Sampler and demultiplexer
+-------------------------
+
+Demux operating point
+   The demux would not solve its operating point, even for two flops in a
+   ring, because the TSPC flop's output node floats while clk is low. A keeper
+   on that node makes the flop static while clk rests low.
+
+Shift-register bit errors
+   18 of 180 bits flipped from 0 to 1. The sampler's q reached the first
+   capture flops only about 7 ps after the demux's buffered clock, a hold
+   violation. Four inverters of delay on q, 2-fin evaluate devices (hold about
+   4 ps) and a 12+12-fin clock buffer leave at least 11.9 ps of margin.
+
+PMOS instance names
+   Instances named P... gave a model type mismatch, because with OSDI on this
+   kit every transistor name must start with N.
+
+Lane
+----
+
+Behavioural hold delay never fired
+   In the first behavioural lane dclk never rose. The stand-in's rearm fired
+   ahead of dclk and reset its ramp at once, so the delay never reached its
+   end. The stand-in now resets 15 ps after rclk falls, as the transistor
+   delay's fast falling edge does.
+
+Behavioural stand-ins stalled the transient
+   Hard comparisons and unit steps in the stand-ins cut the time step to
+   nothing at 6.96 ns. Smooth tanh thresholds fixed it.
+
+Lane operating point
+   With the transistor comparators and termination in place, gmin and source
+   stepping both failed on the lane's operating point. BSIM-CMG through OSDI
+   needs gmin stepping at every operating point here, and the channel's T
+   lines leave loops that are singular at DC. The lane now skips the operating
+   point (uic) and ramps the board supply from 0 V over 0.5 ns, then holds the
+   first state for 3 ns before the preamble.
+
+Slow channel
+   The first lane ran without KLU and the channel alone would have cost about
+   13 minutes a run. The configuration now sets KLU for every simulation.
