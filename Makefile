@@ -32,13 +32,15 @@ BENCHES := comp_dc comp_ac comp_ramp delay clock_path sampler_demux term
 benches: venv
 	mkdir -p $(RUNS)
 	for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/dhotrio.toml $$bench --corner $(CORNER) > $(RUNS)/$$bench.$(CORNER).txt 2>&1 || exit 1; \
+	  $(SIGNOFF) sim signoff/dhotrio.toml $$bench --corner $(CORNER) --out build/runs/$$bench && \
+	  $(VENV)/bin/python benches/record.py $$bench $(CORNER) build/runs/$$bench > $(RUNS)/$$bench.$(CORNER).txt || exit 1; \
 	done
 
 # clock must never stop while the code steps (1, 4, 6, 10, 63, 1) with cdr_en high
 hold-code-steps: venv
 	mkdir -p $(RUNS)
-	$(SIGNOFF) sim signoff/dhotrio.toml hold_code_steps --corner $(CORNER) | tee $(RUNS)/hold_code_steps.$(CORNER).txt
+	$(SIGNOFF) sim signoff/dhotrio.toml hold_code_steps --corner $(CORNER) --out build/runs/hold_code_steps
+	$(VENV)/bin/python benches/record.py hold_code_steps $(CORNER) build/runs/hold_code_steps > $(RUNS)/hold_code_steps.$(CORNER).txt
 
 channel-plot: venv
 	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png

@@ -59,14 +59,24 @@ Nkeep_p dyn rclk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds dyn high, loses to
 Nkeep_n dyn rclk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds dyn low until the precharge
 
 * output
-Nout_p rclk dyn vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: fast rclk rise into the hold delay
-Nout_n rclk dyn vss vss nmos_slvt l=20n nfin=4 $ 4 fins: rclk fall, ends the rearm pulse
+Nout_p rclk dyn vdd vdd pmos_slvt l=20n nfin=10 $ 10 fins: fast rclk rise into the hold delay
+Nout_n rclk dyn vss vss nmos_slvt l=20n nfin=4 $ 4 fins: rclk fall, not timed
 
-* precharge control, pre_n = !(rearm | hold)
-Npq_a pq rearm vdd vdd pmos_slvt l=20n nfin=16 $ 16 fins: series pair, sets the release edge R
-Npq_b pre_n hold pq vdd pmos_slvt l=20n nfin=16 $ 16 fins: series pair
-Npq_c pre_n rearm vss vss nmos_slvt l=20n nfin=6 $ 6 fins: starts the precharge
-Npq_d pre_n hold vss vss nmos_slvt l=20n nfin=2 $ 2 fins: idle and stuck release, not timed
+* precharge end
+* done trips well below vdd/2, so the precharge ends as soon as dyn is on its
+* way up and the keeper completes the rise. done rises slowly after a set, so
+* a set that lands just after the release is not precharged again by a rearm
+* that is still high.
+Ndone_p done dyn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: slow rise, the hold-off after a set
+Ndone_n done dyn vss vss nmos_slvt l=20n nfin=4 $ 4 fins: ends the precharge early
+
+* precharge control, pre_n = !((rearm & done) | hold)
+Npq_a pre_n rearm pd vss nmos_slvt l=20n nfin=8 $ 8 fins: series pair, starts the precharge
+Npq_b pd done vss vss nmos_slvt l=20n nfin=8 $ 8 fins: series pair
+Npq_c pq hold vdd vdd pmos_slvt l=20n nfin=32 $ 32 fins: static, wide so the release sees one device
+Npq_d pre_n done pq vdd pmos_slvt l=20n nfin=16 $ 16 fins: sets the release edge R
+Npq_e pre_n rearm pq vdd pmos_slvt l=20n nfin=2 $ 2 fins: holds pre_n high until the rearm
+Npq_f pre_n hold vss vss nmos_slvt l=20n nfin=2 $ 2 fins: idle and stuck release, not timed
 
 * hold = !(stuck_n & cdr_en)
 Nhold_pa hold stuck_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: slow path
@@ -97,6 +107,8 @@ Nts3_n stuck_n ts2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slow path
 Cw_dyn dyn vss {cwire}
 Cw_pre_n pre_n vss {cwire}
 Cw_pq pq vss {cwire}
+Cw_pd pd vss {cwire}
+Cw_done done vss {cwire}
 Cw_hold hold vss {cwire}
 Cw_hn hn vss {cwire}
 Cw_rclk_n rclk_n vss {cwire}

@@ -4,8 +4,8 @@
 * column switch or on the next row's bus through the spare switch, never
 * neither, so the column lines can count through a later row without
 * changing the load of a full one. In the row being filled the next bus is
-* open, so the spare switch connects nothing. Every bus is emptied while rclk
-* is low, open or not, so no unit carries charge into a later code.
+* open, so the spare switch connects nothing. Every bus is emptied after each
+* delay end, open or not, so no unit carries charge into a later code.
 .subckt hold_delay_unit bus next column column_n vdd vss
 Ncolumn load column bus vss nmos_slvt l=20n nfin=2 $ 2 fins: unit switch
 Nspare load column_n next vss nmos_slvt l=20n nfin=2 $ 2 fins: same channel as the column switch
@@ -122,32 +122,75 @@ Nrin_p rin rclk vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: drives the reset
 Nrin_n rin rclk vss vss nmos_slvt l=20n nfin=8 $ 8 fins: starts the ramp
 Nsource starve bias_p vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: ramp current, mirrors the diode
 Nswitch ramp rin starve vdd pmos_lvt l=20n nfin=14 $ 14 fins: matches the source
-Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: pulls the ramp below the trip within a short rclk gap
+Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds the ramp low while rclk is low
 
-* y = !(ramp & rclk), so dclk falls straight from rclk whatever the ramp is doing
-Ny_pa y ramp vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
-Ny_pb y rclk vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: fast rise when rclk falls
-Ny_na y ramp yn1 vss nmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
-Ny_nb yn1 rclk vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
+* early reset
+* The ramp and every bus are emptied from the delay end on, while dclk_set is
+* high, and not only once rclk falls. The next symbol can raise rclk a few
+* picoseconds after the release, and a ramp that starts from partly charged
+* buses samples it early. dclk_set rises only after y has latched.
+Nreset_early ramp dclk_set vss vss nmos_lvt l=20n nfin=16 $ 16 fins: empties the ramp from the delay end
+
+* rearm latch, trip = !((ramp & rclk) | (rearm & rearm_live))
+* trip falls at the ramp trip and holds until rearm_live, rearm three gates
+* late, falls, so the rearm pulse does not wait for rclk. If the one-shot has
+* not precharged by then, the ramp starts again while rclk is high and the
+* next trip rearms once more, so the clock cannot stop.
+Ntrip_na trip ramp trip_a vss nmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
+Ntrip_nb trip_a rclk vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
+Ntrip_nc trip rearm trip_b vss nmos_slvt l=20n nfin=2 $ 2 fins: holds the trip
+Ntrip_nd trip_b rearm_live vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the hold
+Ntrip_pa trip ramp trip_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
+Ntrip_pb trip rclk trip_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: fast rise when rclk falls
+Ntrip_pc trip_p rearm vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins: wide so the trip level stays near a plain NAND
+Ntrip_pd trip_p rearm_live vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: ends the hold
+Nrearm_p rearm trip vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: drives the one-shot precharge gate
+Nrearm_n rearm trip vss vss nmos_slvt l=20n nfin=6 $ 6 fins: ends the rearm
+Nrl1_p rearm_l1 rearm vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
+Nrl1_n rearm_l1 rearm vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
+Nrl2_p rearm_l2 rearm_l1 vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
+Nrl2_n rearm_l2 rearm_l1 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
+Nrl3_p rearm_live rearm_l2 vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
+Nrl3_n rearm_live rearm_l2 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
+
+* dclk latch, y = !((ramp & rclk) | (dclk_set & dclk_live))
+Ny_na y ramp y_a vss nmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
+Ny_nb y_a rclk vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
+Ny_nc y dclk_set y_b vss nmos_slvt l=20n nfin=2 $ 2 fins: holds y
+Ny_nd y_b dclk_live vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the hold
+Ny_pa y ramp y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
+Ny_pb y rclk y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: as Ntrip_pb
+Ny_pc y_p dclk_set vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: same trip level as the rearm latch
+Ny_pd y_p dclk_live vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: ends the hold
+Nds_p dclk_set y vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: fast rise into the early reset
+Nds_n dclk_set y vss vss nmos_slvt l=20n nfin=4 $ 4 fins: latch feedback
+Ndl_p dclk_live dclk_set vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: early reset time
+Ndl_n dclk_live dclk_set vss vss nmos_slvt l=20n nfin=1 $ 1 fin: early reset time
+
+* dclk stretch, dclk = dclk_set | late
+* y holds only until shortly after the release, because dclk_set also drives
+* the early reset, and that must end before the next symbol raises rclk. late
+* falls about 15 ps after dclk_set and keeps dclk high for the sampler.
+Nlate1_p late1 dclk_set vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow fall of late
+Nlate1_n late1 dclk_set vss vss nmos_slvt l=20n nfin=2 $ 2 fins: fast rise of late
+Nlate2_p late late1 vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: fast rise of late
+Nlate2_n late late1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slow fall of late
 
 * dclk driver
-Ndclk_p dclk y vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: three sampler clocks and the demux
-Ndclk_n dclk y vss vss nmos_slvt l=20n nfin=10 $ 10 fins: three sampler clocks and the demux
-
-* rearm pulse, a light copy of y and dclk
-* The pulse ends only when rclk has fallen and the copy has risen again, so the
-* precharge always runs to completion and any later set gives a full low gap.
-Nyr_pa yr ramp vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: light load on the ramp
-Nyr_pb yr rclk vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: ends the pulse when rclk falls
-Nyr_na yr ramp yrn vss nmos_slvt l=20n nfin=2 $ 2 fins: light load on the ramp
-Nyr_nb yrn rclk vss vss nmos_slvt l=20n nfin=2 $ 2 fins: series pair
-Nrearm_p rearm yr vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: drives the one-shot precharge NOR
-Nrearm_n rearm yr vss vss nmos_slvt l=20n nfin=4 $ 4 fins: drives the one-shot precharge NOR
+* The two stages behind dclk_set also place the sampling edge late enough
+* after the rearm that the release follows it by only a few picoseconds.
+Nbuf_pa dclk_n dclk_set buf_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair, not timed
+Nbuf_pb buf_p late vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair
+Nbuf_na dclk_n dclk_set vss vss nmos_slvt l=20n nfin=4 $ 4 fins: taper into the driver
+Nbuf_nb dclk_n late vss vss nmos_slvt l=20n nfin=2 $ 2 fins: holds dclk high through the stretch
+Ndclk_p dclk dclk_n vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: three sampler clocks and the demux
+Ndclk_n dclk dclk_n vss vss nmos_slvt l=20n nfin=10 $ 10 fins: three sampler clocks and the demux
 
 * switched loads, one bus a row
 * row 0
 Nbus0 bus0 vdd ramp vss nmos_slvt l=20n nfin=8 $ 8 fins: always on, matches the other buses
 Nempty0 bus0 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early0 bus0 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus0 bus0 vss {cwire}
 xu00 bus0 bus1 col0 col0_n vdd vss hold_delay_unit
 xu01 bus0 bus1 col1 col1_n vdd vss hold_delay_unit
@@ -160,6 +203,7 @@ xu06 bus0 bus1 col6 col6_n vdd vss hold_delay_unit
 * row 1
 Nbus1 bus1 row0 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty1 bus1 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early1 bus1 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus1 bus1 vss {cwire}
 xu10 bus1 bus2 col0 col0_n vdd vss hold_delay_unit
 xu11 bus1 bus2 col1 col1_n vdd vss hold_delay_unit
@@ -172,6 +216,7 @@ xu16 bus1 bus2 col6 col6_n vdd vss hold_delay_unit
 * row 2
 Nbus2 bus2 row1 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty2 bus2 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early2 bus2 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus2 bus2 vss {cwire}
 xu20 bus2 bus3 col0 col0_n vdd vss hold_delay_unit
 xu21 bus2 bus3 col1 col1_n vdd vss hold_delay_unit
@@ -184,6 +229,7 @@ xu26 bus2 bus3 col6 col6_n vdd vss hold_delay_unit
 * row 3
 Nbus3 bus3 row2 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty3 bus3 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early3 bus3 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus3 bus3 vss {cwire}
 xu30 bus3 bus4 col0 col0_n vdd vss hold_delay_unit
 xu31 bus3 bus4 col1 col1_n vdd vss hold_delay_unit
@@ -196,6 +242,7 @@ xu36 bus3 bus4 col6 col6_n vdd vss hold_delay_unit
 * row 4
 Nbus4 bus4 row3 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty4 bus4 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early4 bus4 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus4 bus4 vss {cwire}
 xu40 bus4 bus5 col0 col0_n vdd vss hold_delay_unit
 xu41 bus4 bus5 col1 col1_n vdd vss hold_delay_unit
@@ -208,6 +255,7 @@ xu46 bus4 bus5 col6 col6_n vdd vss hold_delay_unit
 * row 5
 Nbus5 bus5 row4 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty5 bus5 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early5 bus5 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus5 bus5 vss {cwire}
 xu50 bus5 bus6 col0 col0_n vdd vss hold_delay_unit
 xu51 bus5 bus6 col1 col1_n vdd vss hold_delay_unit
@@ -220,6 +268,7 @@ xu56 bus5 bus6 col6 col6_n vdd vss hold_delay_unit
 * row 6
 Nbus6 bus6 row5 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty6 bus6 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early6 bus6 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus6 bus6 vss {cwire}
 xu60 bus6 bus7 col0 col0_n vdd vss hold_delay_unit
 xu61 bus6 bus7 col1 col1_n vdd vss hold_delay_unit
@@ -232,6 +281,7 @@ xu66 bus6 bus7 col6 col6_n vdd vss hold_delay_unit
 * row 7 never fills, so its spare switches hold idle units at vss
 Nbus7 bus7 row6 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty7 bus7 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty_early7 bus7 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus7 bus7 vss {cwire}
 xu70 bus7 vss col0 col0_n vdd vss hold_delay_unit
 xu71 bus7 vss col1 col1_n vdd vss hold_delay_unit
@@ -246,10 +296,23 @@ Cw_bias_p bias_p vss {cwire}
 Cw_rin rin vss {cwire}
 Cw_starve starve vss {cwire}
 Cw_ramp ramp vss {cwire}
+Cw_trip trip vss {cwire}
+Cw_trip_a trip_a vss {cwire}
+Cw_trip_b trip_b vss {cwire}
+Cw_trip_p trip_p vss {cwire}
+Cw_rearm_l1 rearm_l1 vss {cwire}
+Cw_rearm_l2 rearm_l2 vss {cwire}
+Cw_rearm_live rearm_live vss {cwire}
 Cw_y y vss {cwire}
-Cw_yn1 yn1 vss {cwire}
-Cw_yr yr vss {cwire}
-Cw_yrn yrn vss {cwire}
+Cw_y_a y_a vss {cwire}
+Cw_y_b y_b vss {cwire}
+Cw_y_p y_p vss {cwire}
+Cw_dclk_set dclk_set vss {cwire}
+Cw_dclk_live dclk_live vss {cwire}
+Cw_dclk_n dclk_n vss {cwire}
+Cw_buf_p buf_p vss {cwire}
+Cw_late1 late1 vss {cwire}
+Cw_late late vss {cwire}
 Cw_row0 row0 vss {cwire}
 Cw_row1 row1 vss {cwire}
 Cw_row2 row2 vss {cwire}

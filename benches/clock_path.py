@@ -12,8 +12,8 @@ from delay import (MeasurementError, bias_reference, code_sources, crossings,  #
 from model import spice  # noqa: E402
 
 INPUTS = ("a", "b", "c")
-SWEEP_CODES = range(25)  # S reaches 82 ps well inside this range at every corner
-TARGET_EDGE = 82e-12
+SWEEP_CODES = range(25)  # S reaches 85 ps well inside this range at every corner
+TARGET_EDGE = 85e-12
 LATE_EDGE = 35e-12  # a second toggle of the same symbol, which must be masked
 DATA_DELAY = 20e-12  # comparator edge to out/outb
 EDGE = 20e-12
@@ -120,8 +120,9 @@ def code_sweep(supply):
         edge, rising = input_edge(up, down, first, start)
         rclk = first_after(up["v(rclk)"], edge)
         dclk = first_after(up["v(dclk)"], edge)
+        dclk_end = first_after(down["v(dclk)"], dclk) if dclk is not None else None
         release = first_after(up["v(xshot.pre_n)"], rclk) if rclk is not None else None
-        if None in (rclk, dclk, release):
+        if None in (rclk, dclk, dclk_end, release):
             raise MeasurementError(f"code {code}: the symbol produced no full clock cycle")
         if first_after(up["v(rclk)"], rclk + 1e-12, release) is not None:
             raise MeasurementError(f"code {code}: the toggle {LATE_EDGE * 1e12:.0f} ps after the first edge was not masked")
@@ -132,7 +133,7 @@ def code_sweep(supply):
                 raise MeasurementError(f"code {code}: no set pulse on input {name}")
             widths.append(closed - opened)
         pulse_delays.append(rclk - edge)
-        table.append((code, dclk - edge, release - edge))
+        table.append((code, dclk - edge, release - edge, dclk_end - dclk))
     return table, widths, pulse_delays
 
 
@@ -177,12 +178,13 @@ def spacing_sweep(supply, code, predicted, sample_edge):
 def main():
     supply = spice.corner_parameter("vdd")
     table, widths, pulse_delays = code_sweep(supply)
-    for code, sample, release in table:
-        print(f"code {code} sampling edge {sample * 1e12:.2f} ps, rearm release {release * 1e12:.2f} ps")
+    for code, sample, release, high in table:
+        print(f"code {code} sampling edge {sample * 1e12:.2f} ps, rearm release {release * 1e12:.2f} ps, "
+              f"dclk high {high * 1e12:.2f} ps")
     centre = min(table, key=lambda row: abs(row[1] - TARGET_EDGE))
     if not table[0][1] < TARGET_EDGE < table[-1][1]:
         raise MeasurementError(f"the code sweep does not bracket a sampling edge of {TARGET_EDGE * 1e12:.0f} ps")
-    centre_code, centre_edge, centre_release = centre
+    centre_code, centre_edge, centre_release, _ = centre
 
     # a second edge is masked when its set pulse closes before the release, and
     # caught when it still overlaps the release by the set time
@@ -206,6 +208,7 @@ def main():
     print(f"caught_spacing_ps = {outcomes[caught][0] * 1e12:.2f}")
     print(f"masked_spacing_ps = {outcomes[masked][0] * 1e12:.2f}")
     print(f"t_set_ps = {outcomes[caught][2] * 1e12:.2f}")
+    print(f"dclk_high_min_ps = {min(row[3] for row in table) * 1e12:.2f}")
     print(f"partial_spacings = {kinds.count('partial')}")
     print(f"stalled_spacings = {kinds.count('stalled')}")
 

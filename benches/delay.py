@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from model import cost, spice  # noqa: E402
 
 CODES = range(64)
 SETTLE = 160e-12  # rclk low: the ramp empties and the decoder settles on the new code
-HIGH_BASE, HIGH_STEP = 80e-12, 5.5e-12  # rclk high must outlast the delay of its code
+HIGH_BASE, HIGH_STEP = 60e-12, 4.2e-12  # rclk falls after the delay of its code and before the ramp restarts
 EDGE = 15e-12
 
 
@@ -65,10 +65,10 @@ def dclk_loads():
 
 
 def rearm_load():
-    """The precharge NOR input of edge_oneshot."""
-    return ["* rearm load: edge_oneshot precharge NOR",
-            "Nrearm_p rearm_load rearm vdd vdd pmos_slvt l=20n nfin=16",
-            "Nrearm_n rearm_load rearm vss vss nmos_slvt l=20n nfin=6",
+    """The precharge gate input of edge_oneshot."""
+    return ["* rearm load: edge_oneshot precharge gate",
+            "Nrearm_p rearm_load rearm vdd vdd pmos_slvt l=20n nfin=2",
+            "Nrearm_n rearm_load rearm vss vss nmos_slvt l=20n nfin=8",
             "Cw_rearm rearm vss {cwire}", "Cw_rearm_load rearm_load vss {cwire}"]
 
 
@@ -100,7 +100,8 @@ def delay_deck(codes, supply):
 
 def delays(name, codes, supply):
     body, stop, rises = delay_deck(codes, supply)
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="2p", options="method=gear")
+    # The end latches of hold_delay fail to converge at ff_cold with a 2 ps time step limit.
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="2p", tmax="1p", options="method=gear")
     time = waves["time"]
     rclk_up = crossings(time, waves["v(rclk)"], supply / 2)
     rclk_down = crossings(time, waves["v(rclk)"], supply / 2, rising=False)
@@ -135,6 +136,7 @@ def main():
     print(f"nonmonotonic_steps = {int(np.sum(steps <= 0))}")
     print(f"code0_ps = {table[0]:.2f}")
     print(f"supply_shift_ps = {shift:.3f}")
+    print("\n".join(cost.report()))
 
 
 if __name__ == "__main__":

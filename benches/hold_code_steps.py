@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
-from model import code, measure, spice  # noqa: E402
+from model import code, cost, measure, spice  # noqa: E402
 
 CODES = (1, 4, 6, 10, 63, 1)
 DWELL = 32 * lane.UI
@@ -44,7 +44,7 @@ def main():
     body = lane.lane_body(burst, 0, 1)
     body = "\n".join(line for line in body.split("\n") if not line.startswith("rctl_code")) + "\n" + code_pins(start)
     waves = spice.run("hold_code_steps", body, ["v(xafe.dclk)", "v(xafe.rclk)"], f"{stop * 1e12:.0f}p",
-                      includes=["benches/channel.sp", "analog/rx_afe.sp"], step="0.5p", uic=True)
+                      includes=["benches/channel.sp", "analog/rx_afe.sp"], step="0.5p", tmax=lane.TMAX, uic=True)
 
     # dclk in every 4-UI window of each dwell, the first 4 UI after a step excepted
     rising = measure.crossings(waves["time"], waves["v(xafe.dclk)"], vdd / 2, direction=1)
@@ -62,6 +62,7 @@ def main():
         print(f"step{index}_code{value}_edges = {len(edges)}")
         print(f"step{index}_code{value}_longest_gap_ps = {longest:.2f}")
     print(f"stopped_windows = {stopped_total}")
+    print("\n".join(cost.report()))
 
 
 if __name__ == "__main__":

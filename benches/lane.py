@@ -95,6 +95,9 @@ def netlist_with_stand_ins(names, folder):
 
 def run_lane(name, burst, hold_code, eq, netlist=None, symbols=None):
     """Run the lane until the given number of symbols has reached the receiver and left demux4."""
+    # The operating point of the whole lane does not converge (BSIM-CMG needs
+    # gmin stepping and the T lines are singular at DC), so we skip it and
+    # ramp the board supply from 0 V instead.
     symbols = symbols or len(burst.symbols)
     stop = SETTLE + symbols * UI + CHANNEL
     return spice.run(name, lane_body(burst, hold_code, eq), VECTORS, f"{stop * 1e12:.0f}p",
@@ -119,12 +122,6 @@ def choose_eq():
     figures = spice.run_deck("eq_choice", spice.deck_body("benches/comp_ac.sp"))
     zeros = [figures[f"zero_ghz_eq{setting}"] for setting in range(4)]
     return int(np.argmin(np.abs(np.array(zeros) - 2.0))), zeros
-
-
-def symbol_window(burst, part):
-    """Transmitted times of a part of the burst, before the channel's delay."""
-    span = burst.parts[part]
-    return SETTLE + span.start * UI, SETTLE + span.stop * UI
 
 
 def transitions(waves, burst, vdd):

@@ -99,3 +99,13 @@ Lane operating point
 Slow channel
    The first lane ran without KLU and the channel alone would have cost about
    13 minutes a run. The configuration now sets KLU for every simulation.
+
+Next symbol masked at the centred code
+   The first all-transistor lane at tt, at hold code 14 (sampling edge about
+   81 ps after the first comparator edge), lost 82 of 127 symbols with an
+   eye of 0.405 UI (L 42.6 ps, N 93.3 ps). The precharge loop (rearm, node,
+   rclk, delay-line NAND, rearm end) also set dclk's high time, so the
+   precharge ended about 27 ps after the sampling edge and a next first edge
+   was caught only 102 ps or more after this symbol's first edge. Many next
+   symbols arrive sooner, their edge was masked and the recovered clock
+   skipped them.

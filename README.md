@@ -22,6 +22,34 @@ inside the symbol. The hold code is what the logic trains.
 
 RESULTS_TABLE
 
+## The lane bench
+
+`benches/lane.py` is the lane of the specification's PRBS rows. At its corner
+it first measures the blocks it needs: the comparator's AC response at the four
+eq settings (from `benches/comp_ac.sp`), keeping the setting whose zero lies
+nearest 2 GHz, and the hold delay's 64-code table (from `benches/delay.py`).
+It then runs the whole transistor lane at code 0 and takes L (the latest
+comparator transition of a symbol after its first), N (the next symbol's first
+transition) and the code-0 sampling edge over the 127 payload symbols at the
+comparator outputs. The code whose sampling edge lies nearest the window's
+centre, (L + N) / 2, is the one the final lane runs with. The logic's
+calibration on the model will take this chooser's place.
+
+The transmitter sends a preamble, the sync word, a length word, 127 PRBS7
+symbols (254 bits, padded to whole words), the end word and 32 flush symbols
+through the bench channel (`benches/channel.sp`: three 50 Ohm legs with 20 ps
+edges, 120 mm of coupled flex with drops at 96, 108 and 120 mm, 150 fF pads,
+the supply package). The receiver terminates at the far drop. The bench reads
+demux4's words at each sym_clk falling edge, finds the sync word, and compares
+exactly the 127 payload symbols with those sent. Eye, margins and energy follow
+the definitions in `model/measure.py`: crossings at vdd/2 at the comparators'
+`out` nets, the eye as the recovered-edge window min N - max L, and the energy
+as the charge from the board supply over the payload times vdd per bit.
+
+The lane skips ngspice's operating point and ramps the board supply from 0 V,
+because the operating point of the whole lane does not converge; 3 ns of the
+first state follow before the preamble.
+
 ## Tools
 
 The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3
