@@ -37,9 +37,12 @@ otherwise; the runs are named in the README's results table.
        pulse as the rearm, a fixed data delay D of 15 to 25 ps, and the bounds
        L + t_p + W < R < N + t_p + W - t_set.
      - ``clock_path`` bench (code-0 edge, R, shortest spacing caught, latest
-       toggle masked), tt recorded; other corners and doubled cwire not run
-       yet. Lane setup and hold margins at both slow corners are printed by
-       every signoff run.
+       toggle masked), tt recorded with stand-in comparator drivers. At
+       ss_hot its spacing sweep shows partial catches and at ff_cold its
+       spacing deck does not start, both open; doubled cwire not run. The
+       code-0 edge is 51 ps at tt and 60 ps at ss_hot, over the 55 ps budget.
+       Lane setup and hold margins at both slow corners are printed by every
+       signoff run.
    * - R3
      - Through the two unterminated drops the latest transition of a symbol
        waits for the stub echo, so L and N were 36 to 48 and 87 to 99 ps
@@ -53,10 +56,12 @@ otherwise; the runs are named in the README's results table.
      - With a fixed bias current the mid-code delay moves 2.6 ps per 10 mV at
        ss (limit 1.5).
      - blocks delay_supply
-     - Cell current blended about 70% from vdd/R and 30% from the bench
-       mirror.
+     - The ramp current is a plain mirror of the bench current, because on
+       this delay topology (a ramp receiver that trips at a fraction of vdd)
+       the planned vdd/R share raised the shift to 1.3 to 1.5 ps.
      - ``delay`` bench prints supply_shift_ps at codes 31 and 32; row
-       delay_supply at both slow corners.
+       delay_supply at both slow corners. Met: 0.10 to 0.38 ps at all four
+       corners in the signoff run.
    * - R5
      - A 16-fin input pair and a 4 mV/ps crossing slope underestimated offset
        skew; the delay spread was budgeted for a 40 ps edge.

@@ -57,6 +57,60 @@ Kick partly on at ff_cold
    loop at 0.34 V, with a 4-fin pull-down and an l=40n pull-up in the kick
    inverter.
 
+Clock path (edge_oneshot, hold_delay)
+-------------------------------------
+
+Non-monotonic step at code 31 to 32
+   The column switches of full rows added or removed their channel load as
+   the column count changed. Each unit now has a spare switch, driven by the
+   complement column line, to the next row's bus, so every unit in a full row
+   always has exactly one channel on.
+
+Delay carried charge into the next code
+   Code 63 came out shorter than code 62, and the first delay after any code
+   change was wrong, because idle units leaked charge through off switches.
+   Every bus is now pulled to vss while rclk is low, and the last row's spare
+   switches go to vss.
+
+Uneven first step of each row
+   The first step of a row was 1.5 to 2 times the others, or negative, because
+   units behind a bus switch's resistance count for less. An always-on 8-fin
+   switch serves bus 0, 6-fin switches the others, with 0.5 fF units. The
+   largest step is now at most 1.2 times the average.
+
+Decoder operating point
+   Three-high stacks in the thermometer decoder left floating internal nodes
+   and the operating point failed at ss_cold and ff_cold. The decoder uses
+   two-high stacks only, sharing an "either" and a "both" term.
+
+Supply shift of 1.3 to 1.5 ps per 10 mV
+   The planned vdd/R share of the ramp current, and a 2-fin diode that left
+   the mirror too little drain voltage, gave a supply gain of their own on
+   this topology, whose ramp receiver already trips at a fraction of vdd. A
+   plain mirror of bias_n with a 4-fin diode gives 0.2 to 0.4 ps.
+
+Clock stopped when a set straddled the release
+   A fixed 3-inverter rearm pulse ended before rclk had fully fallen, rclk only
+   dipped to 0.33 V and dclk did not toggle for 1.2 ns. The rearm now ends
+   only after rclk falls.
+
+Precharge loop set dclk's high time
+   See the lane note below. The precharge now ends as soon as the dynamic node
+   starts to rise, with a slow-rising hold-off so a set just after the release
+   is not precharged again. The delay end is a latch with a self-timed hold,
+   which retries the rearm if rclk stays high, and dclk has its own latch and
+   high time. The release now follows the sampling edge by about 2.4 ps at
+   the centre code.
+
+Short rclk gaps left the delay line charged
+   After a gap of about 23 ps the next delay came out 19 to 35 ps short,
+   because the ramp and buses were emptied only while rclk was low. They are
+   now emptied from the delay end onwards, gated by the latched dclk set.
+
+Varactor loads slowed the simulation
+   MOS loads with drain tied to source gave singular-matrix warnings and
+   doubled the run time, so the unit loads are ideal capacitors with cscale.
+
 Sampler and demultiplexer
 -------------------------
 
