@@ -6,7 +6,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane signoff benches channel-plot hold-code-steps clean
+.PHONY: all venv test lane eye-plot signoff benches channel-plot hold-code-steps clean
 
 all: test
 
@@ -22,7 +22,11 @@ test: venv
 
 # the main job: the transistor lane at one corner
 lane: venv
-	$(SIGNOFF) sim signoff/dhotrio.toml lane --corner $(CORNER)
+	$(SIGNOFF) sim signoff/dhotrio.toml lane --corner $(CORNER) --out build/runs/lane_$(CORNER)
+
+# the recovered-edge eye of the last `make lane` at that corner
+eye-plot: venv
+	$(VENV)/bin/python benches/eye_plot.py build/runs/lane_$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
 
 signoff: venv
 	$(SIGNOFF) run signoff/dhotrio.toml

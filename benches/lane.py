@@ -21,7 +21,12 @@ UI = 125e-12
 EDGE = 20e-12
 SETTLE = 3.0e-9
 RAMP = 0.5e-9
-TMAX = "2p"
+# Largest time step. At ff_cold a step of 2 ps let the Newton iterations of a
+# comparator's fast edge fail (singular matrix, then "timestep too small" at
+# 4 to 8.5 ns, with trap, gear, sparse, itl4, xmu and tolerance changes alike);
+# with 1.5 ps the lane ran at all four corners, at about 17% more CPU. See
+# doc/failures.rst.
+TMAX = "1.5p"
 CHANNEL = 1.5e-9
 WORD_OUT = 8
 OPEN_CIRCUIT = (0.0, 0.2, 0.4)

@@ -163,3 +163,16 @@ Next symbol masked at the centred code
    was caught only 102 ps or more after this symbol's first edge. Many next
    symbols arrive sooner, their edge was masked and the recovered clock
    skipped them.
+
+Time step collapse at ff_cold
+   The lane at ff_cold stopped in its code-0 run with "timestep too small"
+   (at 7.12 ns, blamed on a node of the flex line at the far drop), after
+   ngspice reported a singular matrix at an internal node of a comparator or
+   the one-shot just as a comparator output switched. The circuit was working
+   up to there: sym_clk and dclk toggled as at tt. Gear integration, Sparse in
+   place of KLU, more Newton iterations (itl4 = 50), xmu = 0.4, tighter
+   abstol and vntol, and a 1e12 Ohm shunt at every node each failed between
+   4.1 and 8.5 ns of the same deck. A largest step of 1 ps or 1.5 ps ran the
+   deck to 8.5 ns. The lane now steps at 1.5 ps at most at every corner,
+   which costs about 17% more CPU than 2 ps; with it the whole lane ran at
+   all four corners with no symbol errors.

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import scipy.linalg
 import skrf
 
 from . import wavefile
-from .spice import FAILURE, SimulationError
+from .spice import SimulationError, batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "channel.sp"
@@ -128,14 +127,7 @@ def run_ngspice(deck, folder):
     path = folder / "deck.sp"
     log = folder / "deck.log"
     path.write_text(deck)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exit code {done.returncode}; see {log}")
-    if match := FAILURE.search(text):
-        raise SimulationError(f"ngspice printed '{match[0].strip()}'; see {log}")
-    return text
+    return batch(path, log, "channel")
 
 
 def read_ac(path, names, count):

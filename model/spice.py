@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 from . import wavefile
@@ -40,6 +39,21 @@ def project_file(relative):
     return path
 
 
+def batch(deck, log, name):
+    """Run ngspice on one deck in its own folder and return the log's text.
+
+    A non-zero exit code or any error line in the log raises.
+    """
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=Path(deck).parent)
+    text = Path(log).read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
+    if match := FAILURE.search(text):
+        raise SimulationError(f"{name}: ngspice printed '{match[0].strip()}'; see {log}")
+    return text
+
+
 def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", options="", netlist=None, uic=False, tmax=None):
     """Run one transient deck and return its waveforms.
 
@@ -58,14 +72,7 @@ def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", option
               f"tran {step} {stop} 0 {tmax or step}{' uic' if uic else ''}",
               f"wrdata {data} {' '.join(vectors)}", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    started = time.process_time()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
-    if match := FAILURE.search(text):
-        raise SimulationError(f"{name}: ngspice printed '{match[0].strip()}'; see {log}")
+    batch(deck, log, name)
     waves = wavefile.read(data)
     end = waves["time"][-1]
     if end < parse_time(stop) * (1 - 1e-6):
@@ -88,13 +95,7 @@ def run_deck(name, body, includes=(), folder=None):
     lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{project_file(path)}"' for path in includes]
     deck.write_text("\n".join(lines + [body, ".end"]) + "\n")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
-    if match := FAILURE.search(text):
-        raise SimulationError(f"{name}: ngspice printed '{match[0].strip()}'; see {log}")
+    text = batch(deck, log, name)
     figures = {}
     for key, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text):
         try:

@@ -20,7 +20,63 @@ inside the symbol. The hold code is what the logic trains.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (hand-written SPICE, no layout
+extracted) and from no model; the model is not built yet. Each was printed by
+the run named beside it, recorded under `runs/`. A lane run sends 127 PRBS7
+payload symbols, 254 bits, so it proves the lane carries data; it proves no
+low error rate.
+
+The lane at tt, `signoff sim signoff/dhotrio.toml lane --corner tt`
+(`runs/lane.tt.txt`):
+
+| Figure | tt | Specification row |
+|---|---|---|
+| symbol errors over the payload | 0 | prbs_typical: 0 at tt |
+| symbols compared | 127 (254 bits) | prbs_symbols: at least 127 |
+| eye at the comparator outputs, min N - max L | 0.398 UI | eye_width: at least 0.40 UI, set at ss_hot and ss_cold |
+| setup margin (sampling edge after the latest transition) | 24.9 ps | setup_margin: at least 15 ps, set at the slow corners |
+| hold margin (sampling edge before the next first transition) | 24.6 ps | hold_margin: at least 15 ps, set at the slow corners |
+| receiver energy from the board supply | 0.0615 pJ/bit | energy: at most 1.0 pJ/bit at tt |
+| L, latest comparator transition after the first | 42.8 ps | |
+| N, next symbol's first transition after this one's | 92.6 ps | |
+| hold code used | 13 | |
+| eq setting used (CTLE zero at this corner) | 1 (2.00 GHz) | |
+| sampling edge at code 0, after the first transition at `out` | 32.3 ps | |
+
+The hold code comes from the bench's chooser (the window's centre, see
+below), not from the logic's calibration, which is not built yet.
+
+The same bench at the other corners, `signoff sim signoff/dhotrio.toml lane
+--corner C` (`runs/lane.C.txt`):
+
+| Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | energy (pJ/bit) | L (ps) | N (ps) | code | eq |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 / 127 | **0.355** (under 0.40, open) | 19.4 | 20.8 | 0.0579 | 45.7 | 90.1 | 12 | 0 |
+| ss_cold | 0 / 127 | 0.415 | 25.9 | 25.7 | 0.0437 | 41.3 | 93.2 | 12 | 0 |
+| ff_cold | 0 / 127 | 0.405 | 26.4 | 24.9 | 0.0720 | 43.3 | 93.9 | 14 | 3 |
+
+The block benches at tt, `make benches` and `make hold-code-steps` (each
+`signoff sim signoff/dhotrio.toml BENCH --corner tt`, `runs/BENCH.tt.txt`):
+
+| Bench | Figures at tt |
+|---|---|
+| comp_ac (R13, R16) | CTLE peaking 11.6, 12.0, 12.3, 12.6 dB and zero 2.45, 2.00, 1.68, 1.46 GHz at eq 0 to 3 |
+| comp_dc (R14) | no wrong output over every legal pair of wire levels; smallest Vds - Vdsat 73 mV (level-shift output device) |
+| comp_ramp (R5, R15) | data delay D 18.1 to 18.8 ps; raw delay spread 51.5 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 4.9 ps after the CTLE's lead is taken out; 0.22 mW a comparator |
+| delay | range 181 ps over 64 codes, largest step 3.33 ps, monotonic, 0.21 ps shift for 10 mV of supply |
+| clock_path (R2), stand-in comparator drivers | code-0 edge 51.4 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); rearm release 88.5 ps at code 13; first-edge spacing 80.5 ps still caught, 79.6 ps masked |
+| hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
+| term | leg resistance 49.4 to 50.9 Ohm |
+| sampler_demux | 0 wrong symbols of 180 |
+
+The eye of the tt lane run, drawn by `make eye-plot` from that run's
+waveforms:
+
+![Recovered-edge eye at tt](doc/img/eye_tt.png)
+
+The bench channel's loss, from `make channel-plot`:
+
+![Channel loss](doc/img/channel_loss.png)
 
 ## The lane bench
 
@@ -48,7 +104,10 @@ as the charge from the board supply over the payload times vdd per bit.
 
 The lane skips ngspice's operating point and ramps the board supply from 0 V,
 because the operating point of the whole lane does not converge; 3 ns of the
-first state follow before the preamble.
+first state follow before the preamble. Its largest time step is 1.5 ps: at
+2 ps the run at ff_cold stopped with "timestep too small" (doc/failures.rst).
+The step moves the figures a little: at tt the eye was 0.402 UI with 2 ps
+steps and is 0.398 UI with 1.5 ps steps, over the same 127 symbols.
 
 ## Tools
 
