@@ -130,7 +130,14 @@ On a fresh machine, from the repository's root:
 Both create `.venv` with the Python packages first. `make lane CORNER=ss_hot`
 runs another corner; `make benches` records the block benches at one corner
 under `runs/`; `make hold-code-steps` runs the hold-code stepping check; `make
+eye-plot` draws the eye of the last `make lane` at that corner; `make
 signoff` runs the whole sign-off, as CI does (`.ci/run`).
+
+`.ci/run` on a clean clone with an empty HOME (2026-12-20) took 2098 s in
+all and ended SIGNOFF OPEN with the rows of `signoff/pending` open. The lane
+took 31.1 to 33.2 CPU minutes a corner and the delay bench 4.3 to 4.9, with
+the corners run side by side; the lane's figures were the same as those
+recorded under `runs/`.
 
 ## Layout
 
