@@ -43,8 +43,7 @@ def main():
 
     body = lane.lane_body(burst, 0, 1)
     body = "\n".join(line for line in body.split("\n") if not line.startswith("rctl_code")) + "\n" + code_pins(start)
-    waves = spice.run("hold_code_steps", body, ["v(xafe.dclk)", "v(xafe.rclk)"], f"{stop * 1e12:.0f}p",
-                      includes=["benches/channel.sp", "analog/rx_afe.sp"], step="0.5p", tmax=lane.TMAX, uic=True)
+    waves = lane.simulate("hold_code_steps", body, ["v(xafe.dclk)", "v(xafe.rclk)"], stop)
 
     # dclk in every 4-UI window of each dwell, the first 4 UI after a step excepted
     rising = measure.crossings(waves["time"], waves["v(xafe.dclk)"], vdd / 2, direction=1)

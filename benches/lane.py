@@ -98,15 +98,20 @@ def netlist_with_stand_ins(names, folder):
     return path
 
 
-def run_lane(name, burst, hold_code, eq, netlist=None, symbols=None):
-    """Run the lane until the given number of symbols has reached the receiver and left demux4."""
+def simulate(name, body, vectors, stop, netlist=None):
+    """One transient of a lane body (channel and rx_afe) up to stop seconds."""
     # The operating point of the whole lane does not converge (BSIM-CMG needs
     # gmin stepping and the T lines are singular at DC), so we skip it and
     # ramp the board supply from 0 V instead.
+    return spice.run(name, body, vectors, f"{stop * 1e12:.0f}p", includes=["benches/channel.sp", "analog/rx_afe.sp"],
+                     step="0.5p", tmax=TMAX, netlist=netlist, uic=True)
+
+
+def run_lane(name, burst, hold_code, eq, netlist=None, symbols=None):
+    """Run the lane until the given number of symbols has reached the receiver and left demux4."""
     symbols = symbols or len(burst.symbols)
     stop = SETTLE + symbols * UI + CHANNEL
-    return spice.run(name, lane_body(burst, hold_code, eq), VECTORS, f"{stop * 1e12:.0f}p",
-                     includes=["benches/channel.sp", "analog/rx_afe.sp"], step="0.5p", tmax=TMAX, netlist=netlist, uic=True)
+    return simulate(name, lane_body(burst, hold_code, eq), VECTORS, stop, netlist)
 
 
 # measurements
