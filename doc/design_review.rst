@@ -120,8 +120,8 @@ otherwise; the runs are named in the README's results table.
      - One delay table a transient, short benches for faults, a CPU budget
        per bench.
      - CI prints each bench's CPU time and the whole run's wall time. The
-       clean-clone run of 2026-12-20: 2098 s in all, lane 31 to 33 CPU
-       minutes a corner, delay 4.3 to 4.9.
+       clean-clone runs of 2026-12-20: 2098 s and 2197 s in all, lane 31 to
+       34 CPU minutes a corner, delay 4.3 to 5.0.
    * - R13
      - With the drops in and ideal comparators the eye at the pads is 0.385
        UI, under the 0.40 UI row.

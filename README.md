@@ -133,11 +133,11 @@ under `runs/`; `make hold-code-steps` runs the hold-code stepping check; `make
 eye-plot` draws the eye of the last `make lane` at that corner; `make
 signoff` runs the whole sign-off, as CI does (`.ci/run`).
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-20) took 2098 s in
-all and ended SIGNOFF OPEN with the rows of `signoff/pending` open. The lane
-took 31.1 to 33.2 CPU minutes a corner and the delay bench 4.3 to 4.9, with
-the corners run side by side; the lane's figures were the same as those
-recorded under `runs/`.
+`.ci/run` on a clean clone with an empty HOME (2026-12-20, two runs) took
+2098 s and 2197 s in all and ended SIGNOFF OPEN with the rows of
+`signoff/pending` open. The lane took 31.1 to 34.4 CPU minutes a corner and
+the delay bench 4.3 to 5.0, with the corners run side by side; the lane's
+figures were the same as those recorded under `runs/`.
 
 ## Layout
 
