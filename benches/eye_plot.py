@@ -8,7 +8,7 @@ N (the next symbol's first transition); the band holds the sampling edges.
 
     python benches/eye_plot.py RUN_FOLDER OUT.png
 
-RUN_FOLDER is a lane run's folder from signoff sim (it holds lane.dat and
+RUN_FOLDER is a lane run's folder from signoff sim (it holds support.dat and
 header.spice).
 """
 
@@ -19,11 +19,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import support  # noqa: E402
 from model import code, wavefile  # noqa: E402
-import lane  # noqa: E402
 
 
 def corner_vdd(header):
@@ -39,10 +38,10 @@ def main():
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
     corner = folder.name
     vdd = corner_vdd(folder / "header.spice")
-    waves = wavefile.read(folder / "lane.dat")
+    waves = wavefile.read(folder / "support.dat")
     burst = code.burst(code.prbs7_symbols(127))
-    found = lane.transitions(waves, burst, vdd)
-    margins = lane.sampling(waves, found, vdd)
+    found = support.transitions(waves, burst, vdd)
+    margins = support.sampling(waves, found, vdd)
     settle, spacing = np.max(found.settle), np.min(found.spacing)
     sample = margins.edges - found.first[:-1]
 
@@ -51,7 +50,7 @@ def main():
     import matplotlib.pyplot as plt
 
     time = waves["time"]
-    span = (-0.3 * lane.UI, 1.3 * lane.UI)
+    span = (-0.3 * support.UI, 1.3 * support.UI)
     figure, axes = plt.subplots(figsize=(7, 3.6), dpi=100)
     colours = {"ab": "tab:blue", "bc": "tab:orange", "ca": "tab:purple"}
     for start in found.first[:-1]:
@@ -67,7 +66,7 @@ def main():
     axes.set_xlabel("time since the symbol's first comparator transition (ps)")
     axes.set_ylabel("comparator out (V)")
     axes.set_title(f"Lane at {corner}, schematic: {len(found.latest)} payload symbols, "
-                   f"eye {(spacing - settle) / lane.UI:.3f} UI", fontsize=10)
+                   f"eye {(spacing - settle) / support.UI:.3f} UI", fontsize=10)
     axes.legend(loc="center right", fontsize=7)
     figure.tight_layout()
     figure.savefig(out)

@@ -6,50 +6,35 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import lane  # noqa: E402
+import support  # noqa: E402
 from model import code, cost, measure, spice  # noqa: E402
 
 CODES = (1, 4, 6, 10, 63, 1)
-DWELL = 32 * lane.UI
-EDGE = 20e-12
-WINDOW = 4 * lane.UI
-
-
-def code_pins(start):
-    """PWL sources on the code pins through 1 kOhm, one dwell a code, with 20 ps edges."""
-    lines = []
-    for bit in range(6):
-        levels = [(value >> bit) & 1 for value in CODES]
-        points = [(0.0, levels[0])]
-        for index in range(1, len(CODES)):
-            if levels[index] != levels[index - 1]:
-                at = start + index * DWELL
-                points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
-        text = " ".join(f"{time:.4e} {{{level}*vdd}}" for time, level in points)
-        lines += [f"vcode{bit} drive_code{bit} 0 pwl({text})", f"rcode{bit} drive_code{bit} code{bit} 1k"]
-    return "\n".join(lines)
+DWELL = 32 * support.UI
+WINDOW = 4 * support.UI
 
 
 def main():
     vdd = spice.corner_parameter("vdd")
     burst = code.burst(code.prbs7_symbols(127))
-    start = lane.SETTLE + burst.parts["sync"].start * lane.UI
-    stop = start + len(CODES) * DWELL + 4 * lane.UI
-    if stop > lane.SETTLE + len(burst.symbols) * lane.UI:
+    start = support.SETTLE + burst.parts["sync"].start * support.UI
+    stop = start + len(CODES) * DWELL + 4 * support.UI
+    if stop > support.SETTLE + len(burst.symbols) * support.UI:
         raise SystemExit("hold_code_steps: the burst is shorter than the code steps")
 
-    body = lane.lane_body(burst, 0, 1)
-    body = "\n".join(line for line in body.split("\n") if not line.startswith("rctl_code")) + "\n" + code_pins(start)
-    waves = lane.simulate("hold_code_steps", body, ["v(xafe.dclk)", "v(xafe.rclk)"], stop)
+    # code pins through 1 kOhm, 20 ps edges
+    schedule = [(start + index * DWELL, value) for index, value in enumerate(CODES) if index]
+    pins = support.code_sources(schedule, vdd, start=CODES[0], edge=support.EDGE)
+    controls = support.controls(0, 1, pins=("eq", "term_en", "bias_en", "cdr_en")) + "\n" + "\n".join(pins)
+    body = support.lane_body(burst, 0, 1, control_lines=controls)
+    waves = support.simulate_lane("hold_code_steps", body, ["v(xafe.dclk)", "v(xafe.rclk)"], stop)
 
     # dclk in every 4-UI window of each dwell, the first 4 UI after a step excepted
     rising = measure.crossings(waves["time"], waves["v(xafe.dclk)"], vdd / 2, direction=1)
     stopped_total = 0
     for index, value in enumerate(CODES):
-        begin = start + index * DWELL + 4 * lane.UI
+        begin = start + index * DWELL + 4 * support.UI
         end = start + (index + 1) * DWELL
         edges = rising[(rising >= begin) & (rising < end)]
         bounds = np.concatenate(([begin], edges, [end]))
