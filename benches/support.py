@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import code, measure, spice  # noqa: E402
+from model import code, ctle, measure, spice  # noqa: E402
 from model.measure import MeasurementError, crossings  # noqa: E402,F401
 
 UI = 125e-12
@@ -117,6 +117,67 @@ def delays(name, codes, supply):
             raise MeasurementError(f"{name}: no dclk edge while rclk was high at code {value}")
         result.append((edge - start) * 1e12)
     return result
+
+
+# comparator step responses
+
+STEP_LEVELS_MV = (-100, 100, -200, -100, 200, 100, -100)  # +200, -300, +100, +300, -100, -200
+STEP_HOLD = 400e-12
+STEP_EDGE = 20e-12
+STEP_LEAD_IN = 300e-12
+STEP_COMMON_MODE = 0.2
+STEP_VECTORS = ["v(inp)", "v(inn)", "v(xcomp.ctle_p)", "v(xcomp.ctle_n)", "v(edge)"]
+
+
+def step_input(sign):
+    """PWL of one input wire: the levels of STEP_LEVELS_MV, each held STEP_HOLD."""
+    points = [(0.0, STEP_LEVELS_MV[0])]
+    time = STEP_LEAD_IN
+    for level in STEP_LEVELS_MV[1:]:
+        points += [(time, points[-1][1]), (time + STEP_EDGE, level)]
+        time += STEP_HOLD
+    points.append((time, STEP_LEVELS_MV[-1]))
+    return pwl([(at, STEP_COMMON_MODE + sign * level * 1e-3 / 2) for at, level in points]), time
+
+
+def comparator_step_deck(eq, supply):
+    """comp_pair and bias_gen wired as in the comparator ramp bench, with eq strapped."""
+    wire_p, stop = step_input(+1)
+    wire_n, _ = step_input(-1)
+    eq1 = "vdd" if eq & 2 else "0"
+    eq0 = "vdd" if eq & 1 else "0"
+    body = "\n".join([
+        f"Vsupply vdd 0 {supply:.6g}", f"Vsupply_bias vdd_bias 0 {supply:.6g}",
+        "Ibench 0 ibias 20u", "Rbench ibias 0 1Meg",
+        "Ren vdd bias_en 1k", f"Req1 eq1 {eq1} 1k", f"Req0 eq0 {eq0} 1k",
+        f"Vwire_p wire_p 0 {wire_p}", f"Vwire_n wire_n 0 {wire_n}",
+        "Rsource_p wire_p inp 50", "Rsource_n wire_n inn 50",
+        "Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen",
+        "Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair",
+        "* edge_oneshot input and sampler_sa inputs",
+        "Nxor_n 0 edge 0 0 nmos_lvt l=20n nfin=2", "Nxor_p vdd edge vdd vdd pmos_lvt l=20n nfin=2",
+        "Nsample_d 0 out 0 0 nmos_lvt l=20n nfin=8", "Nsample_db 0 outb 0 0 nmos_lvt l=20n nfin=8",
+        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("edge", "out", "outb", "bias_n", "bias_gm"))])
+    return body, stop
+
+
+def comparator_steps(supply):
+    """Differential input, CTLE output and edge crossings for input steps at each eq setting.
+
+    One transient per eq carries steps of 100, 200 and 300 mV in both
+    directions between the levels a pair can take. Returns {eq: StepRecord}.
+    """
+    records = {}
+    for eq in range(4):
+        body, stop = comparator_step_deck(eq, supply)
+        waves = spice.run(f"comp_steps_eq{eq}", body, STEP_VECTORS, f"{stop * 1e12:.0f}p")
+        time = waves["time"]
+        grid = np.arange(0.0, time[-1], 0.5e-12)
+        differential = np.interp(grid, time, waves["v(inp)"] - waves["v(inn)"])
+        output = np.interp(grid, time, waves["v(xcomp.ctle_p)"] - waves["v(xcomp.ctle_n)"])
+        edges, rising = measure.crossing_edges(time, waves["v(edge)"], supply / 2)
+        records[eq] = ctle.StepRecord(grid, differential, output, edges, rising, eq=eq)
+    return records
 
 
 # lane deck

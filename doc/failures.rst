@@ -176,3 +176,15 @@ Time step collapse at ff_cold
    deck to 8.5 ns. The lane now steps at 1.5 ps at most at every corner,
    which costs about 17% more CPU than 2 ps; with it the whole lane ran at
    all four corners with no symbol errors.
+
+Receiver timing (model)
+-----------------------
+
+No code passes the model's table at tt
+   With peak distortion over every legal history, the measured delay table and
+   the recorded clock-path figures, no hold code passes at any eq setting. The
+   worst-case eye is 26 ps at eq 0 and 1, the one-shot's catch limit lies 12.4
+   ps after the sampling edge at every code, and the budget terms take 6.7 ps
+   off each margin, so setup and catch can never both be positive. At eq 2 and
+   3 a pair that does not toggle can also cross. Not fixed yet. Releasing the
+   rearm about one data delay earlier would give most of the 12.4 ps back.

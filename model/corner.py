@@ -1,0 +1,47 @@
+"""One corner through the model: CTLE fits, peak distortion per eq, pass table, error rate and replay."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import budget, ctle, distortion, replay
+
+
+@dataclass
+class Corner:
+    fits: list
+    distortions: list
+    table: list
+    clock: budget.ClockPath
+    terms: budget.Terms
+    pulse_time: np.ndarray
+    responses: dict
+
+    def window(self):
+        return budget.window(self.table)
+
+    def ber_log10(self, eq, code):
+        return budget.ber_log10(self.distortions[eq], self.clock, self.terms, code)
+
+    def replay(self, burst, eq, code, supply=None, table_supply=None):
+        """The lane's burst at its eq and trained code, with no random terms."""
+        if eq not in range(budget.EQ_SETTINGS) or code not in range(budget.CODES):
+            raise budget.BudgetError(f"eq {eq} or code {code} is out of range")
+        pulses = distortion.from_channel(self.pulse_time, self.responses, self.fits[eq].ctle)
+        return replay.replay(pulses, burst, self.clock.sampling_edge()[code], supply, table_supply,
+                             self.terms.delay_sensitivity)
+
+
+def run(records, pulse_time, responses, clock, terms, echo=print):
+    """records are comparator_steps' output, and pulse_time and responses channel.pair_pulse_responses'."""
+    fits = ctle.fit_ctles(records, echo=echo)
+    distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo)
+    table = budget.pass_table(distortions, clock, terms)
+    if echo:
+        for eq, row in enumerate(table):
+            passing = [code for code, outcome in enumerate(row) if outcome == budget.PASS]
+            stalls = [code for code, outcome in enumerate(row) if outcome == budget.STALL]
+            span = f"codes {passing[0]} to {passing[-1]}" if passing else "no code"
+            echo(f"eq {eq}: {span} pass ({len(passing)} codes), stall from code "
+                 f"{stalls[0] if stalls else 'none'}")
+    return Corner(fits, distortions, table, clock, terms, pulse_time, responses)

@@ -1,0 +1,266 @@
+"""The comparator's CTLE as a rational transfer function fitted to measured step responses."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+import scipy.optimize
+import scipy.signal
+
+AC_START, AC_STOP, AC_POINTS_PER_DECADE = 10e6, 300e9, 50
+SMALLEST_STEP = 0.05
+SMALLEST_OUTPUT = 5e-3
+LARGEST_RESIDUAL = 0.05
+LEAD_GRID = 0.05e-12
+
+
+class CtleError(ValueError):
+    pass
+
+
+@dataclass
+class StepRecord:
+    """One transient of the comparator: differential input and CTLE output on a uniform grid."""
+    time: np.ndarray
+    input: np.ndarray
+    output: np.ndarray
+    edges: np.ndarray = field(default_factory=lambda: np.array([]))
+    rising: np.ndarray | None = None
+    eq: int | None = None
+
+
+@dataclass
+class Ctle:
+    """H(s) = gain (1 + s/wz) / prod(1 + s/wp), with the zero and poles in Hz."""
+    gain: float
+    zero: float
+    poles: tuple
+
+    def __post_init__(self):
+        self.poles = tuple(float(pole) for pole in self.poles)
+        values = (self.gain, self.zero) + self.poles
+        if not all(math.isfinite(value) for value in values) or self.zero <= 0 or min(self.poles, default=1) <= 0:
+            raise CtleError(f"not a usable CTLE: gain {self.gain}, zero {self.zero} Hz, poles {self.poles} Hz")
+
+    def system(self):
+        numerator = self.gain * np.array([1 / (2 * np.pi * self.zero), 1.0])
+        denominator = np.array([1.0])
+        for pole in self.poles:
+            denominator = np.polymul(denominator, [1 / (2 * np.pi * pole), 1.0])
+        return scipy.signal.lti(numerator, denominator)
+
+    def response(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, float)
+        value = self.gain * (1 + s / (2 * np.pi * self.zero))
+        for pole in self.poles:
+            value = value / (1 + s / (2 * np.pi * pole))
+        return value
+
+    def filter(self, time, wave, settled=True):
+        """The CTLE output for an input on a uniform grid, taken as linear between samples.
+
+        With settled the filter starts in its steady state for the first
+        input value, as the comparator does after its operating point.
+        """
+        time, wave = np.asarray(time, float), np.asarray(wave, float)
+        system = self.system()
+        numerator, denominator, _ = scipy.signal.cont2discrete((system.num, system.den), time[1] - time[0],
+                                                              method="foh")
+        numerator = np.atleast_1d(np.squeeze(numerator))
+        if not settled:
+            return scipy.signal.lfilter(numerator, denominator, wave)
+        start = scipy.signal.lfilter_zi(numerator, denominator) * wave[0]
+        return scipy.signal.lfilter(numerator, denominator, wave, zi=start)[0]
+
+    def summary(self):
+        poles = ", ".join(f"{pole / 1e9:.2f}" for pole in self.poles)
+        return f"gain {self.gain:.4f}, zero {self.zero / 1e9:.3f} GHz, poles {poles} GHz"
+
+
+# fitting
+
+def check_record(record):
+    """Raises CtleError unless the record holds at least one clear input step on a uniform grid."""
+    name = f"eq {record.eq} " if record.eq is not None else ""
+    arrays = [np.asarray(value, float) for value in (record.time, record.input, record.output)]
+    time, wave, output = arrays
+    if any(array.ndim != 1 for array in arrays) or not len(time) == len(wave) == len(output):
+        raise CtleError(f"{name}step record: time, input and output must be 1-D and of equal length, "
+                        f"not {[array.shape for array in arrays]}")
+    if len(time) < 100:
+        raise CtleError(f"{name}step record: {len(time)} points is too short to fit")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise CtleError(f"{name}step record: a value is not finite")
+    spacing = np.diff(time)
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-3 * spacing.mean():
+        raise CtleError(f"{name}step record: the time grid is not uniform and increasing")
+    if np.ptp(wave) < SMALLEST_STEP:
+        raise CtleError(f"{name}step record: the input moves {np.ptp(wave) * 1e3:.1f} mV, no step to fit")
+    if np.ptp(output) < SMALLEST_OUTPUT:
+        raise CtleError(f"{name}step record: the output does not move")
+    return time, wave, output
+
+
+@dataclass
+class Fit:
+    ctle: Ctle
+    offset: float
+    residual_rms: float
+    residual_relative: float
+    eq: int | None = None
+
+    def report(self):
+        name = f"eq {self.eq}: " if self.eq is not None else ""
+        return (f"{name}{self.ctle.summary()}, output offset {self.offset * 1e3:+.2f} mV, "
+                f"residual {self.residual_rms * 1e3:.2f} mV rms ({self.residual_relative * 100:.2f}% of the swing)")
+
+
+def fit_ctle(record, poles=2, echo=print):
+    """Least-squares fit of gain, zero and poles to every step of one record jointly.
+
+    A zero and two poles is the form we expect: Rs and Cs give the zero, the
+    degenerated pair the first pole and the 2 kOhm loads the second.
+    """
+    time, wave, output = check_record(record)
+
+    def model(parameters):
+        gain, zero, offset, *pole_list = parameters
+        ctle = Ctle(gain, zero * 1e9, [pole * 1e9 for pole in pole_list])
+        return ctle.filter(time, wave) + offset * 1e-3
+
+    def residual(parameters):
+        return model(parameters) - output
+
+    # starting gain from the held levels
+    held = np.abs(np.gradient(wave, time)) < 1e-3 * np.max(np.abs(np.gradient(wave, time)))
+    gain = float(np.polyfit(wave[held], output[held], 1)[0]) if held.sum() > 10 else np.ptp(output) / np.ptp(wave)
+
+    # a few starting points, because the zero and first pole trade against each other
+    lower = [-10.0, 0.05, -500.0] + [0.1] * poles
+    upper = [10.0, 100.0, 500.0] + [2000.0] * poles
+    best = None
+    for zero, first in ((2.0, 8.0), (1.0, 5.0), (4.0, 15.0)):
+        start = [gain, zero, 0.0] + [first * 4 ** k for k in range(poles)]
+        result = scipy.optimize.least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=200)
+        if best is None or result.cost < best.cost:
+            best = result
+
+    gain, zero, offset, *pole_list = best.x
+    ctle = Ctle(gain, zero * 1e9, sorted(pole * 1e9 for pole in pole_list))
+    error = best.fun
+    rms = float(np.sqrt(np.mean(error ** 2)))
+    fit = Fit(ctle, offset * 1e-3, rms, rms / float(np.ptp(output)), record.eq)
+    if echo:
+        echo(f"CTLE fit {fit.report()}")
+    if fit.residual_relative > LARGEST_RESIDUAL:
+        raise CtleError(f"the CTLE fit misses the record by {fit.residual_relative * 100:.1f}% of its swing, "
+                        f"more than {LARGEST_RESIDUAL * 100:.0f}%")
+    return fit
+
+
+# check against the AC bench
+
+def ac_figures(ctle):
+    """Peaking and zero as the comparator's AC bench defines them, on its frequency grid."""
+    decades = math.log10(AC_STOP / AC_START)
+    frequency = AC_START * 10 ** (np.arange(round(decades * AC_POINTS_PER_DECADE) + 1) / AC_POINTS_PER_DECADE)
+    gain = 20 * np.log10(np.abs(ctle.response(frequency)))
+    level = gain[0] + 3
+    above = np.flatnonzero(gain >= level)
+    if not above.size:
+        raise CtleError(f"the CTLE never rises 3 dB over its DC gain ({ctle.summary()})")
+    k = above[0]
+    zero = frequency[k - 1] + (frequency[k] - frequency[k - 1]) * (level - gain[k - 1]) / (gain[k] - gain[k - 1])
+    return {"peaking_db": float(gain.max() - gain[0]), "zero_ghz": float(zero / 1e9)}
+
+
+def compare_with_ac(ctle, figures, eq):
+    """Fitted against printed peaking (dB) and zero (GHz) for one eq setting."""
+    wanted = [f"peaking_db_eq{eq}", f"zero_ghz_eq{eq}"]
+    missing = [name for name in wanted if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise CtleError(f"the AC figures lack {', '.join(missing)}")
+    fitted = ac_figures(ctle)
+    return {"peaking_db_fit": fitted["peaking_db"], "peaking_db_ac": figures[wanted[0]],
+            "peaking_error_db": fitted["peaking_db"] - figures[wanted[0]],
+            "zero_ghz_fit": fitted["zero_ghz"], "zero_ghz_ac": figures[wanted[1]],
+            "zero_error_ghz": fitted["zero_ghz"] - figures[wanted[1]]}
+
+
+# crossing lead on a ramp
+
+def ramp_lead(ctle, start=-0.2, slope=1.5e9, grid=LEAD_GRID):
+    """How far the CTLE output crosses zero ahead of its input on a ramp, in seconds.
+
+    The input holds start (V) until the filter has settled, then ramps at
+    slope (V/s) through zero, so the input crosses at -start / slope.
+    """
+    if start == 0 or slope == 0 or np.sign(start) == np.sign(slope):
+        raise CtleError("the ramp must start away from zero and run towards it")
+    crossing = -start / slope
+    stop = crossing + 10 / (2 * np.pi * min(ctle.zero, *ctle.poles)) + 200e-12
+    time = np.arange(0.0, stop, grid)
+    wave = start + slope * time
+    output = ctle.filter(time, wave)
+    sign = np.sign(output[0])
+    after = np.flatnonzero(np.sign(output) != sign)
+    if not after.size:
+        raise CtleError("the CTLE output never crossed zero on the ramp")
+    k = after[0]
+    crossed = time[k - 1] + grid * output[k - 1] / (output[k - 1] - output[k])
+    return crossing - crossed
+
+
+def lead_lag_lead(zero, pole, start=-0.2, slope=1.5e9):
+    """Closed form of ramp_lead for (1 + s/wz) / (1 + s/wp).
+
+    The output crosses at t with t + (tz - tp)(1 - exp(-t/tp)) = T0, where T0
+    is the input's crossing. We solve it in picoseconds, because brentq's
+    default tolerance is 2e-12 in absolute terms.
+    """
+    zero_time, pole_time = 1e12 / (2 * np.pi * zero), 1e12 / (2 * np.pi * pole)
+    crossing = -start / slope * 1e12
+    output_crossing = scipy.optimize.brentq(
+        lambda t: t + (zero_time - pole_time) * (1 - np.exp(-t / pole_time)) - crossing, 0.0, crossing, xtol=1e-9)
+    return (crossing - output_crossing) * 1e-12
+
+
+# comparator delay behind the fitted CTLE
+
+def delay_after_ctle(ctle, record, search=60e-12):
+    """edge crossing less the fitted CTLE's crossing, for every edge the record holds.
+
+    Each edge is paired with the fitted output's nearest earlier zero crossing
+    within search seconds, in the same direction when the record gives the
+    edges' directions. An edge with none raises.
+    """
+    time, wave, _ = check_record(record)
+    output = ctle.filter(time, wave)
+    sign = output >= 0
+    at = np.flatnonzero(sign[1:] != sign[:-1])
+    zeros = time[at] + (time[at + 1] - time[at]) * output[at] / (output[at] - output[at + 1])
+    upward = sign[at + 1]
+    edges = np.asarray(record.edges, float)
+    if not edges.size:
+        raise CtleError("the record holds no edge crossings")
+    rising = None if record.rising is None else np.asarray(record.rising, bool)
+    if rising is not None and rising.shape != edges.shape:
+        raise CtleError("the record's edge directions do not match its edges")
+    delays = []
+    for index, edge in enumerate(edges):
+        candidates = (zeros <= edge) & (zeros > edge - search)
+        if rising is not None:
+            candidates &= upward == rising[index]
+        if not candidates.any():
+            raise CtleError(f"edge at {edge * 1e12:.1f} ps has no fitted CTLE crossing in the "
+                            f"{search * 1e12:.0f} ps before it")
+        delays.append(edge - zeros[candidates][-1])
+    return np.array(delays)
+
+
+def fit_ctles(records, echo=print):
+    """The fit for every eq setting 0 to 3; a missing setting raises."""
+    missing = [eq for eq in range(4) if eq not in records]
+    if missing:
+        raise CtleError(f"no step record for eq {', '.join(map(str, missing))}")
+    return [fit_ctle(records[eq], echo=echo) for eq in range(4)]

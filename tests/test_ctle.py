@@ -1,0 +1,182 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import ctle
+
+PS = 1e-12
+GRID = 0.5 * PS
+LEVELS = (-0.1, 0.1, -0.2, -0.1, 0.2, 0.1, -0.1)
+KNOWN = ctle.Ctle(0.48, 2.3e9, (8.4e9, 60e9))
+
+# A 12 dB lead-lag filter: zero 3.0 GHz, pole 10^(12/20) times higher
+LEAD_LAG_ZERO = 3.0e9
+LEAD_LAG_POLE = 3.0e9 * 10 ** (12 / 20)
+
+
+def step_input(levels=LEVELS, hold=400 * PS, lead_in=300 * PS, edge=20 * PS):
+    time = np.arange(0.0, lead_in + hold * (len(levels) - 1), GRID)
+    corners_t, corners_v = [0.0], [levels[0]]
+    at = lead_in
+    for level in levels[1:]:
+        corners_t += [at, at + edge]
+        corners_v += [corners_v[-1], level]
+        at += hold
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def record_from(filter_, levels=LEVELS, eq=1):
+    time, wave = step_input(levels)
+    return ctle.StepRecord(time, wave, filter_.filter(time, wave), eq=eq)
+
+
+# fit
+
+def test_fit_recovers_known_ctle():
+    fit = ctle.fit_ctle(record_from(KNOWN), echo=None)
+    assert fit.ctle.gain == pytest.approx(KNOWN.gain, rel=0.01)
+    assert fit.ctle.zero == pytest.approx(KNOWN.zero, rel=0.01)
+    assert fit.ctle.poles[0] == pytest.approx(KNOWN.poles[0], rel=0.01)
+    assert fit.ctle.poles[1] == pytest.approx(KNOWN.poles[1], rel=0.05)
+    assert fit.residual_relative < 1e-3
+
+
+def test_fit_reports_its_residual():
+    lines = []
+    ctle.fit_ctle(record_from(KNOWN), echo=lines.append)
+    assert len(lines) == 1 and "residual" in lines[0] and "eq 1" in lines[0]
+
+
+def test_fit_of_doubled_gain_and_halved_zero_differs():
+    other = ctle.Ctle(2 * KNOWN.gain, KNOWN.zero / 2, KNOWN.poles)
+    fit = ctle.fit_ctle(record_from(other), echo=None)
+    assert fit.ctle.gain == pytest.approx(2 * KNOWN.gain, rel=0.01)
+    assert fit.ctle.zero == pytest.approx(KNOWN.zero / 2, rel=0.01)
+
+
+def test_fit_records_for_every_eq():
+    records = {eq: record_from(KNOWN, eq=eq) for eq in range(4)}
+    assert len(ctle.fit_ctles(records, echo=None)) == 4
+    del records[2]
+    with pytest.raises(ctle.CtleError, match="eq 2"):
+        ctle.fit_ctles(records, echo=None)
+
+
+# garbled records
+
+def garbled(kind):
+    record = record_from(KNOWN)
+    if kind == "short output":
+        record.output = record.output[:-10]
+    elif kind == "two-dimensional":
+        record.input = np.stack([record.input, record.input])
+    elif kind == "nan":
+        record.output = record.output.copy()
+        record.output[1000] = math.nan
+    elif kind == "no step":
+        record.input = np.full_like(record.input, -0.1)
+    elif kind == "dead output":
+        record.output = np.zeros_like(record.output)
+    elif kind == "uneven grid":
+        record.time = record.time.copy()
+        record.time[500:] += 0.2 * PS
+    elif kind == "unrelated output":
+        record.output = 0.1 * np.sin(2 * np.pi * record.time / 70e-12)
+    elif kind == "empty":
+        record = ctle.StepRecord(np.array([]), np.array([]), np.array([]))
+    return record
+
+
+@pytest.mark.parametrize("kind", ["short output", "two-dimensional", "nan", "no step", "dead output",
+                                  "uneven grid", "unrelated output", "empty"])
+def test_garbled_step_record_fails(kind):
+    with pytest.raises(ctle.CtleError):
+        ctle.fit_ctle(garbled(kind), echo=None)
+
+
+# check against the AC bench
+
+def test_ac_figures_of_a_lead_lag():
+    figures = ctle.ac_figures(ctle.Ctle(0.5, LEAD_LAG_ZERO, (LEAD_LAG_POLE,)))
+    assert figures["peaking_db"] == pytest.approx(12.0, abs=0.05)
+    # 3 dB over DC lies where 1 + x^2 = 10^0.3 (1 + x^2 / k^2), with x = f / fz
+    # and k = 3.98, so at x = 1.067
+    assert figures["zero_ghz"] == pytest.approx(3.0 * 1.067, rel=0.002)
+
+
+def test_compare_with_ac_reports_differences():
+    printed = {"peaking_db_eq2": 11.0, "zero_ghz_eq2": 2.5}
+    result = ctle.compare_with_ac(ctle.Ctle(0.5, LEAD_LAG_ZERO, (LEAD_LAG_POLE,)), printed, 2)
+    assert result["peaking_error_db"] == pytest.approx(1.0, abs=0.05)
+    assert result["zero_error_ghz"] == pytest.approx(result["zero_ghz_fit"] - 2.5)
+
+
+@pytest.mark.parametrize("printed", [{}, {"peaking_db_eq0": 12.0}, {"peaking_db_eq0": math.nan, "zero_ghz_eq0": 2.0}])
+def test_compare_with_ac_needs_both_figures(printed):
+    with pytest.raises(ctle.CtleError):
+        ctle.compare_with_ac(KNOWN, printed, 0)
+
+
+# lead on a ramp
+
+def test_lead_lag_leads_the_ramp_by_about_39p5_ps():
+    # -200 mV, 1.5 mV/ps: the input crosses at 133.3 ps. By hand, tz = 53.05 ps
+    # and tp = 13.33 ps, so the output crosses tz - tp = 39.7 ps early, less
+    # exp(-93.6 / 13.33) of that.
+    lead_lag = ctle.Ctle(0.5, LEAD_LAG_ZERO, (LEAD_LAG_POLE,))
+    lead = ctle.ramp_lead(lead_lag, start=-0.2, slope=1.5e9)
+    assert lead == pytest.approx(ctle.lead_lag_lead(LEAD_LAG_ZERO, LEAD_LAG_POLE), abs=0.02 * PS)
+    assert lead == pytest.approx(39.69 * PS, abs=0.02 * PS)
+    assert lead == pytest.approx(39.5 * PS, abs=0.5 * PS)
+
+
+def test_fitted_lead_lag_keeps_its_lead():
+    lead_lag = ctle.Ctle(0.5, LEAD_LAG_ZERO, (LEAD_LAG_POLE,))
+    fit = ctle.fit_ctle(record_from(lead_lag), echo=None)
+    assert ctle.ramp_lead(fit.ctle) == pytest.approx(39.69 * PS, abs=0.3 * PS)
+
+
+def test_lead_moves_with_the_zero():
+    slow = ctle.ramp_lead(ctle.Ctle(0.5, LEAD_LAG_ZERO / 2, (LEAD_LAG_POLE / 2,)))
+    assert slow == pytest.approx(ctle.lead_lag_lead(LEAD_LAG_ZERO / 2, LEAD_LAG_POLE / 2), abs=0.05 * PS)
+    assert slow > 70 * PS
+
+
+def test_ramp_must_run_towards_zero():
+    with pytest.raises(ctle.CtleError):
+        ctle.ramp_lead(KNOWN, start=-0.2, slope=-1.5e9)
+
+
+# comparator delay behind the fit
+
+def test_delay_after_ctle_finds_a_known_delay():
+    record = record_from(KNOWN)
+    output = KNOWN.filter(record.time, record.input)
+    sign = output >= 0
+    at = np.flatnonzero(sign[1:] != sign[:-1])
+    zeros = record.time[at] + GRID * output[at] / (output[at] - output[at + 1])
+    record.edges = zeros + 15 * PS + np.linspace(0, 3 * PS, len(zeros))
+    record.rising = sign[at + 1]
+    delays = ctle.delay_after_ctle(KNOWN, record)
+    assert np.ptp(delays) == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert delays.min() == pytest.approx(15 * PS, abs=0.05 * PS)
+
+
+def test_delay_after_ctle_keeps_edge_directions_apart():
+    # the -200 to -100 mV step glitches through zero and back within a few ps
+    record = record_from(KNOWN)
+    output = KNOWN.filter(record.time, record.input)
+    sign = output >= 0
+    at = np.flatnonzero(sign[1:] != sign[:-1])
+    assert len(at) > 6
+    zeros = record.time[at] + GRID * output[at] / (output[at] - output[at + 1])
+    record.edges = zeros + 15 * PS
+    record.rising = ~sign[at + 1]
+    with pytest.raises(ctle.CtleError):
+        ctle.delay_after_ctle(KNOWN, record)
+
+
+def test_delay_after_ctle_needs_edges():
+    with pytest.raises(ctle.CtleError):
+        ctle.delay_after_ctle(KNOWN, record_from(KNOWN))

@@ -145,8 +145,8 @@ figures were the same as those recorded under `runs/`.
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `rx_afe.sp`, the level that wires them |
 | `benches/` | ngspice decks and Python command benches, the bench channel (`channel.sp`), and the behavioural stand-ins used to bring the lane up |
-| `model/` | signalling code, channel model, measurement code, ngspice runner |
+| `model/` | signalling code, channel model, measurement code, ngspice runner, and the timing model (CTLE fit, peak distortion, pass table, error-rate estimate, replay) |
 | `tests/` | pytest tests |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, the model, plots |
 | `runs/` | the recorded output of the runs that the documents quote |
