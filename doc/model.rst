@@ -272,7 +272,8 @@ been run.
      - no pass, stall from 16
      - no pass, stall from 15
 
-The four step transients cost 36.6 CPU seconds, and the whole model run 81.
+The four step transients cost 36.6 and 38.7 CPU seconds in two runs with the
+same figures, and the whole model run 81 and 87.
 Without the CTLE the peak-distortion bound is L 67.4 ps and N 68.1 ps, and the
 replay of the PRBS7 burst gives L 42.0 ps and N 93.6 ps.
 
