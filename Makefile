@@ -2,11 +2,11 @@
 
 PYTHON ?= python3
 VENV := .venv
-SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+SIGNOFF := env PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane eye-plot signoff benches channel-plot hold-code-steps clean
+.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps clean
 
 all: test
 
@@ -20,13 +20,27 @@ venv: $(VENV)/.done
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# the main job: the transistor lane at one corner
+# the main job: blocks, model, training in the logic, then the transistor lane at one corner
+LANE_FIGURES := symbol_errors,symbols_checked,eye_ui,setup_margin_ps,hold_margin_ps,energy_pj_per_bit,l_ps,n_ps,edge_spread_ps,hold_code,eq_setting,lock,catch_margin_ps,margin_model_error_pct,cpu_s
 lane: venv
-	$(SIGNOFF) sim signoff/dhotrio.toml lane --corner $(CORNER) --out build/runs/lane_$(CORNER)
+	rm -rf build/runs/lane_$(CORNER)
+	$(VENV)/bin/python benches/follow.py build/runs/lane_$(CORNER)/spec/lane/$(CORNER)/command.log $(LANE_FIGURES) -- \
+	  $(SIGNOFF) sim signoff/dhotrio.toml lane --corner $(CORNER) --out build/runs/lane_$(CORNER)
+
+# the model and the training at one corner, without the transistor lane
+MODEL_FIGURES := l_ps_eq0,n_ps_eq0,trained_code,trained_eq,lock,cal_fail,cpu_s
+model: venv
+	rm -rf build/runs/model_$(CORNER)
+	$(VENV)/bin/python benches/follow.py build/runs/model_$(CORNER)/spec/model/$(CORNER)/command.log $(MODEL_FIGURES) -- \
+	  $(SIGNOFF) sim signoff/dhotrio.toml model --corner $(CORNER) --out build/runs/model_$(CORNER)
 
 # the recovered-edge eye of the last `make lane` at that corner
 eye-plot: venv
 	$(VENV)/bin/python benches/eye_plot.py build/runs/lane_$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
+
+# errors against hold code for each eq, from the last `make model` at that corner
+training-plot: venv
+	$(VENV)/bin/python benches/training_plot.py build/runs/model_$(CORNER)/spec/model/$(CORNER) doc/img/training_$(CORNER).png
 
 signoff: venv
 	$(SIGNOFF) run signoff/dhotrio.toml

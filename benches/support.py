@@ -1,5 +1,6 @@
 """Deck pieces and block measurements shared by the benches."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import code, ctle, measure, spice  # noqa: E402
+from model import budget, channel, code, corner, ctle, measure, spice  # noqa: E402
 from model.measure import MeasurementError, crossings  # noqa: E402,F401
 
 UI = 125e-12
@@ -196,7 +197,8 @@ WORD_OUT = 8
 OPEN_CIRCUIT = (0.0, 0.2, 0.4)
 COMPARATORS = ("ab", "bc", "ca")
 SYM = [f"sym{bit}" for bit in range(12)]
-LANE_VECTORS = ([f"v(xafe.out_{pair})" for pair in COMPARATORS] + ["v(xafe.dclk)"]
+LANE_VECTORS = ([f"v(xafe.out_{pair})" for pair in COMPARATORS] + [f"v(xafe.edge_{pair})" for pair in COMPARATORS]
+                + ["v(xafe.dclk)"]
                 + [f"v({name})" for name in SYM + ["sym_clk"]] + ["i(vboard)"])
 
 
@@ -289,9 +291,9 @@ def received_states(waves, vdd):
     return code.states_from_words(words)
 
 
-def transitions(waves, burst, vdd):
-    """First and latest comparator transitions of the payload symbols, at the out nets."""
-    outputs = [waves[f"v(xafe.out_{pair})"] for pair in COMPARATORS]
+def transitions(waves, burst, vdd, net="out"):
+    """First and latest comparator transitions of the payload symbols, at the out (or edge) nets."""
+    outputs = [waves[f"v(xafe.{net}_{pair})"] for pair in COMPARATORS]
     payload = burst.parts["payload"]
     window = (SETTLE + (payload.start - 2) * UI, waves["time"][-1])
     return measure.comparator_transitions(waves["time"], outputs, vdd, burst.states, burst.start, payload, window)
@@ -313,6 +315,60 @@ def compare(waves, burst, vdd):
         return len(sent), 0
     errors = sum(got != want for got, want in zip(received, sent))
     return errors, len(received)
+
+
+# training at the corner
+
+SUPPLY_STEP = 0.010
+SUPPLY_PATTERN = [0, 31, 32, 31, 32]
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "unknown")
+
+
+def stage(text):
+    """One line as each stage starts, so a long run can be followed."""
+    print(f"stage: {text}", flush=True)
+
+
+def supply_sensitivity(supply):
+    """Mid-code delay shift per volt of supply (s/V), from the delay bench's short pattern."""
+    nominal = delays("sensitivity_nominal", SUPPLY_PATTERN, supply)
+    lowered = delays("sensitivity_low", SUPPLY_PATTERN, supply - SUPPLY_STEP)
+    shift = max(abs(low - high) for low, high in zip(lowered[3:], nominal[3:]))
+    return shift * 1e-12 / SUPPLY_STEP
+
+
+def measure_blocks(supply):
+    """The block figures the model takes at this corner, each from its own simulation here."""
+    stage("comparator step responses, every eq")
+    records = comparator_steps(supply)
+    stage("hold delay table, 64 codes")
+    table = np.array(delays("delay_table", list(range(64)), supply)) * 1e-12
+    stage("hold delay supply sensitivity")
+    sensitivity = supply_sensitivity(supply)
+    stage("clock path, code 0 and one spacing sweep")
+    timing = clock_path_timing(supply)
+    clock = budget.ClockPath(table, timing["code0_edge_s"], timing["data_delay_s"], timing["catch_limit_s"],
+                             timing["rearm_release_s"], timing["catch_code"], timing["pulse_delay_s"],
+                             timing["pulse_width_s"], timing["set_time_s"])
+    return records, clock, sensitivity, timing
+
+
+def train_at_corner(supply, folder):
+    """Blocks measured, model run, and the real logic trained on the model's pass table in Icarus."""
+    from tb import training
+
+    records, clock, sensitivity, timing = measure_blocks(supply)
+    stage("channel pulse responses with the drops")
+    pulse_time, responses = channel.pair_pulse_responses()
+    stage("model: CTLE fits, peak distortion, pass table")
+    terms = budget.Terms(delay_sensitivity=sensitivity)
+    found = corner.run(records, pulse_time, responses, clock, terms, echo=lambda line: print(f"model: {line}"))
+    stage("logic: training on the pass table in Icarus")
+    trained = training.train(found.table, folder)
+    return found, trained, timing
 
 
 # clock path
