@@ -1,18 +1,60 @@
-"""Prints each command bench's CPU and wall time at each corner from a signoff run folder."""
+"""Prints the CPU and wall minutes of every bench at every corner of a signoff run folder, and their CPU sum."""
 
+import math
 import re
 import sys
 from pathlib import Path
 
-folder = Path(sys.argv[1]) / "spec"
-rows = []
-for log in sorted(folder.glob("*/*/command.log")):
-    text = log.read_text(errors="replace")
-    cpu = re.search(r"(?m)^cpu_s = (\S+)", text)
-    wall = re.search(r"(?m)^wall_s = (\S+)", text)
-    bench, corner = log.parent.parent.name, log.parent.name
-    if not cpu or not wall:
-        rows.append(f"ci: bench {bench} at {corner}: no cpu_s or wall_s printed")
-        continue
-    rows.append(f"ci: bench {bench} at {corner}: cpu {float(cpu[1]) / 60:.1f} min, wall {float(wall[1]) / 60:.1f} min")
-print("\n".join(rows) if rows else "ci: no command bench ran")
+
+def figure(text, name):
+    """The last value printed as 'name = number', or None if there is none or it is no finite number."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        return None
+    try:
+        value = float(found[-1])
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value >= 0 else None
+
+
+def bench_logs(folder):
+    """(bench, corner, log) of every run, the command's log or else the deck's."""
+    runs = []
+    for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
+        log = run / "command.log" if (run / "command.log").is_file() else run / "run.log"
+        runs.append((run.parent.name, run.name, log))
+    return runs
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: bench_times.py SIGNOFF_RUN_FOLDER", file=sys.stderr)
+        return 2
+    folder = Path(argv[1]) / "spec"
+    runs = bench_logs(folder) if folder.is_dir() else []
+    if not runs:
+        print(f"ci: FAIL: no bench runs under {folder}")
+        return 1
+
+    total, failures = 0.0, []
+    for bench, corner, log in runs:
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        cpu, wall = figure(text, "cpu_s"), figure(text, "wall_s")
+        if cpu is None or wall is None:
+            missing = " and ".join(name for name, value in (("cpu_s", cpu), ("wall_s", wall)) if value is None)
+            failures.append(f"{bench} at {corner}")
+            print(f"ci: bench {bench} at {corner}: no {missing} in {log}")
+            continue
+        total += cpu
+        print(f"ci: bench {bench} at {corner}: cpu {cpu / 60:.2f} min, wall {wall / 60:.2f} min")
+
+    print(f"ci: CPU over all benches {total / 60:.2f} min")
+    if failures:
+        print(f"ci: FAIL: no CPU or wall figure from {', '.join(failures)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

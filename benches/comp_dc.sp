@@ -115,6 +115,14 @@ let m = v(bias_gm) - @n.xbias.nsink1[vdssat]
 echo "vdsat_margin_nsink1 = $&m"
 let m = v(xbias.loop) - @n.xbias.nsink4[vdssat]
 echo "vdsat_margin_nsink4 = $&m"
+
+* CPU and wall seconds of this run
+* ngspice's rusage gives only wall time, so a child reads the parent's /proc
+* entry. exec keeps ngspice as the direct parent of python3. The command
+* stays on one line because ngspice strips '; ' comments and case from
+* continuation lines, and each '=' is quoted because ngspice drops the
+* spaces around a bare one.
+shell exec python3 -c "import os; pid = os.getppid(); assert open('/proc/%d/comm' % pid).read().strip() == 'ngspice', 'not run from ngspice'; stat = open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); tick = os.sysconf('SC_CLK_TCK'); uptime = float(open('/proc/uptime').read().split()[0]); print('cpu_s', '=', round((int(stat[11]) + int(stat[12])) / tick, 2)); print('wall_s', '=', round(uptime - int(stat[19]) / tick, 2))"
 .endc
 
 .end

@@ -1,0 +1,45 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / ".ci" / "bench_times.py"
+CASES = Path(__file__).resolve().parent / "cases" / "bench_times"
+
+
+def bench_times(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def test_minutes_of_each_bench_and_their_sum():
+    done = bench_times(CASES / "complete")
+    assert done.returncode == 0, done.stdout
+    assert done.stdout.splitlines() == [
+        "ci: bench delay at ss_hot: cpu 2.50 min, wall 2.55 min",
+        "ci: bench lane at tt: cpu 16.00 min, wall 16.50 min",
+        "ci: bench term at tt: cpu 0.05 min, wall 0.06 min",
+        "ci: CPU over all benches 18.55 min",
+    ]
+
+
+def test_a_bench_without_cpu_figure_fails():
+    done = bench_times(CASES / "missing")
+    assert done.returncode != 0
+    assert "ci: bench comp_ac at tt: no cpu_s and wall_s" in done.stdout
+    assert "FAIL" in done.stdout and "comp_ac at tt" in done.stdout.splitlines()[-1]
+
+
+def test_a_garbled_cpu_figure_fails(tmp_path):
+    run = tmp_path / "spec" / "term" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("cpu_s = nan\nwall_s = 1.0\n")
+    assert bench_times(tmp_path).returncode != 0
+    (run / "run.log").write_text("cpu_s = 1.0s\nwall_s = 1.0\n")
+    assert bench_times(tmp_path).returncode != 0
+
+
+def test_an_empty_or_absent_folder_fails(tmp_path):
+    assert bench_times(tmp_path).returncode != 0
+    (tmp_path / "spec").mkdir()
+    assert bench_times(tmp_path).returncode != 0
+    assert bench_times(tmp_path / "absent").returncode != 0
