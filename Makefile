@@ -6,7 +6,7 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane eye-plot signoff benches channel-plot hold-code-steps clean
+.PHONY: all venv test lane eye-plot signoff benches channel-plot hold-code-steps crossed-corners clean
 
 all: test
 
@@ -45,6 +45,11 @@ hold-code-steps: venv
 	mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/dhotrio.toml hold_code_steps --corner $(CORNER) --out build/runs/hold_code_steps
 	$(VENV)/bin/python benches/record.py hold_code_steps $(CORNER) build/runs/hold_code_steps > $(RUNS)/hold_code_steps.$(CORNER).txt
+
+# each block's shortest bench at three crossed corners, side by side, recorded under runs/crossed/
+JOBS ?= 4
+crossed-corners: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python bash benches/crossed_corners.sh
 
 channel-plot: venv
 	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png

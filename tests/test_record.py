@@ -28,3 +28,25 @@ def test_log_without_figures_fails(tmp_path):
     run.mkdir(parents=True)
     (run / "command.log").write_text("ngspice crashed\n")
     assert record(tmp_path).returncode != 0
+
+
+def test_run_with_settings_names_the_crossing(tmp_path):
+    run = tmp_path / "spec" / "term" / "ff_cold_temp_100.0_vdd_0.665"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("leg_ohm_min = 42.639\n")
+    done = subprocess.run([sys.executable, str(RECORD), "term", "ff_cold", str(tmp_path), "temp=100", "vdd=0.665"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.splitlines() == [
+        "# term at ff_cold with temp=100 vdd=0.665, schematic, printed by: "
+        "signoff sim signoff/dhotrio.toml term --corner ff_cold --at temp=100 --at vdd=0.665",
+        "leg_ohm_min = 42.639"]
+
+
+def test_run_with_settings_needs_exactly_one_folder(tmp_path):
+    for name in ("ff_cold_temp_100.0", "ff_cold_temp_-20.0"):
+        (tmp_path / "spec" / "term" / name).mkdir(parents=True)
+        (tmp_path / "spec" / "term" / name / "run.log").write_text("leg_ohm_min = 42.639\n")
+    done = subprocess.run([sys.executable, str(RECORD), "term", "ff_cold", str(tmp_path), "temp=100"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0

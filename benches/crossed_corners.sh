@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# Each block's shortest bench at three crossed corners, recorded under runs/crossed/
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+read -r -a benches <<< "${CROSSED_BENCHES:-term comp_dc comp_ac startup delay clock_path sampler_demux}"
+read -r -a crossings <<< "${CROSSINGS:-ff_hot_low_supply ss_cold_low_rc ff_cold_high_rc}"
+jobs=${JOBS:-4}
+python=${PYTHON:-python3}
+records=${RECORDS:-runs/crossed}
+work=build/crossed
+
+# The corner's process stays as named; --at moves the rest.
+corner_of() {
+  case $1 in
+    ff_hot_low_supply) echo ff_cold ;;
+    ss_cold_low_rc) echo ss_cold ;;
+    ff_cold_high_rc) echo ff_cold ;;
+    *) return 1 ;;
+  esac
+}
+
+settings_of() {
+  case $1 in
+    ff_hot_low_supply) echo "temp=100 vdd=0.665" ;;
+    ss_cold_low_rc) echo "rscale=0.85 cscale=0.85" ;;
+    ff_cold_high_rc) echo "rscale=1.15 cscale=1.15" ;;
+    *) return 1 ;;
+  esac
+}
+
+run_one() {
+  local bench=$1 crossing=$2 corner settings at=() status
+  corner=$(corner_of "$crossing") && settings=$(settings_of "$crossing") || {
+    echo "crossed-corners: no crossing named $crossing" >&2
+    return 1
+  }
+  for setting in $settings; do at+=(--at "$setting"); done
+  local out=$work/$bench.$crossing record=$records/$bench.$crossing.txt
+  rm -rf "$out" "$out.signoff.log" "$out.record.log"
+  mkdir -p "$work" "$records"
+
+  echo "crossed-corners: $bench at $crossing"
+  signoff sim signoff/dhotrio.toml "$bench" --corner "$corner" "${at[@]}" --out "$out" > "$out.signoff.log" 2>&1
+  status=$?
+
+  # A run that failed is reported by signoff as "BENCH CORNER ...: reason; see LOG".
+  # A row missed at the crossing is no failure of the run, and its line is kept.
+  if ! grep -q -E "^$bench [^:]*: .*; see [^ ]+$" "$out.signoff.log" &&
+     "$python" benches/record.py "$bench" "$corner" "$out" $settings > "$record.new" 2> "$out.record.log"; then
+    grep "^row " "$out.signoff.log" | sed 's/^/# signoff: /' >> "$record.new"
+    mv "$record.new" "$record"
+    return 0
+  fi
+
+  # failure: the header, then the tails of signoff's report and the bench's log
+  rm -f "$record.new"
+  local log
+  log=$(find "$out/spec/$bench" -maxdepth 2 \( -name command.log -o -name run.log \) 2>/dev/null | head -n 1)
+  {
+    echo "# $bench at $corner with $settings, schematic, FAILED (signoff exit $status), printed by: signoff sim signoff/dhotrio.toml $bench --corner $corner ${at[*]}"
+    echo "# signoff:"
+    tail -n 10 "$out.signoff.log" | sed 's/^/#   /'
+    cat "$out.record.log" 2>/dev/null | sed 's/^/#   /'
+    if [ -n "$log" ]; then
+      echo "# last lines of ${log#"$out"/}:"
+      tail -n 30 "$log" | sed 's/^/#   /'
+    else
+      echo "# the bench left no log"
+    fi
+  } > "$record"
+  echo "crossed-corners: $bench at $crossing FAILED, see $record"
+  return 1
+}
+
+if [ "${1:-}" = "--one" ]; then
+  run_one "$2" "$3"
+  exit
+fi
+
+if [ "$jobs" -gt 4 ]; then
+  echo "crossed-corners: JOBS=$jobs, using 4" >&2
+  jobs=4
+fi
+for crossing in "${crossings[@]}"; do
+  for bench in "${benches[@]}"; do
+    echo "$bench $crossing"
+  done
+done | xargs -n 2 -P "$jobs" bash "$0" --one
+
+failed=()
+for crossing in "${crossings[@]}"; do
+  for bench in "${benches[@]}"; do
+    head -n 1 "$records/$bench.$crossing.txt" 2>/dev/null | grep -q "^# .*, FAILED" && failed+=("$bench.$crossing")
+    [ -f "$records/$bench.$crossing.txt" ] || failed+=("$bench.$crossing (no record)")
+  done
+done
+if [ ${#failed[@]} -gt 0 ]; then
+  echo "crossed-corners: FAIL: ${failed[*]}"
+  exit 1
+fi
+echo "crossed-corners: all $(( ${#benches[@]} * ${#crossings[@]} )) runs recorded under $records"
