@@ -55,7 +55,7 @@ run_one() {
 
   # failure: the header, then the tails of signoff's report and the bench's log
   rm -f "$record.new"
-  local log
+  local log inner
   log=$(find "$out/spec/$bench" -maxdepth 2 \( -name command.log -o -name run.log \) 2>/dev/null | head -n 1)
   {
     echo "# $bench at $corner with $settings, schematic, FAILED (signoff exit $status), printed by: signoff sim signoff/dhotrio.toml $bench --corner $corner ${at[*]}"
@@ -65,6 +65,12 @@ run_one() {
     if [ -n "$log" ]; then
       echo "# last lines of ${log#"$out"/}:"
       tail -n 30 "$log" | sed 's/^/#   /'
+      # a command bench names the ngspice log that stopped it, most often the newest
+      inner=$(ls -t "$(dirname "$log")"/*.log 2>/dev/null | grep -v -e '/command\.log$' -e '/run\.log$' | head -n 1)
+      if [ -n "$inner" ]; then
+        echo "# last lines of ${inner#"$out"/}:"
+        tail -n 15 "$inner" | sed 's/^/#   /'
+      fi
     else
       echo "# the bench left no log"
     fi
