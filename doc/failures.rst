@@ -43,6 +43,13 @@ Peaking low at ss_hot
    16-fin reference and a 48-fin input pair brought eq1 from 9.6 to 10.8 dB
    there, still short of 12 dB. This stays open.
 
+Peaking low at ff, 100 C and 0.665 V
+   The crossed-corner run of comp_ac gave 9.8 to 10.9 dB over eq, with the
+   zero at 3.66 GHz at eq 0, and comp_dc left the input pair 45 mV above
+   Vdsat (`runs/crossed/comp_ac.ff_hot_low_supply.txt`). It looks like the
+   ss_hot case above with less supply headroom, but the cause has not been
+   traced. Open, and to be rerun on the redesigned comparator.
+
 Bias (bias_gen)
 ---------------
 
@@ -110,6 +117,18 @@ Short rclk gaps left the delay line charged
 Varactor loads slowed the simulation
    MOS loads with drain tied to source gave singular-matrix warnings and
    doubled the run time, so the unit loads are ideal capacitors with cscale.
+
+Clock path did not start at ss_cold with R and C at -15%
+   In the crossed-corner run the clock_path bench's code sweep stopped at its
+   initial time point ("timestep too small", trouble with node cdr_en), and a
+   second run gave the same (`runs/crossed/clock_path.ss_cold_low_rc.txt`).
+   The cause has not been traced. Open, and to be rerun on the redesigned
+   clock path.
+
+Smallest delay step under 2.5 ps at ff
+   At ff with 100 C and 0.665 V the delay table's smallest step was 2.10 ps
+   against a planned 2.5 ps at ff (`runs/crossed/delay.ff_hot_low_supply.txt`),
+   and it is 2.33 ps at ff_cold itself (`runs/delay.ff_cold.txt`). Open.
 
 Sampler and demultiplexer
 -------------------------

@@ -69,6 +69,16 @@ The block benches at tt, `make benches` and `make hold-code-steps` (each
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
 
+The start-up bench at three corners, `signoff sim signoff/dhotrio.toml startup
+--corner C` (`runs/startup.C.txt`), against the bias_startup row (at most 5 ns
+at ss_hot and ss_cold):
+
+| Corner | valid_ns (worse of two states) | bias_gm_settle_ns | CPU (s) |
+|---|---|---|---|
+| tt | 0.868 | 3.030 | 14.7 |
+| ss_hot | 1.304 | 3.965 | 14.6 |
+| ss_cold | 0.554 | 3.155 | 15.4 |
+
 The eye of the tt lane run, drawn by `make eye-plot` from that run's
 waveforms:
 
@@ -109,6 +119,79 @@ first state follow before the preamble. Its largest time step is 1.5 ps: at
 The step moves the figures a little: at tt the eye was 0.402 UI with 2 ps
 steps and is 0.398 UI with 1.5 ps steps, over the same 127 symbols.
 
+## The startup bench
+
+`benches/startup.py` starts the bias from its dead state and times how long
+the comparators take to give valid outputs. The deck holds bias_gen and three
+comp_pair instances wired as in `rx_afe`, each comparator loaded by an
+edge_oneshot input gate and a sampler's input pair, with hold_delay's ramp
+mirror on bias_n. The 20 uA bench current flows from the start and the pads
+sit at one legal state through 50 Ohm. The operating point is taken with
+bias_en low, so the run begins with bias_gm held at vdd, and the bench fails if
+it does not. bias_en then rises with a 20 ps edge through 1 kOhm.
+
+valid_ns runs from bias_en crossing vdd/2 to the last time any comparator's
+`edge`, `out` or `outb` enters, and then stays within 10% of vdd of, the rail
+that its input sign calls for. bias_gm_settle_ns runs to the time bias_gm stays
+within 5 mV of its final value. Each must then hold for at least 2 ns before
+the run ends 8 ns after the enable, or the bench exits non-zero. Two states
+are run (A-B at +200 mV and at -200 mV), so every output reaches both rails,
+and the worse of the two is printed. The bench probes only the ports of
+bias_gen and comp_pair, so it does not depend on their inner sizes.
+
+## Crossed corners
+
+The four sign-off corners move process, supply, temperature and the R and C
+spread together. `make crossed-corners` runs each block's shortest bench at
+three crossings that the specification's ranges also allow, keeping the
+corner's process as named and moving the rest with `--at`:
+
+| Crossing | Command line (BENCH is each bench in turn) |
+|---|---|
+| ff_hot_low_supply | `signoff sim signoff/dhotrio.toml BENCH --corner ff_cold --at temp=100 --at vdd=0.665` |
+| ss_cold_low_rc | `signoff sim signoff/dhotrio.toml BENCH --corner ss_cold --at rscale=0.85 --at cscale=0.85` |
+| ff_cold_high_rc | `signoff sim signoff/dhotrio.toml BENCH --corner ff_cold --at rscale=1.15 --at cscale=1.15` |
+
+The benches are term, comp_dc and comp_ac, startup, delay, clock_path and
+sampler_demux. They run side by side, `JOBS` at a time (4 at most), and each
+run is recorded as `runs/crossed/BENCH.CROSSING.txt` with the crossing in its
+header line. A run that fails is recorded too, with the tails of signoff's
+report and of the bench's logs, and the target goes on and exits non-zero at
+the end with the failures listed. `CROSSED_BENCHES` and `CROSSINGS` pick a
+subset.
+
+The schematic results of the one run so far (`make crossed-corners JOBS=2`,
+23 minutes on 2 cores). The comparator and the clock path were being redesigned
+at the time, so their lines will be run again.
+
+| Bench | ff_hot_low_supply | ss_cold_low_rc | ff_cold_high_rc |
+|---|---|---|---|
+| term | legs 42.6 to 44.3 Ohm, pad leakage 350 nA | refused by signoff | refused by signoff |
+| comp_dc | no wrong output, smallest Vds - Vdsat 45 mV (input pair) | refused by signoff | refused by signoff |
+| comp_ac | peaking **9.8 to 10.9 dB** (under 12 to 13), zero 3.66 to 2.17 GHz | refused by signoff | refused by signoff |
+| startup | valid_ns 1.086, bias_gm settled 3.064 ns | 0.550, 3.017 ns | 0.564, 2.354 ns |
+| delay | range 158.8 ps, steps **2.10** to 3.48 ps (budget 2.5 at ff), monotonic | 168.9 ps, steps 2.11 to 3.22 ps, monotonic | 202.6 ps, steps 2.80 to 3.77 ps, monotonic |
+| clock_path | code-0 edge 51.0 ps, 77.8 ps caught, 76.8 ps masked | **failed**: no initial time point, "timestep too small" at cdr_en | code-0 edge 46.5 ps, 82.6 ps caught, 81.6 ps masked |
+| sampler_demux | 0 wrong symbols of 180, setup -4.8 ps, hold 6.3 ps | refused by signoff | refused by signoff |
+
+signoff refuses `--at rscale` and `--at cscale` for a deck bench whose own
+text never writes `{rscale}` or `{cscale}`, even though its cells do ("the deck
+of bench term never uses {cscale}"). The command benches are not refused. So
+the R and C crossings of term, comp_dc, comp_ac and sampler_demux have not run,
+and each stands as a failed record.
+
+## CPU time
+
+Every bench prints `cpu_s` and `wall_s`. The command benches take them from
+`model/cost.py`, which counts the ngspice runs they start. A deck bench ends
+its control section with a `shell` line that reads ngspice's own entry under
+/proc, because ngspice's `rusage` reports only wall time in this build. The
+figure is the simulator's alone. For sampler_demux at tt it printed 239.4 s,
+against 241.6 s for the whole `signoff sim` call. After a sign-off run,
+`.ci/bench_times.py` prints each bench's CPU and wall minutes at each corner
+and their CPU sum, and fails CI for any bench that printed no figure. comp_ramp
+and clock_path print none yet, which is harmless only while no row reads them.
+
 ## Tools
 
 The project needs ngspice 45, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3
@@ -131,7 +214,8 @@ Both create `.venv` with the Python packages first. `make lane CORNER=ss_hot`
 runs another corner; `make benches` records the block benches at one corner
 under `runs/`; `make hold-code-steps` runs the hold-code stepping check; `make
 eye-plot` draws the eye of the last `make lane` at that corner; `make
-signoff` runs the whole sign-off, as CI does (`.ci/run`).
+crossed-corners` runs the crossed-corner study; `make signoff` runs the whole
+sign-off, as CI does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-20, two runs) took
 2098 s and 2197 s in all and ended SIGNOFF OPEN with the rows of
