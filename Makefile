@@ -32,7 +32,7 @@ signoff: venv
 	$(SIGNOFF) run signoff/dhotrio.toml
 
 # design benches, recorded under runs/
-BENCHES := comp_dc comp_ac comp_ramp delay clock_path sampler_demux term
+BENCHES := comp_dc comp_ac comp_ramp delay clock_path sampler_demux term startup
 benches: venv
 	mkdir -p $(RUNS)
 	for bench in $(BENCHES); do \
