@@ -6,7 +6,7 @@ SIGNOFF := env PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps clean
+.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners clean
 
 all: test
 
@@ -46,7 +46,7 @@ signoff: venv
 	$(SIGNOFF) run signoff/dhotrio.toml
 
 # design benches, recorded under runs/
-BENCHES := comp_dc comp_ac comp_ramp delay clock_path sampler_demux term
+BENCHES := comp_dc comp_ac comp_ramp delay clock_path sampler_demux term startup
 benches: venv
 	mkdir -p $(RUNS)
 	for bench in $(BENCHES); do \
@@ -59,6 +59,11 @@ hold-code-steps: venv
 	mkdir -p $(RUNS)
 	$(SIGNOFF) sim signoff/dhotrio.toml hold_code_steps --corner $(CORNER) --out build/runs/hold_code_steps
 	$(VENV)/bin/python benches/record.py hold_code_steps $(CORNER) build/runs/hold_code_steps > $(RUNS)/hold_code_steps.$(CORNER).txt
+
+# each block's shortest bench at three crossed corners, side by side, recorded under runs/crossed/
+JOBS ?= 4
+crossed-corners: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python bash benches/crossed_corners.sh
 
 channel-plot: venv
 	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png
