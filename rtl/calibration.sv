@@ -1,0 +1,212 @@
+// Calibration loop. A sweep steps the sweep register over all 64 hold codes
+// for each of the four eq settings; at each setting the word path is cleared
+// and cdr_en dropped (live low for one cycle), the loop waits to settle, then
+// the PRBS7 checker counts errors over a fixed number of words, and a refclk
+// time-out fails a setting whose words stop. The longest error-free run over
+// all settings (ties to the lower eq, then the lower code) gives the candidate,
+// the centre of the run rounded down, which is checked once more from the sweep
+// register. Only a clean check writes the trained register and its flag.
+module calibration (
+    input  logic        refclk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic [15:0] settle_wait,
+    input  logic [15:0] word_timeout,
+    input  logic        check_done,
+    input  logic [15:0] check_errors,
+    output logic        busy,
+    output logic        live,
+    output logic        check_start,
+    output logic [5:0]  sweep_code,
+    output logic [1:0]  sweep_eq,
+    output logic        passed,
+    output logic        failed,
+    output logic        trained,
+    output logic [5:0]  trained_code,
+    output logic [1:0]  trained_eq,
+    output logic        window_found,
+    output logic [5:0]  window_first,
+    output logic [5:0]  window_last,
+    output logic [1:0]  window_eq,
+    output logic        any_timeout,
+    output logic        result_valid,
+    output logic        result_final,
+    output logic [15:0] result_errors,
+    output logic        result_timeout
+);
+
+  typedef enum logic [2:0] {IDLE, STEP, SETTLE, CHECK, RECORD, CHOOSE} cal_state_t;
+
+  cal_state_t  state;
+  logic [15:0] timer;
+  logic [5:0]  target_code;
+  logic [1:0]  target_eq;
+  logic        final_check;
+  logic [5:0]  run_first;
+  logic [6:0]  run_length;
+  logic [5:0]  best_first;
+  logic [6:0]  best_length;
+  logic [1:0]  best_eq;
+
+  logic        clean;
+  logic [6:0]  grown;
+  logic [5:0]  grown_first;
+  logic [5:0]  best_last;
+  logic [5:0]  centre;
+
+  assign busy        = state != IDLE;
+  assign live        = state != STEP;
+  assign check_start = state == CHECK;
+
+  assign clean       = !result_timeout && result_errors == 16'd0;
+  assign grown       = run_length + 7'd1;
+  assign grown_first = run_length == 7'd0 ? sweep_code : run_first;
+  assign best_last   = 6'(7'(best_first) + best_length - 7'd1);
+  assign centre      = 6'((7'(best_first) + 7'(best_last)) >> 1);
+
+  always_ff @(posedge refclk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= IDLE;
+      timer          <= 16'd0;
+      target_code    <= 6'd0;
+      target_eq      <= 2'd0;
+      final_check    <= 1'b0;
+      sweep_code     <= 6'd0;
+      sweep_eq       <= 2'd0;
+      run_first      <= 6'd0;
+      run_length     <= 7'd0;
+      best_first     <= 6'd0;
+      best_length    <= 7'd0;
+      best_eq        <= 2'd0;
+      passed         <= 1'b0;
+      failed         <= 1'b0;
+      trained        <= 1'b0;
+      trained_code   <= 6'd0;
+      trained_eq     <= 2'd0;
+      window_found   <= 1'b0;
+      window_first   <= 6'd0;
+      window_last    <= 6'd0;
+      window_eq      <= 2'd0;
+      any_timeout    <= 1'b0;
+      result_valid   <= 1'b0;
+      result_final   <= 1'b0;
+      result_errors  <= 16'd0;
+      result_timeout <= 1'b0;
+    end else begin
+      passed       <= 1'b0;
+      failed       <= 1'b0;
+      result_valid <= 1'b0;
+
+      if (abort) begin
+        state <= IDLE;
+      end else begin
+        case (state)
+          IDLE:
+            if (start) begin
+              state        <= STEP;
+              target_code  <= 6'd0;
+              target_eq    <= 2'd0;
+              final_check  <= 1'b0;
+              run_length   <= 7'd0;
+              best_length  <= 7'd0;
+              window_found <= 1'b0;
+              any_timeout  <= 1'b0;
+            end
+
+          // The code changes one cycle after cdr_en falls and one before it rises.
+          STEP: begin
+            state      <= SETTLE;
+            sweep_code <= target_code;
+            sweep_eq   <= target_eq;
+            timer      <= 16'd0;
+          end
+
+          SETTLE: begin
+            timer <= timer + 16'd1;
+            if (timer >= settle_wait + 16'd2) begin
+              state <= CHECK;
+              timer <= 16'd0;
+            end
+          end
+
+          CHECK: begin
+            timer <= timer + 16'd1;
+            if (check_done) begin
+              state          <= RECORD;
+              result_valid   <= 1'b1;
+              result_final   <= final_check;
+              result_errors  <= check_errors;
+              result_timeout <= 1'b0;
+            end else if (timer >= word_timeout) begin
+              state          <= RECORD;
+              result_valid   <= 1'b1;
+              result_final   <= final_check;
+              result_errors  <= 16'd0;
+              result_timeout <= 1'b1;
+            end
+          end
+
+          RECORD: begin
+            if (result_timeout) any_timeout <= 1'b1;
+
+            if (final_check) begin
+              state <= IDLE;
+              if (clean) begin
+                passed       <= 1'b1;
+                trained      <= 1'b1;
+                trained_code <= sweep_code;
+                trained_eq   <= sweep_eq;
+              end else begin
+                failed <= 1'b1;
+              end
+            end else begin
+              // runs of error-free codes, the first longest kept
+              if (clean) begin
+                run_first  <= grown_first;
+                run_length <= grown;
+                if (grown > best_length) begin
+                  best_first  <= grown_first;
+                  best_length <= grown;
+                  best_eq     <= sweep_eq;
+                end
+              end else begin
+                run_length <= 7'd0;
+              end
+
+              state <= STEP;
+              if (sweep_code != 6'd63) begin
+                target_code <= sweep_code + 6'd1;
+              end else if (sweep_eq != 2'd3) begin
+                target_code <= 6'd0;
+                target_eq   <= sweep_eq + 2'd1;
+                run_length  <= 7'd0;
+              end else begin
+                state <= CHOOSE;
+              end
+            end
+          end
+
+          CHOOSE: begin
+            window_first <= best_first;
+            window_last  <= best_last;
+            window_eq    <= best_eq;
+            if (best_length == 7'd0) begin
+              state  <= IDLE;
+              failed <= 1'b1;
+            end else begin
+              state        <= STEP;
+              window_found <= 1'b1;
+              target_code  <= centre;
+              target_eq    <= best_eq;
+              final_check  <= 1'b1;
+            end
+          end
+
+          default:
+            state <= IDLE;
+        endcase
+      end
+    end
+
+endmodule

@@ -1,0 +1,108 @@
+// Power-state sequencer on refclk. From off it raises bias_en, waits the bias
+// wait, raises term_en if addressed, then either reuses the trained setting
+// (trained flag set) or runs the calibration. Dropping run returns to off from
+// any state and abandons a sweep. The word path's clear is released one refclk
+// cycle before cdr_en rises, while the one-shot is still held precharged, so no
+// recovered clock edge can come near the release.
+module sequencer (
+    input  logic        refclk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic        addressed,
+    input  logic        retrain,
+    input  logic [15:0] bias_wait,
+    input  logic [15:0] sync_timeout,
+    input  logic        sync_seen,
+    input  logic        cal_busy,
+    input  logic        cal_live,
+    input  logic        cal_passed,
+    input  logic        cal_failed,
+    input  logic        trained,
+    input  logic [5:0]  sweep_code,
+    input  logic [1:0]  sweep_eq,
+    input  logic [5:0]  trained_code,
+    input  logic [1:0]  trained_eq,
+    output logic        cal_start,
+    output logic        cal_abort,
+    output logic        bias_en,
+    output logic        term_en,
+    output logic        cdr_en,
+    output logic        word_clear_n,
+    output logic [5:0]  hold_code,
+    output logic [1:0]  eq,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic        sync_missing,
+    output logic [2:0]  power_state
+);
+
+  typedef enum logic [2:0] {OFF = 3'd0, BIAS = 3'd1, TRAIN = 3'd2, ACTIVE = 3'd3, FAILED = 3'd4} power_state_t;
+
+  power_state_t state, next;
+  logic [15:0]  timer;
+  logic         live, live_before;
+
+  assign power_state = state;
+  assign cal_abort   = !run;
+  assign live        = state == ACTIVE || (state == TRAIN && cal_busy && cal_live);
+
+  always_comb begin
+    next = state;
+    case (state)
+      OFF:     if (run) next = BIAS;
+      BIAS:    if (timer + 16'd1 >= bias_wait) begin
+                 if (trained) next = ACTIVE;
+                 else         next = TRAIN;
+               end
+      TRAIN:   if (cal_passed) next = ACTIVE;
+               else if (cal_failed) next = FAILED;
+      ACTIVE:  if (retrain) next = TRAIN;
+      FAILED:  if (retrain) next = TRAIN;
+      default: next = OFF;
+    endcase
+    if (!run) next = OFF;
+  end
+
+  always_ff @(posedge refclk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= OFF;
+      timer        <= 16'd0;
+      cal_start    <= 1'b0;
+      bias_en      <= 1'b0;
+      term_en      <= 1'b0;
+      word_clear_n <= 1'b0;
+      live_before  <= 1'b0;
+      cdr_en       <= 1'b0;
+      hold_code    <= 6'd0;
+      eq           <= 2'd0;
+      lock         <= 1'b0;
+      cal_fail     <= 1'b0;
+      sync_missing <= 1'b0;
+    end else begin
+      state     <= next;
+      timer     <= next != state ? 16'd0 : timer + 16'd1;
+      cal_start <= next == TRAIN && state != TRAIN;
+
+      bias_en <= next != OFF;
+      term_en <= addressed && next != OFF && next != BIAS;
+      lock    <= next == ACTIVE && live && live_before;
+
+      // clear released here, cdr_en one cycle later; both fall together
+      word_clear_n <= live;
+      live_before  <= live;
+      cdr_en       <= live && live_before;
+
+      // The sweep register drives the analog only while a sweep runs, so an
+      // abandoned or failed sweep and every wake restore code and eq together.
+      hold_code <= cal_busy ? sweep_code : trained_code;
+      eq        <= cal_busy ? sweep_eq : trained_eq;
+
+      if (next == TRAIN && state != TRAIN) cal_fail <= 1'b0;
+      else if (next == ACTIVE)             cal_fail <= 1'b0;
+      else if (state == TRAIN && cal_failed) cal_fail <= 1'b1;
+
+      if (next == ACTIVE && state != ACTIVE) sync_missing <= 1'b0;
+      else if (state == ACTIVE && !sync_seen && timer >= sync_timeout) sync_missing <= 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,724 @@
+// Self-checking bench of the receiver logic around the front-end model
+`timescale 1ps / 1ps
+
+module logic_tb;
+
+  `include "bench_layout.svh"
+
+  localparam int REFCLK_PS = 10000;
+
+  // register map
+  localparam logic [3:0] CONTROL = 4'h0, BIAS_WAIT = 4'h1, SETTLE_WAIT = 4'h2,
+                         WORDS_PER_CODE = 4'h3, WORD_TIMEOUT = 4'h4, SYNC_TIMEOUT = 4'h5,
+                         STATUS = 4'h6, TRAINED = 4'h7, WINDOW = 4'h8, WINDOW_EQ = 4'h9;
+  localparam logic [15:0] RUN = 16'h1, ADDRESSED = 16'h2, RETRAIN = 16'h4;
+
+  logic        refclk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [3:0]  reg_addr = 4'h0;
+  logic [15:0] reg_wdata = 16'h0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic        sym_clk;
+  logic [11:0] sym;
+  logic        bias_en, term_en, cdr_en;
+  logic [5:0]  hold_code;
+  logic [1:0]  eq;
+  logic        word_clk;
+  logic [31:0] word;
+  logic        word_valid, lock, cal_fail;
+
+  logic [1:0]  mode = 2'd0;
+  logic [3:0]  table_select = 4'd0;
+  logic        burst_go = 1'b0;
+  logic [31:0] burst_first = 32'd0;
+  logic [31:0] burst_count = 32'd0;
+  logic        phase_go = 1'b0;
+  logic [1:0]  demux_phase = 2'd0;
+  logic        burst_busy;
+
+  always #(REFCLK_PS / 2) refclk = ~refclk;
+
+  rx_logic dut (.*);
+
+  frontend_model #(.STATE_DEPTH(STATE_TOTAL)) model (
+      .cdr_en, .hold_code, .eq, .mode, .table_select, .burst_go, .burst_first,
+      .burst_count, .phase_go, .demux_phase, .burst_busy, .sym_clk, .sym
+  );
+
+  // stimulus and answers
+  logic [31:0] bursts   [BURST_TOTAL * 4];
+  logic [31:0] words    [WORD_TOTAL];
+  logic [31:0] expected [16 * 5];
+  logic [1:0]  settings [16 * 256];
+
+  initial begin
+    $readmemh("bursts.mem", bursts);
+    $readmemh("words.mem", words);
+    $readmemh("expected.mem", expected);
+    $readmemh("tables.mem", settings);
+  end
+
+  // bookkeeping
+  string case_name = "none";
+  bit    receiver_ready = 1'b0;
+  int    checks = 0;
+  int    failures = 0;
+  int    cases = 0;
+  int    reset_unknown = 0;
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    cases++;
+    $display("case %s at %0d ns", name, $time / 1000);
+  endtask
+
+  task automatic check(input string what, input bit ok, input string detail = "");
+    checks++;
+    if (!ok) failures++;
+    $display("check %s.%s %s %s", case_name, what, ok ? "pass" : "fail", detail);
+  endtask
+
+  // outputs the reset test looks at, 63 bits
+  function automatic int unknown_bits();
+    logic [62:0] outputs;
+    outputs = {reg_rdata, bias_en, term_en, cdr_en, hold_code, eq, word_clk, word,
+               word_valid, lock, cal_fail};
+    unknown_bits = 0;
+    for (int k = 0; k < 63; k++)
+      if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown_bits++;
+  endfunction
+
+  // words out
+  logic [31:0] captured [4096];
+  int          captured_count = 0;
+  int          valid_count = 0;
+
+  always @(posedge word_clk)
+    if (word_valid === 1'b1) begin
+      if (captured_count < 4096) captured[captured_count] = word;
+      captured_count++;
+      valid_count++;
+    end
+
+  // per-setting results of the sweep, read from the calibration
+  int results_errors  [256];
+  bit results_timeout [256];
+  bit results_seen    [256];
+  int results_count = 0;
+  int final_checks = 0;
+  int result_index;
+
+  always @(posedge refclk)
+    if (dut.calibration.result_valid === 1'b1) begin
+      if (dut.calibration.result_final) begin
+        final_checks++;
+      end else begin
+        result_index = int'(dut.calibration.sweep_eq) * 64 + int'(dut.calibration.sweep_code);
+        results_errors[result_index]  = int'(dut.calibration.result_errors);
+        results_timeout[result_index] = dut.calibration.result_timeout;
+        results_seen[result_index]    = 1'b1;
+        results_count++;
+      end
+    end
+
+  task automatic clear_results();
+    for (int k = 0; k < 256; k++) begin
+      results_errors[k] = 0;
+      results_timeout[k] = 1'b0;
+      results_seen[k] = 1'b0;
+    end
+    results_count = 0;
+    final_checks = 0;
+  endtask
+
+  // register port
+  task automatic write_reg(input logic [3:0] address, input logic [15:0] data);
+    @(negedge refclk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge refclk);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [15:0] data);
+    @(negedge refclk);
+    reg_addr = address;
+    @(negedge refclk);
+    @(negedge refclk);
+    data = reg_rdata;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge refclk);
+  endtask
+
+  // quick settings for the bench; the corner cases keep the reset defaults
+  task automatic configure_fast();
+    write_reg(SETTLE_WAIT, 16'd0);
+    write_reg(WORDS_PER_CODE, 16'd4);
+    write_reg(WORD_TIMEOUT, 16'd16);
+    write_reg(SYNC_TIMEOUT, 16'd100);
+  endtask
+
+  task automatic reset_dut(input bit fast = 1'b1);
+    receiver_ready = 1'b0;
+    mode = 2'd0;
+    @(negedge refclk);
+    rst_n = 1'b0;
+    #1000;
+    reset_unknown += unknown_bits();
+    check("reset_known", unknown_bits() == 0, $sformatf("unknown=%0d", unknown_bits()));
+    cycles(3);
+    @(negedge refclk);
+    rst_n = 1'b1;
+    if (fast) configure_fast();
+  endtask
+
+  task automatic select_table(input int index);
+    table_select = 4'(index);
+  endtask
+
+  // sweep, check and final state
+  task automatic train(input int index, output bit finished);
+    int waited;
+    clear_results();
+    select_table(index);
+    mode = 2'd1;
+    write_reg(CONTROL, RUN | ADDRESSED);
+    waited = 0;
+    cycles(4);
+    while (!(lock === 1'b1 || cal_fail === 1'b1) && waited < 40000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    finished = lock === 1'b1 || cal_fail === 1'b1;
+  endtask
+
+  task automatic retrain(input int index, output bit finished);
+    int waited;
+    clear_results();
+    select_table(index);
+    mode = 2'd1;
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    waited = 0;
+    cycles(4);
+    while (!(lock === 1'b1 || cal_fail === 1'b1) && waited < 40000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    finished = lock === 1'b1 || cal_fail === 1'b1;
+  endtask
+
+  function automatic int expected_of(input int index, input int field);
+    expected_of = int'(expected[index * 5 + field]);
+  endfunction
+
+  // every setting as the table says: clean, errored or timed out
+  task automatic check_sweep(input int index);
+    int wrong, timeouts, stalls, entry;
+    wrong = 0;
+    timeouts = 0;
+    stalls = 0;
+    for (int k = 0; k < 256; k++) begin
+      entry = int'(settings[index * 256 + k]);
+      if (!results_seen[k]) wrong++;
+      else if (entry == 2) begin
+        stalls++;
+        if (!results_timeout[k]) wrong++;
+      end else if (results_timeout[k]) wrong++;
+      else if ((entry == 1) != (results_errors[k] != 0)) wrong++;
+      if (results_timeout[k]) timeouts++;
+    end
+    check("sweep_matches_table", wrong == 0 && results_count == 256,
+          $sformatf("wrong=%0d settings=%0d", wrong, results_count));
+    check("stalls_timed_out", timeouts == stalls, $sformatf("timeouts=%0d stalls=%0d", timeouts, stalls));
+  endtask
+
+  task automatic check_trained(input int index);
+    logic [15:0] trained, window, window_eq;
+    read_reg(TRAINED, trained);
+    read_reg(WINDOW, window);
+    read_reg(WINDOW_EQ, window_eq);
+    check("lock", lock === 1'b1 && cal_fail === 1'b0);
+    check("trained_register",
+          trained == {1'b1, 5'd0, 2'(expected_of(index, 3)), 2'd0, 6'(expected_of(index, 4))},
+          $sformatf("read=%04h code=%0d eq=%0d", trained, expected_of(index, 4), expected_of(index, 3)));
+    check("window_edges",
+          window == {2'd0, 6'(expected_of(index, 2)), 2'd0, 6'(expected_of(index, 1))}
+          && window_eq == {1'b1, 13'd0, 2'(expected_of(index, 3))},
+          $sformatf("read=%04h %04h", window, window_eq));
+    check("outputs_follow", hold_code == 6'(expected_of(index, 4)) && eq == 2'(expected_of(index, 3)),
+          $sformatf("hold_code=%0d eq=%0d", hold_code, eq));
+  endtask
+
+  task automatic expect_outputs(input string what, input int code_value, input int eq_value);
+    check(what, hold_code == 6'(code_value) && eq == 2'(eq_value),
+          $sformatf("hold_code=%0d eq=%0d expected %0d %0d", hold_code, eq, code_value, eq_value));
+  endtask
+
+  task automatic wait_sweep_at(input int code_value, input int eq_value, output bit found);
+    int waited;
+    waited = 0;
+    while (!(dut.cal_busy === 1'b1 && cdr_en === 1'b1 && hold_code == 6'(code_value)
+             && eq == 2'(eq_value)) && waited < 40000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    found = waited < 40000;
+  endtask
+
+  task automatic go_idle();
+    write_reg(CONTROL, ADDRESSED);
+    cycles(3);
+  endtask
+
+  task automatic wake();
+    write_reg(CONTROL, RUN | ADDRESSED);
+  endtask
+
+  task automatic wait_lock(output bit locked);
+    int waited;
+    waited = 0;
+    while (lock !== 1'b1 && waited < 40000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    locked = lock === 1'b1;
+  endtask
+
+  task automatic wait_cdr();
+    int waited;
+    waited = 0;
+    while (cdr_en !== 1'b1 && waited < 1000) begin
+      @(posedge refclk);
+      waited++;
+    end
+  endtask
+
+  // one burst, and its words against the payload
+  task automatic send_burst(input int index, input string what, input bit compare = 1'b1);
+    int start, word_first, word_count, waited, wrong;
+    start      = captured_count;
+    word_first = int'(bursts[index * 4 + 2]);
+    word_count = int'(bursts[index * 4 + 3]);
+    mode = 2'd2;
+    burst_first = bursts[index * 4];
+    burst_count = bursts[index * 4 + 1];
+    burst_go = ~burst_go;
+    waited = 0;
+    while (burst_busy !== 1'b1 && waited < 100) begin
+      #(125);
+      waited++;
+    end
+    waited = 0;
+    while (burst_busy === 1'b1 && waited < 200000) begin
+      #(125);
+      waited++;
+    end
+    #(20000);
+    if (!compare) return;
+    wrong = 0;
+    if (captured_count - start != word_count) wrong = -1;
+    else
+      for (int k = 0; k < word_count; k++)
+        if (captured[start + k] !== words[word_first + k]) wrong++;
+    check(what, wrong == 0, $sformatf("words=%0d expected=%0d wrong=%0d",
+                                      captured_count - start, word_count, wrong));
+  endtask
+
+  task automatic set_demux_phase(input int phase);
+    demux_phase = 2'(phase);
+    phase_go = ~phase_go;
+    #(500);
+  endtask
+
+  // cases
+
+  task automatic case_reset_outputs();
+    logic [15:0] status, trained;
+    begin_case("reset_outputs");
+    #(3000);
+    reset_dut(1'b0);
+    read_reg(STATUS, status);
+    read_reg(TRAINED, trained);
+    check("idle_after_reset", status == 16'd0 && trained == 16'd0 && bias_en === 1'b0
+          && cdr_en === 1'b0 && term_en === 1'b0 && lock === 1'b0 && word_valid === 1'b0,
+          $sformatf("status=%04h trained=%04h", status, trained));
+  endtask
+
+  task automatic case_corner(input string name, input int index);
+    bit finished;
+    begin_case({"train_", name});
+    reset_dut();
+    train(index, finished);
+    check("finished", finished);
+    check_sweep(index);
+    check_trained(index);
+    check("one_final_check", final_checks == 1, $sformatf("final_checks=%0d", final_checks));
+  endtask
+
+  task automatic case_no_window();
+    bit finished;
+    logic [15:0] trained, status;
+    begin_case("no_window");
+    reset_dut();
+    valid_count = 0;
+    train(TABLE_NO_WINDOW, finished);
+    cycles(4);
+    read_reg(TRAINED, trained);
+    check("untrained_fails", finished && cal_fail === 1'b1 && lock === 1'b0 && trained == 16'd0,
+          $sformatf("trained=%04h", trained));
+    check("no_final_check", final_checks == 0);
+
+    // cal_fail, idle and wake: nothing stored, so it trains again
+    go_idle();
+    wake();
+    cycles(6);
+    read_reg(STATUS, status);
+    check("wake_trains_again", status[9] === 1'b1 && cal_fail === 1'b0, $sformatf("status=%04h", status));
+    go_idle();
+
+    // a good table, then one with no window
+    train(TABLE_HOME, finished);
+    check_trained(TABLE_HOME);
+    retrain(TABLE_NO_WINDOW, finished);
+    cycles(4);
+    read_reg(TRAINED, trained);
+    check("retrain_fails", finished && cal_fail === 1'b1 && lock === 1'b0);
+    check("trained_unchanged", trained == {1'b1, 5'd0, 2'(expected_of(TABLE_HOME, 3)), 2'd0,
+          6'(expected_of(TABLE_HOME, 4))}, $sformatf("trained=%04h", trained));
+    expect_outputs("outputs_restored", expected_of(TABLE_HOME, 4), expected_of(TABLE_HOME, 3));
+    check("cdr_off_after_fail", cdr_en === 1'b0);
+
+    // a burst now gives no word
+    send_burst(END_WORD_BURST, "", 1'b0);
+    check("no_word_valid", valid_count == 0, $sformatf("valid=%0d", valid_count));
+
+    // cal_fail, idle and wake with a stored setting: it is reused
+    go_idle();
+    wake();
+    begin
+      bit locked;
+      wait_lock(locked);
+      check("wake_reuses_stored", locked && cal_fail === 1'b0 && dut.cal_busy === 1'b0);
+    end
+    expect_outputs("stored_outputs", expected_of(TABLE_HOME, 4), expected_of(TABLE_HOME, 3));
+  endtask
+
+  task automatic idle_at(input string what, input int code_value, input int eq_value,
+                         input int restore_code, input int restore_eq, input bit trained_before);
+    bit found, locked;
+    logic [15:0] status;
+    wait_sweep_at(code_value, eq_value, found);
+    check({what, "_reached"}, found);
+    go_idle();
+    check({what, "_off"}, bias_en === 1'b0 && term_en === 1'b0 && cdr_en === 1'b0 && lock === 1'b0);
+    expect_outputs({what, "_restored"}, restore_code, restore_eq);
+    cycles(5);
+    wake();
+    cycles(8);
+    read_reg(STATUS, status);
+    if (trained_before) begin
+      wait_lock(locked);
+      check({what, "_wake_reuses"}, locked && dut.cal_busy === 1'b0, $sformatf("status=%04h", status));
+      expect_outputs({what, "_wake_outputs"}, restore_code, restore_eq);
+    end else begin
+      check({what, "_wake_retrains"}, status[9] === 1'b1, $sformatf("status=%04h", status));
+    end
+  endtask
+
+  task automatic case_idle_in_sweep();
+    bit finished, locked;
+    int code_tt, eq_tt;
+    begin_case("idle_in_sweep");
+    reset_dut();
+    code_tt = expected_of(TABLE_HOME, 4);
+    eq_tt = expected_of(TABLE_HOME, 3);
+
+    // untrained: idle at code 20, wake trains again and finishes
+    select_table(TABLE_HOME);
+    mode = 2'd1;
+    write_reg(CONTROL, RUN | ADDRESSED);
+    idle_at("untrained_code_20", 20, 0, 0, 0, 1'b0);
+    wait_lock(locked);
+    check_trained(TABLE_HOME);
+
+    // trained: idle during retraining at codes 0, 20 and 63
+    select_table(TABLE_RETRAIN);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    idle_at("code_0", 0, 0, code_tt, eq_tt, 1'b1);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    idle_at("code_20", 20, 2, code_tt, eq_tt, 1'b1);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    idle_at("code_63", 63, 3, code_tt, eq_tt, 1'b1);
+
+    // idle in the settling wait, lengthened so that the idle lands inside it
+    write_reg(SETTLE_WAIT, 16'd40);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    begin
+      bit found;
+      wait_sweep_at(5, 1, found);
+      cycles(5);
+      check("settle_reached", found && dut.calibration.state == 3'd2);
+    end
+    go_idle();
+    expect_outputs("settle_restored", code_tt, eq_tt);
+    wake();
+    wait_lock(locked);
+    check("settle_wake_reuses", locked && dut.cal_busy === 1'b0);
+    expect_outputs("settle_wake_outputs", code_tt, eq_tt);
+    write_reg(SETTLE_WAIT, 16'd0);
+  endtask
+
+  task automatic case_stall_timeout();
+    bit finished;
+    logic [15:0] status;
+    begin_case("stall_timeout");
+    reset_dut();
+    train(TABLE_STALL_INSIDE, finished);
+    check("finished", finished);
+    check_sweep(TABLE_STALL_INSIDE);
+    check("inside_stall_timed_out", results_timeout[2 * 64 + 20] && !results_timeout[2 * 64 + 19]
+          && !results_timeout[2 * 64 + 21]);
+    read_reg(STATUS, status);
+    check("word_timeout_status", status[8] === 1'b1, $sformatf("status=%04h", status));
+    check_trained(TABLE_STALL_INSIDE);
+  endtask
+
+  task automatic case_check_fails();
+    bit finished;
+    logic [15:0] trained, window;
+    begin_case("check_fails");
+    reset_dut();
+
+    // untrained: the chance pass is never written
+    train(TABLE_CHANCE, finished);
+    read_reg(TRAINED, trained);
+    read_reg(WINDOW, window);
+    check("sweep_saw_window", window == 16'h1e14, $sformatf("window=%04h", window));
+    check("untrained_fails", finished && cal_fail === 1'b1 && lock === 1'b0 && trained == 16'd0
+          && final_checks == 1, $sformatf("trained=%04h", trained));
+    expect_outputs("untrained_outputs", 0, 0);
+    go_idle();
+
+    // trained, then the chance table
+    train(TABLE_HOME, finished);
+    check_trained(TABLE_HOME);
+    retrain(TABLE_CHANCE, finished);
+    read_reg(TRAINED, trained);
+    check("retrain_fails", finished && cal_fail === 1'b1 && lock === 1'b0 && final_checks == 1);
+    check("trained_unchanged", trained == {1'b1, 5'd0, 2'(expected_of(TABLE_HOME, 3)), 2'd0,
+          6'(expected_of(TABLE_HOME, 4))}, $sformatf("trained=%04h", trained));
+    expect_outputs("outputs_restored", expected_of(TABLE_HOME, 4), expected_of(TABLE_HOME, 3));
+  endtask
+
+  task automatic case_abandon_restores_both();
+    bit found, finished;
+    int code_tt, eq_tt;
+    begin_case("abandon_restores_both");
+    reset_dut();
+    code_tt = expected_of(TABLE_HOME, 4);
+    eq_tt = expected_of(TABLE_HOME, 3);
+    train(TABLE_HOME, finished);
+    check_trained(TABLE_HOME);
+
+    // the sweep at another eq and code when idle comes
+    select_table(TABLE_RETRAIN);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_sweep_at(40, 3, found);
+    check("sweep_elsewhere", found && hold_code != 6'(code_tt) && eq != 2'(eq_tt));
+    go_idle();
+    expect_outputs("both_restored", code_tt, eq_tt);
+    wake();
+    begin
+      bit locked;
+      wait_lock(locked);
+      check("wake_reuses", locked);
+    end
+    expect_outputs("both_after_wake", code_tt, eq_tt);
+    receiver_ready = lock === 1'b1;
+    select_table(TABLE_HOME);
+  endtask
+
+  task automatic case_tie();
+    bit finished;
+    begin_case("tie_lower_eq");
+    reset_dut();
+    train(TABLE_TIE, finished);
+    check("finished", finished);
+    check_trained(TABLE_TIE);
+  endtask
+
+  // a trained, locked receiver ready for bursts, kept from case to case
+
+  task automatic trained_receiver();
+    bit finished;
+    select_table(TABLE_HOME);
+    if (receiver_ready && lock === 1'b1) return;
+    reset_dut();
+    train(TABLE_HOME, finished);
+    wait_cdr();
+    check("trained", finished && lock === 1'b1);
+    receiver_ready = 1'b1;
+  endtask
+
+  task automatic case_burst_offsets();
+    begin_case("burst_offsets");
+    trained_receiver();
+    for (int phase = 0; phase < 4; phase++) begin
+      go_idle();
+      set_demux_phase(phase);
+      wake();
+      wait_cdr();
+      for (int offset = 0; offset < 16; offset++)
+        send_burst(OFFSET_BURSTS + phase * 16 + offset, $sformatf("phase_%0d_offset_%0d", phase, offset));
+    end
+  endtask
+
+  task automatic case_wake_phases();
+    logic [15:0] status;
+    begin_case("wake_phases");
+    trained_receiver();
+    for (int extra = 0; extra < 16; extra++) begin
+      send_burst(WAKE_BURSTS + 2 * extra, $sformatf("before_idle_%0d", extra));
+      go_idle();
+      cycles(10);
+      wake();
+      wait_cdr();
+      send_burst(WAKE_BURSTS + 2 * extra + 1, $sformatf("after_wake_%0d", extra));
+    end
+    read_reg(STATUS, status);
+    check("no_sync_timeout", status[7] === 1'b0, $sformatf("status=%04h", status));
+  endtask
+
+  task automatic case_sync_missing();
+    logic [15:0] status;
+    begin_case("sync_missing");
+    trained_receiver();
+    go_idle();
+    wake();
+    wait_cdr();
+    valid_count = 0;
+    send_burst(NO_SYNC_BURST, "", 1'b0);
+    cycles(120);
+    read_reg(STATUS, status);
+    check("timeout_status", status[7] === 1'b1 && status[6] === 1'b0, $sformatf("status=%04h", status));
+    check("no_word_valid", valid_count == 0, $sformatf("valid=%0d", valid_count));
+    go_idle();
+    wake();
+    wait_cdr();
+    send_burst(END_WORD_BURST, "next_wake_delivers");
+    read_reg(STATUS, status);
+    check("timeout_cleared", status[7] === 1'b0 && status[6] === 1'b1, $sformatf("status=%04h", status));
+  endtask
+
+  task automatic case_end_word_payload();
+    begin_case("end_word_payload");
+    trained_receiver();
+    send_burst(END_WORD_BURST, "words_out_equal_words_in");
+    send_burst(END_WORD_BURST, "again_without_idle");
+  endtask
+
+  // rst_n in every power state and calibration step
+  task automatic reset_now(input string what);
+    logic [15:0] status, trained;
+    receiver_ready = 1'b0;
+    @(negedge refclk);
+    rst_n = 1'b0;
+    #1000;
+    reset_unknown += unknown_bits();
+    check({what, "_known"}, unknown_bits() == 0, $sformatf("unknown=%0d", unknown_bits()));
+    check({what, "_values"}, bias_en === 1'b0 && term_en === 1'b0 && cdr_en === 1'b0 && hold_code === 6'd0
+          && eq === 2'd0 && word_clk === 1'b0 && word_valid === 1'b0 && lock === 1'b0
+          && cal_fail === 1'b0 && word === 32'd0);
+    cycles(2);
+    @(negedge refclk);
+    rst_n = 1'b1;
+    mode = 2'd0;
+    read_reg(STATUS, status);
+    read_reg(TRAINED, trained);
+    check({what, "_registers"}, status == 16'd0 && trained == 16'd0,
+          $sformatf("status=%04h trained=%04h", status, trained));
+    configure_fast();
+  endtask
+
+  task automatic case_reset_every_state();
+    bit finished;
+    begin_case("reset_every_state");
+    reset_dut();
+    reset_now("off");
+
+    write_reg(BIAS_WAIT, 16'd50);
+    write_reg(CONTROL, RUN | ADDRESSED);
+    cycles(10);
+    check("bias_reached", dut.sequencer.state == 3'd1);
+    reset_now("bias");
+
+    for (int step = 1; step <= 5; step++) begin
+      int waited;
+      select_table(TABLE_HOME);
+      mode = 2'd1;
+      write_reg(CONTROL, RUN | ADDRESSED);
+      waited = 0;
+      while (!(dut.calibration.state == 3'(step) && (hold_code == 6'd3 || step == 5)) && waited < 20000) begin
+        @(posedge refclk);
+        waited++;
+      end
+      check($sformatf("calibration_step_%0d_reached", step), waited < 20000);
+      reset_now($sformatf("calibration_step_%0d", step));
+    end
+
+    train(TABLE_HOME, finished);
+    wait_cdr();
+    check("active_reached", lock === 1'b1);
+    fork
+      send_burst(LONG_BURST, "", 1'b0);
+      begin
+        int waited;
+        waited = 0;
+        while (word_valid !== 1'b1 && waited < 2000) begin
+          @(posedge refclk);
+          waited++;
+        end
+        check("mid_burst_reached", word_valid === 1'b1);
+        reset_now("active_mid_burst");
+      end
+    join
+
+    train(TABLE_NO_WINDOW, finished);
+    check("failed_reached", cal_fail === 1'b1 && dut.sequencer.state == 3'd4);
+    reset_now("failed");
+  endtask
+
+  string only = "";
+
+  function automatic bit wanted(input string name);
+    wanted = only == "" || only == name;
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("only=%s", only)) only = "";
+    case_reset_outputs();
+    if (wanted("tt")) case_corner("tt", TABLE_TT);
+    if (wanted("ss_hot")) case_corner("ss_hot", TABLE_SS_HOT);
+    if (wanted("ss_cold")) case_corner("ss_cold", TABLE_SS_COLD);
+    if (wanted("ff_cold")) case_corner("ff_cold", TABLE_FF_COLD);
+    if (wanted("tie")) case_tie();
+    if (wanted("no_window")) case_no_window();
+    if (wanted("idle_in_sweep")) case_idle_in_sweep();
+    if (wanted("stall_timeout")) case_stall_timeout();
+    if (wanted("check_fails")) case_check_fails();
+    if (wanted("abandon_restores_both")) case_abandon_restores_both();
+    if (wanted("burst_offsets")) case_burst_offsets();
+    if (wanted("wake_phases")) case_wake_phases();
+    if (wanted("sync_missing")) case_sync_missing();
+    if (wanted("end_word_payload")) case_end_word_payload();
+    if (wanted("reset_every_state")) case_reset_every_state();
+    $display("summary checks=%0d failures=%0d cases=%0d reset_unknown_outputs=%0d",
+             checks, failures, cases, reset_unknown);
+    $finish;
+  end
+
+endmodule
