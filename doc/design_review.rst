@@ -27,8 +27,9 @@ otherwise; the runs are named in the README's results table.
        code-63 delay plus 2 UI; cdr_en pulsed low at every code change and a
        refclk watchdog in the logic.
      - ``make hold-code-steps`` (codes 1, 4, 6, 10, 63, 1 behind the channel,
-       cdr_en high, dclk in every 4-UI window), tt recorded. The logic bench
-       case with a stopped word_clk is not built yet.
+       cdr_en high, dclk in every 4-UI window), tt recorded. The logic
+       bench's corner and stall_timeout cases stop sym_clk past a code and
+       check that the refclk time-out fails it (``doc/logic.rst``).
    * - R2
      - The code-0 sampling edge landed at 87 to 108 ps at ss, after the next
        symbol's first edge, and the rearm inequality was written wrongly.
@@ -84,21 +85,24 @@ otherwise; the runs are named in the README's results table.
      - Bursts end with an end word and 32 flush symbols, then the last state
        is held.
      - The lane sends the flush and compares exactly the 127 payload symbols.
-       The logic bench with bursts ending at every offset is not built yet.
+       The logic bench's burst_offsets case ends bursts at each of the 16
+       word offsets from each of the 4 demux phases.
    * - R8
      - Word-clock flops stop with word_valid and sync-found set, and a
        synchronised clear can't arrive on a stopped clock.
      - blocks the invariant
-     - Asynchronous clear through idle, released by a reset synchroniser on
-       word_clk; sync-found as an event of the current wake.
-     - Logic bench, not built yet.
+     - Asynchronous clear through idle and every cdr_en pulse, released on
+       refclk one cycle before cdr_en rises, because a release through a
+       synchroniser on word_clk would lose the sync word behind a one-word
+       preamble; sync-found as an event of the current wake.
+     - Logic bench, wake_phases and sync_missing cases.
    * - R9
      - Idle during the sweep left hold_code at a sweep value past the rearm
        limit, and wake reused it.
      - blocks the product
      - Sweep register apart from the trained register and flag; idle during
        training restores the trained setting.
-     - Logic bench, not built yet.
+     - Logic bench, idle_in_sweep and no_window cases.
    * - R10
      - Peak distortion and the 127-symbol lane measure different windows, 30
        to 100% apart.
@@ -169,7 +173,8 @@ otherwise; the runs are named in the README's results table.
        whole words, so the receiver ends the payload by count and never by
        matching the end word.
      - ``tests/test_code.py`` receives a payload that holds the end word. The
-       logic's aligner is not built yet and must count words the same way.
+       logic bench's end_word_payload case sends payload words equal to the
+       end, sync and length words through the aligner.
    * - C2
      - A code that passes the sweep by chance was written to the trained
        register before the final check failed, so the good code was lost and
@@ -178,11 +183,11 @@ otherwise; the runs are named in the README's results table.
      - The candidate code and eq stay in the sweep register during the check;
        the trained register and flag are written only after a clean check,
        otherwise cal_fail is set and both are left unchanged.
-     - Logic bench, not built yet.
+     - Logic bench, check_fails case.
    * - C3
      - An abandoned retraining restored hold_code but left eq where the
        sweep had put it, so wake reused the old code with the wrong eq.
      - blocks the eye row
      - hold_code and eq are restored together from the trained register when
        a sweep is abandoned or fails, and on every wake.
-     - Logic bench checking both outputs, not built yet.
+     - Logic bench, abandon_restores_both case, checking both outputs.

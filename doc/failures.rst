@@ -176,3 +176,34 @@ Time step collapse at ff_cold
    deck to 8.5 ns. The lane now steps at 1.5 ps at most at every corner,
    which costs about 17% more CPU than 2 ps; with it the whole lane ran at
    all four corners with no symbol errors.
+
+Logic (rtl/ and its bench)
+--------------------------
+
+First burst after training lost
+   lock rose on the refclk edge that entered the active state, two cycles
+   before cdr_en. A host that starts its burst on lock sent the preamble and
+   sync word while the clock path was still held, and the bench's first burst
+   after training gave no word. lock now rises on the same edge as cdr_en.
+
+Centre taken before the last code was counted
+   At the end of the sweep the run at code 63 of eq 3 was still being
+   written when the centre was worked out from the best run. A separate
+   state now takes the centre one cycle after the last result. This was found
+   by reading the code before the first simulation.
+
+Bench too slow for its CPU budget
+   The first bench took more than 12 CPU minutes in Icarus, where it had to
+   fit in 2 minutes with Verilator and Yosys. Icarus cost about 1 us for every
+   statement, and the model stepped once a symbol while the aligner and
+   checker looped over unpacked arrays at 2 GHz. The model now works a demux
+   group at a time from states that the signalling model computes, the
+   history is a packed vector whose windows are plain slices, the decoder is
+   a constant table, and the per-group work sits inside the clocked
+   processes. One training fell from 45 to 3.5 CPU seconds.
+
+Chance pass never passed
+   The model counts visits to a setting so that one setting can pass its
+   sweep visit and fail the final check. The count carried over from earlier
+   cases on other tables, so the setting failed in the sweep too. The count
+   now starts afresh whenever the bench selects a table.

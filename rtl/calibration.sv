@@ -1,11 +1,9 @@
-// Calibration loop. A sweep steps the sweep register over all 64 hold codes
-// for each of the four eq settings; at each setting the word path is cleared
-// and cdr_en dropped (live low for one cycle), the loop waits to settle, then
-// the PRBS7 checker counts errors over a fixed number of words, and a refclk
-// time-out fails a setting whose words stop. The longest error-free run over
-// all settings (ties to the lower eq, then the lower code) gives the candidate,
-// the centre of the run rounded down, which is checked once more from the sweep
-// register. Only a clean check writes the trained register and its flag.
+// Calibration loop. The sweep steps its own register over all 64 hold codes for
+// each of the four eq settings. At every setting it pulses cdr_en, waits to settle
+// and has the PRBS7 checker count errors over a fixed number of words, and a refclk
+// time-out fails a setting whose words stop. The centre (rounded down) of the
+// longest error-free run, ties to the lower eq, is checked once more, and only a
+// clean check writes the trained register and its flag.
 module calibration (
     input  logic        refclk,
     input  logic        rst_n,
@@ -124,7 +122,7 @@ module calibration (
 
           SETTLE: begin
             timer <= timer + 16'd1;
-            if (timer >= settle_wait + 16'd2) begin
+            if ({1'b0, timer} >= {1'b0, settle_wait} + 17'd2) begin
               state <= CHECK;
               timer <= 16'd0;
             end

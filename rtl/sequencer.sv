@@ -87,7 +87,7 @@ module sequencer (
       term_en <= addressed && next != OFF && next != BIAS;
       lock    <= next == ACTIVE && live && live_before;
 
-      // clear released here, cdr_en one cycle later; both fall together
+      // clear released a cycle before cdr_en rises, both fall together
       word_clear_n <= live;
       live_before  <= live;
       cdr_en       <= live && live_before;

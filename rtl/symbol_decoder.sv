@@ -1,9 +1,8 @@
-// Symbol decoder. Each falling edge of sym_clk takes four 3-bit states from
-// the demultiplexer (slot 0, bits 2:0, arrived first) and turns them into four
-// 2-bit symbols, each carried from the state before it to its own state. The
-// last state is kept for the next group. Illegal states, a repeated state and
-// a flip give a code error for that symbol, as does the first symbol after a
-// clear, which has no state before it.
+// Symbol decoder. Each falling edge of sym_clk takes four states from demux4
+// (slot 0 in bits 2:0 arrived first) and gives the four symbols carried into
+// them, the first from the last state of the group before. An illegal state, a
+// repeated state or a flip gives a code error, as does the first symbol after a
+// clear.
 module symbol_decoder (
     input  logic        sym_clk,
     input  logic        clear_n,

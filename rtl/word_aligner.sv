@@ -1,10 +1,9 @@
-// Word aligner and word register. Decoded symbols enter a 20-symbol history at
-// every falling edge of sym_clk. While hunting, the sync word is looked for at
-// each of the four symbol offsets of the newest group. Once found,, the word
-// 16 symbols later at the same offset is the length word, and the payload words
-// that follow are counted off and handed to the word register. The end word is
-// never matched: the count alone ends the payload, so a payload word equal to
-// the end word passes through like any other.
+// Word aligner and word register. Decoded symbols enter a 19-symbol history at
+// every falling edge of sym_clk, and while hunting we look for the sync word at
+// each of the four symbol offsets of the newest group. The word 16 symbols after
+// it at the same offset is the length word, and that many payload words are then
+// handed to the word register. The count alone ends the payload, never a match of
+// the end word, so a payload word equal to the end word passes like any other.
 module word_aligner (
     input  logic        sym_clk,
     input  logic        clear_n,

@@ -47,7 +47,7 @@ module frontend_model #(
     $readmemh(TABLE_FILE, settings);
     for (int k = 0; k < 256; k++) visits[k] = 0;
 
-    // a legal state of the next pair but one, so the decoder sees a wrong symbol
+    // a wrong legal state in place of the right one
     corrupt[1] = 3'b011;
     corrupt[2] = 3'b110;
     corrupt[4] = 3'b101;

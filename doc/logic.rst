@@ -1,0 +1,318 @@
+Receiver logic
+==============
+
+The logic in ``rtl/`` turns the states that demux4 delivers into 32-bit words,
+trains the hold code and the CTLE trim (eq), and sequences the analog blocks
+through power-up, training and idle. It has two clock domains. The registers,
+the power-state sequencer and the calibration loop run on refclk (100 MHz,
+always on). The decoder, aligner, word divider and PRBS7 checker run on the
+falling edge of sym_clk (2 GHz), because demux4 changes sym about 11 ps before
+the rising edge and then holds it for four symbols. The recovered clock stops
+whenever the link idles or a hold code stalls the clock path. For that reason
+nothing on refclk waits for it without a time-out, and its state is cleared
+asynchronously.
+
+======================  ========================================================
+File                    Contents
+======================  ========================================================
+``rx_logic.sv``         top level
+``registers.sv``        register file on refclk
+``sequencer.sv``        power states, analog controls, word-path clear, lock
+``calibration.sv``      sweep, window search, final check, trained register
+``sync_bit.sv``         two-flop synchroniser with asynchronous clear
+``word_divider.sv``     word_clk = sym_clk / 4
+``symbol_decoder.sv``   four states to four symbols and their code errors
+``word_aligner.sv``     sync and length words, payload count, word register
+``prbs7_generator.sv``  32 PRBS7 bits a step
+``prbs7_checker.sv``    self-seeding checker, errors over a set number of words
+======================  ========================================================
+
+Ports
+-----
+
+=====================  =========  ============================================
+Port                   Direction  Meaning
+=====================  =========  ============================================
+refclk                 in         100 MHz reference clock
+rst_n                  in         asynchronous reset, active low
+reg_addr[3:0]          in         register address
+reg_wdata[15:0]        in         write data, taken on the rising refclk edge
+                                  with reg_we
+reg_we                 in         write enable
+reg_rdata[15:0]        out        read data of reg_addr, one refclk cycle later
+sym_clk                in         demux4 load clock, 2 GHz while symbols arrive
+sym[11:0]              in         four 3-bit states, slot 0 (bits 2:0) first;
+                                  state bit 0 is comparator A-B, bit 1 B-C,
+                                  bit 2 C-A
+bias_en                out        bias generator enable
+term_en                out        termination enable
+cdr_en                 out        clock recovery enable (one-shot released)
+hold_code[5:0]         out        hold delay code
+eq[1:0]                out        CTLE zero trim
+word_clk               out        sym_clk / 4, 500 MHz
+word[31:0]             out        payload word, first symbol in bits 1:0
+word_valid             out        word holds a payload word
+lock                   out        trained setting in use and the clock path
+                                  enabled
+cal_fail               out        the last training found no window or failed
+                                  its check
+=====================  =========  ============================================
+
+All analog controls and status outputs come straight from refclk flops, so
+they never glitch. word and word_valid change on the falling edge of word_clk
+and are stable for half a word either side of its rising edge.
+
+Registers
+---------
+
+Every register is 16 bits wide. Writes to a read-only address are ignored, and
+addresses 0xD to 0xF read 0.
+
+=======  ==============  ======  =====  ===========================================
+Address  Name            Access  Reset  Contents
+=======  ==============  ======  =====  ===========================================
+0x0      CONTROL         rw      0      bit 0 run (0 is idle), bit 1 addressed
+                                        (term_en), bit 2 retrain request (write 1,
+                                        reads 0)
+0x1      BIAS_WAIT       rw      2      refclk cycles from bias_en to term_en
+0x2      SETTLE_WAIT     rw      4      refclk cycles after cdr_en rises before
+                                        the checker starts
+0x3      WORDS_PER_CODE  rw      16     words the checker counts at each setting
+0x4      WORD_TIMEOUT    rw      64     refclk cycles from the start of a check
+                                        until the setting fails as stalled
+0x5      SYNC_TIMEOUT    rw      200    refclk cycles after a wake without a sync
+                                        word before sync-missing is set
+0x6      STATUS          ro      0      bits 2:0 power state (0 off, 1 bias wait,
+                                        2 training, 3 active, 4 failed), 3 lock,
+                                        4 cal_fail, 5 trained flag, 6 sync found in
+                                        this wake, 7 sync missing, 8 a setting timed
+                                        out in the last training, 9 calibration
+                                        busy, 10 last result was the final check
+0x7      TRAINED         ro      0      bits 5:0 trained code, 9:8 trained eq,
+                                        15 trained flag
+0x8      WINDOW          ro      0      bits 5:0 first and 13:8 last code of the
+                                        window the last sweep chose
+0x9      WINDOW_EQ       ro      0      bits 1:0 eq of that window, 15 window found
+0xA      ERRORS          ro      0      PRBS7 errors at the last setting checked,
+                                        saturating at 0xFFFF (0 after a time-out)
+0xB      SWEEP           ro      0      bits 5:0 code and 9:8 eq of the sweep
+                                        register, 15 last setting timed out
+0xC      CHECKS          ro      0      settings checked since the last training
+                                        started
+=======  ==============  ======  =====  ===========================================
+
+Operation
+---------
+
+After reset the receiver is off, with every analog control low. Setting run
+raises bias_en. Once BIAS_WAIT cycles have passed (20 ns at the reset value,
+against the 5 ns start-up limit), term_en follows if addressed is set, and then
+cdr_en. If the trained flag is set, the stored code and eq are reused and lock
+rises together with cdr_en. Otherwise the calibration runs.
+
+The calibration owns a sweep register apart from the trained register. It steps
+that register over all 64 codes for eq 0, then eq 1 and so on. At every setting
+it drops cdr_en for two refclk cycles, and the code changes in the middle of that
+gap. The word path is held in clear while cdr_en is low and released one cycle
+before it rises. After SETTLE_WAIT cycles the checker is started through a
+synchroniser. It takes the first whole word as its seed and then counts wrong
+bits and code errors over WORDS_PER_CODE words. A setting passes only with no
+error. If the checker has not finished WORD_TIMEOUT cycles after the start, we
+take the setting as stalled and it fails. That is how a code past the rearm
+limit, which stops the recovered clock, is caught.
+
+The longest run of passing codes within one eq wins. A later run replaces it only
+if it is strictly longer, so ties go to the lower eq and then to the lower code.
+The centre of the run, rounded down, is loaded into the sweep register and
+checked once more after another cdr_en pulse. For example, a window of codes 10
+to 21 at eq 2 gives code 15 at eq 2. Only if that check is clean are code, eq and
+the trained flag written to the trained register, and lock raised. A failed
+check, or a sweep with no passing code at all, sets cal_fail and leaves the
+trained register as it was. Lock and word_valid then stay low and cdr_en stays
+off until a retrain request or the next wake.
+
+hold_code and eq are driven from the sweep register only while the calibration
+is busy, and from the trained register at every other time. An abandoned or
+failed sweep and every wake therefore restore both together.
+
+Clearing run at any time drops bias_en, term_en and cdr_en and abandons a sweep.
+The next wake reuses the trained setting if the flag is set and trains again if
+it is not. The trained register is cleared only by rst_n.
+
+The decoder turns each group of four states into four symbols, the first using
+the last state of the group before. The aligner keeps the last 19 symbols and,
+while hunting, compares the sync word at each of the four symbol offsets of the
+newest group. The word 16 symbols after the sync word at the same offset must be
+a valid length word (count in bits 15:0, its complement in bits 31:16). The
+aligner then hands exactly that many payload words to the word register and goes
+back to hunting. It never matches the end word. Counting the pipeline stages,
+the last payload word reaches the word_clk rising edge about 37 symbols after
+its last symbol, within the 48 symbols of end word and flush that follow it,
+and the burst cases below confirm it at every offset.
+
+Clock-domain crossings
+----------------------
+
+============================  ===============  ======================================
+Signal                        Direction        How it crosses
+============================  ===============  ======================================
+check start                   refclk to word   two-flop synchroniser
+lock (gates word_valid)       refclk to word   two-flop synchroniser, cleared with
+                                               the word path
+checker done                  word to refclk   two-flop synchroniser
+sync found                    word to refclk   two-flop synchroniser
+checker error count           word to refclk   read only once done has crossed, and
+                                               held from done until the next clear
+word-path clear               refclk to word   asynchronous assert, and the release
+                                               comes while cdr_en is low, when no
+                                               sym_clk edge can arrive
+WORDS_PER_CODE                refclk to word   static while a sweep runs
+============================  ===============  ======================================
+
+The clear release and the two static values are timing exceptions for the flow.
+
+Testbench
+---------
+
+The bench in ``tb/`` runs the real ``rtl/`` top around a bench-only model of the
+front end (``tb/frontend_model.sv``, never part of ``rtl/``). The model stands
+for host, channel, comparators, samplers and demux4. The host sends either the
+PRBS7 training stream or framed bursts, both built by the signalling model
+(``model/code.py``) and read from memory files. The receiver side takes states
+only while cdr_en is high and the pass table allows. A pass setting gives clean
+states, and a fail setting replaces a state in about one group of four in two
+with a wrong legal state from a seeded LFSR. A stall setting gives no sym_clk.
+The model loads the states into its demux four at a time from any of the four
+ring phases. The host keeps sending while the receiver is not listening, as a
+real host would.
+
+``tb/logic.py`` writes the stimulus, runs the bench in Icarus and in Verilator
+and synthesises ``rtl/`` with Yosys. It prints the failed checks over all three
+(a synthesis error or any latch counts as a failure), the cases, the unknown
+output bits seen after reset in Icarus, and its CPU and wall time. It exits
+non-zero if a tool is missing or crashes, or if a line of any log can't be
+parsed. Signoff runs it as the ``logic`` bench. To save run time the bench sets
+SETTLE_WAIT to 0, WORDS_PER_CODE to 4 and WORD_TIMEOUT to 16. The four corner
+tables are made up to look like the lane's windows, and they are not the
+model's pass tables, which don't exist yet. Each other table serves one case,
+and its clock stalls from code 26 to 34 up to keep the run short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60 15
+
+   * - Case
+     - What it checks
+     - Finding
+   * - reset_outputs
+     - No x or z on any output after reset, and the idle outputs.
+     -
+   * - train_tt, train_ss_hot, train_ss_cold, train_ff_cold
+     - Training on a corner table. Every setting comes out as the table
+       says (stalls timed out), the trained code is the window's centre
+       rounded down, and the window edges and a single final check are
+       checked. The widest window is at a different eq in each table.
+     - R1, R16
+   * - tie_lower_eq
+     - Equal windows at eq 1 and eq 2 train eq 1.
+     -
+   * - no_window
+     - No passing code gives cal_fail, lock low, no word_valid and the
+       trained register unchanged, first empty from reset and then
+       holding a stored setting. After cal_fail, idle and wake train
+       again without a stored setting and reuse a stored one.
+     - R9, C2
+   * - idle_in_sweep
+     - Idle at sweep codes 0, 20 and 63 and in the settling wait,
+       untrained and trained. The outputs fall back to the trained
+       register at once, and wake trains again or reuses it.
+     - R9
+   * - stall_timeout
+     - A stalling code inside the pass region is failed by the time-out
+       and splits the window, and the status bit is set.
+     - R1
+   * - check_fails
+     - The window's centre passes its sweep visit and fails the final
+       check. cal_fail is set, nothing is written, and a stored setting
+       survives.
+     - C2
+   * - abandon_restores_both
+     - Idle during retraining at another code and eq restores hold_code
+       and eq together, also after wake.
+     - C3
+   * - burst_offsets
+     - 64 bursts, from each of the 4 demux phases, ending at each of the
+       16 offsets from the word divider. Words out equal words in.
+     - R7
+   * - wake_phases
+     - A burst, 0 to 15 extra held symbols, idle, then a wake and a burst
+       behind a one-word preamble, for each of the 16 phases at which
+       word divider and demux stopped. Words out equal words in, and no
+       word_valid comes before the sync word.
+     - R8, R18
+   * - sync_missing
+     - A wake with no sync word sets sync-missing and gives no word. The
+       next wake clears it and delivers.
+     - R8
+   * - end_word_payload
+     - Payload words equal to the end word, the sync word and a length
+       word pass through.
+     - C1
+   * - reset_every_state
+     - rst_n in off, bias wait, every calibration step, active in mid-
+       burst and failed gives no unknown output, the reset values and
+       registers at reset.
+     -
+
+The word divider is cleared with the rest of the word path, so at a wake it
+always starts from the same state. The 16 phases of the wake case are therefore
+the positions at which the line stopped before idle, which is what decides the
+demux ring and the word alignment that the receiver finds after wake.
+
+The results below come from the RTL and the bench model alone, and no transistor
+or gate-level netlist took part. Run ``PATH=/work/venv/bin:$PATH signoff sim
+signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
+
+=======================================  ======================
+Figure                                   Value
+=======================================  ======================
+failed checks, Icarus, Verilator, Yosys  0
+checks in Icarus and in Verilator        257 each
+cases                                    16
+unknown output bits after reset          0
+Yosys cells after ``synth``, latches     2790, 0
+CPU time of the bench                    100.7 s (wall 101.4 s)
+=======================================  ======================
+
+What has not been run: no gate-level simulation and no formal check of the
+clock-domain crossings. The OpenROAD flow and its timing are a separate script.
+Verilator simulates two-state, so the unknown-output count comes from Icarus
+alone.
+
+Training harness
+----------------
+
+``tb/training.py`` gives the lane and model benches the calibration as built.
+``train(table, folder)`` takes four rows (eq 0 to 3) of 64 entries, each
+``"pass"``, ``"fail"`` or ``"stall"``. It compiles ``tb/train_tb.sv`` with
+``rtl/`` and the front-end model in Icarus in ``folder``, and runs reset, then
+addressed, then run, with the registers at their reset values. It returns:
+
+==========  ===================================================================
+Key         Value
+==========  ===================================================================
+code, eq    hold_code and eq at the logic's outputs after training
+lock        lock after training
+cal_fail    cal_fail after training (True and lock False for a table with no
+            pass)
+errors      4 by 64 list of the error counts the checker reported at each
+            setting, None where the setting timed out
+window      (first code, last code, eq) of the window the logic chose, or None
+==========  ===================================================================
+
+Every value is read from the simulation. A missing tool, a failed compile or
+run, an unfinished training or any line of the log it can't parse raises an
+exception. A training on the tt corner table takes about 70 us of simulated time
+and about 6 CPU seconds. ``tests/test_training.py`` checks a window's centre
+rounded down, ties to the lower eq, a longer window winning at a higher eq, and
+cal_fail with no pass.
