@@ -186,6 +186,14 @@ First burst after training lost
    sync word while the clock path was still held, and the bench's first burst
    after training gave no word. lock now rises on the same edge as cdr_en.
 
+Long first gap and a code change with the clock path running
+   The bench's control-timing monitor found two faults. A retrain from the
+   active state held cdr_en low for three cycles at the first code, because
+   the sequencer dropped it for the cycle before the calibration started. At
+   the end of a failed training hold_code went back to the trained code one
+   cycle before cdr_en fell. cdr_en now keeps its level until the first
+   setting, and the sweep keeps hold_code and eq until cdr_en is low.
+
 Centre taken before the last code was counted
    At the end of the sweep the run at code 63 of eq 3 was still being
    written when the centre was worked out from the best run. A separate
@@ -206,4 +214,6 @@ Chance pass never passed
    The model counts visits to a setting so that one setting can pass its
    sweep visit and fail the final check. The count carried over from earlier
    cases on other tables, so the setting failed in the sweep too. The count
-   now starts afresh whenever the bench selects a table.
+   now starts afresh whenever the bench selects a table. Moving the count into
+   two processes of its own later failed the same case in Verilator alone,
+   where both wrote one array, so the count stays in the model's main loop.

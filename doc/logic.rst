@@ -131,9 +131,10 @@ check, or a sweep with no passing code at all, sets cal_fail and leaves the
 trained register as it was. Lock and word_valid then stay low and cdr_en stays
 off until a retrain request or the next wake.
 
-hold_code and eq are driven from the sweep register only while the calibration
-is busy, and from the trained register at every other time. An abandoned or
-failed sweep and every wake therefore restore both together.
+hold_code and eq are driven from the sweep register from the first setting of a
+sweep until cdr_en is low after it ends, and from the trained register at every
+other time. An abandoned or failed sweep and every wake therefore restore both
+together, always while the clock path is held.
 
 Clearing run at any time drops bias_en, term_en and cdr_en and abandons a sweep.
 The next wake reuses the trained setting if the flag is set and trains again if
@@ -195,7 +196,16 @@ parsed. Signoff runs it as the ``logic`` bench. To save run time the bench sets
 SETTLE_WAIT to 0, WORDS_PER_CODE to 4 and WORD_TIMEOUT to 16. The four corner
 tables are made up to look like the lane's windows, and they are not the
 model's pass tables, which don't exist yet. Each other table serves one case,
-and its clock stalls from code 26 to 34 up to keep the run short.
+and its clock stalls from code 8 to 34 up to keep the run short, because a
+stalled code costs the simulators almost nothing. Cases that only need a
+trained receiver share one, trained on a copy of the tt windows.
+
+Every case also ends with a ``control_timing`` check of a monitor that watches
+the outputs between refclk edges. hold_code and eq must never change while cdr_en
+is high, cdr_en must fall together with the word-path clear, the clear must be
+released exactly one cycle before cdr_en rises, and every cdr_en gap inside a
+sweep must last exactly two cycles. lock must never be high without cdr_en, and
+word_valid never without lock.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +233,8 @@ and its clock stalls from code 26 to 34 up to keep the run short.
        again without a stored setting and reuse a stored one.
      - R9, C2
    * - idle_in_sweep
-     - Idle at sweep codes 0, 20 and 63 and in the settling wait,
-       untrained and trained. The outputs fall back to the trained
+     - Idle at sweep codes 0, 20 and 63 of eq 0 (trained at eq 1) and in
+       the settling wait, untrained and trained. The outputs fall back to the trained
        register at once, and wake trains again or reuses it.
      - R9
    * - stall_timeout
@@ -277,11 +287,11 @@ signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
 Figure                                   Value
 =======================================  ======================
 failed checks, Icarus, Verilator, Yosys  0
-checks in Icarus and in Verilator        257 each
+checks in Icarus and in Verilator        268 each
 cases                                    16
 unknown output bits after reset          0
-Yosys cells after ``synth``, latches     2790, 0
-CPU time of the bench                    100.7 s (wall 101.4 s)
+Yosys cells after ``synth``, latches     2794, 0
+CPU time of the bench                    88.3 s (wall 90.1 s)
 =======================================  ======================
 
 What has not been run: no gate-level simulation and no formal check of the

@@ -14,6 +14,7 @@ module calibration (
     input  logic        check_done,
     input  logic [15:0] check_errors,
     output logic        busy,
+    output logic        drive,
     output logic        live,
     output logic        check_start,
     output logic [5:0]  sweep_code,
@@ -66,6 +67,7 @@ module calibration (
   always_ff @(posedge refclk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
+      drive          <= 1'b0;
       timer          <= 16'd0;
       target_code    <= 6'd0;
       target_eq      <= 2'd0;
@@ -98,6 +100,7 @@ module calibration (
 
       if (abort) begin
         state <= IDLE;
+        drive <= 1'b0;
       end else begin
         case (state)
           IDLE:
@@ -115,6 +118,7 @@ module calibration (
           // The code changes one cycle after cdr_en falls and one before it rises.
           STEP: begin
             state      <= SETTLE;
+            drive      <= 1'b1;
             sweep_code <= target_code;
             sweep_eq   <= target_eq;
             timer      <= 16'd0;
@@ -150,6 +154,7 @@ module calibration (
 
             if (final_check) begin
               state <= IDLE;
+              drive <= 1'b0;
               if (clean) begin
                 passed       <= 1'b1;
                 trained      <= 1'b1;
@@ -191,6 +196,7 @@ module calibration (
             window_eq    <= best_eq;
             if (best_length == 7'd0) begin
               state  <= IDLE;
+              drive  <= 1'b0;
               failed <= 1'b1;
             end else begin
               state        <= STEP;
@@ -201,8 +207,10 @@ module calibration (
             end
           end
 
-          default:
+          default: begin
             state <= IDLE;
+            drive <= 1'b0;
+          end
         endcase
       end
     end

@@ -33,7 +33,7 @@ module rx_logic (
   logic        sync_missing;
 
   // calibration
-  logic        cal_start, cal_abort, cal_busy, cal_live, cal_passed, cal_failed;
+  logic        cal_start, cal_abort, cal_busy, cal_drive, cal_live, cal_passed, cal_failed;
   logic        check_start, check_done, check_done_ref;
   logic [15:0] check_errors;
   logic [5:0]  sweep_code, trained_code, window_first, window_last;
@@ -100,6 +100,7 @@ module rx_logic (
       .sync_timeout (sync_timeout),
       .sync_seen    (sync_seen),
       .cal_busy     (cal_busy),
+      .cal_drive    (cal_drive),
       .cal_live     (cal_live),
       .cal_passed   (cal_passed),
       .cal_failed   (cal_failed),
@@ -132,6 +133,7 @@ module rx_logic (
       .check_done     (check_done_ref),
       .check_errors   (check_errors),
       .busy           (cal_busy),
+      .drive          (cal_drive),
       .live           (cal_live),
       .check_start    (check_start),
       .sweep_code     (sweep_code),

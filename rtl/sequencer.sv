@@ -14,6 +14,7 @@ module sequencer (
     input  logic [15:0] sync_timeout,
     input  logic        sync_seen,
     input  logic        cal_busy,
+    input  logic        cal_drive,
     input  logic        cal_live,
     input  logic        cal_passed,
     input  logic        cal_failed,
@@ -41,10 +42,17 @@ module sequencer (
   power_state_t state, next;
   logic [15:0]  timer;
   logic         live, live_before;
+  logic         sweep_owned, sweep_held;
 
   assign power_state = state;
   assign cal_abort   = !run;
-  assign live        = state == ACTIVE || (state == TRAIN && cal_busy && cal_live);
+  // Between a retrain request and the first setting cdr_en keeps its level, so
+  // the first code's pulse is two cycles like every other.
+  assign live        = state == ACTIVE || (state == TRAIN && (cal_busy ? cal_live : cal_start && live_before));
+
+  // Once the sweep has driven hold_code and eq it keeps them until cdr_en is
+  // low, so the trained setting comes back a cycle after the clock path stops.
+  assign sweep_held  = cal_drive || (sweep_owned && cdr_en);
 
   always_comb begin
     next = state;
@@ -73,6 +81,7 @@ module sequencer (
       word_clear_n <= 1'b0;
       live_before  <= 1'b0;
       cdr_en       <= 1'b0;
+      sweep_owned  <= 1'b0;
       hold_code    <= 6'd0;
       eq           <= 2'd0;
       lock         <= 1'b0;
@@ -94,8 +103,9 @@ module sequencer (
 
       // The sweep register drives the analog only while a sweep runs, so an
       // abandoned or failed sweep and every wake restore code and eq together.
-      hold_code <= cal_busy ? sweep_code : trained_code;
-      eq        <= cal_busy ? sweep_eq : trained_eq;
+      sweep_owned <= sweep_held;
+      hold_code   <= sweep_held ? sweep_code : trained_code;
+      eq          <= sweep_held ? sweep_eq : trained_eq;
 
       if (next == TRAIN && state != TRAIN) cal_fail <= 1'b0;
       else if (next == ACTIVE)             cal_fail <= 1'b0;

@@ -61,11 +61,9 @@ module frontend_model #(
   int         training_index = 0;
   int         burst_index = 0;
   int         burst_end = 0;
-  logic       burst_seen = 1'b0;
-  logic       phase_seen = 1'b0;
+  logic [1:0] ring = 2'd0;
   logic       cdr_seen = 1'b0;
   logic [3:0] table_seen = 4'd0;
-  logic [1:0] ring = 2'd0;
   logic [15:0] lfsr = 16'(SEED);
   logic [11:0] shift = 12'o1111;
   logic [11:0] group;
@@ -79,22 +77,19 @@ module frontend_model #(
     burst_busy = 1'b0;
   end
 
+  // commands from the bench
+  always @(burst_go) begin
+    burst_index = int'(burst_first);
+    burst_end   = int'(burst_first + burst_count);
+    burst_busy  = burst_count != 32'd0;
+  end
+
+  always @(phase_go) ring = demux_phase;
+
   always begin
     // symbols to the next demux load
     count = 4 - int'(ring);
     #(UI_PS * count);
-
-    // commands from the bench
-    if (burst_go != burst_seen) begin
-      burst_seen  = burst_go;
-      burst_index = int'(burst_first);
-      burst_end   = int'(burst_first + burst_count);
-      burst_busy  = 1'b1;
-    end
-    if (phase_go != phase_seen) begin
-      phase_seen = phase_go;
-      ring       = demux_phase;
-    end
 
     // a visit of a setting starts when cdr_en rises, counted afresh for each table
     if (table_select != table_seen) begin

@@ -67,7 +67,59 @@ module logic_tb;
   int    cases = 0;
   int    reset_unknown = 0;
 
+  // control timing, watched between refclk edges in every case
+  int   timing_faults = 0;
+  logic [5:0] fault_kinds = 6'd0;
+  int   low_cycles = 0;
+  int   clear_cycles = 0;
+  bit   low_in_sweep = 1'b0;
+  logic last_cdr = 1'b0;
+  logic [5:0] last_code = 6'd0;
+  logic [1:0] last_eq = 2'd0;
+
+  always @(negedge refclk)
+    if (rst_n === 1'b1) begin
+      // the code moves only while the clock path is held
+      if (cdr_en && last_cdr && (hold_code != last_code || eq != last_eq)) begin timing_faults++; fault_kinds[0] = 1'b1; end
+
+      // cdr_en falls with the clear, and inside a sweep stays low two cycles
+      if (!cdr_en && last_cdr) begin
+        if (dut.word_clear_n !== 1'b0) begin timing_faults++; fault_kinds[1] = 1'b1; end
+        low_in_sweep = dut.cal_busy === 1'b1;
+        low_cycles = 0;
+      end
+      if (!cdr_en) low_cycles++;
+
+      // the clear is released one cycle before cdr_en rises
+      if (dut.word_clear_n === 1'b1 && !cdr_en) clear_cycles++;
+      if (cdr_en && !last_cdr) begin
+        if (clear_cycles != 1) begin timing_faults++; fault_kinds[2] = 1'b1; end
+        if (low_in_sweep && dut.cal_busy === 1'b1 && low_cycles != 2) begin timing_faults++; fault_kinds[3] = 1'b1; end
+      end
+      if (dut.word_clear_n !== 1'b1) clear_cycles = 0;
+
+      if (lock && !cdr_en) begin timing_faults++; fault_kinds[4] = 1'b1; end
+      if (word_valid === 1'b1 && lock !== 1'b1) begin timing_faults++; fault_kinds[5] = 1'b1; end
+
+      last_cdr  = cdr_en;
+      last_code = hold_code;
+      last_eq   = eq;
+    end else begin
+      last_cdr = 1'b0;
+      clear_cycles = 0;
+      low_in_sweep = 1'b0;
+      low_cycles = 0;
+    end
+
+  task automatic end_case();
+    if (cases > 0)
+      check("control_timing", timing_faults == 0, $sformatf("faults=%0d kinds=%b", timing_faults, fault_kinds));
+    timing_faults = 0;
+    fault_kinds = 6'd0;
+  endtask
+
   task automatic begin_case(input string name);
+    end_case();
     case_name = name;
     cases++;
     $display("case %s at %0d ns", name, $time / 1000);
@@ -271,7 +323,8 @@ module logic_tb;
 
   task automatic go_idle();
     write_reg(CONTROL, ADDRESSED);
-    cycles(3);
+    cycles(5);
+    @(negedge refclk);
   endtask
 
   task automatic wake();
@@ -383,6 +436,7 @@ module logic_tb;
     // a good table, then one with no window
     train(TABLE_HOME, finished);
     check_trained(TABLE_HOME);
+    receiver_ready = 1'b1;
     retrain(TABLE_NO_WINDOW, finished);
     cycles(4);
     read_reg(TRAINED, trained);
@@ -444,22 +498,23 @@ module logic_tb;
     idle_at("untrained_code_20", 20, 0, 0, 0, 1'b0);
     wait_lock(locked);
     check_trained(TABLE_HOME);
+    receiver_ready = 1'b1;
 
-    // trained: idle during retraining at codes 0, 20 and 63
+    // trained on eq 1: idle during retraining at codes 0, 20 and 63 of eq 0
     select_table(TABLE_RETRAIN);
     write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
     idle_at("code_0", 0, 0, code_tt, eq_tt, 1'b1);
     write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
-    idle_at("code_20", 20, 2, code_tt, eq_tt, 1'b1);
+    idle_at("code_20", 20, 0, code_tt, eq_tt, 1'b1);
     write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
-    idle_at("code_63", 63, 3, code_tt, eq_tt, 1'b1);
+    idle_at("code_63", 63, 0, code_tt, eq_tt, 1'b1);
 
     // idle in the settling wait, lengthened so that the idle lands inside it
     write_reg(SETTLE_WAIT, 16'd40);
     write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
     begin
       bit found;
-      wait_sweep_at(5, 1, found);
+      wait_sweep_at(5, 0, found);
       cycles(5);
       check("settle_reached", found && dut.calibration.state == 3'd2);
     end
@@ -506,6 +561,7 @@ module logic_tb;
     // trained, then the chance table
     train(TABLE_HOME, finished);
     check_trained(TABLE_HOME);
+    receiver_ready = 1'b1;
     retrain(TABLE_CHANCE, finished);
     read_reg(TRAINED, trained);
     check("retrain_fails", finished && cal_fail === 1'b1 && lock === 1'b0 && final_checks == 1);
@@ -515,30 +571,28 @@ module logic_tb;
   endtask
 
   task automatic case_abandon_restores_both();
-    bit found, finished;
-    int code_tt, eq_tt;
+    bit found;
+    int code_home, eq_home;
     begin_case("abandon_restores_both");
-    reset_dut();
-    code_tt = expected_of(TABLE_HOME, 4);
-    eq_tt = expected_of(TABLE_HOME, 3);
-    train(TABLE_HOME, finished);
-    check_trained(TABLE_HOME);
+    trained_receiver();
+    code_home = expected_of(TABLE_HOME, 4);
+    eq_home = expected_of(TABLE_HOME, 3);
+    expect_outputs("trained_outputs", code_home, eq_home);
 
     // the sweep at another eq and code when idle comes
     select_table(TABLE_RETRAIN);
     write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
-    wait_sweep_at(40, 3, found);
-    check("sweep_elsewhere", found && hold_code != 6'(code_tt) && eq != 2'(eq_tt));
+    wait_sweep_at(25, 2, found);
+    check("sweep_elsewhere", found && hold_code != 6'(code_home) && eq != 2'(eq_home));
     go_idle();
-    expect_outputs("both_restored", code_tt, eq_tt);
+    expect_outputs("both_restored", code_home, eq_home);
     wake();
     begin
       bit locked;
       wait_lock(locked);
       check("wake_reuses", locked);
     end
-    expect_outputs("both_after_wake", code_tt, eq_tt);
-    receiver_ready = lock === 1'b1;
+    expect_outputs("both_after_wake", code_home, eq_home);
     select_table(TABLE_HOME);
   endtask
 
@@ -551,12 +605,23 @@ module logic_tb;
     check_trained(TABLE_TIE);
   endtask
 
-  // a trained, locked receiver ready for bursts, kept from case to case
-
+  // a locked receiver trained on the home table, kept from case to case
   task automatic trained_receiver();
-    bit finished;
+    bit finished, locked;
+    logic [15:0] trained;
     select_table(TABLE_HOME);
-    if (receiver_ready && lock === 1'b1) return;
+    if (receiver_ready) begin
+      read_reg(TRAINED, trained);
+      if (trained == {1'b1, 5'd0, 2'(expected_of(TABLE_HOME, 3)), 2'd0, 6'(expected_of(TABLE_HOME, 4))}) begin
+        if (lock !== 1'b1) begin
+          go_idle();
+          wake();
+          wait_lock(locked);
+        end
+        wait_cdr();
+        if (lock === 1'b1) return;
+      end
+    end
     reset_dut();
     train(TABLE_HOME, finished);
     wait_cdr();
@@ -647,31 +712,9 @@ module logic_tb;
   task automatic case_reset_every_state();
     bit finished;
     begin_case("reset_every_state");
-    reset_dut();
-    reset_now("off");
 
-    write_reg(BIAS_WAIT, 16'd50);
-    write_reg(CONTROL, RUN | ADDRESSED);
-    cycles(10);
-    check("bias_reached", dut.sequencer.state == 3'd1);
-    reset_now("bias");
-
-    for (int step = 1; step <= 5; step++) begin
-      int waited;
-      select_table(TABLE_HOME);
-      mode = 2'd1;
-      write_reg(CONTROL, RUN | ADDRESSED);
-      waited = 0;
-      while (!(dut.calibration.state == 3'(step) && (hold_code == 6'd3 || step == 5)) && waited < 20000) begin
-        @(posedge refclk);
-        waited++;
-      end
-      check($sformatf("calibration_step_%0d_reached", step), waited < 20000);
-      reset_now($sformatf("calibration_step_%0d", step));
-    end
-
-    train(TABLE_HOME, finished);
-    wait_cdr();
+    // active, in the middle of a burst
+    trained_receiver();
     check("active_reached", lock === 1'b1);
     fork
       send_burst(LONG_BURST, "", 1'b0);
@@ -686,6 +729,29 @@ module logic_tb;
         reset_now("active_mid_burst");
       end
     join
+
+    reset_now("off");
+
+    write_reg(BIAS_WAIT, 16'd50);
+    write_reg(CONTROL, RUN | ADDRESSED);
+    cycles(10);
+    check("bias_reached", dut.sequencer.state == 3'd1);
+    reset_now("bias");
+
+    // every calibration step, the last at the end of a sweep with no window
+    for (int step = 1; step <= 5; step++) begin
+      int waited;
+      select_table(step == 5 ? TABLE_NO_WINDOW : TABLE_HOME);
+      mode = 2'd1;
+      write_reg(CONTROL, RUN | ADDRESSED);
+      waited = 0;
+      while (!(dut.calibration.state == 3'(step) && (hold_code == 6'd3 || step == 5)) && waited < 20000) begin
+        @(posedge refclk);
+        waited++;
+      end
+      check($sformatf("calibration_step_%0d_reached", step), waited < 20000);
+      reset_now($sformatf("calibration_step_%0d", step));
+    end
 
     train(TABLE_NO_WINDOW, finished);
     check("failed_reached", cal_fail === 1'b1 && dut.sequencer.state == 3'd4);
@@ -706,16 +772,17 @@ module logic_tb;
     if (wanted("ss_cold")) case_corner("ss_cold", TABLE_SS_COLD);
     if (wanted("ff_cold")) case_corner("ff_cold", TABLE_FF_COLD);
     if (wanted("tie")) case_tie();
-    if (wanted("no_window")) case_no_window();
-    if (wanted("idle_in_sweep")) case_idle_in_sweep();
     if (wanted("stall_timeout")) case_stall_timeout();
     if (wanted("check_fails")) case_check_fails();
+    if (wanted("no_window")) case_no_window();
+    if (wanted("idle_in_sweep")) case_idle_in_sweep();
     if (wanted("abandon_restores_both")) case_abandon_restores_both();
     if (wanted("burst_offsets")) case_burst_offsets();
     if (wanted("wake_phases")) case_wake_phases();
     if (wanted("sync_missing")) case_sync_missing();
     if (wanted("end_word_payload")) case_end_word_payload();
     if (wanted("reset_every_state")) case_reset_every_state();
+    end_case();
     $display("summary checks=%0d failures=%0d cases=%0d reset_unknown_outputs=%0d",
              checks, failures, cases, reset_unknown);
     $finish;

@@ -193,14 +193,14 @@ def bench_stimulus(seed=7):
     for corner, (windows, stall_from) in CORNER_TABLES.items():
         stimulus.add_table(corner, table_from_windows(windows, stall_from))
 
-    # The tables below serve one case each. Their clocks stop from code 26 to 34
+    # The tables below serve one case each. Their clocks stop from code 8 to 34
     # up, which keeps the bench short, as a stalled code costs the simulators
     # almost nothing.
     stimulus.add_table("home", table_from_windows(CORNER_TABLES["tt"][0], [30, 30, 31, 32]))
-    stimulus.add_table("no_window", table_from_windows([(1, 0)] * EQS, [26, 27, 28, 29]))
+    stimulus.add_table("no_window", table_from_windows([(1, 0)] * EQS, [10, 10, 11, 12]))
 
     # the centre of eq 1's window passes its sweep visit and fails the check
-    chance = table_from_windows([(0, -1), (20, 30), (0, -1), (0, -1)], [32, 32, 33, 34])
+    chance = table_from_windows([(0, -1), (20, 30), (0, -1), (0, -1)], [8, 32, 8, 8])
     chance[1][25] = "pass_once"
     stimulus.add_table("chance", chance, allowed=tuple(SETTINGS))
 
