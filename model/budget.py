@@ -7,11 +7,10 @@ import numpy as np
 import scipy.special
 import scipy.stats
 
-from .distortion import smallest_slope
-
 CODES = 64
 EQ_SETTINGS = 4
 PASS, FAIL, STALL = "pass", "fail", "stall"
+COMPARATOR_BUDGET = 4e-12
 
 
 class BudgetError(ValueError):
@@ -23,14 +22,14 @@ class Terms:
     """Timing taken off every setup, hold and catch margin, in seconds unless named otherwise.
 
     comparator_spread: the comparator's delay behind the fitted CTLE varies
-    with slope and overdrive. We hold it to its 4 ps budget until the ramp
-    bench measures it against the fit at the corner.
+    with slope and overdrive. corner.run puts in the spread measured on the
+    step records, and the 4 ps budget is the default.
     supply_ripple: 10 mV (V), the supply step of the specification's
     delay-shift row, times the delay's supply sensitivity.
     aperture: 2.5 ps, the sampler's setup plus hold at tt (-5.2 and 7.7 ps
     in the sampler_demux run).
     """
-    comparator_spread: float = 4e-12
+    comparator_spread: float = COMPARATOR_BUDGET
     supply_ripple: float = 0.010
     delay_sensitivity: float = 0.0
     aperture: float = 2.5e-12
@@ -201,32 +200,54 @@ INPUT_NOISE = 1.5e-3
 
 
 def ber_log10(found, clock, terms, code, jitter=RANDOM_JITTER, noise=INPUT_NOISE):
-    """Estimated log10 error rate per symbol at one code of one eq setting.
+    """Estimated log10 error rate per symbol at one code of one eq setting, over the enumerated histories.
 
-    It assumes Gaussian random jitter (jitter, s rms) on every edge that sets
-    a margin: the first and the latest comparator crossing, the next first
-    crossing and the sampling edge. Input noise (noise, V rms at the pads) is
-    referred to the CTLE output through its DC gain and turned into timing
-    through the slowest crossing slope of an isolated step, and adds to the
-    jitter of each comparator crossing. The margins are the peak-distortion
-    bounds less the budget terms, so the estimate stands for the worst
-    history, and each symbol fails when a setup, hold or catch error occurs.
-    A glitching eq or a stalling code gives 0, every symbol wrong.
+    Every legal successor is taken as equally likely, so every enumerated
+    sequence is too, and the estimate is the mean of their error
+    probabilities. In each sequence the first, latest and next first crossings
+    carry Gaussian random jitter (jitter, s rms) and input noise (noise, V rms
+    at the pads, referred to the CTLE output through its DC gain and turned
+    into timing through that crossing's own slope). The sampling edge follows
+    the first crossing and adds jitter of its own. A symbol is wrong when its
+    latest crossing lands after the sampling edge, or the next first crossing
+    before it or before the catch limit, each margin less the budget terms.
+    The UIs before the enumerated history stay at their worst case, as in L
+    and N, so they act as a fixed shift of every sequence's crossings. A
+    glitching eq or a stalling code gives 0, every symbol wrong.
     """
     if not 0 <= code < CODES:
         raise BudgetError(f"code {code} is outside 0..{CODES - 1}")
+    histories = getattr(found, "histories", None)
+    if histories is None:
+        raise BudgetError("the error-rate estimate needs the enumerated histories of peak_distortion")
     found_margins = margins(found.settle, found.spacing, clock, terms)
     if found.glitches or found_margins.stall[code]:
         return 0.0
-    slope = smallest_slope(found)
-    if not slope > 0:
-        raise BudgetError("no crossing slope to turn the input noise into timing")
-    crossing = math.hypot(jitter, noise * abs(found.gain) / slope)
-    spread = math.sqrt(2 * crossing ** 2 + jitter ** 2)
-    ratios = (found_margins.setup[code] / spread, found_margins.hold[code] / spread,
-              found_margins.catch[code] / (math.sqrt(2) * crossing))
-    logs = [scipy.stats.norm.logsf(ratio) for ratio in ratios]
-    return float(min(scipy.special.logsumexp(logs), 0.0) / math.log(10))
+
+    # timing spread of each crossing
+    spreads = {}
+    for name in ("first", "latest", "next"):
+        slope = np.abs(np.asarray(getattr(histories, f"{name}_slope"), float))
+        usable = ~histories.failing
+        if np.any(~(slope[usable] > 0)):
+            raise BudgetError(f"a {name} crossing has no slope to turn the input noise into timing")
+        with np.errstate(divide="ignore"):
+            spreads[name] = np.hypot(jitter, noise * abs(found.gain) / slope)
+
+    # margins of each sequence and the chance that one of them fails
+    taken = terms.total()
+    settle = histories.latest - histories.first
+    spacing = histories.next_first - histories.first
+    setup = (clock.sampling_edge()[code] - settle - taken) / np.sqrt(
+        spreads["latest"] ** 2 + spreads["first"] ** 2 + jitter ** 2)
+    hold = (spacing - clock.sampling_edge()[code] - taken) / np.sqrt(
+        spreads["next"] ** 2 + spreads["first"] ** 2 + jitter ** 2)
+    catch = (spacing - clock.catch()[code] - taken) / np.hypot(spreads["next"], spreads["first"])
+    with np.errstate(invalid="ignore"):
+        logs = scipy.special.logsumexp([scipy.stats.norm.logsf(ratio) for ratio in (setup, hold, catch)], axis=0)
+    logs = np.where(histories.failing, 0.0, np.minimum(logs, 0.0))
+    mean = scipy.special.logsumexp(logs) - math.log(len(logs))
+    return float(min(mean, 0.0) / math.log(10))
 
 
 # model against lane

@@ -1,6 +1,6 @@
 """One corner through the model: CTLE fits, peak distortion per eq, pass table, error rate and replay."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -16,6 +16,7 @@ class Corner:
     terms: budget.Terms
     pulse_time: np.ndarray
     responses: dict
+    residual_spreads: list
 
     def window(self):
         return budget.window(self.table)
@@ -33,8 +34,19 @@ class Corner:
 
 
 def run(records, pulse_time, responses, clock, terms, echo=print):
-    """records are comparator_steps' output, and pulse_time and responses channel.pair_pulse_responses'."""
+    """records are comparator_steps' output, and pulse_time and responses channel.pair_pulse_responses'.
+
+    The comparator residual in terms is replaced by the spread measured on
+    the step records, the largest over the eq settings. Its constant part
+    cancels, because every time counts from a first crossing of one eq.
+    """
     fits = ctle.fit_ctles(records, echo=echo)
+    spreads = ctle.residual_spreads(fits, records)
+    terms = replace(terms, comparator_spread=max(spreads))
+    if echo:
+        each = ", ".join(f"{spread * 1e12:.2f}" for spread in spreads)
+        echo(f"comparator residual {max(spreads) * 1e12:.2f} ps measured (eq 0 to 3: {each} ps), "
+             f"budget {budget.COMPARATOR_BUDGET * 1e12:.1f} ps")
     distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo)
     table = budget.pass_table(distortions, clock, terms)
     if echo:
@@ -44,4 +56,4 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
             span = f"codes {passing[0]} to {passing[-1]}" if passing else "no code"
             echo(f"eq {eq}: {span} pass ({len(passing)} codes), stall from code "
                  f"{stalls[0] if stalls else 'none'}")
-    return Corner(fits, distortions, table, clock, terms, pulse_time, responses)
+    return Corner(fits, distortions, table, clock, terms, pulse_time, responses, spreads)

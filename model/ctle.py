@@ -258,6 +258,11 @@ def delay_after_ctle(ctle, record, search=60e-12):
     return np.array(delays)
 
 
+def residual_spreads(fits, records):
+    """Spread of `edge` behind the fitted CTLE over the steps of each eq setting's record (s)."""
+    return [float(np.ptp(delay_after_ctle(fit.ctle, records[eq]))) for eq, fit in enumerate(fits)]
+
+
 def fit_ctles(records, echo=print):
     """The fit for every eq setting 0 to 3; a missing setting raises."""
     missing = [eq for eq in range(4) if eq not in records]

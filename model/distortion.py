@@ -91,39 +91,55 @@ def from_channel(time, responses, ctle=None, ui=UI, start=PULSE_START):
     return Pulses(time, waves, ui, start, ctle.gain if ctle is not None else 1.0)
 
 
-# crossings of one envelope
+# crossings of a block of envelopes
 
-def first_crossing(time, wave):
-    """First time wave reaches zero from below; None when it starts at or above zero or never does."""
-    if wave[0] >= 0:
-        return None
-    at = np.flatnonzero(wave >= 0)
-    if not at.size:
-        return None
-    k = at[0]
-    return time[k - 1] + (time[k] - time[k - 1]) * -wave[k - 1] / (wave[k] - wave[k - 1])
+def first_crossings(time, waves):
+    """First time each wave (last axis) reaches zero from below, with its slope there (V/s).
+
+    A wave that starts at or above zero, or never reaches it, gives nan.
+    """
+    above = waves >= 0
+    index = np.argmax(above, axis=-1)
+    valid = above.any(axis=-1) & ~above[..., 0]
+    index = np.where(valid, index, 1)
+    after = np.take_along_axis(waves, index[..., None], -1)[..., 0]
+    before = np.take_along_axis(waves, index[..., None] - 1, -1)[..., 0]
+    step = time[1] - time[0]
+    rise = np.where(valid, after - before, 1.0)
+    crossed = time[index - 1] + step * -before / rise
+    return np.where(valid, crossed, np.nan), np.where(valid, rise / step, np.nan)
 
 
-def last_crossing(time, wave):
-    """Last time wave rises through zero; None when it ends below zero or never is below it."""
-    if wave[-1] < 0:
-        return None
-    below = np.flatnonzero(wave < 0)
-    if not below.size:
-        return None
-    k = below[-1]
-    return time[k] + (time[k + 1] - time[k]) * -wave[k] / (wave[k + 1] - wave[k])
+def last_crossings(time, waves):
+    """Last time each wave rises through zero and stays there, with its slope; nan where it ends below zero."""
+    below = waves < 0
+    index = waves.shape[-1] - 1 - np.argmax(below[..., ::-1], axis=-1)
+    valid = below.any(axis=-1) & ~below[..., -1]
+    index = np.where(valid, index, 0)
+    before = np.take_along_axis(waves, index[..., None], -1)[..., 0]
+    after = np.take_along_axis(waves, index[..., None] + 1, -1)[..., 0]
+    step = time[1] - time[0]
+    rise = np.where(valid, after - before, 1.0)
+    crossed = time[index] + step * -before / rise
+    return np.where(valid, crossed, np.nan), np.where(valid, rise / step, np.nan)
 
 
 # peak distortion
 
+# Five states before the cursor: at tt, L and N moved by 0.5 ps or less from
+# five to seven, and every further state costs four times the run time.
+HISTORY = 5
+FOLLOWING = 2
+BLOCK_DEPTH = 6
+
+
 @dataclass
 class Crossing:
+    """One toggling comparator of one transition, earliest and latest over its histories."""
     comparator: int
     rising: bool
     earliest: float
     latest: float
-    slope: float
 
 
 @dataclass
@@ -132,19 +148,39 @@ class Transition:
     state: int
     crossings: list
     glitches: list
+    settle: float
+
+
+@dataclass
+class Histories:
+    """Every enumerated sequence with its own crossings, times in s and slopes in V/s.
+
+    states[:, history] is the cursor state, so states[:, history - 1] is the
+    one before it and states[:, history + 1] the next. A sequence whose
+    toggling pair does not cross inside its UI has nan crossings.
+    """
+    states: np.ndarray
+    history: int
+    first: np.ndarray
+    latest: np.ndarray
+    next_first: np.ndarray
+    first_slope: np.ndarray
+    latest_slope: np.ndarray
+    next_slope: np.ndarray
+    glitching: np.ndarray
 
     @property
-    def first_earliest(self):
-        return min(crossing.earliest for crossing in self.crossings)
-
-    @property
-    def first_latest(self):
-        return min(crossing.latest for crossing in self.crossings)
+    def failing(self):
+        crossings = np.stack([self.first, self.latest, self.next_first])
+        return self.glitching | ~np.all(np.isfinite(crossings), axis=0)
 
     @property
     def settle(self):
-        """Latest transition after the first, bounded over histories."""
-        return max(crossing.latest for crossing in self.crossings) - self.first_earliest
+        return np.where(self.failing, math.inf, self.latest - self.first)
+
+    @property
+    def spacing(self):
+        return np.where(self.failing, -math.inf, self.next_first - self.first)
 
 
 @dataclass
@@ -157,6 +193,8 @@ class Distortion:
     worst_spacing: tuple
     glitches: list = field(default_factory=list)
     gain: float = 1.0
+    histories: Histories | None = None
+    far_tail: float = 0.0
 
     @property
     def eye(self):
@@ -166,6 +204,8 @@ class Distortion:
         text = (f"L {self.settle * 1e12:.1f} ps ({describe(*self.worst_settle)}), "
                 f"N {self.spacing * 1e12:.1f} ps ({describe(*self.worst_spacing)}), "
                 f"eye {self.eye * 1e12:.1f} ps")
+        if self.histories is not None:
+            text += f", {len(self.histories.states)} sequences, far tail up to {self.far_tail * 1e3:.1f} mV"
         if self.glitches:
             text += f", {len(self.glitches)} glitching pairs, so the pattern fails"
         return text
@@ -179,100 +219,161 @@ def bits(state):
     return [(state >> comparator) & 1 for comparator in range(3)]
 
 
-def peak_distortion(pulses):
-    """Earliest and latest crossing of every toggling comparator in every legal transition.
+def sequences(history=HISTORY, following=FOLLOWING):
+    """Every legal run of history + 1 + following states, as indices into STATES."""
+    successor_index = np.array([[STATES.index(after) for after in successors(state)] for state in STATES])
+    runs = np.arange(len(STATES))[:, None]
+    for _ in range(history + following):
+        after = successor_index[runs[:, -1]]
+        runs = np.concatenate([np.repeat(runs, after.shape[1], axis=0), after.reshape(-1, 1)], axis=1)
+    return runs
 
-    The transition from previous to state puts previous in UI -1 and state in
-    UI 0. Every other UI adds its own worst contribution, taken on its own
-    over the states that may stand there (the four legal neighbours next to
-    the cursor pair, any of the six further out). Neighbouring UIs need not
-    form a legal sequence between themselves, so the bound can be pessimistic.
-    L is the latest crossing less the earliest first crossing of a symbol, and
-    N the earliest next first crossing less the latest first crossing.
+
+def peak_distortion(pulses, history=HISTORY):
+    """L and N over every legal history, each sequence's crossings taken from that one sequence.
+
+    We enumerate every legal sequence of history states before the cursor,
+    the cursor and two states after it, superpose the pulse responses for it,
+    and take its first crossing, latest crossing and next first crossing from
+    that same sum. L is the largest latest less first over the sequences, and
+    N the smallest next first less first, so ISI that moves a symbol's first
+    and latest crossings together is counted once, as in the lane, whose
+    clock comes from that first crossing.
+
+    The UIs before the enumerated history (and any after it that reach the
+    window) are bounded per comparator and time sample by the sum of each
+    UI's largest magnitude over the states. The early envelope adds that sum
+    towards each pair's new level and the late envelope takes it away. First
+    crossings of both symbols come from early envelopes, the latest crossing
+    from late ones, and a pair that keeps its bit glitches if its late
+    envelope reaches zero. So L is an upper bound over all histories. N is
+    not a strict lower bound, because the far tail moves both first
+    crossings early together. Without a far tail both are exact.
     """
+    if history < 1:
+        raise DistortionError(f"the history must hold at least the state before the cursor, not {history}")
     time, per_ui, ui = pulses.time, pulses.per_ui, pulses.ui
     count = len(time)
     transitions_list = [(previous, state) for previous in STATES for state in successors(previous)]
-
     reach = range(-(count // per_ui) - 1, count // per_ui + 2)
+    levels = np.array([[1 if bit else -1 for bit in bits(state)] for state in STATES], np.float32)
 
-    # window around the crossings of isolated steps (each state held long)
-    cursors, steps = {}, {}
+    # window centre from the crossings of isolated steps
     centres = []
     for previous, state in transitions_list:
         for comparator in range(3):
-            cursor = pulses.contribution(previous, comparator, -1) + pulses.contribution(state, comparator, 0)
-            cursors[previous, state, comparator] = cursor
-            step = sum(pulses.contribution(previous if m < 0 else state, comparator, m) for m in reach)
-            steps[previous, state, comparator] = step
-            if bits(previous)[comparator] != bits(state)[comparator]:
-                sign = 1 if bits(state)[comparator] else -1
-                crossed = first_crossing(time, sign * step)
-                if crossed is None:
-                    raise DistortionError(f"comparator {PAIR_NAMES[comparator]} never crosses in "
-                                          f"{describe(previous, state)} even without ISI")
-                centres.append(crossed)
-    centre = int(round((np.mean(centres) - time[0]) / pulses.step))
-    low, high = centre - per_ui // 2, centre - per_ui // 2 + per_ui
-    if low < 0 or high > count:
-        raise DistortionError("the pulse record does not hold a whole UI around the crossings")
-    window = slice(low, high)
-    span = time[window]
-
-    # worst of the UIs that any state may fill
-    far = [m for m in reach if m not in (-2, -1, 0, 1)]
-    far_high = np.zeros((3, per_ui))
-    far_low = np.zeros((3, per_ui))
-    for comparator in range(3):
-        for m in far:
-            if not low - count < m * per_ui < high:
-                continue
-            options = np.array([pulses.contribution(state, comparator, m)[window] for state in STATES])
-            far_high[comparator] += options.max(axis=0)
-            far_low[comparator] += options.min(axis=0)
-
-    # each transition with its own legal neighbours
-    transitions = {}
-    glitches = []
-    for previous, state in transitions_list:
-        crossings, glitching = [], []
-        for comparator in range(3):
-            near = [np.array([pulses.contribution(before, comparator, -2)[window]
-                              for before in predecessors(previous)]),
-                    np.array([pulses.contribution(after, comparator, 1)[window] for after in successors(state)])]
-            cursor = cursors[previous, state, comparator][window]
-            upper = cursor + far_high[comparator] + sum(options.max(axis=0) for options in near)
-            lower = cursor + far_low[comparator] + sum(options.min(axis=0) for options in near)
-            sign = 1 if bits(state)[comparator] else -1
-            ahead, behind = (upper, lower) if sign > 0 else (-lower, -upper)
             if bits(previous)[comparator] == bits(state)[comparator]:
-                if np.any(behind <= 0):
-                    glitching.append(comparator)
-                    glitches.append((previous, state, comparator))
                 continue
-            earliest = first_crossing(span, ahead)
-            latest = last_crossing(span, behind)
-            step = sign * steps[previous, state, comparator][window]
-            at = first_crossing(span, step)
-            slope = np.interp(at, span, np.gradient(step, pulses.step)) if at is not None else 0.0
-            crossings.append(Crossing(comparator, sign > 0,
-                                      -math.inf if earliest is None else earliest,
-                                      math.inf if latest is None else latest, float(slope)))
-        transitions[previous, state] = Transition(previous, state, crossings, glitching)
+            step = sum(pulses.contribution(previous if m < 0 else state, comparator, m) for m in reach)
+            sign = 1 if bits(state)[comparator] else -1
+            above = np.flatnonzero(sign * step >= 0)
+            if sign * step[0] >= 0 or not above.size:
+                raise DistortionError(f"comparator {PAIR_NAMES[comparator]} never crosses in "
+                                      f"{describe(previous, state)} even without ISI")
+            centres.append(time[above[0]])
+    centre = int(round((np.mean(centres) - time[0]) / pulses.step))
+    low = centre - per_ui // 2
+    high = low + 2 * per_ui
+    if low < 1 or high > count:
+        raise DistortionError("the pulse record does not hold the two UIs around the crossings")
+    span = time[low:high]
 
-    worst_settle = max(transitions, key=lambda key: transitions[key].settle)
-    spacings = {(previous, state, after): ui + transitions[state, after].first_earliest
-                - transitions[previous, state].first_latest
-                for previous, state in transitions for after in successors(state)}
-    worst_spacing = min(spacings, key=spacings.get)
-    return Distortion(transitions, ui, transitions[worst_settle].settle, spacings[worst_spacing],
-                      worst_settle, worst_spacing, glitches, pulses.gain)
+    # enumerated positions and the far tail
+    positions = range(-history, FOLLOWING + 1)
+    contributions = np.array([[[pulses.contribution(state, comparator, m)[low:high] for comparator in range(3)]
+                               for state in STATES] for m in positions], np.float32)
+    far_tail = np.zeros((3, 2 * per_ui), np.float32)
+    for m in reach:
+        if m in positions or not low - count < m * per_ui < high:
+            continue
+        for comparator in range(3):
+            options = np.array([pulses.contribution(state, comparator, m)[low:high] for state in STATES])
+            far_tail[comparator] += np.abs(options).max(axis=0)
+
+    runs = sequences(history)
+    block = 4 ** min(runs.shape[1] - 1, BLOCK_DEPTH)
+    cursor = history
+    results = {name: np.empty((len(runs), 3)) for name in ("early", "early_slope", "late", "late_slope",
+                                                           "next", "next_slope")}
+    glitch_pairs = np.zeros((len(runs), 3), bool)
+    for start in range(0, len(runs), block):
+        chunk = runs[start:start + block]
+        signal = superpose(contributions, chunk)
+
+        # this symbol in the first UI of the span, the next in the second
+        rows = slice(start, start + len(chunk))
+        signed = levels[chunk[:, cursor]][:, :, None] * signal[..., :per_ui]
+        early, late = signed + far_tail[:, :per_ui], signed - far_tail[:, :per_ui]
+        results["early"][rows], results["early_slope"][rows] = first_crossings(span[:per_ui], early)
+        results["late"][rows], results["late_slope"][rows] = last_crossings(span[:per_ui], late)
+        holding = levels[chunk[:, cursor - 1]] == levels[chunk[:, cursor]]
+        glitch_pairs[rows] = holding & np.any(late <= 0, axis=-1)
+        next_early = levels[chunk[:, cursor + 1]][:, :, None] * signal[..., per_ui:] + far_tail[:, per_ui:]
+        results["next"][rows], results["next_slope"][rows] = first_crossings(span[per_ui:], next_early)
+
+    # each symbol's crossings from its toggling pairs
+    toggles = levels[runs[:, cursor - 1]] != levels[runs[:, cursor]]
+    next_toggles = levels[runs[:, cursor]] != levels[runs[:, cursor + 1]]
+    first, first_slope = pick(results["early"], results["early_slope"], toggles, earliest=True)
+    latest, latest_slope = pick(results["late"], results["late_slope"], toggles, earliest=False)
+    next_first, next_slope = pick(results["next"], results["next_slope"], next_toggles, earliest=True)
+    histories = Histories(np.array(STATES)[runs], history, first, latest, next_first, first_slope, latest_slope,
+                          next_slope, glitch_pairs.any(axis=1))
+    return summarise(histories, results, toggles, glitch_pairs, ui, pulses.gain, float(far_tail.max()))
 
 
-def smallest_slope(distortion):
-    """Slowest crossing slope of an isolated step, over every toggling comparator (V/s)."""
-    return min(crossing.slope for transition in distortion.transitions.values()
-               for crossing in transition.crossings)
+def superpose(contributions, chunk):
+    """Signals of a block of sequences that share all but their last few states.
+
+    The block is summed as a tree, each level adding one position to four
+    copies of the level above, which costs about a third more than the last
+    level alone instead of one pass a position.
+    """
+    positions = contributions.shape[0]
+    shared = positions - round(math.log(len(chunk), 4))
+    signal = sum(contributions[position, chunk[0, position]] for position in range(shared))[None]
+    for position in range(shared, positions):
+        states = chunk[::4 ** (positions - 1 - position), position]
+        added = contributions[position, states].reshape(len(signal), 4, *signal.shape[1:])
+        signal = (signal[:, None] + added).reshape(len(states), *signal.shape[1:])
+    return signal
+
+
+def pick(times, slopes, toggles, earliest):
+    """The earliest (or latest) crossing over the toggling pairs of each sequence, with its slope.
+
+    A toggling pair that does not cross makes the sequence's result nan.
+    """
+    fill = math.inf if earliest else -math.inf
+    candidates = np.where(toggles, times, fill)
+    missing = np.any(toggles & np.isnan(times), axis=1)
+    candidates = np.where(np.isnan(candidates), fill, candidates)
+    index = np.argmin(candidates, axis=1) if earliest else np.argmax(candidates, axis=1)
+    rows = np.arange(len(times))
+    return (np.where(missing, np.nan, times[rows, index]), np.where(missing, np.nan, slopes[rows, index]))
+
+
+def summarise(histories, results, toggles, glitch_pairs, ui, gain, far_tail):
+    states, cursor = histories.states, histories.history
+    settle, spacing = histories.settle, histories.spacing
+    transitions, glitches = {}, []
+    for previous in STATES:
+        for state in successors(previous):
+            rows = (states[:, cursor - 1] == previous) & (states[:, cursor] == state)
+            crossings = []
+            for comparator in np.flatnonzero(toggles[rows][0]):
+                early, late = results["early"][rows, comparator], results["late"][rows, comparator]
+                crossings.append(Crossing(int(comparator), bool(bits(state)[comparator]),
+                                          -math.inf if np.any(np.isnan(early)) else float(early.min()),
+                                          math.inf if np.any(np.isnan(late)) else float(late.max())))
+            glitching = [int(comparator) for comparator in np.flatnonzero(glitch_pairs[rows].any(axis=0))]
+            glitches += [(previous, state, comparator) for comparator in glitching]
+            transitions[previous, state] = Transition(previous, state, crossings, glitching,
+                                                      float(settle[rows].max()))
+    worst_settle, worst_spacing = int(np.argmax(settle)), int(np.argmin(spacing))
+    return Distortion(transitions, ui, float(settle[worst_settle]), float(spacing[worst_spacing]),
+                      tuple(int(state) for state in states[worst_settle]),
+                      tuple(int(state) for state in states[worst_spacing]), glitches, gain, histories, far_tail)
 
 
 def distortion_per_eq(time, responses, ctles, echo=print):

@@ -138,36 +138,84 @@ def test_malformed_table_fails(table):
 
 # error rate
 
-def one_crossing_distortion(slope, settle=40.5 * PS, spacing=94.5 * PS, gain=0.5):
-    crossing = distortion.Crossing(0, True, 0.0, 0.0, slope)
-    transition = distortion.Transition(0b001, 0b010, [crossing], [])
-    return distortion.Distortion({(0b001, 0b010): transition}, 125 * PS, settle, spacing, (0b001, 0b010),
-                                 (0b001, 0b010, 0b001), [], gain)
+def enumerated(settles, spacings, slopes=(1e9, 1e9, 1e9), gain=0.5):
+    """A peak-distortion result holding only its sequences: first crossing at 0, settles and spacings in s."""
+    settles, spacings = np.asarray(settles, float), np.asarray(spacings, float)
+    count = len(settles)
+    first_slope, latest_slope, next_slope = (np.broadcast_to(np.asarray(slope, float), (count,)) for slope in slopes)
+    histories = distortion.Histories(np.zeros((count, 4), int), 1, np.zeros(count), settles, spacings,
+                                     first_slope, latest_slope, next_slope, np.zeros(count, bool))
+    return distortion.Distortion({}, 125 * PS, float(np.nanmax(settles)), float(np.nanmin(spacings)), (), (), [],
+                                 gain, histories)
 
+
+def sequence_error(setup, hold, catch, first=1e9, latest=1e9, following=1e9, gain=0.5):
+    """By hand: the chance that one sequence fails, margins in s and slopes in V/s."""
+    def spread(slope):
+        return math.hypot(0.5e-12, 1.5e-3 * gain / slope)
+
+    return (scipy.stats.norm.sf(setup / math.sqrt(spread(latest) ** 2 + spread(first) ** 2 + 0.25e-24))
+            + scipy.stats.norm.sf(hold / math.sqrt(spread(following) ** 2 + spread(first) ** 2 + 0.25e-24))
+            + scipy.stats.norm.sf(catch / math.hypot(spread(following), spread(first))))
+
+
+# At code 12 with the early catch limit, S = 66 and C = 46 ps, and 5 ps of terms:
+# L 40.5 and N 94.5 ps give setup 20.5, hold 23.5 and catch 43.5 ps.
 
 def test_ber_estimate_by_hand():
-    # at code 12 with the early catch limit: setup 20.5, hold 23.5 and catch 43.5 ps
+    expected = sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS)
+    found = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS]), clock(catch_limit=40 * PS), TERMS, 12)
+    assert found == pytest.approx(math.log10(expected), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_ber_estimate_is_the_mean_over_sequences(order):
+    settles = np.array([40.5, 44.5]) * PS
+    spacings = np.array([94.5, 96.5]) * PS
+    expected = (sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS) + sequence_error(16.5 * PS, 25.5 * PS, 45.5 * PS)) / 2
+    found = budget.ber_log10(enumerated(settles[list(order)], spacings[list(order)]), clock(catch_limit=40 * PS),
+                             TERMS, 12)
+    assert found == pytest.approx(math.log10(expected), abs=0.01)
+    worst_only = math.log10(sequence_error(16.5 * PS, 23.5 * PS, 43.5 * PS))
+    assert found < worst_only - 0.2
+
+
+@pytest.mark.parametrize("slow, other", [("latest", "next"), ("next", "latest")])
+def test_ber_estimate_uses_each_crossing_slope(slow, other):
+    # a slow crossing widens only its own side, and setup (20.5 ps) and hold
+    # (23.5 ps) differ, so a swap of the two slopes shows
+    slopes = {"latest": (1e9, 0.2e9, 1e9), "next": (1e9, 1e9, 0.2e9)}
     early = clock(catch_limit=40 * PS)
-    crossing = math.hypot(0.5e-12, 1.5e-3 * 0.5 / 1e9)
-    spread = math.sqrt(2 * crossing ** 2 + 0.25e-24)
-    expected = (scipy.stats.norm.sf(20.5 * PS / spread) + scipy.stats.norm.sf(23.5 * PS / spread)
-                + scipy.stats.norm.sf(43.5 * PS / (math.sqrt(2) * crossing)))
-    assert budget.ber_log10(one_crossing_distortion(1e9), early, TERMS, 12) == pytest.approx(
-        math.log10(expected), abs=0.01)
+    found = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], slopes[slow]), early, TERMS, 12)
+    assert found == pytest.approx(math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slopes[slow])),
+                                  abs=0.01)
+    swapped = math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slopes[other]))
+    assert abs(found - swapped) > 0.5
 
 
 def test_ber_estimate_rises_with_noise_and_fails_without_margin():
     early = clock(catch_limit=40 * PS)
-    quiet = budget.ber_log10(one_crossing_distortion(1e9), early, TERMS, 12, noise=0.75e-3)
-    loud = budget.ber_log10(one_crossing_distortion(1e9), early, TERMS, 12, noise=3e-3)
+    found = enumerated([40.5 * PS], [94.5 * PS])
+    quiet = budget.ber_log10(found, early, TERMS, 12, noise=0.75e-3)
+    loud = budget.ber_log10(found, early, TERMS, 12, noise=3e-3)
     assert quiet < loud - 5
-    assert budget.ber_log10(one_crossing_distortion(1e9), early, TERMS, 5) > -1
-    assert budget.ber_log10(one_crossing_distortion(1e9), early, TERMS, 40) == 0.0
+    assert budget.ber_log10(found, early, TERMS, 5) > -1
+    assert budget.ber_log10(found, early, TERMS, 40) == 0.0
+
+
+def test_sequence_that_never_crosses_counts_as_an_error():
+    found = enumerated([40.5 * PS, math.nan], [94.5 * PS, 94.5 * PS])
+    assert budget.ber_log10(found, clock(catch_limit=40 * PS), TERMS, 12) == pytest.approx(math.log10(0.5), abs=1e-3)
 
 
 def test_ber_estimate_needs_a_slope():
     with pytest.raises(budget.BudgetError):
-        budget.ber_log10(one_crossing_distortion(0.0), clock(), TERMS, 19)
+        budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], (1e9, 0.0, 1e9)), clock(), TERMS, 12)
+
+
+def test_ber_estimate_needs_the_histories():
+    with pytest.raises(budget.BudgetError):
+        budget.ber_log10(found(), clock(), TERMS, 12)
 
 
 # agreement

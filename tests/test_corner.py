@@ -20,10 +20,52 @@ def responses():
     return {driven: {read: (0.4 if read == driven else -0.2) * shape for read in NAMES} for driven in NAMES}
 
 
+# comparator delay behind the CTLE, rising by a different amount over each eq's steps
+SPREADS = (1.5 * PS, 3.0 * PS, 2.0 * PS, 2.5 * PS)
+
+
+def filters():
+    return [ctle.Ctle(0.5, 3e9 * (1 + eq), (12e9 * (1 + eq), 60e9)) for eq in range(4)]
+
+
+def with_edges(record, filter_, spread, delay=15 * PS):
+    output = filter_.filter(record.time, record.input)
+    sign = output >= 0
+    at = np.flatnonzero(sign[1:] != sign[:-1])
+    zeros = record.time[at] + (record.time[1] - record.time[0]) * output[at] / (output[at] - output[at + 1])
+    record.edges = zeros + delay + np.linspace(0, spread, len(zeros))
+    record.rising = sign[at + 1]
+    return record
+
+
+def records():
+    return {eq: with_edges(record_from(filter_, eq=eq), filter_, SPREADS[eq]) for eq, filter_ in enumerate(filters())}
+
+
+PRINTED = []
+
+
 @pytest.fixture(scope="module")
 def result():
-    records = {eq: record_from(ctle.Ctle(0.5, 3e9 * (1 + eq), (12e9 * (1 + eq), 60e9)), eq=eq) for eq in range(4)}
-    return corner.run(records, TIME, responses(), clock(catch_limit=40 * PS), TERMS, echo=None)
+    return corner.run(records(), TIME, responses(), clock(catch_limit=40 * PS), TERMS, echo=PRINTED.append)
+
+
+def test_corner_uses_the_measured_comparator_residual(result):
+    assert result.residual_spreads == pytest.approx(SPREADS, abs=0.05 * PS)
+    assert result.terms.comparator_spread == pytest.approx(3.0 * PS, abs=0.05 * PS)
+    assert TERMS.comparator_spread == budget.COMPARATOR_BUDGET
+
+
+def test_corner_prints_the_residual_against_its_budget(result):
+    residual = [line for line in PRINTED if line.startswith("comparator residual")]
+    assert len(residual) == 1 and "3.00 ps measured" in residual[0] and "budget 4.0 ps" in residual[0]
+
+
+def test_corner_needs_the_edges_of_every_record():
+    broken = records()
+    broken[2].edges = np.array([])
+    with pytest.raises(ctle.CtleError, match="no edge"):
+        corner.run(broken, TIME, responses(), clock(), TERMS, echo=None)
 
 
 def test_corner_gives_a_table_for_every_eq(result):
@@ -50,6 +92,7 @@ def test_corner_replay_matches_its_own_sampling_edge(result):
 
 
 def test_corner_needs_every_eq():
-    records = {eq: record_from(ctle.Ctle(0.5, 3e9, (12e9, 60e9)), eq=eq) for eq in range(3)}
+    missing = records()
+    del missing[3]
     with pytest.raises(ctle.CtleError):
-        corner.run(records, TIME, responses(), clock(), TERMS, echo=None)
+        corner.run(missing, TIME, responses(), clock(), TERMS, echo=None)

@@ -47,17 +47,40 @@ def crossing_time(before, previous, state, read, tail):
 def hand_bounds(previous, state, tail):
     """Earliest and latest crossing of each toggling comparator, over the state two UIs back."""
     bounds = {}
-    for read in range(3):
-        if (previous >> read & 1) != (state >> read & 1):
-            times = [crossing_time(before, previous, state, read, tail)
-                     for before in distortion.predecessors(previous)]
-            bounds[read] = (min(times), max(times))
+    for read in toggling(previous, state):
+        times = [crossing_time(before, previous, state, read, tail) for before in distortion.predecessors(previous)]
+        bounds[read] = (min(times), max(times))
     return bounds
+
+
+def toggling(previous, state):
+    return [read for read in range(3) if (previous >> read & 1) != (state >> read & 1)]
+
+
+def hand_histories(tail):
+    """Settle of every (before, previous, state) and spacing of every (before, previous, state, after)."""
+    def crossings(before, previous, state):
+        return [crossing_time(before, previous, state, read, tail) for read in toggling(previous, state)]
+
+    settles, spacings = {}, {}
+    for previous in distortion.STATES:
+        for before in distortion.predecessors(previous):
+            for state in distortion.successors(previous):
+                times = crossings(before, previous, state)
+                settles[before, previous, state] = max(times) - min(times)
+                for after in distortion.successors(state):
+                    spacings[before, previous, state, after] = UI + min(crossings(previous, state, after)) - min(times)
+    return settles, spacings
+
+
+# A one-UI tail reaches the cursor from two UIs back at most, so two states of
+# history make the enumeration exact and keep these tests fast.
+EXACT = 2
 
 
 @pytest.mark.parametrize("tail", [0.0, 0.2, -0.2])
 def test_crossings_match_hand_calculation(tail):
-    found = distortion.peak_distortion(hand_pulses(tail))
+    found = distortion.peak_distortion(hand_pulses(tail), EXACT)
     assert not found.glitches
     for (previous, state), transition in found.transitions.items():
         bounds = hand_bounds(previous, state, tail)
@@ -69,9 +92,11 @@ def test_crossings_match_hand_calculation(tail):
             assert crossing.rising == bool(state >> crossing.comparator & 1)
 
 
-def test_known_crossings_of_one_transition():
+def test_history_bound_against_independent_bound():
     # 001 to 010 with a 0.2 tail: B-C rises at 0.25 to 0.4375 of the edge and
-    # A-B falls at 0.75 to 0.7857 of it
+    # A-B falls at 0.75 to 0.7857 of it. Bounded on their own they give a
+    # settle of 0.5357 of the edge, but no one history reaches both ends: the
+    # worst (010 before) crosses at 0.25 and 0.75.
     found = distortion.peak_distortion(hand_pulses(0.2))
     crossings = {crossing.comparator: crossing for crossing in found.transitions[0b001, 0b010].crossings}
     assert set(crossings) == {0, 1}
@@ -79,53 +104,154 @@ def test_known_crossings_of_one_transition():
     assert crossings[1].latest == pytest.approx(START + 0.4375 * EDGE, abs=0.01 * PS)
     assert crossings[0].earliest == pytest.approx(START + 0.75 * EDGE, abs=0.01 * PS)
     assert crossings[0].latest == pytest.approx(START + 0.44 / 0.56 * EDGE, abs=0.01 * PS)
-    assert found.transitions[0b001, 0b010].settle == pytest.approx((0.44 / 0.56 - 0.25) * EDGE, abs=0.01 * PS)
+    independent = crossings[0].latest - crossings[1].earliest
+    assert independent == pytest.approx((0.44 / 0.56 - 0.25) * EDGE, abs=0.01 * PS)
+    assert found.transitions[0b001, 0b010].settle == pytest.approx(0.5 * EDGE, abs=0.01 * PS)
+
+
+def test_common_isi_leaves_the_history_settle_unchanged():
+    # A symbol that toggles one comparator has one crossing, so any ISI moves
+    # its first and latest crossing alike: its settle stays zero, while the
+    # independent bound takes the spread of that crossing over the histories.
+    found = distortion.peak_distortion(hand_pulses(0.2), EXACT)
+    one_toggle = [key for key, transition in found.transitions.items() if len(transition.crossings) == 1]
+    assert len(one_toggle) == 12
+    for key in one_toggle:
+        crossing = found.transitions[key].crossings[0]
+        assert crossing.latest - crossing.earliest > 1 * PS
+        assert found.transitions[key].settle == pytest.approx(0.0, abs=0.01 * PS)
 
 
 def test_no_isi_gives_thirds_of_the_edge():
     found = distortion.peak_distortion(hand_pulses(0.0))
     assert found.settle == pytest.approx(EDGE / 3, abs=0.01 * PS)
     assert found.spacing == pytest.approx(UI + EDGE / 3 - EDGE / 2, abs=0.01 * PS)
+    assert len(found.histories.states) == 6 * 4 ** (distortion.HISTORY + 2)
 
 
 @pytest.mark.parametrize("tail", [0.2, -0.2])
-def test_settle_and_spacing_are_the_worst_over_transitions(tail):
-    found = distortion.peak_distortion(hand_pulses(tail))
-    settles, firsts = {}, {}
-    for previous in distortion.STATES:
-        for state in distortion.successors(previous):
-            bounds = hand_bounds(previous, state, tail)
-            earliest = [early for early, _ in bounds.values()]
-            latest = [late for _, late in bounds.values()]
-            settles[previous, state] = max(latest) - min(earliest)
-            firsts[previous, state] = (min(earliest), min(latest))
-    spacing = min(UI + firsts[state, after][0] - firsts[previous, state][1]
-                  for previous, state in firsts for after in distortion.successors(state))
+def test_settle_and_spacing_are_the_worst_over_histories(tail):
+    found = distortion.peak_distortion(hand_pulses(tail), EXACT)
+    settles, spacings = hand_histories(tail)
     assert found.settle == pytest.approx(max(settles.values()), abs=0.01 * PS)
-    assert found.spacing == pytest.approx(spacing, abs=0.01 * PS)
+    assert found.spacing == pytest.approx(min(spacings.values()), abs=0.01 * PS)
     assert found.eye == pytest.approx(found.spacing - found.settle)
-    assert settles[found.worst_settle] == pytest.approx(found.settle, abs=0.01 * PS)
+    cursor = found.histories.history
+    assert settles[found.worst_settle[cursor - 2:cursor + 1]] == pytest.approx(found.settle, abs=0.01 * PS)
+    assert spacings[found.worst_spacing[cursor - 2:cursor + 2]] == pytest.approx(found.spacing, abs=0.01 * PS)
+
+
+def test_every_sequence_is_legal_and_counted_once():
+    found = distortion.peak_distortion(hand_pulses(0.2), EXACT)
+    states = found.histories.states
+    assert states.shape == (6 * 4 ** (EXACT + 2), EXACT + 3)
+    assert len({tuple(row) for row in states}) == len(states)
+    for row in states.tolist():
+        assert all(after in distortion.successors(before) for before, after in zip(row[:-1], row[1:]))
 
 
 def test_worst_transition_follows_the_tail_sign():
     # unequal settles, so the worst must move when the tail changes sign
-    rising = distortion.peak_distortion(hand_pulses(0.2))
-    falling = distortion.peak_distortion(hand_pulses(-0.2))
+    rising = distortion.peak_distortion(hand_pulses(0.2), EXACT)
+    falling = distortion.peak_distortion(hand_pulses(-0.2), EXACT)
     assert rising.settle != pytest.approx(falling.settle, abs=0.5 * PS)
     for found in (rising, falling):
         assert found.settle == max(transition.settle for transition in found.transitions.values())
+        assert found.settle == pytest.approx(found.histories.settle.max())
+        assert found.spacing == pytest.approx(found.histories.spacing.min())
 
 
 def test_pair_that_crosses_without_toggling_fails_the_pattern():
-    found = distortion.peak_distortion(hand_pulses(-0.6))
+    found = distortion.peak_distortion(hand_pulses(-0.6), EXACT)
     assert found.glitches
     assert found.eye == -math.inf
     assert "fails" in found.summary()
 
 
 def test_glitch_names_a_pair_that_keeps_its_bit():
-    for previous, state, comparator in distortion.peak_distortion(hand_pulses(-0.6)).glitches:
+    for previous, state, comparator in distortion.peak_distortion(hand_pulses(-0.6), EXACT).glitches:
         assert (previous >> comparator & 1) == (state >> comparator & 1)
+
+
+# the UIs before the enumerated history
+
+def far_pulses(height):
+    """No tail, and a flat box three UIs after the pulse, over the cursor's edge from three UIs back.
+
+    With two states of history the box of UI -3 is far and lies over the
+    cursor's edge, and the box of UI -2 lies over the next symbol's edge.
+    """
+    box = np.where((TIME >= START + 3 * UI - 10 * PS) & (TIME <= START + 3 * UI + EDGE + 10 * PS), 1.0, 0.0)
+    shape = trapezoid() + height * box
+    waves = np.array([[(LEVEL if read == driven else OTHER) * shape for read in range(3)] for driven in range(3)])
+    return distortion.Pulses(TIME, waves, UI, START)
+
+
+def test_far_tail_pushes_the_first_crossing_early_and_the_latest_late():
+    # far tail F = 0.05 * 0.4 = 0.02 V. A two-toggle symbol (-0.2 to 0.4 and
+    # 0.4 to -0.2) crosses first at (0.2 - F) / 0.6 and last at (0.4 + F) / 0.6
+    # of the edge, so L = 0.4 of the edge. A one-toggle symbol gives 5F = 0.1.
+    found = distortion.peak_distortion(far_pulses(0.05), EXACT)
+    assert found.far_tail == pytest.approx(0.02, abs=1e-6)
+    assert not found.glitches
+    assert found.settle == pytest.approx(0.4 * EDGE, abs=0.01 * PS)
+    one_toggle = [transition.settle for transition in found.transitions.values() if len(transition.crossings) == 1]
+    assert max(one_toggle) == pytest.approx(0.1 * EDGE, abs=0.01 * PS)
+
+
+def test_far_tail_spacing_takes_both_first_crossings_early():
+    # symbol 0 from its early envelope, the next symbol with the box of UI -2
+    # (enumerated, 0.05 of that state) and no far tail
+    found = distortion.peak_distortion(far_pulses(0.05), EXACT)
+
+    def crossing(start, end):
+        return EDGE * start / (start - end)
+
+    spacings = []
+    for previous in distortion.STATES:
+        for before in distortion.predecessors(previous):
+            for state in distortion.successors(previous):
+                first = min(crossing(level * pair_value(previous, read) + 0.02, level * pair_value(state, read) + 0.02)
+                            for read in toggling(previous, state)
+                            for level in [1 if state >> read & 1 else -1])
+                for after in distortion.successors(state):
+                    following = min(crossing(pair_value(state, read) + 0.05 * pair_value(before, read),
+                                             pair_value(after, read) + 0.05 * pair_value(before, read))
+                                    for read in toggling(state, after))
+                    spacings.append(UI + following - first)
+    assert found.spacing == pytest.approx(min(spacings), abs=0.01 * PS)
+
+
+def test_far_tail_can_glitch_a_pair_that_keeps_its_bit():
+    # 0.6 * 0.4 = 0.24 V pushes a weak pair held at 0.2 V through zero
+    found = distortion.peak_distortion(far_pulses(0.6), EXACT)
+    assert found.glitches
+    assert found.eye == -math.inf
+    for previous, state, comparator in found.glitches:
+        assert (previous >> comparator & 1) == (state >> comparator & 1)
+
+
+def test_enumerating_the_far_state_tightens_the_bound():
+    # No one state pushes both toggling pairs by 0.4 * 0.05. The worst (weak
+    # levels of 0.2 on both) pushes each by 0.01 V, so L = 0.22 / 0.6 of the edge.
+    bounded = distortion.peak_distortion(far_pulses(0.05), EXACT)
+    enumerated = distortion.peak_distortion(far_pulses(0.05), EXACT + 1)
+    assert enumerated.far_tail == 0.0
+    assert bounded.settle == pytest.approx(0.24 / 0.6 * EDGE, abs=0.01 * PS)
+    assert enumerated.settle == pytest.approx(0.22 / 0.6 * EDGE, abs=0.01 * PS)
+
+
+def test_pair_that_never_crosses_raises():
+    pulses = hand_pulses(0.0)
+    waves = pulses.waves.copy()
+    waves[:, 1] = 0.0
+    with pytest.raises(distortion.DistortionError, match="never crosses"):
+        distortion.peak_distortion(distortion.Pulses(TIME, waves, UI, START), EXACT)
+
+
+def test_history_needs_the_previous_state():
+    with pytest.raises(distortion.DistortionError):
+        distortion.peak_distortion(hand_pulses(0.0), 0)
 
 
 def test_legal_neighbours():
