@@ -180,11 +180,15 @@ Time step collapse at ff_cold
 Receiver timing (model)
 -----------------------
 
-No code passes the model's table at tt
-   With peak distortion over every legal history, the measured delay table and
-   the recorded clock-path figures, no hold code passes at any eq setting. The
-   worst-case eye is 26 ps at eq 0 and 1, the one-shot's catch limit lies 12.4
-   ps after the sampling edge at every code, and the budget terms take 6.7 ps
-   off each margin, so setup and catch can never both be positive. At eq 2 and
-   3 a pair that does not toggle can also cross. Not fixed yet. Releasing the
-   rearm about one data delay earlier would give most of the 12.4 ps back.
+No code passed the model's table at tt
+   With the measured delay table and the recorded clock-path figures, no hold
+   code passed at any eq setting, so training would always have ended in
+   cal_fail. Peak distortion bounded each UI's contribution on its own and
+   took the latest crossing of one worst history less the earliest first
+   crossing of another, and N likewise. The clock is recovered from that same
+   first crossing, so ISI common to a symbol's crossings was counted twice,
+   giving L 51 and N 77 ps at eq 0 against 42.8 and 92.6 ps in the tt lane.
+   Peak distortion now enumerates every legal history of five states and
+   takes all three crossings from one sequence, which gives L 48.7 and N 91.7
+   ps at eq 0 and opens codes 10 to 14. The catch limit still sets the last
+   passing code.

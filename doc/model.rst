@@ -48,28 +48,47 @@ spread is the comparator residual that the budget carries.
 Peak distortion
 ---------------
 
-For every legal transition (previous state in UI -1, new state in UI 0), we
-look at each comparator inside one UI around its crossings. Every other UI adds
-its own worst contribution, taken over the states that may stand there: the
-four legal neighbours next to the cursor pair and any of the six further out.
-This gives an upper and a lower envelope of each pair signal. For a rising
-comparator the earliest crossing is where the upper envelope first reaches
-zero, and the latest is where the lower envelope last leaves it (falling is the
-mirror). Neighbouring UIs need not form a legal sequence between themselves,
-so the bound can be pessimistic.
-
-With :math:`e_r` and :math:`l_r` the earliest and latest crossing of toggling
-comparator :math:`r`:
+The lane's clock comes from the first crossing of each symbol, so a pattern
+that delays the first crossing delays the sampling edge with it. We therefore
+bound every symbol against its own history. ``peak_distortion`` enumerates
+every legal sequence of five states before the cursor, the cursor and two
+states after it, which is :math:`6 \times 4^7 = 98304` sequences. For each
+one it superposes the pulse responses and finds, in that same sum, the first
+crossing of the symbol, its latest crossing and the next symbol's first
+crossing. With :math:`f`, :math:`l` and :math:`f'` those three times of
+sequence :math:`h`:
 
 .. math::
 
-   L = \max_{a \to b} \left( \max_r l_r - \min_r e_r \right), \qquad
-   N = \min_{a \to b \to c} \left( T + \min_{r'} e_{r'}(b \to c) - \min_r l_r(a \to b) \right)
+   L = \max_h \left( l_h - f_h \right), \qquad
+   N = \min_h \left( f'_h - f_h \right)
 
-where :math:`T` is the UI. The second term of L is a bound on the first
-crossing, and :math:`\min_r l_r` is the latest the first crossing can come.
-A pair that does not toggle must keep its sign over the whole UI in both
-envelopes. If it can cross, the pattern fails at that eq and no code passes.
+where :math:`f'_h` already contains the UI. ISI that moves the first and
+latest crossings of a symbol together is counted once. For example, with a
+0.2 tail one UI long and 30 ps edges, the transition 001 to 010 crosses at
+0.25 to 0.44 of the edge on B-C and 0.75 to 0.79 on A-B. Taken on their own
+these give 16.1 ps, but no history reaches both ends, and the worst real
+history (010 before) gives 15.0 ps.
+
+We enumerate five states because the result stops moving there. At tt,
+eq 1, L was 48.7, 48.5, 48.2 and 48.2 ps with four to seven states and N
+90.0, 90.0, 89.7 and 89.5 ps, while every further state costs four times
+the CPU.
+
+The UIs further back are not enumerated. For each comparator and time sample
+we add up each UI's largest magnitude over the six states, which at tt is
+about 9 mV at the CTLE output. The early envelope adds this towards each
+pair's new level and the late envelope takes it away. First crossings of both
+symbols come from early envelopes and the latest crossing from the late one,
+so L is an upper bound over all histories. A pair that keeps its bit must
+keep its sign over the whole UI in its late envelope. If it can cross, the
+pattern fails at that eq and no code passes. Note that N is not a strict
+bound, because the far tail moves both first crossings early together. The
+results at tt below give L and N without the far tail for comparison.
+
+Each sequence also keeps the slopes of its three crossings, and whether its
+first and latest crossings are the single crossing of one pair, for the
+error-rate estimate.
 
 Sampling edge and margins
 -------------------------
@@ -106,10 +125,11 @@ masked and the recovered clock stops or slips. Every other code fails.
      - Value
      - Reason
    * - Comparator residual
-     - 4 ps
+     - measured
      - The comparator's delay behind the fitted CTLE varies with slope and
-       overdrive. We hold it to its budget until the ramp bench measures it
-       against the fit at the corner.
+       overdrive. ``corner.run`` measures it on the step records and uses the
+       largest spread over the eq settings. The 4 ps budget is printed
+       beside it.
    * - Supply ripple
      - 10 mV times the delay's supply sensitivity
      - The supply step of the specification's delay-shift row.
@@ -134,15 +154,21 @@ because the logic must set cal_fail in that case.
 Error-rate estimate
 -------------------
 
-``budget.ber_log10`` is an estimate, never a measured rate. It assumes
-Gaussian random jitter of 0.5 ps rms on every edge that sets a margin (the
-first and latest crossing, the next first crossing and the sampling edge) and
-1.5 mV rms of input noise. The noise is referred to the CTLE output through its
-DC gain and turned into timing through the slowest crossing slope of an
-isolated step. It is applied to the peak-distortion margins less the budget
-terms, so the estimate stands for the worst history, and it counts a symbol as
-wrong when setup, hold or catch fails. The result is per symbol, which is
-within a factor of two of the bit rate.
+``budget.ber_log10`` is an estimate, never a measured rate. It runs over the
+same sequences as peak distortion. Every legal successor is taken as equally
+likely, so every sequence is too, and the estimate is the mean of their error
+probabilities. In each sequence the first, latest and next first crossings
+carry Gaussian random jitter of 0.5 ps rms and 1.5 mV rms of input noise,
+which is referred to the CTLE output through its DC gain and turned into
+timing through that crossing's own slope. The sampling edge follows the first
+crossing with jitter of its own. When the first and latest crossings are the
+single crossing of one pair, they are one edge, and its noise does not count
+against setup. A sequence fails when its latest crossing
+lands after the sampling edge at the trained code, or its next first crossing
+lands before that edge or before the catch limit, each margin less the budget
+terms. The UIs behind the enumerated history stay at their worst case, as in L
+and N, so they act as a fixed shift of every sequence's crossings. The result
+is per symbol, which is within a factor of two of the bit rate.
 
 Replay for the agreement row
 ----------------------------
@@ -194,18 +220,19 @@ Inputs
      - The delay bench's mid-code shift for 10 mV
    * - Comparator residual
      - s
-     - 4 ps budget, or ``ctle.delay_after_ctle`` on ramps
+     - ``ctle.residual_spreads`` on the comparator step responses
 
 Results at tt
 -------------
 
 These figures are from the model, at tt, with schematic blocks. The step
-responses and pulse responses come from one ``signoff sim`` run at tt through
-a temporary command bench, the delay table from a second such run of
-``support.delays``, and the clock-path figures from the recorded clock_path
-run, which drives the clock path with stand-in comparators. The ``model`` bench
-that will run this at every corner is not built yet, so no other corner has
-been run.
+responses and pulse responses come from a temporary command bench
+(``model_try``), run through ``signoff sim`` at tt in a scratch copy of the
+branch and not committed. The figures below are from its second run. The delay
+table comes from an earlier such run of ``support.delays``, and the
+clock-path figures from the recorded clock_path run, which drives the clock
+path with stand-in comparators. The ``model`` bench that will run this at
+every corner is not built yet, so no other corner has been run.
 
 .. list-table:: Model at tt, schematic blocks
    :header-rows: 1
@@ -251,11 +278,31 @@ been run.
      - 17.5 to 22.7
      - 17.5 to 22.6
      - 17.4 to 22.4
+   * - Comparator residual, spread of the above (ps)
+     - 4.83
+     - 5.20
+     - 5.14
+     - 4.98
    * - Peak distortion L / N (ps)
-     - 51.0 / 77.4
-     - 51.3 / 77.3
-     - 52.3 / 74.6, glitch
-     - 55.0 / 71.2, glitch
+     - 48.7 / 91.7
+     - 48.5 / 90.0
+     - 49.3 / 87.4
+     - 50.6 / 84.6
+   * - Peak-distortion eye N - L (ps)
+     - 43.0
+     - 41.5
+     - 38.1
+     - 34.0
+   * - Same, without the far tail, L / N (ps)
+     - 43.9 / 87.6
+     - 43.0 / 86.9
+     - 42.8 / 85.2
+     - 43.0 / 83.4
+   * - N with the first crossing from late envelopes (ps)
+     - 81.3
+     - 81.3
+     - 79.4
+     - 77.3
    * - Replay of the PRBS7 burst, L / N (ps)
      - 43.7 / 88.3
      - 43.1 / 89.1
@@ -266,27 +313,64 @@ been run.
      - 25.0 / 21.0
      - 25.3 / 18.7
      - 25.0 / 16.4
-   * - Pass table
-     - no pass, stall from 17
-     - no pass, stall from 17
-     - no pass, stall from 16
-     - no pass, stall from 15
+   * - Passing codes (setup from, catch up to)
+     - 10 to 14
+     - 9 to 13
+     - 10 to 12
+     - 10 to 11
+   * - Last code with hold margin
+     - 18
+     - 17
+     - 16
+     - 15
+   * - Stall from code
+     - 22
+     - 21
+     - 20
+     - 19
+   * - Error-rate estimate (log10) at the best passing code
+     - -4.4 (code 10)
+     - -6.7 (code 12)
+     - -9.9 (code 11)
+     - -5.0 (code 11)
 
-The four step transients cost 36.6 and 38.7 CPU seconds in two runs with the
-same figures, and the whole model run 81 and 87.
-Without the CTLE the peak-distortion bound is L 67.4 ps and N 68.1 ps, and the
-replay of the PRBS7 burst gives L 42.0 ps and N 93.6 ps.
+The calibration takes eq 0, codes 10 to 14, centre 12, where the error-rate
+estimate is -4.1. The budget terms come to 7.9 ps a margin: the measured
+comparator residual of 5.20 ps (largest over eq, against its 4 ps budget),
+0.21 ps of supply ripple and 2.5 ps of aperture. The lead row comes from the
+first run of the bench, whose fits were the same. The two rows without the
+far tail and with late first crossings come from the same pulse responses
+and fits through a scratch variant of ``peak_distortion``, not from the
+committed code.
 
-Three results need attention. First, the joint fit peaks 1.3 to 1.9 dB under
+The four step transients cost 35.9 and 40.2 CPU seconds in the two runs, and
+``corner.run`` (fits, residual, peak distortion at four eq settings and the
+table) 12.2 and 14.2. Peak distortion alone costs 2.5 to 3.0 CPU seconds an
+eq setting. The whole bench, which also builds the pulse responses and runs
+the replays, cost 99.3 and 117.9 CPU seconds.
+
+Four results need attention. First, the joint fit peaks 1.3 to 1.9 dB under
 the AC figure while the zero agrees within 0.03 GHz. Fitted alone, the 100 mV
 steps of eq 1 peak at 11.7 dB and the 300 mV steps at 9.5 to 10.2 dB, so the
-CTLE compresses on large steps and the fit averages over them. Second, no code
-passes at tt. The peak-distortion eye is 26 ps at eq 0 and 1, the catch limit
-sits 12.4 ps after the sampling edge at every code, and each margin loses 6.7
-ps of budget terms. That leaves a window of 0.2 to 0.6 ps, narrower than one
-code step. The worst-case pattern is much harsher than the PRBS7, whose replay
-gives an eye of about 46 ps. Third, the spread of `edge` behind the fitted
-CTLE over these steps is 5.0 to 5.2 ps against the 4 ps budget.
+CTLE compresses on large steps and the fit averages over them.
+
+Second, the table now opens, but narrowly. At every eq the setup margin sets
+the first passing code and the catch limit the last, while hold alone would
+allow four more codes. The catch limit sits 12.4 ps after the sampling edge
+at every code. Releasing the rearm about one data delay earlier would leave
+hold as the limit, but that has not been run here.
+
+Third, about 5 ps of L comes from the far tail (43.9 against 48.7 ps at eq 0),
+and N is not a strict bound. Because the far tail moves both first crossings
+early, N comes out 3 to 4 ps above the N without it. Taking the first
+crossing from late envelopes instead gives 81.3 ps at eq 0, which would close
+the table. The lane's own N at tt is 92.6 ps over 127 symbols.
+
+Fourth, the error-rate estimate is far from the specification's 1e-12. It is
+set by symbols that toggle one pair whose only crossing is shallow (down to
+0.07 mV/ps at the CTLE output), where 1.5 mV of input noise becomes about
+10 ps rms and the recovered edge moves with it. Hold and catch errors of
+these few sequences set the mean.
 
 The replay at the lane's setting (eq 1, code 13) gives setup 25.0 ps and hold
 21.0 ps against 24.9 and 24.6 ps in the recorded tt lane run, which is a

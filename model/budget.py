@@ -238,8 +238,9 @@ def ber_log10(found, clock, terms, code, jitter=RANDOM_JITTER, noise=INPUT_NOISE
     taken = terms.total()
     settle = histories.latest - histories.first
     spacing = histories.next_first - histories.first
-    setup = (clock.sampling_edge()[code] - settle - taken) / np.sqrt(
-        spreads["latest"] ** 2 + spreads["first"] ** 2 + jitter ** 2)
+    # a symbol that crosses once has one edge, so its noise does not open L
+    apart = np.where(histories.one_edge, 0.0, spreads["latest"] ** 2 + spreads["first"] ** 2)
+    setup = (clock.sampling_edge()[code] - settle - taken) / np.sqrt(apart + jitter ** 2)
     hold = (spacing - clock.sampling_edge()[code] - taken) / np.sqrt(
         spreads["next"] ** 2 + spreads["first"] ** 2 + jitter ** 2)
     catch = (spacing - clock.catch()[code] - taken) / np.hypot(spreads["next"], spreads["first"])

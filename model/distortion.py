@@ -110,6 +110,11 @@ def first_crossings(time, waves):
     return np.where(valid, crossed, np.nan), np.where(valid, rise / step, np.nan)
 
 
+def crossing_count(waves):
+    below = waves < 0
+    return np.count_nonzero(below[..., 1:] != below[..., :-1], axis=-1)
+
+
 def last_crossings(time, waves):
     """Last time each wave rises through zero and stays there, with its slope; nan where it ends below zero."""
     below = waves < 0
@@ -130,6 +135,8 @@ def last_crossings(time, waves):
 # five to seven, and every further state costs four times the run time.
 HISTORY = 5
 FOLLOWING = 2
+
+# blocks of 4^6 sequences that share their first states
 BLOCK_DEPTH = 6
 
 
@@ -157,7 +164,10 @@ class Histories:
 
     states[:, history] is the cursor state, so states[:, history - 1] is the
     one before it and states[:, history + 1] the next. A sequence whose
-    toggling pair does not cross inside its UI has nan crossings.
+    toggling pair does not cross inside its UI has nan crossings. one_edge
+    marks sequences whose first and latest crossings are the single crossing
+    of one pair in both envelopes, which the error-rate estimate counts as
+    one edge.
     """
     states: np.ndarray
     history: int
@@ -168,6 +178,7 @@ class Histories:
     latest_slope: np.ndarray
     next_slope: np.ndarray
     glitching: np.ndarray
+    one_edge: np.ndarray
 
     @property
     def failing(self):
@@ -296,6 +307,7 @@ def peak_distortion(pulses, history=HISTORY):
     results = {name: np.empty((len(runs), 3)) for name in ("early", "early_slope", "late", "late_slope",
                                                            "next", "next_slope")}
     glitch_pairs = np.zeros((len(runs), 3), bool)
+    single = np.zeros((len(runs), 3), bool)
     for start in range(0, len(runs), block):
         chunk = runs[start:start + block]
         signal = superpose(contributions, chunk)
@@ -306,6 +318,7 @@ def peak_distortion(pulses, history=HISTORY):
         early, late = signed + far_tail[:, :per_ui], signed - far_tail[:, :per_ui]
         results["early"][rows], results["early_slope"][rows] = first_crossings(span[:per_ui], early)
         results["late"][rows], results["late_slope"][rows] = last_crossings(span[:per_ui], late)
+        single[rows] = (crossing_count(early) == 1) & (crossing_count(late) == 1)
         holding = levels[chunk[:, cursor - 1]] == levels[chunk[:, cursor]]
         glitch_pairs[rows] = holding & np.any(late <= 0, axis=-1)
         next_early = levels[chunk[:, cursor + 1]][:, :, None] * signal[..., per_ui:] + far_tail[:, per_ui:]
@@ -314,11 +327,12 @@ def peak_distortion(pulses, history=HISTORY):
     # each symbol's crossings from its toggling pairs
     toggles = levels[runs[:, cursor - 1]] != levels[runs[:, cursor]]
     next_toggles = levels[runs[:, cursor]] != levels[runs[:, cursor + 1]]
-    first, first_slope = pick(results["early"], results["early_slope"], toggles, earliest=True)
-    latest, latest_slope = pick(results["late"], results["late_slope"], toggles, earliest=False)
-    next_first, next_slope = pick(results["next"], results["next_slope"], next_toggles, earliest=True)
+    first, first_slope, first_pair = pick(results["early"], results["early_slope"], toggles, earliest=True)
+    latest, latest_slope, latest_pair = pick(results["late"], results["late_slope"], toggles, earliest=False)
+    next_first, next_slope, _ = pick(results["next"], results["next_slope"], next_toggles, earliest=True)
     histories = Histories(np.array(STATES)[runs], history, first, latest, next_first, first_slope, latest_slope,
-                          next_slope, glitch_pairs.any(axis=1))
+                          next_slope, glitch_pairs.any(axis=1),
+                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair])
     return summarise(histories, results, toggles, glitch_pairs, ui, pulses.gain, float(far_tail.max()))
 
 
@@ -340,7 +354,7 @@ def superpose(contributions, chunk):
 
 
 def pick(times, slopes, toggles, earliest):
-    """The earliest (or latest) crossing over the toggling pairs of each sequence, with its slope.
+    """The earliest (or latest) crossing over the toggling pairs of each sequence, its slope and its pair.
 
     A toggling pair that does not cross makes the sequence's result nan.
     """
@@ -350,7 +364,8 @@ def pick(times, slopes, toggles, earliest):
     candidates = np.where(np.isnan(candidates), fill, candidates)
     index = np.argmin(candidates, axis=1) if earliest else np.argmax(candidates, axis=1)
     rows = np.arange(len(times))
-    return (np.where(missing, np.nan, times[rows, index]), np.where(missing, np.nan, slopes[rows, index]))
+    return (np.where(missing, np.nan, times[rows, index]), np.where(missing, np.nan, slopes[rows, index]),
+            index.astype(np.int8))
 
 
 def summarise(histories, results, toggles, glitch_pairs, ui, gain, far_tail):

@@ -138,13 +138,14 @@ def test_malformed_table_fails(table):
 
 # error rate
 
-def enumerated(settles, spacings, slopes=(1e9, 1e9, 1e9), gain=0.5):
+def enumerated(settles, spacings, slopes=(1e9, 1e9, 1e9), gain=0.5, one_edge=False):
     """A peak-distortion result holding only its sequences: first crossing at 0, settles and spacings in s."""
     settles, spacings = np.asarray(settles, float), np.asarray(spacings, float)
     count = len(settles)
     first_slope, latest_slope, next_slope = (np.broadcast_to(np.asarray(slope, float), (count,)) for slope in slopes)
     histories = distortion.Histories(np.zeros((count, 4), int), 1, np.zeros(count), settles, spacings,
-                                     first_slope, latest_slope, next_slope, np.zeros(count, bool))
+                                     first_slope, latest_slope, next_slope, np.zeros(count, bool),
+                                     np.full(count, one_edge))
     return distortion.Distortion({}, 125 * PS, float(np.nanmax(settles)), float(np.nanmin(spacings)), (), (), [],
                                  gain, histories)
 
@@ -191,6 +192,19 @@ def test_ber_estimate_uses_each_crossing_slope(slow, other):
                                   abs=0.01)
     swapped = math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slopes[other]))
     assert abs(found - swapped) > 0.5
+
+
+def test_single_crossing_keeps_its_noise_out_of_setup():
+    # one edge sets both the first and the latest crossing, so only the
+    # sampling edge's own jitter (0.5 ps) meets the 20.5 ps setup margin
+    early = clock(catch_limit=40 * PS)
+    slow = (0.2e9, 0.2e9, 1e9)
+    one = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], slow, one_edge=True), early, TERMS, 12)
+    two = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], slow), early, TERMS, 12)
+    hold_and_catch = sequence_error(math.inf, 23.5 * PS, 43.5 * PS, *slow)
+    assert one == pytest.approx(math.log10(hold_and_catch + scipy.stats.norm.sf(41)), abs=0.01)
+    assert two == pytest.approx(math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slow)), abs=0.01)
+    assert two > one + 0.3
 
 
 def test_ber_estimate_rises_with_noise_and_fails_without_margin():

@@ -122,6 +122,13 @@ def test_common_isi_leaves_the_history_settle_unchanged():
         assert found.transitions[key].settle == pytest.approx(0.0, abs=0.01 * PS)
 
 
+def test_one_edge_marks_symbols_that_toggle_one_pair():
+    found = distortion.peak_distortion(hand_pulses(0.2), EXACT)
+    states, cursor = found.histories.states, found.histories.history
+    toggled = [len(toggling(int(previous), int(state))) for previous, state in states[:, cursor - 1:cursor + 1]]
+    assert np.array_equal(found.histories.one_edge, np.array(toggled) == 1)
+
+
 def test_no_isi_gives_thirds_of_the_edge():
     found = distortion.peak_distortion(hand_pulses(0.0))
     assert found.settle == pytest.approx(EDGE / 3, abs=0.01 * PS)
