@@ -70,10 +70,10 @@ latest crossings of a symbol together is counted once. For example, with a
 these give 16.1 ps, but no history reaches both ends, and the worst real
 history (010 before) gives 15.0 ps.
 
-We enumerate five states because the result stops moving there. At tt,
-eq 1, L was 48.7, 48.5, 48.2 and 48.2 ps with four to seven states and N
-90.0, 90.0, 89.7 and 89.5 ps, while every further state costs four times
-the CPU.
+We enumerate five states because the result stops moving there. With the
+fits and pulse responses of the tt run below, eq 1 gave L 48.7, 48.5, 48.2
+and 48.2 ps with four to seven states and N 90.0, 90.0, 89.7 and 89.5 ps,
+while every further state costs four times the CPU.
 
 The UIs further back are not enumerated. For each comparator and time sample
 we add up each UI's largest magnitude over the six states, which at tt is
@@ -337,11 +337,10 @@ every corner is not built yet, so no other corner has been run.
 The calibration takes eq 0, codes 10 to 14, centre 12, where the error-rate
 estimate is -4.1. The budget terms come to 7.9 ps a margin: the measured
 comparator residual of 5.20 ps (largest over eq, against its 4 ps budget),
-0.21 ps of supply ripple and 2.5 ps of aperture. The lead row comes from the
-first run of the bench, whose fits were the same. The two rows without the
-far tail and with late first crossings come from the same pulse responses
-and fits through a scratch variant of ``peak_distortion``, not from the
-committed code.
+0.21 ps of supply ripple and 2.5 ps of aperture. The lead row and the two
+rows without the far tail and with late first crossings were computed
+afterwards from the run's saved fits and pulse responses, the last two through
+a scratch variant of ``peak_distortion`` that is not committed.
 
 The four step transients cost 35.9 and 40.2 CPU seconds in the two runs, and
 ``corner.run`` (fits, residual, peak distortion at four eq settings and the
