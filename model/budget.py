@@ -208,7 +208,8 @@ def ber_log10(found, clock, terms, code, jitter=RANDOM_JITTER, noise=INPUT_NOISE
     carry Gaussian random jitter (jitter, s rms) and input noise (noise, V rms
     at the pads, referred to the CTLE output through its DC gain and turned
     into timing through that crossing's own slope). The sampling edge follows
-    the first crossing and adds jitter of its own. A symbol is wrong when its
+    the first crossing and adds jitter of its own. A first and latest
+    crossing that are one pair's single crossing are one edge. A symbol is wrong when its
     latest crossing lands after the sampling edge, or the next first crossing
     before it or before the catch limit, each margin less the budget terms.
     The UIs before the enumerated history stay at their worst case, as in L
