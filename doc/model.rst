@@ -78,13 +78,12 @@ while every further state costs four times the CPU.
 The UIs further back are not enumerated. For each comparator and time sample
 we add up each UI's largest magnitude over the six states, which at tt is
 about 9 mV at the CTLE output. The early envelope adds this towards each
-pair's new level and the late envelope takes it away. First crossings of both
-symbols come from early envelopes and the latest crossing from the late one,
-so L is an upper bound over all histories. A pair that keeps its bit must
-keep its sign over the whole UI in its late envelope. If it can cross, the
-pattern fails at that eq and no code passes. Note that N is not a strict
-bound, because the far tail moves both first crossings early together. The
-results at tt below give L and N without the far tail for comparison.
+pair's new level and the late envelope takes it away. L takes the first
+crossing from the early envelopes and the latest from the late ones. N takes
+this symbol's first crossing from the late envelopes and the next symbol's
+from the early ones, so L and N are both strict bounds over all histories. A
+pair that keeps its bit must keep its sign over the whole UI in its late
+envelope. If it can cross, the pattern fails at that eq and no code passes.
 
 Each sequence also keeps the slopes of its three crossings, and whether its
 first and latest crossings are the single crossing of one pair, for the

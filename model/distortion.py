@@ -164,7 +164,9 @@ class Histories:
 
     states[:, history] is the cursor state, so states[:, history - 1] is the
     one before it and states[:, history + 1] the next. A sequence whose
-    toggling pair does not cross inside its UI has nan crossings. one_edge
+    toggling pair does not cross inside its UI has nan crossings. first is
+    the first crossing of the early envelopes and first_late that of the late
+    ones, which N takes. one_edge
     marks sequences whose first and latest crossings are the single crossing
     of one pair in both envelopes, which the error-rate estimate counts as
     one edge.
@@ -172,6 +174,7 @@ class Histories:
     states: np.ndarray
     history: int
     first: np.ndarray
+    first_late: np.ndarray
     latest: np.ndarray
     next_first: np.ndarray
     first_slope: np.ndarray
@@ -182,7 +185,7 @@ class Histories:
 
     @property
     def failing(self):
-        crossings = np.stack([self.first, self.latest, self.next_first])
+        crossings = np.stack([self.first, self.first_late, self.latest, self.next_first])
         return self.glitching | ~np.all(np.isfinite(crossings), axis=0)
 
     @property
@@ -191,7 +194,7 @@ class Histories:
 
     @property
     def spacing(self):
-        return np.where(self.failing, -math.inf, self.next_first - self.first)
+        return np.where(self.failing, -math.inf, self.next_first - self.first_late)
 
 
 @dataclass
@@ -254,12 +257,12 @@ def peak_distortion(pulses, history=HISTORY):
     The UIs before the enumerated history (and any after it that reach the
     window) are bounded per comparator and time sample by the sum of each
     UI's largest magnitude over the states. The early envelope adds that sum
-    towards each pair's new level and the late envelope takes it away. First
-    crossings of both symbols come from early envelopes, the latest crossing
-    from late ones, and a pair that keeps its bit glitches if its late
-    envelope reaches zero. So L is an upper bound over all histories. N is
-    not a strict lower bound, because the far tail moves both first
-    crossings early together. Without a far tail both are exact.
+    towards each pair's new level and the late envelope takes it away. L
+    takes the first crossing from the early envelopes and the latest from the
+    late ones. N takes this symbol's first crossing from the late envelopes
+    and the next symbol's from the early ones. A pair that keeps its bit
+    glitches if its late envelope reaches zero. So L is an upper bound and N
+    a lower bound over all histories, and without a far tail both are exact.
     """
     if history < 1:
         raise DistortionError(f"the history must hold at least the state before the cursor, not {history}")
@@ -305,7 +308,7 @@ def peak_distortion(pulses, history=HISTORY):
     block = 4 ** min(runs.shape[1] - 1, BLOCK_DEPTH)
     cursor = history
     results = {name: np.empty((len(runs), 3)) for name in ("early", "early_slope", "late", "late_slope",
-                                                           "next", "next_slope")}
+                                                           "first_late", "first_late_slope", "next", "next_slope")}
     glitch_pairs = np.zeros((len(runs), 3), bool)
     single = np.zeros((len(runs), 3), bool)
     for start in range(0, len(runs), block):
@@ -318,6 +321,7 @@ def peak_distortion(pulses, history=HISTORY):
         early, late = signed + far_tail[:, :per_ui], signed - far_tail[:, :per_ui]
         results["early"][rows], results["early_slope"][rows] = first_crossings(span[:per_ui], early)
         results["late"][rows], results["late_slope"][rows] = last_crossings(span[:per_ui], late)
+        results["first_late"][rows], results["first_late_slope"][rows] = first_crossings(span[:per_ui], late)
         single[rows] = (crossing_count(early) == 1) & (crossing_count(late) == 1)
         holding = levels[chunk[:, cursor - 1]] == levels[chunk[:, cursor]]
         glitch_pairs[rows] = holding & np.any(late <= 0, axis=-1)
@@ -328,9 +332,11 @@ def peak_distortion(pulses, history=HISTORY):
     toggles = levels[runs[:, cursor - 1]] != levels[runs[:, cursor]]
     next_toggles = levels[runs[:, cursor]] != levels[runs[:, cursor + 1]]
     first, first_slope, first_pair = pick(results["early"], results["early_slope"], toggles, earliest=True)
+    first_late, _, _ = pick(results["first_late"], results["first_late_slope"], toggles, earliest=True)
     latest, latest_slope, latest_pair = pick(results["late"], results["late_slope"], toggles, earliest=False)
     next_first, next_slope, _ = pick(results["next"], results["next_slope"], next_toggles, earliest=True)
-    histories = Histories(np.array(STATES)[runs], history, first, latest, next_first, first_slope, latest_slope,
+    histories = Histories(np.array(STATES)[runs], history, first, first_late, latest, next_first, first_slope,
+                          latest_slope,
                           next_slope, glitch_pairs.any(axis=1),
                           (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair])
     return summarise(histories, results, toggles, glitch_pairs, ui, pulses.gain, float(far_tail.max()))

@@ -143,7 +143,8 @@ def enumerated(settles, spacings, slopes=(1e9, 1e9, 1e9), gain=0.5, one_edge=Fal
     settles, spacings = np.asarray(settles, float), np.asarray(spacings, float)
     count = len(settles)
     first_slope, latest_slope, next_slope = (np.broadcast_to(np.asarray(slope, float), (count,)) for slope in slopes)
-    histories = distortion.Histories(np.zeros((count, 4), int), 1, np.zeros(count), settles, spacings,
+    histories = distortion.Histories(np.zeros((count, 4), int), 1, np.zeros(count), np.zeros(count), settles,
+                                     spacings,
                                      first_slope, latest_slope, next_slope, np.zeros(count, bool),
                                      np.full(count, one_edge))
     return distortion.Distortion({}, 125 * PS, float(np.nanmax(settles)), float(np.nanmin(spacings)), (), (), [],

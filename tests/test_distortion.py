@@ -206,8 +206,8 @@ def test_far_tail_pushes_the_first_crossing_early_and_the_latest_late():
     assert max(one_toggle) == pytest.approx(0.1 * EDGE, abs=0.01 * PS)
 
 
-def test_far_tail_spacing_takes_both_first_crossings_early():
-    # symbol 0 from its early envelope, the next symbol with the box of UI -2
+def test_far_tail_spacing_takes_the_first_crossing_late_and_the_next_early():
+    # symbol 0 from its late envelope, the next symbol with the box of UI -2
     # (enumerated, 0.05 of that state) and no far tail
     found = distortion.peak_distortion(far_pulses(0.05), EXACT)
 
@@ -218,7 +218,7 @@ def test_far_tail_spacing_takes_both_first_crossings_early():
     for previous in distortion.STATES:
         for before in distortion.predecessors(previous):
             for state in distortion.successors(previous):
-                first = min(crossing(level * pair_value(previous, read) + 0.02, level * pair_value(state, read) + 0.02)
+                first = min(crossing(level * pair_value(previous, read) - 0.02, level * pair_value(state, read) - 0.02)
                             for read in toggling(previous, state)
                             for level in [1 if state >> read & 1 else -1])
                 for after in distortion.successors(state):
