@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
 
 from model import budget, channel, code, corner, ctle, measure, spice  # noqa: E402
 from model.measure import MeasurementError, crossings  # noqa: E402,F401
+from tb import training  # noqa: E402
 
 UI = 125e-12
 STAND_IN = Path(__file__).resolve().parent / "stand_in"
@@ -358,8 +359,6 @@ def measure_blocks(supply):
 
 def train_at_corner(supply, folder):
     """Blocks measured, model run, and the real logic trained on the model's pass table in Icarus."""
-    from tb import training
-
     records, clock, sensitivity, timing = measure_blocks(supply)
     stage("channel pulse responses with the drops")
     pulse_time, responses = channel.pair_pulse_responses()
