@@ -18,34 +18,39 @@ Ntailp src_p bias_gm vdd vdd pmos_slvt l=40n nfin=128 $ 128 fins: 8x the gm refe
 Ntailn src_n bias_gm vdd vdd pmos_slvt l=40n nfin=128 $ 128 fins: as Ntailp
 
 * CTLE input pair
-Ninp ctle_n inp src_p vdd pmos_slvt l=20n nfin=48 $ 48 fins: 2.2 mV threshold sigma, under 2 fF a pin
-Ninn ctle_p inn src_n vdd pmos_slvt l=20n nfin=48 $ 48 fins: as Ninp
+Ninp ctle_n inp src_p vdd pmos_slvt l=20n nfin=80 $ 80 fins: weak enough inversion that gm tracks the reference when hot, 1.7 mV sigma, 1.8 fF a pin
+Ninn ctle_p inn src_n vdd pmos_slvt l=20n nfin=80 $ 80 fins: as Ninp
 
 * degeneration
-Rs src_p src_n {7.3k*rscale}
-Cs src_p src_n {9.49f*cscale}
+Rs src_p src_n {6.3k*rscale}
+Cs src_p src_n {9.43f*cscale}
 
-* zero trim, eq0 adds 2.39 fF and eq1 4.78 fF across the sources
-* The 1 MOhm bleeds only give the floating segment nodes a DC level.
-Ctrim0p src_p trim0_p {4.78f*cscale}
-Ntrim0 trim0_p trim0_gate trim0_n vdd pmos_slvt l=20n nfin=8 $ 8 fins: 1.3 kOhm on, segment pole near 40 GHz
-Ctrim0n trim0_n src_n {4.78f*cscale}
+* zero trim, eq0 adds 3.15 fF and eq1 6.29 fF across the sources
+* The switches are kept small on purpose. Their few kOhm of on-resistance
+* hide the trim caps near the peak, so the trim moves the zero but leaves
+* the peaking within 0.25 dB. The 1 MOhm bleeds only give the floating
+* segment nodes a DC level.
+Ctrim0p src_p trim0_p {6.29f*cscale}
+Ntrim0 trim0_p trim0_gate trim0_n vdd pmos_slvt l=20n nfin=2 $ 2 fins: high on-resistance, flattens peaking over eq
+Ctrim0n trim0_n src_n {6.29f*cscale}
 Rbleed0p trim0_p src_p {1Meg*rscale}
 Rbleed0n trim0_n src_n {1Meg*rscale}
-Ctrim1p src_p trim1_p {9.56f*cscale}
-Ntrim1 trim1_p trim1_gate trim1_n vdd pmos_slvt l=20n nfin=16 $ 16 fins: twice Ntrim0 for twice the capacitance
-Ctrim1n trim1_n src_n {9.56f*cscale}
+Ctrim1p src_p trim1_p {12.58f*cscale}
+Ntrim1 trim1_p trim1_gate trim1_n vdd pmos_slvt l=20n nfin=4 $ 4 fins: twice Ntrim0 for twice the capacitance
+Ctrim1n trim1_n src_n {12.58f*cscale}
 Rbleed1p trim1_p src_p {1Meg*rscale}
 Rbleed1n trim1_n src_n {1Meg*rscale}
 
 * CTLE loads
-Rloadp ctle_p vss {2k*rscale}
-Rloadn ctle_n vss {2k*rscale}
+* 1 kOhm keeps the output near 0.1 V, so the input pair stays out of triode
+* at ss_hot, and puts the output pole well above the CTLE's upper pole.
+Rloadp ctle_p vss {1k*rscale}
+Rloadn ctle_n vss {1k*rscale}
 
 * level shift, PMOS pair with NMOS mirror load
 Nshift_tail shift_src bias_gm vdd vdd pmos_slvt l=40n nfin=96 $ 96 fins: 6x the gm reference, about 65 uA
-Nshift_out shift_out ctle_n shift_src vdd pmos_lvt l=20n nfin=24 $ 24 fins: 3 mV sigma, lvt for headroom over the mirror
-Nshift_ref shift_diode ctle_p shift_src vdd pmos_lvt l=20n nfin=24 $ 24 fins: as Nshift_out
+Nshift_out shift_out ctle_n shift_src vdd pmos_rvt l=20n nfin=24 $ 24 fins: 3 mV sigma, rvt lifts shift_src clear of the mirror at the low CTLE level
+Nshift_ref shift_diode ctle_p shift_src vdd pmos_rvt l=20n nfin=24 $ 24 fins: as Nshift_out
 Nmirror_ref shift_diode shift_diode vss vss nmos_lvt l=20n nfin=24 $ 24 fins: diode near the 0.27 V trip point
 Nmirror_out shift_out shift_diode vss vss nmos_lvt l=20n nfin=24 $ 24 fins: as Nmirror_ref
 Nshift_off shift_out off vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the chain static while off
@@ -75,13 +80,14 @@ Nedgen edge tia2 vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Nedgep
 
 * data delay and complementary split
 * split_n is an inverter and split_p a pass gate, so both paths are two stages
-* long. The rvt devices and gate loads set D near 19 ps.
-Nsplitn_p split_n edge vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: slow on purpose, sets D
-Nsplitn_n split_n edge vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as Nsplitn_p
-Npass_n edge vdd split_p vss nmos_rvt l=20n nfin=1 $ 1 fin: matched to the split_n inverter
-Npass_p edge vss split_p vdd pmos_rvt l=20n nfin=1 $ 1 fin: as Npass_n
-Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=3 $ 3 fins: gate load, sets D
-Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=6 $ 6 fins: gate load, aligns outb with out
+* long. D is set by gate loads on slvt devices, because rvt devices spread
+* D from 14 ps at ff_cold to 25 ps at ss_hot.
+Nsplitn_p split_n edge vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow on purpose, sets D
+Nsplitn_n split_n edge vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nsplitn_p
+Npass_n edge vdd split_p vss nmos_slvt l=20n nfin=1 $ 1 fin: matched to the split_n inverter
+Npass_p edge vss split_p vdd pmos_slvt l=20n nfin=1 $ 1 fin: as Npass_n
+Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=11 $ 11 fins: gate load, sets D
+Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=17 $ 17 fins: gate load, aligns outb with out
 Noutp out split_n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives an 8-fin sampler input
 Noutn out split_n vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
 Noutbp outb split_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: as Noutp

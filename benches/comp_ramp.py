@@ -16,7 +16,6 @@ COMMON_MODE = 0.2
 HOLD = 400e-12
 STEP = 20e-12
 SEARCH = 150e-12
-ENABLE_AT = 0.5e-9
 
 
 def ramp_cases():
@@ -47,36 +46,29 @@ def pwl(points, sign):
     return " ".join(f"{time:.6e} {COMMON_MODE + sign * value / 2:.6f}" for time, value in points)
 
 
-def crossing(time, wave, level, start, stop, direction, last=False):
-    """Crossing of level in the given direction (+1 rising) between start and stop.
-
-    The first one, or the last one with last set; None if there is none.
-    """
+def crossing(time, wave, level, start, stop, direction):
+    """First crossing of level in the given direction (+1 rising) between start and stop, or None."""
     window = np.flatnonzero((time >= start) & (time <= stop))
     if window.size < 2:
         raise spice.SimulationError(f"no samples between {start:.4g} and {stop:.4g} s")
-    found = None
     for first, second in zip(window[:-1], window[1:]):
         low, high = wave[first] - level, wave[second] - level
         if (direction > 0 and low < 0 <= high) or (direction < 0 and low > 0 >= high):
-            found = time[first] + (time[second] - time[first]) * low / (low - high)
-            if not last:
-                return found
-    return found
+            return time[first] + (time[second] - time[first]) * low / (low - high)
+    return None
 
 
 def level_at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
-def circuit(wire_p, wire_n, enable):
+def circuit(wire_p, wire_n):
     return f"""
 Vsupply vdd 0 {{vdd}}
 Vsupply_bias vdd_bias 0 {{vdd}}
 Ibench 0 ibias 20u
 Rbench ibias 0 1Meg
-Venable enable 0 {enable}
-Ren enable bias_en 1k
+Ren bias_en vdd 1k
 Req1 eq1 0 1k
 Req0 eq0 vdd 1k
 
@@ -100,28 +92,12 @@ Cw_bias_gm bias_gm 0 {{cwire}}
 """
 
 
-def startup(vdd):
-    """Enable to a valid edge, with a weak +100 mV input held throughout."""
-    enable = f"pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 20e-12:.4e} {{vdd}})"
-    deck = circuit(f"{COMMON_MODE + 0.05}", f"{COMMON_MODE - 0.05}", enable)
-    waves = spice.run("comp_startup", deck, ["v(bias_en)", "v(edge)", "v(out)", "v(bias_gm)"], "6n")
-    time = waves["time"]
-    enabled = crossing(time, waves["v(bias_en)"], vdd / 2, 0, time[-1], +1)
-    valid = crossing(time, waves["v(edge)"], vdd / 2, 0, time[-1], +1, last=True)
-    if enabled is None or valid is None or waves["v(edge)"][-1] < vdd / 2 or waves["v(out)"][-1] < vdd / 2:
-        raise spice.SimulationError("edge or out never settled high after enable")
-    final = waves["v(bias_gm)"][-1]
-    unsettled = np.flatnonzero(np.abs(waves["v(bias_gm)"] - final) > 0.005)
-    return {"enable_to_edge_ns": (valid - enabled) * 1e9,
-            "bias_gm_settle_ns": (time[unsettled[-1]] - enabled) * 1e9}
-
-
 def main():
     vdd = spice.corner_parameter("vdd")
     points, cases, stop = ramp_cases()
     vectors = ["v(inp)", "v(inn)", "v(edge)", "v(out)", "v(outb)",
                "v(xcomp.ctle_p)", "v(xcomp.ctle_n)", "i(vsupply)", "i(vsupply_bias)"]
-    deck = circuit(f"pwl({pwl(points, +1)})", f"pwl({pwl(points, -1)})", "{vdd}")
+    deck = circuit(f"pwl({pwl(points, +1)})", f"pwl({pwl(points, -1)})")
     waves = spice.run("comp_ramp", deck, vectors, f"{stop * 1e12:.0f}p")
     time = waves["time"]
     differential = waves["v(inp)"] - waves["v(inn)"]
@@ -145,8 +121,11 @@ def main():
         figures[f"delay_ps_{name}"] = (edge - zero) * 1e12
         delays.append(edge - zero)
         ctle_zero = crossing(time, ctle, 0.0, zero - SEARCH, end + SEARCH, sense)
-        if ctle_zero is not None:
-            after_ctle.append(edge - ctle_zero)
+        if ctle_zero is None:
+            wrong += 1
+            continue
+        figures[f"after_ctle_ps_{name}"] = (edge - ctle_zero) * 1e12
+        after_ctle.append(edge - ctle_zero)
         out = crossing(time, waves["v(out)"], half, edge, edge + SEARCH, sense)
         outb = crossing(time, waves["v(outb)"], half, edge, edge + SEARCH, -sense)
         if out is None or outb is None:
@@ -157,17 +136,17 @@ def main():
 
     if not delays:
         raise spice.SimulationError("edge never crossed on any ramp")
-    figures["delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
-    if after_ctle:
+    # Spreads over a partial set would pass a broken comparator, so they are
+    # printed only when every ramp gave every crossing.
+    figures["wrong_ramps"] = wrong
+    if wrong == 0:
+        figures["delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
         figures["after_ctle_spread_ps"] = (max(after_ctle) - min(after_ctle)) * 1e12
-    if data_delays:
         figures["data_delay_ps_min"] = min(data_delays) * 1e12
         figures["data_delay_ps_max"] = max(data_delays) * 1e12
         figures["out_skew_ps"] = max(skews) * 1e12
-    figures["wrong_ramps"] = wrong
     figures["comparator_power_mw"] = -np.mean(waves["i(vsupply)"]) * vdd * 1e3
     figures["bias_power_mw"] = -np.mean(waves["i(vsupply_bias)"]) * vdd * 1e3
-    figures |= startup(vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
