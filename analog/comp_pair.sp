@@ -22,22 +22,22 @@ Ninp ctle_n inp src_p vdd pmos_slvt l=20n nfin=80 $ 80 fins: weak enough inversi
 Ninn ctle_p inn src_n vdd pmos_slvt l=20n nfin=80 $ 80 fins: as Ninp
 
 * degeneration
-Rs src_p src_n {6.3k*rscale}
-Cs src_p src_n {9.43f*cscale}
+Rs src_p src_n {5.7k*rscale}
+Cs src_p src_n {10.42f*cscale}
 
-* zero trim, eq0 adds 3.15 fF and eq1 6.29 fF across the sources
+* zero trim, eq0 adds 3.48 fF and eq1 6.95 fF across the sources
 * The switches are kept small on purpose. Their few kOhm of on-resistance
 * hide the trim caps near the peak, so the trim moves the zero but leaves
 * the peaking within 0.25 dB. The 1 MOhm bleeds only give the floating
 * segment nodes a DC level.
-Ctrim0p src_p trim0_p {6.29f*cscale}
+Ctrim0p src_p trim0_p {6.96f*cscale}
 Ntrim0 trim0_p trim0_gate trim0_n vdd pmos_slvt l=20n nfin=2 $ 2 fins: high on-resistance, flattens peaking over eq
-Ctrim0n trim0_n src_n {6.29f*cscale}
+Ctrim0n trim0_n src_n {6.96f*cscale}
 Rbleed0p trim0_p src_p {1Meg*rscale}
 Rbleed0n trim0_n src_n {1Meg*rscale}
-Ctrim1p src_p trim1_p {12.58f*cscale}
+Ctrim1p src_p trim1_p {13.9f*cscale}
 Ntrim1 trim1_p trim1_gate trim1_n vdd pmos_slvt l=20n nfin=4 $ 4 fins: twice Ntrim0 for twice the capacitance
-Ctrim1n trim1_n src_n {12.58f*cscale}
+Ctrim1n trim1_n src_n {13.9f*cscale}
 Rbleed1p trim1_p src_p {1Meg*rscale}
 Rbleed1n trim1_n src_n {1Meg*rscale}
 
@@ -60,18 +60,21 @@ Nshift_off shift_out off vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the chain 
 * sits at the same trip point (about 0.27 V) and the mirror current decides
 * edge. The strong NMOS keeps the trip low, which leaves the level-shift pair
 * its headroom.
-* The feedback switches open while off, so no resistor carries current then.
-Ntia1p tia1 shift_out vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: holds shift_out at its trip point
-Ntia1n tia1 shift_out vss vss nmos_slvt l=20n nfin=4 $ 4 fins: as Ntia1p
-Rtia1 tia1 tia1_fb {12k*rscale}
-Ntia1_swn tia1_fb en shift_out vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside 12 kOhm
+* The stages are wide with low feedback resistance, because the delay after
+* the CTLE then varies less with the input slope. The feedback switches open
+* while off, so no resistor carries current then, and their on-resistance is
+* part of the feedback.
+Ntia1p tia1 shift_out vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: holds shift_out at its trip point, a low input impedance against the level-shift drains
+Ntia1n tia1 shift_out vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ntia1p
+Rtia1 tia1 tia1_fb {4k*rscale}
+Ntia1_swn tia1_fb en shift_out vss nmos_lvt l=20n nfin=2 $ 2 fins: static switch
 Ntia1_swp tia1_fb off shift_out vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia1_swn
-Ngainp gain tia1 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: transconductance into tia2
-Ngainn gain tia1 vss vss nmos_slvt l=20n nfin=6 $ 6 fins: as Ngainp
-Ntia2p tia2 gain vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: low input impedance for the gain stage
-Ntia2n tia2 gain vss vss nmos_slvt l=20n nfin=6 $ 6 fins: as Ntia2p
-Rtia2 tia2 tia2_fb {8k*rscale}
-Ntia2_swn tia2_fb en gain vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside 8 kOhm
+Ngainp gain tia1 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: transconductance into tia2, sized like tia1
+Ngainn gain tia1 vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ngainp
+Ntia2p tia2 gain vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: low input impedance for the gain stage
+Ntia2n tia2 gain vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Ntia2p
+Rtia2 tia2 tia2_fb {6k*rscale}
+Ntia2_swn tia2_fb en gain vss nmos_lvt l=20n nfin=2 $ 2 fins: static switch
 Ntia2_swp tia2_fb off gain vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia2_swn
 
 * first rail-to-rail stage
