@@ -41,7 +41,66 @@ Peaking low at ss_hot
    The constant-gm current rises with temperature, the CTLE output level rises
    with it and pushes the input pair towards triode. 128-fin tails with a
    16-fin reference and a 48-fin input pair brought eq1 from 9.6 to 10.8 dB
-   there, still short of 12 dB. This stays open.
+   there, still short of 12 dB. See the next note for the fix.
+
+Peaking spread over corners and eq
+   With 2 kOhm loads the peaking ran from 10.5 dB (ss_hot, eq0) to 12.9 dB
+   (ss_cold, eq3). There were three causes. The CTLE output sat at 0.23 V at
+   ss_hot, so the input pair was close to triode and its drain conductance
+   ate into the degeneration. The 48-fin pair was in moderate inversion, where
+   its gm drifts away from the beta multiplier's reference with temperature.
+   The trim switches had a low on-resistance, so a larger trim capacitor also
+   lowered the upper pole and added up to 1.3 dB of peaking. We now use 1 kOhm
+   loads, an 80-fin pair, Rs of 5.7 kOhm and 2- and 4-fin trim switches. The
+   comp_ac runs give 12.15 to 12.87 dB over every corner and eq.
+
+Zero trim too narrow
+   The trim spanned 2.45 to 1.46 GHz at tt, so eq0 sat at 1.85 GHz at ss_cold
+   and could not reach 2 GHz from above. The zero moves from 0.75 to 1.35 times
+   its tt value over the corners, so the trim needs about a 2:1 range. Cs is
+   now 10.42 fF and the trim segments add 3.48 and 6.95 fF (2.85 to 1.41 GHz
+   at tt, 2.16 GHz at eq0 at ss_cold and 1.93 GHz at eq3 at ff_cold).
+
+Level-shift offset at the lower CTLE level
+   With the CTLE output at 0.1 V the lvt level-shift pair sat near triode and
+   the input-referred offset grew to 11 mV at ss_cold. The pair is now rvt,
+   which lifts shift_src back to about 0.44 V. A DC sweep of the input (a
+   scratch deck, not a recorded bench) gives 1.6 mV at tt and 4 to 5 mV at
+   the other corners, with opposite signs at ss and ff, because the mirror
+   diode and the TIA trip point move apart there.
+
+Data delay did not fit its window
+   With rvt splitter devices D ran from 14.2 ps at ff_cold to 25.1 ps at
+   ss_hot, which is wider than the 15 to 25 ps budget. slvt devices with
+   larger gate loads (11 and 17 fins) spread less over the corners. D is now
+   15.2 to 24.8 ps over all four corners, with about 0.2 ps to spare at each
+   end.
+
+Delay spread after the CTLE
+   The 1 kOhm CTLE loads halved the CTLE's DC gain, and the spread of edge
+   less the CTLE crossing grew to 5.1 ps at tt and 9.1 ps at ss_hot. Large
+   overdrives were 3 to 4 ps slower than small ones because TIA1 must recover
+   from limiting, and slow ramps were slower than fast ones. Wider
+   transimpedance stages with lower feedback resistance (tia1 6+12 fins and
+   4 kOhm, tia2 4+8 fins and 6 kOhm) brought comp_ramp to 3.7 ps at tt, 7.0 ps
+   at ss_hot, 6.6 ps at ss_cold and 5.6 ps at ff_cold, against 4 ps. At the
+   slow corners most of the rest is the level-shift offset above, which makes
+   falling edges up to 3 ps later than rising ones on the slowest ramps. Three
+   attempts did not reach the limit. Each ran the ramps of comp_ramp from a
+   copy of the bench outside signoff, at tt and ss_hot:
+
+   #. Before the stages were widened, a level shift with twice the current
+      (192-fin tail, 48-fin pair and mirror) gave 6.2 and 10.3 ps. The larger
+      pair loads the CTLE output.
+   #. Before the stages were widened, a 6-fin bias_gm current into each side
+      of the mirror, so the diode never turns off, gave 5.4 and 11.3 ps. It
+      unbalanced the mirror at ss_hot.
+   #. With the wide stages, 2 kOhm CTLE loads with NMOS sinks that take half
+      of the tail current (so the output level stays near 0.1 V) and a 16-fin
+      level-shift pair gave 3.1 and 5.5 ps, with about 3 dB more DC gain.
+      The lower output pole spread the peaking over 0.9 dB (11.95 to
+      12.83 dB), and with Rs raised to fit the window the lowest corner kept
+      only 0.01 dB, so it was not kept.
 
 Bias (bias_gen)
 ---------------

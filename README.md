@@ -55,14 +55,19 @@ The same bench at the other corners, `signoff sim signoff/dhotrio.toml lane
 | ss_cold | 0 / 127 | 0.415 | 25.9 | 25.7 | 0.0437 | 41.3 | 93.2 | 12 | 0 |
 | ff_cold | 0 / 127 | 0.405 | 26.4 | 24.9 | 0.0720 | 43.3 | 93.9 | 14 | 3 |
 
+The lane runs above were made with the first-cut comparator and have not
+been rerun with the present one.
+
 The block benches at tt, `make benches` and `make hold-code-steps` (each
-`signoff sim signoff/dhotrio.toml BENCH --corner tt`, `runs/BENCH.tt.txt`):
+`signoff sim signoff/dhotrio.toml BENCH --corner tt`, `runs/BENCH.tt.txt`).
+The three comparator benches are also recorded at the other corners
+(`runs/comp_*.C.txt`), and rows of the project's own hold them.
 
 | Bench | Figures at tt |
 |---|---|
-| comp_ac (R13, R16) | CTLE peaking 11.6, 12.0, 12.3, 12.6 dB and zero 2.45, 2.00, 1.68, 1.46 GHz at eq 0 to 3 |
-| comp_dc (R14) | no wrong output over every legal pair of wire levels; smallest Vds - Vdsat 73 mV (level-shift output device) |
-| comp_ramp (R5, R15) | data delay D 18.1 to 18.8 ps; raw delay spread 51.5 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 4.9 ps after the CTLE's lead is taken out; 0.22 mW a comparator |
+| comp_ac (R13, R16, R22) | CTLE peaking 12.65, 12.53, 12.46, 12.40 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37.7 GHz; 12.15 to 12.87 dB over all four corners |
+| comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 20 mV at ss_hot (level-shift pair) |
+| comp_ramp (R5, R15) | data delay D 18.4 to 19.9 ps (15.2 at ff_cold to 24.8 at ss_hot); spread after the CTLE crossing 3.7 ps over 1.5 to 8 mV/ps and 30 to 150 mV, but 5.6 to 7.0 ps at the other corners; 0.26 mW a comparator |
 | delay | range 181 ps over 64 codes, largest step 3.33 ps, monotonic, 0.21 ps shift for 10 mV of supply |
 | clock_path (R2), stand-in comparator drivers | code-0 edge 51.4 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); rearm release 88.5 ps at code 13; first-edge spacing 80.5 ps still caught, 79.6 ps masked |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
