@@ -47,12 +47,29 @@ Rbleed1n trim1_n src_n {1Meg*rscale}
 Rloadp ctle_p vss {1k*rscale}
 Rloadn ctle_n vss {1k*rscale}
 
-* level shift, PMOS pair with NMOS mirror load
+* level shift, PMOS pair with a push-pull mirror
+* Sinks take the pair's DC current, so the mirror carries only the signal.
+* Each side of the mirror is an inverter like tia1's, and the reference side
+* is tied input to output through a pass gate, so shift_diode rests at the
+* tia1 trip point at every corner. Both mirror drains then see the same
+* voltage, which removed a systematic offset of 4 to 5 mV at ss and ff. While
+* off, the pass gate opens and the mirror gates go to vdd, so no inverter
+* carries current.
 Nshift_tail shift_src bias_gm vdd vdd pmos_slvt l=40n nfin=96 $ 96 fins: 6x the gm reference, about 65 uA
 Nshift_out shift_out ctle_n shift_src vdd pmos_rvt l=20n nfin=24 $ 24 fins: 3 mV sigma, rvt lifts shift_src clear of the mirror at the low CTLE level
 Nshift_ref shift_diode ctle_p shift_src vdd pmos_rvt l=20n nfin=24 $ 24 fins: as Nshift_out
-Nmirror_ref shift_diode shift_diode vss vss nmos_lvt l=20n nfin=24 $ 24 fins: diode near the 0.27 V trip point
-Nmirror_out shift_out shift_diode vss vss nmos_lvt l=20n nfin=24 $ 24 fins: as Nmirror_ref
+Nsink_src sink_bias bias_gm vdd vdd pmos_slvt l=40n nfin=16 $ 16 fins: copy of the gm reference
+Nsink_ref sink_bias sink_bias vss vss nmos_lvt l=40n nfin=4 $ 4 fins: diode for the sinks
+Nsink_diode shift_diode sink_bias vss vss nmos_lvt l=40n nfin=12 $ 12 fins: 3x the reference, half the level-shift tail
+Nsink_out shift_out sink_bias vss vss nmos_lvt l=40n nfin=12 $ 12 fins: as Nsink_diode
+Nmirror_ref shift_diode mirror_gate vss vss nmos_slvt l=20n nfin=6 $ 6 fins: half of tia1, same flavours and ratio
+Nmirror_refp shift_diode mirror_gate vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: as Nmirror_ref
+Nmirror_out shift_out mirror_gate vss vss nmos_slvt l=20n nfin=6 $ 6 fins: matches Nmirror_ref
+Nmirror_outp shift_out mirror_gate vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: matches Nmirror_refp
+Nlink_n mirror_gate en shift_diode vss nmos_lvt l=20n nfin=2 $ 2 fins: carries no DC current, only gate charge
+Nlink_p mirror_gate off shift_diode vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Nlink_n
+Ngate_off mirror_gate en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control
+Ndiode_off shift_diode off vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control
 Nshift_off shift_out off vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the chain static while off
 
 * transimpedance gain
@@ -114,6 +131,8 @@ Cw_ctle_p ctle_p vss {cwire}
 Cw_ctle_n ctle_n vss {cwire}
 Cw_shift_src shift_src vss {cwire}
 Cw_shift_diode shift_diode vss {cwire}
+Cw_sink_bias sink_bias vss {cwire}
+Cw_mirror_gate mirror_gate vss {cwire}
 Cw_shift_out shift_out vss {cwire}
 Cw_tia1 tia1 vss {cwire}
 Cw_tia1_fb tia1_fb vss {cwire}

@@ -93,6 +93,18 @@ let m = v(xcomp.shift_diode) - @n.xcomp.nmirror_ref[vdssat]
 echo "vdsat_margin_nmirror_ref = $&m"
 let m = v(xcomp.shift_out) - @n.xcomp.nmirror_out[vdssat]
 echo "vdsat_margin_nmirror_out = $&m"
+let m = v(vdd) - v(xcomp.shift_diode) - @n.xcomp.nmirror_refp[vdssat]
+echo "vdsat_margin_nmirror_refp = $&m"
+let m = v(vdd) - v(xcomp.shift_out) - @n.xcomp.nmirror_outp[vdssat]
+echo "vdsat_margin_nmirror_outp = $&m"
+let m = v(vdd) - v(xcomp.sink_bias) - @n.xcomp.nsink_src[vdssat]
+echo "vdsat_margin_nsink_src = $&m"
+let m = v(xcomp.sink_bias) - @n.xcomp.nsink_ref[vdssat]
+echo "vdsat_margin_nsink_ref = $&m"
+let m = v(xcomp.shift_diode) - @n.xcomp.nsink_diode[vdssat]
+echo "vdsat_margin_nsink_diode = $&m"
+let m = v(xcomp.shift_out) - @n.xcomp.nsink_out[vdssat]
+echo "vdsat_margin_nsink_out = $&m"
 let m = v(vdd) - v(xcomp.tia1) - @n.xcomp.ntia1p[vdssat]
 echo "vdsat_margin_ntia1p = $&m"
 let m = v(xcomp.tia1) - @n.xcomp.ntia1n[vdssat]
