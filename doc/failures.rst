@@ -52,7 +52,7 @@ Peaking spread over corners and eq
    The trim switches had a low on-resistance, so a larger trim capacitor also
    lowered the upper pole and added up to 1.3 dB of peaking. We now use 1 kOhm
    loads, an 80-fin pair, Rs of 5.7 kOhm and 2- and 4-fin trim switches. The
-   comp_ac runs give 12.15 to 12.87 dB over every corner and eq.
+   comp_ac runs give 12.14 to 12.85 dB over every corner and eq.
 
 Zero trim too narrow
    The trim spanned 2.45 to 1.46 GHz at tt, so eq0 sat at 1.85 GHz at ss_cold
@@ -63,11 +63,15 @@ Zero trim too narrow
 
 Level-shift offset at the lower CTLE level
    With the CTLE output at 0.1 V the lvt level-shift pair sat near triode and
-   the input-referred offset grew to 11 mV at ss_cold. The pair is now rvt,
-   which lifts shift_src back to about 0.44 V. A DC sweep of the input (a
-   scratch deck, not a recorded bench) gives 1.6 mV at tt and 4 to 5 mV at
-   the other corners, with opposite signs at ss and ff, because the mirror
-   diode and the TIA trip point move apart there.
+   the input-referred offset grew to 11 mV at ss_cold. An rvt pair lifts
+   shift_src back to about 0.44 V, but a DC sweep of the input (a scratch
+   deck, not a recorded bench) still gave 1.6 mV at tt and 4 to 5 mV at the
+   other corners, with opposite signs at ss and ff. The NMOS mirror diode and
+   the tia1 trip point moved apart over the corners by up to 16 mV, so the two
+   mirror drains saw different voltages. The mirror is now push-pull, each
+   side an inverter of tia1's flavours and ratio, with its reference side tied
+   input to output through a pass gate, and NMOS sinks take the pair's DC
+   current. The same sweep gives 0.3 to 1.1 mV at every corner.
 
 Data delay did not fit its window
    With rvt splitter devices D ran from 14.2 ps at ff_cold to 25.1 ps at
@@ -79,26 +83,30 @@ Data delay did not fit its window
 Delay spread after the CTLE
    The 1 kOhm CTLE loads halved the CTLE's DC gain, and the spread of edge
    less the CTLE crossing grew to 5.1 ps at tt and 9.1 ps at ss_hot. Large
-   overdrives were 3 to 4 ps slower than small ones because TIA1 must recover
-   from limiting, and slow ramps were slower than fast ones. Wider
-   transimpedance stages with lower feedback resistance (tia1 6+12 fins and
-   4 kOhm, tia2 4+8 fins and 6 kOhm) brought comp_ramp to 3.7 ps at tt, 7.0 ps
-   at ss_hot, 6.6 ps at ss_cold and 5.6 ps at ff_cold, against 4 ps. At the
-   slow corners most of the rest is the level-shift offset above, which makes
-   falling edges up to 3 ps later than rising ones on the slowest ramps. Three
+   overdrives were 3 to 4 ps slower than small ones because tia1 had to
+   recover from limiting, slow ramps were slower than fast ones, and the
+   level-shift offset above made falling edges up to 5 ps later than rising
+   ones at ss_hot. Wider transimpedance stages with lower feedback resistance
+   (tia1 6+12 fins and 4 kOhm, tia2 4+8 fins and 6 kOhm) and the push-pull
+   mirror brought comp_ramp to 3.7 ps at tt, 2.5 ps at ff_cold, 4.6 ps at
+   ss_cold and 5.3 ps at ss_hot, against 4 ps. What is left at the slow
+   corners is the slope dependence, with rising and falling edges alike
+   (17.4 to 22.2 ps at ss_hot, fastest on the 8 mV/ps, 30 mV ramp). Three
    attempts did not reach the limit. Each ran the ramps of comp_ramp from a
-   copy of the bench outside signoff, at tt and ss_hot:
+   copy of the bench outside signoff:
 
    #. Before the stages were widened, a level shift with twice the current
-      (192-fin tail, 48-fin pair and mirror) gave 6.2 and 10.3 ps. The larger
-      pair loads the CTLE output.
+      (192-fin tail, 48-fin pair and mirror) gave 6.2 ps at tt and 10.3 ps at
+      ss_hot. The larger pair loads the CTLE output. With the push-pull
+      mirror, 128- and 64-fin tails gave 5.6 and 5.2 ps at ss_hot.
    #. Before the stages were widened, a 6-fin bias_gm current into each side
-      of the mirror, so the diode never turns off, gave 5.4 and 11.3 ps. It
-      unbalanced the mirror at ss_hot.
-   #. With the wide stages, 2 kOhm CTLE loads with NMOS sinks that take half
-      of the tail current (so the output level stays near 0.1 V) and a 16-fin
-      level-shift pair gave 3.1 and 5.5 ps, with about 3 dB more DC gain.
-      The lower output pole spread the peaking over 0.9 dB (11.95 to
+      of the NMOS mirror, so the diode never turns off, gave 5.4 and 11.3 ps.
+      It unbalanced the mirror at ss_hot. Later, larger or smaller tia1,
+      tia2 and mirror inverters gave 5.2 to 6.4 ps at ss_hot.
+   #. 2 kOhm CTLE loads with NMOS sinks that take half of the tail current
+      (so the output level stays near 0.1 V) and a 16-fin level-shift pair
+      gave about 3 dB more DC gain and 4.9 ps at ss_hot with the push-pull
+      mirror. The lower output pole spread the peaking over 0.9 dB (11.95 to
       12.83 dB), and with Rs raised to fit the window the lowest corner kept
       only 0.01 dB, so it was not kept.
 

@@ -65,9 +65,9 @@ The three comparator benches are also recorded at the other corners
 
 | Bench | Figures at tt |
 |---|---|
-| comp_ac (R13, R16, R22) | CTLE peaking 12.65, 12.53, 12.46, 12.40 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37.7 GHz; 12.15 to 12.87 dB over all four corners |
-| comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 20 mV at ss_hot (level-shift pair) |
-| comp_ramp (R5, R15) | data delay D 18.4 to 19.9 ps (15.2 at ff_cold to 24.8 at ss_hot); spread after the CTLE crossing 3.7 ps over 1.5 to 8 mV/ps and 30 to 150 mV, but 5.6 to 7.0 ps at the other corners; 0.26 mW a comparator |
+| comp_ac (R13, R16, R22) | CTLE peaking 12.67, 12.55, 12.48, 12.42 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37 GHz; 12.14 to 12.85 dB over all four corners |
+| comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 30 mV at ss_hot (level-shift pair) |
+| comp_ramp (R5, R15) | data delay D 18.4 to 19.9 ps (15.2 at ff_cold to 24.8 at ss_hot); spread after the CTLE crossing 3.7 ps over 1.5 to 8 mV/ps and 30 to 150 mV, but 4.6 ps at ss_cold and 5.3 ps at ss_hot; 0.31 mW a comparator |
 | delay | range 181 ps over 64 codes, largest step 3.33 ps, monotonic, 0.21 ps shift for 10 mV of supply |
 | clock_path (R2), stand-in comparator drivers | code-0 edge 51.4 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); rearm release 88.5 ps at code 13; first-edge spacing 80.5 ps still caught, 79.6 ps masked |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
