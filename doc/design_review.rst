@@ -68,8 +68,9 @@ otherwise; the runs are named in the README's results table.
      - degrades margin
      - Input pair of 36 fins or more; offset skew carried in the model; delay
        spread of at most 4 ps over 1.5 to 8 mV/ps.
-     - ``comp_ramp`` bench over slopes and overdrives, tt recorded. The
-       ``mismatch`` bench is not built yet.
+     - ``comp_ramp`` bench over slopes and overdrives at all four corners,
+       row comp_delay_spread, pending at 5.3 ps (ss_hot) and 4.6 ps
+       (ss_cold). The ``mismatch`` bench is not built yet.
    * - R6
      - A half-ratio tail mirror as the planted comparator fault slows every
        edge alike, so training absorbs it and nothing fails.
@@ -128,8 +129,10 @@ otherwise; the runs are named in the README's results table.
      - blocks the eye row
      - The comparator's first stage is a CTLE of 12 to 13 dB with its zero
        near 2 GHz.
-     - ``comp_ac`` bench prints peaking, zero and poles per eq setting, tt
-       recorded; lane eye at both slow corners in every signoff run.
+     - ``comp_ac`` bench prints peaking, zero and poles per eq setting at all
+       four corners, rows comp_peaking_eq0 to comp_peaking_eq3 and
+       comp_pole_eq0 to comp_pole_eq3, met; lane eye at both slow corners in
+       every signoff run.
    * - R14
      - The CTLE's output common mode sits near 0.2 V, where an inverter's
        NMOS is off.
@@ -137,7 +140,8 @@ otherwise; the runs are named in the README's results table.
      - A second PMOS-input stage with NMOS loads lifts the level to the
        inverter trip point.
      - ``comp_dc`` bench over every legal pair of wire levels and crossing
-       common modes, with each device's Vds - Vdsat, tt recorded.
+       common modes, with each amplifying device's Vds - Vdsat, at all four
+       corners, row comp_dc_decisions, met.
    * - R15
      - Read as delay spread, the CTLE's intended lead of 35 to 45 ps failed
        the 4 ps budget, and the model would have applied the CTLE twice.
@@ -152,8 +156,9 @@ otherwise; the runs are named in the README's results table.
      - blocks the eye row
      - Constant-gm tail bias with a resistor of the kind of Rs, and a 2-bit
        zero trim (eq) that training chooses.
-     - ``comp_ac`` per eq setting, tt recorded; the lane picks the eq setting
-       whose zero is nearest 2 GHz at its corner.
+     - ``comp_ac`` per eq setting at all four corners, rows comp_zero_eq0
+       and comp_zero_eq3, met; the lane picks the eq setting whose zero is
+       nearest 2 GHz at its corner.
    * - R17
      - Tail and second-stage mismatch add about 24 and 10 to 16 mV at 3
        sigma to the input-pair offset.
