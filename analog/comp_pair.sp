@@ -28,7 +28,7 @@ Cs src_p src_n {10.42f*cscale}
 * zero trim, eq0 adds 3.48 fF and eq1 6.95 fF across the sources
 * The switches are kept small on purpose. Their few kOhm of on-resistance
 * hide the trim caps near the peak, so the trim moves the zero but leaves
-* the peaking within 0.25 dB. The 1 MOhm bleeds only give the floating
+* the peaking within 0.3 dB. The 1 MOhm bleeds only give the floating
 * segment nodes a DC level.
 Ctrim0p src_p trim0_p {6.96f*cscale}
 Ntrim0 trim0_p trim0_gate trim0_n vdd pmos_slvt l=20n nfin=2 $ 2 fins: high on-resistance, flattens peaking over eq
