@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import spice  # noqa: E402
+from model import cost, spice  # noqa: E402
 
 SLOPES_MV_PER_PS = (1.5, 3.0, 5.0, 8.0)
 OVERDRIVES_MV = (30, 80, 150)
@@ -149,6 +149,7 @@ def main():
     figures["bias_power_mw"] = -np.mean(waves["i(vsupply_bias)"]) * vdd * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print("\n".join(cost.report()))
 
 
 if __name__ == "__main__":
