@@ -7,8 +7,8 @@
 .subckt edge_oneshot_input in dyn vdd vss
 Nin_p in_n in vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: complement for the falling stack
 Nin_n in_n in vss vss nmos_slvt l=20n nfin=4 $ 4 fins: complement for the falling stack
-Npass_n in_t vdd in vss nmos_slvt l=20n nfin=3 $ 3 fins: matches the delay of in_n
-Npass_p in_t vss in vdd pmos_slvt l=20n nfin=3 $ 3 fins: matches the delay of in_n
+Npass_n in_t vdd in vss nmos_slvt l=20n nfin=5 $ 5 fins: a rising edge opens its stack as soon as a falling one
+Npass_p in_t vss in vdd pmos_slvt l=20n nfin=5 $ 5 fins: as Npass_n
 
 * delayed copies, r3 = !in_t and f3 = !in_n, three gates late
 Nr1_p r1 in_t vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: pulse width delay

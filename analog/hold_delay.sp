@@ -125,11 +125,12 @@ Nswitch ramp rin starve vdd pmos_lvt l=20n nfin=14 $ 14 fins: matches the source
 Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds the ramp low while rclk is low
 
 * early reset
-* The ramp and every bus are emptied from the delay end on, while dclk_set is
-* high, and not only once rclk falls. The next symbol can raise rclk a few
-* picoseconds after the release, and a ramp that starts from partly charged
-* buses samples it early. dclk_set rises only after y has latched.
-Nreset_early ramp dclk_set vss vss nmos_lvt l=20n nfin=16 $ 16 fins: empties the ramp from the delay end
+* The ramp and every bus are emptied from the delay end on, while empty (the
+* inverse of y) is high, and not only once rclk falls. The next symbol can
+* raise rclk a few picoseconds after the release, and a ramp that starts from
+* partly charged buses samples it early. empty has its own inverter so that
+* its 48 fins of gate stay off the dclk path.
+Nreset_early ramp empty vss vss nmos_lvt l=20n nfin=16 $ 16 fins: empties the ramp from the delay end
 
 * rearm latch, trip = !((ramp & rclk) | (rearm & rearm_live))
 * trip falls at the ramp trip and holds until rearm_live, rearm three gates
@@ -162,14 +163,16 @@ Ny_pa y ramp y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
 Ny_pb y rclk y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: as Ntrip_pb
 Ny_pc y_p dclk_set vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: same trip level as the rearm latch
 Ny_pd y_p dclk_live vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: ends the hold
-Nds_p dclk_set y vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: fast rise into the early reset
+Nds_p dclk_set y vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: fast rise into the dclk buffer
+Nempty_p empty y vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: early reset, kept off the dclk path
+Nempty_n empty y vss vss nmos_slvt l=20n nfin=2 $ 2 fins: early reset end, not timed
 Nds_n dclk_set y vss vss nmos_slvt l=20n nfin=4 $ 4 fins: latch feedback
 Ndl_p dclk_live dclk_set vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: early reset time
-Ndl_n dclk_live dclk_set vss vss nmos_slvt l=20n nfin=1 $ 1 fin: early reset time
+Ndl_n dclk_live dclk_set vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the early reset before a next symbol's rclk
 
 * dclk stretch, dclk = dclk_set | late
-* y holds only until shortly after the release, because dclk_set also drives
-* the early reset, and that must end before the next symbol raises rclk. late
+* y holds only until shortly after the release, because it also drives the
+* early reset, and that must end before the next symbol raises rclk. late
 * falls about 15 ps after dclk_set and keeps dclk high for the sampler.
 Nlate1_p late1 dclk_set vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow fall of late
 Nlate1_n late1 dclk_set vss vss nmos_slvt l=20n nfin=2 $ 2 fins: fast rise of late
@@ -181,7 +184,7 @@ Nlate2_n late late1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slow fall of late
 * after the rearm that the release follows it by only a few picoseconds.
 Nbuf_pa dclk_n dclk_set buf_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair, not timed
 Nbuf_pb buf_p late vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair
-Nbuf_na dclk_n dclk_set vss vss nmos_slvt l=20n nfin=4 $ 4 fins: taper into the driver
+Nbuf_na dclk_n dclk_set vss vss nmos_slvt l=20n nfin=8 $ 8 fins: fast fall into the driver
 Nbuf_nb dclk_n late vss vss nmos_slvt l=20n nfin=2 $ 2 fins: holds dclk high through the stretch
 Ndclk_p dclk dclk_n vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: three sampler clocks and the demux
 Ndclk_n dclk dclk_n vss vss nmos_slvt l=20n nfin=10 $ 10 fins: three sampler clocks and the demux
@@ -190,7 +193,7 @@ Ndclk_n dclk dclk_n vss vss nmos_slvt l=20n nfin=10 $ 10 fins: three sampler clo
 * row 0
 Nbus0 bus0 vdd ramp vss nmos_slvt l=20n nfin=8 $ 8 fins: always on, matches the other buses
 Nempty0 bus0 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early0 bus0 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early0 bus0 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus0 bus0 vss {cwire}
 xu00 bus0 bus1 col0 col0_n vdd vss hold_delay_unit
 xu01 bus0 bus1 col1 col1_n vdd vss hold_delay_unit
@@ -203,7 +206,7 @@ xu06 bus0 bus1 col6 col6_n vdd vss hold_delay_unit
 * row 1
 Nbus1 bus1 row0 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty1 bus1 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early1 bus1 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early1 bus1 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus1 bus1 vss {cwire}
 xu10 bus1 bus2 col0 col0_n vdd vss hold_delay_unit
 xu11 bus1 bus2 col1 col1_n vdd vss hold_delay_unit
@@ -216,7 +219,7 @@ xu16 bus1 bus2 col6 col6_n vdd vss hold_delay_unit
 * row 2
 Nbus2 bus2 row1 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty2 bus2 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early2 bus2 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early2 bus2 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus2 bus2 vss {cwire}
 xu20 bus2 bus3 col0 col0_n vdd vss hold_delay_unit
 xu21 bus2 bus3 col1 col1_n vdd vss hold_delay_unit
@@ -229,7 +232,7 @@ xu26 bus2 bus3 col6 col6_n vdd vss hold_delay_unit
 * row 3
 Nbus3 bus3 row2 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty3 bus3 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early3 bus3 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early3 bus3 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus3 bus3 vss {cwire}
 xu30 bus3 bus4 col0 col0_n vdd vss hold_delay_unit
 xu31 bus3 bus4 col1 col1_n vdd vss hold_delay_unit
@@ -242,7 +245,7 @@ xu36 bus3 bus4 col6 col6_n vdd vss hold_delay_unit
 * row 4
 Nbus4 bus4 row3 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty4 bus4 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early4 bus4 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early4 bus4 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus4 bus4 vss {cwire}
 xu40 bus4 bus5 col0 col0_n vdd vss hold_delay_unit
 xu41 bus4 bus5 col1 col1_n vdd vss hold_delay_unit
@@ -255,7 +258,7 @@ xu46 bus4 bus5 col6 col6_n vdd vss hold_delay_unit
 * row 5
 Nbus5 bus5 row4 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty5 bus5 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early5 bus5 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early5 bus5 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus5 bus5 vss {cwire}
 xu50 bus5 bus6 col0 col0_n vdd vss hold_delay_unit
 xu51 bus5 bus6 col1 col1_n vdd vss hold_delay_unit
@@ -268,7 +271,7 @@ xu56 bus5 bus6 col6 col6_n vdd vss hold_delay_unit
 * row 6
 Nbus6 bus6 row5 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty6 bus6 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early6 bus6 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early6 bus6 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus6 bus6 vss {cwire}
 xu60 bus6 bus7 col0 col0_n vdd vss hold_delay_unit
 xu61 bus6 bus7 col1 col1_n vdd vss hold_delay_unit
@@ -281,7 +284,7 @@ xu66 bus6 bus7 col6 col6_n vdd vss hold_delay_unit
 * row 7 never fills, so its spare switches hold idle units at vss
 Nbus7 bus7 row6 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
 Nempty7 bus7 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
-Nempty_early7 bus7 dclk_set vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
+Nempty_early7 bus7 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus7 bus7 vss {cwire}
 xu70 bus7 vss col0 col0_n vdd vss hold_delay_unit
 xu71 bus7 vss col1 col1_n vdd vss hold_delay_unit
@@ -308,6 +311,7 @@ Cw_y_a y_a vss {cwire}
 Cw_y_b y_b vss {cwire}
 Cw_y_p y_p vss {cwire}
 Cw_dclk_set dclk_set vss {cwire}
+Cw_empty empty vss {cwire}
 Cw_dclk_live dclk_live vss {cwire}
 Cw_dclk_n dclk_n vss {cwire}
 Cw_buf_p buf_p vss {cwire}

@@ -1,50 +1,42 @@
-"""Clock path: edge_oneshot and hold_delay behind three stand-in comparators, loaded by the samplers and demux4."""
+"""Clock path: three comp_pair drivers, edge_oneshot and hold_delay, loaded by the samplers and demux4."""
 
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from support import (TARGET_EDGE, MeasurementError, code_sweep, spacing_sweep, spice)  # noqa: E402
+from support import MeasurementError, clock_path_timing, spice  # noqa: E402
+from model import cost  # noqa: E402
+
+PICOSECONDS = {
+    "code0_edge_ps": "code0_edge_s",
+    "edge_spread_ps": "edge_spread_s",
+    "data_delay_ps": "data_delay_s",
+    "tp_ps": "pulse_delay_s",
+    "w_min_ps": "pulse_width_min_s",
+    "w_max_ps": "pulse_width_s",
+    "t_set_ps": "set_time_s",
+    "rearm_code0_ps": "rearm_code0_s",
+    "centre_edge_ps": "centre_edge_s",
+    "rearm_centre_ps": "rearm_release_s",
+    "caught_spacing_ps": "catch_limit_s",
+    "masked_spacing_ps": "masked_limit_s",
+    "dclk_high_min_ps": "dclk_high_min_s",
+}
 
 
 def main():
-    supply = spice.corner_parameter("vdd")
-    table, widths, pulse_delays = code_sweep(supply)
-    for code, sample, release, high in table:
-        print(f"code {code} sampling edge {sample * 1e12:.2f} ps, rearm release {release * 1e12:.2f} ps, "
-              f"dclk high {high * 1e12:.2f} ps")
-    centre = min(table, key=lambda row: abs(row[1] - TARGET_EDGE))
-    if not table[0][1] < TARGET_EDGE < table[-1][1]:
-        raise MeasurementError(f"the code sweep does not bracket a sampling edge of {TARGET_EDGE * 1e12:.0f} ps")
-    centre_code, centre_edge, centre_release, _ = centre
-
-    # a second edge is masked when its set pulse closes before the release, and
-    # caught when it still overlaps the release by the set time
-    outcomes = spacing_sweep(supply, centre_code, centre_release - np.mean(widths) + 4e-12, centre_edge)
-    for spacing, outcome, overlap in outcomes:
+    timing = clock_path_timing(spice.corner_parameter("vdd"))
+    for spacing, outcome, overlap in timing["outcomes"]:
         print(f"spacing {spacing * 1e12:.2f} ps {outcome}, pulse overlaps the release by {overlap * 1e12:.2f} ps")
-    kinds = [outcome for _, outcome, _ in outcomes]
-    if kinds[0] != "masked" or kinds[-1] != "caught":
-        raise MeasurementError("the spacing sweep does not run from masked to caught; widen it")
-    masked = max(index for index in range(len(kinds)) if all(kind == "masked" for kind in kinds[:index + 1]))
-    caught = min(index for index in range(len(kinds)) if all(kind == "caught" for kind in kinds[index:]))
 
-    print(f"code0_edge_ps = {table[0][1] * 1e12:.2f}")
-    print(f"tp_ps = {max(pulse_delays) * 1e12:.2f}")
-    print(f"w_min_ps = {min(widths) * 1e12:.2f}")
-    print(f"w_max_ps = {max(widths) * 1e12:.2f}")
-    print(f"rearm_code0_ps = {table[0][2] * 1e12:.2f}")
-    print(f"centre_code = {centre_code}")
-    print(f"centre_edge_ps = {centre_edge * 1e12:.2f}")
-    print(f"rearm_centre_ps = {centre_release * 1e12:.2f}")
-    print(f"caught_spacing_ps = {outcomes[caught][0] * 1e12:.2f}")
-    print(f"masked_spacing_ps = {outcomes[masked][0] * 1e12:.2f}")
-    print(f"t_set_ps = {outcomes[caught][2] * 1e12:.2f}")
-    print(f"dclk_high_min_ps = {min(row[3] for row in table) * 1e12:.2f}")
-    print(f"partial_spacings = {kinds.count('partial')}")
-    print(f"stalled_spacings = {kinds.count('stalled')}")
+    for name, key in PICOSECONDS.items():
+        print(f"{name} = {timing[key] * 1e12:.2f}")
+    print(f"centre_code = {timing['catch_code']}")
+    print(f"release_to_sample_ps = {(timing['rearm_release_s'] - timing['centre_edge_s']) * 1e12:.2f}")
+    print(f"catch_to_sample_ps = {(timing['catch_limit_s'] - timing['centre_edge_s']) * 1e12:.2f}")
+    print(f"partial_spacings = {timing['partial_spacings']}")
+    print(f"stalled_spacings = {timing['stalled_spacings']}")
+    print("\n".join(cost.report()))
 
 
 if __name__ == "__main__":

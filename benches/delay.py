@@ -1,4 +1,4 @@
-"""Hold delay table over all 64 codes in one transient, and the mid-code supply shift."""
+"""Hold delay table over all 64 codes and the mid-code supply shift, in one transient."""
 
 import sys
 from pathlib import Path
@@ -14,16 +14,15 @@ CODES = range(64)
 
 def main():
     supply = spice.corner_parameter("vdd")
-    table = delays("delay_table", list(CODES), supply)
+
+    # the table, then codes 31 and 32 again at vdd and at 10 mV below
+    pattern = [31, 32, 31, 32]
+    measured = delays("delay_table", list(CODES) + pattern, supply, lowered=len(CODES) + 2)
+    table, nominal, lowered = measured[:len(CODES)], measured[len(CODES):len(CODES) + 2], measured[-2:]
     for value, delay in zip(CODES, table):
         print(f"code {value} delay {delay:.2f} ps")
     steps = np.diff(table)
-
-    # supply step: the same short pattern at vdd and 10 mV below
-    pattern = [0, 31, 32, 31, 32]
-    nominal = delays("delay_supply_nominal", pattern, supply)
-    lowered = delays("delay_supply_low", pattern, supply - 0.01)
-    shift = max(abs(low - high) for low, high in zip(lowered[3:], nominal[3:]))
+    shift = max(abs(low - high) for low, high in zip(lowered, nominal))
 
     print(f"range_ps = {table[-1] - table[0]:.2f}")
     print(f"max_step_ps = {steps.max():.3f}")

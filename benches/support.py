@@ -68,25 +68,36 @@ def rearm_load():
 
 # hold delay table
 
-DELAY_SETTLE = 160e-12  # rclk low: the ramp empties and the decoder settles on the new code
-DELAY_HIGH_BASE, DELAY_HIGH_STEP = 60e-12, 4.2e-12  # rclk falls after the delay of its code
+# rclk low: the ramp empties and the decoder settles on the new code. A new row
+# also turns every column line around, and their 1-fin drivers need longer.
+DELAY_SETTLE, DELAY_ROW_SETTLE = 70e-12, 160e-12
+DELAY_HIGH_BASE, DELAY_HIGH_STEP = 50e-12, 3.5e-12  # rclk falls after the delay of its code
 DELAY_EDGE = 15e-12
+SUPPLY_STEP = 15e-12
 
 
-def delay_deck(codes, supply):
-    """One rclk pulse per code. Returns the deck body, the stop time and the rclk rise times."""
+def delay_deck(codes, supply, lowered=None):
+    """One rclk pulse per code. From the code at index lowered on, vdd sits 10 mV lower.
+
+    Returns the deck body, the stop time and the rclk rise times.
+    """
     time, rises = 20e-12, []
     rclk_drive = [(0.0, supply)]
+    vdd_points = [(0.0, supply)]
     schedule = []
-    for value in codes:
+    previous = codes[0]
+    for index, value in enumerate(codes):
         schedule.append((time + 20e-12, value))
-        time += DELAY_SETTLE
+        if index == lowered:
+            vdd_points += [(time, supply), (time + SUPPLY_STEP, supply - 0.01)]
+        time += DELAY_ROW_SETTLE if value >> 3 != previous >> 3 else DELAY_SETTLE
+        previous = value
         rises.append(time)
         high = DELAY_HIGH_BASE + DELAY_HIGH_STEP * value
         rclk_drive += [(time, supply), (time + DELAY_EDGE, 0.0), (time + high, 0.0), (time + high + DELAY_EDGE, supply)]
         time += high + DELAY_EDGE
     stop = time + 60e-12
-    body = [f"Vdd vdd 0 {supply:.6g}", "Vss vss 0 0",
+    body = [f"Vdd vdd 0 {pwl(vdd_points)}", "Vss vss 0 0",
             "* rclk from an inverter sized like the one-shot output",
             f"Vrclk rclk_drive 0 {pwl(rclk_drive)}",
             "Nrclk_p rclk rclk_drive vdd vdd pmos_slvt l=20n nfin=8",
@@ -99,19 +110,19 @@ def delay_deck(codes, supply):
     return "\n".join(body), f"{stop * 1e12:.0f}p", rises
 
 
-def delays(name, codes, supply):
+def delays(name, codes, supply, lowered=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
-    body, stop, rises = delay_deck(codes, supply)
-    # The end latches of hold_delay fail to converge at ff_cold with a 2 ps time step limit.
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="2p", tmax="1p", options="method=gear")
+    body, stop, rises = delay_deck(codes, supply, lowered)
+    # 2 ps steps let the end latches of hold_delay fail to converge at ff_cold
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=gear")
     time = waves["time"]
-    rclk_up = crossings(time, waves["v(rclk)"], supply / 2, direction=1)
-    rclk_down = crossings(time, waves["v(rclk)"], supply / 2, direction=-1)
-    dclk_up = crossings(time, waves["v(dclk)"], supply / 2, direction=1)
     result = []
-    for value, rise in zip(codes, rises):
-        start = first_after(rclk_up, rise - 5e-12)
-        end = first_after(rclk_down, start) if start is not None else None
+    for index, (value, rise) in enumerate(zip(codes, rises)):
+        # crossings at half of the supply that the code sees
+        level = (supply - 0.01 if lowered is not None and index >= lowered else supply) / 2
+        start = first_after(crossings(time, waves["v(rclk)"], level, direction=1), rise - 5e-12)
+        end = first_after(crossings(time, waves["v(rclk)"], level, direction=-1), start) if start is not None else None
+        dclk_up = crossings(time, waves["v(dclk)"], level, direction=1)
         edge = first_after(dclk_up, start, end) if end is not None else None
         if edge is None:
             raise MeasurementError(f"{name}: no dclk edge while rclk was high at code {value}")
@@ -257,163 +268,418 @@ def compare(waves, burst, vdd):
 # clock path
 
 INPUTS = ("a", "b", "c")
-SWEEP_CODES = range(25)  # S reaches 85 ps well inside this range at every corner
-TARGET_EDGE = 85e-12
-LATE_EDGE = 35e-12  # a second toggle of the same symbol, which must be masked
-DATA_DELAY = 20e-12  # comparator edge to out/outb
-ENABLE = 100e-12  # cdr_en is held low this long so the one-shot starts precharged
-SPACING_HALF_WIDTH = 10  # spacing sweep, in 1 ps steps either side of the predicted limit
+COMMON_MODE = 0.20
+WEAK, STRONG = 0.10, 0.20
+# A toggling input ramps over 60 ps, about the slope after the channel. A
+# comparator that holds its sign while its difference falls from strong to weak
+# glitched through zero on the CTLE peaking, even with 60 ps ramps, so those
+# changes ramp over a whole symbol.
+INPUT_RAMP = 60e-12
+HOLD_RAMP = 120e-12
+SUPPLY_RAMP = 100e-12
+ENABLE = 510e-12  # cdr_en is held low this long, so the one-shot starts precharged
+WARM_UP = (200e-12, 325e-12, 450e-12)
+TARGET_EDGE = 85e-12  # sampling edge of the catch code, near the centre of the tt window
+PROBE_CODE = 16
+PATTERN_PERIOD = 125e-12
+PROBE_SYMBOLS = 3
+CODE_CHANGE = 70e-12  # after the last code-0 symbol, once its dclk has risen
+SECOND_TOGGLES = (0.0, 20e-12, 40e-12)
+PAIR_GAP = 125e-12  # from a pair's second toggle to the next pair's first
+SPACING_STEP = 1.5e-12
+SPACING_HALF_WIDTH = 6
+CATCH_OFFSET = 8e-12  # the catch limit is about R - 8 ps
+EDGE_SEARCH = 100e-12  # comparator delay from its input ramp to edge, at most
 
 
-def comparators(events, supply):
-    """Stand-ins for the three comparators: a 4+4 inverter gives edge, and 2+2
-    inverters give out and outb one data delay later. events is [(time, input)];
-    every event toggles that input. All inputs start low."""
-    lines = ["* stand-in comparators, to be replaced by comp_pair"]
+def odd_comparator(state):
+    """The comparator whose bit differs from the other two; it sees the strong difference."""
+    ones = sum(state)
+    if ones not in (1, 2):
+        raise MeasurementError(f"state {state} is not a legal wire state")
+    return state.index(1 if ones == 1 else 0)
+
+
+def differences(state):
+    """Pair differences (A-B, B-C, C-A) of a legal wire state, in volts."""
+    odd = odd_comparator(state)
+    return [(1 if bit else -1) * (STRONG if index == odd else WEAK) for index, bit in enumerate(state)]
+
+
+def toggled(state, first, second=None):
+    new = list(state)
+    for index in (first, second):
+        if index is not None:
+            new[index] ^= 1
+    return tuple(new)
+
+
+def is_legal(state):
+    return sum(state) in (1, 2)
+
+
+def pattern_walk(start):
+    """A legal symbol sequence in which every comparator fires first, rising and
+    falling, alone and with a second toggle. The second toggle's delay takes
+    each value of SECOND_TOGGLES in turn.
+
+    Returns [(first, second, gap)], second None for a single toggle.
+    """
+    firsts = [(first, rising) for first in range(3) for rising in (True, False)]
+    wanted = [(first, rising, gap) for index, (first, rising) in enumerate(firsts)
+              for gap in (None, SECOND_TOGGLES[index % len(SECOND_TOGGLES)])]
+    state, walk = tuple(start), []
+    while wanted:
+        for case in wanted:
+            first, rising, gap = case
+            if state[first] == int(rising):
+                continue
+            if gap is None:
+                second = None
+            else:
+                odd = odd_comparator(state)
+                second = odd if first != odd else (first + 1) % 3
+            if is_legal(toggled(state, first, second)):
+                wanted.remove(case)
+                break
+        else:
+            # no wanted case fits this state: a filler toggle of a comparator that may fire alone
+            first, second, gap = next(index for index in range(3) if is_legal(toggled(state, index))), None, None
+        walk.append((first, second, gap))
+        state = toggled(state, first, second)
+    return walk
+
+
+def symbol_list(start, walk, begin, period):
+    """[(time, state, offsets)]: each symbol's new state and the input ramp start of each comparator."""
+    symbols, state, time = [], tuple(start), begin
+    for first, second, gap in walk:
+        state = toggled(state, first, second)
+        offsets = [0.0, 0.0, 0.0]
+        if second is not None:
+            offsets[second] = gap
+        symbols.append((time, state, offsets))
+        time += period
+    return symbols, time
+
+
+def comparator_sources(start, symbols):
+    """Differential PWL inputs of the three comparators, through 50 Ohm about COMMON_MODE."""
+    lines = ["* comparator inputs, as the wire differences give"]
+    for index, name in enumerate(INPUTS):
+        level = differences(start)[index]
+        points = [(0.0, level)]
+        for time, state, offsets in symbols:
+            target = differences(state)[index]
+            if target == level:
+                continue
+            begin = time + offsets[index]
+            ramp = INPUT_RAMP if (target > 0) != (level > 0) else HOLD_RAMP
+            # a ramp still running when the next change starts is cut short there
+            (before, low), (after, high) = points[-2] if len(points) > 1 else points[-1], points[-1]
+            if after > begin:
+                points[-1] = (begin, low + (high - low) * (begin - before) / (after - before))
+            else:
+                points.append((begin, high))
+            points.append((begin + ramp, target))
+            level = target
+        for side, sign in (("p", 1), ("n", -1)):
+            wire = [(time, COMMON_MODE + sign * value / 2) for time, value in points]
+            lines += [f"Vin_{name}{side} wire_{name}{side} 0 {pwl(wire)}",
+                      f"Rin_{name}{side} wire_{name}{side} in_{name}{side} 50"]
+    return lines
+
+
+def bias_lines():
+    return ["* bias, 20 uA bench current", "Ibench 0 ibias 20u", "Rbench ibias 0 1meg", "Rbias_en vdd bias_en 1k",
+            "xbias ibias bias_en bias_n bias_gm vdd vss bias_gen",
+            "Cw_bias_n bias_n vss {cwire}", "Cw_bias_gm bias_gm vss {cwire}"]
+
+
+def comparator_lines(start, symbols):
+    lines = ["* comparator controls, eq setting 1", "Rtrim1 eq1 vss 1k", "Rtrim0 eq0 vdd 1k"] + bias_lines()
+    lines += comparator_sources(start, symbols)
     for name in INPUTS:
-        level, drive = 0, [(0.0, supply)]
-        for time, which in sorted(events):
-            if which == name:
-                drive += [(time - EDGE / 2, supply * (1 - level)), (time + EDGE / 2, supply * level)]
-                level = 1 - level
-        late = [(time + DATA_DELAY, value) for time, value in drive[1:]]
-        inverse = [(time, supply - value) for time, value in [(0.0, supply)] + late]
-        lines += [f"Vedge_{name} drive_{name} 0 {pwl(drive)}",
-                  f"N{name}_p {name} drive_{name} vdd vdd pmos_lvt l=20n nfin=4",
-                  f"N{name}_n {name} drive_{name} vss vss nmos_lvt l=20n nfin=4",
-                  f"Vout_{name} late_{name} 0 {pwl([(0.0, supply)] + late)}",
-                  f"Nout_{name}_p out_{name} late_{name} vdd vdd pmos_lvt l=20n nfin=2",
-                  f"Nout_{name}_n out_{name} late_{name} vss vss nmos_lvt l=20n nfin=2",
-                  f"Voutb_{name} early_{name} 0 {pwl(inverse)}",
-                  f"Noutb_{name}_p outb_{name} early_{name} vdd vdd pmos_lvt l=20n nfin=2",
-                  f"Noutb_{name}_n outb_{name} early_{name} vss vss nmos_lvt l=20n nfin=2",
+        lines += [f"xcomp_{name} in_{name}p in_{name}n bias_n bias_gm eq1 eq0 bias_en {name} out_{name} outb_{name} "
+                  "vdd vss comp_pair",
                   f"Cw_{name} {name} vss {{cwire}}", f"Cw_out_{name} out_{name} vss {{cwire}}",
                   f"Cw_outb_{name} outb_{name} vss {{cwire}}"]
     return lines
 
 
-def clock_path_deck(events, schedule, start_code, supply):
-    body = [f"Vdd vdd 0 {supply:.6g}", "Vss vss 0 0",
+def bias_point(supply):
+    """bias_gm at the operating point of bias_gen alone."""
+    body = [f"Vdd vdd 0 {supply:.6g}", "Vss vss 0 0"] + bias_lines() + [
+        ".control", "op", "let bias_gm_volts = v(bias_gm)", "print bias_gm_volts", ".endc"]
+    figures = spice.run_deck("clock_path_bias", "\n".join(body))
+    if "bias_gm_volts" not in figures:
+        raise MeasurementError("the bias operating point printed no bias_gm")
+    return figures["bias_gm_volts"]
+
+
+def clock_path_deck(start, symbols, schedule, start_code, supply, bias_gm):
+    # From 0 V bias_gen takes over 3 ns to start at ss_cold. bias_gm starts at its
+    # operating point less vdd instead, so the supply ramp carries it close to that
+    # point through its decoupling capacitor and the comparators work within 100 ps.
+    body = [f"Vdd vdd 0 {pwl([(0.0, 0.0), (SUPPLY_RAMP, supply)])}", "Vss vss 0 0",
+            f".ic v(bias_gm)={bias_gm - supply:.5f}",
             f"Venable enable_source 0 {pwl([(0.0, 0.0), (ENABLE, 0.0), (ENABLE + 10e-12, supply)])}",
-            "Renable enable_source cdr_en 1k"]
-    body += comparators(events, supply)
+            "Renable enable_source cdr_en 1k"] + comparator_lines(start, symbols)
     body += code_sources(schedule, supply, start=start_code)
-    body += bias_reference()
     body += ["* clock path",
              "xshot a b c rearm cdr_en rclk vdd vss edge_oneshot",
              "xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss hold_delay",
              "Cw_rclk rclk vss {cwire}", "Cw_rearm rearm vss {cwire}", "Cw_dclk dclk vss {cwire}",
-             "* loads: the three samplers and demux4",
+             "* loads: the three samplers and the first clock inverter of demux4",
              "xsample_a dclk out_a outb_a q_a qb_a vdd vss sampler_sa",
              "xsample_b dclk out_b outb_b q_b qb_b vdd vss sampler_sa",
              "xsample_c dclk out_c outb_c q_c qb_c vdd vss sampler_sa",
-             "xdemux dclk q_a q_b q_c " + " ".join(f"sym{bit}" for bit in range(11, -1, -1)) + " sym_clk vdd vss demux4"]
-    for net in [f"{kind}_{name}" for kind in ("q", "qb") for name in INPUTS] + [f"sym{bit}" for bit in range(12)] + ["sym_clk"]:
+             "Ndemux_p demux_clk_n dclk vdd vdd pmos_lvt l=20n nfin=3",
+             "Ndemux_n demux_clk_n dclk vss vss nmos_lvt l=20n nfin=3",
+             "Cw_demux_clk_n demux_clk_n vss {cwire}"]
+    for net in [f"{kind}_{name}" for kind in ("q", "qb") for name in INPUTS]:
         body.append(f"Cw_{net} {net} vss {{cwire}}")
     return "\n".join(body)
 
 
-CLOCK_PATH_VECTORS = ["v(a)", "v(b)", "v(c)", "v(rclk)", "v(dclk)", "v(xshot.pre_n)"] + [
-    f"v(xshot.x{name}.{node})" for name in INPUTS for node in ("in_t", "in_n", "r3", "f3")]
+CLOCK_PATH_VECTORS = (["v(a)", "v(b)", "v(c)", "v(out_a)", "v(out_b)", "v(out_c)", "v(rclk)", "v(dclk)",
+                       "v(xshot.pre_n)"]
+                      + [f"v(xshot.x{name}.{node})" for name in INPUTS for node in ("in_t", "in_n", "r3", "f3")])
 
 
-def simulate_clock_path(name, events, schedule, start_code, supply, stop):
-    body = clock_path_deck(events, schedule, start_code, supply)
-    waves = spice.run(name, body, CLOCK_PATH_VECTORS, f"{stop * 1e12:.0f}p", step="2p", options="method=gear",
-                      includes=("analog/sampler_sa.sp", "analog/demux4.sp"))
+def simulate_clock_path(name, start, symbols, schedule, start_code, supply, stop, bias_gm):
+    """Crossings of vdd/2 of every saved node: (up, down), each {vector: times}."""
+    # The operating point of comparators, bias and clock path together does not
+    # converge, so we ramp the supply from 0 V instead.
+    body = clock_path_deck(start, symbols, schedule, start_code, supply, bias_gm)
+    waves = spice.run(name, body, CLOCK_PATH_VECTORS, f"{stop * 1e12:.0f}p", step="0.5p", tmax=TMAX, uic=True)
+    return crossing_sets(waves, supply)
+
+
+def crossing_sets(waves, supply):
     half = supply / 2
     up = {key: crossings(waves["time"], waves[key], half, direction=1) for key in waves if key != "time"}
     down = {key: crossings(waves["time"], waves[key], half, direction=-1) for key in waves if key != "time"}
     return up, down
 
 
-def input_edge(up, down, name, near):
-    """The crossing of input name closest after near - 5 ps, and its direction."""
-    rise = first_after(up[f"v({name})"], near - 5e-12, near + 25e-12)
-    fall = first_after(down[f"v({name})"], near - 5e-12, near + 25e-12)
+def comparator_edge(up, down, name, start):
+    """The first crossing of edge node name within EDGE_SEARCH of its input ramp, and whether it rises."""
+    rise = first_after(up[f"v({name})"], start, start + EDGE_SEARCH)
+    fall = first_after(down[f"v({name})"], start, start + EDGE_SEARCH)
     if rise is None and fall is None:
-        raise MeasurementError(f"input {name} did not toggle near {near * 1e12:.0f} ps")
+        raise MeasurementError(f"comparator {name} did not toggle within {EDGE_SEARCH * 1e12:.0f} ps "
+                               f"of its input at {start * 1e12:.0f} ps")
     if fall is None or (rise is not None and rise < fall):
         return rise, True
     return fall, False
 
 
+def symbol_edges(up, down, previous, symbol, until=np.inf):
+    """Edges of one symbol's toggling comparators: [(time, name, rising)], earliest first.
+
+    A comparator that should hold must not cross before until (the next symbol) or EDGE_SEARCH.
+    """
+    time, state, offsets = symbol
+    end = min(time + EDGE_SEARCH, until)
+    for index in range(3):
+        name = INPUTS[index]
+        if state[index] == previous[index] and (first_after(up[f"v({name})"], time, end) is not None
+                                                or first_after(down[f"v({name})"], time, end) is not None):
+            raise MeasurementError(f"comparator {name} glitched in the symbol at {time * 1e12:.0f} ps")
+    found = [comparator_edge(up, down, INPUTS[index], time + offsets[index]) + (INPUTS[index],)
+             for index in range(3) if state[index] != previous[index]]
+    return sorted((edge, name, rising) for edge, rising, name in found)
+
+
 def pulse_window(up, down, name, edge, rising):
-    """Start and end of the set stack window that the edge opens (both gates above vdd/2)."""
+    """Start and end of the set stack window that an edge opens (both gates above vdd/2)."""
     opening, closing = ("in_t", "r3") if rising else ("in_n", "f3")
     start = first_after(up[f"v(xshot.x{name}.{opening})"], edge - 2e-12)
     end = first_after(down[f"v(xshot.x{name}.{closing})"], edge)
+    if start is None or end is None:
+        raise MeasurementError(f"no set pulse on input {name} after {edge * 1e12:.1f} ps")
     return start, end
 
 
-def code_sweep(supply):
-    """One symbol a code: a first edge and a second toggle LATE_EDGE later."""
-    events, schedule, starts = [], [], []
-    time = ENABLE + 150e-12
-    for value in SWEEP_CODES:
-        first, second = INPUTS[value % 3], INPUTS[(value + 1) % 3]
-        events += [(time, first), (time + LATE_EDGE, second)]
-        starts.append((value, time, first, second))
-        period = 320e-12 + 6e-12 * value
-        schedule.append((time + period - 150e-12, value + 1))
-        time += period
-    up, down = simulate_clock_path("clock_path_codes", events, schedule[:-1], SWEEP_CODES[0], supply, time)
+def clock_cycle(up, down, edge, limit):
+    """rclk rise (before limit), then dclk rise, dclk fall and precharge release that follow a first edge."""
+    rclk = first_after(up["v(rclk)"], edge, limit)
+    if rclk is None:
+        return None, None, None, None
+    dclk = first_after(up["v(dclk)"], rclk)
+    dclk_end = first_after(down["v(dclk)"], dclk) if dclk is not None else None
+    release = first_after(up["v(xshot.pre_n)"], rclk)
+    return rclk, dclk, dclk_end, release
 
-    table, widths, pulse_delays = [], [], []
-    for value, start, first, second in starts:
-        edge, rising = input_edge(up, down, first, start)
-        rclk = first_after(up["v(rclk)"], edge)
-        dclk = first_after(up["v(dclk)"], edge)
-        dclk_end = first_after(down["v(dclk)"], dclk) if dclk is not None else None
-        release = first_after(up["v(xshot.pre_n)"], rclk) if rclk is not None else None
+
+def symbol_timing(up, down, start, symbols, count=None):
+    """Per symbol (the first count only, if given): first edge, t_p, sampling edge, release, dclk high
+    time, data delay and set pulse widths. A symbol's clock cycle must begin before the next first edge."""
+    firsts, previous = [], tuple(start)
+    for index, symbol in enumerate(symbols):
+        until = symbols[index + 1][0] if index + 1 < len(symbols) else np.inf
+        firsts.append(symbol_edges(up, down, previous, symbol, until))
+        previous = symbol[1]
+    rows = []
+    for index, edges in enumerate(firsts[:count]):
+        edge, name, rising = edges[0]
+        limit = firsts[index + 1][0][0] if index + 1 < len(firsts) else edge + 2 * EDGE_SEARCH
+        rclk, dclk, dclk_end, release = clock_cycle(up, down, edge, limit)
         if None in (rclk, dclk, dclk_end, release):
-            raise MeasurementError(f"code {value}: the symbol produced no full clock cycle")
-        if first_after(up["v(rclk)"], rclk + 1e-12, release) is not None:
-            raise MeasurementError(f"code {value}: the toggle {LATE_EDGE * 1e12:.0f} ps after the first edge was not masked")
-        for name, near in ((first, start), (second, start + LATE_EDGE)):
-            toggle, direction = input_edge(up, down, name, near)
-            opened, closed = pulse_window(up, down, name, toggle, direction)
-            if opened is None or closed is None:
-                raise MeasurementError(f"code {value}: no set pulse on input {name}")
+            raise MeasurementError(f"the symbol at {symbols[index][0] * 1e12:.0f} ps produced no full clock cycle")
+        out = first_after((up if rising else down)[f"v(out_{name})"], edge, edge + EDGE_SEARCH)
+        if out is None:
+            raise MeasurementError(f"out_{name} did not follow edge {name} at {edge * 1e12:.1f} ps")
+        widths = []
+        for time, other, direction in edges:
+            opened, closed = pulse_window(up, down, other, time, direction)
             widths.append(closed - opened)
-        pulse_delays.append(rclk - edge)
-        table.append((value, dclk - edge, release - edge, dclk_end - dclk))
-    return table, widths, pulse_delays
+        rows.append({"edge": edge, "pulse_delay": rclk - edge, "sample": dclk - edge, "release": release - edge,
+                     "dclk_high": dclk_end - dclk, "data_delay": out - edge, "widths": widths})
+    return rows
 
 
-def spacing_sweep(supply, value, predicted, sample_edge):
-    """Pairs of rising edges, a then b after a spacing. Each pair is followed by a
-    symbol that returns both inputs low, so every pair starts from the same state."""
-    spacings = [predicted + step * 1e-12 for step in range(-SPACING_HALF_WIDTH, SPACING_HALF_WIDTH + 1)]
-    events, pairs = [], []
-    time = ENABLE + 150e-12
-    for spacing in spacings:
-        events += [(time, "a"), (time + spacing, "b")]
-        pairs.append((time, spacing))
-        back = time + spacing + sample_edge + 200e-12
-        events += [(back, "a"), (back, "b")]
-        time = back + sample_edge + 200e-12
-    up, down = simulate_clock_path("clock_path_spacing", events, [], value, supply, time)
+def catch_outcome(again, sampled, release):
+    """again: rclk rose again or dclk rose early; sampled: dclk rose one sampling edge after the second edge."""
+    if release is None:
+        return "stalled"
+    if sampled is not None:
+        return "caught"
+    return "partial" if again is not None else "masked"
 
-    outcomes = []
-    for start, spacing in pairs:
-        edge, _ = input_edge(up, down, "a", start)
-        second, rising = input_edge(up, down, "b", start + spacing)
-        _, closed = pulse_window(up, down, "b", second, rising)
+
+def spacing_pairs(up, down, start, symbols, sample_edge):
+    """Outcome of each pair of symbols (the second one's first edge at a set spacing):
+    [(spacing at edge, outcome, set pulse overlap beyond the release)]."""
+    outcomes, previous = [], tuple(start)
+    for index in range(0, len(symbols) - 1, 2):
+        first, second = symbols[index], symbols[index + 1]
+        following = symbols[index + 2][0] if index + 2 < len(symbols) else np.inf
+        edge, _, _ = symbol_edges(up, down, previous, first, second[0])[0]
+        later, name, rising = symbol_edges(up, down, first[1], second, following)[0]
+        previous = second[1]
+        _, closed = pulse_window(up, down, name, later, rising)
         rclk = first_after(up["v(rclk)"], edge, edge + 40e-12)
-        release = first_after(up["v(xshot.pre_n)"], rclk, second + sample_edge) if rclk is not None else None
+        release = first_after(up["v(xshot.pre_n)"], rclk, later + sample_edge) if rclk is not None else None
+        # the clock had stopped and waits for the stuck-set release
         if release is None:
-            # the clock had stopped and waits for the stuck-set release
-            outcomes.append((second - edge, "stalled", np.nan))
+            outcomes.append((later - edge, "stalled", np.nan))
             continue
-        again = first_after(up["v(rclk)"], rclk + 1e-12, second + sample_edge + 60e-12)
-        expected = second + sample_edge
+        # A set that straddles the release can leave rclk high, and the hold delay
+        # then samples the second symbol from its own retry, so dclk decides.
+        expected = later + sample_edge
         sampled = first_after(up["v(dclk)"], expected - 8e-12, expected + 8e-12)
-        if again is None:
-            outcome = "masked"
-        elif sampled is not None:
-            outcome = "caught"
-        else:
-            outcome = "partial"
-        outcomes.append((second - edge, outcome, closed - release))
+        end = min(expected + 60e-12, following)
+        again = (first_after(up["v(rclk)"], rclk + 1e-12, end)
+                 or first_after(up["v(dclk)"], edge + sample_edge + 1e-12, expected - 8e-12))
+        outcomes.append((later - edge, catch_outcome(again, sampled, release), closed - release))
     return outcomes
+
+
+def catch_limits(outcomes):
+    """Largest spacing masked with every shorter one masked, and shortest caught with every longer one caught."""
+    ordered = sorted(outcomes, key=lambda row: row[0])
+    kinds = [kind for _, kind, _ in ordered]
+    if not kinds or kinds[0] != "masked" or kinds[-1] != "caught":
+        found = ", ".join(f"{spacing * 1e12:.1f} ps {kind}" for spacing, kind, _ in ordered)
+        raise MeasurementError(f"the spacing sweep does not run from masked to caught ({found})")
+    masked = max(index for index in range(len(kinds)) if all(kind == "masked" for kind in kinds[:index + 1]))
+    caught = min(index for index in range(len(kinds)) if all(kind == "caught" for kind in kinds[index:]))
+    return ordered[masked], ordered[caught]
+
+
+def single_walk(start, count):
+    """count single toggles, each of the next comparator that may fire alone."""
+    walk, state, index = [], tuple(start), 0
+    while len(walk) < count:
+        if is_legal(toggled(state, index % 3)):
+            walk.append((index % 3, None, None))
+            state = toggled(state, index % 3)
+        index += 1
+    return walk
+
+
+def spacing_walk(start, offsets, begin):
+    """Single-toggle symbol pairs, the second at the given input offset after the first.
+
+    The second symbol toggles the comparator that was strong before the first, whose
+    difference is then shrinking, so short spacings at edge can be reached.
+    """
+    symbols, state, time = [], tuple(start), begin
+    for offset in offsets:
+        odd = odd_comparator(state)
+        first = next(index for index in range(3) if index != odd)
+        for index, delay in ((first, 0.0), (odd, offset)):
+            state = toggled(state, index)
+            time += delay
+            symbols.append((time, state, [0.0, 0.0, 0.0]))
+        time += PAIR_GAP
+    return symbols, time
+
+
+def clock_path_timing(supply):
+    """Code-0 timing with every input pattern, then one spacing sweep at the code nearest TARGET_EDGE.
+
+    Times are in seconds, from the first comparator `edge` of a symbol.
+    """
+    # In the lane every symbol changes all three pair differences. After a longer
+    # steady state the CTLE peaking makes a comparator whose difference falls from
+    # strong to weak glitch through zero, so a few symbols are sent while cdr_en is
+    # still low, and no comparator then holds its input for more than 125 ps.
+    origin = (0, 1, 0)
+    warm_up, _ = symbol_list(origin, single_walk(origin, len(WARM_UP)), WARM_UP[0], WARM_UP[1] - WARM_UP[0])
+    start = warm_up[-1][1]
+    begin = WARM_UP[-1] + PATTERN_PERIOD
+
+    # code 0 over the patterns, then the probe code
+    patterns, time = symbol_list(start, pattern_walk(start), begin, PATTERN_PERIOD)
+    probe_start = patterns[-1][1]
+    probes, stop = symbol_list(probe_start, single_walk(probe_start, PROBE_SYMBOLS), time, PATTERN_PERIOD)
+    schedule = [(patterns[-1][0] + CODE_CHANGE, PROBE_CODE)]
+    bias_gm = bias_point(supply)
+    up, down = simulate_clock_path("clock_path_code0", origin, warm_up + patterns + probes, schedule, 0, supply,
+                                   stop + 100e-12, bias_gm)
+    code0 = symbol_timing(up, down, start, patterns + probes[:1], count=len(patterns))
+    # the first symbol after the code change is not used
+    probe = symbol_timing(up, down, probe_start, probes)[1:]
+    edge0 = np.mean([row["sample"] for row in code0])
+    step = (np.mean([row["sample"] for row in probe]) - edge0) / PROBE_CODE
+    if step <= 0:
+        raise MeasurementError(f"code {PROBE_CODE} samples no later than code 0")
+    catch_code = int(np.clip(round((TARGET_EDGE - edge0) / step), 0, 63))
+    # at code 0 the release can wait for the dynamic node, so it is taken from the probe code
+    release = np.mean([row["release"] for row in probe]) + step * (catch_code - PROBE_CODE)
+
+    # spacing sweep at the catch code, at input offsets around the predicted limit
+    spacings = [release - CATCH_OFFSET + SPACING_STEP * index
+                for index in range(-SPACING_HALF_WIDTH, SPACING_HALF_WIDTH + 1)]
+    pairs, stop = spacing_walk(start, spacings, begin)
+    up, down = simulate_clock_path("clock_path_spacing", origin, warm_up + pairs, [], catch_code, supply,
+                                   stop + 100e-12, bias_gm)
+    centre = symbol_timing(up, down, start, pairs, count=1)[0]
+    outcomes = spacing_pairs(up, down, start, pairs, centre["sample"])
+    masked, caught = catch_limits(outcomes)
+    kinds = [kind for _, kind, _ in outcomes]
+
+    samples = [row["sample"] for row in code0]
+    widths = [width for row in code0 for width in row["widths"]]
+    return {
+        "code0_edge_s": max(samples),
+        "edge_spread_s": max(samples) - min(samples),
+        "data_delay_s": float(np.mean([row["data_delay"] for row in code0])),
+        "catch_code": catch_code,
+        "catch_limit_s": caught[0],
+        "masked_limit_s": masked[0],
+        "rearm_release_s": centre["release"],
+        "centre_edge_s": centre["sample"],
+        "rearm_code0_s": max(row["release"] for row in code0),
+        "pulse_delay_s": max(row["pulse_delay"] for row in code0),
+        "pulse_width_s": max(widths),
+        "pulse_width_min_s": min(widths),
+        "set_time_s": caught[2],
+        "dclk_high_min_s": min(row["dclk_high"] for row in code0),
+        "partial_spacings": kinds.count("partial"),
+        "stalled_spacings": kinds.count("stalled"),
+        "outcomes": outcomes,
+    }

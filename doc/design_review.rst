@@ -37,12 +37,12 @@ otherwise; the runs are named in the README's results table.
        pulse as the rearm, a fixed data delay D of 15 to 25 ps, and the bounds
        L + t_p + W < R < N + t_p + W - t_set.
      - ``clock_path`` bench (code-0 edge, R, shortest spacing caught, latest
-       toggle masked), tt recorded with stand-in comparator drivers. At
-       ss_hot its spacing sweep shows partial catches and at ff_cold its
-       spacing deck does not start, both open; doubled cwire not run. The
-       code-0 edge is 51 ps at tt and 60 ps at ss_hot, over the 55 ps budget.
-       Lane setup and hold margins at both slow corners are printed by every
-       signoff run.
+       spacing masked), driven by three comp_pair instances and recorded at
+       all four corners, with rows of the project's own. No spacing is
+       partial or stalled at any corner. The code-0 edge is 50.1 ps at tt,
+       54.7 ps at ss_cold and 58.4 ps at ss_hot, over the 55 ps budget there
+       (open); doubled cwire not run. Lane setup and hold margins at both
+       slow corners are printed by every signoff run.
    * - R3
      - Through the two unterminated drops the latest transition of a symbol
        waits for the stub echo, so L and N were 36 to 48 and 87 to 99 ps

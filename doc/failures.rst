@@ -111,6 +111,62 @@ Varactor loads slowed the simulation
    MOS loads with drain tied to source gave singular-matrix warnings and
    doubled the run time, so the unit loads are ideal capacitors with cscale.
 
+Clock-path bench operating point with comparators
+   With three comp_pair drivers and bias_gen in the clock-path bench, gmin and
+   source stepping both failed on the operating point, also with node sets
+   taken from the comparators' own operating point. The bench skips it (uic)
+   and ramps the supply over 100 ps. From 0 V bias_gen needed over 3 ns to
+   start at ss_cold, so bias_gm is given its operating point less vdd as the
+   initial value, and the supply ramp carries it there through its
+   decoupling capacitor.
+
+Comparators glitched on held inputs
+   With 25 ps input ramps, a comparator whose difference fell from 200 to
+   100 mV without changing sign crossed zero for 5 to 20 ps, and with 60 ps
+   ramps it still did so after an input held for 300 ps or more. The CTLE
+   peaking meets a fully settled input. In the lane every symbol changes all
+   three differences within a UI, so the bench ramps toggles over 60 ps and
+   such falls over 120 ps, sends three symbols while cdr_en is still low, and
+   fails on any glitch.
+
+Short rclk low time broke the delay table
+   Cutting the low time between codes from 160 to 70 ps to halve the table's
+   transient made the first code of each row (8, 16, ..., 56) 1 to 8 ps
+   short, because a new row turns every column line around through 1-fin
+   drivers. Codes that start a row keep 160 ps. Changing the code while rclk
+   was still falling made the same codes long instead.
+
+Stronger keeper delayed the release
+   A 2-fin keeper with a later-tripping done brought the dynamic node from
+   0.19 to 0.10 V 12 ps after rclk rose (ss_hot, stand-in drivers), but the
+   release came 4 to 6 ps later at the centred code, which the catch margin
+   loses in full. A higher rclk trip (2-fin pull-down) with that keeper left
+   rclk high until the stuck-set timer, because the precharge ended with the
+   node below the new trip and the keeper pulled it back. Both were dropped.
+
+Rising first edges were slow to rclk
+   With comp_pair drivers a rising first edge reached rclk 1 to 2 ps after a
+   falling one, through the 3-fin pass gate that copies the input. 5-fin pass
+   devices bring the two within about 1 ps at ss_hot.
+
+Two toggles at once discharge the node faster
+   A symbol whose two comparators reach edge within a few picoseconds opens
+   two stacks on the dynamic node and reaches rclk 2 to 4 ps sooner than a
+   single toggle at the slow corners. Splitting the node, one per input with a
+   NAND3 to rclk, made it worse at tt (2.4 ps) and left rclk high after
+   releases at ss_hot, and a release that waits for rclk to fall pushed t_p
+   to 23 ps. This stays open.
+
+Sets that straddle the release were sampled from the retry
+   With the early reset driven by dclk_set and a separate driver for the ramp
+   start, a next first edge 75 to 83 ps after the first (ss_hot, centred
+   code) discharged the node again before rclk had fallen. rclk stayed high,
+   the sampling edge came from the hold delay's retry, up to 10 ps early, and
+   the symbol after was masked. The early reset now has its own inverter from
+   y and ends sooner (2-fin dclk_live pull-down), the ramp start keeps its
+   shared driver, and no spacing of the sweep from 70 to 84 ps was partial or
+   stalled at ss_hot.
+
 Sampler and demultiplexer
 -------------------------
 

@@ -1,0 +1,163 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import support  # noqa: E402
+
+PS = 1e-12
+START = (0, 1, 0)
+NODES = ["v(a)", "v(b)", "v(c)", "v(out_a)", "v(out_b)", "v(out_c)", "v(rclk)", "v(dclk)", "v(xshot.pre_n)"] + [
+    f"v(xshot.x{name}.{node})" for name in "abc" for node in ("in_t", "in_n", "r3", "f3")]
+
+
+def empty():
+    return {node: [] for node in NODES}, {node: [] for node in NODES}
+
+
+def add_edge(up, down, name, time, rising, width=11 * PS, data_delay=19 * PS):
+    """A comparator edge with its out copy and the set pulse that it opens."""
+    (up if rising else down)[f"v({name})"].append(time)
+    (up if rising else down)[f"v(out_{name})"].append(time + data_delay)
+    opening, closing = ("in_t", "r3") if rising else ("in_n", "f3")
+    up[f"v(xshot.x{name}.{opening})"].append(time + 1 * PS)
+    down[f"v(xshot.x{name}.{closing})"].append(time + 1 * PS + width)
+
+
+def add_cycle(up, down, edge, pulse=14 * PS, sample=51 * PS, release=60 * PS, high=40 * PS):
+    up["v(rclk)"].append(edge + pulse)
+    up["v(dclk)"].append(edge + sample)
+    down["v(dclk)"].append(edge + sample + high)
+    up["v(xshot.pre_n)"].append(edge + release)
+
+
+def frozen(up, down):
+    return ({key: np.array(sorted(value)) for key, value in up.items()},
+            {key: np.array(sorted(value)) for key, value in down.items()})
+
+
+def test_differences_follow_the_wires():
+    assert support.differences((1, 0, 0)) == pytest.approx([0.2, -0.1, -0.1])
+    assert support.differences((1, 1, 0)) == pytest.approx([0.1, 0.1, -0.2])
+    assert sum(support.differences((0, 1, 1))) == pytest.approx(0.0)
+    with pytest.raises(support.MeasurementError):
+        support.differences((1, 1, 1))
+
+
+def test_pattern_walk_is_legal_and_covers_every_first_edge():
+    state, seen = START, set()
+    for first, second, gap in support.pattern_walk(START):
+        rising = state[first] == 0
+        state = support.toggled(state, first, second)
+        assert support.is_legal(state)
+        seen.add((first, rising, second is not None))
+        if second is not None:
+            assert gap in support.SECOND_TOGGLES
+    assert seen == {(first, rising, double) for first in range(3) for rising in (True, False)
+                    for double in (True, False)}
+
+
+def test_symbol_timing_of_a_rising_and_a_falling_first_edge():
+    up, down = empty()
+    # a rises alone, then a falls with c 20 ps later
+    add_edge(up, down, "a", 1030 * PS, True)
+    add_cycle(up, down, 1030 * PS)
+    add_edge(up, down, "a", 1160 * PS, False, width=9 * PS, data_delay=21 * PS)
+    add_edge(up, down, "c", 1180 * PS, True)
+    add_cycle(up, down, 1160 * PS, pulse=15 * PS, sample=53 * PS, release=63 * PS)
+    symbols = [(1000 * PS, (1, 1, 0), [0.0, 0.0, 0.0]), (1125 * PS, (0, 1, 1), [0.0, 0.0, 20 * PS])]
+    rows = support.symbol_timing(*frozen(up, down), START, symbols)
+    assert rows[0]["sample"] == pytest.approx(51 * PS)
+    assert rows[0]["pulse_delay"] == pytest.approx(14 * PS)
+    assert rows[0]["release"] == pytest.approx(60 * PS)
+    assert rows[0]["data_delay"] == pytest.approx(19 * PS)
+    assert rows[0]["widths"] == pytest.approx([11 * PS])
+    assert rows[1]["sample"] == pytest.approx(53 * PS)
+    assert rows[1]["data_delay"] == pytest.approx(21 * PS)
+    assert rows[1]["widths"] == pytest.approx([9 * PS, 11 * PS])
+
+
+def test_symbol_without_a_sampling_edge_fails():
+    up, down = empty()
+    add_edge(up, down, "a", 1030 * PS, True)
+    up["v(rclk)"].append(1044 * PS)
+    up["v(xshot.pre_n)"].append(1090 * PS)
+    with pytest.raises(support.MeasurementError):
+        support.symbol_timing(*frozen(up, down), START, [(1000 * PS, (1, 1, 0), [0.0] * 3)])
+
+
+def test_glitch_of_a_holding_comparator_fails():
+    up, down = empty()
+    add_edge(up, down, "a", 1030 * PS, True)
+    add_cycle(up, down, 1030 * PS)
+    down["v(c)"].append(1040 * PS)
+    up["v(c)"].append(1060 * PS)
+    with pytest.raises(support.MeasurementError, match="glitched"):
+        support.symbol_timing(*frozen(up, down), START, [(1000 * PS, (1, 1, 0), [0.0] * 3)])
+
+
+def test_comparator_that_never_toggles_fails():
+    up, down = empty()
+    with pytest.raises(support.MeasurementError):
+        support.symbol_timing(*frozen(up, down), START, [(1000 * PS, (1, 1, 0), [0.0] * 3)])
+
+
+def spacing_case(kind):
+    """One pair: a rises at 1030 ps, b falls 70 ps later, with the clock doing what kind says."""
+    up, down = empty()
+    add_edge(up, down, "a", 1030 * PS, True)
+    add_edge(up, down, "b", 1100 * PS, False)
+    up["v(rclk)"].append(1044 * PS)
+    up["v(dclk)"].append(1081 * PS)
+    down["v(dclk)"].append(1121 * PS)
+    if kind != "stalled":
+        up["v(xshot.pre_n)"].append(1090 * PS)
+    if kind in ("caught", "partial"):
+        up["v(rclk)"].append(1114 * PS)
+    if kind in ("caught", "straddle"):
+        up["v(dclk)"].append(1151 * PS)
+    symbols = [(1000 * PS, (1, 1, 0), [0.0] * 3), (1070 * PS, (1, 0, 0), [0.0] * 3)]
+    return support.spacing_pairs(*frozen(up, down), START, symbols, 51 * PS)
+
+
+@pytest.mark.parametrize("kind", ["masked", "caught", "partial", "stalled", "straddle"])
+def test_spacing_outcomes(kind):
+    (spacing, outcome, overlap), = spacing_case(kind)
+    assert spacing == pytest.approx(70 * PS)
+    # a set that straddles the release keeps rclk high and is sampled by the retry
+    assert outcome == ("caught" if kind == "straddle" else kind)
+    if kind != "stalled":
+        # b's set pulse closes at 1100 + 1 + 11 ps, the release is at 1090 ps
+        assert overlap == pytest.approx(22 * PS)
+
+
+def test_catch_limits_in_either_order():
+    rows = [(70 * PS, "masked", 0.0), (71 * PS, "masked", 1 * PS), (72 * PS, "partial", 2 * PS),
+            (73 * PS, "caught", 3.5 * PS), (74 * PS, "caught", 4.5 * PS)]
+    for order in (rows, rows[::-1]):
+        masked, caught = support.catch_limits(order)
+        assert masked[0] == pytest.approx(71 * PS)
+        assert caught[0] == pytest.approx(73 * PS)
+        assert caught[2] == pytest.approx(3.5 * PS)
+
+
+def test_catch_limits_need_both_ends():
+    with pytest.raises(support.MeasurementError):
+        support.catch_limits([(70 * PS, "caught", 0.0), (74 * PS, "caught", 0.0)])
+    with pytest.raises(support.MeasurementError):
+        support.catch_limits([(70 * PS, "masked", 0.0), (74 * PS, "stalled", np.nan)])
+    with pytest.raises(support.MeasurementError):
+        support.catch_limits([])
+
+
+def test_delay_deck_settles_longer_at_a_new_row_and_lowers_vdd_once():
+    codes = [6, 7, 8, 9]
+    body, stop, rises = support.delay_deck(codes, 0.7, lowered=2)
+    highs = [support.DELAY_HIGH_BASE + support.DELAY_HIGH_STEP * value + support.DELAY_EDGE for value in codes]
+    gaps = [rises[index + 1] - rises[index] - highs[index] for index in range(len(codes) - 1)]
+    assert gaps == pytest.approx([support.DELAY_SETTLE, support.DELAY_ROW_SETTLE, support.DELAY_SETTLE])
+    supply = next(line for line in body.split("\n") if line.startswith("Vdd "))
+    assert "0.69" in supply and supply.count("0.69") == 1
+    assert support.delay_deck(codes, 0.7)[0].split("\n")[0].count("0.69") == 0
