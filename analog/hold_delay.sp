@@ -180,8 +180,9 @@ Nlate2_p late late1 vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: fast rise of late
 Nlate2_n late late1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slow fall of late
 
 * dclk driver
-* The two stages behind dclk_set also place the sampling edge late enough
-* after the rearm that the release follows it by only a few picoseconds.
+* The release follows the sampling edge by 4 to 7 ps at the centred code. A
+* faster buffer moves the sampling edge earlier but not the release, so each
+* picosecond taken from the code-0 edge here is lost from the catch margin.
 Nbuf_pa dclk_n dclk_set buf_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair, not timed
 Nbuf_pb buf_p late vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair
 Nbuf_na dclk_n dclk_set vss vss nmos_slvt l=20n nfin=8 $ 8 fins: fast fall into the driver

@@ -1,4 +1,4 @@
-"""Clock path: three comp_pair drivers, edge_oneshot and hold_delay, loaded by the samplers and demux4."""
+"""Clock path: three comp_pair drivers, edge_oneshot and hold_delay, loaded by the samplers and the demux4 clock input."""
 
 import sys
 from pathlib import Path

@@ -113,8 +113,9 @@ def delay_deck(codes, supply, lowered=None):
 def delays(name, codes, supply, lowered=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
     body, stop, rises = delay_deck(codes, supply, lowered)
-    # 2 ps steps let the end latches of hold_delay fail to converge at ff_cold
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=gear")
+    # At ff_cold the end latches of hold_delay fail to converge ("timestep too
+    # small" on rclk) with a largest step of 1.5 ps or more. 1.2 ps runs.
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.2p", tmax="1.2p", options="method=gear")
     time = waves["time"]
     result = []
     for index, (value, rise) in enumerate(zip(codes, rises)):

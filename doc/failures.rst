@@ -136,6 +136,11 @@ Short rclk low time broke the delay table
    drivers. Codes that start a row keep 160 ps. Changing the code while rclk
    was still falling made the same codes long instead.
 
+Delay table stopped at ff_cold with 1.5 ps steps
+   With a largest step of 1.5 ps, to save CPU, the table deck stopped at
+   265 ps at ff_cold ("timestep too small" on rclk), with the old hold delay
+   as well as the new one. 1.2 ps runs, at about 25% more CPU than 1.5 ps.
+
 Stronger keeper delayed the release
    A 2-fin keeper with a later-tripping done brought the dynamic node from
    0.19 to 0.10 V 12 ps after rclk rose (ss_hot, stand-in drivers), but the

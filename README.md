@@ -63,7 +63,7 @@ The block benches at tt, `make benches` and `make hold-code-steps` (each
 | comp_ac (R13, R16) | CTLE peaking 11.6, 12.0, 12.3, 12.6 dB and zero 2.45, 2.00, 1.68, 1.46 GHz at eq 0 to 3 |
 | comp_dc (R14) | no wrong output over every legal pair of wire levels; smallest Vds - Vdsat 73 mV (level-shift output device) |
 | comp_ramp (R5, R15) | data delay D 18.1 to 18.8 ps; raw delay spread 51.5 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 4.9 ps after the CTLE's lead is taken out; 0.22 mW a comparator |
-| delay | range 184 ps over 64 codes, largest step 3.41 ps, monotonic, 0.30 ps shift for 10 mV of supply, 2.0 CPU minutes |
+| delay | range 184 ps over 64 codes, largest step 3.40 ps, monotonic, 0.29 ps shift for 10 mV of supply, 2.9 CPU minutes |
 | clock_path (R2, R23), comp_pair drivers | code-0 edge 50.1 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); at code 12 the sampling edge is 83.4 ps, the rearm release 88.4 ps, a next first edge 80.3 ps later still caught and 79.1 ps masked; edge spread 2.7 ps over the input patterns; 1.5 CPU minutes |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
