@@ -122,8 +122,8 @@ Clock-path bench operating point with comparators
 
 Comparators glitched on held inputs
    With 25 ps input ramps, a comparator whose difference fell from 200 to
-   100 mV without changing sign crossed zero for 5 to 20 ps, and with 60 ps
-   ramps it still did so after an input held for 300 ps or more. The CTLE
+   100 mV without changing sign crossed zero for 15 to 25 ps, and with 60 ps
+   ramps it still did so, for about 5 ps, after a long steady input. The CTLE
    peaking meets a fully settled input. In the lane every symbol changes all
    three differences within a UI, so the bench ramps toggles over 60 ps and
    such falls over 120 ps, sends three symbols while cdr_en is still low, and
@@ -145,9 +145,10 @@ Stronger keeper delayed the release
    A 2-fin keeper with a later-tripping done brought the dynamic node from
    0.19 to 0.10 V 12 ps after rclk rose (ss_hot, stand-in drivers), but the
    release came 4 to 6 ps later at the centred code, which the catch margin
-   loses in full. A higher rclk trip (2-fin pull-down) with that keeper left
-   rclk high until the stuck-set timer, because the precharge ended with the
-   node below the new trip and the keeper pulled it back. Both were dropped.
+   loses in full. A higher rclk trip (2-fin pull-down) with that keeper failed
+   as well. The precharge ended with the node below the new trip, the keeper
+   pulled it back, and rclk stayed high until a retried rearm about 200 ps
+   later. Both were dropped.
 
 Rising first edges were slow to rclk
    With comp_pair drivers a rising first edge reached rclk 1 to 2 ps after a
