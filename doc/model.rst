@@ -104,13 +104,14 @@ where :math:`t_k` is the hold-delay table (rclk rise to dclk rise) and
 one-shot catches a next first `edge` only if it comes at least the catch limit
 C after this symbol's first `edge`. C and the rearm release R are measured at
 one code and move with the table. With the budget terms summed into
-:math:`\Delta`:
+:math:`\Delta`, and :math:`\Delta_c` the same less the sampler aperture,
+because the one-shot sees `edge` and no sampler:
 
 .. math::
 
    \text{setup}(k) = S(k) - L - \Delta, \quad
    \text{hold}(k) = N - S(k) - \Delta, \quad
-   \text{catch}(k) = N - C(k) - \Delta
+   \text{catch}(k) = N - C(k) - \Delta_c
 
 A code passes when all three are positive. It stalls the clock when
 :math:`R(k) > N + t_p + W - t_{set}`, because the next first edge is then

@@ -19,7 +19,7 @@ class BudgetError(ValueError):
 
 @dataclass
 class Terms:
-    """Timing taken off every setup, hold and catch margin, in seconds unless named otherwise.
+    """Timing taken off the setup, hold and catch margins, in seconds unless named otherwise.
 
     comparator_spread: the comparator's delay behind the fitted CTLE varies
     with slope and overdrive. corner.run puts in the spread measured on the
@@ -38,7 +38,14 @@ class Terms:
         values = (self.comparator_spread, self.supply_ripple, self.delay_sensitivity, self.aperture)
         if not all(math.isfinite(value) for value in values) or min(values) < 0:
             raise BudgetError(f"budget terms must be finite and not negative: {self}")
-        return self.comparator_spread + self.supply_ripple * abs(self.delay_sensitivity) + self.aperture
+        return self.catch_total() + self.aperture
+
+    def catch_total(self):
+        """The terms of the catch margin. The one-shot sees `edge`, not the sampler, so no aperture."""
+        values = (self.comparator_spread, self.supply_ripple, self.delay_sensitivity)
+        if not all(math.isfinite(value) for value in values) or min(values) < 0:
+            raise BudgetError(f"budget terms must be finite and not negative: {self}")
+        return self.comparator_spread + self.supply_ripple * abs(self.delay_sensitivity)
 
 
 def check_table(delay_table):
@@ -128,7 +135,8 @@ def margins(settle, spacing, clock, terms):
     taken = terms.total()
     edge = clock.sampling_edge()
     stall = clock.release() > spacing + clock.pulse_delay + clock.pulse_width - clock.set_time
-    return Margins(edge - settle - taken, spacing - edge - taken, spacing - clock.catch() - taken, stall)
+    return Margins(edge - settle - taken, spacing - edge - taken, spacing - clock.catch() - terms.catch_total(),
+                   stall)
 
 
 def outcomes(found):
@@ -244,7 +252,7 @@ def ber_log10(found, clock, terms, code, jitter=RANDOM_JITTER, noise=INPUT_NOISE
     setup = (clock.sampling_edge()[code] - settle - taken) / np.sqrt(apart + jitter ** 2)
     hold = (spacing - clock.sampling_edge()[code] - taken) / np.sqrt(
         spreads["next"] ** 2 + spreads["first"] ** 2 + jitter ** 2)
-    catch = (spacing - clock.catch()[code] - taken) / np.hypot(spreads["next"], spreads["first"])
+    catch = (spacing - clock.catch()[code] - terms.catch_total()) / np.hypot(spreads["next"], spreads["first"])
     with np.errstate(invalid="ignore"):
         logs = scipy.special.logsumexp([scipy.stats.norm.logsf(ratio) for ratio in (setup, hold, catch)], axis=0)
     logs = np.where(histories.failing, 0.0, np.minimum(logs, 0.0))

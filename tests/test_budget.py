@@ -26,9 +26,9 @@ def found(settle=40.5 * PS, spacing=94.5 * PS, glitches=()):
     return SimpleNamespace(settle=settle, spacing=spacing, glitches=list(glitches))
 
 
-# By hand, with L 40.5 ps, N 94.5 ps and 5 ps of terms:
+# By hand, with L 40.5 ps, N 94.5 ps and 5 ps of terms (4 ps on catch, which has no aperture):
 #   setup 3k - 15.5 > 0 from code 6, hold 59.5 - 3k > 0 up to code 19,
-#   catch limit 40 + 3k, so catch 49.5 - 3k > 0 up to code 16,
+#   catch limit 40 + 3k, so catch 50.5 - 3k > 0 up to code 16,
 #   release 48 + 3k past N + t_p + W - t_set = 114.5 stalls from code 23.
 
 def test_sampling_edge_counts_from_out():
@@ -41,7 +41,7 @@ def test_margins_by_hand():
     margins = budget.margins(40.5 * PS, 94.5 * PS, clock(), TERMS)
     assert margins.setup[12] == pytest.approx(20.5 * PS)
     assert margins.hold[12] == pytest.approx(23.5 * PS)
-    assert margins.catch[12] == pytest.approx(13.5 * PS)
+    assert margins.catch[12] == pytest.approx(14.5 * PS)
     assert not margins.stall[22] and margins.stall[23]
 
 
@@ -52,7 +52,7 @@ def test_pass_table_outcomes_at_known_codes():
     assert row[5] == "fail"    # setup -0.5 ps
     assert row[6] == "pass"
     assert row[16] == "pass"
-    assert row[17] == "fail"   # catch -1.5 ps
+    assert row[17] == "fail"   # catch -0.5 ps
     assert row[22] == "fail"
     assert row[23] == "stall"
     assert row[63] == "stall"
@@ -161,11 +161,11 @@ def sequence_error(setup, hold, catch, first=1e9, latest=1e9, following=1e9, gai
             + scipy.stats.norm.sf(catch / math.hypot(spread(following), spread(first))))
 
 
-# At code 12 with the early catch limit, S = 66 and C = 46 ps, and 5 ps of terms:
-# L 40.5 and N 94.5 ps give setup 20.5, hold 23.5 and catch 43.5 ps.
+# At code 12 with the early catch limit, S = 66 and C = 46 ps, and 5 ps of terms (4 on catch):
+# L 40.5 and N 94.5 ps give setup 20.5, hold 23.5 and catch 44.5 ps.
 
 def test_ber_estimate_by_hand():
-    expected = sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS)
+    expected = sequence_error(20.5 * PS, 23.5 * PS, 44.5 * PS)
     found = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS]), clock(catch_limit=40 * PS), TERMS, 12)
     assert found == pytest.approx(math.log10(expected), abs=0.01)
 
@@ -174,11 +174,11 @@ def test_ber_estimate_by_hand():
 def test_ber_estimate_is_the_mean_over_sequences(order):
     settles = np.array([40.5, 44.5]) * PS
     spacings = np.array([94.5, 96.5]) * PS
-    expected = (sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS) + sequence_error(16.5 * PS, 25.5 * PS, 45.5 * PS)) / 2
+    expected = (sequence_error(20.5 * PS, 23.5 * PS, 44.5 * PS) + sequence_error(16.5 * PS, 25.5 * PS, 46.5 * PS)) / 2
     found = budget.ber_log10(enumerated(settles[list(order)], spacings[list(order)]), clock(catch_limit=40 * PS),
                              TERMS, 12)
     assert found == pytest.approx(math.log10(expected), abs=0.01)
-    worst_only = math.log10(sequence_error(16.5 * PS, 23.5 * PS, 43.5 * PS))
+    worst_only = math.log10(sequence_error(16.5 * PS, 23.5 * PS, 44.5 * PS))
     assert found < worst_only - 0.2
 
 
@@ -189,9 +189,9 @@ def test_ber_estimate_uses_each_crossing_slope(slow, other):
     slopes = {"latest": (1e9, 0.2e9, 1e9), "next": (1e9, 1e9, 0.2e9)}
     early = clock(catch_limit=40 * PS)
     found = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], slopes[slow]), early, TERMS, 12)
-    assert found == pytest.approx(math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slopes[slow])),
+    assert found == pytest.approx(math.log10(sequence_error(20.5 * PS, 23.5 * PS, 44.5 * PS, *slopes[slow])),
                                   abs=0.01)
-    swapped = math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slopes[other]))
+    swapped = math.log10(sequence_error(20.5 * PS, 23.5 * PS, 44.5 * PS, *slopes[other]))
     assert abs(found - swapped) > 0.5
 
 
@@ -202,9 +202,9 @@ def test_single_crossing_keeps_its_noise_out_of_setup():
     slow = (0.2e9, 0.2e9, 1e9)
     one = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], slow, one_edge=True), early, TERMS, 12)
     two = budget.ber_log10(enumerated([40.5 * PS], [94.5 * PS], slow), early, TERMS, 12)
-    hold_and_catch = sequence_error(math.inf, 23.5 * PS, 43.5 * PS, *slow)
+    hold_and_catch = sequence_error(math.inf, 23.5 * PS, 44.5 * PS, *slow)
     assert one == pytest.approx(math.log10(hold_and_catch + scipy.stats.norm.sf(41)), abs=0.01)
-    assert two == pytest.approx(math.log10(sequence_error(20.5 * PS, 23.5 * PS, 43.5 * PS, *slow)), abs=0.01)
+    assert two == pytest.approx(math.log10(sequence_error(20.5 * PS, 23.5 * PS, 44.5 * PS, *slow)), abs=0.01)
     assert two > one + 0.3
 
 
