@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import budget, channel, code, corner, ctle, measure, spice  # noqa: E402
+from model import budget, channel, code, corner, cost, ctle, measure, spice  # noqa: E402
 from model.measure import MeasurementError, crossings  # noqa: E402,F401
 from tb import training  # noqa: E402
 
@@ -342,7 +342,7 @@ def corner_name():
 
 def stage(text):
     """One line as each stage starts, so a long run can be followed."""
-    print(f"stage: {text}", flush=True)
+    print(f"stage: {text} (CPU {cost.cpu_seconds():.0f} s so far)", flush=True)
 
 
 def supply_sensitivity(supply):
