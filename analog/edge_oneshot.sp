@@ -59,7 +59,7 @@ Nkeep_p dyn rclk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds dyn high, loses to
 Nkeep_n dyn rclk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds dyn low until the precharge
 
 * output
-Nout_p rclk dyn vdd vdd pmos_slvt l=20n nfin=10 $ 10 fins: fast rclk rise into the hold delay
+Nout_p rclk dyn vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: fast rclk rise into the hold delay
 Nout_n rclk dyn vss vss nmos_slvt l=20n nfin=4 $ 4 fins: rclk fall, not timed
 
 * precharge end

@@ -117,12 +117,47 @@ Nmirror bias_p bias_n vss vss nmos_lvt l=20n nfin=6 $ 6 fins: 30 uA at 5 uA a fi
 Ndiode bias_p bias_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: reference for the ramp source
 Cdecap bias_p vdd {20f*cscale}
 
+* ramp run latch, rin = !(rclk | (run & ok)), run = !rin
+* The ramp keeps running after rclk falls, until the delay end trips y,
+* because the rearm releases the one-shot ahead of the sampling edge. At low
+* codes y can trip before the release, and the ramp then restarts as a retry
+* while rclk is still high. That ramp must stop with rclk, or it gives a
+* second dclk, so a delay end seen while rclk is high (retry) clears ok
+* until the run ends.
+Nrin_pa rin_p rclk vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair, drives the reset
+Nrin_pb rin ok rin_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair, ends the run at the delay end
+Nrin_pc rin run rin_p vdd pmos_slvt l=20n nfin=2 $ 2 fins: idle state, not timed
+Nrin_n rin rclk vss vss nmos_slvt l=20n nfin=10 $ 10 fins: starts the ramp, wins back the code-0 edge
+Nrin_na rin ok rin_n vss nmos_slvt l=20n nfin=2 $ 2 fins: holds the run, not timed
+Nrin_nb rin_n run vss vss nmos_slvt l=20n nfin=2 $ 2 fins: holds the run, not timed
+Nrun_p run rin vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: latch feedback and the y gate
+Nrun_n run rin vss vss nmos_slvt l=20n nfin=2 $ 2 fins: latch feedback and the y gate
+
+* retry marker, retry_n = !((empty & rearm) | (retry & run))
+* A delay end that comes while the rearm is still high sets the marker. In
+* normal operation the run ends at that delay end anyway. rearm falls a few
+* picoseconds after rclk, before a next symbol's rclk can rise.
+Nrt_pa retry_q empty vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: slow path
+Nrt_pb retry_q rearm vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: slow path
+Nrt_pc retry_n retry retry_q vdd pmos_lvt l=20n nfin=1 $ 1 fin: slow path
+Nrt_pd retry_n run retry_q vdd pmos_lvt l=20n nfin=1 $ 1 fin: slow path
+Nrt_na retry_n empty retry_a vss nmos_slvt l=20n nfin=2 $ 2 fins: sets the marker early in the delay end
+Nrt_nb retry_a rearm vss vss nmos_slvt l=20n nfin=2 $ 2 fins: as Nrt_na
+Nrt_nc retry_n retry retry_h vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the marker
+Nrt_nd retry_h run vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the marker
+Nrv_p retry retry_n vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow path
+Nrv_n retry retry_n vss vss nmos_slvt l=20n nfin=1 $ 1 fin: slow path
+
+* ok = !(empty | retry)
+Nok_pa ok_p empty vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: series pair, restores ok before a next symbol
+Nok_pb ok retry ok_p vdd pmos_slvt l=20n nfin=4 $ 4 fins: series pair
+Nok_na ok empty vss vss nmos_slvt l=20n nfin=4 $ 4 fins: ends the run at the delay end
+Nok_nb ok retry vss vss nmos_lvt l=20n nfin=1 $ 1 fin: retry, not timed
+
 * starved ramp: slow rise through the source, fast fall through Nreset
-Nrin_p rin rclk vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: drives the reset
-Nrin_n rin rclk vss vss nmos_slvt l=20n nfin=8 $ 8 fins: starts the ramp
 Nsource starve bias_p vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: ramp current, mirrors the diode
 Nswitch ramp rin starve vdd pmos_lvt l=20n nfin=14 $ 14 fins: matches the source
-Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds the ramp low while rclk is low
+Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds the ramp low between runs
 
 * early reset
 * The ramp and every bus are emptied from the delay end on, while empty (the
@@ -133,16 +168,19 @@ Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds the ramp low while
 Nreset_early ramp empty vss vss nmos_lvt l=20n nfin=16 $ 16 fins: empties the ramp from the delay end
 
 * rearm latch, trip = !((ramp & rclk) | (rearm & rearm_live))
+* trip is skewed to fall well below the y trip, so the one-shot is released
+* ahead of the sampling edge by a share of the ramp. That moves the catch
+* limit about one data delay ahead of dclk at the trained codes.
 * trip falls at the ramp trip and holds until rearm_live, rearm three gates
 * late, falls, so the rearm pulse does not wait for rclk. If the one-shot has
 * not precharged by then, the ramp starts again while rclk is high and the
 * next trip rearms once more, so the clock cannot stop.
-Ntrip_na trip ramp trip_a vss nmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
-Ntrip_nb trip_a rclk vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
+Ntrip_na trip ramp trip_a vss nmos_slvt l=20n nfin=6 $ 6 fins: against the 1-fin Ntrip_pa, trips low on the ramp
+Ntrip_nb trip_a rclk vss vss nmos_slvt l=20n nfin=4 $ 4 fins: series pair, light load on rclk
 Ntrip_nc trip rearm trip_b vss nmos_slvt l=20n nfin=2 $ 2 fins: holds the trip
 Ntrip_nd trip_b rearm_live vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the hold
-Ntrip_pa trip ramp trip_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
-Ntrip_pb trip rclk trip_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: fast rise when rclk falls
+Ntrip_pa trip ramp trip_p vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak, so the rearm trips ahead of y
+Ntrip_pb trip rclk trip_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: ends the rearm soon after rclk falls, before a next rclk
 Ntrip_pc trip_p rearm vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins: wide so the trip level stays near a plain NAND
 Ntrip_pd trip_p rearm_live vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: ends the hold
 Nrearm_p rearm trip vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: drives the one-shot precharge gate
@@ -154,18 +192,18 @@ Nrl2_n rearm_l2 rearm_l1 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse wid
 Nrl3_p rearm_live rearm_l2 vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
 Nrl3_n rearm_live rearm_l2 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
 
-* dclk latch, y = !((ramp & rclk) | (dclk_set & dclk_live))
-Ny_na y ramp y_a vss nmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
-Ny_nb y_a rclk vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
+* dclk latch, y = !((ramp & run) | (dclk_set & dclk_live))
+Ny_na y ramp y_a vss nmos_slvt l=20n nfin=4 $ 4 fins: faster y fall for the code-0 edge
+Ny_nb y_a run vss vss nmos_slvt l=20n nfin=3 $ 3 fins: series pair
 Ny_nc y dclk_set y_b vss nmos_slvt l=20n nfin=2 $ 2 fins: holds y
 Ny_nd y_b dclk_live vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the hold
 Ny_pa y ramp y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: light load on the ramp
-Ny_pb y rclk y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: as Ntrip_pb
-Ny_pc y_p dclk_set vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: same trip level as the rearm latch
+Ny_pb y run y_p vdd pmos_slvt l=20n nfin=3 $ 3 fins: fast rise when the run ends
+Ny_pc y_p dclk_set vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: keeps the y trip near a plain NAND, above the rearm trip
 Ny_pd y_p dclk_live vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: ends the hold
 Nds_p dclk_set y vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: fast rise into the dclk buffer
 Nempty_p empty y vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: early reset, kept off the dclk path
-Nempty_n empty y vss vss nmos_slvt l=20n nfin=2 $ 2 fins: early reset end, not timed
+Nempty_n empty y vss vss nmos_slvt l=20n nfin=3 $ 3 fins: ends the early reset in time for a next symbol's ramp
 Nds_n dclk_set y vss vss nmos_slvt l=20n nfin=4 $ 4 fins: latch feedback
 Ndl_p dclk_live dclk_set vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: early reset time
 Ndl_n dclk_live dclk_set vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the early reset before a next symbol's rclk
@@ -180,8 +218,7 @@ Nlate2_p late late1 vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: fast rise of late
 Nlate2_n late late1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: slow fall of late
 
 * dclk driver
-* The release follows the sampling edge by 4 to 7 ps at the centred code. A
-* faster buffer moves the sampling edge earlier but not the release, so each
+* A faster buffer moves the sampling edge earlier but not the release, so each
 * picosecond taken from the code-0 edge here is lost from the catch margin.
 Nbuf_pa dclk_n dclk_set buf_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair, not timed
 Nbuf_pb buf_p late vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: series pair
@@ -193,7 +230,7 @@ Ndclk_n dclk dclk_n vss vss nmos_slvt l=20n nfin=10 $ 10 fins: three sampler clo
 * switched loads, one bus a row
 * row 0
 Nbus0 bus0 vdd ramp vss nmos_slvt l=20n nfin=8 $ 8 fins: always on, matches the other buses
-Nempty0 bus0 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty0 bus0 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early0 bus0 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus0 bus0 vss {cwire}
 xu00 bus0 bus1 col0 col0_n vdd vss hold_delay_unit
@@ -206,7 +243,7 @@ xu06 bus0 bus1 col6 col6_n vdd vss hold_delay_unit
 
 * row 1
 Nbus1 bus1 row0 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty1 bus1 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty1 bus1 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early1 bus1 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus1 bus1 vss {cwire}
 xu10 bus1 bus2 col0 col0_n vdd vss hold_delay_unit
@@ -219,7 +256,7 @@ xu16 bus1 bus2 col6 col6_n vdd vss hold_delay_unit
 
 * row 2
 Nbus2 bus2 row1 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty2 bus2 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty2 bus2 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early2 bus2 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus2 bus2 vss {cwire}
 xu20 bus2 bus3 col0 col0_n vdd vss hold_delay_unit
@@ -232,7 +269,7 @@ xu26 bus2 bus3 col6 col6_n vdd vss hold_delay_unit
 
 * row 3
 Nbus3 bus3 row2 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty3 bus3 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty3 bus3 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early3 bus3 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus3 bus3 vss {cwire}
 xu30 bus3 bus4 col0 col0_n vdd vss hold_delay_unit
@@ -245,7 +282,7 @@ xu36 bus3 bus4 col6 col6_n vdd vss hold_delay_unit
 
 * row 4
 Nbus4 bus4 row3 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty4 bus4 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty4 bus4 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early4 bus4 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus4 bus4 vss {cwire}
 xu40 bus4 bus5 col0 col0_n vdd vss hold_delay_unit
@@ -258,7 +295,7 @@ xu46 bus4 bus5 col6 col6_n vdd vss hold_delay_unit
 
 * row 5
 Nbus5 bus5 row4 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty5 bus5 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty5 bus5 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early5 bus5 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus5 bus5 vss {cwire}
 xu50 bus5 bus6 col0 col0_n vdd vss hold_delay_unit
@@ -271,7 +308,7 @@ xu56 bus5 bus6 col6 col6_n vdd vss hold_delay_unit
 
 * row 6
 Nbus6 bus6 row5 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty6 bus6 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty6 bus6 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early6 bus6 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus6 bus6 vss {cwire}
 xu60 bus6 bus7 col0 col0_n vdd vss hold_delay_unit
@@ -284,7 +321,7 @@ xu66 bus6 bus7 col6 col6_n vdd vss hold_delay_unit
 
 * row 7 never fills, so its spare switches hold idle units at vss
 Nbus7 bus7 row6 ramp vss nmos_slvt l=20n nfin=6 $ 6 fins: carries seven units
-Nempty7 bus7 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units while rclk is low
+Nempty7 bus7 rin vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties the bus and its units between runs
 Nempty_early7 bus7 empty vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties the bus from the delay end
 Cw_bus7 bus7 vss {cwire}
 xu70 bus7 vss col0 col0_n vdd vss hold_delay_unit
@@ -298,6 +335,16 @@ xu76 bus7 vss col6 col6_n vdd vss hold_delay_unit
 * local wires
 Cw_bias_p bias_p vss {cwire}
 Cw_rin rin vss {cwire}
+Cw_rin_p rin_p vss {cwire}
+Cw_rin_n rin_n vss {cwire}
+Cw_run run vss {cwire}
+Cw_retry retry vss {cwire}
+Cw_retry_n retry_n vss {cwire}
+Cw_retry_q retry_q vss {cwire}
+Cw_retry_a retry_a vss {cwire}
+Cw_retry_h retry_h vss {cwire}
+Cw_ok ok vss {cwire}
+Cw_ok_p ok_p vss {cwire}
 Cw_starve starve vss {cwire}
 Cw_ramp ramp vss {cwire}
 Cw_trip trip vss {cwire}

@@ -197,7 +197,8 @@ Clock path did not start at ss_cold with R and C at -15%
 Smallest delay step under 2.5 ps at ff
    At ff with 100 C and 0.665 V the delay table's smallest step was 2.10 ps
    against a planned 2.5 ps at ff (`runs/crossed/delay.ff_hot_low_supply.txt`),
-   and it is 2.33 ps at ff_cold itself (`runs/delay.ff_cold.txt`). Open.
+   and it was 2.33 ps at ff_cold itself. With the early rearm it is 1.97 ps
+   at ff_cold and 1.99 ps at ss_hot (`runs/delay.*.txt`). Open.
 
 Clock-path bench operating point with comparators
    With three comp_pair drivers and bias_gen in the clock-path bench, gmin and
@@ -260,6 +261,70 @@ Sets that straddle the release were sampled from the retry
    y and ends sooner (2-fin dclk_live pull-down), the ramp start keeps its
    shared driver, and no spacing of the sweep from 70 to 84 ps was partial or
    stalled at ss_hot.
+
+Catch limit behind the sampling edge
+   The one-shot released 3.7 to 6.7 ps after dclk at the centred code, so
+   its catch limit sat only 2.4 to 6.8 ps before the sampling edge and closed
+   the window before hold did. The rearm latch now trips low on the ramp
+   (a 6-fin Ntrip_na against a 1-fin lvt Ntrip_pa), so the release leads y by
+   a share of the ramp, and a run latch keeps the ramp going after rclk falls
+   until y trips. The catch limit is now 10.4 to 17.0 ps ahead of dclk
+   (`runs/clock_path.*.txt`). For comparison, the previous netlists rerun with
+   the present comparators gave catch_to_sample of -3.2, -7.2 and -2.6 ps, a
+   code-0 edge of 50.8, 58.9 and 55.8 ps at tt, ss_hot and ss_cold, and one
+   partial spacing at ss_cold. Those reruns were not recorded. The notes below
+   were met on the way, each from `signoff sim ... clock_path` on the
+   schematic, one corner at a time. Only the final netlist was recorded in
+   runs/.
+
+Late samples behind the early reset
+   With the early rearm, a next symbol caught 65 to 70 ps after the first
+   (tt, centred code) was sampled about 11 ps late, because its ramp could only
+   start once empty had fallen, and the 2-fin Nempty_n let it fall 13 ps
+   after y rose. Nempty_n has 3 fins. With 2 fins, masked and caught
+   spacings were interleaved at ss_hot.
+
+Run latch held a retried ramp
+   At code 0 y trips before the one-shot releases, and the ramp restarts as
+   a retry while rclk is still high. The first run latch held that ramp
+   after rclk fell, so every code-0 symbol gave a second dclk and the code-0
+   edge read 54.8 ps at tt and 63.5 ps at ss_hot. A retry marker now stops
+   the hold for a delay end that comes while the rearm is still high. Set
+   from the short dclk_set and dclk_live overlap it missed the delay end,
+   and a straddled code-0 symbol gave a dclk 6 ps after the next rclk, so it
+   is set from empty and rearm.
+
+Run latch cost the code-0 edge
+   The run latch and the wider rearm devices loaded rclk, rin and y, and
+   the code-0 edge came out 53.3, 62.0 and 58.7 ps at tt, ss_hot and
+   ss_cold. Lighter rclk devices in the rearm latch, a 12-fin Nout_p, a
+   10-fin Nrin_n and a 4-fin Ny_na bring it to 49.5, 57.6 and 54.6 ps. A
+   4-fin Ny_nb as well, or a lower y trip (4 to 5-fin stack against a 1 to
+   2-fin Ny_pa), gave partial spacings at ss_hot.
+
+Straddled sets at the catch boundary
+   With a slvt Ntrip_pa the release at ss_hot came only 1.4 ps ahead of
+   dclk, and one spacing of the sweep stalled. The waveforms of a variant
+   with the release 0.3 ps ahead show the cause. y tripped while rclk was still
+   high, a set straddled the release, and the retry took a whole ramp, so
+   the next symbol was lost. The lvt Ntrip_pa moves the release 2.2 ps ahead
+   of dclk at ss_hot, and no spacing was partial or stalled at any corner.
+   Neighbouring sizes each left one partial or stalled spacing at ss_hot, so
+   this margin is thin.
+
+Catch limit still short of one data delay (open)
+   catch_to_sample is -13.2, -17.0, -10.4 and -13.4 ps at tt, ss_hot,
+   ss_cold and ff_cold, against about -(D - 2) ps, that is -17, -22, -20 and
+   -13.6 ps. Three attempts at a larger lead failed. An 8-fin NMOS pair
+   with an lvt Ntrip_pa reached -22.1 ps at tt with the first run latch but
+   left two partial spacings. An 8-fin Ntrip_na gave a stalled spacing at
+   ss_hot, and at tt one code-0 symbol was sampled 211 ps after its first
+   edge. In the tt runs we looked at in detail, a second toggle 40 ps after
+   the first straddled the earlier code-0 release and rclk stayed high. A
+   6-fin Ntrip_nb gave a partial spacing at ss_hot. A larger
+   lead needs the release at low codes to wait for a second toggle of the
+   same symbol, and a straddled set at the catch boundary that costs less
+   than a whole retry ramp.
 
 Sampler and demultiplexer
 -------------------------

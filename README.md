@@ -68,8 +68,8 @@ The three comparator benches are also recorded at the other corners
 | comp_ac (R13, R16, R22) | CTLE peaking 12.67, 12.55, 12.48, 12.42 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37 GHz; 12.14 to 12.85 dB over all four corners |
 | comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 30 mV at ss_hot (level-shift pair) |
 | comp_ramp (R5, R15) | data delay D 18.4 to 19.9 ps (15.2 at ff_cold to 24.8 at ss_hot); spread after the CTLE crossing 3.7 ps over 1.5 to 8 mV/ps and 30 to 150 mV, but 4.6 ps at ss_cold and 5.3 ps at ss_hot; 0.31 mW a comparator |
-| delay | range 184 ps over 64 codes, largest step 3.40 ps, monotonic, 0.29 ps shift for 10 mV of supply, 2.9 CPU minutes |
-| clock_path (R2, R23), comp_pair drivers | code-0 edge 50.1 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); at code 12 the sampling edge is 83.4 ps, the rearm release 88.4 ps, a next first edge 80.3 ps later still caught and 79.1 ps masked; edge spread 2.7 ps over the input patterns; 1.5 CPU minutes |
+| delay | range 177 ps over 64 codes, largest step 3.29 ps, monotonic, 0.05 ps shift for 10 mV of supply, 2.6 CPU minutes |
+| clock_path (R2, R19, R23), comp_pair drivers | code-0 edge 49.5 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); at code 13 the sampling edge is 84.1 ps, the rearm release 79.0 ps, a next first edge 70.9 ps later still caught and 69.6 ps masked; edge spread 4.8 ps over the input patterns; 1.9 CPU minutes |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
