@@ -324,7 +324,10 @@ Catch limit still short of one data delay (open)
    6-fin Ntrip_nb gave a partial spacing at ss_hot. A larger
    lead needs the release at low codes to wait for a second toggle of the
    same symbol, and a straddled set at the catch boundary that costs less
-   than a whole retry ramp.
+   than a whole retry ramp. In the hold-code steps at tt
+   (`runs/hold_code_steps.tt.txt`) each code-1 step now counts 29 dclk edges
+   against 28 before. We take the extra edge to be a retry dclk at a low
+   code, but it was not traced.
 
 Sampler and demultiplexer
 -------------------------
