@@ -365,7 +365,7 @@ def measure_blocks(supply):
     timing = clock_path_timing(supply)
     clock = budget.ClockPath(table, timing["code0_edge_s"], timing["data_delay_s"], timing["catch_limit_s"],
                              timing["rearm_release_s"], timing["catch_code"], timing["pulse_delay_s"],
-                             timing["pulse_width_s"], timing["set_time_s"])
+                             timing["pulse_width_s"], timing["set_time_s"], timing["rearm_code0_s"])
     return records, clock, sensitivity, timing
 
 

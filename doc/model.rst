@@ -103,7 +103,9 @@ where :math:`t_k` is the hold-delay table (rclk rise to dclk rise) and
 :math:`S_0` the clock path's code-0 edge from the first `edge` to dclk. The
 one-shot catches a next first `edge` only if it comes at least the catch limit
 C after this symbol's first `edge`. C and the rearm release R are measured at
-one code and move with the table. With the budget terms summed into
+one code and move with the table, by the share of each step that the release
+follows between code 0 and that code (about half, because the rearm latch
+trips early on the ramp). With the budget terms summed into
 :math:`\Delta`, and :math:`\Delta_c` the same less the sampler aperture,
 because the one-shot sees `edge` and no sampler:
 

@@ -81,7 +81,10 @@ class ClockPath:
     """What the clock-path and delay benches measure at a corner, all in seconds.
 
     catch_limit and rearm_release are counted from the first `edge` at
-    reference_code, and both move with the delay table from code to code.
+    reference_code. Both move with the delay table from code to code, by the
+    share of each step that the release follows: the release at code 0
+    (release_code0) and at reference_code give that share, and without
+    release_code0 it is one.
     """
     delay_table: np.ndarray
     code0_edge: float
@@ -92,6 +95,7 @@ class ClockPath:
     pulse_delay: float
     pulse_width: float
     set_time: float
+    release_code0: float | None = None
 
     def __post_init__(self):
         self.delay_table = check_table(self.delay_table)
@@ -100,9 +104,19 @@ class ClockPath:
             setattr(self, name, check_time(name, getattr(self, name), 0))
         if not 0 <= self.reference_code < CODES:
             raise BudgetError(f"reference code {self.reference_code} is outside 0..{CODES - 1}")
+        self.release_share = 1.0
+        if self.release_code0 is not None:
+            self.release_code0 = check_time("release_code0", self.release_code0, 0)
+            span = self.delay_table[self.reference_code] - self.delay_table[0]
+            if self.reference_code == 0 or span <= 0:
+                raise BudgetError("the release share needs a reference code above 0")
+            self.release_share = (self.rearm_release - self.release_code0) / span
+            if not 0 < self.release_share <= 1.5:
+                raise BudgetError(f"the release follows {self.release_share:.2f} of the delay steps, "
+                                  "outside 0 to 1.5")
 
     def moved(self, value):
-        return value + self.delay_table - self.delay_table[self.reference_code]
+        return value + self.release_share * (self.delay_table - self.delay_table[self.reference_code])
 
     def sampling_edge(self):
         return sampling_edge(self.delay_table, self.code0_edge, self.data_delay)

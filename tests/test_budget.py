@@ -45,6 +45,20 @@ def test_margins_by_hand():
     assert not margins.stall[22] and margins.stall[23]
 
 
+def test_release_share_moves_catch_and_release_by_part_of_each_step():
+    # release 63 ps at code 0 and 78 ps at code 10 (30 ps of table): half a step a code
+    half = clock(release_code0=63 * PS)
+    assert half.release_share == pytest.approx(0.5)
+    assert half.release()[20] == pytest.approx(93 * PS)
+    assert half.catch()[0] == pytest.approx(55 * PS)
+    assert clock().release()[20] == pytest.approx(108 * PS)
+
+
+def test_release_share_refuses_a_release_that_runs_backwards():
+    with pytest.raises(budget.BudgetError, match="follows"):
+        clock(release_code0=90 * PS)
+
+
 def test_pass_table_outcomes_at_known_codes():
     table = budget.pass_table([found()] * 4, clock(), TERMS)
     assert len(table) == 4 and all(len(row) == 64 for row in table)
