@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from support import MeasurementError, delays, spice  # noqa: E402
+from support import MeasurementError, delay_table, spice  # noqa: E402
 from model import cost  # noqa: E402
 
 CODES = range(64)
@@ -15,14 +15,10 @@ CODES = range(64)
 def main():
     supply = spice.corner_parameter("vdd")
 
-    # the table, then codes 31 and 32 again at vdd and at 10 mV below
-    pattern = [31, 32, 31, 32]
-    measured = delays("delay_table", list(CODES) + pattern, supply, lowered=len(CODES) + 2)
-    table, nominal, lowered = measured[:len(CODES)], measured[len(CODES):len(CODES) + 2], measured[-2:]
+    table, shift = delay_table(supply)
     for value, delay in zip(CODES, table):
         print(f"code {value} delay {delay:.2f} ps")
     steps = np.diff(table)
-    shift = max(abs(low - high) for low, high in zip(lowered, nominal))
 
     print(f"range_ps = {table[-1] - table[0]:.2f}")
     print(f"max_step_ps = {steps.max():.3f}")

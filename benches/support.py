@@ -75,7 +75,8 @@ def rearm_load():
 DELAY_SETTLE, DELAY_ROW_SETTLE = 70e-12, 160e-12
 DELAY_HIGH_BASE, DELAY_HIGH_STEP = 50e-12, 3.5e-12  # rclk falls after the delay of its code
 DELAY_EDGE = 15e-12
-SUPPLY_STEP = 15e-12
+SUPPLY_DROP, SUPPLY_EDGE = 0.010, 15e-12
+SHIFT_PATTERN = [31, 32, 31, 32]
 
 
 def delay_deck(codes, supply, lowered=None):
@@ -91,7 +92,7 @@ def delay_deck(codes, supply, lowered=None):
     for index, value in enumerate(codes):
         schedule.append((time + 20e-12, value))
         if index == lowered:
-            vdd_points += [(time, supply), (time + SUPPLY_STEP, supply - 0.01)]
+            vdd_points += [(time, supply), (time + SUPPLY_EDGE, supply - SUPPLY_DROP)]
         time += DELAY_ROW_SETTLE if value >> 3 != previous >> 3 else DELAY_SETTLE
         previous = value
         rises.append(time)
@@ -122,7 +123,7 @@ def delays(name, codes, supply, lowered=None):
     result = []
     for index, (value, rise) in enumerate(zip(codes, rises)):
         # crossings at half of the supply that the code sees
-        level = (supply - 0.01 if lowered is not None and index >= lowered else supply) / 2
+        level = (supply - SUPPLY_DROP if lowered is not None and index >= lowered else supply) / 2
         start = first_after(crossings(time, waves["v(rclk)"], level, direction=1), rise - 5e-12)
         end = first_after(crossings(time, waves["v(rclk)"], level, direction=-1), start) if start is not None else None
         dclk_up = crossings(time, waves["v(dclk)"], level, direction=1)
@@ -131,6 +132,17 @@ def delays(name, codes, supply, lowered=None):
             raise MeasurementError(f"{name}: no dclk edge while rclk was high at code {value}")
         result.append((edge - start) * 1e12)
     return result
+
+
+
+def delay_table(supply):
+    """The 64-code table and the mid-code shift for a 10 mV supply step, both in ps, from one transient.
+
+    Codes 31 and 32 follow the table at vdd and again with vdd 10 mV lower.
+    """
+    measured = delays("delay_table", list(range(64)) + SHIFT_PATTERN, supply, lowered=64 + 2)
+    table, nominal, lowered = measured[:64], measured[64:66], measured[66:]
+    return table, max(abs(low - high) for low, high in zip(lowered, nominal))
 
 
 # comparator step responses
@@ -332,10 +344,6 @@ def compare(waves, burst, vdd):
 
 # training at the corner
 
-SUPPLY_STEP = 0.010
-SUPPLY_PATTERN = [0, 31, 32, 31, 32]
-
-
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "unknown")
 
@@ -345,22 +353,13 @@ def stage(text):
     print(f"stage: {text} (CPU {cost.cpu_seconds():.0f} s so far)", flush=True)
 
 
-def supply_sensitivity(supply):
-    """Mid-code delay shift per volt of supply (s/V), from the delay bench's short pattern."""
-    nominal = delays("sensitivity_nominal", SUPPLY_PATTERN, supply)
-    lowered = delays("sensitivity_low", SUPPLY_PATTERN, supply - SUPPLY_STEP)
-    shift = max(abs(low - high) for low, high in zip(lowered[3:], nominal[3:]))
-    return shift * 1e-12 / SUPPLY_STEP
-
-
 def measure_blocks(supply):
     """The block figures the model takes at this corner, each from its own simulation here."""
     stage("comparator step responses, every eq")
     records = comparator_steps(supply)
-    stage("hold delay table, 64 codes")
-    table = np.array(delays("delay_table", list(range(64)), supply)) * 1e-12
-    stage("hold delay supply sensitivity")
-    sensitivity = supply_sensitivity(supply)
+    stage("hold delay table, 64 codes, and its supply shift")
+    table, shift = delay_table(supply)
+    table, sensitivity = np.array(table) * 1e-12, shift * 1e-12 / SUPPLY_DROP
     stage("clock path, code 0 and one spacing sweep")
     timing = clock_path_timing(supply)
     clock = budget.ClockPath(table, timing["code0_edge_s"], timing["data_delay_s"], timing["catch_limit_s"],
