@@ -411,6 +411,43 @@ No code passed the model's table at tt
    ps at eq 0 and opens codes 10 to 14. The catch limit still sets the last
    passing code.
 
+N bound not strict under the far tail
+   The UIs before the five enumerated states are bounded as a worst-case
+   envelope. Taking both first crossings of N from the early envelope let the
+   far tail move them together, so N came out 3 to 4 ps above the N without
+   any far tail. The same comparator can toggle in both symbols, and then one
+   far tail delays the first crossing and hastens the next. N now takes this
+   symbol's first crossing from the late envelope, which gave 81.3 ps at eq 0
+   and tt against 91.7 ps.
+
+Window closed by the catch limit
+   With the strict N and the clock path's catch limit 3 to 7 ps before the
+   sampling edge, one code passed at tt (code 9 or 10) and none at ss_hot with
+   the first-cut comparator. Training then ended in cal_fail, the ss_hot lane
+   ran at the reset code 0 and found no sync word, and at ss_hot with the
+   present comparator the one passing code gave a setup margin of 6.0 ps. The
+   rearm latch now trips low on the ramp, so the release leads the sampling
+   edge (clock path section), and the catch margin no longer loses the
+   sampler's aperture, which the one-shot does not see. The release follows
+   about half of each delay step, so the model moves the catch limit by the
+   share measured between code 0 and the catch code, not by the whole step.
+
+Supply-shift deck would not start at ss_cold
+   The model bench measured the supply sensitivity with a second delay deck
+   whose supply sat 10 mV low from the start, and at ss_cold that deck found
+   no initial time point ("timestep too small" on rclk). The table and the
+   shift now come from the one transient of the delay bench, whose supply
+   steps down 10 mV after the table. A name clash had also set that step's
+   edge to 10 ms while both decks existed.
+
+Lane's L worse than its replay
+   With the present comparator the tt lane trained at eq 1, code 9 gave L 49.0
+   ps and N 88.5 ps, while the model's replay of the same burst gave L 44.4 ps
+   and N 89.3 ps, a setup error of 60%. With the first-cut comparator the two
+   agreed within 1 ps on L. The comparator's step records fit a linear CTLE
+   to 0.7% and leave a residual of 4.3 ps over the steps, so the extra 4.6 ps
+   comes from history the 400 ps steps do not show. Not fixed.
+
 Logic (rtl/ and its bench)
 --------------------------
 
