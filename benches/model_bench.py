@@ -25,10 +25,14 @@ def main():
     _, _, folder = spice.environment()
     found, trained, timing = support.train_at_corner(supply, folder)
 
-    for eq, (distortion, row) in enumerate(zip(found.distortions, found.table)):
-        passing = [value for value, outcome in enumerate(row) if outcome == budget.PASS]
+    # peak distortion over every history, then the training stream the table follows
+    for eq, (distortion, pattern) in enumerate(zip(found.distortions, found.patterns)):
         print_figure(f"l_ps_eq{eq}", distortion.settle * 1e12)
         print_figure(f"n_ps_eq{eq}", distortion.spacing * 1e12)
+        print_figure(f"worst_window_codes_eq{eq}", found.worst_table[eq].count(budget.PASS))
+        print_figure(f"training_l_ps_eq{eq}", pattern.settle * 1e12)
+        print_figure(f"training_n_ps_eq{eq}", pattern.spacing * 1e12)
+        passing = [value for value, outcome in enumerate(found.table[eq]) if outcome == budget.PASS]
         print_figure(f"window_codes_eq{eq}", len(passing))
         if passing:
             print_figure(f"window_first_eq{eq}", passing[0])
@@ -44,7 +48,8 @@ def main():
     print_figure("code0_edge_ps", timing["code0_edge_s"] * 1e12)
     print_figure("data_delay_ps", timing["data_delay_s"] * 1e12)
 
-    trace = {"corner": support.corner_name(), "table": found.table, "errors": trained["errors"],
+    trace = {"corner": support.corner_name(), "table": found.table, "worst_table": found.worst_table,
+             "errors": trained["errors"],
              "code": trained["code"], "eq": trained["eq"], "lock": bool(trained["lock"]),
              "window": list(trained["window"]) if trained.get("window") else None,
              "l_ps": [d.settle * 1e12 for d in found.distortions],

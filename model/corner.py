@@ -1,4 +1,5 @@
-"""One corner through the model: CTLE fits, peak distortion per eq, pass table, error rate and replay."""
+"""One corner through the model: CTLE fits, training-pattern timing and peak distortion per eq, pass tables,
+error rate and replay."""
 
 from dataclasses import dataclass, replace
 
@@ -11,7 +12,9 @@ from . import budget, ctle, distortion, replay
 class Corner:
     fits: list
     distortions: list
+    patterns: list
     table: list
+    worst_table: list
     clock: budget.ClockPath
     terms: budget.Terms
     pulse_time: np.ndarray
@@ -48,12 +51,24 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
         echo(f"comparator residual {max(spreads) * 1e12:.2f} ps measured (eq 0 to 3: {each} ps), "
              f"budget {budget.COMPARATOR_BUDGET * 1e12:.1f} ps")
     distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo)
-    table = budget.pass_table(distortions, clock, terms)
+
+    # The logic counts errors on the PRBS7 training stream, so the table it
+    # trains on follows that stream. Peak distortion gives the window that
+    # holds for every history.
+    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle)) for fit in fits]
+    table = budget.pass_table(patterns, clock, terms)
+    worst_table = budget.pass_table(distortions, clock, terms)
     if echo:
-        for eq, row in enumerate(table):
-            passing = [code for code, outcome in enumerate(row) if outcome == budget.PASS]
-            stalls = [code for code, outcome in enumerate(row) if outcome == budget.STALL]
-            span = f"codes {passing[0]} to {passing[-1]}" if passing else "no code"
-            echo(f"eq {eq}: {span} pass ({len(passing)} codes), stall from code "
-                 f"{stalls[0] if stalls else 'none'}")
-    return Corner(fits, distortions, table, clock, terms, pulse_time, responses, spreads)
+        for eq, found in enumerate(patterns):
+            echo(f"eq {eq}: training stream L {found.settle * 1e12:.1f} ps, N {found.spacing * 1e12:.1f} ps")
+        for name, rows in (("training stream", table), ("every history", worst_table)):
+            for eq, row in enumerate(rows):
+                echo(f"eq {eq}, {name}: {describe_row(row)}")
+    return Corner(fits, distortions, patterns, table, worst_table, clock, terms, pulse_time, responses, spreads)
+
+
+def describe_row(row):
+    passing = [code for code, outcome in enumerate(row) if outcome == budget.PASS]
+    stalls = [code for code, outcome in enumerate(row) if outcome == budget.STALL]
+    span = f"codes {passing[0]} to {passing[-1]}" if passing else "no code"
+    return f"{span} pass ({len(passing)} codes), stall from code {stalls[0] if stalls else 'none'}"

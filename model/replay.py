@@ -78,3 +78,44 @@ def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_s
     margins = measure.sampling_margins(found, edges)
     return Replay(margins.setup_ps * 1e-12, margins.hold_ps * 1e-12, float(np.max(found.settle)),
                   float(np.min(found.spacing)), found.glitches, found.missing, sampling_edge)
+
+
+# the training pattern
+
+TRAINING_PERIOD = 127
+TRAINING_PERIODS = 6
+
+
+@dataclass
+class PatternTiming:
+    """L and N of a pattern in seconds, shaped like a peak-distortion result for the pass table."""
+    settle: float
+    spacing: float
+    glitches: list
+    missing: int
+
+
+def training_burst(periods=TRAINING_PERIODS):
+    """The unframed PRBS7 training stream, one period of history and then the measured periods.
+
+    The states come back to where they started after six periods, so six
+    measured periods hold every position of the stream once.
+    """
+    symbols = code.prbs7_symbols(TRAINING_PERIOD) * (periods + 2)
+    measured = range(TRAINING_PERIOD, TRAINING_PERIOD * (periods + 1))
+    return code.Burst(symbols, {"payload": measured}, code.START, code.state_sequence(symbols, code.START), 0)
+
+
+def pattern_timing(pulses, burst=None):
+    """L and N over the training stream's symbols, as the lane measures them, with no random terms."""
+    burst = burst or training_burst()
+    states = [burst.start] + list(burst.states)
+    time, signals = comparator_signals(pulses, states)
+    origin = pulses.start + pulses.ui
+    payload = burst.parts["payload"]
+    window = (origin + (payload.start - 2) * pulses.ui, time[-1])
+    found = measure.comparator_transitions(time, list(signals), 0.0, burst.states, burst.start, payload, window,
+                                           pulses.ui)
+    if found.missing:
+        return PatternTiming(math.inf, -math.inf, [], found.missing)
+    return PatternTiming(float(np.max(found.settle)), float(np.min(found.spacing)), [], 0)

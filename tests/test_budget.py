@@ -289,6 +289,30 @@ def test_replay_without_isi_by_hand():
     assert result.glitches == 0 and result.missing == 0
 
 
+def test_training_stream_timing_without_isi_by_hand():
+    # the same crossings as the burst above, over six periods of the stream
+    found = replay.pattern_timing(replay_pulses())
+    assert found.settle == pytest.approx(10 * PS, abs=0.02 * PS)
+    assert found.spacing == pytest.approx(120 * PS, abs=0.02 * PS)
+    assert found.missing == 0
+
+
+def test_training_stream_holds_every_position_once():
+    burst = replay.training_burst()
+    measured = burst.parts["payload"]
+    assert len(measured) == 6 * 127
+    assert burst.states[measured.start - 1] == burst.states[measured.stop - 1]
+    assert burst.symbols[measured.start:measured.start + 127] == code.prbs7_symbols(127)
+
+
+def test_pass_table_follows_the_training_stream():
+    # a stream with L 40.5 and N 94.5 ps gives the same table as peak distortion would
+    stream = replay.PatternTiming(40.5 * PS, 94.5 * PS, [], 0)
+    assert budget.pass_table([stream] * 4, clock(), TERMS) == budget.pass_table([found()] * 4, clock(), TERMS)
+    missing = replay.PatternTiming(math.inf, -math.inf, [], 3)
+    assert budget.PASS not in budget.pass_table([missing] * 4, clock(), TERMS)[0]
+
+
 @pytest.mark.parametrize("edge", [20 * PS, 100 * PS])
 def test_replay_margins_follow_the_sampling_edge(edge):
     burst = code.burst(code.prbs7_symbols(127))
