@@ -148,6 +148,19 @@ Pass table
 
 ``budget.pass_table`` returns four lists (eq 0 to 3) of 64 strings, each
 "pass", "fail" or "stall", which is what the logic's training harness reads.
+
+The table the logic trains on takes L and N from the PRBS7 training stream,
+because that is what the logic counts errors on. ``replay.pattern_timing``
+superposes the pulse responses for the unframed stream (one period of history,
+then six periods, after which the states come back to where they started, so
+every position of the stream is measured once) and measures L and N as the
+lane does, with no random terms. The budget terms then come off as above. A
+second table from the peak-distortion L and N gives the window that holds for
+every history, and the model bench prints both. With the worst-case table the
+window closed at ss_cold (no code at any eq) and was one code wide at ss_hot,
+set early by the catch limit, so training on it ended in cal_fail or left the
+lane with a setup margin of 6 ps. The error-rate estimate stays on peak
+distortion.
 ``budget.window`` does what the calibration does: it takes the longest run of
 passing codes over all eq settings, ties to the lower eq, and its centre
 rounded down. A table with no pass raises an error that names cal_fail,
