@@ -156,11 +156,12 @@ then six periods, after which the states come back to where they started, so
 every position of the stream is measured once) and measures L and N as the
 lane does, with no random terms. The budget terms then come off as above. A
 second table from the peak-distortion L and N gives the window that holds for
-every history, and the model bench prints both. With the worst-case table the
-window closed at ss_cold (no code at any eq) and was one code wide at ss_hot,
-set early by the catch limit, so training on it ended in cal_fail or left the
-lane with a setup margin of 6 ps. The error-rate estimate stays on peak
-distortion.
+every history, and the model bench prints both. Trained on the worst-case
+table, the ss_cold model run with the present blocks found no passing code at
+any eq (the comparator residual there is 8.1 ps and the catch limit closes the
+window early), so the logic set cal_fail. An earlier ss_hot lane, trained on a
+one-code worst-case window before the rearm was moved, had a setup margin of
+6.0 ps. The error-rate estimate stays on peak distortion.
 ``budget.window`` does what the calibration does: it takes the longest run of
 passing codes over all eq settings, ties to the lower eq, and its centre
 rounded down. A table with no pass raises an error that names cal_fail,
