@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only
 the requirements and the plan and who worked concrete cases through it. Each
 finding below was fixed in the plan. A second reading of the plan added C1 to
-C3. The last column says which test or run covers the finding and whether it
-exists yet. Results quoted here are from the schematic at tt unless a row says
-otherwise; the runs are named in the README's results table.
+C3, a review of the first lane added R18 to R25, and T1 was found while
+training was brought up. The last column says which test or run covers the
+finding and whether it exists yet. Results quoted here are from the schematic
+at tt unless a row says otherwise; the runs are named in the README's results
+table.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +198,94 @@ otherwise; the runs are named in the README's results table.
      - hold_code and eq are restored together from the trained register when
        a sweep is abandoned or fails, and on every wake.
      - Logic bench, abandon_restores_both case, checking both outputs.
+   * - R18
+     - The word path's clear was released through a synchroniser on
+       word_clk, which waits two word clocks (17 to 32 symbols), so the sync
+       word behind a one-word preamble was lost after every wake.
+     - blocks the product
+     - The clear is released on refclk one cycle before cdr_en rises; while
+       cdr_en is low the one-shot is held precharged.
+     - Logic bench, wake case at each of the 16 divider phases behind a
+       one-word preamble, in Icarus and Verilator (``logic`` bench, rows
+       logic_failures and logic_cases).
+   * - R19
+     - The one-shot's catch limit, not the sampler, closed the window: at tt
+       the catch margin was 12.1 ps where the hold margin was 24.6 ps, because
+       the sampler sees `out` one data delay later.
+     - blocks the product
+     - The rearm latch trips low on the ramp and a run latch keeps the ramp
+       going, so the release leads the sampling edge by 10.4 to 17.0 ps over
+       the corners (about D - 2 was aimed at, not reached at tt and the slow
+       corners). The model moves the catch limit by the share of each delay
+       step that the release follows, and takes no sampler aperture off the
+       catch margin.
+     - ``clock_path`` prints catch_to_sample_ps at every corner; the lane
+       prints catch_margin_ps at the trained code, row catch_margin at both
+       slow corners.
+   * - R20
+     - The lane's sampling edge moved 4.1 ps over the symbols at ss_hot,
+       which a model with one edge a code cannot follow.
+     - blocks model_agreement
+     - The cause is the one-shot (R25): two toggles that reach `edge` within
+       a few picoseconds discharge its node about twice as fast. The replay
+       of per-edge pulse delays is not built.
+     - The lane prints edge_spread_ps, row edge_spread; the replay and
+       model_agreement at all four corners.
+   * - R21
+     - The delay table and the planned lane bench did not fit the CPU
+       budget.
+     - degrades CI
+     - The delay table and its supply shift run in one transient, the clock
+       path is measured at code 0 and in one spacing sweep, and the lane runs
+       one transistor lane. Every bench prints its CPU seconds and CI prints
+       them per bench.
+     - ``.ci/bench_times.py`` in every CI run; the lane and model benches
+       print their CPU at each stage.
+   * - R22
+     - The eye row failed at ss_hot with the CTLE peaking 10.5 to 11.3 dB.
+     - blocks the eye row
+     - Peaking of 12.1 to 12.9 dB at every corner and eq (1 kOhm loads, an
+       80-fin input pair, a wider zero trim), and eq chosen by the trained
+       window.
+     - comp_ac rows of the project's own at every corner; eye_width at both
+       slow corners, still open.
+   * - R23
+     - The design benches never ran in CI, and the clock path was driven by
+       stand-in inverters.
+     - blocks the hold margin
+     - Rows of the project's own on comp_ac, comp_dc, comp_ramp, clock_path
+       and startup; the clock path is driven by three comp_pair instances at
+       1.5 ps steps.
+     - Those rows at every corner in every signoff run.
+   * - R24
+     - The lane's code and eq came from a chooser in the bench, not from the
+       logic.
+     - blocks the product
+     - The lane and model benches measure the blocks, run the model, and run
+       the real RTL in Icarus on the pass table (``tb/training.py``); the
+       lane then runs one transistor lane at the code and eq read back.
+     - The lane prints hold_code, eq_setting and lock, row trained_lock at
+       every corner.
+   * - R25
+     - The one-shot's dynamic node was still at about 0.16 V 12 ps after
+       rclk rose, so the first edge to dclk varied with the pattern.
+     - degrades margin
+     - Wider pass devices for rising inputs and a rebalanced precharge; a
+       stronger keeper fixed the node but moved the release 4 to 6 ps
+       later, so it was not kept. Open.
+     - ``clock_path`` edge_spread_ps (row clock_edge_spread) and the lane's
+       edge_spread_ps (row edge_spread) at both slow corners, on
+       signoff/pending.
+   * - T1
+     - Trained on peak distortion over every history, the window was one
+       code or none: at ss_cold no code passed at any eq, training set
+       cal_fail and the lane would have run at the reset code.
+     - blocks the product
+     - The logic counts errors on the PRBS7 training stream, so the table it
+       trains on takes L and N from that stream replayed through the model,
+       with the same budget terms. The peak-distortion table is kept beside
+       it for the window that holds for every history, and for the
+       error-rate estimate.
+     - ``tests/test_budget.py`` (training-stream timing by hand, the table
+       it gives); the model bench prints window_codes_eqN and
+       worst_window_codes_eqN at every corner.
