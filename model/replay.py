@@ -47,6 +47,19 @@ def comparator_signals(pulses, states, lead=LEAD_UIS):
     return time, signals
 
 
+def transitions(pulses, burst):
+    """First and latest crossings of the burst's payload symbols, found as the lane finds them."""
+    states = [burst.start] + list(burst.states)
+    time, signals = comparator_signals(pulses, states)
+
+    # symbol k of the burst is states[k + 1], sent LEAD_UIS + 1 UIs into the record
+    origin = pulses.start + pulses.ui
+    payload = burst.parts["payload"]
+    window = (origin + (payload.start - 2) * pulses.ui, time[-1])
+    return measure.comparator_transitions(time, list(signals), 0.0, burst.states, burst.start, payload, window,
+                                          pulses.ui)
+
+
 def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_sensitivity=0.0):
     """Setup and hold margins, L and N of the burst's payload, with no random terms.
 
@@ -63,15 +76,7 @@ def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_s
             raise BudgetError("give both the lane's supply and the delay table's, in volts")
         sampling_edge += delay_sensitivity * (supply - table_supply)
 
-    states = [burst.start] + list(burst.states)
-    time, signals = comparator_signals(pulses, states)
-
-    # symbol k of the burst is states[k + 1], sent LEAD_UIS + 1 UIs into the record
-    origin = pulses.start + pulses.ui
-    payload = burst.parts["payload"]
-    window = (origin + (payload.start - 2) * pulses.ui, time[-1])
-    found = measure.comparator_transitions(time, list(signals), 0.0, burst.states, burst.start, payload, window,
-                                           pulses.ui)
+    found = transitions(pulses, burst)
     if found.missing:
         return Replay(-math.inf, -math.inf, math.inf, -math.inf, found.glitches, found.missing, sampling_edge)
     edges = found.first[:-1] + sampling_edge
@@ -108,14 +113,7 @@ def training_burst(periods=TRAINING_PERIODS):
 
 def pattern_timing(pulses, burst=None):
     """L and N over the training stream's symbols, as the lane measures them, with no random terms."""
-    burst = burst or training_burst()
-    states = [burst.start] + list(burst.states)
-    time, signals = comparator_signals(pulses, states)
-    origin = pulses.start + pulses.ui
-    payload = burst.parts["payload"]
-    window = (origin + (payload.start - 2) * pulses.ui, time[-1])
-    found = measure.comparator_transitions(time, list(signals), 0.0, burst.states, burst.start, payload, window,
-                                           pulses.ui)
+    found = transitions(pulses, burst or training_burst())
     if found.missing:
         return PatternTiming(math.inf, -math.inf, [], found.missing)
     return PatternTiming(float(np.max(found.settle)), float(np.min(found.spacing)), [], 0)

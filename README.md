@@ -95,16 +95,32 @@ The bench channel's loss, from `make channel-plot`:
 
 ## The lane bench
 
-`benches/lane.py` is the lane of the specification's PRBS rows. At its corner
-it first measures the blocks it needs: the comparator's AC response at the four
-eq settings (from `benches/comp_ac.sp`), keeping the setting whose zero lies
-nearest 2 GHz, and the hold delay's 64-code table (from `benches/delay.py`).
-It then runs the whole transistor lane at code 0 and takes L (the latest
-comparator transition of a symbol after its first), N (the next symbol's first
-transition) and the code-0 sampling edge over the 127 payload symbols at the
-comparator outputs. The code whose sampling edge lies nearest the window's
-centre, (L + N) / 2, is the one the final lane runs with. The logic's
-calibration on the model will take this chooser's place.
+`benches/lane.py` is the lane of the specification's PRBS rows, and it
+trains itself as the product does, except that the logic trains on the model
+rather than on the transistors, because a sweep of 256 settings would cost
+about a hundred lanes. At its corner the bench runs these stages, printing a
+line as each starts:
+
+1. Measures the blocks it needs: the comparator's step responses (100, 200
+   and 300 mV both ways, every eq), the hold delay's 64-code table with its
+   shift for a 10 mV supply step (one transient), and the clock path driven
+   by three comparators at code 0 and in one spacing sweep (code-0 edge,
+   data delay, rearm release and catch limit).
+2. Builds the channel's three pair pulse responses with the drops and runs
+   the model (`doc/model.rst`): the CTLE fitted to the steps, the PRBS7
+   training stream and peak distortion per eq, the budget terms, and the
+   pass table (pass, fail or stall for every eq and code).
+3. Runs the real logic (`rtl/`) in Icarus with a bench model of the front
+   end that serves the training stream according to that table
+   (`tb/training.py`), and reads back the trained code, eq and lock.
+4. Runs one transistor lane at that code and eq, compares the payload, and
+   measures eye, margins, catch margin, the spread of the sampling edge and
+   energy. The model replays the lane's exact burst at the same setting for
+   the agreement row.
+
+The `model` bench (`benches/model_bench.py`) stops after stage 3 and prints
+the model's figures: L and N per eq over every history and over the training
+stream, the windows, the trained setting and the error-rate estimate.
 
 The transmitter sends a preamble, the sync word, a length word, 127 PRBS7
 symbols (254 bits, padded to whole words), the end word and 32 flush symbols
