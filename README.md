@@ -173,33 +173,36 @@ corner's process as named and moving the rest with `--at`:
 | ss_cold_low_rc | `signoff sim signoff/dhotrio.toml BENCH --corner ss_cold --at rscale=0.85 --at cscale=0.85` |
 | ff_cold_high_rc | `signoff sim signoff/dhotrio.toml BENCH --corner ff_cold --at rscale=1.15 --at cscale=1.15` |
 
-The benches are term, comp_dc and comp_ac, startup, delay, clock_path and
-sampler_demux. They run side by side, `JOBS` at a time (4 at most), and each
-run is recorded as `runs/crossed/BENCH.CROSSING.txt` with the crossing in its
-header line. A run that fails is recorded too, with the tails of signoff's
-report and of the bench's logs, and the target goes on and exits non-zero at
-the end with the failures listed. `CROSSED_BENCHES` and `CROSSINGS` pick a
-subset.
+The benches are term, comp_dc, comp_ac and comp_ramp, startup, delay,
+clock_path and sampler_demux. They run side by side, `JOBS` at a time (4 at
+most), and each run is recorded as `runs/crossed/BENCH.CROSSING.txt` with the
+crossing in its header line. A run that fails is recorded too, with the tails
+of signoff's report and of the bench's logs, and the target goes on and exits
+non-zero at the end with the failures listed. `CROSSED_BENCHES` and
+`CROSSINGS` pick a subset.
 
-The schematic results of the one run so far (`make crossed-corners JOBS=2`,
-23 minutes on 2 cores). The comparator and the clock path were being redesigned
-at the time, so their lines will be run again.
+The schematic results with the present blocks (`make crossed-corners JOBS=3`,
+delay and comp_ramp run again on their own with `CROSSED_BENCHES`, on
+2026-12-20). Figures in bold miss a row of the project's own; these misses
+are listed in `signoff/pending` and not mended yet.
 
 | Bench | ff_hot_low_supply | ss_cold_low_rc | ff_cold_high_rc |
 |---|---|---|---|
-| term | legs 42.6 to 44.3 Ohm, pad leakage 350 nA | refused by signoff | refused by signoff |
-| comp_dc | no wrong output, smallest Vds - Vdsat 45 mV (input pair) | refused by signoff | refused by signoff |
-| comp_ac | peaking **9.8 to 10.9 dB** (under 12 to 13), zero 3.66 to 2.17 GHz | refused by signoff | refused by signoff |
-| startup | valid_ns 1.086, bias_gm settled 3.064 ns | 0.550, 3.017 ns | 0.564, 2.354 ns |
-| delay | range 158.8 ps, steps **2.10** to 3.48 ps (budget 2.5 at ff), monotonic | 168.9 ps, steps 2.11 to 3.22 ps, monotonic | 202.6 ps, steps 2.80 to 3.77 ps, monotonic |
-| clock_path | code-0 edge 51.0 ps, 77.8 ps caught, 76.8 ps masked | **failed**: no initial time point, "timestep too small" at cdr_en | code-0 edge 46.5 ps, 82.6 ps caught, 81.6 ps masked |
+| term | legs 42.6 to 44.3 Ohm | refused by signoff | refused by signoff |
+| comp_dc | no wrong output | refused by signoff | refused by signoff |
+| comp_ac | peaking **11.54 to 11.73 dB** (12 to 13), zero at eq 3 **2.02 GHz** (at most 2) | refused by signoff | refused by signoff |
+| comp_ramp | spread after the CTLE **4.61 ps** (at most 4), D 18.0 to 19.8 ps | 3.88 ps, D 21.0 to 22.7 ps | 3.09 ps, D 15.2 to 16.7 ps |
+| startup | valid_ns 0.417, bias_gm settled 2.98 ns | 0.480, 3.00 ns | 0.474, 2.30 ns |
+| delay | range 153.7 ps, steps 1.85 to 3.51 ps, monotonic, 0.24 ps for 10 mV | 166.0 ps, 2.06 to 3.18 ps, monotonic, 0.19 ps | 197.8 ps, 2.53 to 3.93 ps, monotonic, 0.39 ps |
+| clock_path | code-0 edge 49.0 ps, catch limit 12.8 ps before the sampling edge, **3 partial spacings** | 54.5 ps, 10.6 ps, none partial or stalled | 45.0 ps, 13.2 ps, none partial or stalled |
 | sampler_demux | 0 wrong symbols of 180, setup -4.8 ps, hold 6.3 ps | refused by signoff | refused by signoff |
 
 signoff refuses `--at rscale` and `--at cscale` for a deck bench whose own
 text never writes `{rscale}` or `{cscale}`, even though its cells do ("the deck
-of bench term never uses {cscale}"). The command benches are not refused. So
-the R and C crossings of term, comp_dc, comp_ac and sampler_demux have not run,
-and each stands as a failed record.
+of bench term never uses {cscale}"). The command benches are not refused, so
+comp_ramp and startup stand in for the comparator and the bias at the R and C
+crossings. term and sampler_demux have no stand-in there, and the item stays
+open in `signoff/pending` as a tool limit.
 
 ## CPU time
 
@@ -210,8 +213,7 @@ its control section with a `shell` line that reads ngspice's own entry under
 figure is the simulator's alone. For sampler_demux at tt it printed 239.4 s,
 against 241.6 s for the whole `signoff sim` call. After a sign-off run,
 `.ci/bench_times.py` prints each bench's CPU and wall minutes at each corner
-and their CPU sum, and fails CI for any bench that printed no figure. comp_ramp
-and clock_path print none yet, which is harmless only while no row reads them.
+and their CPU sum, and fails CI for any bench that printed no figure.
 
 ## Tools
 
@@ -228,15 +230,21 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | the main job: the transistor lane at tt (blocks measured, hold code chosen, PRBS7 through the channel, symbols compared) |
-| `make test` | the pytest tests of the model, the channel and the measurement code |
+| `make lane` | the main job at tt: blocks measured, model, the logic trained on it in Icarus, then the transistor lane at the trained code and eq with PRBS7 through the channel, symbols compared |
+| `make test` | the pytest tests of the model, the channel, the measurement code, the training harness and the bench helpers |
 
-Both create `.venv` with the Python packages first. `make lane CORNER=ss_hot`
-runs another corner; `make benches` records the block benches at one corner
-under `runs/`; `make hold-code-steps` runs the hold-code stepping check; `make
-eye-plot` draws the eye of the last `make lane` at that corner; `make
-crossed-corners` runs the crossed-corner study; `make signoff` runs the whole
-sign-off, as CI does (`.ci/run`).
+Both create `.venv` with the Python packages first. `make lane` prints a line
+as each stage starts (about 20 CPU minutes in all) and ends with the figures.
+It exits 0 when the lane ran and printed every figure, whatever rows the
+corner misses (signoff's own verdict is printed above it), and 1 when a
+simulation failed or a figure is missing. `make lane CORNER=ss_hot` runs
+another corner. `make model` stops before the transistor lane (about 6 CPU
+minutes), and `make training-plot` draws the training trace of the last `make
+model` at that corner. `make benches` records the block benches at one corner
+under `runs/`, `make hold-code-steps` runs the hold-code stepping check, `make
+eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
+the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
+does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-20, two runs) took
 2098 s and 2197 s in all and ended SIGNOFF OPEN with the rows of
