@@ -259,8 +259,8 @@ def ber_log10(found, clock, terms, code, jitter=RANDOM_JITTER, noise=INPUT_NOISE
 
     # margins of each sequence and the chance that one of them fails
     taken = terms.total()
-    settle = histories.latest - histories.first
-    spacing = histories.next_first - histories.first_late
+    with np.errstate(invalid="ignore"):
+        settle, spacing = histories.settle, histories.spacing
     # a symbol that crosses once has one edge, so its noise does not open L
     apart = np.where(histories.one_edge, 0.0, spreads["latest"] ** 2 + spreads["first"] ** 2)
     setup = (clock.sampling_edge()[code] - settle - taken) / np.sqrt(apart + jitter ** 2)

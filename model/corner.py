@@ -20,6 +20,7 @@ class Corner:
     pulse_time: np.ndarray
     responses: dict
     residual_spreads: list
+    laws: list
 
     def window(self):
         return budget.window(self.table)
@@ -33,7 +34,7 @@ class Corner:
             raise budget.BudgetError(f"eq {eq} or code {code} is out of range")
         pulses = distortion.from_channel(self.pulse_time, self.responses, self.fits[eq].ctle)
         return replay.replay(pulses, burst, self.clock.sampling_edge()[code], supply, table_supply,
-                             self.terms.delay_sensitivity)
+                             self.terms.delay_sensitivity, self.laws[eq].factor)
 
 
 def run(records, pulse_time, responses, clock, terms, echo=print):
@@ -44,18 +45,23 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
     cancels, because every time counts from a first crossing of one eq.
     """
     fits = ctle.fit_ctles(records, echo=echo)
-    spreads = ctle.residual_spreads(fits, records)
+    laws = [ctle.delay_law(fit.ctle, records[eq]) for eq, fit in enumerate(fits)]
+    spreads = [law.spread for law in laws]
     terms = replace(terms, comparator_spread=max(spreads))
     if echo:
-        each = ", ".join(f"{spread * 1e12:.2f}" for spread in spreads)
-        echo(f"comparator residual {max(spreads) * 1e12:.2f} ps measured (eq 0 to 3: {each} ps), "
-             f"budget {budget.COMPARATOR_BUDGET * 1e12:.1f} ps")
-    distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo)
+        for eq, law in enumerate(laws):
+            echo(f"eq {eq}: comparator delay {law.offset * 1e12:.2f} ps + {law.factor * 1e3:.2f} mV / slope, "
+                 f"residual {law.spread * 1e12:.2f} ps")
+        echo(f"comparator residual {max(spreads) * 1e12:.2f} ps measured, budget "
+             f"{budget.COMPARATOR_BUDGET * 1e12:.1f} ps")
+    distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo,
+                                               factors=[law.factor for law in laws])
 
     # The logic counts errors on the PRBS7 training stream, so the table it
     # trains on follows that stream. Peak distortion gives the window that
     # holds for every history.
-    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle)) for fit in fits]
+    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle), factor=law.factor)
+                for fit, law in zip(fits, laws)]
     table = budget.pass_table(patterns, clock, terms)
     worst_table = budget.pass_table(distortions, clock, terms)
     if echo:
@@ -64,7 +70,8 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
         for name, rows in (("training stream", table), ("every history", worst_table)):
             for eq, row in enumerate(rows):
                 echo(f"eq {eq}, {name}: {describe_row(row)}")
-    return Corner(fits, distortions, patterns, table, worst_table, clock, terms, pulse_time, responses, spreads)
+    return Corner(fits, distortions, patterns, table, worst_table, clock, terms, pulse_time, responses, spreads,
+                  laws)
 
 
 def describe_row(row):

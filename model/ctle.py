@@ -228,7 +228,12 @@ def lead_lag_lead(zero, pole, start=-0.2, slope=1.5e9):
 # comparator delay behind the fitted CTLE
 
 def delay_after_ctle(ctle, record, search=60e-12):
-    """edge crossing less the fitted CTLE's crossing, for every edge the record holds.
+    """edge crossing less the fitted CTLE's crossing, for every edge the record holds."""
+    return edge_delays(ctle, record, search)[0]
+
+
+def edge_delays(ctle, record, search=60e-12):
+    """Delays of `edge` behind the fitted CTLE's crossings, and the fitted output's slope there (V/s).
 
     Each edge is paired with the fitted output's nearest earlier zero crossing
     within search seconds, in the same direction when the record gives the
@@ -236,6 +241,7 @@ def delay_after_ctle(ctle, record, search=60e-12):
     """
     time, wave, _ = check_record(record)
     output = ctle.filter(time, wave)
+    gradient = np.abs(np.gradient(output, time))
     sign = output >= 0
     at = np.flatnonzero(sign[1:] != sign[:-1])
     zeros = time[at] + (time[at + 1] - time[at]) * output[at] / (output[at] - output[at + 1])
@@ -246,7 +252,7 @@ def delay_after_ctle(ctle, record, search=60e-12):
     rising = None if record.rising is None else np.asarray(record.rising, bool)
     if rising is not None and rising.shape != edges.shape:
         raise CtleError("the record's edge directions do not match its edges")
-    delays = []
+    delays, slopes = [], []
     for index, edge in enumerate(edges):
         candidates = (zeros <= edge) & (zeros > edge - search)
         if rising is not None:
@@ -254,8 +260,38 @@ def delay_after_ctle(ctle, record, search=60e-12):
         if not candidates.any():
             raise CtleError(f"edge at {edge * 1e12:.1f} ps has no fitted CTLE crossing in the "
                             f"{search * 1e12:.0f} ps before it")
-        delays.append(edge - zeros[candidates][-1])
-    return np.array(delays)
+        zero = zeros[candidates][-1]
+        delays.append(edge - zero)
+        slopes.append(np.interp(zero, time, gradient))
+    return np.array(delays), np.array(slopes)
+
+
+@dataclass
+class DelayLaw:
+    """The comparator's delay behind the fitted CTLE, offset + factor / slope, and what is left over.
+
+    A slow crossing takes longer to drive the stages after the CTLE through
+    their trip points, so the delay falls with the CTLE output's slope.
+    offset is in s, factor in V and spread, the range of the residual, in s.
+    """
+    offset: float
+    factor: float
+    spread: float
+
+    def delay(self, slope):
+        return self.offset + self.factor / np.abs(slope)
+
+
+def delay_law(ctle, record):
+    """Least-squares fit of offset + factor / slope to the record's edge delays."""
+    delays, slopes = edge_delays(ctle, record)
+    if len(delays) < 3 or np.any(~(slopes > 0)):
+        raise CtleError("the delay law needs three or more edges with a crossing slope")
+    basis = np.column_stack([np.ones_like(slopes), 1 / slopes])
+    (offset, factor), *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    factor = max(float(factor), 0.0)
+    offset = float(np.mean(delays - factor / slopes))
+    return DelayLaw(offset, factor, float(np.ptp(delays - factor / slopes)))
 
 
 def residual_spreads(fits, records):

@@ -182,6 +182,11 @@ class Histories:
     next_slope: np.ndarray
     glitching: np.ndarray
     one_edge: np.ndarray
+    factor: float = 0.0
+
+    def lag(self, slope):
+        with np.errstate(divide="ignore"):
+            return self.factor / np.abs(slope) if self.factor else 0.0
 
     @property
     def failing(self):
@@ -190,11 +195,13 @@ class Histories:
 
     @property
     def settle(self):
-        return np.where(self.failing, math.inf, self.latest - self.first)
+        return np.where(self.failing, math.inf, self.latest + self.lag(self.latest_slope)
+                        - self.first - self.lag(self.first_slope))
 
     @property
     def spacing(self):
-        return np.where(self.failing, -math.inf, self.next_first - self.first_late)
+        return np.where(self.failing, -math.inf, self.next_first + self.lag(self.next_slope)
+                        - self.first_late - self.lag(self.first_slope))
 
 
 @dataclass
@@ -243,7 +250,7 @@ def sequences(history=HISTORY, following=FOLLOWING):
     return runs
 
 
-def peak_distortion(pulses, history=HISTORY):
+def peak_distortion(pulses, history=HISTORY, factor=0.0):
     """L and N over every legal history, each sequence's crossings taken from that one sequence.
 
     We enumerate every legal sequence of history states before the cursor,
@@ -263,6 +270,9 @@ def peak_distortion(pulses, history=HISTORY):
     and the next symbol's from the early ones. A pair that keeps its bit
     glitches if its late envelope reaches zero. So L is an upper bound and N
     a lower bound over all histories, and without a far tail both are exact.
+
+    factor (V) is the comparator's delay law less its constant part: each
+    crossing comes factor over its slope later.
     """
     if history < 1:
         raise DistortionError(f"the history must hold at least the state before the cursor, not {history}")
@@ -338,7 +348,7 @@ def peak_distortion(pulses, history=HISTORY):
     histories = Histories(np.array(STATES)[runs], history, first, first_late, latest, next_first, first_slope,
                           latest_slope,
                           next_slope, glitch_pairs.any(axis=1),
-                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair])
+                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair], factor)
     return summarise(histories, results, toggles, glitch_pairs, ui, pulses.gain, float(far_tail.max()))
 
 
@@ -397,11 +407,14 @@ def summarise(histories, results, toggles, glitch_pairs, ui, gain, far_tail):
                       tuple(int(state) for state in states[worst_spacing]), glitches, gain, histories, far_tail)
 
 
-def distortion_per_eq(time, responses, ctles, echo=print):
-    """Peak distortion through each eq setting's CTLE, printing L and N."""
+def distortion_per_eq(time, responses, ctles, echo=print, factors=None):
+    """Peak distortion through each eq setting's CTLE, printing L and N.
+
+    factors are the comparators' delay-law factors (V), one an eq setting.
+    """
     results = []
     for eq, ctle in enumerate(ctles):
-        found = peak_distortion(from_channel(time, responses, ctle))
+        found = peak_distortion(from_channel(time, responses, ctle), factor=factors[eq] if factors else 0.0)
         if echo:
             echo(f"eq {eq}: {found.summary()}")
         results.append(found)

@@ -345,3 +345,19 @@ def test_failing_pattern_fails_every_code():
 def test_unknown_settle_raises():
     with pytest.raises(budget.BudgetError):
         budget.margins(math.nan, 94.5 * PS, clock(), TERMS)
+
+
+def test_delayed_outputs_move_each_crossing_by_factor_over_slope():
+    # ramps of 2 and 8 mV/ps through zero at 100 and 300 ps; a 4 mV factor delays them 2 and 0.5 ps
+    time = np.arange(0.0, 500 * PS, 0.5 * PS)
+    wave = np.where(time < 200 * PS, np.clip((time - 100 * PS) * 2e9, -0.1, 0.1),
+                    np.clip(-(time - 300 * PS) * 8e9, -0.1, 0.1))
+    outputs = replay.delayed_outputs(time, wave[None, :], 4e-3)
+    crossings, rising = measure_crossings(time, outputs[0])
+    assert crossings == pytest.approx([102 * PS, 300.5 * PS], abs=0.01 * PS)
+    assert list(rising) == [True, False]
+
+
+def measure_crossings(time, wave):
+    from model import measure
+    return measure.crossing_edges(time, wave, 0.0)

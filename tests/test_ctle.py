@@ -180,3 +180,25 @@ def test_delay_after_ctle_keeps_edge_directions_apart():
 def test_delay_after_ctle_needs_edges():
     with pytest.raises(ctle.CtleError):
         ctle.delay_after_ctle(KNOWN, record_from(KNOWN))
+
+
+def test_delay_law_recovers_offset_and_factor():
+    # edges 15 ps + 2 mV over the fitted slope behind each crossing
+    record = record_from(KNOWN)
+    output = KNOWN.filter(record.time, record.input)
+    slope = np.abs(np.gradient(output, record.time))
+    sign = output >= 0
+    at = np.flatnonzero(sign[1:] != sign[:-1])
+    zeros = record.time[at] + GRID * output[at] / (output[at] - output[at + 1])
+    record.edges = zeros + 15 * PS + 2e-3 / np.interp(zeros, record.time, slope)
+    record.rising = sign[at + 1]
+    law = ctle.delay_law(KNOWN, record)
+    assert law.offset == pytest.approx(15 * PS, abs=0.1 * PS)
+    assert law.factor == pytest.approx(2e-3, rel=0.05)
+    assert law.spread < 0.2 * PS
+    flat = ctle.delay_law(KNOWN, record_with_edges(record, zeros + 15 * PS))
+    assert flat.factor == pytest.approx(0.0, abs=1e-5) and flat.spread < 0.1 * PS
+
+
+def record_with_edges(record, edges):
+    return ctle.StepRecord(record.time, record.input, record.output, edges, record.rising, record.eq)

@@ -299,3 +299,16 @@ def test_channel_responses_need_every_pair():
     del responses["bc"]["ca"]
     with pytest.raises(distortion.DistortionError, match="bc to ca"):
         distortion.from_channel(TIME, responses)
+
+
+def test_delay_law_lags_each_crossing_by_factor_over_slope():
+    # each sequence's L grows by the factor times the difference of the
+    # inverse slopes of its latest and first crossings
+    plain = distortion.peak_distortion(hand_pulses(0.0), EXACT)
+    lagged = distortion.peak_distortion(hand_pulses(0.0), EXACT, factor=1e-3)
+    assert lagged.settle > plain.settle
+    histories = lagged.histories
+    extra = histories.settle - (histories.latest - histories.first)
+    expected = 1e-3 * (1 / np.abs(histories.latest_slope) - 1 / np.abs(histories.first_slope))
+    finite = np.isfinite(extra)
+    assert np.allclose(extra[finite], expected[finite])
