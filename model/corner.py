@@ -34,7 +34,7 @@ class Corner:
             raise budget.BudgetError(f"eq {eq} or code {code} is out of range")
         pulses = distortion.from_channel(self.pulse_time, self.responses, self.fits[eq].ctle)
         return replay.replay(pulses, burst, self.clock.sampling_edge()[code], supply, table_supply,
-                             self.terms.delay_sensitivity, self.laws[eq].factor)
+                             self.terms.delay_sensitivity, self.laws[eq])
 
 
 def run(records, pulse_time, responses, clock, terms, echo=print):
@@ -55,12 +55,12 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
         echo(f"comparator residual {max(spreads) * 1e12:.2f} ps measured, budget "
              f"{budget.COMPARATOR_BUDGET * 1e12:.1f} ps")
     distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo,
-                                               factors=[law.factor for law in laws])
+                                               laws=laws)
 
     # The logic counts errors on the PRBS7 training stream, so the table it
     # trains on follows that stream. Peak distortion gives the window that
     # holds for every history.
-    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle), factor=law.factor)
+    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle), law=law)
                 for fit, law in zip(fits, laws)]
     table = budget.pass_table(patterns, clock, terms)
     worst_table = budget.pass_table(distortions, clock, terms)

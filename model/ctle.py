@@ -273,13 +273,18 @@ class DelayLaw:
     A slow crossing takes longer to drive the stages after the CTLE through
     their trip points, so the delay falls with the CTLE output's slope.
     offset is in s, factor in V and spread, the range of the residual, in s.
+    Below the slowest slope measured (V/s) the delay is held at its value
+    there, because a crossing that barely reaches zero is not a step the law
+    was fitted to.
     """
     offset: float
     factor: float
     spread: float
+    slowest: float
 
-    def delay(self, slope):
-        return self.offset + self.factor / np.abs(slope)
+    def lag(self, slope):
+        """The part of the delay that depends on the slope, in s."""
+        return self.factor / np.maximum(np.abs(slope), self.slowest)
 
 
 def delay_law(ctle, record):
@@ -291,7 +296,7 @@ def delay_law(ctle, record):
     (offset, factor), *_ = np.linalg.lstsq(basis, delays, rcond=None)
     factor = max(float(factor), 0.0)
     offset = float(np.mean(delays - factor / slopes))
-    return DelayLaw(offset, factor, float(np.ptp(delays - factor / slopes)))
+    return DelayLaw(offset, factor, float(np.ptp(delays - factor / slopes)), float(slopes.min()))
 
 
 def residual_spreads(fits, records):

@@ -182,11 +182,10 @@ class Histories:
     next_slope: np.ndarray
     glitching: np.ndarray
     one_edge: np.ndarray
-    factor: float = 0.0
+    law: object = None
 
     def lag(self, slope):
-        with np.errstate(divide="ignore"):
-            return self.factor / np.abs(slope) if self.factor else 0.0
+        return self.law.lag(slope) if self.law is not None else 0.0
 
     @property
     def failing(self):
@@ -250,7 +249,7 @@ def sequences(history=HISTORY, following=FOLLOWING):
     return runs
 
 
-def peak_distortion(pulses, history=HISTORY, factor=0.0):
+def peak_distortion(pulses, history=HISTORY, law=None):
     """L and N over every legal history, each sequence's crossings taken from that one sequence.
 
     We enumerate every legal sequence of history states before the cursor,
@@ -271,8 +270,7 @@ def peak_distortion(pulses, history=HISTORY, factor=0.0):
     glitches if its late envelope reaches zero. So L is an upper bound and N
     a lower bound over all histories, and without a far tail both are exact.
 
-    factor (V) is the comparator's delay law less its constant part: each
-    crossing comes factor over its slope later.
+    law is the comparator's delay law: each crossing comes its lag later.
     """
     if history < 1:
         raise DistortionError(f"the history must hold at least the state before the cursor, not {history}")
@@ -348,7 +346,7 @@ def peak_distortion(pulses, history=HISTORY, factor=0.0):
     histories = Histories(np.array(STATES)[runs], history, first, first_late, latest, next_first, first_slope,
                           latest_slope,
                           next_slope, glitch_pairs.any(axis=1),
-                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair], factor)
+                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair], law)
     return summarise(histories, results, toggles, glitch_pairs, ui, pulses.gain, float(far_tail.max()))
 
 
@@ -407,14 +405,14 @@ def summarise(histories, results, toggles, glitch_pairs, ui, gain, far_tail):
                       tuple(int(state) for state in states[worst_spacing]), glitches, gain, histories, far_tail)
 
 
-def distortion_per_eq(time, responses, ctles, echo=print, factors=None):
+def distortion_per_eq(time, responses, ctles, echo=print, laws=None):
     """Peak distortion through each eq setting's CTLE, printing L and N.
 
-    factors are the comparators' delay-law factors (V), one an eq setting.
+    laws are the comparators' delay laws, one an eq setting.
     """
     results = []
     for eq, ctle in enumerate(ctles):
-        found = peak_distortion(from_channel(time, responses, ctle), factor=factors[eq] if factors else 0.0)
+        found = peak_distortion(from_channel(time, responses, ctle), law=laws[eq] if laws else None)
         if echo:
             echo(f"eq {eq}: {found.summary()}")
         results.append(found)

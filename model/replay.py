@@ -47,8 +47,8 @@ def comparator_signals(pulses, states, lead=LEAD_UIS):
     return time, signals
 
 
-def delayed_outputs(time, signals, factor):
-    """Comparator outputs (+1 or -1) that switch factor / slope after each zero crossing of the signals.
+def delayed_outputs(time, signals, law):
+    """Comparator outputs (+1 or -1) that switch law.lag(slope) after each zero crossing of the signals.
 
     This is the comparator's delay law less its constant part. Each
     switching is placed so that linear interpolation crosses zero exactly
@@ -59,7 +59,7 @@ def delayed_outputs(time, signals, factor):
     for read, signal in enumerate(signals):
         times, rising = measure.crossing_edges(time, signal, 0.0)
         slopes = np.abs(np.interp(times, time, np.gradient(signal, step)))
-        delayed = times + factor / np.maximum(slopes, 1e-3)
+        delayed = times + law.lag(slopes)
         order = np.argsort(delayed, kind="stable")
         delayed, rising = delayed[order], rising[order]
         level = np.where(signal[0] >= 0, 1.0, -1.0)
@@ -76,15 +76,15 @@ def delayed_outputs(time, signals, factor):
     return outputs
 
 
-def transitions(pulses, burst, factor=0.0):
+def transitions(pulses, burst, law=None):
     """First and latest crossings of the burst's payload symbols, found as the lane finds them.
 
-    With a delay-law factor (V), each crossing is delayed by factor over its slope.
+    With the comparator's delay law, each crossing is delayed by its lag.
     """
     states = [burst.start] + list(burst.states)
     time, signals = comparator_signals(pulses, states)
-    if factor:
-        signals = delayed_outputs(time, signals, factor)
+    if law is not None:
+        signals = delayed_outputs(time, signals, law)
 
     # symbol k of the burst is states[k + 1], sent LEAD_UIS + 1 UIs into the record
     origin = pulses.start + pulses.ui
@@ -94,7 +94,7 @@ def transitions(pulses, burst, factor=0.0):
                                           pulses.ui)
 
 
-def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_sensitivity=0.0, factor=0.0):
+def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_sensitivity=0.0, law=None):
     """Setup and hold margins, L and N of the burst's payload, with no random terms.
 
     pulses are the pulse responses through the CTLE of the lane's eq, and
@@ -110,7 +110,7 @@ def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_s
             raise BudgetError("give both the lane's supply and the delay table's, in volts")
         sampling_edge += delay_sensitivity * (supply - table_supply)
 
-    found = transitions(pulses, burst, factor)
+    found = transitions(pulses, burst, law)
     if found.missing:
         return Replay(-math.inf, -math.inf, math.inf, -math.inf, found.glitches, found.missing, sampling_edge)
     edges = found.first[:-1] + sampling_edge
@@ -145,9 +145,9 @@ def training_burst(periods=TRAINING_PERIODS):
     return code.Burst(symbols, {"payload": measured}, code.START, code.state_sequence(symbols, code.START), 0)
 
 
-def pattern_timing(pulses, burst=None, factor=0.0):
+def pattern_timing(pulses, burst=None, law=None):
     """L and N over the training stream's symbols, as the lane measures them, with no random terms."""
-    found = transitions(pulses, burst or training_burst(), factor)
+    found = transitions(pulses, burst or training_burst(), law)
     if found.missing:
         return PatternTiming(math.inf, -math.inf, [], found.missing)
     return PatternTiming(float(np.max(found.settle)), float(np.min(found.spacing)), [], 0)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import scipy.stats
 
-from model import budget, code, distortion, replay
+from model import budget, code, ctle, distortion, replay
 
 PS = 1e-12
 
@@ -348,11 +348,12 @@ def test_unknown_settle_raises():
 
 
 def test_delayed_outputs_move_each_crossing_by_factor_over_slope():
-    # ramps of 2 and 8 mV/ps through zero at 100 and 300 ps; a 4 mV factor delays them 2 and 0.5 ps
+    # ramps of 2 and 8 mV/ps through zero at 100 and 300 ps; a 4 mV factor delays them 2 and 0.5 ps,
+    # and the law's slowest slope of 1 mV/ps leaves both alone
     time = np.arange(0.0, 500 * PS, 0.5 * PS)
     wave = np.where(time < 200 * PS, np.clip((time - 100 * PS) * 2e9, -0.1, 0.1),
                     np.clip(-(time - 300 * PS) * 8e9, -0.1, 0.1))
-    outputs = replay.delayed_outputs(time, wave[None, :], 4e-3)
+    outputs = replay.delayed_outputs(time, wave[None, :], ctle.DelayLaw(15e-12, 4e-3, 0.0, 1e9))
     crossings, rising = measure_crossings(time, outputs[0])
     assert crossings == pytest.approx([102 * PS, 300.5 * PS], abs=0.01 * PS)
     assert list(rising) == [True, False]

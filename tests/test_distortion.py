@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import code, distortion
+from model import code, ctle, distortion
 
 PS = 1e-12
 UI = 125 * PS
@@ -305,10 +305,11 @@ def test_delay_law_lags_each_crossing_by_factor_over_slope():
     # each sequence's L grows by the factor times the difference of the
     # inverse slopes of its latest and first crossings
     plain = distortion.peak_distortion(hand_pulses(0.0), EXACT)
-    lagged = distortion.peak_distortion(hand_pulses(0.0), EXACT, factor=1e-3)
+    law = ctle.DelayLaw(15e-12, 1e-3, 0.0, 1e6)
+    lagged = distortion.peak_distortion(hand_pulses(0.0), EXACT, law=law)
     assert lagged.settle > plain.settle
     histories = lagged.histories
     extra = histories.settle - (histories.latest - histories.first)
-    expected = 1e-3 * (1 / np.abs(histories.latest_slope) - 1 / np.abs(histories.first_slope))
+    expected = law.lag(histories.latest_slope) - law.lag(histories.first_slope)
     finite = np.isfinite(extra)
     assert np.allclose(extra[finite], expected[finite])
