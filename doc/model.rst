@@ -128,10 +128,10 @@ masked and the recovered clock stops or slips. Every other code fails.
      - Reason
    * - Comparator residual
      - measured
-     - The comparator's delay behind the fitted CTLE varies with slope and
-       overdrive. ``corner.run`` measures it on the step records and uses the
-       largest spread over the eq settings. The 4 ps budget is printed
-       beside it.
+     - What is left of the comparator's delay behind the fitted CTLE once
+       its delay law (below) is taken out. ``corner.run`` measures it on the
+       step records and uses the largest spread over the eq settings. The
+       4 ps budget is printed beside it.
    * - Supply ripple
      - 10 mV times the delay's supply sensitivity
      - The supply step of the specification's delay-shift row.
@@ -139,6 +139,22 @@ masked and the recovered clock stops or slips. Every other code fails.
      - 2.5 ps
      - Setup plus hold of the sampler at tt (-5.2 and 7.7 ps, sampler_demux
        run).
+
+The stages after the CTLE take longer to switch on a slow crossing, so the
+comparator's delay behind the fitted CTLE falls with the CTLE output's slope
+s at the crossing. ``ctle.delay_law`` fits
+
+.. math::
+
+   d(s) = d_0 + \frac{k}{s}
+
+to the step records by least squares, holding d at its value for the slowest
+slope measured when a crossing is slower still. At ss_hot and eq 0, for
+example, the steps give 18.5 ps plus 6.9 mV over the slope: 22.8 ps on a
+1.6 mV/ps crossing and 19.0 ps on a 13 mV/ps one. The constant part cancels,
+because every time counts from a first crossing, but the slope part makes a
+slow latest crossing later than a fast first one. The training stream, the
+replay and peak distortion all delay each crossing by :math:`k/s`.
 
 Offset skew is not in the table, because the lane that the table trains has no
 mismatch. The mismatch bench must add it.
