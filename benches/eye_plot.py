@@ -8,7 +8,7 @@ N (the next symbol's first transition); the band holds the sampling edges.
 
     python benches/eye_plot.py RUN_FOLDER OUT.png
 
-RUN_FOLDER is a lane run's folder from signoff sim (it holds support.dat and
+RUN_FOLDER is a lane run's folder from signoff sim (it holds lane.dat and
 header.spice).
 """
 
@@ -38,7 +38,7 @@ def main():
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
     corner = folder.name
     vdd = corner_vdd(folder / "header.spice")
-    waves = wavefile.read(folder / "support.dat")
+    waves = wavefile.read(folder / "lane.dat")
     burst = code.burst(code.prbs7_symbols(127))
     found = support.transitions(waves, burst, vdd)
     margins = support.sampling(waves, found, vdd)

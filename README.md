@@ -21,42 +21,77 @@ inside the symbol. The hold code is what the logic trains.
 ## Results
 
 All figures below come from the schematic (hand-written SPICE, no layout
-extracted) and from no model; the model is not built yet. Each was printed by
-the run named beside it, recorded under `runs/`. A lane run sends 127 PRBS7
-payload symbols, 254 bits, so it proves the lane carries data; it proves no
-low error rate.
+extracted), except those marked as the model's. The lane and model figures
+were printed by the clean-clone run of `.ci/run` on 2026-12-20
+(`signoff run signoff/dhotrio.toml`), recorded under `runs/lane.C.txt` and
+`runs/model.C.txt`. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
+it proves the lane carries data; it proves no low error rate.
 
-The lane at tt, `signoff sim signoff/dhotrio.toml lane --corner tt`
-(`runs/lane.tt.txt`):
+The trained lane at every corner. Code and eq are the ones the logic found on
+the model (lock 1 at every corner); setup, hold and catch margins are the worst
+over the 127 symbols; the edge spread is the range of the sampling edge from
+each symbol's first `edge`; the model columns are the model's replay of the
+same burst at the same setting, and the agreement is the larger relative
+difference of setup and hold (row model_agreement, at most 20%):
 
-| Figure | tt | Specification row |
-|---|---|---|
-| symbol errors over the payload | 0 | prbs_typical: 0 at tt |
-| symbols compared | 127 (254 bits) | prbs_symbols: at least 127 |
-| eye at the comparator outputs, min N - max L | 0.398 UI | eye_width: at least 0.40 UI, set at ss_hot and ss_cold |
-| setup margin (sampling edge after the latest transition) | 24.9 ps | setup_margin: at least 15 ps, set at the slow corners |
-| hold margin (sampling edge before the next first transition) | 24.6 ps | hold_margin: at least 15 ps, set at the slow corners |
-| receiver energy from the board supply | 0.0615 pJ/bit | energy: at most 1.0 pJ/bit at tt |
-| L, latest comparator transition after the first | 42.8 ps | |
-| N, next symbol's first transition after this one's | 92.6 ps | |
-| hold code used | 13 | |
-| eq setting used (CTLE zero at this corner) | 1 (2.00 GHz) | |
-| sampling edge at code 0, after the first transition at `out` | 32.3 ps | |
+| Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 127 | 0.318 | 17.0 | 23.8 | 19.7 | 4.9 | 48.6 | 88.4 | 13, 1 | 1 | 21.3 / 22.2 | 25.5 | 0.0806 | 21.1 |
+| ss_hot | 0 / 127 | 0.328 | 16.1 | 26.1 | 22.6 | 9.0 | 50.2 | 91.2 | 12, 0 | 1 | 22.9 / 20.8 | 41.9 | 0.0724 | 20.0 |
+| ss_cold | 0 / 127 | 0.389 | 18.2 | 31.0 | 19.2 | 8.2 | 48.1 | 96.8 | 12, 0 | 1 | 22.8 / 18.6 | 40.1 | 0.0539 | 21.9 |
+| ff_cold | 0 / 127 | 0.321 | 18.2 | 23.3 | 20.5 | 2.6 | 46.1 | 86.2 | 13, 3 | 1 | 19.3 / 22.4 | 6.0 | 0.1005 | 21.9 |
 
-The hold code comes from the bench's chooser (the window's centre, see
-below), not from the logic's calibration, which is not built yet.
+Against the specification's rows: 0 errors over 127 symbols at every corner
+(prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
+both slow corners (met), energy at most 1.0 pJ/bit at tt (met). The eye row
+(at least 0.40 UI at ss_hot and ss_cold) is not met: 0.328 and 0.389 UI. The
+agreement row is met only at ff_cold. Both are on `signoff/pending`, as are
+the lane's edge spread (row edge_spread, 1.5 ps) and the comparator and
+clock-path rows below.
 
-The same bench at the other corners, `signoff sim signoff/dhotrio.toml lane
---corner C` (`runs/lane.C.txt`):
+The model at every corner (model bench in the same run). L and N count from
+each symbol's first transition; "every history" is peak distortion over every
+legal sequence of five states with the older UIs bounded, and the training
+stream is the unframed PRBS7 stream that the logic trains on, which sets the
+pass table (see `doc/model.rst`):
 
-| Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | energy (pJ/bit) | L (ps) | N (ps) | code | eq |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 / 127 | **0.355** (under 0.40, open) | 19.4 | 20.8 | 0.0579 | 45.7 | 90.1 | 12 | 0 |
-| ss_cold | 0 / 127 | 0.415 | 25.9 | 25.7 | 0.0437 | 41.3 | 93.2 | 12 | 0 |
-| ff_cold | 0 / 127 | 0.405 | 26.4 | 24.9 | 0.0720 | 43.3 | 93.9 | 14 | 3 |
+| Corner | eq | L / N every history (ps) | worst-case window (codes) | L / N training stream (ps) | training window | 
+|---|---|---|---|---|---|
+| tt | 0 | 48.2 / 80.8 | 8 | 157.2 / 86.7 | none |
+| tt | 1 | 48.0 / 80.3 | 8 | 44.1 / 87.3 | 8 to 18 |
+| tt | 2 | 48.5 / 78.0 | 6 | 43.6 / 84.7 | 8 to 17 |
+| tt | 3 | 49.9 / 76.1 | 6 | 44.3 / 82.3 | 8 to 17 |
+| ss_hot | 0 | 47.9 / 81.1 | 8 | 44.3 / 87.8 | 7 to 17 |
+| ss_hot | 1 | 47.9 / 78.7 | 7 | 43.7 / 85.6 | 6 to 16 |
+| ss_hot | 2 | 49.7 / 76.4 | 5 | 44.1 / 82.6 | 7 to 15 |
+| ss_hot | 3 | 51.6 / 73.9 | 4 | 45.6 / 80.0 | 7 to 14 |
+| ss_cold | 0 | 47.7 / 78.7 | 3 | 44.7 / 85.3 | 8 to 16 |
+| ss_cold | 1 | 48.2 / 75.5 | 0 | 44.5 / 83.0 | 8 to 15 |
+| ss_cold | 2 | 49.6 / 75.2 | 0 | 44.9 / 80.6 | 8 to 13 |
+| ss_cold | 3 | 50.3 / 73.4 | 0 | 45.8 / 78.6 | 8 to 11 |
+| ff_cold | 0 | 49.2 / 80.3 | 6 | 153.4 / 85.0 | none |
+| ff_cold | 1 | 48.1 / 80.6 | 7 | 154.3 / 86.1 | none |
+| ff_cold | 2 | 47.9 / 80.1 | 7 | 155.0 / 86.7 | none |
+| ff_cold | 3 | 48.1 / 78.5 | 6 | 43.9 / 85.5 | 9 to 18 |
 
-The lane runs above were made with the first-cut comparator and have not
-been rerun with the present one.
+The error-rate estimate at the trained setting (model, 0.5 ps rms random
+jitter and 1.5 mV rms input noise on every edge, averaged over the enumerated
+histories) is 1e-4.4 at tt, 1e-6.0 at ss_hot, 1e-2.4 at ss_cold and 1e-6.3 at
+ff_cold, far from the stretch row's 1e-12. It is set by symbols that toggle one
+pair whose only crossing is shallow.
+
+The training trace at ss_hot, drawn by `make training-plot CORNER=ss_hot` from
+that run's model bench (errors the logic counted at each code and eq, on the
+model's pass table):
+
+![Training at ss_hot](doc/img/training_ss_hot.png)
+
+The recovered-edge eyes of the tt and ss_hot lanes of the same run, drawn by
+`benches/eye_plot.py` from their waveforms:
+
+![Recovered-edge eye at tt](doc/img/eye_tt.png)
+
+![Recovered-edge eye at ss_hot](doc/img/eye_ss_hot.png)
 
 The block benches at tt, `make benches` and `make hold-code-steps` (each
 `signoff sim signoff/dhotrio.toml BENCH --corner tt`, `runs/BENCH.tt.txt`).
@@ -74,20 +109,14 @@ The three comparator benches are also recorded at the other corners
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
 
-The start-up bench at three corners, `signoff sim signoff/dhotrio.toml startup
---corner C` (`runs/startup.C.txt`), against the bias_startup row (at most 5 ns
-at ss_hot and ss_cold):
+The start-up bench at the slow corners, in the same CI run
+(`runs/startup.C.txt`), against the bias_startup row (at most 5 ns at ss_hot
+and ss_cold) and the plan's 3 ns budget:
 
 | Corner | valid_ns (worse of two states) | bias_gm_settle_ns | CPU (s) |
 |---|---|---|---|
-| tt | 0.868 | 3.030 | 14.7 |
-| ss_hot | 1.304 | 3.965 | 14.6 |
-| ss_cold | 0.554 | 3.155 | 15.4 |
-
-The eye of the tt lane run, drawn by `make eye-plot` from that run's
-waveforms:
-
-![Recovered-edge eye at tt](doc/img/eye_tt.png)
+| ss_hot | 0.338 | 3.855 | 20.2 |
+| ss_cold | 0.497 | 3.121 | 22.0 |
 
 The bench channel's loss, from `make channel-plot`:
 
@@ -246,11 +275,13 @@ eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
 the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-20, two runs) took
-2098 s and 2197 s in all and ended SIGNOFF OPEN with the rows of
-`signoff/pending` open. The lane took 31.1 to 34.4 CPU minutes a corner and
-the delay bench 4.3 to 5.0, with the corners run side by side; the lane's
-figures were the same as those recorded under `runs/`.
+`.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) took
+1527 s in all, of which the sign-off took 1329 s and 134 CPU minutes over all
+benches. The run ended SIGNOFF FAIL because the lane's edge_spread row was not
+yet on `signoff/pending`; the list now holds it, and every other failing item
+was on it. The lane bench took 20.0 to 21.9 CPU minutes a corner and the model
+bench 5.6 to 6.2, over the plan's 18 and 4, because the block measurements
+(steps, delay table, clock path, pulse responses) alone take 6 to 7 minutes.
 
 ## Layout
 
