@@ -276,7 +276,7 @@ the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) took
-1527 s in all, of which the sign-off took 1329 s and 134 CPU minutes over all
+1503 s in all, of which the sign-off took 1329 s and 134 CPU minutes over all
 benches. The run ended SIGNOFF FAIL because the lane's edge_spread row was not
 yet on `signoff/pending`; the list now holds it, and every other failing item
 was on it. The lane bench took 20.0 to 21.9 CPU minutes a corner and the model
