@@ -254,157 +254,32 @@ Inputs
      - s
      - ``ctle.residual_spreads`` on the comparator step responses
 
-Results at tt
--------------
+Results
+-------
 
-These figures are from the model, at tt, with schematic blocks. The step
-responses and pulse responses come from a temporary command bench
-(``model_try``), run through ``signoff sim`` at tt in a scratch copy of the
-branch and not committed. The figures below are from its second run. The delay
-table comes from an earlier such run of ``support.delays``, and the
-clock-path figures from the recorded clock_path run, which drives the clock
-path with stand-in comparators. The ``model`` bench that will run this at
-every corner is not built yet, so no other corner has been run.
+The model's figures at every corner, from the model bench in the clean-clone
+CI run of 2026-12-20, are in the README's results tables and in
+``runs/model.C.txt``. All are from the model with schematic blocks. The
+points a reader needs:
 
-.. list-table:: Model at tt, schematic blocks
-   :header-rows: 1
-   :widths: 34 16 16 16 16
+- The training stream gives L of 43 to 46 ps and N of 84 to 89 ps at the eq
+  settings that train, and the windows are 8 to 11 codes wide. Peak
+  distortion over every history gives L of about 48 ps and N of 73 to 81 ps,
+  so the window that holds for every history is 0 to 8 codes wide, and none
+  at ss_cold.
+- eq 0 at tt and eq 0 to 2 at ff_cold show a shallow re-crossing in the
+  training stream, which the lane's measurement counts into L (over 150 ps),
+  so those settings fail at every code.
+- The comparator's delay law takes out most of the delay spread behind the
+  fitted CTLE. What is left is 1.5 ps at ss_hot, 2.5 ps at tt, 3.7 ps at
+  ss_cold and 4.0 ps at ff_cold, against the 4 ps budget.
+- The replay of the lane's burst agrees with the lane within 6% at ff_cold
+  but is 25 to 42% off at the other corners, because the lane's sampling
+  edge moves 5 to 9 ps with the pattern (the one-shot's open R25) and the
+  replay samples every symbol at one edge a code.
+- The error-rate estimate at the trained setting is 1e-2.4 to 1e-6.3. It is
+  set by symbols that toggle one pair whose only crossing is shallow, where
+  1.5 mV of input noise becomes several picoseconds.
 
-   * - Figure
-     - eq 0
-     - eq 1
-     - eq 2
-     - eq 3
-   * - Fitted zero, first and second pole (GHz)
-     - 2.29, 8.40, 67.0
-     - 1.85, 6.72, 67.2
-     - 1.54, 5.60, 67.3
-     - 1.33, 4.83, 67.5
-   * - Fitted DC gain
-     - 0.476
-     - 0.477
-     - 0.475
-     - 0.475
-   * - Fit residual, rms (share of the output swing)
-     - 3.6 mV (0.65%)
-     - 4.5 mV (0.78%)
-     - 5.4 mV (0.90%)
-     - 6.2 mV (1.02%)
-   * - Peaking, fit against comp_ac (dB)
-     - 10.32 / 11.57
-     - 10.44 / 11.97
-     - 10.57 / 12.33
-     - 10.66 / 12.59
-   * - Zero, fit against comp_ac (GHz)
-     - 2.476 / 2.450
-     - 1.999 / 1.998
-     - 1.663 / 1.677
-     - 1.434 / 1.457
-   * - Fitted CTLE's lead on a -200 mV, 1.5 mV/ps ramp (ps)
-     - 47.6
-     - 57.4
-     - 65.4
-     - 70.8
-   * - `edge` after the fitted crossing, over the steps (ps)
-     - 17.5 to 22.4
-     - 17.5 to 22.7
-     - 17.5 to 22.6
-     - 17.4 to 22.4
-   * - Comparator residual, spread of the above (ps)
-     - 4.83
-     - 5.20
-     - 5.14
-     - 4.98
-   * - Peak distortion L / N (ps)
-     - 48.7 / 91.7
-     - 48.5 / 90.0
-     - 49.3 / 87.4
-     - 50.6 / 84.6
-   * - Peak-distortion eye N - L (ps)
-     - 43.0
-     - 41.5
-     - 38.1
-     - 34.0
-   * - Same, without the far tail, L / N (ps)
-     - 43.9 / 87.6
-     - 43.0 / 86.9
-     - 42.8 / 85.2
-     - 43.0 / 83.4
-   * - N with the first crossing from late envelopes (ps)
-     - 81.3
-     - 81.3
-     - 79.4
-     - 77.3
-   * - Replay of the PRBS7 burst, L / N (ps)
-     - 43.7 / 88.3
-     - 43.1 / 89.1
-     - 42.8 / 86.8
-     - 43.1 / 84.5
-   * - Replay at code 13, setup / hold (ps)
-     - 24.3 / 20.3
-     - 25.0 / 21.0
-     - 25.3 / 18.7
-     - 25.0 / 16.4
-   * - Passing codes (setup from, catch up to)
-     - 10 to 14
-     - 9 to 13
-     - 10 to 12
-     - 10 to 11
-   * - Last code with hold margin
-     - 18
-     - 17
-     - 16
-     - 15
-   * - Stall from code
-     - 22
-     - 21
-     - 20
-     - 19
-   * - Error-rate estimate (log10) at the best passing code
-     - -4.4 (code 10)
-     - -6.7 (code 12)
-     - -9.9 (code 11)
-     - -5.0 (code 11)
-
-The calibration takes eq 0, codes 10 to 14, centre 12, where the error-rate
-estimate is -4.1. The budget terms come to 7.9 ps a margin: the measured
-comparator residual of 5.20 ps (largest over eq, against its 4 ps budget),
-0.21 ps of supply ripple and 2.5 ps of aperture. The lead row and the two
-rows without the far tail and with late first crossings were computed
-afterwards from the run's saved fits and pulse responses, the last two through
-a scratch variant of ``peak_distortion`` that is not committed.
-
-The four step transients cost 35.9 and 40.2 CPU seconds in the two runs, and
-``corner.run`` (fits, residual, peak distortion at four eq settings and the
-table) 12.2 and 14.2. Peak distortion alone costs 2.5 to 3.0 CPU seconds an
-eq setting. The whole bench, which also builds the pulse responses and runs
-the replays, cost 99.3 and 117.9 CPU seconds.
-
-Four results need attention. First, the joint fit peaks 1.3 to 1.9 dB under
-the AC figure while the zero agrees within 0.03 GHz. Fitted alone, the 100 mV
-steps of eq 1 peak at 11.7 dB and the 300 mV steps at 9.5 to 10.2 dB, so the
-CTLE compresses on large steps and the fit averages over them.
-
-Second, the table now opens, but narrowly. At every eq the setup margin sets
-the first passing code and the catch limit the last, while hold alone would
-allow four more codes. The catch limit sits 12.4 ps after the sampling edge
-at every code. Releasing the rearm about one data delay earlier would leave
-hold as the limit, but that has not been run here.
-
-Third, about 5 ps of L comes from the far tail (43.9 against 48.7 ps at eq 0),
-and N is not a strict bound. Because the far tail moves both first crossings
-early, N comes out 3 to 4 ps above the N without it. Taking the first
-crossing from late envelopes instead gives 81.3 ps at eq 0, which would close
-the table. The lane's own N at tt is 92.6 ps over 127 symbols.
-
-Fourth, the error-rate estimate is far from the specification's 1e-12. It is
-set by symbols that toggle one pair whose only crossing is shallow (down to
-0.07 mV/ps at the CTLE output), where 1.5 mV of input noise becomes about
-10 ps rms and the recovered edge moves with it. Hold and catch errors of
-these few sequences set the mean.
-
-The replay at the lane's setting (eq 1, code 13) gives setup 25.0 ps and hold
-21.0 ps against 24.9 and 24.6 ps in the recorded tt lane run, which is a
-margin_model_error_pct of 14.8%. Most of it is N, 89.1 ps in the model against
-92.6 ps in the lane. The replay also finds three shallow re-crossings (about
-4 mV at the CTLE output) that the lane's comparators did not show.
+The bench costs 5.6 to 6.2 CPU minutes a corner, most of it in the block
+measurements (steps, delay table, clock path) and the pulse responses.
