@@ -262,11 +262,11 @@ CI run of 2026-12-20, are in the README's results tables and in
 ``runs/model.C.txt``. All are from the model with schematic blocks. The
 points a reader needs:
 
-- The training stream gives L of 43 to 46 ps and N of 84 to 89 ps at the eq
-  settings that train, and the windows are 8 to 11 codes wide. Peak
-  distortion over every history gives L of about 48 ps and N of 73 to 81 ps,
-  so the window that holds for every history is 0 to 8 codes wide, and none
-  at ss_cold.
+- At the eq settings the logic chose, the training stream gives L of 43.9
+  to 44.7 ps and N of 85.3 to 87.8 ps, and windows of 9 to 11 codes. Peak
+  distortion over every history gives L of 47.7 to 51.6 ps and N of 73.4 to
+  81.1 ps over all eq settings, so the window that holds for every history is
+  0 to 8 codes wide. At ss_cold only eq 0 keeps one, of 3 codes.
 - eq 0 at tt and eq 0 to 2 at ff_cold show a shallow re-crossing in the
   training stream, which the lane's measurement counts into L (over 150 ps),
   so those settings fail at every code.
