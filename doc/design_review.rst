@@ -278,7 +278,8 @@ table.
        signoff/pending.
    * - T1
      - Trained on peak distortion over every history, the window was one
-       code or none: at ss_cold no code passed at any eq, training set
+       code or none: in a model run at ss_cold, before the comparator's
+       delay law was modelled, no code passed at any eq, training set
        cal_fail and the lane would have run at the reset code.
      - blocks the product
      - The logic counts errors on the PRBS7 training stream, so the table it

@@ -173,9 +173,10 @@ every position of the stream is measured once) and measures L and N as the
 lane does, with no random terms. The budget terms then come off as above. A
 second table from the peak-distortion L and N gives the window that holds for
 every history, and the model bench prints both. Trained on the worst-case
-table, the ss_cold model run with the present blocks found no passing code at
-any eq (the comparator residual there is 8.1 ps and the catch limit closes the
-window early), so the logic set cal_fail. An earlier ss_hot lane, trained on a
+table, an ss_cold model run made before the delay law below was added found no
+passing code at any eq (the comparator residual was then 8.1 ps and the catch
+limit closed the window early), so the logic set cal_fail. With the delay law
+eq 0 keeps a worst-case window of 3 codes there. An earlier ss_hot lane, trained on a
 one-code worst-case window before the rearm was moved, had a setup margin of
 6.0 ps. The error-rate estimate stays on peak distortion.
 ``budget.window`` does what the calibration does: it takes the longest run of
