@@ -445,8 +445,13 @@ Lane's L worse than its replay
    ps and N 88.5 ps, while the model's replay of the same burst gave L 44.4 ps
    and N 89.3 ps, a setup error of 60%. With the first-cut comparator the two
    agreed within 1 ps on L. The comparator's step records fit a linear CTLE
-   to 0.7% and leave a residual of 4.3 ps over the steps, so the extra 4.6 ps
-   comes from history the 400 ps steps do not show. Not fixed.
+   to 0.7% and leave a residual of 4.3 ps over the steps. The comparator's
+   delay falls with the CTLE output's slope, so the model now delays each
+   crossing by a law fitted to the steps (offset plus factor over slope),
+   which moved the ss_hot training one code later and lifted its setup
+   margin from 13.5 to 16.1 ps. In the CI run the tt replay still has a setup
+   margin 4.3 ps above the lane's, and the sampling edge moves 5 to 9 ps with
+   the pattern, which the replay leaves out. Open (model_agreement).
 
 Logic (rtl/ and its bench)
 --------------------------
