@@ -54,7 +54,8 @@ table.
      - Budgets of L and N are placeholders until the model gives them per
        corner with the drops in.
      - The lane prints L and N over the 127 payload symbols with the drops in,
-       at every corner. The model's per-corner run is not built yet.
+       at every corner, and the ``model`` bench prints L and N per eq over
+       every history and over the training stream at every corner.
    * - R4
      - With a fixed bias current the mid-code delay moves 2.6 ps per 10 mV at
        ss (limit 1.5).
@@ -112,7 +113,9 @@ table.
      - blocks model_agreement
      - The model replays the lane's exact sequence, code and supply for the
        agreement row.
-     - Model and model_agreement, not built yet.
+     - ``model.replay`` of the lane's burst, printed by the lane as
+       margin_model_error_pct at every corner; tests/test_budget.py checks
+       the replay by hand. The row is met at ff_cold only (open).
    * - R11
      - With only an inner drop terminated, the two-thirds crossings wait for
        the open-end echo and a third of the states are wrong.
