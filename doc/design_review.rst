@@ -42,9 +42,10 @@ table.
      - ``clock_path`` bench (code-0 edge, R, shortest spacing caught, latest
        spacing masked), driven by three comp_pair instances and recorded at
        all four corners, with rows of the project's own. No spacing is
-       partial or stalled at any corner. The code-0 edge is 50.1 ps at tt,
-       54.7 ps at ss_cold and 58.4 ps at ss_hot, over the 55 ps budget there
-       (open); doubled cwire not run. Lane setup and hold margins at both
+       partial or stalled at any of the four corners (3 partial at ff,
+       100 C, 0.665 V, a crossed corner, open). The code-0 edge is 49.5 ps at
+       tt, 54.6 ps at ss_cold and 57.6 ps at ss_hot, over the 55 ps budget
+       there (open); doubled cwire not run. Lane setup and hold margins at both
        slow corners are printed by every signoff run.
    * - R3
      - Through the two unterminated drops the latest transition of a symbol
