@@ -6,7 +6,7 @@ SIGNOFF := env PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners clean
+.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners wire-loads area clean
 
 all: test
 
@@ -63,7 +63,18 @@ hold-code-steps: venv
 # each block's shortest bench at three crossed corners, side by side, recorded under runs/crossed/
 JOBS ?= 4
 crossed-corners: venv
-	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python bash benches/crossed_corners.sh
+	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python bash benches/corner_study.sh
+
+# every bench that carries a row, at every corner with each local net's load doubled, recorded under runs/wire/
+WIRE_BENCHES := lane model delay startup comp_dc comp_ac comp_ramp clock_path
+WIRE_CORNERS := tt_double_wire ss_hot_double_wire ss_cold_double_wire ff_cold_double_wire
+wire-loads: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python \
+	  BENCHES="$(WIRE_BENCHES)" CROSSINGS="$(WIRE_CORNERS)" RECORDS=runs/wire bash benches/corner_study.sh
+
+# area estimate from the netlists
+area: venv
+	$(VENV)/bin/python -m model.area
 
 channel-plot: venv
 	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png

@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
-# Each block's shortest bench at three crossed corners, recorded under runs/crossed/
+# Benches at corners moved by --at settings, one record a run under $RECORDS
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-read -r -a benches <<< "${CROSSED_BENCHES:-term comp_dc comp_ac comp_ramp startup delay clock_path sampler_demux}"
+read -r -a benches <<< "${BENCHES:-term comp_dc comp_ac comp_ramp startup delay clock_path sampler_demux}"
 read -r -a crossings <<< "${CROSSINGS:-ff_hot_low_supply ss_cold_low_rc ff_cold_high_rc}"
 jobs=${JOBS:-4}
 python=${PYTHON:-python3}
 records=${RECORDS:-runs/crossed}
-work=build/crossed
+work=build/$(basename "$records")
 
 # The corner's process stays as named; --at moves the rest.
 corner_of() {
@@ -16,6 +16,7 @@ corner_of() {
     ff_hot_low_supply) echo ff_cold ;;
     ss_cold_low_rc) echo ss_cold ;;
     ff_cold_high_rc) echo ff_cold ;;
+    *_double_wire) echo "${1%_double_wire}" ;;
     *) return 1 ;;
   esac
 }
@@ -25,6 +26,7 @@ settings_of() {
     ff_hot_low_supply) echo "temp=100 vdd=0.665" ;;
     ss_cold_low_rc) echo "rscale=0.85 cscale=0.85" ;;
     ff_cold_high_rc) echo "rscale=1.15 cscale=1.15" ;;
+    *_double_wire) echo "cwire=0.3e-15" ;;
     *) return 1 ;;
   esac
 }
@@ -32,7 +34,7 @@ settings_of() {
 run_one() {
   local bench=$1 crossing=$2 corner settings at=() status
   corner=$(corner_of "$crossing") && settings=$(settings_of "$crossing") || {
-    echo "crossed-corners: no crossing named $crossing" >&2
+    echo "corner-study: no crossing named $crossing" >&2
     return 1
   }
   for setting in $settings; do at+=(--at "$setting"); done
@@ -40,7 +42,7 @@ run_one() {
   rm -rf "$out" "$out.signoff.log" "$out.record.log"
   mkdir -p "$work" "$records"
 
-  echo "crossed-corners: $bench at $crossing"
+  echo "corner-study: $bench at $crossing"
   signoff sim signoff/dhotrio.toml "$bench" --corner "$corner" "${at[@]}" --out "$out" > "$out.signoff.log" 2>&1
   status=$?
 
@@ -75,7 +77,7 @@ run_one() {
       echo "# the bench left no log"
     fi
   } > "$record"
-  echo "crossed-corners: $bench at $crossing FAILED, see $record"
+  echo "corner-study: $bench at $crossing FAILED, see $record"
   return 1
 }
 
@@ -84,12 +86,14 @@ if [ "${1:-}" = "--one" ]; then
   exit
 fi
 
-if [ "$jobs" -gt 4 ]; then
-  echo "crossed-corners: JOBS=$jobs, using 4" >&2
-  jobs=4
+cores=$(nproc)
+if [ "$jobs" -gt "$cores" ]; then
+  echo "corner-study: JOBS=$jobs, using $cores" >&2
+  jobs=$cores
 fi
-for crossing in "${crossings[@]}"; do
-  for bench in "${benches[@]}"; do
+# the benches in the order given at every crossing, so the longest can be named first
+for bench in "${benches[@]}"; do
+  for crossing in "${crossings[@]}"; do
     echo "$bench $crossing"
   done
 done | xargs -n 2 -P "$jobs" bash "$0" --one
@@ -102,7 +106,7 @@ for crossing in "${crossings[@]}"; do
   done
 done
 if [ ${#failed[@]} -gt 0 ]; then
-  echo "crossed-corners: FAIL: ${failed[*]}"
+  echo "corner-study: FAIL: ${failed[*]}"
   exit 1
 fi
-echo "crossed-corners: all $(( ${#benches[@]} * ${#crossings[@]} )) runs recorded under $records"
+echo "corner-study: all $(( ${#benches[@]} * ${#crossings[@]} )) runs recorded under $records"
