@@ -362,9 +362,11 @@ def measure_blocks(supply):
     table, sensitivity = np.array(table) * 1e-12, shift * 1e-12 / SUPPLY_DROP
     stage("clock path, code 0 and one spacing sweep")
     timing = clock_path_timing(supply)
+    edges = budget.EdgeLaw(timing["sample_rise_s"], timing["sample_fall_s"], timing["data_rise_s"],
+                           timing["data_fall_s"], timing["second_shifts"], timing["recovery_shifts"])
     clock = budget.ClockPath(table, timing["code0_edge_s"], timing["data_delay_s"], timing["catch_limit_s"],
                              timing["rearm_release_s"], timing["catch_code"], timing["pulse_delay_s"],
-                             timing["pulse_width_s"], timing["set_time_s"], timing["rearm_code0_s"])
+                             timing["pulse_width_s"], timing["set_time_s"], timing["rearm_code0_s"], edges)
     return records, clock, sensitivity, timing
 
 
@@ -405,6 +407,7 @@ PAIR_GAP = 125e-12  # from a pair's second toggle to the next pair's first
 SPACING_STEP = 1.5e-12
 SPACING_HALF_WIDTH = 6
 CATCH_OFFSET = 8e-12  # the catch limit is about R - 8 ps
+RECOVERY_GAPS = (2e-12, 8e-12, 16e-12, 30e-12)  # from a dclk to the next first edge, after the spacing sweep
 EDGE_SEARCH = 100e-12  # comparator delay from its input ramp to edge, at most
 
 
@@ -630,8 +633,9 @@ def clock_cycle(up, down, edge, limit):
 
 
 def symbol_timing(up, down, start, symbols, count=None):
-    """Per symbol (the first count only, if given): first edge, t_p, sampling edge, release, dclk high
-    time, data delay and set pulse widths. A symbol's clock cycle must begin before the next first edge."""
+    """Per symbol (the first count only, if given): first edge and its direction, t_p, sampling edge,
+    release, dclk high time, data delay, set pulse widths and the second toggle's spacing (nan for one
+    toggle). A symbol's clock cycle must begin before the next first edge."""
     firsts, previous = [], tuple(start)
     for index, symbol in enumerate(symbols):
         until = symbols[index + 1][0] if index + 1 < len(symbols) else np.inf
@@ -652,7 +656,8 @@ def symbol_timing(up, down, start, symbols, count=None):
             opened, closed = pulse_window(up, down, other, time, direction)
             widths.append(closed - opened)
         rows.append({"edge": edge, "pulse_delay": rclk - edge, "sample": dclk - edge, "release": release - edge,
-                     "dclk_high": dclk_end - dclk, "data_delay": out - edge, "widths": widths})
+                     "dclk_high": dclk_end - dclk, "data_delay": out - edge, "widths": widths, "rising": rising,
+                     "second": edges[1][0] - edge if len(edges) > 1 else np.nan})
     return rows
 
 
@@ -691,6 +696,33 @@ def spacing_pairs(up, down, start, symbols, sample_edge):
                  or first_after(up["v(dclk)"], edge + sample_edge + 1e-12, expected - 8e-12))
         outcomes.append((later - edge, catch_outcome(again, sampled, release), closed - release))
     return outcomes
+
+
+def edge_law(rows, recovery_rows):
+    """Sampling edge and data delay by direction, and the shifts from a second toggle and from a short gap
+    after the previous dclk.
+
+    rows are the code-0 symbols, recovery_rows the symbols of the recovery pairs
+    in order. Each pair's shift is the second symbol's sampling edge less the
+    first one's, with the difference of their directions taken out.
+    """
+    singles = {rising: [row["sample"] for row in rows if row["rising"] == rising and np.isnan(row["second"])]
+               for rising in (True, False)}
+    delays = {rising: [row["data_delay"] for row in rows if row["rising"] == rising] for rising in (True, False)}
+    if not all(singles.values()) or not all(delays.values()):
+        raise MeasurementError("the code-0 patterns need a single rising and a single falling first edge")
+    sample = {rising: float(np.mean(values)) for rising, values in singles.items()}
+    second = [(row["second"], row["sample"] - sample[row["rising"]]) for row in rows if not np.isnan(row["second"])]
+    if not second or len(recovery_rows) < 2 or len(recovery_rows) % 2:
+        raise MeasurementError("the edge law needs two-toggle symbols and whole recovery pairs")
+    recovery = []
+    for first, later in zip(recovery_rows[::2], recovery_rows[1::2]):
+        gap = later["edge"] - first["edge"] - first["sample"]
+        shift = later["sample"] - first["sample"] - (sample[later["rising"]] - sample[first["rising"]])
+        recovery.append((gap, shift))
+    return {"sample_rise_s": sample[True], "sample_fall_s": sample[False],
+            "data_rise_s": float(np.mean(delays[True])), "data_fall_s": float(np.mean(delays[False])),
+            "second_shifts": second, "recovery_shifts": recovery}
 
 
 def catch_limits(outcomes):
@@ -770,12 +802,18 @@ def clock_path_timing(supply):
     # spacing sweep at the catch code, at input offsets around the predicted limit
     spacings = [release - CATCH_OFFSET + SPACING_STEP * index
                 for index in range(-SPACING_HALF_WIDTH, SPACING_HALF_WIDTH + 1)]
-    pairs, stop = spacing_walk(start, spacings, begin)
+
+    # A first edge soon after the previous dclk is sampled early (about 5 ps at
+    # ss_hot within 10 ps), so pairs with those gaps follow the sweep.
+    predicted = edge0 + step * catch_code
+    pairs, stop = spacing_walk(start, spacings + [predicted + gap for gap in RECOVERY_GAPS], begin)
     up, down = simulate_clock_path("clock_path_spacing", origin, warm_up + pairs, [], catch_code, supply,
                                    stop + 100e-12, bias_gm)
+    sweep = 2 * len(spacings)
     centre = symbol_timing(up, down, start, pairs, count=1)[0]
-    outcomes = spacing_pairs(up, down, start, pairs, centre["sample"])
+    outcomes = spacing_pairs(up, down, start, pairs[:sweep], centre["sample"])
     masked, caught = catch_limits(outcomes)
+    law = edge_law(code0, symbol_timing(up, down, pairs[sweep - 1][1], pairs[sweep:]))
     kinds = [kind for _, kind, _ in outcomes]
 
     samples = [row["sample"] for row in code0]
@@ -798,4 +836,4 @@ def clock_path_timing(supply):
         "partial_spacings": kinds.count("partial"),
         "stalled_spacings": kinds.count("stalled"),
         "outcomes": outcomes,
-    }
+    } | law

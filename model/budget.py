@@ -76,6 +76,70 @@ def sampling_edge(delay_table, code0_edge, data_delay):
     return code0_edge + table - table[0] - data_delay
 
 
+def check_points(name, points):
+    points = np.array(points, float).reshape(-1, 2) if len(points) else np.empty((0, 2))
+    if not len(points) or not np.all(np.isfinite(points)):
+        raise BudgetError(f"{name} needs one or more finite (time, shift) points")
+    if np.any(np.abs(points) > 1e-9):
+        raise BudgetError(f"{name} points must be in seconds")
+    return points[np.argsort(points[:, 0], kind="stable")]
+
+
+@dataclass
+class EdgeLaw:
+    """How each symbol's sampling edge and data delay move with its own edges and the clock before it (s).
+
+    sample_rise and sample_fall are first `edge` to dclk at code 0 for a single rising or falling toggle,
+    and data_rise and data_fall are `edge` to `out` in each direction. second holds points of (spacing
+    of the second toggle at `edge`, shift against a single toggle of the same direction), and recovery
+    points of (gap from the previous dclk to this first `edge`, shift). Between points a shift is
+    interpolated, and outside them it is held at the nearest point.
+    """
+    sample_rise: float
+    sample_fall: float
+    data_rise: float
+    data_fall: float
+    second: np.ndarray
+    recovery: np.ndarray
+
+    def __post_init__(self):
+        for name in ("sample_rise", "sample_fall", "data_rise", "data_fall"):
+            setattr(self, name, check_time(name, getattr(self, name), 0))
+        self.second = check_points("second", self.second)
+        self.recovery = check_points("recovery", self.recovery)
+
+    def data_delay(self, rising):
+        return np.where(rising, self.data_rise, self.data_fall)
+
+    def sample(self, rising, second, gap):
+        """First `edge` to dclk at code 0; second is nan for a single toggle."""
+        second = np.asarray(second, float)
+        shift = np.where(np.isfinite(second), np.interp(np.nan_to_num(second), *self.second.T), 0.0)
+        return (np.where(rising, self.sample_rise, self.sample_fall) + shift
+                + np.interp(gap, *self.recovery.T))
+
+    def sampling_edges(self, firsts, rising, seconds, delay):
+        """dclk of each symbol from its first `edge` time, with delay (t_k - t_0) added.
+
+        delay may be an array of codes, which gives one column per code. The
+        symbols go in order, because each gap counts from the dclk before.
+        """
+        delay = np.asarray(delay, float)
+        edges = np.empty((len(firsts),) + delay.shape)
+        previous = np.full(delay.shape, -math.inf)
+        for index, (first, up, second) in enumerate(zip(firsts, rising, seconds)):
+            edges[index] = previous = first + self.sample(up, second, first - previous) + delay
+        return edges
+
+    def bounds(self):
+        """Earliest and latest first `edge` to dclk at code 0 over every direction, spacing and gap."""
+        shifts = [(min(0.0, points[:, 1].min()), max(0.0, points[:, 1].max())) for points in (self.second,
+                                                                                            self.recovery)]
+        earliest = min(self.sample_rise, self.sample_fall) + sum(low for low, _ in shifts)
+        latest = max(self.sample_rise, self.sample_fall) + sum(high for _, high in shifts)
+        return earliest, latest
+
+
 @dataclass
 class ClockPath:
     """What the clock-path and delay benches measure at a corner, all in seconds.
@@ -96,6 +160,7 @@ class ClockPath:
     pulse_width: float
     set_time: float
     release_code0: float | None = None
+    edges: EdgeLaw | None = None
 
     def __post_init__(self):
         self.delay_table = check_table(self.delay_table)
@@ -121,6 +186,10 @@ class ClockPath:
     def sampling_edge(self):
         return sampling_edge(self.delay_table, self.code0_edge, self.data_delay)
 
+    def delay(self, sampling_edge):
+        """t_k - t_0 behind a sampling edge of the nominal law, which counts at `out`."""
+        return sampling_edge - self.code0_edge + self.data_delay
+
     def catch(self):
         return self.moved(self.catch_limit)
 
@@ -136,21 +205,51 @@ class Margins:
     stall: np.ndarray
 
 
-def margins(settle, spacing, clock, terms):
+def check_settle(settle):
+    # a failing pattern comes as L = +inf, and fails every code
+    if np.ndim(settle):
+        return np.array([check_settle(value) for value in np.ravel(settle)]).reshape(np.shape(settle))
+    return settle if settle == math.inf else check_time("L", settle, 0, 1e-9)
+
+
+def check_spacing(spacing):
+    if np.ndim(spacing):
+        return np.array([check_spacing(value) for value in np.ravel(spacing)]).reshape(np.shape(spacing))
+    return spacing if spacing == -math.inf else check_time("N", spacing, -1e-9, 1e-9)
+
+
+def margins(settle, spacing, clock, terms, sampled=None):
     """Setup, hold and catch margins at every code, and the codes that stall the clock.
 
-    settle is L and spacing N, both relative to the first transition.
+    settle is L and spacing N, both relative to the first transition. sampled
+    gives L and N for setup and hold in its place, each one number or one per
+    code, with the per-symbol sampling edge already folded in as its offset
+    from the nominal one. Catch and stall follow `edge`, so they keep N.
     """
-    # a failing pattern comes as L = +inf or N = -inf, and fails every code
-    if settle != math.inf:
-        settle = check_time("L", settle, 0, 1e-9)
-    if spacing != -math.inf:
-        spacing = check_time("N", spacing, -1e-9, 1e-9)
+    settle, spacing = check_settle(settle), check_spacing(spacing)
+    sampled_settle, sampled_spacing = (settle, spacing) if sampled is None else (check_settle(sampled[0]),
+                                                                                 check_spacing(sampled[1]))
     taken = terms.total()
     edge = clock.sampling_edge()
     stall = clock.release() > spacing + clock.pulse_delay + clock.pulse_width - clock.set_time
-    return Margins(edge - settle - taken, spacing - edge - taken, spacing - clock.catch() - terms.catch_total(),
-                   stall)
+    return Margins(edge - sampled_settle - taken, sampled_spacing - edge - taken,
+                   spacing - clock.catch() - terms.catch_total(), stall)
+
+
+def edge_bound(found, clock):
+    """L and N of a peak-distortion result with the sampling edge and data delay at their worst.
+
+    The nominal edge takes one data delay for every crossing and the code-0
+    edge for every symbol. Setup is bounded by the latest data delay and the
+    earliest edge, and hold by the earliest data delay and the latest edge.
+    """
+    if clock.edges is None:
+        return None
+    law = clock.edges
+    earliest, latest = law.bounds()
+    settle = found.settle + max(law.data_rise, law.data_fall) - clock.data_delay + clock.code0_edge - earliest
+    spacing = found.spacing + min(law.data_rise, law.data_fall) - clock.data_delay + clock.code0_edge - latest
+    return settle, spacing
 
 
 def outcomes(found):
@@ -165,18 +264,21 @@ def outcomes(found):
     return result
 
 
-def pass_table(distortions, clock, terms):
+def pass_table(distortions, clock, terms, bound=False):
     """One list of 64 outcomes ("pass", "fail" or "stall") for each eq setting.
 
     distortions holds each eq's peak-distortion result (with settle and
-    spacing in seconds, and glitches). A glitching eq fails at every code
-    that does not stall.
+    spacing in seconds, and glitches) or its training-stream timing, whose
+    sampled L and N are one per code. With bound, as for peak distortion,
+    the clock path's edge law comes in at its worst. A glitching eq fails at
+    every code that does not stall.
     """
     if len(distortions) != EQ_SETTINGS:
         raise BudgetError(f"the pass table needs {EQ_SETTINGS} eq settings, not {len(distortions)}")
     table = []
     for found in distortions:
-        row = outcomes(margins(found.settle, found.spacing, clock, terms))
+        sampled = edge_bound(found, clock) if bound else getattr(found, "sampled", None)
+        row = outcomes(margins(found.settle, found.spacing, clock, terms, sampled))
         if found.glitches:
             row = [STALL if outcome == STALL else FAIL for outcome in row]
         table.append(row)

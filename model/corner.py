@@ -34,7 +34,7 @@ class Corner:
             raise budget.BudgetError(f"eq {eq} or code {code} is out of range")
         pulses = distortion.from_channel(self.pulse_time, self.responses, self.fits[eq].ctle)
         return replay.replay(pulses, burst, self.clock.sampling_edge()[code], supply, table_supply,
-                             self.terms.delay_sensitivity, self.laws[eq])
+                             self.terms.delay_sensitivity, self.laws[eq], self.clock)
 
 
 def run(records, pulse_time, responses, clock, terms, echo=print):
@@ -60,10 +60,11 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
     # The logic counts errors on the PRBS7 training stream, so the table it
     # trains on follows that stream. Peak distortion gives the window that
     # holds for every history.
-    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle), law=law)
+    patterns = [replay.pattern_timing(distortion.from_channel(pulse_time, responses, fit.ctle), law=law,
+                                      clock=clock)
                 for fit, law in zip(fits, laws)]
     table = budget.pass_table(patterns, clock, terms)
-    worst_table = budget.pass_table(distortions, clock, terms)
+    worst_table = budget.pass_table(distortions, clock, terms, bound=True)
     if echo:
         for eq, found in enumerate(patterns):
             echo(f"eq {eq}: training stream L {found.settle * 1e12:.1f} ps, N {found.spacing * 1e12:.1f} ps")

@@ -47,24 +47,43 @@ def comparator_signals(pulses, states, lead=LEAD_UIS):
     return time, signals
 
 
-def delayed_outputs(time, signals, law):
-    """Comparator outputs (+1 or -1) that switch law.lag(slope) after each zero crossing of the signals.
+def crossing_events(time, signals, law=None):
+    """Each comparator's zero crossings, delayed by law.lag(slope): [(times, rising)], one per comparator."""
+    step = time[1] - time[0]
+    events = []
+    for signal in signals:
+        times, rising = measure.crossing_edges(time, signal, 0.0)
+        if law is not None:
+            slopes = np.abs(np.interp(times, time, np.gradient(signal, step)))
+            times = times + law.lag(slopes)
+        events.append((times, rising))
+    return events
 
-    This is the comparator's delay law less its constant part. Each
-    switching is placed so that linear interpolation crosses zero exactly
-    at the delayed time.
+
+def swallowed(times, rising):
+    """The crossings left when a delay has moved one past the next: such a pulse is lost, so both go."""
+    kept = []
+    for when, up in zip(times, rising):
+        if kept and when <= kept[-1][0]:
+            kept.pop()
+        else:
+            kept.append((when, up))
+    return np.array([when for when, _ in kept]), np.array([up for _, up in kept], bool)
+
+
+def outputs_from_events(time, signals, events):
+    """Comparator outputs (+1 or -1) that switch at the given times, in the order of the crossings.
+
+    Each switching is placed so that linear interpolation crosses zero
+    exactly at its time.
     """
     step = time[1] - time[0]
     outputs = np.empty_like(signals)
-    for read, signal in enumerate(signals):
-        times, rising = measure.crossing_edges(time, signal, 0.0)
-        slopes = np.abs(np.interp(times, time, np.gradient(signal, step)))
-        delayed = times + law.lag(slopes)
-        order = np.argsort(delayed, kind="stable")
-        delayed, rising = delayed[order], rising[order]
+    for read, (signal, (times, rising)) in enumerate(zip(signals, events)):
+        times, rising = swallowed(times, rising)
         level = np.where(signal[0] >= 0, 1.0, -1.0)
         wave = np.full(len(time), level)
-        for when, up in zip(delayed, rising):
+        for when, up in zip(times, rising):
             at = int(np.searchsorted(time, when, side="right"))
             wave[at:] = 1.0 if up else -1.0
             if 0 < at < len(time):
@@ -76,6 +95,60 @@ def delayed_outputs(time, signals, law):
     return outputs
 
 
+def delayed_outputs(time, signals, law, edges=None):
+    """Comparator outputs (+1 or -1) that switch law.lag(slope) after each zero crossing of the signals.
+
+    This is the comparator's delay law less its constant part. With the
+    clock path's edge law, each switching moves on by the data delay of its
+    direction less their mean, which stands for `out` in place of `edge`.
+    """
+    events = crossing_events(time, signals, law)
+    if edges is not None:
+        middle = (edges.data_rise + edges.data_fall) / 2
+        events = [(times + edges.data_delay(rising) - middle, rising) for times, rising in events]
+    return outputs_from_events(time, signals, events)
+
+
+def measured(time, outputs, pulses, burst):
+    # symbol k of the burst is states[k + 1], sent LEAD_UIS + 1 UIs into the record
+    origin = pulses.start + pulses.ui
+    payload = burst.parts["payload"]
+    window = (origin + (payload.start - 2) * pulses.ui, time[-1])
+    return measure.comparator_transitions(time, list(outputs), 0.0, burst.states, burst.start, payload, window,
+                                          pulses.ui)
+
+
+@dataclass
+class SymbolEdges:
+    """What the one-shot sees of each measured symbol and the next: first `edge`, its direction, and the
+    spacing of the second toggle (nan for a single toggle)."""
+    first: np.ndarray
+    rising: np.ndarray
+    second: np.ndarray
+
+
+def symbol_edges(events, first, tolerance=1e-12):
+    """The direction of each first crossing and the spacing of the next crossing before the next symbol.
+
+    Each first transition takes the nearest crossing within tolerance,
+    because two crossings in one sample of the outputs move the measured one.
+    """
+    times = np.concatenate([found for found, _ in events])
+    rising = np.concatenate([up for _, up in events])
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+    directions, seconds = np.zeros(len(first), bool), np.full(len(first), math.nan)
+    for index, start in enumerate(first):
+        at = int(np.argmin(np.abs(times - start)))
+        if abs(times[at] - start) > tolerance:
+            raise BudgetError(f"no crossing at the first transition {start * 1e12:.1f} ps")
+        directions[index] = rising[at]
+        end = first[index + 1] if index + 1 < len(first) else math.inf
+        if at + 1 < len(times) and times[at + 1] < end - tolerance:
+            seconds[index] = times[at + 1] - start
+    return SymbolEdges(np.asarray(first, float), directions, seconds)
+
+
 def transitions(pulses, burst, law=None):
     """First and latest crossings of the burst's payload symbols, found as the lane finds them.
 
@@ -85,23 +158,51 @@ def transitions(pulses, burst, law=None):
     time, signals = comparator_signals(pulses, states)
     if law is not None:
         signals = delayed_outputs(time, signals, law)
-
-    # symbol k of the burst is states[k + 1], sent LEAD_UIS + 1 UIs into the record
-    origin = pulses.start + pulses.ui
-    payload = burst.parts["payload"]
-    window = (origin + (payload.start - 2) * pulses.ui, time[-1])
-    return measure.comparator_transitions(time, list(signals), 0.0, burst.states, burst.start, payload, window,
-                                          pulses.ui)
+    return measured(time, signals, pulses, burst)
 
 
-def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_sensitivity=0.0, law=None):
+@dataclass
+class LaneTiming:
+    out: measure.Transitions
+    edge: measure.Transitions
+    seen: SymbolEdges | None
+
+
+def lane_timing(pulses, burst, law, edges):
+    """The burst's payload at `out` and at `edge`, and what the one-shot sees of each symbol.
+
+    At `out` each crossing moves on by the data delay of its direction less
+    their mean. seen is None when a toggle is missing.
+    """
+    states = [burst.start] + list(burst.states)
+    time, signals = comparator_signals(pulses, states)
+    events = crossing_events(time, signals, law)
+    at_edge = measured(time, outputs_from_events(time, signals, events), pulses, burst)
+    at_out = measured(time, delayed_outputs(time, signals, law, edges), pulses, burst)
+    if at_edge.missing or at_out.missing:
+        return LaneTiming(at_out, at_edge, None)
+    return LaneTiming(at_out, at_edge, symbol_edges(events, at_edge.first))
+
+
+def sampling_edges(seen, edges, delay):
+    """dclk of each measured symbol (one column per delay), with the data delay's mean taken off as it
+    is from the crossings."""
+    middle = (edges.data_rise + edges.data_fall) / 2
+    return edges.sampling_edges(seen.first[:-1], seen.rising[:-1], seen.second[:-1], delay) - middle
+
+
+def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_sensitivity=0.0, law=None,
+           clock=None):
     """Setup and hold margins, L and N of the burst's payload, with no random terms.
 
     pulses are the pulse responses through the CTLE of the lane's eq, and
     sampling_edge is S at the trained code (s, counted at `out` from each
     symbol's first transition). When the lane's supply differs from the one
     the delay table was measured at, S moves by delay_sensitivity (s/V) times
-    the difference. Each symbol is sampled at its own first crossing plus S.
+    the difference. Each symbol is sampled at its own first crossing plus S,
+    or, when the clock path has an edge law, at its own first `edge` plus
+    the edge that the law gives it, with `out` one data delay of each
+    crossing's direction behind `edge`.
     """
     if not math.isfinite(sampling_edge) or not 0 < sampling_edge < pulses.ui * 2:
         raise BudgetError(f"sampling edge {sampling_edge!r} s is not a time after the first transition")
@@ -110,11 +211,18 @@ def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_s
             raise BudgetError("give both the lane's supply and the delay table's, in volts")
         sampling_edge += delay_sensitivity * (supply - table_supply)
 
-    found = transitions(pulses, burst, law)
+    edges = clock.edges if clock is not None else None
+    if edges is None:
+        found = transitions(pulses, burst, law)
+        sampled = found.first[:-1] + sampling_edge
+    else:
+        timing = lane_timing(pulses, burst, law, edges)
+        found = timing.out
+        if timing.seen is not None:
+            sampled = sampling_edges(timing.seen, edges, clock.delay(sampling_edge))
     if found.missing:
         return Replay(-math.inf, -math.inf, math.inf, -math.inf, found.glitches, found.missing, sampling_edge)
-    edges = found.first[:-1] + sampling_edge
-    margins = measure.sampling_margins(found, edges)
+    margins = measure.sampling_margins(found, sampled)
     return Replay(margins.setup_ps * 1e-12, margins.hold_ps * 1e-12, float(np.max(found.settle)),
                   float(np.min(found.spacing)), found.glitches, found.missing, sampling_edge)
 
@@ -127,11 +235,17 @@ TRAINING_PERIODS = 6
 
 @dataclass
 class PatternTiming:
-    """L and N of a pattern in seconds, shaped like a peak-distortion result for the pass table."""
+    """L and N of a pattern in seconds, shaped like a peak-distortion result for the pass table.
+
+    With the clock path's edge law, sampled holds L and N for setup and hold,
+    one per code, with each symbol's sampling edge folded in as its offset
+    from the nominal edge.
+    """
     settle: float
     spacing: float
     glitches: list
     missing: int
+    sampled: tuple | None = None
 
 
 def training_burst(periods=TRAINING_PERIODS):
@@ -145,9 +259,28 @@ def training_burst(periods=TRAINING_PERIODS):
     return code.Burst(symbols, {"payload": measured}, code.START, code.state_sequence(symbols, code.START), 0)
 
 
-def pattern_timing(pulses, burst=None, law=None):
-    """L and N over the training stream's symbols, as the lane measures them, with no random terms."""
-    found = transitions(pulses, burst or training_burst(), law)
-    if found.missing:
-        return PatternTiming(math.inf, -math.inf, [], found.missing)
-    return PatternTiming(float(np.max(found.settle)), float(np.min(found.spacing)), [], 0)
+def pattern_timing(pulses, burst=None, law=None, clock=None):
+    """L and N over the training stream's symbols, as the lane measures them, with no random terms.
+
+    With the clock path's edge law, L and N are taken at `edge`, as the
+    one-shot sees them, and sampled holds those for setup and hold.
+    """
+    burst = burst or training_burst()
+    edges = clock.edges if clock is not None else None
+    if edges is None:
+        found = transitions(pulses, burst, law)
+        if found.missing:
+            return PatternTiming(math.inf, -math.inf, [], found.missing)
+        return PatternTiming(float(np.max(found.settle)), float(np.min(found.spacing)), [], 0)
+
+    timing = lane_timing(pulses, burst, law, edges)
+    if timing.seen is None:
+        return PatternTiming(math.inf, -math.inf, [], timing.out.missing or timing.edge.missing)
+
+    # setup and hold of every symbol at every code, taken back to L and N at the nominal edge
+    nominal = clock.sampling_edge()
+    dclk = sampling_edges(timing.seen, edges, clock.delay(nominal))
+    setup = np.min(dclk - timing.out.latest[:, None], axis=0)
+    hold = np.min(timing.out.first[1:, None] - dclk, axis=0)
+    return PatternTiming(float(np.max(timing.edge.settle)), float(np.min(timing.edge.spacing)), [], 0,
+                         (nominal - setup, nominal + hold))
