@@ -453,6 +453,44 @@ Lane's L worse than its replay
    margin 4.3 ps above the lane's, and the sampling edge moves 5 to 9 ps with
    the pattern, which the replay leaves out. Open (model_agreement).
 
+Replay sampled every symbol at one edge
+   The replay of the CI run's lanes missed model_agreement by 25.5, 41.9 and
+   40.1% at tt, ss_hot and ss_cold. Traced symbol by symbol in the lane
+   waveforms, the worst setup at every corner falls on two-toggle symbols
+   (70, 7 and 119) that fall first and rise last. A rising `edge` reaches
+   `out` about 3 ps later than a falling one (20.8 against 17.6 ps at tt in
+   the code-0 clock-path run, about 21 against 18 ps in the lane), while the
+   model took one mean data delay for both, so its L at `out` came out about
+   2 ps short. At ss_hot, symbol 70's first edge came 4 ps after the previous
+   dclk and was sampled 5.4 ps early, and every first edge within 10 ps of
+   the previous dclk was sampled 4.6 to 5.4 ps early. Rising first edges
+   were sampled 1 to 2 ps later than falling ones except at ss_hot. Two
+   toggles close together do pull the edge early in the clock-path bench,
+   but in the lanes the second toggle came 21 to 48 ps after the first,
+   where it moved the edge by about 1 ps, so it did not set the margins.
+   The replay, the training stream and (as a bound) the peak-distortion
+   table now sample each symbol at its own edge from an edge law measured in
+   the clock path's runs, with four recovery pairs added to the spacing
+   sweep. Replayed offline against the same lanes this gives 11.3, 12.2 and
+   11.2% at tt, ss_hot and ff_cold (6.0% before at ff_cold) and 45.1% at
+   ss_cold, where the hold is set by something else (next note). What the
+   law leaves of the lane's edge from the first `edge` is a steady 1.4 to
+   1.8 ps (the lane later) and 0.3 to 1.0 ps rms, against 0.6 to 1.5 ps rms
+   of the lane's edge itself. One lane bench run at ss_hot, trained on the
+   new table at code 13, gave 14.5%.
+
+Slow single crossings early in the lane (open)
+   At ss_cold the lane's hold is 31.0 ps and the replay's 17.0 ps. The
+   hold-critical symbols toggle one comparator whose CTLE output crosses at
+   about 1 V/ns. At symbol 69, for example, ca reaches `edge` 12 ps earlier
+   against its neighbours than the model puts it, which makes the model's N
+   14 ps short. The step records give no sign of this (their slowest steps,
+   at 1.1 V/ns, sit within 1.2 ps of the delay law), but the ss_cold CTLE
+   fit has twice the residual of the other corners. We also tried a
+   rise-to-fall skew at `edge` of 1.1 to 3.6 ps, which the clock-path decks
+   show against the fitted CTLE, and it made every corner worse (11.3 to
+   19.9% at tt), so it is not in the model.
+
 Logic (rtl/ and its bench)
 --------------------------
 

@@ -119,6 +119,84 @@ A code passes when all three are positive. It stalls the clock when
 :math:`R(k) > N + t_p + W - t_{set}`, because the next first edge is then
 masked and the recovered clock stops or slips. Every other code fails.
 
+S(k) above is the nominal edge, one a code. The lane's edge moves with the
+symbol, and three things move it. A rising `edge` reaches `out` about 3 ps
+later than a falling one, because the data delay depends on the direction.
+A rising first edge is also sampled up to 2 ps later than a falling one
+(except at ss_hot, where the two are within 0.3 ps). And a first edge that
+comes soon after the previous dclk is sampled early, by up to 5 ps at
+ss_hot when the gap is under 10 ps, because the clock path has not
+recovered from the cycle before. A second toggle within about 10 ps of the
+first pulls the edge 0.6 to 4.8 ps earlier as well, but in the PRBS7 lanes
+all but a few second toggles come 21 to 48 ps after the first, where the
+shift is within about 1 ps.
+
+The clock path's runs measure all of this at the corner, and
+``budget.EdgeLaw`` holds it. The code-0 run gives the data delay and the
+single-toggle sampling edge in each direction, and the shift of each
+two-toggle pattern against a single toggle of the same direction. Four
+pairs appended to the spacing sweep give the recovery. Their second first
+edge comes 2, 8, 16 and 30 ps after the first symbol's dclk, and the shift
+is the second sampling edge less the first, with the difference of their
+directions taken out. Between the measured points a shift is interpolated,
+and outside them it is held at the nearest one. For symbol j with first
+`edge` :math:`e_j`, direction :math:`r_j`, second toggle spacing
+:math:`s_j` and gap :math:`g_j = e_j - \text{dclk}_{j-1}`, the sampling edge
+is
+
+.. math::
+
+   \text{dclk}_j = e_j + S_r(r_j) + \Delta_2(s_j) + \Delta_g(g_j) + t_k - t_0
+
+and each crossing reaches `out` one data delay of its own direction after
+`edge`. The symbols go in order, because each gap counts from the dclk
+before. The pass table, the training stream and the replay all use this
+edge. The training stream folds each symbol's edge into L and N at every
+code, as its offset from S(k). The peak-distortion table takes the law as a
+bound, with the latest data delay and the earliest edge against setup and
+the earliest data delay and the latest edge against hold. Catch and stall
+stay on N at `edge`, because the one-shot sees `edge`.
+
+.. list-table:: Edge law, clock-path decks on the schematic (code-0 run of the CI run, spacing deck rerun here with the recovery pairs)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - D rise (ps)
+     - D fall (ps)
+     - S_0 rise (ps)
+     - S_0 fall (ps)
+     - Recovery shift, gap (ps)
+   * - tt
+     - 20.8
+     - 17.6
+     - 49.4
+     - 48.3
+     - -3.8 at 1.8, -1.7 at 7.6, -0.6 at 15.1
+   * - ss_hot
+     - 26.2
+     - 22.9
+     - 56.6
+     - 56.8
+     - -3.6 at -0.4, -5.2 at 5.5, -2.2 at 13.0
+   * - ss_cold
+     - 24.0
+     - 20.2
+     - 54.5
+     - 52.4
+     - -4.7 at 0.0, -2.9 at 5.9, -1.1 at 13.4
+   * - ff_cold
+     - 17.3
+     - 14.4
+     - 44.8
+     - 43.7
+     - -1.7 at 3.8, -0.8 at 9.5, -0.3 at 17.2
+
+At a gap of 26 to 30 ps the recovery shift is within 0.3 ps at every
+corner. The four recovery pairs lengthen the spacing deck by about 0.9 ns.
+In one model bench run at ss_hot with them, the clock-path stage took 111
+CPU seconds against 90 in the CI run, and the whole bench 391 against 376.
+
 .. list-table:: Budget terms
    :header-rows: 1
    :widths: 25 15 60
@@ -170,9 +248,14 @@ because that is what the logic counts errors on. ``replay.pattern_timing``
 superposes the pulse responses for the unframed stream (one period of history,
 then six periods, after which the states come back to where they started, so
 every position of the stream is measured once) and measures L and N as the
-lane does, with no random terms. The budget terms then come off as above. A
-second table from the peak-distortion L and N gives the window that holds for
-every history, and the model bench prints both. Trained on the worst-case
+lane does, with no random terms. Setup and hold then come from each symbol's
+own sampling edge at every code, as above, and the budget terms come off. A
+second table from the peak-distortion L and N, with the edge law as a bound,
+gives the window that holds for every history, and the model bench prints
+both. The bound stacks the worst direction, second toggle and recovery on
+every history, so it is pessimistic. In the offline rebuild of the CI run's
+blocks it leaves 1 to 5 codes at tt, ss_hot and ff_cold and none at
+ss_cold. Trained on the worst-case
 table, an ss_cold model run made before the delay law below was added found no
 passing code at any eq (the comparator residual was then 8.1 ps and the catch
 limit closed the window early), so the logic set cal_fail. With the delay law
@@ -199,7 +282,8 @@ single crossing of one pair, they are one edge, and its noise does not count
 against setup. A sequence fails when its latest crossing
 lands after the sampling edge at the trained code, or its next first crossing
 lands before that edge or before the catch limit, each margin less the budget
-terms. The UIs behind the enumerated history stay at their worst case, as in L
+terms. The estimate takes the nominal edge S(k), not the edge law. The UIs
+behind the enumerated history stay at their worst case, as in L
 and N, so they act as a fixed shift of every sequence's crossings. The result
 is per symbol, which is within a factor of two of the bit rate.
 
@@ -208,11 +292,16 @@ Replay for the agreement row
 
 ``replay.replay`` superposes the pulse responses for the lane's exact states
 (``code.burst``), held before and after the burst, with no random terms. It
-finds every comparator crossing at zero and measures them with the lane's own
-``measure.comparator_transitions``. Each payload symbol is sampled at its first
-crossing plus S at the trained code, moved by the supply sensitivity when the
-lane's supply differs from the table's. Setup and hold are the worst over the
-127 payload symbols, as in the lane. The agreement figure is
+finds every comparator crossing at zero, delays it by the comparator's law,
+and measures the crossings with the lane's own
+``measure.comparator_transitions`` twice. At `edge` it finds each symbol's
+first edge, its direction and the spacing of the second toggle. At `out`
+each crossing also moves by the data delay of its direction, and a pulse
+that this turns inside out is dropped, as the comparator would swallow it.
+Each payload symbol is sampled at its dclk from the edge law at the trained
+code, moved by the supply sensitivity when the lane's supply differs from
+the table's. Setup and hold are the worst over the 127 payload symbols, as
+in the lane. The agreement figure is
 
 .. math::
 
@@ -247,7 +336,12 @@ Inputs
      - The clock path's code-0 run and spacing sweep
    * - Data delay D
      - s
-     - `edge` to `out`, comparator ramp bench
+     - `edge` to `out`, mean over the clock path's code-0 run
+   * - Edge law (data delay and S_0 by direction, second-toggle and
+       recovery shifts)
+     - s
+     - The clock path's code-0 run and the recovery pairs after its spacing
+       sweep
    * - Delay supply sensitivity
      - s/V
      - The delay bench's mid-code shift for 10 mV
@@ -274,13 +368,72 @@ points a reader needs:
 - The comparator's delay law takes out most of the delay spread behind the
   fitted CTLE. What is left is 1.5 ps at ss_hot, 2.5 ps at tt, 3.7 ps at
   ss_cold and 4.0 ps at ff_cold, against the 4 ps budget.
-- The replay of the lane's burst agrees with the lane within 6% at ff_cold
-  but is 25 to 42% off at the other corners, because the lane's sampling
-  edge moves 5 to 9 ps with the pattern (the one-shot's open R25) and the
-  replay samples every symbol at one edge a code.
+- In that run the replay of the lane's burst agreed with the lane within 6%
+  at ff_cold but was 25 to 42% off at the other corners, because it sampled
+  every symbol at one edge a code. With the edge law it agrees within 12.2%
+  at tt, ss_hot and ff_cold and is 45% off at ss_cold (table below).
+  One lane bench run at ss_hot with the edge law (``signoff sim``, schematic
+  lane, trained on the model at code 13, eq 0) gives a setup margin of 19.2
+  ps against the model's 20.4 ps and a hold margin of 23.1 ps against
+  19.8 ps, so margin_model_error_pct is 14.5%. It cost 1287 CPU seconds.
 - The error-rate estimate at the trained setting is 1e-2.4 to 1e-6.3. It is
   set by symbols that toggle one pair whose only crossing is shallow, where
   1.5 mV of input noise becomes several picoseconds.
 
 The bench costs 5.6 to 6.2 CPU minutes a corner, most of it in the block
 measurements (steps, delay table, clock path) and the pulse responses.
+
+The agreement figures below replay each corner's lane from the CI run
+offline, at that lane's code and eq. The blocks are the CI run's own step,
+delay-table and code-0 clock-path records, and the spacing deck was rerun
+here with the recovery pairs on the same netlist. The lane figures are the
+CI run's schematic lanes, and the model figures are from the model with
+those schematic blocks. Nothing was retrained for this table.
+
+.. list-table:: Replay against the CI run's lanes (offline, model with schematic blocks)
+   :header-rows: 1
+   :widths: 14 12 14 14 14 14 18
+
+   * - Corner
+     - Code, eq
+     - Lane setup (ps)
+     - Model setup (ps)
+     - Lane hold (ps)
+     - Model hold (ps)
+     - Error, one edge a code, then edge law
+   * - tt
+     - 13, 1
+     - 17.0
+     - 16.2
+     - 23.8
+     - 21.1
+     - 25.5%, 11.3%
+   * - ss_hot
+     - 12, 0
+     - 16.1
+     - 17.0
+     - 26.1
+     - 23.0
+     - 41.9%, 12.2%
+   * - ss_cold
+     - 12, 0
+     - 18.2
+     - 15.2
+     - 31.0
+     - 17.0
+     - 40.1%, 45.1%
+   * - ff_cold
+     - 13, 3
+     - 18.2
+     - 16.1
+     - 23.3
+     - 21.3
+     - 6.0%, 11.2%
+
+At ss_cold the lane's hold is set by single toggles whose CTLE output
+crosses slowly (about 1 V/ns), and the lane reaches `edge` on those 4 to 12
+ps before the model does. The step records give no sign of it, and the
+ss_cold CTLE fit has the largest residual of the corners (4.0 mV rms at
+eq 0 against 1.8 to 2.2 mV elsewhere). This stays open (model_agreement at
+ss_cold). At every corner the lane also samples 1.4 to 1.8 ps later from
+the first `edge` than the edge law does, which we have not traced.
