@@ -157,7 +157,7 @@ bound, with the latest data delay and the earliest edge against setup and
 the earliest data delay and the latest edge against hold. Catch and stall
 stay on N at `edge`, because the one-shot sees `edge`.
 
-.. list-table:: Edge law, clock-path decks on the schematic (code-0 run of the CI run, spacing deck rerun here with the recovery pairs)
+.. list-table:: Edge law, clock-path decks on the schematic (code-0 run of the CI run, spacing deck with the recovery pairs rerun outside CI)
    :header-rows: 1
    :widths: 16 14 14 14 14 28
 
@@ -385,8 +385,8 @@ measurements (steps, delay table, clock path) and the pulse responses.
 
 The agreement figures below replay each corner's lane from the CI run
 offline, at that lane's code and eq. The blocks are the CI run's own step,
-delay-table and code-0 clock-path records, and the spacing deck was rerun
-here with the recovery pairs on the same netlist. The lane figures are the
+delay-table and code-0 clock-path records, and the spacing deck with the
+recovery pairs was rerun outside CI on the same netlist and corner header. The lane figures are the
 CI run's schematic lanes, and the model figures are from the model with
 those schematic blocks. Nothing was retrained for this table.
 
