@@ -476,8 +476,8 @@ Replay sampled every symbol at one edge
    ss_cold, where the hold is set by something else (next note). What the
    law leaves of the lane's edge from the first `edge` is a steady 1.4 to
    1.8 ps (the lane later) and 0.3 to 1.0 ps rms, against 0.6 to 1.5 ps rms
-   of the lane's edge itself. One lane bench run at ss_hot, trained on the
-   new table at code 13, gave 14.5%.
+   of the lane's edge itself. Lane bench runs trained on the new tables gave
+   11.3% at tt, 14.5% at ss_hot (code 13) and 45.1% at ss_cold.
 
 Slow single crossings early in the lane (open)
    At ss_cold the lane's hold is 31.0 ps and the replay's 17.0 ps. The

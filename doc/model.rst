@@ -372,10 +372,12 @@ points a reader needs:
   at ff_cold but was 25 to 42% off at the other corners, because it sampled
   every symbol at one edge a code. With the edge law it agrees within 12.2%
   at tt, ss_hot and ff_cold and is 45% off at ss_cold (table below).
-  One lane bench run at ss_hot with the edge law (``signoff sim``, schematic
-  lane, trained on the model at code 13, eq 0) gives a setup margin of 19.2
-  ps against the model's 20.4 ps and a hold margin of 23.1 ps against
-  19.8 ps, so margin_model_error_pct is 14.5%. It cost 1287 CPU seconds.
+  Lane bench runs with the edge law (``signoff sim``, schematic lane,
+  trained on the model) gave margin_model_error_pct of 11.3% at tt (code 13,
+  eq 1), 14.5% at ss_hot (code 13, eq 0, setup 19.2 ps against the model's
+  20.4 ps and hold 23.1 ps against 19.8 ps) and 45.1% at ss_cold (code 12,
+  eq 0). Each cost 1287 to 1382 CPU seconds. At tt and ss_cold training
+  chose the CI run's code and eq, so those two match the offline table.
 - The error-rate estimate at the trained setting is 1e-2.4 to 1e-6.3. It is
   set by symbols that toggle one pair whose only crossing is shallow, where
   1.5 mV of input noise becomes several picoseconds.
