@@ -116,9 +116,10 @@ def delay_deck(codes, supply, lowered=None):
 def delays(name, codes, supply, lowered=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
     body, stop, rises = delay_deck(codes, supply, lowered)
-    # At ff_cold the end latches of hold_delay fail to converge ("timestep too
-    # small" on rclk) with a largest step of 1.5 ps or more. 1.2 ps runs.
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.2p", tmax="1.2p", options="method=gear")
+    # Trapezoidal integration at 1.5 ps takes about 40% less CPU than gear at
+    # 1.2 ps and moves the table by 0.13 ps at most. Gear at 1.5 ps and trap at
+    # 2 ps both stop at ff_cold with "timestep too small" on rclk.
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=trap")
     time = waves["time"]
     result = []
     for index, (value, rise) in enumerate(zip(codes, rises)):
@@ -196,6 +197,8 @@ def comparator_steps(supply):
     records = {}
     for eq in range(4):
         body, stop = comparator_step_deck(eq, supply)
+        # Keep the 0.5 ps step. At 1 ps the ff_cold delay law's residual moved
+        # by 0.06 ps, enough to cross its budget.
         waves = spice.run(f"comp_steps_eq{eq}", body, STEP_VECTORS, f"{stop * 1e12:.0f}p")
         time = waves["time"]
         grid = np.arange(0.0, time[-1], 0.5e-12)
@@ -209,15 +212,20 @@ def comparator_steps(supply):
 # lane deck
 
 EDGE = 20e-12
-SETTLE = 3.0e-9
+# The first state is held 1 ns, and the run stops 1.75 ns after the end word
+# starts, about 0.4 ns after the last payload word leaves demux4 at ss_cold.
+# Against 3 ns and 2.5 ns this saves a tenth of the lane's time points and
+# moved its figures by 0.07 ps at most at tt and ss_cold.
+SETTLE = 1.0e-9
 RAMP = 0.5e-9
 # Largest time step. At ff_cold a step of 2 ps let the Newton iterations of a
 # comparator's fast edge fail (singular matrix, then "timestep too small" at
 # 4 to 8.5 ns, with trap, gear, sparse, itl4, xmu and tolerance changes alike);
-# with 1.5 ps the lane ran at all four corners, at about 17% more CPU. See
+# with 1.5 ps the lane ran at all four corners, at about 17% more CPU. At tt
+# and ss_hot 2 ps also moved the margins and N by up to 0.9 ps. See
 # doc/failures.rst.
 TMAX = "1.5p"
-CHANNEL = 1.5e-9
+CHANNEL = 0.75e-9
 WORD_OUT = 8
 OPEN_CIRCUIT = (0.0, 0.2, 0.4)
 COMPARATORS = ("ab", "bc", "ca")

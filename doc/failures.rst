@@ -329,6 +329,15 @@ Catch limit still short of one data delay (open)
    against 28 before. We take the extra edge to be a retry dclk at a low
    code, but it was not traced.
 
+Trapezoidal delay table at 2 ps
+   To cut the delay table's CPU we moved its deck from gear at 1.2 ps to
+   trapezoidal integration. At 1.5 ps it ran at all four corners, moved the
+   table by 0.13 ps at most and the supply shift by 0.03 ps at most, and took
+   about 40% less CPU (ff_cold, 216 against 122 to 140 s on a shared
+   machine). At 2 ps the ff_cold deck stopped at 124 ps with "timestep too
+   small" on rclk, just as the first dclk rose, and with xmu = 0.4 it stopped
+   at 842 ps. The deck now runs trap at 1.5 ps.
+
 Sampler and demultiplexer
 -------------------------
 
@@ -395,6 +404,14 @@ Time step collapse at ff_cold
    which costs about 17% more CPU than 2 ps; with it the whole lane ran at
    all four corners with no symbol errors.
 
+Lane at a 2 ps step
+   We reran the CI's tt and ss_hot lane decks with a largest step of 2 ps.
+   Both ran through with no symbol errors at about 12% less CPU, but the
+   figures moved more than a step change should: setup and hold margins by
+   0.5 to 0.75 ps, N by 0.8 to 0.9 ps, the eye by 0.007 UI, and the edge
+   spread at ss_hot by 3.2 ps. The lane keeps 1.5 ps at every corner, so we
+   did not rerun ff_cold at 2 ps.
+
 Receiver timing (model)
 -----------------------
 
@@ -452,6 +469,18 @@ Lane's L worse than its replay
    margin from 13.5 to 16.1 ps. In the CI run the tt replay still has a setup
    margin 4.3 ps above the lane's, and the sampling edge moves 5 to 9 ps with
    the pattern, which the replay leaves out. Open (model_agreement).
+
+Coarser step in the comparator step decks
+   A largest step of 1 ps in place of 0.5 ps cut the four step decks from
+   33.5 to 19.6 CPU seconds at ff_cold and moved the delay law's offsets by
+   0.04 to 0.1 ps. The ff_cold comparator residual rose from 3.97 to 4.03 ps,
+   over its 4.0 ps budget, and the ss_hot training window gained a code.
+   0.75 ps cost as much CPU as 1 ps and gave 4.01 ps. The decks keep 0.5 ps.
+
+Coarser step in the channel pulse run
+   A 1 ps step in the channel pulse run saved about 3 CPU seconds and moved
+   the eq 0 training-stream L at tt by 0.6 ps, and eq 2's eye by 0.2 ps. The
+   run keeps 0.5 ps.
 
 Logic (rtl/ and its bench)
 --------------------------

@@ -117,30 +117,38 @@ def match_toggles(times, rising, wanted, nominal, required, ui):
     the crossings that no toggle explains.
     """
     toggles, count = len(wanted), len(times)
-    cost = np.full((toggles + 1, count + 1), np.inf)
-    move = np.zeros((toggles + 1, count + 1), dtype=np.int8)
-    cost[0, 0] = 0.0
+    # Plain lists and floats, because numpy scalar indexing made this loop most
+    # of the model's Python time. The arithmetic and its order are unchanged.
+    times, nominal = [float(value) for value in times], [float(value) for value in nominal]
+    rising, wanted = [bool(value) for value in rising], [bool(value) for value in wanted]
+    skip = [MISSING_COST if value else 0.0 for value in required]
+    ui = float(ui)
+    cost = [[math.inf] * (count + 1) for _ in range(toggles + 1)]
+    move = [[0] * (count + 1) for _ in range(toggles + 1)]
+    cost[0][0] = 0.0
     for i in range(toggles + 1):
+        row, below = cost[i], cost[i + 1] if i < toggles else None
+        moves, moves_below = move[i], move[i + 1] if i < toggles else None
         for j in range(count + 1):
-            here = cost[i, j]
+            here = row[j]
             if i < toggles:
-                skipped = here + (MISSING_COST if required[i] else 0.0)
-                if skipped < cost[i + 1, j]:
-                    cost[i + 1, j], move[i + 1, j] = skipped, 1
+                skipped = here + skip[i]
+                if skipped < below[j]:
+                    below[j], moves_below[j] = skipped, 1
             if j < count:
                 extra = here + GLITCH_COST
-                if extra < cost[i, j + 1]:
-                    cost[i, j + 1], move[i, j + 1] = extra, 2
-            if i < toggles and j < count and bool(rising[j]) == bool(wanted[i]):
+                if extra < row[j + 1]:
+                    row[j + 1], moves[j + 1] = extra, 2
+            if i < toggles and j < count and rising[j] == wanted[i]:
                 paired = here + abs(times[j] - nominal[i]) / ui
-                if paired < cost[i + 1, j + 1]:
-                    cost[i + 1, j + 1], move[i + 1, j + 1] = paired, 3
+                if paired < below[j + 1]:
+                    below[j + 1], moves_below[j + 1] = paired, 3
 
     matched = np.full(toggles, -1)
     unexplained = np.zeros(count, dtype=bool)
     i, j = toggles, count
     while i or j:
-        step = move[i, j]
+        step = move[i][j]
         if step == 3:
             i, j = i - 1, j - 1
             matched[i] = j

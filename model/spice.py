@@ -68,7 +68,7 @@ def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", option
     lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{project_file(path)}"' for path in includes]
     lines += [body, f".options {options}" if options else "", ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {' '.join(vectors)}",
               f"tran {step} {stop} 0 {tmax or step}{' uic' if uic else ''}",
               f"wrdata {data} {' '.join(vectors)}", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")

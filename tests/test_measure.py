@@ -189,6 +189,42 @@ def test_missing_toggle_closes_eye():
     assert margins.setup_ps == -math.inf and margins.hold_ps == -math.inf
 
 
+def test_toggle_matching_skips_a_glitch_pair():
+    times = np.array([1.1, 1.5, 1.6, 2.05, 2.9]) * UI
+    rising = np.array([True, False, True, False, True])
+    matched, unexplained = measure.match_toggles(times, rising, np.array([True, False, True]),
+                                                 np.array([1.0, 2.0, 3.0]) * UI, np.ones(3, dtype=bool), UI)
+    assert list(matched) == [0, 3, 4]
+    assert list(unexplained) == [False, True, True, False, False]
+
+
+def test_toggle_matching_needs_the_direction():
+    matched, unexplained = measure.match_toggles(np.array([2.0]) * UI, np.array([False]), np.array([True]),
+                                                 np.array([2.0]) * UI, np.ones(1, dtype=bool), UI)
+    assert list(matched) == [-1]
+    assert list(unexplained) == [True]
+
+
+def test_toggle_matching_leaves_a_missing_toggle():
+    matched, unexplained = measure.match_toggles(np.array([1.0, 3.0]) * UI, np.array([True, True]),
+                                                 np.array([True, False, True]), np.array([1.0, 2.0, 3.0]) * UI,
+                                                 np.ones(3, dtype=bool), UI)
+    assert list(matched) == [0, -1, 1]
+    assert not unexplained.any()
+
+
+@pytest.mark.parametrize("required, matched, unexplained", [
+    ([True, True, True], [0, 1, 2], [False, False, False]),
+    ([True, False, True], [0, -1, 2], [False, True, False]),
+])
+def test_toggle_matching_skips_only_toggles_not_required(required, matched, unexplained):
+    found, extra = measure.match_toggles(np.array([1.0, 3.5, 3.6]) * UI, np.array([True, False, True]),
+                                         np.array([True, False, True]), np.array([1.0, 2.0, 3.0]) * UI,
+                                         np.array(required), UI)
+    assert list(found) == matched
+    assert list(extra) == unexplained
+
+
 def test_flat_outputs_fail_alignment():
     time, _ = lane()
     flat = [np.zeros_like(time)] * 3
