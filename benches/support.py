@@ -116,9 +116,10 @@ def delay_deck(codes, supply, lowered=None):
 def delays(name, codes, supply, lowered=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
     body, stop, rises = delay_deck(codes, supply, lowered)
-    # Trapezoidal integration at 1.5 ps takes about 40% less CPU than gear at
-    # 1.2 ps and moves the table by 0.13 ps at most. Gear at 1.5 ps and trap at
-    # 2 ps both stop at ff_cold with "timestep too small" on rclk.
+    # Trapezoidal integration at 1.5 ps has a fifth fewer time points than gear
+    # at 1.2 ps and moves the table by 0.13 ps at most. Gear at 1.5 ps and trap
+    # at 2 ps both stop at ff_cold with "timestep too small" on rclk, and so
+    # did trap at 1.5 ps once the rclk timing was trimmed.
     waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=trap")
     time = waves["time"]
     result = []
@@ -215,7 +216,7 @@ EDGE = 20e-12
 # The first state is held 1 ns, and the run stops 1.75 ns after the end word
 # starts, about 0.4 ns after the last payload word leaves demux4 at ss_cold.
 # Against 3 ns and 2.5 ns this saves a tenth of the lane's time points and
-# moved its figures by 0.07 ps at most at tt and ss_cold.
+# moved its figures by 0.07 ps at most at each corner.
 SETTLE = 1.0e-9
 RAMP = 0.5e-9
 # Largest time step. At ff_cold a step of 2 ps let the Newton iterations of a

@@ -333,10 +333,25 @@ Trapezoidal delay table at 2 ps
    To cut the delay table's CPU we moved its deck from gear at 1.2 ps to
    trapezoidal integration. At 1.5 ps it ran at all four corners, moved the
    table by 0.13 ps at most and the supply shift by 0.03 ps at most, and took
-   about 40% less CPU (ff_cold, 216 against 122 to 140 s on a shared
-   machine). At 2 ps the ff_cold deck stopped at 124 ps with "timestep too
-   small" on rclk, just as the first dclk rose, and with xmu = 0.4 it stopped
-   at 842 ps. The deck now runs trap at 1.5 ps.
+   a fifth less CPU (tt, 203 against 166 s with both run side by side on a
+   shared machine). At 2 ps the ff_cold deck stopped at 124 ps with "timestep
+   too small" on rclk, just as the first dclk rose, and with xmu = 0.4 it
+   stopped at 842 ps. At tt, ss_hot and ss_cold 2 ps ran about a fifth
+   faster again, but moved the table by up to 0.22 ps (ss_cold, code 61) and
+   the shift by up to 0.045 ps, more than the 0.2 ps we allow a step change.
+   The deck now runs trap at 1.5 ps at every corner, which leaves the table
+   at about four fifths of its former CPU, not half.
+
+Shorter rclk times in the delay table
+   We tried a 50 ps rclk low time within a row (from 70 ps) and a high time
+   that grows by 3.2 ps a code (from 3.5 ps), about 10% off the table deck.
+   With both, trap at 1.5 ps stopped at 590 ps at ff_cold ("timestep too
+   small" on rclk), and at 1.2 ps it ran but code 53 came out 1.3 ps long,
+   so 50 ps is too short even within a row. The high-time change alone
+   ran at 1.5 ps, moved code 63 by 0.2 ps and saved no CPU we could see on a
+   shared machine. Both were dropped. The ff_cold failure shows that trap at
+   1.5 ps runs this deck with little to spare, so any change to its timing
+   or to hold_delay needs an ff_cold run, and trap at 1.2 ps is the fallback.
 
 Sampler and demultiplexer
 -------------------------
