@@ -329,6 +329,30 @@ Catch limit still short of one data delay (open)
    against 28 before. We take the extra edge to be a retry dclk at a low
    code, but it was not traced.
 
+Trapezoidal delay table at 2 ps
+   To cut the delay table's CPU we moved its deck from gear at 1.2 ps to
+   trapezoidal integration. At 1.5 ps it ran at all four corners, moved the
+   table by 0.13 ps at most and the supply shift by 0.03 ps at most, and took
+   a fifth less CPU (tt, 203 against 166 s with both run side by side on a
+   shared machine). At 2 ps the ff_cold deck stopped at 124 ps with "timestep
+   too small" on rclk, just as the first dclk rose, and with xmu = 0.4 it
+   stopped at 842 ps. At tt, ss_hot and ss_cold 2 ps ran about a fifth
+   faster again, but moved the table by up to 0.22 ps (ss_cold, code 61) and
+   the shift by up to 0.045 ps, more than the 0.2 ps we allow a step change.
+   The deck now runs trap at 1.5 ps at every corner, which leaves the table
+   at about four fifths of its former CPU, not half.
+
+Shorter rclk times in the delay table
+   We tried a 50 ps rclk low time within a row (from 70 ps) and a high time
+   that grows by 3.2 ps a code (from 3.5 ps), about 10% off the table deck.
+   With both, trap at 1.5 ps stopped at 590 ps at ff_cold ("timestep too
+   small" on rclk), and at 1.2 ps it ran but code 53 came out 1.3 ps long,
+   so 50 ps is too short even within a row. The high-time change alone
+   ran at 1.5 ps, moved code 63 by 0.2 ps and saved no CPU we could see on a
+   shared machine. Both were dropped. The ff_cold failure shows that trap at
+   1.5 ps runs this deck with little to spare, so any change to its timing
+   or to hold_delay needs an ff_cold run, and trap at 1.2 ps is the fallback.
+
 Sampler and demultiplexer
 -------------------------
 
@@ -394,6 +418,14 @@ Time step collapse at ff_cold
    deck to 8.5 ns. The lane now steps at 1.5 ps at most at every corner,
    which costs about 17% more CPU than 2 ps; with it the whole lane ran at
    all four corners with no symbol errors.
+
+Lane at a 2 ps step
+   We reran the CI's tt and ss_hot lane decks with a largest step of 2 ps.
+   Both ran through with no symbol errors at about 12% less CPU, but the
+   figures moved more than a step change should: setup and hold margins by
+   0.5 to 0.75 ps, N by 0.8 to 0.9 ps, the eye by 0.007 UI, and the edge
+   spread at ss_hot by 3.2 ps. The lane keeps 1.5 ps at every corner, so we
+   did not rerun ff_cold at 2 ps.
 
 Receiver timing (model)
 -----------------------
@@ -490,6 +522,18 @@ Slow single crossings early in the lane (open)
    rise-to-fall skew at `edge` of 1.1 to 3.6 ps, which the clock-path decks
    show against the fitted CTLE, and it made every corner worse (11.3 to
    19.9% at tt), so it is not in the model.
+
+Coarser step in the comparator step decks
+   A largest step of 1 ps in place of 0.5 ps cut the four step decks from
+   33.5 to 19.6 CPU seconds at ff_cold and moved the delay law's offsets by
+   0.04 to 0.1 ps. The ff_cold comparator residual rose from 3.97 to 4.03 ps,
+   over its 4.0 ps budget, and the ss_hot training window gained a code.
+   0.75 ps cost as much CPU as 1 ps and gave 4.01 ps. The decks keep 0.5 ps.
+
+Coarser step in the channel pulse run
+   A 1 ps step in the channel pulse run saved about 3 CPU seconds and moved
+   the eq 0 training-stream L at tt by 0.6 ps, and eq 2's eye by 0.2 ps. The
+   run keeps 0.5 ps.
 
 Logic (rtl/ and its bench)
 --------------------------
