@@ -390,7 +390,7 @@ Lane operating point
    needs gmin stepping at every operating point here, and the channel's T
    lines leave loops that are singular at DC. The lane now skips the operating
    point (uic) and ramps the board supply from 0 V over 0.5 ns, then holds the
-   first state for 3 ns before the preamble.
+   first state before the preamble (3 ns at first, 1 ns since the CPU cuts).
 
 Slow channel
    The first lane ran without KLU and the channel alone would have cost about

@@ -163,8 +163,9 @@ the definitions in `model/measure.py`: crossings at vdd/2 at the comparators'
 as the charge from the board supply over the payload times vdd per bit.
 
 The lane skips ngspice's operating point and ramps the board supply from 0 V,
-because the operating point of the whole lane does not converge; 3 ns of the
-first state follow before the preamble. Its largest time step is 1.5 ps: at
+because the operating point of the whole lane does not converge; 1 ns of the
+first state follows before the preamble, and the bias has settled before the
+payload, which starts three words later. Its largest time step is 1.5 ps: at
 2 ps the run at ff_cold stopped with "timestep too small" (doc/failures.rst).
 The step moves the figures a little: at tt the eye was 0.402 UI with 2 ps
 steps and is 0.398 UI with 1.5 ps steps, over the same 127 symbols.
