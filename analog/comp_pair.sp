@@ -78,9 +78,10 @@ Nshift_off shift_out off vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the chain 
 * edge. The strong NMOS keeps the trip low, which leaves the level-shift pair
 * its headroom.
 * The stages are wide with low feedback resistance, because the delay after
-* the CTLE then varies less with the input slope. The feedback switches open
-* while off, so no resistor carries current then, and their on-resistance is
-* part of the feedback.
+* the CTLE then varies less with the input slope. tia2 drives both edge and
+* the data inverter, so it has tia1's width and 4 kOhm. The feedback
+* switches open while off, so no resistor carries current then, and their
+* on-resistance is part of the feedback.
 Ntia1p tia1 shift_out vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: holds shift_out at its trip point, a low input impedance against the level-shift drains
 Ntia1n tia1 shift_out vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ntia1p
 Rtia1 tia1 tia1_fb {4k*rscale}
@@ -88,26 +89,33 @@ Ntia1_swn tia1_fb en shift_out vss nmos_lvt l=20n nfin=2 $ 2 fins: static switch
 Ntia1_swp tia1_fb off shift_out vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia1_swn
 Ngainp gain tia1 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: transconductance into tia2, sized like tia1
 Ngainn gain tia1 vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ngainp
-Ntia2p tia2 gain vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: low input impedance for the gain stage
-Ntia2n tia2 gain vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Ntia2p
-Rtia2 tia2 tia2_fb {6k*rscale}
+Ntia2p tia2 gain vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: low input impedance for the gain stage, drives the edge and data inverters
+Ntia2n tia2 gain vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ntia2p
+Rtia2 tia2 tia2_fb {4k*rscale}
 Ntia2_swn tia2_fb en gain vss nmos_lvt l=20n nfin=2 $ 2 fins: static switch
 Ntia2_swp tia2_fb off gain vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia2_swn
 
-* first rail-to-rail stage
-Nedgep edge tia2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the one-shot input and the splitter
+* first rail-to-rail stages
+* edge drives only the one-shot, and a twin inverter drives the data path.
+* The one-shot input is a heavy load that the weak PMOS raises slowly. With
+* the splitter on edge a rising out came about 3.5 ps later than a falling
+* one at every corner, which cost 4 ps of eye at ss_hot.
+Nedgep edge tia2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the one-shot input
 Nedgen edge tia2 vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Nedgep
+Ndatap data tia2 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: fast enough into the pass gate's load that D varies little with slope
+Ndatan data tia2 vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ndatap, same ratio and trip as edge
 
 * data delay and complementary split
 * split_n is an inverter and split_p a pass gate, so both paths are two stages
 * long. D is set by gate loads on slvt devices, because rvt devices spread
-* D from 14 ps at ff_cold to 25 ps at ss_hot.
-Nsplitn_p split_n edge vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow on purpose, sets D
-Nsplitn_n split_n edge vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nsplitn_p
-Npass_n edge vdd split_p vss nmos_slvt l=20n nfin=1 $ 1 fin: matched to the split_n inverter
-Npass_p edge vss split_p vdd pmos_slvt l=20n nfin=1 $ 1 fin: as Npass_n
-Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=11 $ 11 fins: gate load, sets D
-Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=17 $ 17 fins: gate load, aligns outb with out
+* D from 14 ps at ff_cold to 25 ps at ss_hot. D is still counted from edge,
+* although the path starts at data.
+Nsplitn_p split_n data vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow on purpose, sets D
+Nsplitn_n split_n data vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nsplitn_p
+Npass_n data vdd split_p vss nmos_slvt l=20n nfin=1 $ 1 fin: matched to the split_n inverter
+Npass_p data vss split_p vdd pmos_slvt l=20n nfin=1 $ 1 fin: as Npass_n
+Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=12 $ 12 fins: gate load, sets D
+Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=18 $ 18 fins: gate load, aligns outb with out
 Noutp out split_n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives an 8-fin sampler input
 Noutn out split_n vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
 Noutbp outb split_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
@@ -139,6 +147,7 @@ Cw_tia1_fb tia1_fb vss {cwire}
 Cw_gain gain vss {cwire}
 Cw_tia2 tia2 vss {cwire}
 Cw_tia2_fb tia2_fb vss {cwire}
+Cw_data data vss {cwire}
 Cw_split_n split_n vss {cwire}
 Cw_split_p split_p vss {cwire}
 .ends comp_pair

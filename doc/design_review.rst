@@ -74,7 +74,7 @@ table.
      - Input pair of 36 fins or more; offset skew carried in the model; delay
        spread of at most 4 ps over 1.5 to 8 mV/ps.
      - ``comp_ramp`` bench over slopes and overdrives at all four corners,
-       row comp_delay_spread, pending at 5.3 ps (ss_hot) and 4.6 ps
+       row comp_delay_spread, pending at 5.6 ps (ss_hot) and 5.2 ps
        (ss_cold). The ``mismatch`` bench is not built yet.
    * - R6
      - A half-ratio tail mirror as the planted comparator fault slows every

@@ -112,6 +112,94 @@ Delay spread after the CTLE
       12.83 dB), and with Rs raised to fit the window the lowest corner kept
       only 0.01 dB, so it was not kept.
 
+Eye lost behind the comparator at the slow corners
+   The CI lanes gave 0.328 UI at ss_hot and 0.389 UI at ss_cold against
+   0.40 UI. We split the ss_hot lane (eq 0, code 12) offline, from its saved
+   waveforms and the model run on its own step records and pulse responses.
+   The model rows replay the lane's exact burst.
+
+   .. list-table:: Eye of the ss_hot CI lane, split by stage (ps)
+      :header-rows: 1
+
+      * - Stage
+        - L
+        - N
+        - Eye
+      * - Channel at the pads, ideal comparator, no CTLE (model)
+        - 42.0
+        - 93.6
+        - 51.5
+      * - Fitted CTLE, ideal comparator (model)
+        - 43.6
+        - 88.9
+        - 45.3
+      * - Fitted CTLE and the delay law (model)
+        - 44.1
+        - 87.8
+        - 43.7
+      * - Lane at `edge` (schematic)
+        - 47.5
+        - 93.1
+        - 45.5
+      * - Lane at `out` (schematic)
+        - 50.2
+        - 91.2
+        - 41.1
+
+   At `edge` the lane was as good as an ideal comparator behind the fitted
+   CTLE, and the step from `edge` to `out` was the largest loss that the
+   comparator adds. In the lane a rising `out` came about 3.5 ps later after
+   `edge` than a falling one (D 26.4 against 22.9 ps at ss_hot, medians), and
+   the CI clock_path runs show 3.2 to 3.7 ps at all four corners. comp_ramp
+   does not see it, because its stand-in loads are light. With the one-shot's
+   input and a sampler as loads, a copy of the ramp deck gave D of 25.9 ps
+   rising and 23.0 ps falling at ss_hot, and `out` behind the CTLE crossing
+   spread 11.7 ps over the ramps, against 6.4 ps with the stand-ins. The weak
+   PMOS of the edge inverter raises the one-shot's input slowly, and the
+   splitter took its input from that slow edge. The CTLE shape is the other
+   large term. In the model an ideal comparator behind the fitted CTLE gives
+   45.3, 43.7, 38.4 and 34.3 ps at eq 0 to 3 on the lane's burst. A lead-lag
+   CTLE with its zero at 1.5 GHz and its pole 13 to 14 dB above gave 50 to 57
+   ps, while zeros of 2.5 GHz and up glitched on held pairs. We did not take
+   this further. Three attempts followed on the stage after the CTLE, each
+   checked first on the ramp deck with the real loads. The ramp-deck figures
+   come from a copy outside signoff and were not recorded, and the lane
+   figures from `signoff sim ... lane` on the schematic, one corner at a time.
+
+   #. An edge inverter of 8 and 16 fins brought the spread with real loads
+      from 11.7 to 6.2 ps, but the ss_hot lane bench stopped in the clock
+      path's spacing sweep, which no longer ran from masked to caught (caught
+      at 71.4 ps, masked again at 72.9 ps). comp_ramp's D also fell to 14.9 ps at
+      ff_cold. Not kept.
+   #. A twin inverter of 4 and 8 fins on tia2 drives the splitter, so edge
+      drives the one-shot alone. The lanes gave 0.384 UI at ss_hot (L 43.5,
+      N 91.6 ps) and 0.415 UI at ss_cold (L 42.2, N 94.1 ps), both at code
+      10 and eq 0 with no symbol errors. In comp_ramp D rose to 26.5 ps at
+      ss_hot, because the twin sees the pass gate's load and slow ramps reach
+      `out` later, and the delay spread rose to 6.2 ps. Not kept.
+   #. A twin inverter of 6 and 12 fins, tia2 widened to 6 and 12 fins with
+      4 kOhm to drive it, and split loads of 12 and 18 fins. This is kept.
+      With the real loads `out` behind the CTLE crossing spreads 5.5 ps at
+      ss_hot, with rising and falling edges alike. The lanes gave 0.380 UI
+      at ss_hot (L 44.0, N 91.5 ps, code 10, eq 0), 0.417 UI at ss_cold
+      (L 42.5, N 94.6 ps, code 10, eq 0), 0.388 UI at tt (L 43.7, N 92.2 ps,
+      code 12, eq 1) and 0.370 UI at ff_cold (L 43.4, N 89.7 ps, code 12,
+      eq 3, one glitch), all with no symbol errors and lock. Every
+      comp_ac, comp_dc and D row stays met at all four corners (D 15.22 to
+      24.95 ps). comp_ramp's delay spread is 3.97 ps at tt and 2.95 ps at
+      ff_cold, and at the slow corners it grew from 5.3 to 5.6 ps (ss_hot)
+      and from 4.6 to 5.2 ps (ss_cold). With the real loads the same spread
+      at `edge` is 6.4 ps at ss_hot. The lane's edge_spread went from 9.0 to
+      10.4 ps at ss_hot and from 4.9 to 7.5 ps at tt, and fell from 8.2 to
+      4.9 ps at ss_cold. The eye row stays open at ss_hot. The stand-in
+      loads of comp_ramp also hide that D counted from the loaded `edge` is
+      now shorter than the bench says. The clock-path decks inside these
+      lane runs give 17.7 to 19.6 ps at ss_hot and 14.3 to 15.1 ps at tt,
+      and the ramp deck with the real loads 11.2 to 12.4 ps at ff_cold.
+      Before the change the CI clock-path runs gave 14.3 to 26.6 ps over
+      the corners. D has no row of its own on the real loads, and the lanes'
+      setup, hold and catch margins carry what it is for.
+
 Peaking low at ff, 100 C and 0.665 V
    The crossed-corner run of comp_ac gave 9.8 to 10.9 dB over eq, with the
    zero at 3.66 GHz at eq 0, and comp_dc left the input pair 45 mV above

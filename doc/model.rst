@@ -150,7 +150,7 @@ s at the crossing. ``ctle.delay_law`` fits
 
 to the step records by least squares, holding d at its value for the slowest
 slope measured when a crossing is slower still. At ss_hot and eq 0, for
-example, the steps give 18.5 ps plus 6.9 mV over the slope: 22.8 ps on a
+example, the steps give 18.3 ps plus 9.2 mV over the slope: 24.0 ps on a
 1.6 mV/ps crossing and 19.0 ps on a 13 mV/ps one. The constant part cancels,
 because every time counts from a first crossing, but the slope part makes a
 slow latest crossing later than a fast first one. The training stream, the
