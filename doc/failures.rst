@@ -479,7 +479,7 @@ Replay sampled every symbol at one edge
    of the lane's edge itself. Lane bench runs trained on the new tables gave
    11.3% at tt, 14.5% at ss_hot (code 13) and 45.1% at ss_cold.
 
-Slow single crossings early in the lane (open)
+Slow single crossings early in the lane
    At ss_cold the lane's hold is 31.0 ps and the replay's 17.0 ps. The
    hold-critical symbols toggle one comparator whose CTLE output crosses at
    about 1 V/ns. At symbol 69, for example, ca reaches `edge` 12 ps earlier
@@ -490,6 +490,25 @@ Slow single crossings early in the lane (open)
    rise-to-fall skew at `edge` of 1.1 to 3.6 ps, which the clock-path decks
    show against the fitted CTLE, and it made every corner worse (11.3 to
    19.9% at tt), so it is not in the model.
+
+CTLE fit pulled down by the pair's limit
+   The cause of the note above was the CTLE fit. The comparator's pair
+   limits on the larger steps (at ss_cold and eq 0 a 300 mV step peaks at
+   161 mV where the linear fit gives 190 mV), while a -200 to -100 mV step
+   overshoots to 31 mV against the fit's 14 mV. The linear fit splits the
+   difference, so its peaking was 1.5 to 3.7 dB below comp_ac's (9.7 dB
+   against 12.9 dB at ss_cold and eq 0) and the small inputs of slow single
+   crossings crossed late in the model. Per crossing, the lane's `edge` came
+   6.9 ps early on average on crossings under 1 V/ns at ss_cold (3.5 ps at
+   tt). The fit now goes on to a degenerated pair whose current limits, with
+   the limit fitted beside the zero and poles on the same step records. Its
+   residual is 0.5 to 1.7 mV rms, its small-signal peaking is within 0.3 to
+   1.5 dB of comp_ac, and the replay and training stream apply it after the
+   pulse responses are summed. Replayed offline against the CI run's lanes
+   this gives 12.5% at ss_cold (45.1% before), 14.3% at tt, 7.4% at ss_hot
+   and 19.1% at ff_cold. Peak distortion takes the small-signal part, which
+   lets a pair glitch at ss_cold eq 2 and 3 and ss_hot eq 3 in the
+   every-history bound.
 
 Logic (rtl/ and its bench)
 --------------------------

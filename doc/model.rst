@@ -35,9 +35,78 @@ is v(xcomp.ctle_p) - v(xcomp.ctle_n). The fit minimises the squared error over
 the whole transient, so the six steps of one eq are fitted jointly, and the
 fit prints its residual.
 
-``ctle.compare_with_ac`` checks the fit against comp_ac's peaking_db_eqN and
-zero_ghz_eqN, using the same definitions (peak over DC gain, and 3 dB over DC
-on a 50 points a decade grid). ``ctle.ramp_lead`` gives how far the fitted
+The pair's tail current limits on the larger steps. At ss_cold and eq 0 the
+300 mV steps peak at 161 mV where a linear filter with the same settled levels
+gives 190 mV, while a 100 mV step overshoots more than the linear fit allows.
+A linear fit splits the difference and comes out 1.5 to 3.7 dB short of the
+small-signal peaking, which delays slow crossings (below). The fit
+therefore goes on from the linear result to a pair that limits:
+
+.. math::
+
+   i = I \tanh\left(\frac{g_m\,(v_\text{in} - v_s)}{I}\right), \qquad
+   \tau_z \frac{dv_s}{dt} = R_s\,i - v_s, \qquad
+   \tau_o \frac{dv_\text{out}}{dt} = R_L\,i - v_\text{out}
+
+with every current given as the output voltage it makes in the loads, so the
+limit :math:`R_L I` is in volts. For small inputs this is H(s) above with
+:math:`g_m R_L = K \omega_{p1} / \omega_z` and :math:`g_m R_s = \omega_{p1} /
+\omega_z - 1`. ``Ctle`` holds the limit, and ``Ctle.filter`` steps these
+equations on the record's grid, with the drive taken at the middle of each
+step. The limit is fitted as its inverse from zero, and the limiting fit is
+kept only when it lowers the residual. Fitted on the CI run's step records it
+gives limits of 165 to 308 mV and residuals of 0.5 to 1.7 mV rms, against 1.8
+to 5.5 mV for the linear fit.
+
+A limiting CTLE does not superpose. The replay and the training stream
+therefore add up the pulse responses at the pads and pass each comparator's
+sum through the CTLE. Peak distortion sums 98304 histories of CTLE outputs,
+so it takes the CTLE's small-signal part. That part peaks more than the
+large steps do, which makes the every-history bound more pessimistic. In the
+offline rebuild it lets a pair that keeps its bit glitch at eq 2 and 3 at
+ss_cold and at eq 3 at ss_hot, so no code passes there in the worst-case
+table.
+
+``ctle.compare_with_ac`` checks the small-signal part against comp_ac's
+figures (table below, the fits from the CI run's step records and the
+recorded comp_ac runs, both on the schematic).
+
+.. list-table:: Peaking at eq 0 and 3, comp_ac against the fits
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - comp_ac (dB)
+     - Linear fit (dB)
+     - Limiting fit (dB)
+     - Limit (mV)
+   * - tt
+     - 12.67, 12.42
+     - 10.74, 9.80
+     - 12.37, 11.50
+     - 212, 221
+   * - ss_hot
+     - 12.40, 12.14
+     - 10.91, 9.74
+     - 12.12, 10.61
+     - 264, 306
+   * - ss_cold
+     - 12.85, 12.57
+     - 9.70, 8.92
+     - 12.57, 11.67
+     - 165, 168
+   * - ff_cold
+     - 12.47, 12.37
+     - 10.50, 9.67
+     - 12.13, 11.85
+     - 185, 188
+
+The zero agrees within 0.1 GHz in every case. The fit costs about 6 CPU
+seconds an eq setting, because the limiting pair is stepped in Python.
+
+``ctle.compare_with_ac`` uses comp_ac's definitions of peaking_db_eqN and
+zero_ghz_eqN (peak over DC gain, and 3 dB over DC on a 50 points a decade
+grid). ``ctle.ramp_lead`` gives how far the fitted
 CTLE's crossing leads the input on a linear ramp. For example, a 12 dB
 lead-lag filter with its zero at 3.0 GHz (time constants 53.1 and 13.3 ps)
 leads a -200 mV, 1.5 mV/ps ramp by 39.7 ps, which is their difference less a
@@ -228,8 +297,9 @@ s at the crossing. ``ctle.delay_law`` fits
 
 to the step records by least squares, holding d at its value for the slowest
 slope measured when a crossing is slower still. At ss_hot and eq 0, for
-example, the steps give 18.5 ps plus 6.9 mV over the slope: 22.8 ps on a
-1.6 mV/ps crossing and 19.0 ps on a 13 mV/ps one. The constant part cancels,
+example, the CI run's steps behind the limiting fit give 18.9 ps plus 7.4 mV
+over the slope: 23.5 ps on a 1.6 mV/ps crossing and 19.4 ps on a 13 mV/ps
+one. The constant part cancels,
 because every time counts from a first crossing, but the slope part makes a
 slow latest crossing later than a fast first one. The training stream, the
 replay and peak distortion all delay each crossing by :math:`k/s`.
@@ -366,12 +436,16 @@ points a reader needs:
   training stream, which the lane's measurement counts into L (over 150 ps),
   so those settings fail at every code.
 - The comparator's delay law takes out most of the delay spread behind the
-  fitted CTLE. What is left is 1.5 ps at ss_hot, 2.5 ps at tt, 3.7 ps at
-  ss_cold and 4.0 ps at ff_cold, against the 4 ps budget.
+  fitted CTLE. With the linear fit of that run, what is left is 1.5 ps at
+  ss_hot, 2.5 ps at tt, 3.7 ps at ss_cold and 4.0 ps at ff_cold, against the
+  4 ps budget. Behind the limiting fit, on the same step records offline, it
+  is 2.2 ps at tt, 2.7 ps at ss_hot, 3.5 ps at ss_cold and 1.2 ps at ff_cold.
 - In that run the replay of the lane's burst agreed with the lane within 6%
   at ff_cold but was 25 to 42% off at the other corners, because it sampled
   every symbol at one edge a code. With the edge law it agrees within 12.2%
-  at tt, ss_hot and ff_cold and is 45% off at ss_cold (table below).
+  at tt, ss_hot and ff_cold and is 45% off at ss_cold. With the limiting
+  CTLE fit as well it agrees within 19.1% at every corner offline (table
+  below).
   Lane bench runs with the edge law (``signoff sim``, schematic lane,
   trained on the model) gave margin_model_error_pct of 11.3% at tt (code 13,
   eq 1), 14.5% at ss_hot (code 13, eq 0, setup 19.2 ps against the model's
@@ -388,9 +462,12 @@ measurements (steps, delay table, clock path) and the pulse responses.
 The agreement figures below replay each corner's lane from the CI run
 offline, at that lane's code and eq. The blocks are the CI run's own step,
 delay-table and code-0 clock-path records, and the spacing deck with the
-recovery pairs was rerun outside CI on the same netlist and corner header. The lane figures are the
-CI run's schematic lanes, and the model figures are from the model with
-those schematic blocks. Nothing was retrained for this table.
+recovery pairs was rerun outside CI on the same netlist and corner header. The
+lane figures are the CI run's schematic lanes, and the model figures are from
+the model with those schematic blocks and the limiting CTLE fit. Nothing was
+retrained for this table. The last column gives the error with one edge a
+code, then with the edge law and the linear CTLE fit, then as the model now
+stands.
 
 .. list-table:: Replay against the CI run's lanes (offline, model with schematic blocks)
    :header-rows: 1
@@ -402,40 +479,43 @@ those schematic blocks. Nothing was retrained for this table.
      - Model setup (ps)
      - Lane hold (ps)
      - Model hold (ps)
-     - Error, one edge a code, then edge law
+     - Error
    * - tt
      - 13, 1
      - 17.0
-     - 16.2
+     - 14.6
      - 23.8
-     - 21.1
-     - 25.5%, 11.3%
+     - 26.1
+     - 25.5%, 11.3%, 14.3%
    * - ss_hot
      - 12, 0
      - 16.1
-     - 17.0
+     - 16.9
      - 26.1
-     - 23.0
-     - 41.9%, 12.2%
+     - 24.2
+     - 41.9%, 12.2%, 7.4%
    * - ss_cold
      - 12, 0
      - 18.2
-     - 15.2
+     - 16.3
      - 31.0
-     - 17.0
-     - 40.1%, 45.1%
+     - 27.1
+     - 40.1%, 45.1%, 12.5%
    * - ff_cold
      - 13, 3
      - 18.2
-     - 16.1
+     - 16.7
      - 23.3
-     - 21.3
-     - 6.0%, 11.2%
+     - 27.7
+     - 6.0%, 11.2%, 19.1%
 
-At ss_cold the lane's hold is set by single toggles whose CTLE output
-crosses slowly (about 1 V/ns), and the lane reaches `edge` on those 4 to 12
-ps before the model does. The step records give no sign of it, and the
-ss_cold CTLE fit has the largest residual of the corners (4.0 mV rms at
-eq 0 against 1.8 to 2.2 mV elsewhere). This stays open (model_agreement at
-ss_cold). At every corner the lane also samples 1.4 to 1.8 ps later from
-the first `edge` than the edge law does, which we have not traced.
+With the linear fit, the lane reached `edge` on slow crossings (CTLE output
+under 1 V/ns) 6.9 ps earlier than the replay on average at ss_cold and 3.5 ps
+at tt, and by up to 27 ps on single crossings, because the fit's peaking was
+too low for the small inputs that such crossings see. Behind the limiting fit
+the lane's `edge` crossings at ss_cold sit 0.5 ps late (rising) and 1.3 ps
+early (falling) against the replay, with 1.9 to 2.1 ps rms and at most 6.9 ps,
+and at ff_cold within 1.1 ps rms. At ff_cold the hold-limiting symbol has
+moved, and the replay's hold is 4.4 ps above the lane's. At every corner the
+lane also samples 1.4 to 1.8 ps later from the first `edge` than the edge law
+does, which we have not traced.

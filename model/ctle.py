@@ -31,16 +31,34 @@ class StepRecord:
 
 @dataclass
 class Ctle:
-    """H(s) = gain (1 + s/wz) / prod(1 + s/wp), with the zero and poles in Hz."""
+    """H(s) = gain (1 + s/wz) / prod(1 + s/wp), with the zero and poles in Hz.
+
+    With a finite limit (V) the degenerated pair's current saturates. The
+    pair drives limit tanh(u / limit) into the degeneration, which sets the
+    zero and the first pole, and into the loads behind the second pole, so
+    the small-signal response is still H(s) while large steps peak less.
+    """
     gain: float
     zero: float
     poles: tuple
+    limit: float = math.inf
 
     def __post_init__(self):
         self.poles = tuple(float(pole) for pole in self.poles)
         values = (self.gain, self.zero) + self.poles
         if not all(math.isfinite(value) for value in values) or self.zero <= 0 or min(self.poles, default=1) <= 0:
             raise CtleError(f"not a usable CTLE: gain {self.gain}, zero {self.zero} Hz, poles {self.poles} Hz")
+        if not self.limit > 0:
+            raise CtleError(f"not a usable CTLE: limit {self.limit} V")
+        if self.limited and (len(self.poles) != 2 or self.poles[0] <= self.zero):
+            raise CtleError(f"a limiting CTLE needs two poles, the first above the zero, not {self.poles} Hz")
+
+    @property
+    def limited(self):
+        return math.isfinite(self.limit)
+
+    def small_signal(self):
+        return Ctle(self.gain, self.zero, self.poles)
 
     def system(self):
         numerator = self.gain * np.array([1 / (2 * np.pi * self.zero), 1.0])
@@ -63,6 +81,8 @@ class Ctle:
         input value, as the comparator does after its operating point.
         """
         time, wave = np.asarray(time, float), np.asarray(wave, float)
+        if self.limited:
+            return limited_filter(self, time, wave, settled)
         system = self.system()
         numerator, denominator, _ = scipy.signal.cont2discrete((system.num, system.den), time[1] - time[0],
                                                               method="foh")
@@ -74,7 +94,63 @@ class Ctle:
 
     def summary(self):
         poles = ", ".join(f"{pole / 1e9:.2f}" for pole in self.poles)
-        return f"gain {self.gain:.4f}, zero {self.zero / 1e9:.3f} GHz, poles {poles} GHz"
+        limit = f", limit {self.limit * 1e3:.0f} mV" if self.limited else ""
+        return f"gain {self.gain:.4f}, zero {self.zero / 1e9:.3f} GHz, poles {poles} GHz{limit}"
+
+
+def limited_filter(ctle, time, wave, settled=True):
+    """The limiting CTLE's output for one wave or a stack of waves (last axis time)."""
+    stacked = np.atleast_2d(wave)
+    result = integrate(time, stacked, *[np.full(len(stacked), value) for value in limited_terms(ctle, time)],
+                       settled)
+    return result if np.ndim(wave) > 1 else result[0]
+
+
+def limited_terms(ctle, time):
+    """Transconductance, feedback, per-step factors of the degeneration and load, and the limit."""
+    step = time[1] - time[0]
+    first, output_pole = ctle.poles
+    transconductance = ctle.gain * first / ctle.zero
+    feedback = (first / ctle.zero - 1) / transconductance
+    return (transconductance, feedback, -math.expm1(-2 * np.pi * ctle.zero * step),
+            -math.expm1(-2 * np.pi * output_pole * step), ctle.limit)
+
+
+def integrate(time, stacked, transconductance, feedback, degeneration, load, limit, settled=True):
+    """The pair, its degeneration and its loads stepped through each row of stacked, one set of terms a row.
+
+    Each step takes the pair's drive at the middle of the step, with the
+    degeneration predicted half a step on, so the small-signal result stays
+    within about 1 mV of the exact linear filter at a 0.5 ps grid.
+    """
+    def drive(difference):
+        return limit * np.tanh(transconductance * difference / limit)
+
+    # steady state for the first input, found by bisection on the degeneration
+    start = stacked[:, 0]
+    if settled:
+        low, high = np.minimum(start, 0.0), np.maximum(start, 0.0)
+        for _ in range(60):
+            middle = (low + high) / 2
+            below = middle - feedback * drive(start - middle) < 0
+            low, high = np.where(below, middle, low), np.where(below, high, middle)
+        source = (low + high) / 2
+        current = drive(start - source)
+        output = current.copy()
+    else:
+        source = np.zeros_like(start)
+        current = drive(start)
+        output = np.zeros_like(start)
+
+    result = np.empty_like(stacked)
+    result[:, 0] = output
+    for n in range(1, stacked.shape[1]):
+        middle = 0.5 * (stacked[:, n - 1] + stacked[:, n])
+        current = drive(middle - source - 0.5 * degeneration * (feedback * current - source))
+        source = source + degeneration * (feedback * current - source)
+        output = output + load * (current - output)
+        result[:, n] = output
+    return result
 
 
 # fitting
@@ -115,11 +191,13 @@ class Fit:
                 f"residual {self.residual_rms * 1e3:.2f} mV rms ({self.residual_relative * 100:.2f}% of the swing)")
 
 
-def fit_ctle(record, poles=2, echo=print):
+def fit_ctle(record, poles=2, echo=print, limiting=True):
     """Least-squares fit of gain, zero and poles to every step of one record jointly.
 
     A zero and two poles is the form we expect: Rs and Cs give the zero, the
-    degenerated pair the first pole and the 2 kOhm loads the second.
+    degenerated pair the first pole and the 2 kOhm loads the second. The
+    linear fit then starts a second one with the pair's current limit, which
+    the larger steps reach.
     """
     time, wave, output = check_record(record)
 
@@ -148,6 +226,8 @@ def fit_ctle(record, poles=2, echo=print):
     gain, zero, offset, *pole_list = best.x
     ctle = Ctle(gain, zero * 1e9, sorted(pole * 1e9 for pole in pole_list))
     error = best.fun
+    if poles == 2 and limiting:
+        ctle, offset, error = fit_limit(ctle, offset, time, wave, output)
     rms = float(np.sqrt(np.mean(error ** 2)))
     fit = Fit(ctle, offset * 1e-3, rms, rms / float(np.ptp(output)), record.eq)
     if echo:
@@ -156,6 +236,52 @@ def fit_ctle(record, poles=2, echo=print):
         raise CtleError(f"the CTLE fit misses the record by {fit.residual_relative * 100:.1f}% of its swing, "
                         f"more than {LARGEST_RESIDUAL * 100:.0f}%")
     return fit
+
+
+def fit_limit(linear, offset, time, wave, output):
+    """Refit gain, zero, poles and offset (mV) with the current limit, from the linear fit.
+
+    The fit runs on a 1 ps grid to halve its cost, and the residual is taken
+    on the record's own grid. The limit is fitted as its inverse, so that a
+    record with no limiting leaves it at zero, which is the linear filter.
+    """
+    every = max(1, int(round(1e-12 / (time[1] - time[0]))))
+    coarse_time, coarse_wave, coarse_output = time[::every], wave[::every], output[::every]
+
+    def build(parameters):
+        gain, zero, ratio, second, inverse = parameters[:5]
+        return Ctle(gain, zero * 1e9, (zero * ratio * 1e9, second * 1e9), 1 / inverse if inverse > 0 else math.inf)
+
+    def outputs(sets):
+        ctles = [build(parameters) for parameters in sets]
+        terms = np.array([limited_terms(ctle, coarse_time) for ctle in ctles]).T
+        stacked = np.broadcast_to(coarse_wave, (len(sets), len(coarse_wave)))
+        offsets = np.array([parameters[5] for parameters in sets])[:, None] * 1e-3
+        return integrate(coarse_time, stacked, *terms) + offsets - coarse_output
+
+    def residual(parameters):
+        return outputs([parameters])[0]
+
+    # every column of the Jacobian in one pass, because each pass is a loop over time
+    def jacobian(parameters):
+        steps = 1e-6 * np.maximum(np.abs(parameters), 1e-3)
+        steps = np.where(parameters + steps > upper, -steps, steps)
+        sets = [parameters] + [parameters + np.eye(len(parameters))[k] * steps[k] for k in range(len(parameters))]
+        errors = outputs(sets)
+        return ((errors[1:] - errors[0]) / steps[:, None]).T
+
+    first, second = linear.poles
+    lower = np.array([0.01, 0.05, 1.01, 1.0, 0.0, -500.0])
+    upper = np.array([10.0, 100.0, 100.0, 2000.0, 100.0, 500.0])
+    start = np.clip([linear.gain, linear.zero / 1e9, first / linear.zero, second / 1e9, 1.0, offset], lower, upper)
+    result = scipy.optimize.least_squares(residual, start, jac=jacobian, bounds=(lower, upper), x_scale="jac",
+                                          max_nfev=60)
+    best = result.x
+    error = build(best).filter(time, wave) + best[5] * 1e-3 - output
+    linear_error = linear.filter(time, wave) + offset * 1e-3 - output
+    if np.mean(error ** 2) >= np.mean(linear_error ** 2):
+        return linear, offset, linear_error
+    return build(best), best[5], error
 
 
 # check against the AC bench

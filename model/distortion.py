@@ -33,12 +33,15 @@ class Pulses:
 
     waves[driven, read] is sampled on a uniform time grid, and the pulse
     starts at start. gain is the DC gain between the pads and these waves.
+    A CTLE that limits does not superpose, so then the waves are the pads'
+    and after holds the CTLE, which is applied to each summed signal.
     """
     time: np.ndarray
     waves: np.ndarray
     ui: float = UI
     start: float = PULSE_START
     gain: float = 1.0
+    after: object = None
 
     def __post_init__(self):
         self.time = np.asarray(self.time, float)
@@ -87,7 +90,10 @@ def from_channel(time, responses, ctle=None, ui=UI, start=PULSE_START):
             if wave.shape != np.shape(time):
                 raise DistortionError(f"pulse response {driven_name} to {read_name} has shape {wave.shape}, "
                                       f"time has {np.shape(time)}")
-            waves[driven, read] = ctle.filter(time, wave, settled=False) if ctle is not None else wave
+            linear = ctle is not None and not ctle.limited
+            waves[driven, read] = ctle.filter(time, wave, settled=False) if linear else wave
+    if ctle is not None and ctle.limited:
+        return Pulses(time, waves, ui, start, ctle.gain, ctle)
     return Pulses(time, waves, ui, start, ctle.gain if ctle is not None else 1.0)
 
 
@@ -258,7 +264,8 @@ def peak_distortion(pulses, history=HISTORY, law=None):
     that same sum. L is the largest latest less first over the sequences, and
     N the smallest next first less first, so ISI that moves a symbol's first
     and latest crossings together is counted once, as in the lane, whose
-    clock comes from that first crossing.
+    clock comes from that first crossing. The sums need pulses through a
+    linear CTLE.
 
     The UIs before the enumerated history (and any after it that reach the
     window) are bounded per comparator and time sample by the sum of each
@@ -272,6 +279,8 @@ def peak_distortion(pulses, history=HISTORY, law=None):
 
     law is the comparator's delay law: each crossing comes its lag later.
     """
+    if pulses.after is not None:
+        raise DistortionError("peak distortion superposes pulses, so it needs a linear CTLE")
     if history < 1:
         raise DistortionError(f"the history must hold at least the state before the cursor, not {history}")
     time, per_ui, ui = pulses.time, pulses.per_ui, pulses.ui
@@ -408,11 +417,13 @@ def summarise(histories, results, toggles, glitch_pairs, ui, gain, far_tail):
 def distortion_per_eq(time, responses, ctles, echo=print, laws=None):
     """Peak distortion through each eq setting's CTLE, printing L and N.
 
-    laws are the comparators' delay laws, one an eq setting.
+    laws are the comparators' delay laws, one an eq setting. A limiting CTLE
+    is taken at small signal, because the histories are superposed.
     """
     results = []
     for eq, ctle in enumerate(ctles):
-        found = peak_distortion(from_channel(time, responses, ctle), law=laws[eq] if laws else None)
+        linear = ctle.small_signal() if ctle.limited else ctle
+        found = peak_distortion(from_channel(time, responses, linear), law=laws[eq] if laws else None)
         if echo:
             echo(f"eq {eq}: {found.summary()}")
         results.append(found)

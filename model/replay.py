@@ -27,7 +27,8 @@ def comparator_signals(pulses, states, lead=LEAD_UIS):
     """The three read-pair signals for a state sequence, each state one UI, held before and after.
 
     Returns the time grid and a 3 x samples array. states[0] begins at
-    pulses.start + lead UIs.
+    pulses.start + lead UIs. Pulses at the pads go through their CTLE after
+    the sum.
     """
     states = list(states)
     for state in states:
@@ -44,6 +45,8 @@ def comparator_signals(pulses, states, lead=LEAD_UIS):
         for driven in range(3):
             signals[read] += scipy.signal.fftconvolve(drive[driven], pulses.waves[driven, read])[:length]
     time = pulses.time[0] + np.arange(length) * pulses.step - lead * pulses.ui
+    if pulses.after is not None:
+        signals = pulses.after.filter(time, signals, settled=False)
     return time, signals
 
 

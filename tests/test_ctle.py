@@ -202,3 +202,92 @@ def test_delay_law_recovers_offset_and_factor():
 
 def record_with_edges(record, edges):
     return ctle.StepRecord(record.time, record.input, record.output, edges, record.rising, record.eq)
+
+
+# limiting pair
+
+LIMITING = ctle.Ctle(0.3, 2.0e9, (8.0e9, 60e9), 0.12)
+
+
+def held_input(level, length=2000):
+    time = np.arange(length) * GRID
+    return time, np.full(length, level)
+
+
+def test_large_limit_follows_the_linear_filter():
+    time, wave = step_input()
+    loose = ctle.Ctle(KNOWN.gain, KNOWN.zero, KNOWN.poles, 100.0)
+    assert np.max(np.abs(loose.filter(time, wave) - KNOWN.filter(time, wave))) < 1e-3
+    assert loose.small_signal() == KNOWN
+
+
+def test_held_level_matches_the_pair_by_hand():
+    # A held output z needs u = limit artanh(z / limit) / gm across the pair
+    # and z (gm Rs) / gm on the degeneration, with gm = gain p1 / z0 = 1.2
+    # and gm Rs = p1 / z0 - 1 = 3.
+    for output in (0.03, -0.09):
+        pair = 0.12 * math.atanh(output / 0.12) / 1.2
+        level = pair + 3 * output / 1.2
+        time, wave = held_input(level)
+        assert LIMITING.filter(time, wave)[-1] == pytest.approx(output, abs=1e-6)
+
+
+def test_limit_holds_the_peak_of_a_large_step():
+    time, wave = step_input((-0.3, 0.3))
+    limited, linear = LIMITING.filter(time, wave), LIMITING.small_signal().filter(time, wave)
+    assert np.max(linear) > 0.25
+    assert 0.9 * 0.12 < np.max(limited) <= 0.12
+    small_time, small = step_input((-0.01, 0.01))
+    assert np.max(LIMITING.filter(small_time, small)) == pytest.approx(
+        np.max(LIMITING.small_signal().filter(small_time, small)), rel=0.01)
+
+
+def test_limiting_filter_takes_a_stack_of_waves():
+    time, wave = step_input()
+    stacked = LIMITING.filter(time, np.stack([wave, -wave]), settled=False)
+    assert np.allclose(stacked[0], LIMITING.filter(time, wave, settled=False))
+    assert np.allclose(stacked[1], -stacked[0])
+
+
+@pytest.mark.parametrize("limit", [math.nan, 0.0, -0.1])
+def test_limit_must_be_positive(limit):
+    with pytest.raises(ctle.CtleError):
+        ctle.Ctle(0.3, 2.0e9, (8.0e9, 60e9), limit)
+
+
+@pytest.mark.parametrize("poles", [(8.0e9,), (8.0e9, 60e9, 90e9), (1.5e9, 60e9)])
+def test_limiting_form_needs_two_poles_above_the_zero(poles):
+    with pytest.raises(ctle.CtleError):
+        ctle.Ctle(0.3, 2.0e9, poles, 0.12)
+
+
+@pytest.fixture(scope="module")
+def limited_fits():
+    """Fits of two limits, 90 and 180 mV, given in both orders."""
+    levels = (-0.1, 0.1, -0.2, -0.1, 0.2, 0.1, -0.1, 0.2, -0.2)
+    fits = {}
+    for limit in (0.18, 0.09):
+        made = ctle.Ctle(0.3, 2.0e9, (8.0e9, 60e9), limit)
+        fits[limit] = ctle.fit_ctle(record_from(made, levels), echo=None)
+    return fits
+
+
+def test_fit_recovers_the_limit(limited_fits):
+    for limit, fit in limited_fits.items():
+        assert fit.ctle.limit == pytest.approx(limit, rel=0.05)
+        assert fit.ctle.zero == pytest.approx(2.0e9, rel=0.05)
+        assert fit.ctle.poles[0] == pytest.approx(8.0e9, rel=0.05)
+        assert fit.residual_relative < 2e-3
+    assert limited_fits[0.09].ctle.limit < limited_fits[0.18].ctle.limit
+
+
+def test_linear_record_keeps_a_linear_fit():
+    fit = ctle.fit_ctle(record_from(KNOWN), echo=None)
+    assert not fit.ctle.limited or fit.ctle.limit > 10
+
+
+def test_small_signal_part_goes_to_the_ac_check(limited_fits):
+    fitted = ctle.ac_figures(limited_fits[0.09].ctle.small_signal())
+    made = ctle.ac_figures(ctle.Ctle(0.3, 2.0e9, (8.0e9, 60e9)))
+    assert fitted["peaking_db"] == pytest.approx(made["peaking_db"], abs=0.2)
+    assert fitted["zero_ghz"] == pytest.approx(made["zero_ghz"], rel=0.03)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import code, ctle, distortion
+from model import code, ctle, distortion, replay
 
 PS = 1e-12
 UI = 125 * PS
@@ -313,3 +313,42 @@ def test_delay_law_lags_each_crossing_by_factor_over_slope():
     expected = law.lag(histories.latest_slope) - law.lag(histories.first_slope)
     finite = np.isfinite(extra)
     assert np.allclose(extra[finite], expected[finite])
+
+
+# a CTLE that limits
+
+LIMITING = ctle.Ctle(0.3, 2.0e9, (8.0e9, 60e9), 0.05)
+
+
+def hand_responses():
+    shape = 0.2 * trapezoid()
+    return {driven: {read: shape * (1.0 if read == driven else -0.5) for read in distortion.PAIR_NAMES}
+            for driven in distortion.PAIR_NAMES}
+
+
+def test_limiting_ctle_goes_after_the_sum():
+    pulses = distortion.from_channel(TIME, hand_responses(), LIMITING, UI, START)
+    assert pulses.after is LIMITING and pulses.gain == LIMITING.gain
+    assert np.max(pulses.waves) == pytest.approx(0.2)
+    states = [1, 2, 4, 3, 6, 5, 1]
+    assert all(state in distortion.STATES for state in states)
+    time, limited = replay.comparator_signals(pulses, states)
+    _, raw = replay.comparator_signals(distortion.from_channel(TIME, hand_responses(), None, UI, START), states)
+    assert np.allclose(limited, LIMITING.filter(time, raw, settled=False))
+    linear = distortion.from_channel(TIME, hand_responses(), LIMITING.small_signal(), UI, START)
+    _, summed = replay.comparator_signals(linear, states)
+    assert np.max(np.abs(summed)) > 0.06 > np.max(np.abs(limited))
+
+
+def test_peak_distortion_refuses_pulses_before_a_limiting_ctle():
+    with pytest.raises(distortion.DistortionError, match="linear"):
+        distortion.peak_distortion(distortion.from_channel(TIME, hand_responses(), LIMITING, UI, START), EXACT)
+
+
+def test_peak_distortion_takes_a_limiting_ctle_at_small_signal(monkeypatch):
+    seen = []
+    monkeypatch.setattr(distortion, "peak_distortion", lambda pulses, law=None: seen.append(pulses) or "done")
+    distortion.distortion_per_eq(TIME, hand_responses(), [LIMITING], echo=None)
+    assert seen[0].after is None
+    small = distortion.from_channel(TIME, hand_responses(), LIMITING.small_signal())
+    assert np.allclose(seen[0].waves, small.waves)
