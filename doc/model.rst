@@ -101,8 +101,8 @@ recorded comp_ac runs, both on the schematic).
      - 12.13, 11.85
      - 185, 188
 
-The zero agrees within 0.1 GHz in every case. The fit costs about 6 CPU
-seconds an eq setting, because the limiting pair is stepped in Python.
+The zero agrees within 0.1 GHz in every case. The fit costs about 4 CPU
+seconds an eq setting, of which the linear fit takes 2.
 
 ``ctle.compare_with_ac`` uses comp_ac's definitions of peaking_db_eqN and
 zero_ghz_eqN (peak over DC gain, and 3 dB over DC on a 50 points a decade
@@ -458,6 +458,13 @@ points a reader needs:
 
 The bench costs 5.6 to 6.2 CPU minutes a corner, most of it in the block
 measurements (steps, delay table, clock path) and the pulse responses.
+
+One model bench run at ss_cold with the limiting CTLE fit (``signoff sim``,
+schematic blocks) took 455 CPU seconds, of which the model stage took 44
+against 28 in the CI run. Its training stream gives windows of 9, 8, 7 and 4
+codes at eq 0 to 3, and the logic trained code 13 at eq 0 with lock, where
+the CI run had trained code 12. The error-rate estimate there is 1e-4.1
+against 1e-2.4 in the CI run, and the ber_estimate row still misses.
 
 The agreement figures below replay each corner's lane from the CI run
 offline, at that lane's code and eq. The blocks are the CI run's own step,

@@ -142,14 +142,25 @@ def integrate(time, stacked, transconductance, feedback, degeneration, load, lim
         current = drive(start)
         output = np.zeros_like(start)
 
-    result = np.empty_like(stacked)
-    result[:, 0] = output
-    for n in range(1, stacked.shape[1]):
-        middle = 0.5 * (stacked[:, n - 1] + stacked[:, n])
-        current = drive(middle - source - 0.5 * degeneration * (feedback * current - source))
-        source = source + degeneration * (feedback * current - source)
-        output = output + load * (current - output)
-        result[:, n] = output
+    rows = [integrate_row(wave, *terms) for wave, *terms in
+            zip(stacked.tolist(), transconductance, feedback, degeneration, load, limit, source, current, output)]
+    return np.array(rows)
+
+
+def integrate_row(wave, transconductance, feedback, degeneration, load, limit, source, current, output):
+    # Plain floats, because numpy's overhead on a few values a step costs about 30 times as much.
+    gain = transconductance / limit
+    half = 0.5 * degeneration
+    tanh = math.tanh
+    result = [output]
+    append = result.append
+    previous = wave[0]
+    for value in wave[1:]:
+        current = limit * tanh(gain * (0.5 * (previous + value) - source - half * (feedback * current - source)))
+        source += degeneration * (feedback * current - source)
+        output += load * (current - output)
+        append(output)
+        previous = value
     return result
 
 
