@@ -53,17 +53,16 @@ limit :math:`R_L I` is in volts. For small inputs this is H(s) above with
 :math:`g_m R_L = K \omega_{p1} / \omega_z` and :math:`g_m R_s = \omega_{p1} /
 \omega_z - 1`. ``Ctle`` holds the limit, and ``Ctle.filter`` steps these
 equations on the record's grid, with the drive taken at the middle of each
-step. The limit is fitted as its inverse from zero, and the limiting fit is
-kept only when it lowers the residual. Fitted on the CI run's step records it
+step. The limit is fitted as its inverse, from a start of 1 V, and the
+limiting fit is kept only when it lowers the residual. Fitted on the CI run's step records it
 gives limits of 165 to 308 mV and residuals of 0.5 to 1.7 mV rms, against 1.8
 to 5.5 mV for the linear fit.
 
 A limiting CTLE does not superpose. The replay and the training stream
 therefore add up the pulse responses at the pads and pass each comparator's
 sum through the CTLE. Peak distortion sums 98304 histories of CTLE outputs,
-so it takes the CTLE's small-signal part. That part peaks more than the
-large steps do, which makes the every-history bound more pessimistic. In the
-offline rebuild it lets a pair that keeps its bit glitch at eq 2 and 3 at
+so it takes the CTLE's small-signal part, which peaks more than the large
+steps do. In the offline rebuild it lets a pair that keeps its bit glitch at eq 2 and 3 at
 ss_cold and at eq 3 at ss_hot, so no code passes there in the worst-case
 table.
 
