@@ -500,11 +500,18 @@ CTLE fit pulled down by the pair's limit
    against 12.9 dB at ss_cold and eq 0) and the small inputs of slow single
    crossings crossed late in the model. Per crossing, the lane's `edge` came
    6.9 ps early on average on crossings under 1 V/ns at ss_cold (3.5 ps at
-   tt). The fit now goes on to a degenerated pair whose current limits, with
+   tt). To check this on the transistors, we ran three comp_pair instances
+   with bias_gen at ss_cold and eq 0 outside CI, driven with the model's pad
+   waves of the PRBS7 burst at each wire's own level (526 CPU seconds). Their
+   CTLE output was 3.8 to 3.9 mV rms from the linear fit of the same input,
+   whose crossings under 1 V/ns came 12 to 16 ps late on average.
+   The fit now goes on to a degenerated pair whose current limits, with
    the limit fitted beside the zero and poles on the same step records. Its
-   residual is 0.5 to 1.7 mV rms, its small-signal peaking is within 0.3 to
-   1.5 dB of comp_ac, and the replay and training stream apply it after the
-   pulse responses are summed. Replayed offline against the CI run's lanes
+   residual is 0.5 to 1.7 mV rms and its small-signal peaking is within 0.3
+   to 1.5 dB of comp_ac. On the burst run above it is 0.54 to 0.57 mV rms
+   from the transistors, its crossings at 1 V/ns and faster are within 1.2
+   ps of theirs, and a few slower ones still differ by up to 23 ps. The
+   replay and training stream apply it after the pulse responses are summed. Replayed offline against the CI run's lanes
    this gives 12.5% at ss_cold (45.1% before), 14.3% at tt, 7.4% at ss_hot
    and 19.1% at ff_cold. Peak distortion takes the small-signal part, which
    lets a pair glitch at ss_cold eq 2 and 3 and ss_hot eq 3 in the

@@ -56,7 +56,12 @@ equations on the record's grid, with the drive taken at the middle of each
 step. The limit is fitted as its inverse, from a start of 1 V, and the
 limiting fit is kept only when it lowers the residual. Fitted on the CI run's step records it
 gives limits of 165 to 308 mV and residuals of 0.5 to 1.7 mV rms, against 1.8
-to 5.5 mV for the linear fit.
+to 5.5 mV for the linear fit. On a run outside CI of three comp_pair
+instances at ss_cold and eq 0 (schematic), driven with the model's pad waves
+of the lane's PRBS7 burst, the limiting fit follows the transistors' CTLE
+output within 0.57 mV rms against 3.9 mV for the linear fit. Its crossings
+at 1 V/ns and faster are within 1.2 ps of the transistors', while a few
+slower ones still differ by up to 23 ps.
 
 A limiting CTLE does not superpose. The replay and the training stream
 therefore add up the pulse responses at the pads and pass each comparator's
