@@ -115,8 +115,9 @@ table.
      - The model replays the lane's exact sequence, code and supply for the
        agreement row.
      - ``model.replay`` of the lane's burst, printed by the lane as
-       margin_model_error_pct at every corner; tests/test_budget.py checks
-       the replay by hand. The row is met at ff_cold only (open).
+       margin_model_error_pct at every corner; tests/test_budget.py and
+       tests/test_edge_law.py check the replay by hand. See R20 for how the
+       row stands.
    * - R11
      - With only an inner drop terminated, the two-thirds crossings wait for
        the open-end echo and a third of the states are wrong.
@@ -230,11 +231,18 @@ table.
      - The lane's sampling edge moved 4.1 ps over the symbols at ss_hot,
        which a model with one edge a code cannot follow.
      - blocks model_agreement
-     - The cause is the one-shot (R25): two toggles that reach `edge` within
-       a few picoseconds discharge its node about twice as fast. The replay
-       of per-edge pulse delays is not built.
-     - The lane prints edge_spread_ps, row edge_spread; the replay and
-       model_agreement at all four corners.
+     - Traced symbol by symbol in the lanes: the data delay depends on the
+       edge's direction (about 3 ps), a rising first edge is sampled up to
+       2 ps later than a falling one, and a first edge within 10 ps of the
+       previous dclk is sampled up to 5 ps early (ss_hot). Two toggles close
+       together (R25) move it as well but are rare in PRBS7. The clock
+       path's runs measure all four at the corner (``budget.EdgeLaw``), and
+       the pass table, training stream and replay sample each symbol at its
+       own edge. The CTLE fit also takes the input pair's current limit,
+       which the slow single crossings needed.
+     - ``tests/test_edge_law.py`` and ``tests/test_ctle.py``; the lane
+       prints edge_spread_ps (row edge_spread) and margin_model_error_pct
+       (row model_agreement) at all four corners.
    * - R21
      - The delay table and the planned lane bench did not fit the CPU
        budget.
