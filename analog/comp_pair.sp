@@ -99,24 +99,34 @@ Ntia2_swp tia2_fb off gain vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Ntia2_swn
 * edge drives only the one-shot, and a twin inverter drives the data path.
 * The one-shot input is a heavy load that the weak PMOS raises slowly. With
 * the splitter on edge a rising out came about 3.5 ps later than a falling
-* one at every corner, which cost 4 ps of eye at ss_hot.
+* one at every corner, which cost 4 ps of eye at ss_hot. The twin is kept
+* smaller than tia1's width because its own delay grows less from ff_cold to
+* ss_hot than the split loads' does, which leaves D room in its window.
+* The gate load on tia2 makes up for the smaller twin and a little more. With
+* a lighter tia2 the one-shot fired 0.3 to 0.9 ps earlier, and at tt a second
+* toggle 40 ps after the first then straddled the precharge release and held
+* rclk high for 180 ps. The load also brings the delay spread down.
 Nedgep edge tia2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the one-shot input
 Nedgen edge tia2 vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Nedgep
-Ndatap data tia2 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: fast enough into the pass gate's load that D varies little with slope
-Ndatan data tia2 vss vss nmos_slvt l=20n nfin=12 $ 12 fins: as Ndatap, same ratio and trip as edge
+Ndatap data tia2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: part of D, 3 fins let D vary more with slope
+Ndatan data tia2 vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Ndatap, same ratio and trip as edge
+Ntia2_loadp vdd tia2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: gate load, see above
+Ntia2_loadn vss tia2 vss vss nmos_slvt l=20n nfin=8 $ 8 fins: as Ntia2_loadp
 
 * data delay and complementary split
 * split_n is an inverter and split_p a pass gate, so both paths are two stages
 * long. D is set by gate loads on slvt devices, because rvt devices spread
 * D from 14 ps at ff_cold to 25 ps at ss_hot. D is still counted from edge,
-* although the path starts at data.
+* although the path starts at data, and edge carries the one-shot's input,
+* so the benches must load edge with a real one-shot to see D as the lane
+* does.
 Nsplitn_p split_n data vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: slow on purpose, sets D
 Nsplitn_n split_n data vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nsplitn_p
 Npass_n data vdd split_p vss nmos_slvt l=20n nfin=1 $ 1 fin: matched to the split_n inverter
 Npass_p data vss split_p vdd pmos_slvt l=20n nfin=1 $ 1 fin: as Npass_n
-Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=12 $ 12 fins: gate load, sets D
-Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=18 $ 18 fins: gate load, aligns outb with out
-Noutp out split_n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives an 8-fin sampler input
+Nsplitn_load vss split_n vss vss nmos_lvt l=20n nfin=18 $ 18 fins: gate load, sets D between 15 and 25 ps on the real loads
+Nsplitp_load vss split_p vss vss nmos_lvt l=20n nfin=27 $ 27 fins: gate load, 1.5 times split_n's, aligns outb with out
+Noutp out split_n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives a sampler input pair of 4 fins
 Noutn out split_n vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
 Noutbp outb split_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: as Noutp
 Noutbn outb split_p vss vss nmos_lvt l=20n nfin=4 $ 4 fins: as Noutp

@@ -80,11 +80,20 @@ Rsource_n wire_n inn 50
 Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen
 Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair
 
-Nxor_n 0 edge 0 0 nmos_lvt l=20n nfin=2
-Nxor_p vdd edge vdd vdd pmos_lvt l=20n nfin=2
+* one-shot on edge
+* The other inputs rest low. With cdr_en and rearm held high the one-shot
+* precharges itself after every set, so edge drives a dynamic node that
+* falls and recovers as in the lane.
+Xshot edge 0 0 vdd vdd rclk vdd 0 edge_oneshot
 Cw_edge edge 0 {{cwire}}
-Nsample_d 0 out 0 0 nmos_lvt l=20n nfin=8
-Nsample_db 0 outb 0 0 nmos_lvt l=20n nfin=8
+Cw_rclk rclk 0 {{cwire}}
+
+* sampler on out and outb
+* Its clock rests low, so it never switches during the crossings and the
+* input pair sees the precharged inner nodes.
+Xsample 0 out outb sample_q sample_qb vdd 0 sampler_sa
+Cw_sample_q sample_q 0 {{cwire}}
+Cw_sample_qb sample_qb 0 {{cwire}}
 Cw_out out 0 {{cwire}}
 Cw_outb outb 0 {{cwire}}
 Cw_bias_n bias_n 0 {{cwire}}

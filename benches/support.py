@@ -169,7 +169,7 @@ def step_input(sign):
 
 
 def comparator_step_deck(eq, supply):
-    """comp_pair and bias_gen wired as in the comparator ramp bench, with eq strapped."""
+    """comp_pair and bias_gen wired and loaded as in the comparator ramp bench, with eq strapped."""
     wire_p, stop = step_input(+1)
     wire_n, _ = step_input(-1)
     eq1 = "vdd" if eq & 2 else "0"
@@ -182,10 +182,11 @@ def comparator_step_deck(eq, supply):
         "Rsource_p wire_p inp 50", "Rsource_n wire_n inn 50",
         "Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen",
         "Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair",
-        "* edge_oneshot input and sampler_sa inputs",
-        "Nxor_n 0 edge 0 0 nmos_lvt l=20n nfin=2", "Nxor_p vdd edge vdd vdd pmos_lvt l=20n nfin=2",
-        "Nsample_d 0 out 0 0 nmos_lvt l=20n nfin=8", "Nsample_db 0 outb 0 0 nmos_lvt l=20n nfin=8",
-        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("edge", "out", "outb", "bias_n", "bias_gm"))])
+        "* loads: a self-rearming one-shot on edge, a sampler with its clock low on out and outb",
+        "Xshot edge 0 0 vdd vdd rclk vdd 0 edge_oneshot",
+        "Xsample 0 out outb sample_q sample_qb vdd 0 sampler_sa",
+        *(f"Cw_{net} {net} 0 {{cwire}}"
+          for net in ("edge", "out", "outb", "rclk", "sample_q", "sample_qb", "bias_n", "bias_gm"))])
     return body, stop
 
 

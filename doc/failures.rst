@@ -207,6 +207,86 @@ Peaking low at ff, 100 C and 0.665 V
    ss_hot case above with less supply headroom, but the cause has not been
    traced. Open, and to be rerun on the redesigned comparator.
 
+Data delay short on the real loads
+   comp_ramp and the model's comparator step deck loaded `edge` with a
+   2+2-fin inverter gate and `out` and `outb` with 8-fin gates. In the lane
+   `edge` drives one input of edge_oneshot, a much heavier load, and `out`
+   and `outb` drive a sampler_sa. Both decks now carry those stages. An
+   edge_oneshot has `edge` on its first input, the other two inputs low, and
+   cdr_en and rearm held high, so it precharges itself after every set and
+   its dynamic node falls and recovers as in the lane. A sampler_sa sits on
+   `out` and `outb` with its clock held low, so the clock never switches
+   during the crossings. On the comparator as it was, comp_ramp then gave D
+   of 13.86 to 14.62 ps at tt and 11.22 to 12.46 ps at ff_cold, below the
+   15 ps row, and 17.28 to 18.61 ps at ss_hot and 16.04 to 16.81 ps at
+   ss_cold. The loaded `edge` is slower, while `out` comes from the twin
+   inverter and does not see the one-shot, so D shrinks. The bench now
+   costs about 2.6 CPU minutes a corner, against 0.6 with the stand-ins.
+
+   We sized the twin inverter and the split loads at ff_cold and ss_hot,
+   which bound D from below and above. The trials ran the comp_ramp script
+   on copies of the netlist outside signoff and were not recorded, except
+   the first and last rows, which are signoff runs of the bench.
+
+   .. list-table:: D over the ramps of comp_ramp with the real loads (ps)
+      :header-rows: 1
+
+      * - Twin inverter (P/N fins)
+        - Split loads (split_n/split_p fins)
+        - ff_cold
+        - ss_hot
+      * - 6/12
+        - 12/18
+        - 11.22 to 12.46
+        - 17.28 to 18.61
+      * - 4/8
+        - 12/18
+        - 12.51 to 13.63
+        - 19.85 to 20.03
+      * - 6/12
+        - 16/24
+        - 13.09 to 14.63
+        - 20.22 to 21.19
+      * - 4/8
+        - 16/24
+        - 14.40 to 15.91
+        - 22.53 to 23.15
+      * - 4/8
+        - 20/30
+        - 16.26 to 18.17
+        - 25.17 to 26.28
+      * - 3/6
+        - 14/21
+        - 14.33 to 16.35
+        - 22.47 to 24.37
+      * - 4/8
+        - 18/27
+        - 15.34 to 17.05
+        - 23.84 to 24.72
+
+   The split loads add about 1.4 times as much delay at ss_hot as at
+   ff_cold, while the smaller twin adds about as much at both, so we took
+   the twin down to 4 and 8 fins and filled the rest with the loads. A
+   twin of 3 and 6 fins let D vary 2 ps with slope at both corners and was
+   not kept. The margins of the last row are thin, 0.34 ps at ff_cold and
+   0.28 ps at ss_hot, so any change to the edge inverter, the one-shot input
+   or the data path needs comp_ramp at both corners.
+
+   #. The last row alone met D at all four corners in comp_ramp, but the tt
+      lane stopped in its clock-path stage ("the symbol at 1950 ps produced
+      no full clock cycle"). The smaller twin lightens tia2, so the one-shot
+      fired about 0.9 ps earlier. A second toggle 40 ps after the first then
+      straddled the precharge release, and rclk stayed high from 1863 to
+      2044 ps. The comparator as it was passed the same deck with its edges
+      only 0.25 ps later, so the case sits at the edge of a narrow window.
+   #. A gate load of 2 and 4 fins on tia2, which gives it the old twin's
+      load, kept D (15.34 to 17.05 ps at ff_cold, 23.86 to 24.72 ps at
+      ss_hot, 18.62 to 20.01 ps at tt) and brought the spread to 4.08 ps at
+      tt, but the tt clock-path deck still held rclk high, with the one-shot
+      0.25 ps earlier than before.
+   #. A gate load of 4 and 8 fins on tia2 moves the one-shot later than the
+      old comparator did. This is kept.
+
 Bias (bias_gen)
 ---------------
 
