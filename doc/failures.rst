@@ -285,7 +285,73 @@ Data delay short on the real loads
       tt, but the tt clock-path deck still held rclk high, with the one-shot
       0.25 ps earlier than before.
    #. A gate load of 4 and 8 fins on tia2 moves the one-shot later than the
-      old comparator did. This is kept.
+      old comparator did. This is kept. comp_ramp gives D of 18.62 to 20.01
+      ps at tt, 23.87 to 24.71 ps at ss_hot, 21.17 to 22.92 ps at ss_cold and
+      15.34 to 17.05 ps at ff_cold. The delay spread after the CTLE is 4.07
+      ps at tt, 6.21 ps at ss_hot, 5.06 ps at ss_cold and 2.95 ps at ff_cold,
+      against 4.20, 6.37, 5.10 and 3.39 ps with the real loads before the
+      resize. With the stand-ins it was 3.97 ps at tt, so the one-shot's load
+      is what puts tt 0.07 ps over its row. The lanes (`signoff sim ... lane`,
+      schematic, one corner each) passed the clock-path stage at every
+      corner and gave the figures below.
+
+   .. list-table:: Lanes with the kept sizes (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Errors
+        - Eye (UI)
+        - Setup (ps)
+        - Hold (ps)
+        - Catch margin (ps)
+        - Edge spread (ps)
+        - L / N (ps)
+        - Code / eq
+        - Model error (%)
+      * - tt
+        - 0
+        - 0.379
+        - 20.1
+        - 27.8
+        - 21.7
+        - 7.9
+        - 44.6 / 92.0
+        - 13 / 1
+        - 16.9
+      * - ss_hot
+        - 0
+        - 0.382
+        - 22.5
+        - 22.6
+        - 16.8
+        - 8.8
+        - 45.2 / 93.0
+        - 13 / 0
+        - 15.6
+      * - ss_cold
+        - 0
+        - 0.417
+        - 20.4
+        - 29.6
+        - 19.4
+        - 5.7
+        - 43.6 / 95.7
+        - 12 / 0
+        - 32.4
+      * - ff_cold
+        - 0
+        - 0.357
+        - 21.6
+        - 24.1
+        - 21.0
+        - 2.4
+        - 44.1 / 88.7
+        - 14 / 3
+        - 14.8
+
+   Every lane locked with no glitches. The eye stays below 0.40 UI at tt,
+   ss_hot and ff_cold, as before, and the model error is still above 20% at
+   ss_cold.
 
 Bias (bias_gen)
 ---------------
