@@ -252,15 +252,18 @@ table.
        one transistor lane. Every bench prints its CPU seconds and CI prints
        them per bench.
      - ``.ci/bench_times.py`` in every CI run; the lane and model benches
-       print their CPU at each stage.
+       print their CPU at each stage. The model bench (about 8 CPU minutes a
+       corner) and the lane (about 22) are still over the plan's 4 and 18.
    * - R22
      - The eye row failed at ss_hot with the CTLE peaking 10.5 to 11.3 dB.
      - blocks the eye row
      - Peaking of 12.1 to 12.9 dB at every corner and eq (1 kOhm loads, an
        80-fin input pair, a wider zero trim), and eq chosen by the trained
-       window.
-     - comp_ac rows of the project's own at every corner; eye_width at both
-       slow corners, still open.
+       window. The data path has its own inverter on tia2, so `out` no longer
+       waits on the one-shot's load, and the comparator benches carry the
+       one-shot and a sampler as loads.
+     - comp_ac rows of the project's own at every corner; eye_width, met at
+       ss_cold (0.417 UI) and open at ss_hot (0.382 UI).
    * - R23
      - The design benches never ran in CI, and the clock path was driven by
        stand-in inverters.

@@ -205,7 +205,10 @@ Peaking low at ff, 100 C and 0.665 V
    zero at 3.66 GHz at eq 0, and comp_dc left the input pair 45 mV above
    Vdsat (`runs/crossed/comp_ac.ff_hot_low_supply.txt`). It looks like the
    ss_hot case above with less supply headroom, but the cause has not been
-   traced. Open, and to be rerun on the redesigned comparator.
+   traced. Rerun on the present comparator it gives 11.54 to 11.74 dB, with
+   the zero at eq 3 at 2.02 GHz and a delay spread of 5.68 ps in comp_ramp
+   (`runs/crossed/comp_ac.ff_hot_low_supply.txt`,
+   `runs/crossed/comp_ramp.ff_hot_low_supply.txt`). Open.
 
 Data delay short on the real loads
    comp_ramp and the model's comparator step deck loaded `edge` with a
@@ -424,9 +427,13 @@ Varactor loads slowed the simulation
 Clock path did not start at ss_cold with R and C at -15%
    In the crossed-corner run the clock_path bench's code sweep stopped at its
    initial time point ("timestep too small", trouble with node cdr_en), and a
-   second run gave the same (`runs/crossed/clock_path.ss_cold_low_rc.txt`).
-   The cause has not been traced. Open, and to be rerun on the redesigned
-   clock path.
+   second run gave the same. On the present clock path and comparator it runs
+   there, but one spacing of the catch sweep is partial
+   (`runs/crossed/clock_path.ss_cold_low_rc.txt`). At ff with 100 C and
+   0.665 V the bench stops instead, because a symbol at 1950 ps gives no full
+   clock cycle (`runs/crossed/clock_path.ff_hot_low_supply.txt`), which looks
+   like the second toggle on the precharge release met in the comparator's
+   real-load note. Both are open.
 
 Smallest delay step under 2.5 ps at ff
    At ff with 100 C and 0.665 V the delay table's smallest step was 2.10 ps

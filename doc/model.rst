@@ -427,41 +427,44 @@ Results
 -------
 
 The model's figures at every corner, from the model bench in the clean-clone
-CI run of 2026-12-20, are in the README's results tables and in
+CI run of 2026-12-20 on the comparator with its own data inverter and the
+limiting CTLE fit, are in the README's results tables and in
 ``runs/model.C.txt``. All are from the model with schematic blocks. The
 points a reader needs:
 
 - At the eq settings the logic chose, the training stream gives L of 43.9
-  to 44.7 ps and N of 85.3 to 87.8 ps, and windows of 9 to 11 codes. Peak
-  distortion over every history gives L of 47.7 to 51.6 ps and N of 73.4 to
-  81.1 ps over all eq settings, so the window that holds for every history is
-  0 to 8 codes wide. At ss_cold only eq 0 keeps one, of 3 codes.
-- eq 0 at tt and eq 0 to 2 at ff_cold show a shallow re-crossing in the
+  to 44.7 ps and N of 88.0 to 89.5 ps, and windows of 9 to 13 codes. Peak
+  distortion over every history gives L of 47.8 to 50.5 ps and N of 77.0 to
+  82.1 ps where no pair glitches, and with the edge law as a bound the window
+  that holds for every history is 0 to 7 codes wide.
+- eq 0 at tt and eq 0 and 1 at ff_cold show a shallow re-crossing in the
   training stream, which the lane's measurement counts into L (over 150 ps),
-  so those settings fail at every code.
-- The comparator's delay law takes out most of the delay spread behind the
-  fitted CTLE. With the linear fit of that run, what is left is 1.5 ps at
-  ss_hot, 2.5 ps at tt, 3.7 ps at ss_cold and 4.0 ps at ff_cold, against the
-  4 ps budget. Behind the limiting fit, on the same step records offline, it
-  is 2.2 ps at tt, 2.7 ps at ss_hot, 3.5 ps at ss_cold and 1.2 ps at ff_cold.
-- In that run the replay of the lane's burst agreed with the lane within 6%
-  at ff_cold but was 25 to 42% off at the other corners, because it sampled
-  every symbol at one edge a code. With the edge law it agrees within 12.2%
-  at tt, ss_hot and ff_cold and is 45% off at ss_cold. With the limiting
-  CTLE fit as well it agrees within 19.1% at every corner offline (table
-  below).
-  Lane bench runs with the edge law (``signoff sim``, schematic lane,
-  trained on the model) gave margin_model_error_pct of 11.3% at tt (code 13,
-  eq 1), 14.5% at ss_hot (code 13, eq 0, setup 19.2 ps against the model's
-  20.4 ps and hold 23.1 ps against 19.8 ps) and 45.1% at ss_cold (code 12,
-  eq 0). Each cost 1287 to 1382 CPU seconds. At tt and ss_cold training
-  chose the CI run's code and eq, so those two match the offline table.
-- The error-rate estimate at the trained setting is 1e-2.4 to 1e-6.3. It is
+  so those settings fail at every code. With the limiting fit's small-signal
+  peaking, peak distortion finds a pair glitch at ss_hot eq 3 and ss_cold
+  eq 2 and 3.
+- The replay of the lane's burst agreed with the lane within 9.6, 10.7, 12.1
+  and 11.9% at tt, ss_hot, ss_cold and ff_cold (row model_agreement, at most
+  20%). Before the edge law it was 25 to 42% off at every corner but ff_cold,
+  and with the edge law alone 45% off at ss_cold, on the earlier comparator
+  (the offline tables below).
+- The error-rate estimate at the trained setting is 1e-4.1 to 1e-9.0. It is
   set by symbols that toggle one pair whose only crossing is shallow, where
   1.5 mV of input noise becomes several picoseconds.
 
-The bench costs 5.6 to 6.2 CPU minutes a corner, most of it in the block
-measurements (steps, delay table, clock path) and the pulse responses.
+The bench costs 8.0 to 8.4 CPU minutes a corner in that run, most of it in the
+block measurements: the comparator step decks with their real loads (about
+100 s), the delay table (165 s) and the clock path with its recovery pairs
+(133 s).
+
+Earlier runs on the comparator before its data inverter, kept for the
+record. In the CI run before the edge law the comparator's delay law left a
+spread of 1.5 ps at ss_hot, 2.5 ps at tt, 3.7 ps at ss_cold and 4.0 ps at
+ff_cold behind the linear fit, and 2.2, 2.7, 3.5 and 1.2 ps behind the
+limiting fit on the same step records offline. Lane bench runs with the edge
+law (``signoff sim``, schematic lane, trained on the model) gave
+margin_model_error_pct of 11.3% at tt (code 13, eq 1), 14.5% at ss_hot (code
+13, eq 0) and 45.1% at ss_cold (code 12, eq 0), each at 1287 to 1382 CPU
+seconds.
 
 One model bench run at ss_cold with the limiting CTLE fit (``signoff sim``,
 schematic blocks) took 455 CPU seconds, of which the model stage took 44

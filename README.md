@@ -36,18 +36,18 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.318 | 17.0 | 23.8 | 19.7 | 4.9 | 48.6 | 88.4 | 13, 1 | 1 | 21.3 / 22.2 | 25.5 | 0.0806 | 21.1 |
-| ss_hot | 0 / 127 | 0.328 | 16.1 | 26.1 | 22.6 | 9.0 | 50.2 | 91.2 | 12, 0 | 1 | 22.9 / 20.8 | 41.9 | 0.0724 | 20.0 |
-| ss_cold | 0 / 127 | 0.389 | 18.2 | 31.0 | 19.2 | 8.2 | 48.1 | 96.8 | 12, 0 | 1 | 22.8 / 18.6 | 40.1 | 0.0539 | 21.9 |
-| ff_cold | 0 / 127 | 0.321 | 18.2 | 23.3 | 20.5 | 2.6 | 46.1 | 86.2 | 13, 3 | 1 | 19.3 / 22.4 | 6.0 | 0.1005 | 21.9 |
+| tt | 0 / 127 | 0.381 | 21.8 | 25.0 | 20.3 | 9.1 | 44.4 | 92.0 | 14, 1 | 1 | 19.7 / 23.3 | 9.6 | 0.0827 | 23.7 |
+| ss_hot | 0 / 127 | 0.382 | 22.5 | 22.6 | 16.8 | 8.8 | 45.2 | 93.0 | 13, 0 | 1 | 22.1 / 20.1 | 10.7 | 0.0739 | 23.2 |
+| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.4 | 17.8 | 7.2 | 43.6 | 95.7 | 13, 0 | 1 | 19.9 / 23.2 | 12.1 | 0.0553 | 23.9 |
+| ff_cold | 0 / 127 | 0.362 | 23.9 | 21.9 | 19.9 | 11.5 | 44.0 | 89.2 | 15, 2 | 1 | 21.1 / 23.2 | 11.9 | 0.1038 | 24.1 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
-both slow corners (met), energy at most 1.0 pJ/bit at tt (met). The eye row
-(at least 0.40 UI at ss_hot and ss_cold) is not met: 0.328 and 0.389 UI. The
-agreement row is met only at ff_cold. Both are on `signoff/pending`, as are
-the lane's edge spread (row edge_spread, 1.5 ps) and the comparator and
-clock-path rows below.
+both slow corners (met), energy at most 1.0 pJ/bit at tt (met), and the
+model's agreement within 20% at every corner (met). The eye row (at least
+0.40 UI at ss_hot and ss_cold) is met at ss_cold (0.417 UI) and not at ss_hot
+(0.382 UI), which stays on `signoff/pending` with the lane's edge spread (row
+edge_spread, 1.5 ps) and the comparator and clock-path rows below.
 
 The model at every corner (model bench in the same run). L and N count from
 each symbol's first transition; "every history" is peak distortion over every
@@ -57,28 +57,31 @@ pass table (see `doc/model.rst`):
 
 | Corner | eq | L / N every history (ps) | worst-case window (codes) | L / N training stream (ps) | training window | 
 |---|---|---|---|---|---|
-| tt | 0 | 48.2 / 80.8 | 8 | 157.2 / 86.7 | none |
-| tt | 1 | 48.0 / 80.3 | 8 | 44.1 / 87.3 | 8 to 18 |
-| tt | 2 | 48.5 / 78.0 | 6 | 43.6 / 84.7 | 8 to 17 |
-| tt | 3 | 49.9 / 76.1 | 6 | 44.3 / 82.3 | 8 to 17 |
-| ss_hot | 0 | 47.9 / 81.1 | 8 | 44.3 / 87.8 | 7 to 17 |
-| ss_hot | 1 | 47.9 / 78.7 | 7 | 43.7 / 85.6 | 6 to 16 |
-| ss_hot | 2 | 49.7 / 76.4 | 5 | 44.1 / 82.6 | 7 to 15 |
-| ss_hot | 3 | 51.6 / 73.9 | 4 | 45.6 / 80.0 | 7 to 14 |
-| ss_cold | 0 | 47.7 / 78.7 | 3 | 44.7 / 85.3 | 8 to 16 |
-| ss_cold | 1 | 48.2 / 75.5 | 0 | 44.5 / 83.0 | 8 to 15 |
-| ss_cold | 2 | 49.6 / 75.2 | 0 | 44.9 / 80.6 | 8 to 13 |
-| ss_cold | 3 | 50.3 / 73.4 | 0 | 45.8 / 78.6 | 8 to 11 |
-| ff_cold | 0 | 49.2 / 80.3 | 6 | 153.4 / 85.0 | none |
-| ff_cold | 1 | 48.1 / 80.6 | 7 | 154.3 / 86.1 | none |
-| ff_cold | 2 | 47.9 / 80.1 | 7 | 155.0 / 86.7 | none |
-| ff_cold | 3 | 48.1 / 78.5 | 6 | 43.9 / 85.5 | 9 to 18 |
+| tt | 0 | 49.1 / 80.6 | 6 | 157.7 / 86.8 | none |
+| tt | 1 | 48.3 / 81.6 | 6 | 44.4 / 88.7 | 9 to 20 |
+| tt | 2 | 48.5 / 80.3 | 6 | 42.7 / 88.4 | 8 to 19 |
+| tt | 3 | 50.5 / 78.0 | 4 | 42.3 / 85.5 | 8 to 18 |
+| ss_hot | 0 | 48.0 / 81.8 | 3 | 44.7 / 88.6 | 9 to 17 |
+| ss_hot | 1 | 47.8 / 79.9 | 3 | 43.9 / 88.0 | 9 to 17 |
+| ss_hot | 2 | 49.6 / 77.0 | 0 | 43.4 / 83.9 | 9 to 16 |
+| ss_hot | 3 | glitch | 0 | 44.8 / 80.9 | 9 to 15 |
+| ss_cold | 0 | 48.0 / 82.1 | 4 | 44.7 / 89.5 | 9 to 18 |
+| ss_cold | 1 | 48.4 / 80.0 | 2 | 42.5 / 88.3 | 8 to 17 |
+| ss_cold | 2 | glitch | 0 | 42.5 / 83.8 | 8 to 16 |
+| ss_cold | 3 | glitch | 0 | 44.5 / 80.4 | 9 to 14 |
+| ff_cold | 0 | 49.4 / 79.8 | 5 | 153.7 / 84.6 | none |
+| ff_cold | 1 | 48.9 / 80.8 | 6 | 156.3 / 86.6 | none |
+| ff_cold | 2 | 48.6 / 81.5 | 7 | 44.4 / 88.5 | 9 to 21 |
+| ff_cold | 3 | 48.4 / 81.6 | 7 | 43.5 / 90.4 | 9 to 21 |
 
 The error-rate estimate at the trained setting (model, 0.5 ps rms random
 jitter and 1.5 mV rms input noise on every edge, averaged over the enumerated
-histories) is 1e-4.4 at tt, 1e-6.0 at ss_hot, 1e-2.4 at ss_cold and 1e-6.3 at
+histories) is 1e-4.1 at tt, 1e-6.8 at ss_hot, 1e-4.1 at ss_cold and 1e-9.0 at
 ff_cold, far from the stretch row's 1e-12. It is set by symbols that toggle one
-pair whose only crossing is shallow.
+pair whose only crossing is shallow. "glitch" marks an eq at which peak
+distortion lets a pair that keeps its bit cross zero in some history, so no
+code passes in the every-history table there; a training-stream L above a UI
+marks such a glitch in the stream itself.
 
 The training trace at ss_hot, drawn by `make training-plot CORNER=ss_hot` from
 that run's model bench (errors the logic counted at each code and eq, on the
@@ -93,18 +96,21 @@ The recovered-edge eyes of the tt and ss_hot lanes of the same run, drawn by
 
 ![Recovered-edge eye at ss_hot](doc/img/eye_ss_hot.png)
 
-The block benches at tt, `make benches` and `make hold-code-steps` (each
-`signoff sim signoff/dhotrio.toml BENCH --corner tt`, `runs/BENCH.tt.txt`).
-The three comparator benches are also recorded at the other corners
-(`runs/comp_*.C.txt`), and rows of the project's own hold them.
+The block benches at tt. comp_ac, comp_dc, comp_ramp, delay and clock_path
+ran in the same CI run and are recorded at every corner (`runs/BENCH.C.txt`),
+where rows of the project's own hold them. hold_code_steps, term and
+sampler_demux are from `make hold-code-steps` and `make benches` (each
+`signoff sim signoff/dhotrio.toml BENCH --corner tt`, `runs/BENCH.tt.txt`);
+hold_code_steps ran on the comparator before it had its own data inverter and
+was not run again.
 
 | Bench | Figures at tt |
 |---|---|
-| comp_ac (R13, R16, R22) | CTLE peaking 12.67, 12.55, 12.48, 12.42 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37 GHz; 12.14 to 12.85 dB over all four corners |
+| comp_ac (R13, R16, R22) | CTLE peaking 12.66, 12.53, 12.47, 12.41 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37 GHz; every comp_ac row met at all four corners |
 | comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 30 mV at ss_hot (level-shift pair) |
-| comp_ramp (R5, R15) | data delay D 18.4 to 19.9 ps (15.2 at ff_cold to 24.8 at ss_hot); spread after the CTLE crossing 3.7 ps over 1.5 to 8 mV/ps and 30 to 150 mV, but 4.6 ps at ss_cold and 5.3 ps at ss_hot; 0.31 mW a comparator |
-| delay | range 177 ps over 64 codes, largest step 3.29 ps, monotonic, 0.05 ps shift for 10 mV of supply, 2.6 CPU minutes |
-| clock_path (R2, R19, R23), comp_pair drivers | code-0 edge 49.5 ps after the comparator's early `edge` output (the lane's 32.3 ps is counted from `out`, one data delay later); at code 13 the sampling edge is 84.1 ps, the rearm release 79.0 ps, a next first edge 70.9 ps later still caught and 69.6 ps masked; edge spread 4.8 ps over the input patterns; 1.9 CPU minutes |
+| comp_ramp (R5, R15), loaded by an edge_oneshot and a sampler_sa | data delay D 18.6 to 20.0 ps (15.3 at ff_cold to 24.7 at ss_hot); spread after the CTLE crossing 4.07 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 2.95 ps at ff_cold, 5.06 ps at ss_cold and 6.21 ps at ss_hot; 0.34 mW a comparator |
+| delay | range 177 ps over 64 codes, largest step 3.30 ps, monotonic, 0.22 ps shift for 10 mV of supply, 2.9 CPU minutes |
+| clock_path (R2, R19, R23), comp_pair drivers | code-0 edge 48.1 ps after the comparator's early `edge` output; at code 13 the sampling edge is 83.8 ps, the rearm release 78.6 ps, a next first edge 70.1 ps later still caught and 68.8 ps masked; edge spread 2.7 ps over the input patterns (4.1 ps at ss_hot); code-0 edge 56.9 ps at ss_hot; 2.3 CPU minutes |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
@@ -115,8 +121,8 @@ and ss_cold) and the plan's 3 ns budget:
 
 | Corner | valid_ns (worse of two states) | bias_gm_settle_ns | CPU (s) |
 |---|---|---|---|
-| ss_hot | 0.338 | 3.855 | 20.2 |
-| ss_cold | 0.497 | 3.121 | 22.0 |
+| ss_hot | 0.547 | 3.855 | 22.2 |
+| ss_cold | 0.501 | 3.121 | 22.7 |
 
 The bench channel's loss, from `make channel-plot`:
 
@@ -211,20 +217,20 @@ of signoff's report and of the bench's logs, and the target goes on and exits
 non-zero at the end with the failures listed. `CROSSED_BENCHES` and
 `CROSSINGS` pick a subset.
 
-The schematic results with the present blocks (`make crossed-corners JOBS=3`,
-delay and comp_ramp run again on their own with `CROSSED_BENCHES`, on
-2026-12-20). Figures in bold miss a row of the project's own; these misses
+The schematic results with the present blocks (`make crossed-corners JOBS=3`
+on 2026-12-20, after the comparator got its own data inverter and the
+comparator benches their real loads). Figures in bold miss a row of the project's own; these misses
 are listed in `signoff/pending` and not mended yet.
 
 | Bench | ff_hot_low_supply | ss_cold_low_rc | ff_cold_high_rc |
 |---|---|---|---|
 | term | legs 42.6 to 44.3 Ohm | refused by signoff | refused by signoff |
 | comp_dc | no wrong output | refused by signoff | refused by signoff |
-| comp_ac | peaking **11.54 to 11.73 dB** (12 to 13), zero at eq 3 **2.02 GHz** (at most 2) | refused by signoff | refused by signoff |
-| comp_ramp | spread after the CTLE **4.61 ps** (at most 4), D 18.0 to 19.8 ps | 3.88 ps, D 21.0 to 22.7 ps | 3.09 ps, D 15.2 to 16.7 ps |
-| startup | valid_ns 0.417, bias_gm settled 2.98 ns | 0.480, 3.00 ns | 0.474, 2.30 ns |
-| delay | range 153.7 ps, steps 1.85 to 3.51 ps, monotonic, 0.24 ps for 10 mV | 166.0 ps, 2.06 to 3.18 ps, monotonic, 0.19 ps | 197.8 ps, 2.53 to 3.93 ps, monotonic, 0.39 ps |
-| clock_path | code-0 edge 49.0 ps, catch limit 12.8 ps before the sampling edge, **3 partial spacings** | 54.5 ps, 10.6 ps, none partial or stalled | 45.0 ps, 13.2 ps, none partial or stalled |
+| comp_ac | peaking **11.54 to 11.74 dB** (12 to 13), zero at eq 3 **2.02 GHz** (at most 2) | refused by signoff | refused by signoff |
+| comp_ramp | spread after the CTLE **5.68 ps** (at most 4), D 18.1 to 19.6 ps | **4.38 ps**, D 21.2 to 22.9 ps | 3.45 ps, D 15.3 to 17.0 ps |
+| startup | valid_ns 0.495, bias_gm settled 2.98 ns | 0.484, 3.00 ns | 0.479, 2.30 ns |
+| delay | range 153.8 ps, steps 1.91 to 3.51 ps, monotonic, 0.24 ps for 10 mV | 166.0 ps, 2.05 to 3.17 ps, monotonic, 0.14 ps | 197.8 ps, 2.53 to 3.93 ps, monotonic, 0.39 ps |
+| clock_path | **stopped**: a symbol at 1950 ps gave no full clock cycle | code-0 edge 52.3 ps, catch limit 10.4 ps before the sampling edge, **1 partial spacing** | 45.0 ps, 13.2 ps, none partial or stalled |
 | sampler_demux | 0 wrong symbols of 180, setup -4.8 ps, hold 6.3 ps | refused by signoff | refused by signoff |
 
 signoff refuses `--at rscale` and `--at cscale` for a deck bench whose own
@@ -264,11 +270,11 @@ On a fresh machine, from the repository's root:
 | `make test` | the pytest tests of the model, the channel, the measurement code, the training harness and the bench helpers |
 
 Both create `.venv` with the Python packages first. `make lane` prints a line
-as each stage starts (about 20 CPU minutes in all) and ends with the figures.
+as each stage starts (about 24 CPU minutes in all) and ends with the figures.
 It exits 0 when the lane ran and printed every figure, whatever rows the
 corner misses (signoff's own verdict is printed above it), and 1 when a
 simulation failed or a figure is missing. `make lane CORNER=ss_hot` runs
-another corner. `make model` stops before the transistor lane (about 6 CPU
+another corner. `make model` stops before the transistor lane (about 8 CPU
 minutes), and `make training-plot` draws the training trace of the last `make
 model` at that corner. `make benches` records the block benches at one corner
 under `runs/`, `make hold-code-steps` runs the hold-code stepping check, `make
@@ -277,12 +283,14 @@ the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) took
-1503 s in all, of which the sign-off took 1329 s and 134 CPU minutes over all
-benches. The run ended SIGNOFF FAIL because the lane's edge_spread row was not
-yet on `signoff/pending`; the list now holds it, and every other failing item
-was on it. The lane bench took 20.0 to 21.9 CPU minutes a corner and the model
-bench 5.6 to 6.2, over the plan's 18 and 4, because the block measurements
-(steps, delay table, clock path, pulse responses) alone take 6 to 7 minutes.
+1733 s in all, of which the sign-off took 1510 s and 161 CPU minutes over all
+benches; the crossed-corner study ran beside its last 15 minutes. The run
+ended SIGNOFF FAIL only because model_agreement, met at every corner in that
+run, was still on `signoff/pending`; the row is gone, and every other failing
+item was on the list. The lane bench took 23.2 to 24.1 CPU minutes a corner
+and the model bench 8.0 to 8.4, over the plan's 18 and 4, because the block
+measurements (comparator steps on their real loads, delay table, clock path,
+pulse responses) alone take about 8 minutes.
 
 ## Layout
 
