@@ -270,6 +270,7 @@ def test_agreement_refuses_missing_margins(values):
 # replay
 
 def replay_pulses():
+    # two-toggle symbols cross at 1/3 and 2/3 of the 30 ps edge, one-toggle symbols at 1/2
     edge, ui, start = 30 * PS, 125 * PS, 150 * PS
     time = np.arange(0.0, 1500 * PS, 0.5 * PS)
     shape = np.interp(time, [0, start, start + edge, start + ui, start + ui + edge, time[-1]], [0, 0, 1, 1, 0, 0])

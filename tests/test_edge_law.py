@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import budget, code, distortion, replay
+from model import budget, code, replay
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import support  # noqa: E402
+from test_budget import replay_pulses as pulses  # noqa: E402
 
 PS = 1e-12
 NAN = math.nan
@@ -26,13 +27,6 @@ def clock(edges=None):
     return budget.ClockPath(TABLE, 50 * PS, 20 * PS, 70 * PS, 78 * PS, 10, 14 * PS, 10 * PS, 4 * PS, edges=edges)
 
 
-def pulses():
-    # two-toggle symbols cross at 1/3 and 2/3 of the 30 ps edge, one-toggle symbols at 1/2
-    edge, ui, start = 30 * PS, 125 * PS, 150 * PS
-    time = np.arange(0.0, 1500 * PS, 0.5 * PS)
-    shape = np.interp(time, [0, start, start + edge, start + ui, start + ui + edge, time[-1]], [0, 0, 1, 1, 0, 0])
-    waves = np.array([[(0.4 if read == driven else -0.2) * shape for read in range(3)] for driven in range(3)])
-    return distortion.Pulses(time, waves, ui, start)
 
 
 def replayed(edges):
