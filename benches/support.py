@@ -116,9 +116,11 @@ def delay_deck(codes, supply, lowered=None):
 def delays(name, codes, supply, lowered=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
     body, stop, rises = delay_deck(codes, supply, lowered)
-    # At ff_cold the end latches of hold_delay fail to converge ("timestep too
-    # small" on rclk) with a largest step of 1.5 ps or more. 1.2 ps runs.
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.2p", tmax="1.2p", options="method=gear")
+    # Trapezoidal integration at 1.5 ps has a fifth fewer time points than gear
+    # at 1.2 ps and moves the table by 0.13 ps at most. Gear at 1.5 ps and trap
+    # at 2 ps both stop at ff_cold with "timestep too small" on rclk, and so
+    # did trap at 1.5 ps once the rclk timing was trimmed.
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=trap")
     time = waves["time"]
     result = []
     for index, (value, rise) in enumerate(zip(codes, rises)):
@@ -167,7 +169,7 @@ def step_input(sign):
 
 
 def comparator_step_deck(eq, supply):
-    """comp_pair and bias_gen wired as in the comparator ramp bench, with eq strapped."""
+    """comp_pair and bias_gen wired and loaded as in the comparator ramp bench, with eq strapped."""
     wire_p, stop = step_input(+1)
     wire_n, _ = step_input(-1)
     eq1 = "vdd" if eq & 2 else "0"
@@ -180,10 +182,11 @@ def comparator_step_deck(eq, supply):
         "Rsource_p wire_p inp 50", "Rsource_n wire_n inn 50",
         "Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen",
         "Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair",
-        "* edge_oneshot input and sampler_sa inputs",
-        "Nxor_n 0 edge 0 0 nmos_lvt l=20n nfin=2", "Nxor_p vdd edge vdd vdd pmos_lvt l=20n nfin=2",
-        "Nsample_d 0 out 0 0 nmos_lvt l=20n nfin=8", "Nsample_db 0 outb 0 0 nmos_lvt l=20n nfin=8",
-        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("edge", "out", "outb", "bias_n", "bias_gm"))])
+        "* loads: a self-rearming one-shot on edge, a sampler with its clock low on out and outb",
+        "Xshot edge 0 0 vdd vdd rclk vdd 0 edge_oneshot",
+        "Xsample 0 out outb sample_q sample_qb vdd 0 sampler_sa",
+        *(f"Cw_{net} {net} 0 {{cwire}}"
+          for net in ("edge", "out", "outb", "rclk", "sample_q", "sample_qb", "bias_n", "bias_gm"))])
     return body, stop
 
 
@@ -196,6 +199,8 @@ def comparator_steps(supply):
     records = {}
     for eq in range(4):
         body, stop = comparator_step_deck(eq, supply)
+        # Keep the 0.5 ps step. At 1 ps the ff_cold delay law's residual moved
+        # by 0.06 ps, enough to cross its budget.
         waves = spice.run(f"comp_steps_eq{eq}", body, STEP_VECTORS, f"{stop * 1e12:.0f}p")
         time = waves["time"]
         grid = np.arange(0.0, time[-1], 0.5e-12)
@@ -209,15 +214,20 @@ def comparator_steps(supply):
 # lane deck
 
 EDGE = 20e-12
-SETTLE = 3.0e-9
+# The first state is held 1 ns, and the run stops 1.75 ns after the end word
+# starts, about 0.4 ns after the last payload word leaves demux4 at ss_cold.
+# Against 3 ns and 2.5 ns this saves a tenth of the lane's time points and
+# moved its figures by 0.07 ps at most at each corner.
+SETTLE = 1.0e-9
 RAMP = 0.5e-9
 # Largest time step. At ff_cold a step of 2 ps let the Newton iterations of a
 # comparator's fast edge fail (singular matrix, then "timestep too small" at
 # 4 to 8.5 ns, with trap, gear, sparse, itl4, xmu and tolerance changes alike);
-# with 1.5 ps the lane ran at all four corners, at about 17% more CPU. See
+# with 1.5 ps the lane ran at all four corners, at about 17% more CPU. At tt
+# and ss_hot 2 ps also moved the margins and N by up to 0.9 ps. See
 # doc/failures.rst.
 TMAX = "1.5p"
-CHANNEL = 1.5e-9
+CHANNEL = 0.75e-9
 WORD_OUT = 8
 OPEN_CIRCUIT = (0.0, 0.2, 0.4)
 COMPARATORS = ("ab", "bc", "ca")
@@ -362,9 +372,11 @@ def measure_blocks(supply):
     table, sensitivity = np.array(table) * 1e-12, shift * 1e-12 / SUPPLY_DROP
     stage("clock path, code 0 and one spacing sweep")
     timing = clock_path_timing(supply)
+    edges = budget.EdgeLaw(timing["sample_rise_s"], timing["sample_fall_s"], timing["data_rise_s"],
+                           timing["data_fall_s"], timing["second_shifts"], timing["recovery_shifts"])
     clock = budget.ClockPath(table, timing["code0_edge_s"], timing["data_delay_s"], timing["catch_limit_s"],
                              timing["rearm_release_s"], timing["catch_code"], timing["pulse_delay_s"],
-                             timing["pulse_width_s"], timing["set_time_s"], timing["rearm_code0_s"])
+                             timing["pulse_width_s"], timing["set_time_s"], timing["rearm_code0_s"], edges)
     return records, clock, sensitivity, timing
 
 
@@ -405,6 +417,7 @@ PAIR_GAP = 125e-12  # from a pair's second toggle to the next pair's first
 SPACING_STEP = 1.5e-12
 SPACING_HALF_WIDTH = 6
 CATCH_OFFSET = 8e-12  # the catch limit is about R - 8 ps
+RECOVERY_GAPS = (2e-12, 8e-12, 16e-12, 30e-12)  # from a dclk to the next first edge, after the spacing sweep
 EDGE_SEARCH = 100e-12  # comparator delay from its input ramp to edge, at most
 
 
@@ -630,8 +643,9 @@ def clock_cycle(up, down, edge, limit):
 
 
 def symbol_timing(up, down, start, symbols, count=None):
-    """Per symbol (the first count only, if given): first edge, t_p, sampling edge, release, dclk high
-    time, data delay and set pulse widths. A symbol's clock cycle must begin before the next first edge."""
+    """Per symbol (the first count only, if given): first edge and its direction, t_p, sampling edge,
+    release, dclk high time, data delay, set pulse widths and the second toggle's spacing (nan for one
+    toggle). A symbol's clock cycle must begin before the next first edge."""
     firsts, previous = [], tuple(start)
     for index, symbol in enumerate(symbols):
         until = symbols[index + 1][0] if index + 1 < len(symbols) else np.inf
@@ -652,7 +666,8 @@ def symbol_timing(up, down, start, symbols, count=None):
             opened, closed = pulse_window(up, down, other, time, direction)
             widths.append(closed - opened)
         rows.append({"edge": edge, "pulse_delay": rclk - edge, "sample": dclk - edge, "release": release - edge,
-                     "dclk_high": dclk_end - dclk, "data_delay": out - edge, "widths": widths})
+                     "dclk_high": dclk_end - dclk, "data_delay": out - edge, "widths": widths, "rising": rising,
+                     "second": edges[1][0] - edge if len(edges) > 1 else np.nan})
     return rows
 
 
@@ -691,6 +706,33 @@ def spacing_pairs(up, down, start, symbols, sample_edge):
                  or first_after(up["v(dclk)"], edge + sample_edge + 1e-12, expected - 8e-12))
         outcomes.append((later - edge, catch_outcome(again, sampled, release), closed - release))
     return outcomes
+
+
+def edge_law(rows, recovery_rows):
+    """Sampling edge and data delay by direction, and the shifts from a second toggle and from a short gap
+    after the previous dclk.
+
+    rows are the code-0 symbols, recovery_rows the symbols of the recovery pairs
+    in order. Each pair's shift is the second symbol's sampling edge less the
+    first one's, with the difference of their directions taken out.
+    """
+    singles = {rising: [row["sample"] for row in rows if row["rising"] == rising and np.isnan(row["second"])]
+               for rising in (True, False)}
+    delays = {rising: [row["data_delay"] for row in rows if row["rising"] == rising] for rising in (True, False)}
+    if not all(singles.values()) or not all(delays.values()):
+        raise MeasurementError("the code-0 patterns need a single rising and a single falling first edge")
+    sample = {rising: float(np.mean(values)) for rising, values in singles.items()}
+    second = [(row["second"], row["sample"] - sample[row["rising"]]) for row in rows if not np.isnan(row["second"])]
+    if not second or len(recovery_rows) < 2 or len(recovery_rows) % 2:
+        raise MeasurementError("the edge law needs two-toggle symbols and whole recovery pairs")
+    recovery = []
+    for first, later in zip(recovery_rows[::2], recovery_rows[1::2]):
+        gap = later["edge"] - first["edge"] - first["sample"]
+        shift = later["sample"] - first["sample"] - (sample[later["rising"]] - sample[first["rising"]])
+        recovery.append((gap, shift))
+    return {"sample_rise_s": sample[True], "sample_fall_s": sample[False],
+            "data_rise_s": float(np.mean(delays[True])), "data_fall_s": float(np.mean(delays[False])),
+            "second_shifts": second, "recovery_shifts": recovery}
 
 
 def catch_limits(outcomes):
@@ -770,12 +812,18 @@ def clock_path_timing(supply):
     # spacing sweep at the catch code, at input offsets around the predicted limit
     spacings = [release - CATCH_OFFSET + SPACING_STEP * index
                 for index in range(-SPACING_HALF_WIDTH, SPACING_HALF_WIDTH + 1)]
-    pairs, stop = spacing_walk(start, spacings, begin)
+
+    # A first edge soon after the previous dclk is sampled early (about 5 ps at
+    # ss_hot within 10 ps), so pairs with those gaps follow the sweep.
+    predicted = edge0 + step * catch_code
+    pairs, stop = spacing_walk(start, spacings + [predicted + gap for gap in RECOVERY_GAPS], begin)
     up, down = simulate_clock_path("clock_path_spacing", origin, warm_up + pairs, [], catch_code, supply,
                                    stop + 100e-12, bias_gm)
+    sweep = 2 * len(spacings)
     centre = symbol_timing(up, down, start, pairs, count=1)[0]
-    outcomes = spacing_pairs(up, down, start, pairs, centre["sample"])
+    outcomes = spacing_pairs(up, down, start, pairs[:sweep], centre["sample"])
     masked, caught = catch_limits(outcomes)
+    law = edge_law(code0, symbol_timing(up, down, pairs[sweep - 1][1], pairs[sweep:]))
     kinds = [kind for _, kind, _ in outcomes]
 
     samples = [row["sample"] for row in code0]
@@ -798,4 +846,4 @@ def clock_path_timing(supply):
         "partial_spacings": kinds.count("partial"),
         "stalled_spacings": kinds.count("stalled"),
         "outcomes": outcomes,
-    }
+    } | law

@@ -74,7 +74,7 @@ table.
      - Input pair of 36 fins or more; offset skew carried in the model; delay
        spread of at most 4 ps over 1.5 to 8 mV/ps.
      - ``comp_ramp`` bench over slopes and overdrives at all four corners,
-       row comp_delay_spread, pending at 5.3 ps (ss_hot) and 4.6 ps
+       row comp_delay_spread, pending at 5.6 ps (ss_hot) and 5.2 ps
        (ss_cold). The ``mismatch`` bench is not built yet.
    * - R6
      - A half-ratio tail mirror as the planted comparator fault slows every
@@ -115,8 +115,9 @@ table.
      - The model replays the lane's exact sequence, code and supply for the
        agreement row.
      - ``model.replay`` of the lane's burst, printed by the lane as
-       margin_model_error_pct at every corner; tests/test_budget.py checks
-       the replay by hand. The row is met at ff_cold only (open).
+       margin_model_error_pct at every corner; tests/test_budget.py and
+       tests/test_edge_law.py check the replay by hand. See R20 for how the
+       row stands.
    * - R11
      - With only an inner drop terminated, the two-thirds crossings wait for
        the open-end echo and a third of the states are wrong.
@@ -230,11 +231,18 @@ table.
      - The lane's sampling edge moved 4.1 ps over the symbols at ss_hot,
        which a model with one edge a code cannot follow.
      - blocks model_agreement
-     - The cause is the one-shot (R25): two toggles that reach `edge` within
-       a few picoseconds discharge its node about twice as fast. The replay
-       of per-edge pulse delays is not built.
-     - The lane prints edge_spread_ps, row edge_spread; the replay and
-       model_agreement at all four corners.
+     - Traced symbol by symbol in the lanes: the data delay depends on the
+       edge's direction (about 3 ps), a rising first edge is sampled up to
+       2 ps later than a falling one, and a first edge within 10 ps of the
+       previous dclk is sampled up to 5 ps early (ss_hot). Two toggles close
+       together (R25) move it as well but are rare in PRBS7. The clock
+       path's runs measure all four at the corner (``budget.EdgeLaw``), and
+       the pass table, training stream and replay sample each symbol at its
+       own edge. The CTLE fit also takes the input pair's current limit,
+       which the slow single crossings needed.
+     - ``tests/test_edge_law.py`` and ``tests/test_ctle.py``; the lane
+       prints edge_spread_ps (row edge_spread) and margin_model_error_pct
+       (row model_agreement) at all four corners.
    * - R21
      - The delay table and the planned lane bench did not fit the CPU
        budget.
@@ -244,15 +252,18 @@ table.
        one transistor lane. Every bench prints its CPU seconds and CI prints
        them per bench.
      - ``.ci/bench_times.py`` in every CI run; the lane and model benches
-       print their CPU at each stage.
+       print their CPU at each stage. The model bench (about 8 CPU minutes a
+       corner) and the lane (about 22) are still over the plan's 4 and 18.
    * - R22
      - The eye row failed at ss_hot with the CTLE peaking 10.5 to 11.3 dB.
      - blocks the eye row
      - Peaking of 12.1 to 12.9 dB at every corner and eq (1 kOhm loads, an
        80-fin input pair, a wider zero trim), and eq chosen by the trained
-       window.
-     - comp_ac rows of the project's own at every corner; eye_width at both
-       slow corners, still open.
+       window. The data path has its own inverter on tia2, so `out` no longer
+       waits on the one-shot's load, and the comparator benches carry the
+       one-shot and a sampler as loads.
+     - comp_ac rows of the project's own at every corner; eye_width, met at
+       ss_cold (0.417 UI) and open at ss_hot (0.382 UI).
    * - R23
      - The design benches never ran in CI, and the clock path was driven by
        stand-in inverters.

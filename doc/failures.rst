@@ -112,12 +112,249 @@ Delay spread after the CTLE
       12.83 dB), and with Rs raised to fit the window the lowest corner kept
       only 0.01 dB, so it was not kept.
 
+Eye lost behind the comparator at the slow corners
+   The CI lanes gave 0.328 UI at ss_hot and 0.389 UI at ss_cold against
+   0.40 UI. We split the ss_hot lane (eq 0, code 12) offline, from its saved
+   waveforms and the model run on its own step records and pulse responses.
+   The model rows replay the lane's exact burst.
+
+   .. list-table:: Eye of the ss_hot CI lane, split by stage (ps)
+      :header-rows: 1
+
+      * - Stage
+        - L
+        - N
+        - Eye
+      * - Channel at the pads, ideal comparator, no CTLE (model)
+        - 42.0
+        - 93.6
+        - 51.5
+      * - Fitted CTLE, ideal comparator (model)
+        - 43.6
+        - 88.9
+        - 45.3
+      * - Fitted CTLE and the delay law (model)
+        - 44.1
+        - 87.8
+        - 43.7
+      * - Lane at `edge` (schematic)
+        - 47.5
+        - 93.1
+        - 45.5
+      * - Lane at `out` (schematic)
+        - 50.2
+        - 91.2
+        - 41.1
+
+   At `edge` the lane was as good as an ideal comparator behind the fitted
+   CTLE, and the step from `edge` to `out` was the largest loss that the
+   comparator adds. In the lane a rising `out` came about 3.5 ps later after
+   `edge` than a falling one (D 26.4 against 22.9 ps at ss_hot, medians), and
+   the CI clock_path runs show 3.2 to 3.7 ps at all four corners. comp_ramp
+   does not see it, because its stand-in loads are light. With the one-shot's
+   input and a sampler as loads, a copy of the ramp deck gave D of 25.9 ps
+   rising and 23.0 ps falling at ss_hot, and `out` behind the CTLE crossing
+   spread 11.7 ps over the ramps, against 6.4 ps with the stand-ins. The weak
+   PMOS of the edge inverter raises the one-shot's input slowly, and the
+   splitter took its input from that slow edge. The CTLE shape is the other
+   large term. In the model an ideal comparator behind the fitted CTLE gives
+   45.3, 43.7, 38.4 and 34.3 ps at eq 0 to 3 on the lane's burst. A lead-lag
+   CTLE with its zero at 1.5 GHz and its pole 13 to 14 dB above gave 50 to 57
+   ps, while zeros of 2.5 GHz and up glitched on held pairs. We did not take
+   this further. Three attempts followed on the stage after the CTLE, each
+   checked first on the ramp deck with the real loads. The ramp-deck figures
+   come from a copy outside signoff and were not recorded, and the lane
+   figures from `signoff sim ... lane` on the schematic, one corner at a time.
+
+   #. An edge inverter of 8 and 16 fins brought the spread with real loads
+      from 11.7 to 6.2 ps, but the ss_hot lane bench stopped in the clock
+      path's spacing sweep, which no longer ran from masked to caught (caught
+      at 71.4 ps, masked again at 72.9 ps). comp_ramp's D also fell to 14.9 ps at
+      ff_cold. Not kept.
+   #. A twin inverter of 4 and 8 fins on tia2 drives the splitter, so edge
+      drives the one-shot alone. The lanes gave 0.384 UI at ss_hot (L 43.5,
+      N 91.6 ps) and 0.415 UI at ss_cold (L 42.2, N 94.1 ps), both at code
+      10 and eq 0 with no symbol errors. In comp_ramp D rose to 26.5 ps at
+      ss_hot, because the twin sees the pass gate's load and slow ramps reach
+      `out` later, and the delay spread rose to 6.2 ps. Not kept.
+   #. A twin inverter of 6 and 12 fins, tia2 widened to 6 and 12 fins with
+      4 kOhm to drive it, and split loads of 12 and 18 fins. This is kept.
+      With the real loads `out` behind the CTLE crossing spreads 5.5 ps at
+      ss_hot, with rising and falling edges alike. The lanes gave 0.380 UI
+      at ss_hot (L 44.0, N 91.5 ps, code 10, eq 0), 0.417 UI at ss_cold
+      (L 42.5, N 94.6 ps, code 10, eq 0), 0.388 UI at tt (L 43.7, N 92.2 ps,
+      code 12, eq 1) and 0.370 UI at ff_cold (L 43.4, N 89.7 ps, code 12,
+      eq 3, one glitch), all with no symbol errors and lock. Every
+      comp_ac, comp_dc and D row stays met at all four corners (D 15.22 to
+      24.95 ps). comp_ramp's delay spread is 3.97 ps at tt and 2.95 ps at
+      ff_cold, and at the slow corners it grew from 5.3 to 5.6 ps (ss_hot)
+      and from 4.6 to 5.2 ps (ss_cold). With the real loads the same spread
+      at `edge` is 6.4 ps at ss_hot. The lane's edge_spread went from 9.0 to
+      10.4 ps at ss_hot and from 4.9 to 7.5 ps at tt, and fell from 8.2 to
+      4.9 ps at ss_cold. The eye row stays open at ss_hot. The stand-in
+      loads of comp_ramp also hide that D counted from the loaded `edge` is
+      now shorter than the bench says. The clock-path decks inside these
+      lane runs give 17.7 to 19.6 ps at ss_hot and 14.3 to 15.1 ps at tt,
+      and the ramp deck with the real loads 11.2 to 12.4 ps at ff_cold.
+      Before the change the CI clock-path runs gave 14.3 to 26.6 ps over
+      the corners. D has no row of its own on the real loads, and the lanes'
+      setup, hold and catch margins carry what it is for.
+
 Peaking low at ff, 100 C and 0.665 V
    The crossed-corner run of comp_ac gave 9.8 to 10.9 dB over eq, with the
    zero at 3.66 GHz at eq 0, and comp_dc left the input pair 45 mV above
    Vdsat (`runs/crossed/comp_ac.ff_hot_low_supply.txt`). It looks like the
    ss_hot case above with less supply headroom, but the cause has not been
-   traced. Open, and to be rerun on the redesigned comparator.
+   traced. Rerun on the present comparator it gives 11.54 to 11.74 dB, with
+   the zero at eq 3 at 2.02 GHz and a delay spread of 5.68 ps in comp_ramp
+   (`runs/crossed/comp_ac.ff_hot_low_supply.txt`,
+   `runs/crossed/comp_ramp.ff_hot_low_supply.txt`). Open.
+
+Data delay short on the real loads
+   comp_ramp and the model's comparator step deck loaded `edge` with a
+   2+2-fin inverter gate and `out` and `outb` with 8-fin gates. In the lane
+   `edge` drives one input of edge_oneshot, a much heavier load, and `out`
+   and `outb` drive a sampler_sa. Both decks now carry those stages. An
+   edge_oneshot has `edge` on its first input, the other two inputs low, and
+   cdr_en and rearm held high, so it precharges itself after every set and
+   its dynamic node falls and recovers as in the lane. A sampler_sa sits on
+   `out` and `outb` with its clock held low, so the clock never switches
+   during the crossings. On the comparator as it was, comp_ramp then gave D
+   of 13.86 to 14.62 ps at tt and 11.22 to 12.46 ps at ff_cold, below the
+   15 ps row, and 17.28 to 18.61 ps at ss_hot and 16.04 to 16.81 ps at
+   ss_cold. The loaded `edge` is slower, while `out` comes from the twin
+   inverter and does not see the one-shot, so D shrinks. The bench now
+   costs about 2.6 CPU minutes a corner, against 0.6 with the stand-ins.
+
+   We sized the twin inverter and the split loads at ff_cold and ss_hot,
+   which bound D from below and above. The trials ran the comp_ramp script
+   on copies of the netlist outside signoff and were not recorded, except
+   the first and last rows, which are signoff runs of the bench.
+
+   .. list-table:: D over the ramps of comp_ramp with the real loads (ps)
+      :header-rows: 1
+
+      * - Twin inverter (P/N fins)
+        - Split loads (split_n/split_p fins)
+        - ff_cold
+        - ss_hot
+      * - 6/12
+        - 12/18
+        - 11.22 to 12.46
+        - 17.28 to 18.61
+      * - 4/8
+        - 12/18
+        - 12.51 to 13.63
+        - 19.85 to 20.03
+      * - 6/12
+        - 16/24
+        - 13.09 to 14.63
+        - 20.22 to 21.19
+      * - 4/8
+        - 16/24
+        - 14.40 to 15.91
+        - 22.53 to 23.15
+      * - 4/8
+        - 20/30
+        - 16.26 to 18.17
+        - 25.17 to 26.28
+      * - 3/6
+        - 14/21
+        - 14.33 to 16.35
+        - 22.47 to 24.37
+      * - 4/8
+        - 18/27
+        - 15.34 to 17.05
+        - 23.84 to 24.72
+
+   The split loads add about 1.4 times as much delay at ss_hot as at
+   ff_cold, while the smaller twin adds about as much at both, so we took
+   the twin down to 4 and 8 fins and filled the rest with the loads. A
+   twin of 3 and 6 fins let D vary 2 ps with slope at both corners and was
+   not kept. The margins of the last row are thin, 0.34 ps at ff_cold and
+   0.28 ps at ss_hot, so any change to the edge inverter, the one-shot input
+   or the data path needs comp_ramp at both corners.
+
+   #. The last row alone met D at all four corners in comp_ramp, but the tt
+      lane stopped in its clock-path stage ("the symbol at 1950 ps produced
+      no full clock cycle"). The smaller twin lightens tia2, so the one-shot
+      fired about 0.9 ps earlier. A second toggle 40 ps after the first then
+      straddled the precharge release, and rclk stayed high from 1863 to
+      2044 ps. The comparator as it was passed the same deck with its edges
+      only 0.25 ps later, so the case sits at the edge of a narrow window.
+   #. A gate load of 2 and 4 fins on tia2, which gives it the old twin's
+      load, kept D (15.34 to 17.05 ps at ff_cold, 23.86 to 24.72 ps at
+      ss_hot, 18.62 to 20.01 ps at tt) and brought the spread to 4.08 ps at
+      tt, but the tt clock-path deck still held rclk high, with the one-shot
+      0.25 ps earlier than before.
+   #. A gate load of 4 and 8 fins on tia2 moves the one-shot later than the
+      old comparator did. This is kept. comp_ramp gives D of 18.62 to 20.01
+      ps at tt, 23.87 to 24.71 ps at ss_hot, 21.17 to 22.92 ps at ss_cold and
+      15.34 to 17.05 ps at ff_cold. The delay spread after the CTLE is 4.07
+      ps at tt, 6.21 ps at ss_hot, 5.06 ps at ss_cold and 2.95 ps at ff_cold,
+      against 4.20, 6.37, 5.10 and 3.39 ps with the real loads before the
+      resize. With the stand-ins it was 3.97 ps at tt, so the one-shot's load
+      is what puts tt 0.07 ps over its row. The lanes (`signoff sim ... lane`,
+      schematic, one corner each) passed the clock-path stage at every
+      corner and gave the figures below.
+
+   .. list-table:: Lanes with the kept sizes (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Errors
+        - Eye (UI)
+        - Setup (ps)
+        - Hold (ps)
+        - Catch margin (ps)
+        - Edge spread (ps)
+        - L / N (ps)
+        - Code / eq
+        - Model error (%)
+      * - tt
+        - 0
+        - 0.379
+        - 20.1
+        - 27.8
+        - 21.7
+        - 7.9
+        - 44.6 / 92.0
+        - 13 / 1
+        - 16.9
+      * - ss_hot
+        - 0
+        - 0.382
+        - 22.5
+        - 22.6
+        - 16.8
+        - 8.8
+        - 45.2 / 93.0
+        - 13 / 0
+        - 15.6
+      * - ss_cold
+        - 0
+        - 0.417
+        - 20.4
+        - 29.6
+        - 19.4
+        - 5.7
+        - 43.6 / 95.7
+        - 12 / 0
+        - 32.4
+      * - ff_cold
+        - 0
+        - 0.357
+        - 21.6
+        - 24.1
+        - 21.0
+        - 2.4
+        - 44.1 / 88.7
+        - 14 / 3
+        - 14.8
+
+   Every lane locked with no glitches. The eye stays below 0.40 UI at tt,
+   ss_hot and ff_cold, as before, and the model error is still above 20% at
+   ss_cold.
 
 Bias (bias_gen)
 ---------------
@@ -190,9 +427,13 @@ Varactor loads slowed the simulation
 Clock path did not start at ss_cold with R and C at -15%
    In the crossed-corner run the clock_path bench's code sweep stopped at its
    initial time point ("timestep too small", trouble with node cdr_en), and a
-   second run gave the same (`runs/crossed/clock_path.ss_cold_low_rc.txt`).
-   The cause has not been traced. Open, and to be rerun on the redesigned
-   clock path.
+   second run gave the same. On the present clock path and comparator it runs
+   there, but one spacing of the catch sweep is partial
+   (`runs/crossed/clock_path.ss_cold_low_rc.txt`). At ff with 100 C and
+   0.665 V the bench stops instead, because a symbol at 1950 ps gives no full
+   clock cycle (`runs/crossed/clock_path.ff_hot_low_supply.txt`), which looks
+   like the second toggle on the precharge release met in the comparator's
+   real-load note. Both are open.
 
 Smallest delay step under 2.5 ps at ff
    At ff with 100 C and 0.665 V the delay table's smallest step was 2.10 ps
@@ -329,6 +570,30 @@ Catch limit still short of one data delay (open)
    against 28 before. We take the extra edge to be a retry dclk at a low
    code, but it was not traced.
 
+Trapezoidal delay table at 2 ps
+   To cut the delay table's CPU we moved its deck from gear at 1.2 ps to
+   trapezoidal integration. At 1.5 ps it ran at all four corners, moved the
+   table by 0.13 ps at most and the supply shift by 0.03 ps at most, and took
+   a fifth less CPU (tt, 203 against 166 s with both run side by side on a
+   shared machine). At 2 ps the ff_cold deck stopped at 124 ps with "timestep
+   too small" on rclk, just as the first dclk rose, and with xmu = 0.4 it
+   stopped at 842 ps. At tt, ss_hot and ss_cold 2 ps ran about a fifth
+   faster again, but moved the table by up to 0.22 ps (ss_cold, code 61) and
+   the shift by up to 0.045 ps, more than the 0.2 ps we allow a step change.
+   The deck now runs trap at 1.5 ps at every corner, which leaves the table
+   at about four fifths of its former CPU, not half.
+
+Shorter rclk times in the delay table
+   We tried a 50 ps rclk low time within a row (from 70 ps) and a high time
+   that grows by 3.2 ps a code (from 3.5 ps), about 10% off the table deck.
+   With both, trap at 1.5 ps stopped at 590 ps at ff_cold ("timestep too
+   small" on rclk), and at 1.2 ps it ran but code 53 came out 1.3 ps long,
+   so 50 ps is too short even within a row. The high-time change alone
+   ran at 1.5 ps, moved code 63 by 0.2 ps and saved no CPU we could see on a
+   shared machine. Both were dropped. The ff_cold failure shows that trap at
+   1.5 ps runs this deck with little to spare, so any change to its timing
+   or to hold_delay needs an ff_cold run, and trap at 1.2 ps is the fallback.
+
 Sampler and demultiplexer
 -------------------------
 
@@ -366,7 +631,7 @@ Lane operating point
    needs gmin stepping at every operating point here, and the channel's T
    lines leave loops that are singular at DC. The lane now skips the operating
    point (uic) and ramps the board supply from 0 V over 0.5 ns, then holds the
-   first state for 3 ns before the preamble.
+   first state before the preamble (3 ns at first, 1 ns since the CPU cuts).
 
 Slow channel
    The first lane ran without KLU and the channel alone would have cost about
@@ -394,6 +659,14 @@ Time step collapse at ff_cold
    deck to 8.5 ns. The lane now steps at 1.5 ps at most at every corner,
    which costs about 17% more CPU than 2 ps; with it the whole lane ran at
    all four corners with no symbol errors.
+
+Lane at a 2 ps step
+   We reran the CI's tt and ss_hot lane decks with a largest step of 2 ps.
+   Both ran through with no symbol errors at about 12% less CPU, but the
+   figures moved more than a step change should: setup and hold margins by
+   0.5 to 0.75 ps, N by 0.8 to 0.9 ps, the eye by 0.007 UI, and the edge
+   spread at ss_hot by 3.2 ps. The lane keeps 1.5 ps at every corner, so we
+   did not rerun ff_cold at 2 ps.
 
 Receiver timing (model)
 -----------------------
@@ -452,6 +725,82 @@ Lane's L worse than its replay
    margin from 13.5 to 16.1 ps. In the CI run the tt replay still has a setup
    margin 4.3 ps above the lane's, and the sampling edge moves 5 to 9 ps with
    the pattern, which the replay leaves out. Open (model_agreement).
+
+Replay sampled every symbol at one edge
+   The replay of the CI run's lanes missed model_agreement by 25.5, 41.9 and
+   40.1% at tt, ss_hot and ss_cold. Traced symbol by symbol in the lane
+   waveforms, the worst setup at every corner falls on two-toggle symbols
+   (70, 7 and 119) that fall first and rise last. A rising `edge` reaches
+   `out` about 3 ps later than a falling one (20.8 against 17.6 ps at tt in
+   the code-0 clock-path run, about 21 against 18 ps in the lane), while the
+   model took one mean data delay for both, so its L at `out` came out about
+   2 ps short. At ss_hot, symbol 70's first edge came 4 ps after the previous
+   dclk and was sampled 5.4 ps early, and every first edge within 10 ps of
+   the previous dclk was sampled 4.6 to 5.4 ps early. Rising first edges
+   were sampled 1 to 2 ps later than falling ones except at ss_hot. Two
+   toggles close together do pull the edge early in the clock-path bench,
+   but in the lanes the second toggle came 21 to 48 ps after the first,
+   where it moved the edge by about 1 ps, so it did not set the margins.
+   The replay, the training stream and (as a bound) the peak-distortion
+   table now sample each symbol at its own edge from an edge law measured in
+   the clock path's runs, with four recovery pairs added to the spacing
+   sweep. Replayed offline against the same lanes this gives 11.3, 12.2 and
+   11.2% at tt, ss_hot and ff_cold (6.0% before at ff_cold) and 45.1% at
+   ss_cold, where the hold is set by something else (next note). What the
+   law leaves of the lane's edge from the first `edge` is a steady 1.4 to
+   1.8 ps (the lane later) and 0.3 to 1.0 ps rms, against 0.6 to 1.5 ps rms
+   of the lane's edge itself. Lane bench runs trained on the new tables gave
+   11.3% at tt, 14.5% at ss_hot (code 13) and 45.1% at ss_cold.
+
+Slow single crossings early in the lane
+   At ss_cold the lane's hold is 31.0 ps and the replay's 17.0 ps. The
+   hold-critical symbols toggle one comparator whose CTLE output crosses at
+   about 1 V/ns. At symbol 69, for example, ca reaches `edge` 12 ps earlier
+   against its neighbours than the model puts it, which makes the model's N
+   14 ps short. The step records give no sign of this (their slowest steps,
+   at 1.1 V/ns, sit within 1.2 ps of the delay law), but the ss_cold CTLE
+   fit has twice the residual of the other corners. We also tried a
+   rise-to-fall skew at `edge` of 1.1 to 3.6 ps, which the clock-path decks
+   show against the fitted CTLE, and it made every corner worse (11.3 to
+   19.9% at tt), so it is not in the model.
+
+CTLE fit pulled down by the pair's limit
+   The cause of the note above was the CTLE fit. The comparator's pair
+   limits on the larger steps (at ss_cold and eq 0 a 300 mV step peaks at
+   161 mV where the linear fit gives 190 mV), while a -200 to -100 mV step
+   overshoots to 31 mV against the fit's 14 mV. The linear fit splits the
+   difference, so its peaking was 1.5 to 3.7 dB below comp_ac's (9.7 dB
+   against 12.9 dB at ss_cold and eq 0) and the small inputs of slow single
+   crossings crossed late in the model. Per crossing, the lane's `edge` came
+   6.9 ps early on average on crossings under 1 V/ns at ss_cold (3.5 ps at
+   tt). To check this on the transistors, we ran three comp_pair instances
+   with bias_gen at ss_cold and eq 0 outside CI, driven with the model's pad
+   waves of the PRBS7 burst at each wire's own level (526 CPU seconds). Their
+   CTLE output was 3.8 to 3.9 mV rms from the linear fit of the same input,
+   whose crossings under 1 V/ns came 12 to 16 ps late on average.
+   The fit now goes on to a degenerated pair whose current limits, with
+   the limit fitted beside the zero and poles on the same step records. Its
+   residual is 0.5 to 1.7 mV rms and its small-signal peaking is within 0.3
+   to 1.5 dB of comp_ac. On the burst run above it is 0.54 to 0.57 mV rms
+   from the transistors, its crossings at 1 V/ns and faster are within 1.2
+   ps of theirs, and a few slower ones still differ by up to 23 ps. The
+   replay and training stream apply it after the pulse responses are summed. Replayed offline against the CI run's lanes
+   this gives 12.5% at ss_cold (45.1% before), 14.3% at tt, 7.4% at ss_hot
+   and 19.1% at ff_cold. Peak distortion takes the small-signal part, which
+   lets a pair glitch at ss_cold eq 2 and 3 and ss_hot eq 3 in the
+   every-history bound.
+
+Coarser step in the comparator step decks
+   A largest step of 1 ps in place of 0.5 ps cut the four step decks from
+   33.5 to 19.6 CPU seconds at ff_cold and moved the delay law's offsets by
+   0.04 to 0.1 ps. The ff_cold comparator residual rose from 3.97 to 4.03 ps,
+   over its 4.0 ps budget, and the ss_hot training window gained a code.
+   0.75 ps cost as much CPU as 1 ps and gave 4.01 ps. The decks keep 0.5 ps.
+
+Coarser step in the channel pulse run
+   A 1 ps step in the channel pulse run saved about 3 CPU seconds and moved
+   the eq 0 training-stream L at tt by 0.6 ps, and eq 2's eye by 0.2 ps. The
+   run keeps 0.5 ps.
 
 Logic (rtl/ and its bench)
 --------------------------

@@ -35,9 +35,82 @@ is v(xcomp.ctle_p) - v(xcomp.ctle_n). The fit minimises the squared error over
 the whole transient, so the six steps of one eq are fitted jointly, and the
 fit prints its residual.
 
-``ctle.compare_with_ac`` checks the fit against comp_ac's peaking_db_eqN and
-zero_ghz_eqN, using the same definitions (peak over DC gain, and 3 dB over DC
-on a 50 points a decade grid). ``ctle.ramp_lead`` gives how far the fitted
+The pair's tail current limits on the larger steps. At ss_cold and eq 0 the
+300 mV steps peak at 161 mV where a linear filter with the same settled levels
+gives 190 mV, while a 100 mV step overshoots more than the linear fit allows.
+A linear fit splits the difference and comes out 1.5 to 3.7 dB short of the
+small-signal peaking, which delays slow crossings (below). The fit
+therefore goes on from the linear result to a pair that limits:
+
+.. math::
+
+   i = I \tanh\left(\frac{g_m\,(v_\text{in} - v_s)}{I}\right), \qquad
+   \tau_z \frac{dv_s}{dt} = R_s\,i - v_s, \qquad
+   \tau_o \frac{dv_\text{out}}{dt} = R_L\,i - v_\text{out}
+
+with every current given as the output voltage it makes in the loads, so the
+limit :math:`R_L I` is in volts. For small inputs this is H(s) above with
+:math:`g_m R_L = K \omega_{p1} / \omega_z` and :math:`g_m R_s = \omega_{p1} /
+\omega_z - 1`. ``Ctle`` holds the limit, and ``Ctle.filter`` steps these
+equations on the record's grid, with the drive taken at the middle of each
+step. The limit is fitted as its inverse, from a start of 1 V, and the
+limiting fit is kept only when it lowers the residual. Fitted on the CI run's step records it
+gives limits of 165 to 308 mV and residuals of 0.5 to 1.7 mV rms, against 1.8
+to 5.5 mV for the linear fit. On a run outside CI of three comp_pair
+instances at ss_cold and eq 0 (schematic), driven with the model's pad waves
+of the lane's PRBS7 burst, the limiting fit follows the transistors' CTLE
+output within 0.57 mV rms against 3.9 mV for the linear fit. Its crossings
+at 1 V/ns and faster are within 1.2 ps of the transistors', while a few
+slower ones still differ by up to 23 ps.
+
+A limiting CTLE does not superpose. The replay and the training stream
+therefore add up the pulse responses at the pads and pass each comparator's
+sum through the CTLE. Peak distortion sums 98304 histories of CTLE outputs,
+so it takes the CTLE's small-signal part, which peaks more than the large
+steps do. In the offline rebuild it lets a pair that keeps its bit glitch at eq 2 and 3 at
+ss_cold and at eq 3 at ss_hot, so no code passes there in the worst-case
+table.
+
+``ctle.compare_with_ac`` checks the small-signal part against comp_ac's
+figures (table below, the fits from the CI run's step records and the
+recorded comp_ac runs, both on the schematic).
+
+.. list-table:: Peaking at eq 0 and 3, comp_ac against the fits
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - comp_ac (dB)
+     - Linear fit (dB)
+     - Limiting fit (dB)
+     - Limit (mV)
+   * - tt
+     - 12.67, 12.42
+     - 10.74, 9.80
+     - 12.37, 11.50
+     - 212, 221
+   * - ss_hot
+     - 12.40, 12.14
+     - 10.91, 9.74
+     - 12.12, 10.61
+     - 264, 306
+   * - ss_cold
+     - 12.85, 12.57
+     - 9.70, 8.92
+     - 12.57, 11.67
+     - 165, 168
+   * - ff_cold
+     - 12.47, 12.37
+     - 10.50, 9.67
+     - 12.13, 11.85
+     - 185, 188
+
+The zero agrees within 0.1 GHz in every case. The fit costs about 4 CPU
+seconds an eq setting, of which the linear fit takes 2.
+
+``ctle.compare_with_ac`` uses comp_ac's definitions of peaking_db_eqN and
+zero_ghz_eqN (peak over DC gain, and 3 dB over DC on a 50 points a decade
+grid). ``ctle.ramp_lead`` gives how far the fitted
 CTLE's crossing leads the input on a linear ramp. For example, a 12 dB
 lead-lag filter with its zero at 3.0 GHz (time constants 53.1 and 13.3 ps)
 leads a -200 mV, 1.5 mV/ps ramp by 39.7 ps, which is their difference less a
@@ -119,6 +192,84 @@ A code passes when all three are positive. It stalls the clock when
 :math:`R(k) > N + t_p + W - t_{set}`, because the next first edge is then
 masked and the recovered clock stops or slips. Every other code fails.
 
+S(k) above is the nominal edge, one a code. The lane's edge moves with the
+symbol, and three things move it. A rising `edge` reaches `out` about 3 ps
+later than a falling one, because the data delay depends on the direction.
+A rising first edge is also sampled up to 2 ps later than a falling one
+(except at ss_hot, where the two are within 0.3 ps). And a first edge that
+comes soon after the previous dclk is sampled early, by up to 5 ps at
+ss_hot when the gap is under 10 ps, because the clock path has not
+recovered from the cycle before. A second toggle within about 10 ps of the
+first pulls the edge 0.6 to 4.8 ps earlier as well, but in the PRBS7 lanes
+all but a few second toggles come 21 to 48 ps after the first, where the
+shift is within about 1 ps.
+
+The clock path's runs measure all of this at the corner, and
+``budget.EdgeLaw`` holds it. The code-0 run gives the data delay and the
+single-toggle sampling edge in each direction, and the shift of each
+two-toggle pattern against a single toggle of the same direction. Four
+pairs appended to the spacing sweep give the recovery. Their second first
+edge comes 2, 8, 16 and 30 ps after the first symbol's dclk, and the shift
+is the second sampling edge less the first, with the difference of their
+directions taken out. Between the measured points a shift is interpolated,
+and outside them it is held at the nearest one. For symbol j with first
+`edge` :math:`e_j`, direction :math:`r_j`, second toggle spacing
+:math:`s_j` and gap :math:`g_j = e_j - \text{dclk}_{j-1}`, the sampling edge
+is
+
+.. math::
+
+   \text{dclk}_j = e_j + S_r(r_j) + \Delta_2(s_j) + \Delta_g(g_j) + t_k - t_0
+
+and each crossing reaches `out` one data delay of its own direction after
+`edge`. The symbols go in order, because each gap counts from the dclk
+before. The pass table, the training stream and the replay all use this
+edge. The training stream folds each symbol's edge into L and N at every
+code, as its offset from S(k). The peak-distortion table takes the law as a
+bound, with the latest data delay and the earliest edge against setup and
+the earliest data delay and the latest edge against hold. Catch and stall
+stay on N at `edge`, because the one-shot sees `edge`.
+
+.. list-table:: Edge law, clock-path decks on the schematic (code-0 run of the CI run, spacing deck with the recovery pairs rerun outside CI)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - D rise (ps)
+     - D fall (ps)
+     - S_0 rise (ps)
+     - S_0 fall (ps)
+     - Recovery shift, gap (ps)
+   * - tt
+     - 20.8
+     - 17.6
+     - 49.4
+     - 48.3
+     - -3.8 at 1.8, -1.7 at 7.6, -0.6 at 15.1
+   * - ss_hot
+     - 26.2
+     - 22.9
+     - 56.6
+     - 56.8
+     - -3.6 at -0.4, -5.2 at 5.5, -2.2 at 13.0
+   * - ss_cold
+     - 24.0
+     - 20.2
+     - 54.5
+     - 52.4
+     - -4.7 at 0.0, -2.9 at 5.9, -1.1 at 13.4
+   * - ff_cold
+     - 17.3
+     - 14.4
+     - 44.8
+     - 43.7
+     - -1.7 at 3.8, -0.8 at 9.5, -0.3 at 17.2
+
+At a gap of 26 to 30 ps the recovery shift is within 0.3 ps at every
+corner. The four recovery pairs lengthen the spacing deck by about 0.9 ns.
+In one model bench run at ss_hot with them, the clock-path stage took 111
+CPU seconds against 90 in the CI run, and the whole bench 391 against 376.
+
 .. list-table:: Budget terms
    :header-rows: 1
    :widths: 25 15 60
@@ -150,8 +301,9 @@ s at the crossing. ``ctle.delay_law`` fits
 
 to the step records by least squares, holding d at its value for the slowest
 slope measured when a crossing is slower still. At ss_hot and eq 0, for
-example, the steps give 18.5 ps plus 6.9 mV over the slope: 22.8 ps on a
-1.6 mV/ps crossing and 19.0 ps on a 13 mV/ps one. The constant part cancels,
+example, the CI run's steps behind the limiting fit give 18.9 ps plus 7.4 mV
+over the slope: 23.5 ps on a 1.6 mV/ps crossing and 19.4 ps on a 13 mV/ps
+one. The constant part cancels,
 because every time counts from a first crossing, but the slope part makes a
 slow latest crossing later than a fast first one. The training stream, the
 replay and peak distortion all delay each crossing by :math:`k/s`.
@@ -170,9 +322,14 @@ because that is what the logic counts errors on. ``replay.pattern_timing``
 superposes the pulse responses for the unframed stream (one period of history,
 then six periods, after which the states come back to where they started, so
 every position of the stream is measured once) and measures L and N as the
-lane does, with no random terms. The budget terms then come off as above. A
-second table from the peak-distortion L and N gives the window that holds for
-every history, and the model bench prints both. Trained on the worst-case
+lane does, with no random terms. Setup and hold then come from each symbol's
+own sampling edge at every code, as above, and the budget terms come off. A
+second table from the peak-distortion L and N, with the edge law as a bound,
+gives the window that holds for every history, and the model bench prints
+both. The bound stacks the worst direction, second toggle and recovery on
+every history, so it is pessimistic. In the offline rebuild of the CI run's
+blocks it leaves 1 to 5 codes at tt, ss_hot and ff_cold and none at
+ss_cold. Trained on the worst-case
 table, an ss_cold model run made before the delay law below was added found no
 passing code at any eq (the comparator residual was then 8.1 ps and the catch
 limit closed the window early), so the logic set cal_fail. With the delay law
@@ -199,7 +356,8 @@ single crossing of one pair, they are one edge, and its noise does not count
 against setup. A sequence fails when its latest crossing
 lands after the sampling edge at the trained code, or its next first crossing
 lands before that edge or before the catch limit, each margin less the budget
-terms. The UIs behind the enumerated history stay at their worst case, as in L
+terms. The estimate takes the nominal edge S(k), not the edge law. The UIs
+behind the enumerated history stay at their worst case, as in L
 and N, so they act as a fixed shift of every sequence's crossings. The result
 is per symbol, which is within a factor of two of the bit rate.
 
@@ -208,11 +366,16 @@ Replay for the agreement row
 
 ``replay.replay`` superposes the pulse responses for the lane's exact states
 (``code.burst``), held before and after the burst, with no random terms. It
-finds every comparator crossing at zero and measures them with the lane's own
-``measure.comparator_transitions``. Each payload symbol is sampled at its first
-crossing plus S at the trained code, moved by the supply sensitivity when the
-lane's supply differs from the table's. Setup and hold are the worst over the
-127 payload symbols, as in the lane. The agreement figure is
+finds every comparator crossing at zero, delays it by the comparator's law,
+and measures the crossings with the lane's own
+``measure.comparator_transitions`` twice. At `edge` it finds each symbol's
+first edge, its direction and the spacing of the second toggle. At `out`
+each crossing also moves by the data delay of its direction, and a pulse
+that this turns inside out is dropped, as the comparator would swallow it.
+Each payload symbol is sampled at its dclk from the edge law at the trained
+code, moved by the supply sensitivity when the lane's supply differs from
+the table's. Setup and hold are the worst over the 127 payload symbols, as
+in the lane. The agreement figure is
 
 .. math::
 
@@ -247,7 +410,12 @@ Inputs
      - The clock path's code-0 run and spacing sweep
    * - Data delay D
      - s
-     - `edge` to `out`, comparator ramp bench
+     - `edge` to `out`, mean over the clock path's code-0 run
+   * - Edge law (data delay and S_0 by direction, second-toggle and
+       recovery shifts)
+     - s
+     - The clock path's code-0 run and the recovery pairs after its spacing
+       sweep
    * - Delay supply sensitivity
      - s/V
      - The delay bench's mid-code shift for 10 mV
@@ -259,28 +427,109 @@ Results
 -------
 
 The model's figures at every corner, from the model bench in the clean-clone
-CI run of 2026-12-20, are in the README's results tables and in
+CI run of 2026-12-20 on the comparator with its own data inverter and the
+limiting CTLE fit, are in the README's results tables and in
 ``runs/model.C.txt``. All are from the model with schematic blocks. The
 points a reader needs:
 
 - At the eq settings the logic chose, the training stream gives L of 43.9
-  to 44.7 ps and N of 85.3 to 87.8 ps, and windows of 9 to 11 codes. Peak
-  distortion over every history gives L of 47.7 to 51.6 ps and N of 73.4 to
-  81.1 ps over all eq settings, so the window that holds for every history is
-  0 to 8 codes wide. At ss_cold only eq 0 keeps one, of 3 codes.
-- eq 0 at tt and eq 0 to 2 at ff_cold show a shallow re-crossing in the
+  to 44.7 ps and N of 88.0 to 89.5 ps, and windows of 9 to 13 codes. Peak
+  distortion over every history gives L of 47.8 to 50.5 ps and N of 77.0 to
+  82.1 ps where no pair glitches, and with the edge law as a bound the window
+  that holds for every history is 0 to 7 codes wide.
+- eq 0 at tt and eq 0 and 1 at ff_cold show a shallow re-crossing in the
   training stream, which the lane's measurement counts into L (over 150 ps),
-  so those settings fail at every code.
-- The comparator's delay law takes out most of the delay spread behind the
-  fitted CTLE. What is left is 1.5 ps at ss_hot, 2.5 ps at tt, 3.7 ps at
-  ss_cold and 4.0 ps at ff_cold, against the 4 ps budget.
-- The replay of the lane's burst agrees with the lane within 6% at ff_cold
-  but is 25 to 42% off at the other corners, because the lane's sampling
-  edge moves 5 to 9 ps with the pattern (the one-shot's open R25) and the
-  replay samples every symbol at one edge a code.
-- The error-rate estimate at the trained setting is 1e-2.4 to 1e-6.3. It is
+  so those settings fail at every code. With the limiting fit's small-signal
+  peaking, peak distortion finds a pair glitch at ss_hot eq 3 and ss_cold
+  eq 2 and 3.
+- The replay of the lane's burst agreed with the lane within 9.6, 10.7, 12.1
+  and 11.9% at tt, ss_hot, ss_cold and ff_cold (row model_agreement, at most
+  20%). Before the edge law it was 25 to 42% off at every corner but ff_cold,
+  and with the edge law alone 45% off at ss_cold, on the earlier comparator
+  (the offline tables below).
+- The error-rate estimate at the trained setting is 1e-4.1 to 1e-9.0. It is
   set by symbols that toggle one pair whose only crossing is shallow, where
   1.5 mV of input noise becomes several picoseconds.
 
-The bench costs 5.6 to 6.2 CPU minutes a corner, most of it in the block
-measurements (steps, delay table, clock path) and the pulse responses.
+The bench costs 8.0 to 8.4 CPU minutes a corner in that run, most of it in the
+block measurements: the comparator step decks with their real loads (about
+100 s), the delay table (165 s) and the clock path with its recovery pairs
+(133 s).
+
+Earlier runs on the comparator before its data inverter, kept for the
+record. In the CI run before the edge law the comparator's delay law left a
+spread of 1.5 ps at ss_hot, 2.5 ps at tt, 3.7 ps at ss_cold and 4.0 ps at
+ff_cold behind the linear fit, and 2.2, 2.7, 3.5 and 1.2 ps behind the
+limiting fit on the same step records offline. Lane bench runs with the edge
+law (``signoff sim``, schematic lane, trained on the model) gave
+margin_model_error_pct of 11.3% at tt (code 13, eq 1), 14.5% at ss_hot (code
+13, eq 0) and 45.1% at ss_cold (code 12, eq 0), each at 1287 to 1382 CPU
+seconds.
+
+One model bench run at ss_cold with the limiting CTLE fit (``signoff sim``,
+schematic blocks) took 455 CPU seconds, of which the model stage took 44
+against 28 in the CI run. Its training stream gives windows of 9, 8, 7 and 4
+codes at eq 0 to 3, and the logic trained code 13 at eq 0 with lock, where
+the CI run had trained code 12. The error-rate estimate there is 1e-4.1
+against 1e-2.4 in the CI run, and the ber_estimate row still misses.
+
+The agreement figures below replay each corner's lane from the CI run
+offline, at that lane's code and eq. The blocks are the CI run's own step,
+delay-table and code-0 clock-path records, and the spacing deck with the
+recovery pairs was rerun outside CI on the same netlist and corner header. The
+lane figures are the CI run's schematic lanes, and the model figures are from
+the model with those schematic blocks and the limiting CTLE fit. Nothing was
+retrained for this table. The last column gives the error with one edge a
+code, then with the edge law and the linear CTLE fit, then as the model now
+stands.
+
+.. list-table:: Replay against the CI run's lanes (offline, model with schematic blocks)
+   :header-rows: 1
+   :widths: 14 12 14 14 14 14 18
+
+   * - Corner
+     - Code, eq
+     - Lane setup (ps)
+     - Model setup (ps)
+     - Lane hold (ps)
+     - Model hold (ps)
+     - Error
+   * - tt
+     - 13, 1
+     - 17.0
+     - 14.6
+     - 23.8
+     - 26.1
+     - 25.5%, 11.3%, 14.3%
+   * - ss_hot
+     - 12, 0
+     - 16.1
+     - 16.9
+     - 26.1
+     - 24.2
+     - 41.9%, 12.2%, 7.4%
+   * - ss_cold
+     - 12, 0
+     - 18.2
+     - 16.3
+     - 31.0
+     - 27.1
+     - 40.1%, 45.1%, 12.5%
+   * - ff_cold
+     - 13, 3
+     - 18.2
+     - 16.7
+     - 23.3
+     - 27.7
+     - 6.0%, 11.2%, 19.1%
+
+With the linear fit, the lane reached `edge` on slow crossings (CTLE output
+under 1 V/ns) 6.9 ps earlier than the replay on average at ss_cold and 3.5 ps
+at tt, and by up to 27 ps on single crossings, because the fit's peaking was
+too low for the small inputs that such crossings see. Behind the limiting fit
+the lane's `edge` crossings at ss_cold sit 0.5 ps late (rising) and 1.3 ps
+early (falling) against the replay, with 1.9 to 2.1 ps rms and at most 6.9 ps,
+and at ff_cold within 1.1 ps rms. At ff_cold the hold-limiting symbol has
+moved, and the replay's hold is 4.4 ps above the lane's. At every corner the
+lane also samples 1.4 to 1.8 ps later from the first `edge` than the edge law
+does, which we have not traced.
