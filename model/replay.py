@@ -23,12 +23,13 @@ class Replay:
     sampling_edge: float
 
 
-def comparator_signals(pulses, states, lead=LEAD_UIS):
+def comparator_signals(pulses, states, lead=LEAD_UIS, levels=None):
     """The three read-pair signals for a state sequence, each state one UI, held before and after.
 
     Returns the time grid and a 3 x samples array. states[0] begins at
     pulses.start + lead UIs. Pulses at the pads go through their CTLE after
-    the sum.
+    the sum. levels are the comparators' decision levels at the CTLE output
+    (V), taken off each signal so that every crossing is a decision.
     """
     states = list(states)
     for state in states:
@@ -47,6 +48,14 @@ def comparator_signals(pulses, states, lead=LEAD_UIS):
     time = pulses.time[0] + np.arange(length) * pulses.step - lead * pulses.ui
     if pulses.after is not None:
         signals = pulses.after.filter(time, signals, settled=False)
+    if levels is not None:
+        try:
+            levels = np.asarray(levels, float)
+        except (TypeError, ValueError):
+            raise BudgetError(f"decision levels must be numbers, not {levels!r}") from None
+        if levels.shape != (3,) or not np.all(np.isfinite(levels)):
+            raise BudgetError(f"give one finite decision level for each comparator, not {levels!r}")
+        signals = signals - levels[:, None]
     return time, signals
 
 
@@ -152,13 +161,13 @@ def symbol_edges(events, first, tolerance=1e-12):
     return SymbolEdges(np.asarray(first, float), directions, seconds)
 
 
-def transitions(pulses, burst, law=None):
+def transitions(pulses, burst, law=None, levels=None):
     """First and latest crossings of the burst's payload symbols, found as the lane finds them.
 
     With the comparator's delay law, each crossing is delayed by its lag.
     """
     states = [burst.start] + list(burst.states)
-    time, signals = comparator_signals(pulses, states)
+    time, signals = comparator_signals(pulses, states, levels=levels)
     if law is not None:
         signals = delayed_outputs(time, signals, law)
     return measured(time, signals, pulses, burst)
@@ -171,14 +180,14 @@ class LaneTiming:
     seen: SymbolEdges | None
 
 
-def lane_timing(pulses, burst, law, edges):
+def lane_timing(pulses, burst, law, edges, levels=None):
     """The burst's payload at `out` and at `edge`, and what the one-shot sees of each symbol.
 
     At `out` each crossing moves on by the data delay of its direction less
     their mean. seen is None when a toggle is missing.
     """
     states = [burst.start] + list(burst.states)
-    time, signals = comparator_signals(pulses, states)
+    time, signals = comparator_signals(pulses, states, levels=levels)
     events = crossing_events(time, signals, law)
     at_edge = measured(time, outputs_from_events(time, signals, events), pulses, burst)
     at_out = measured(time, delayed_outputs(time, signals, law, edges), pulses, burst)
@@ -262,21 +271,23 @@ def training_burst(periods=TRAINING_PERIODS):
     return code.Burst(symbols, {"payload": measured}, code.START, code.state_sequence(symbols, code.START), 0)
 
 
-def pattern_timing(pulses, burst=None, law=None, clock=None):
+def pattern_timing(pulses, burst=None, law=None, clock=None, levels=None):
     """L and N over the training stream's symbols, as the lane measures them, with no random terms.
 
     With the clock path's edge law, L and N are taken at `edge`, as the
-    one-shot sees them, and sampled holds those for setup and hold.
+    one-shot sees them, and sampled holds those for setup and hold. levels
+    are the comparators' decision levels at the CTLE output, zero if not
+    given. A comparator with input offset Vos decides at gain times Vos.
     """
     burst = burst or training_burst()
     edges = clock.edges if clock is not None else None
     if edges is None:
-        found = transitions(pulses, burst, law)
+        found = transitions(pulses, burst, law, levels)
         if found.missing:
             return PatternTiming(math.inf, -math.inf, [], found.missing)
         return PatternTiming(float(np.max(found.settle)), float(np.min(found.spacing)), [], 0)
 
-    timing = lane_timing(pulses, burst, law, edges)
+    timing = lane_timing(pulses, burst, law, edges, levels)
     if timing.seen is None:
         return PatternTiming(math.inf, -math.inf, [], timing.out.missing or timing.edge.missing)
 
