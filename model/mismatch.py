@@ -128,3 +128,58 @@ def worst(values):
         raise MismatchError(f"a seed gave no figure: {values}")
     index = int(np.argmin(values))
     return index, values[index]
+
+
+# start-up check
+
+CHECK_SHIFT = 0.03
+
+
+def threshold_check_deck(supply):
+    """One-fin devices at a gate drive near threshold: nominal, shifted by delvtrand, and nominal with the
+    gate moved by the same amount. The deck prints each drain current."""
+    gate = 0.5 * supply
+    lines = [f"Vdrain drain 0 {supply:.6g}"]
+    for kind, model in (("n", "nmos_slvt"), ("p", "pmos_slvt")):
+        # the PMOS sources sit at the supply, so their gates count down from it
+        sign = 1 if kind == "n" else -1
+        source = "0" if kind == "n" else "drain"
+        drain = "drain" if kind == "n" else "0"
+        base = gate if kind == "n" else supply - gate
+        for name, volts, shift in (("nominal", base, 0.0), ("shifted", base, CHECK_SHIFT),
+                                   ("driven", base + sign * CHECK_SHIFT, 0.0)):
+            extra = f" {PARAMETER}={shift:g}" if shift else ""
+            lines += [f"Vg_{kind}_{name} g_{kind}_{name} 0 {volts:.6g}",
+                      f"N{kind}_{name} {drain} g_{kind}_{name} {source} {source} {model} l=20n nfin=1{extra}"]
+    lines += [".control", "op"]
+    for kind in "np":
+        for name in ("nominal", "shifted", "driven"):
+            lines += [f"let current_{kind}_{name} = abs(@n{kind}_{name}[ids])",
+                      f"print current_{kind}_{name}"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def threshold_check(figures, tolerance=0.02, least_change=0.2):
+    """delvtrand must move each device's current as a gate shift of the same size would.
+
+    figures are the deck's printed currents. Returns one line a device kind;
+    a missing current, or a shift that does too little or the wrong thing, raises.
+    """
+    lines = []
+    for kind in "np":
+        try:
+            nominal, shifted, driven = (figures[f"current_{kind}_{name}"] for name in ("nominal", "shifted", "driven"))
+        except KeyError as missing:
+            raise MismatchError(f"the threshold check printed no {missing}") from None
+        if not (nominal > 0 and shifted > 0 and driven > 0):
+            raise MismatchError(f"the threshold check gave no current for {kind}: {nominal}, {shifted}, {driven}")
+        change = shifted / nominal - 1
+        if abs(change) < least_change:
+            raise MismatchError(f"{PARAMETER}={CHECK_SHIFT} moved the {kind} current by {change:.1%} only")
+        if abs(shifted / driven - 1) > tolerance:
+            raise MismatchError(f"{PARAMETER}={CHECK_SHIFT} gave {shifted:.4g} A on {kind}, "
+                                f"a {CHECK_SHIFT * 1e3:.0f} mV gate shift {driven:.4g} A")
+        lines.append(f"{kind}: {PARAMETER}={CHECK_SHIFT * 1e3:.0f} mV moves the current by {change:+.1%}, "
+                     f"a gate shift of the same size by {driven / nominal - 1:+.1%}")
+    return lines

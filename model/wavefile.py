@@ -10,19 +10,20 @@ class WaveformError(RuntimeError):
     pass
 
 
-def read(path, names=None):
+def read(path, names=None, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array}, with 'time' for the scale. Any missing file, missing
-    column or unparsed line raises WaveformError.
+    Returns {name: array}, with 'time' for the scale (which is named scale in
+    the header, v-sweep for a DC sweep). Any missing file, missing column or
+    unparsed line raises WaveformError.
     """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no waveform file {path}")
     lines = path.read_text(errors="replace").split("\n")
     header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise WaveformError(f"{path}: first line is not a wrdata header with time first")
+    if not header or header[0].lower() != scale:
+        raise WaveformError(f"{path}: first line is not a wrdata header with {scale} first")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -40,7 +41,7 @@ def read(path, names=None):
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two time points")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     columns = {name.lower(): data[:, at] for at, name in enumerate(header)}
     columns["time"] = data[:, 0]

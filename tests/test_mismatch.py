@@ -104,3 +104,28 @@ def test_worst_seed_in_both_orders():
         mismatch.worst([])
     with pytest.raises(mismatch.MismatchError):
         mismatch.worst([10.0, math.nan])
+
+
+def currents(**changes):
+    values = {"current_n_nominal": 6.6e-6, "current_n_shifted": 9.23e-6, "current_n_driven": 9.23e-6,
+              "current_p_nominal": 5.0e-6, "current_p_shifted": 7.07e-6, "current_p_driven": 7.06e-6}
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def test_threshold_check_passes_a_working_shift():
+    lines = mismatch.threshold_check(currents())
+    assert len(lines) == 2 and "+39.8%" in lines[0]
+
+
+@pytest.mark.parametrize("changes", [
+    {"current_n_shifted": 6.6e-6},                 # the draw did nothing
+    {"current_p_shifted": 5.1e-6},                 # too little
+    {"current_n_shifted": 4.34e-6},                # threshold moved the wrong way
+    {"current_p_driven": 14.1e-6},                 # twice the gate shift
+    {"current_n_driven": None},                    # not printed
+    {"current_p_nominal": 0.0},                    # no current at all
+])
+def test_threshold_check_refuses(changes):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.threshold_check(currents(**changes))
