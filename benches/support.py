@@ -79,7 +79,7 @@ SUPPLY_DROP, SUPPLY_EDGE = 0.010, 15e-12
 SHIFT_PATTERN = [31, 32, 31, 32]
 
 
-def delay_deck(codes, supply, lowered=None):
+def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
     """One rclk pulse per code. From the code at index lowered on, vdd sits 10 mV lower.
 
     Returns the deck body, the stop time and the rclk rise times.
@@ -108,19 +108,20 @@ def delay_deck(codes, supply, lowered=None):
             "Cw_rclk rclk vss {cwire}", "Cw_rclk_drive rclk_drive vss {cwire}"]
     body += code_sources(schedule, supply, start=codes[0])
     body += bias_reference()
-    body += ["xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss hold_delay"]
+    body += [f"xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss {cell}"]
     body += dclk_loads() + rearm_load()
     return "\n".join(body), f"{stop * 1e12:.0f}p", rises
 
 
-def delays(name, codes, supply, lowered=None):
+def delays(name, codes, supply, lowered=None, cell="hold_delay", netlist=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
-    body, stop, rises = delay_deck(codes, supply, lowered)
+    body, stop, rises = delay_deck(codes, supply, lowered, cell)
     # Trapezoidal integration at 1.5 ps has a fifth fewer time points than gear
     # at 1.2 ps and moves the table by 0.13 ps at most. Gear at 1.5 ps and trap
     # at 2 ps both stop at ff_cold with "timestep too small" on rclk, and so
     # did trap at 1.5 ps once the rclk timing was trimmed.
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=trap")
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=trap",
+                      netlist=netlist)
     time = waves["time"]
     result = []
     for index, (value, rise) in enumerate(zip(codes, rises)):
