@@ -20,8 +20,9 @@ COMPARATORS = support.COMPARATORS
 
 # offset search
 COMMON_MODE = 0.2
-SWEEP_LIMIT = 0.08
-SWEEP_START, SWEEP_TIME, SWEEP_TMAX = 600e-12, 2e-9, "5p"
+# the whole legal pair difference, as the strong pair reaches 200 mV
+SWEEP_LIMIT = 0.2
+SWEEP_START, SWEEP_TIME, SWEEP_TMAX, SWEEP_RETRY_TMAX = 600e-12, 2e-9, "5p", "1.5p"
 
 # groups for the offset split, as paths inside comp_pair
 GROUPS = {
@@ -63,7 +64,8 @@ def offset_deck(supply, cells, bias_gm):
     # near the trip, so the difference ramps slowly up and down in a transient
     # instead. The mean of the two trips takes out the comparator delay. The
     # operating point of three comparators failed as well, so the supply ramps
-    # from 0 V as in the clock path bench.
+    # from 0 V as in the clock path bench. Trapezoidal steps stopped on
+    # "timestep too small" in the falling ramp, and gear ran through.
     ramp = [(0.0, -SWEEP_LIMIT), (SWEEP_START, -SWEEP_LIMIT), (SWEEP_START + SWEEP_TIME, SWEEP_LIMIT),
             (SWEEP_START + 2 * SWEEP_TIME, -SWEEP_LIMIT)]
     lines = [f"Vsupply vdd 0 {support.pwl([(0.0, 0.0), (support.SUPPLY_RAMP, supply)])}",
@@ -86,8 +88,16 @@ def offsets(name, supply, bias_gm, seed, exclude=()):
     cells = cells_with(name, [text for _, text, _ in copies])
     vectors = ["v(difference)"] + [f"v(edge_{pair})" for pair in COMPARATORS]
     stop = SWEEP_START + 2 * SWEEP_TIME
-    waves = spice.run(name, offset_deck(supply, [cell for cell, _, _ in copies], bias_gm), vectors,
-                      f"{stop * 1e12:.0f}p", step="1p", tmax=SWEEP_TMAX, netlist=cells, uic=True)
+    body = offset_deck(supply, [cell for cell, _, _ in copies], bias_gm)
+    try:
+        waves = spice.run(name, body, vectors, f"{stop * 1e12:.0f}p", step="1p", tmax=SWEEP_TMAX, netlist=cells,
+                          uic=True, options="method=gear")
+    except spice.SimulationError as error:
+        # Some draws stop on "timestep too small" as a comparator switches at
+        # the long step, so those run again at the lane's step.
+        print(f"{name}: {error}; running again at a {SWEEP_RETRY_TMAX} largest step")
+        waves = spice.run(f"{name}_again", body, vectors, f"{stop * 1e12:.0f}p", step="1p", tmax=SWEEP_RETRY_TMAX,
+                          netlist=cells, uic=True, options="method=gear")
     time = waves["time"]
     turn = SWEEP_START + SWEEP_TIME
     up = (time >= SWEEP_START) & (time <= turn)
@@ -95,8 +105,11 @@ def offsets(name, supply, bias_gm, seed, exclude=()):
     found = []
     for pair in COMPARATORS:
         edge = waves[f"v(edge_{pair})"]
-        centre, _ = mismatch.offset((waves["v(difference)"][up], edge[up]),
-                                    (waves["v(difference)"][down], edge[down]), supply / 2)
+        try:
+            centre, _ = mismatch.offset((waves["v(difference)"][up], edge[up]),
+                                        (waves["v(difference)"][down], edge[down]), supply / 2)
+        except mismatch.MismatchError as error:
+            raise mismatch.MismatchError(f"{name}, comparator {pair}: {error}") from None
         found.append(centre)
     return found
 
