@@ -11,18 +11,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import support  # noqa: E402
 from model import budget, channel, corner, cost, distortion, mismatch, netlist, replay, spice  # noqa: E402
 
-# Comparator seeds take a few seconds each and delay seeds about three CPU
-# minutes, so the comparators get many more.
-COMPARATOR_SEEDS = range(1, 21)
-SPLIT_SEEDS = range(1, 11)
-DELAY_SEEDS = (101, 102)
+# A comparator seed costs about 15 CPU seconds a sweep and a delay seed about
+# three CPU minutes, and the nominal blocks for the model about seven, so the
+# comparators get ten seeds, five of them split by group, and the delay line one.
+COMPARATOR_SEEDS = range(1, 11)
+SPLIT_SEEDS = range(1, 6)
+DELAY_SEEDS = (101,)
 COMPARATORS = support.COMPARATORS
 
 # offset search
 COMMON_MODE = 0.2
 # the whole legal pair difference, as the strong pair reaches 200 mV
 SWEEP_LIMIT = 0.2
-SWEEP_START, SWEEP_TIME, SWEEP_TMAX, SWEEP_RETRY_TMAX = 600e-12, 2e-9, "5p", "1.5p"
+# Most draws stopped on "timestep too small" at a 5 ps largest step.
+SWEEP_START, SWEEP_TIME, SWEEP_TMAX = 600e-12, 2e-9, "1.5p"
 
 # groups for the offset split, as paths inside comp_pair
 GROUPS = {
@@ -89,15 +91,8 @@ def offsets(name, supply, bias_gm, seed, exclude=()):
     vectors = ["v(difference)"] + [f"v(edge_{pair})" for pair in COMPARATORS]
     stop = SWEEP_START + 2 * SWEEP_TIME
     body = offset_deck(supply, [cell for cell, _, _ in copies], bias_gm)
-    try:
-        waves = spice.run(name, body, vectors, f"{stop * 1e12:.0f}p", step="1p", tmax=SWEEP_TMAX, netlist=cells,
-                          uic=True, options="method=gear")
-    except spice.SimulationError as error:
-        # Some draws stop on "timestep too small" as a comparator switches at
-        # the long step, so those run again at the lane's step.
-        print(f"{name}: {error}; running again at a {SWEEP_RETRY_TMAX} largest step")
-        waves = spice.run(f"{name}_again", body, vectors, f"{stop * 1e12:.0f}p", step="1p", tmax=SWEEP_RETRY_TMAX,
-                          netlist=cells, uic=True, options="method=gear")
+    waves = spice.run(name, body, vectors, f"{stop * 1e12:.0f}p", step="1p", tmax=SWEEP_TMAX, netlist=cells,
+                      uic=True, options="method=gear")
     time = waves["time"]
     turn = SWEEP_START + SWEEP_TIME
     up = (time >= SWEEP_START) & (time <= turn)

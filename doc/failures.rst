@@ -356,6 +356,29 @@ Data delay short on the real loads
    ss_hot and ff_cold, as before, and the model error is still above 20% at
    ss_cold.
 
+Offset search did not converge as a DC sweep
+   The mismatch bench first found each comparator's offset from a ``.dc``
+   sweep of the differential input in both directions. With three drawn
+   comp_pair instances the sweep lost convergence just past a trip point,
+   and with nominal instances the operating point itself failed (gmin and
+   source stepping both gave up, with "trouble with node ibias"). The
+   keepers and pass gates of the output chain make the DC problem hard. The
+   bench now ramps the difference slowly up and down in a transient, started
+   from a supply ramp with bias_gm set near its operating point, as the clock
+   path bench does, and takes the mean of the two trips.
+
+Offset ramps stopped on "timestep too small"
+   With trapezoidal steps and a 5 ps largest step the ramp stopped as a
+   comparator switched, again reported at ibias. Gear ran through on that
+   deck, but four of the first six seeds still stopped with gear at 5 ps and
+   ran at 1.5 ps. The ramps now run with gear at a 1.5 ps largest step, the
+   lane's step.
+
+Offsets beyond the first sweep range
+   The first ramps covered plus and minus 80 mV. One comparator of seed 5
+   stayed high over all of it, so its offset is below -80 mV. The ramp now
+   covers plus and minus 200 mV, the whole legal pair difference.
+
 Bias (bias_gen)
 ---------------
 
