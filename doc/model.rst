@@ -386,6 +386,144 @@ in the lane. The agreement figure is
 and ``budget.margin_model_error_pct`` raises when any margin is missing, not
 finite or a lane margin is zero.
 
+Mismatch
+--------
+
+Threshold mismatch is drawn at tt only, by the ``mismatch`` command bench
+(``benches/mismatch.py``, with the draw in ``model/mismatch.py``). Every
+transistor of the three comparators and of the hold delay gets its own
+``delvtrand``, a normal draw with a sigma of 15 mV for a one-fin device,
+divided by the square root of its fin count (an 80-fin input device gets
+1.7 mV). ``model.netlist`` flattens the cell, the draw follows the sorted
+device paths with numpy's generator, and each instance gets its own copy of
+the cell and of every subcircuit below it, so the three comparators draw
+independently. Comparator seed s draws comparator ab, bc and ca from the
+generator seeds (s, 0), (s, 1) and (s, 2). The delay line's seed s draws from
+(s, 0).
+
+In this ngspice the OSDI BSIM-CMG lowers the threshold magnitude by
+``delvtrand``, for NMOS and PMOS alike. The bench checks that first, on
+one-fin slvt devices at half the supply. A 30 mV draw must move the drain
+current by at least 20% and match a 30 mV gate shift within 2%, or the bench
+fails. In the run below it moved the NMOS current by 24.9% and the PMOS
+current by 28.0%, the same as the gate shift to the printed digits.
+
+We find a comparator's input offset from a slow transient rather than a DC
+sweep, because the DC sweep of the drawn comparators did not converge. The
+pair difference starts at -200 mV about a 0.2 V common mode, ramps to
++200 mV over 2 ns and back over 2 ns, and `edge` is read at half the supply.
+The offset is the mean of the two trips, which takes the comparator delay
+out. All three comparators sit on the same inputs in one deck, with
+bias_gen nominal. For the split of the offset, the first seeds are run
+again with the input pair, the tails and then the second stage (every
+device after the CTLE) left nominal in turn.
+
+The model takes the offsets as decision levels. A comparator with input
+offset Vos decides where its CTLE output crosses K Vos, with K the fitted DC
+gain of the eq setting, so rising and falling crossings move in opposite
+directions. ``replay.pattern_timing`` takes one level per comparator and
+finds the training stream's crossings at those levels. The pulse responses,
+the CTLE fits, the edge law and the delay table are those of the nominal
+blocks, measured at tt in the same run as the model bench measures them.
+Each seed's pass table then goes through ``budget.window``, as the
+calibration would, and the seed's margin is the worst of setup, hold and
+catch at the chosen eq and centre code. ``mismatch.margin_ps`` is the worst
+seed, and ``mismatch.nonmonotonic_steps`` the most non-monotonic steps of
+the 64-code table over the delay seeds, each table from the delay bench's
+deck with the drawn hold delay.
+
+We use ten comparator seeds (1 to 10), five of them split by group, and one
+delay seed (101). A comparator sweep costs about 15 CPU seconds at the 1.5
+ps step it needs, a delay table about three CPU minutes, and the nominal
+blocks about seven, so more delay seeds do not fit.
+
+Results
+~~~~~~~
+
+The figures below come from one ``signoff sim`` run of the bench at tt on
+this branch (``runs/mismatch.tt.txt``). The offsets are from the schematic
+alone. The margins are from the model, fed with those offsets and with the
+nominal blocks measured in the same run.
+
+.. list-table:: Comparator offsets per seed (schematic, tt, run build/runs/mismatch)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - ab (mV)
+     - bc (mV)
+     - ca (mV)
+   * - 1
+     - +70.52
+     - -1.04
+     - +62.70
+   * - 2
+     - +39.97
+     - -6.25
+     - +11.15
+   * - 3
+     - -10.93
+     - -15.88
+     - +26.28
+   * - 4
+     - +15.45
+     - -12.34
+     - -23.29
+   * - 5
+     - +4.73
+     - +24.60
+     - -109.26
+   * - 6
+     - +23.92
+     - -25.72
+     - +8.60
+   * - 7
+     - -33.18
+     - +16.44
+     - -14.27
+   * - 8
+     - -16.70
+     - +12.05
+     - -10.30
+   * - 9
+     - +43.74
+     - -15.60
+     - +29.69
+   * - 10
+     - +27.13
+     - +47.97
+     - +54.57
+
+Over the 30 comparators the offset sigma is 34.6 mV and the largest offset
+is 109.3 mV (seed 5, comparator ca). This is far above the 28 to 31 mV at
+3 sigma that the offset budget carried. The split on seeds 1 to 5 shows
+where it comes from:
+
+.. list-table:: Offset sigma over seeds 1 to 5 with one group left nominal
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Mismatch in
+     - Offset sigma (mV)
+   * - Every device
+     - 40.7
+   * - All but the input pair
+     - 40.7
+   * - All but the tails
+     - 37.4
+   * - All but the second stage
+     - 12.3
+
+So the second stage (level shift, mirror and the inverter chain) sets about
+39 mV of the sigma, and the input pair adds almost nothing. An offset trim
+at the CTLE sources would need to cover at least the 109 mV seen here, and
+about 3 sigma, near 105 to 120 mV, at the input. We have not built one.
+
+The delay seed 101 gave a table from 35.40 ps at code 0 to 218.49 ps at code
+63 with a smallest step of 2.400 ps, so no step is non-monotonic.
+
+MARGINS_PLACEHOLDER
+
 Inputs
 ------
 
