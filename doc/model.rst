@@ -522,7 +522,64 @@ about 3 sigma, near 105 to 120 mV, at the input. We have not built one.
 The delay seed 101 gave a table from 35.40 ps at code 0 to 218.49 ps at code
 63 with a smallest step of 2.400 ps, so no step is non-monotonic.
 
-MARGINS_PLACEHOLDER
+Without offsets the model calibrates to eq 1, code 14, with a margin of
+15.69 ps. With each seed's offsets it gives:
+
+.. list-table:: Calibrated margin per comparator seed (model with schematic blocks, tt, run build/runs/mismatch)
+   :header-rows: 1
+   :widths: 12 30 24 34
+
+   * - Seed
+     - Setting
+     - Margin (ps)
+     - Calibration
+   * - 1
+     - eq 2, code 16
+     - -70.55
+     - fails
+   * - 2
+     - eq 1, code 13
+     - 5.02
+     - passes
+   * - 3
+     - eq 1, code 14
+     - 12.72
+     - passes
+   * - 4
+     - eq 1, code 13
+     - 9.82
+     - passes
+   * - 5
+     - eq 0, code 0
+     - -398.63
+     - fails
+   * - 6
+     - eq 2, code 13
+     - 9.80
+     - passes
+   * - 7
+     - eq 1, code 13
+     - 7.08
+     - passes
+   * - 8
+     - eq 3, code 13
+     - 9.99
+     - passes
+   * - 9
+     - eq 0, code 12
+     - 1.51
+     - passes
+   * - 10
+     - eq 0, code 13
+     - -23.84
+     - fails
+
+Where no code passes, the setting is the one with the best worst-of-three
+margin, which is then not positive. mismatch_margin misses its 15 ps at
+every seed. The worst is seed 5 at -398.63 ps, set by comparator ca at
+-109.3 mV, and even the best seed (3) is 2.3 ps short. The run took 1131 CPU
+seconds against a budget of 600. About 350 went to the 25 offset sweeps,
+170 to the delay seed, 460 to the nominal blocks and 150 to the model.
 
 Inputs
 ------
