@@ -579,7 +579,8 @@ margin, which is then not positive. mismatch_margin misses its 15 ps at
 every seed. The worst is seed 5 at -398.63 ps, set by comparator ca at
 -109.3 mV, and even the best seed (3) is 2.3 ps short. The run took 1131 CPU
 seconds against a budget of 600. About 350 went to the 25 offset sweeps,
-170 to the delay seed, 460 to the nominal blocks and 150 to the model.
+170 to the delay seed, 460 to the nominal blocks and their CTLE fits, and
+150 to the margins per seed.
 
 Inputs
 ------
