@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import support  # noqa: E402
-from model import budget, cost, spice  # noqa: E402
+from model import budget, code, cost, measure, spice  # noqa: E402
 
 
 def print_figure(name, value):
@@ -18,6 +18,15 @@ def print_figure(name, value):
         print(f"model: {name} not measured ({value})")
     else:
         print(f"{name} = {value:.6g}")
+
+
+def trained_margins(found, eq, hold_code):
+    """The lane's PRBS7 burst replayed at the trained setting, measured as the lane measures itself."""
+    replayed = found.replay(code.burst(code.prbs7_symbols(127)), eq, hold_code)
+    print_figure("setup_margin_ps", replayed.setup * 1e12)
+    print_figure("hold_margin_ps", replayed.hold * 1e12)
+    print_figure("catch_margin_ps", (replayed.edge_spacing - found.clock.catch()[hold_code]) * 1e12)
+    print_figure("eye_ui", (replayed.spacing - replayed.settle) / measure.UI)
 
 
 def main():
@@ -43,8 +52,9 @@ def main():
     print_figure("cal_fail", int(trained["cal_fail"]))
     if trained["lock"]:
         print_figure("ber_log10", found.ber_log10(trained["eq"], trained["code"]))
+        trained_margins(found, trained["eq"], trained["code"])
     else:
-        print("model: no lock, so no error-rate estimate at a trained code")
+        print("model: no lock, so no error-rate estimate or margins at a trained code")
     print_figure("code0_edge_ps", timing["code0_edge_s"] * 1e12)
     print_figure("data_delay_ps", timing["data_delay_s"] * 1e12)
 

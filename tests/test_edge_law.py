@@ -165,3 +165,20 @@ def test_edge_law_from_rows_by_hand():
 def test_edge_law_needs_every_case(rows, pairs):
     with pytest.raises(support.MeasurementError):
         support.edge_law(rows, pairs)
+
+
+def test_replay_gives_the_spacing_at_edge_for_the_catch_margin():
+    # equal data delays move out and edge alike, so edge's N is out's N, 60 ps of hold after S of 60 ps
+    burst = code.burst(code.prbs7_symbols(127))
+    result = replay.replay(pulses(), burst, 60 * PS, clock=clock(law()))
+    assert result.edge_spacing / PS == pytest.approx(120, abs=0.05)
+    assert result.edge_spacing == pytest.approx(result.spacing, abs=0.01 * PS)
+    # a data delay 4 ps longer on rising edges leaves edge where it was and moves out
+    later = replay.replay(pulses(), burst, 60 * PS, clock=clock(law(data_rise=24 * PS, data_fall=16 * PS)))
+    assert later.edge_spacing == pytest.approx(result.edge_spacing, abs=0.01 * PS)
+    assert later.spacing != pytest.approx(result.spacing, abs=1 * PS)
+
+
+def test_replay_without_an_edge_law_has_no_spacing_at_edge():
+    burst = code.burst(code.prbs7_symbols(127))
+    assert math.isnan(replay.replay(pulses(), burst, 60 * PS).edge_spacing)
