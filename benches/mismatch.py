@@ -11,20 +11,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import support  # noqa: E402
 from model import budget, channel, corner, cost, distortion, mismatch, netlist, replay, spice  # noqa: E402
 
-# A comparator seed costs about 15 CPU seconds a sweep and a delay seed about
-# three CPU minutes, and the nominal blocks for the model about seven, so the
-# comparators get ten seeds, five of them split by group, and the delay line one.
+# A comparator sweep costs about 10 CPU seconds and a delay seed about three
+# CPU minutes, and the nominal blocks for the model about five, so the
+# comparators get ten seeds, two of them split by group, and the delay line one.
+# The model takes the drawn delay table in place of a nominal one.
 COMPARATOR_SEEDS = range(1, 11)
-SPLIT_SEEDS = range(1, 6)
+SPLIT_SEEDS = range(1, 3)
 DELAY_SEEDS = (101,)
 COMPARATORS = support.COMPARATORS
 
 # offset search
 COMMON_MODE = 0.2
-# the whole legal pair difference, as the strong pair reaches 200 mV
-SWEEP_LIMIT = 0.2
+# beyond the largest offset of the first run (109 mV), at 0.2 mV/ps
+SWEEP_LIMIT = 0.15
 # Most draws stopped on "timestep too small" at a 5 ps largest step.
-SWEEP_START, SWEEP_TIME, SWEEP_TMAX = 600e-12, 2e-9, "1.5p"
+SWEEP_START, SWEEP_TIME, SWEEP_TMAX = 600e-12, 1.5e-9, "1.5p"
 
 # groups for the offset split, as paths inside comp_pair
 GROUPS = {
@@ -112,24 +113,29 @@ def offsets(name, supply, bias_gm, seed, exclude=()):
 # hold delay
 
 def delay_seed(seed, supply):
+    """The drawn line's table and supply shift (ps), its non-monotonic steps and its smallest step."""
     name = f"mismatch_delay_{seed}"
     cell, text, _ = mismatch.instance_copy(library(), "hold_delay", f"seed{seed}", (seed, 0))
-    table = support.delays(name, list(range(64)), supply, cell=cell, netlist=cells_with(name, [text]))
+    table, shift = support.delay_table(supply, name, cell, cells_with(name, [text]))
     steps = np.diff(table)
-    return table, int(np.sum(steps <= 0)), float(steps.min())
+    return (table, shift), int(np.sum(steps <= 0)), float(steps.min())
 
 
 # model
 
-def calibrated_margin(found, levels):
+def eq_pulses(found):
+    """Each eq's pulses, made once, so that every seed reuses their summed training stream."""
+    return [distortion.from_channel(found.pulse_time, found.responses, fit.ctle) for fit in found.fits]
+
+
+def calibrated_margin(found, pulses_per_eq, levels):
     """Eq, code and the worst of setup, hold and catch at the code the calibration picks, in seconds.
 
     With no passing code at any eq, the calibration fails, and the seed's
     margin is the best worst-of-three over every code, which is then not positive.
     """
     patterns, rows = [], []
-    for fit, law in zip(found.fits, found.laws):
-        pulses = distortion.from_channel(found.pulse_time, found.responses, fit.ctle)
+    for fit, law, pulses in zip(found.fits, found.laws, pulses_per_eq):
         pattern = replay.pattern_timing(pulses, law=law, clock=found.clock,
                                         levels=[fit.ctle.gain * level for level in levels])
         patterns.append(pattern)
@@ -168,25 +174,27 @@ def main():
     every = [value for seed in COMPARATOR_SEEDS for value in drawn[seed]]
 
     support.stage("hold delay table per delay seed")
-    delay_steps = {}
+    delay_steps, delay_tables = {}, {}
     for seed in DELAY_SEEDS:
-        table, count, smallest = delay_seed(seed, supply)
+        delay_tables[seed], count, smallest = delay_seed(seed, supply)
+        table, shift = delay_tables[seed]
         delay_steps[seed] = count
         print(f"delay seed {seed}: code 0 {table[0]:.2f} ps, code 63 {table[-1]:.2f} ps, "
-              f"smallest step {smallest:.3f} ps, {count} non-monotonic steps")
+              f"smallest step {smallest:.3f} ps, {count} non-monotonic steps, mid-code shift {shift:.2f} ps")
 
-    support.stage("nominal blocks for the model")
-    records, clock, sensitivity, _ = support.measure_blocks(supply)
+    support.stage(f"nominal comparators and clock path for the model, delay seed {DELAY_SEEDS[0]}'s table")
+    records, clock, sensitivity, _ = support.measure_blocks(supply, delay_tables[DELAY_SEEDS[0]])
     pulse_time, responses = channel.pair_pulse_responses()
     found = corner.run(records, pulse_time, responses, clock, budget.Terms(delay_sensitivity=sensitivity),
                        echo=lambda line: print(f"model: {line}"))
-    eq, code, nominal, passed = calibrated_margin(found, [0.0, 0.0, 0.0])
+    pulses_per_eq = eq_pulses(found)
+    eq, code, nominal, passed = calibrated_margin(found, pulses_per_eq, [0.0, 0.0, 0.0])
     print(f"no offsets: eq {eq}, code {code}, margin {nominal * 1e12:.2f} ps")
 
     support.stage("model margin per comparator seed")
     margins = []
     for seed in COMPARATOR_SEEDS:
-        eq, code, margin, passed = calibrated_margin(found, drawn[seed])
+        eq, code, margin, passed = calibrated_margin(found, pulses_per_eq, drawn[seed])
         margins.append(margin)
         values = ", ".join(f"{pair} {value * 1e3:+.2f} mV" for pair, value in zip(COMPARATORS, drawn[seed]))
         print(f"seed {seed}: offsets {values}; eq {eq}, code {code}, margin {margin * 1e12:.2f} ps"

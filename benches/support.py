@@ -138,12 +138,12 @@ def delays(name, codes, supply, lowered=None, cell="hold_delay", netlist=None):
 
 
 
-def delay_table(supply):
+def delay_table(supply, name="delay_table", cell="hold_delay", netlist=None):
     """The 64-code table and the mid-code shift for a 10 mV supply step, both in ps, from one transient.
 
     Codes 31 and 32 follow the table at vdd and again with vdd 10 mV lower.
     """
-    measured = delays("delay_table", list(range(64)) + SHIFT_PATTERN, supply, lowered=64 + 2)
+    measured = delays(name, list(range(64)) + SHIFT_PATTERN, supply, lowered=64 + 2, cell=cell, netlist=netlist)
     table, nominal, lowered = measured[:64], measured[64:66], measured[66:]
     return table, max(abs(low - high) for low, high in zip(lowered, nominal))
 
@@ -364,12 +364,17 @@ def stage(text):
     print(f"stage: {text} (CPU {cost.cpu_seconds():.0f} s so far)", flush=True)
 
 
-def measure_blocks(supply):
-    """The block figures the model takes at this corner, each from its own simulation here."""
+def measure_blocks(supply, delay=None):
+    """The block figures the model takes at this corner, each from its own simulation here.
+
+    delay, when given, is a table and shift already measured (ps), which the model takes in place of its own.
+    """
     stage("comparator step responses, every eq")
     records = comparator_steps(supply)
-    stage("hold delay table, 64 codes, and its supply shift")
-    table, shift = delay_table(supply)
+    if delay is None:
+        stage("hold delay table, 64 codes, and its supply shift")
+        delay = delay_table(supply)
+    table, shift = delay
     table, sensitivity = np.array(table) * 1e-12, shift * 1e-12 / SUPPLY_DROP
     stage("clock path, code 0 and one spacing sweep")
     timing = clock_path_timing(supply)

@@ -42,6 +42,8 @@ class Pulses:
     start: float = PULSE_START
     gain: float = 1.0
     after: object = None
+    # summed signals by state sequence, kept for the next caller of the same pulses
+    sums: dict = field(default_factory=dict, repr=False, compare=False)
 
     def __post_init__(self):
         self.time = np.asarray(self.time, float)

@@ -33,6 +33,22 @@ def comparator_signals(pulses, states, lead=LEAD_UIS, levels=None):
     (V), taken off each signal so that every crossing is a decision.
     """
     states = list(states)
+    key = (tuple(states), lead)
+    if key not in pulses.sums:
+        pulses.sums[key] = summed(pulses, states, lead)
+    time, signals = pulses.sums[key]
+    if levels is not None:
+        try:
+            levels = np.asarray(levels, float)
+        except (TypeError, ValueError):
+            raise BudgetError(f"decision levels must be numbers, not {levels!r}") from None
+        if levels.shape != (3,) or not np.all(np.isfinite(levels)):
+            raise BudgetError(f"give one finite decision level for each comparator, not {levels!r}")
+        signals = signals - levels[:, None]
+    return time, signals
+
+
+def summed(pulses, states, lead):
     for state in states:
         code.pair_polarity(state)
     record_uis = len(pulses.time) // pulses.per_ui
@@ -49,14 +65,7 @@ def comparator_signals(pulses, states, lead=LEAD_UIS, levels=None):
     time = pulses.time[0] + np.arange(length) * pulses.step - lead * pulses.ui
     if pulses.after is not None:
         signals = pulses.after.filter(time, signals, settled=False)
-    if levels is not None:
-        try:
-            levels = np.asarray(levels, float)
-        except (TypeError, ValueError):
-            raise BudgetError(f"decision levels must be numbers, not {levels!r}") from None
-        if levels.shape != (3,) or not np.all(np.isfinite(levels)):
-            raise BudgetError(f"give one finite decision level for each comparator, not {levels!r}")
-        signals = signals - levels[:, None]
+    signals.flags.writeable = False
     return time, signals
 
 
