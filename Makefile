@@ -6,7 +6,7 @@ SIGNOFF := env PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners wire-loads area clean
+.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners wire-loads wire-table area clean
 
 all: test
 
@@ -71,6 +71,10 @@ WIRE_CORNERS := tt_double_wire ss_hot_double_wire ss_cold_double_wire ff_cold_do
 wire-loads: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python \
 	  BENCHES="$(WIRE_BENCHES)" CROSSINGS="$(WIRE_CORNERS)" RECORDS=runs/wire bash benches/corner_study.sh
+
+# every row at the nominal and the doubled wire load, from runs/ and runs/wire/, into doc/wire_loads.rst
+wire-table: venv
+	$(VENV)/bin/python -m model.wire_table
 
 # area estimate from the netlists
 area: venv

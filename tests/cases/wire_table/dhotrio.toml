@@ -1,0 +1,21 @@
+include = "limits.toml"
+
+[[spec]]
+name = "comp_peaking_eq0"
+figure = "comp_ac.peaking_db_eq0"
+unit = "dB"
+min = 12
+max = 13
+
+[[spec]]
+name = "comp_delay_spread"
+figure = "comp_ramp.after_ctle_spread_ps"
+unit = "ps"
+max = 4
+corners = ["tt"]
+reason = "test case"
+
+[[spec]]
+name = "clock_partial_spacings"
+figure = "clock_path.partial_spacings"
+max = 0

@@ -240,6 +240,25 @@ comp_ramp and startup stand in for the comparator and the bias at the R and C
 crossings. term and sampler_demux have no stand-in there, and the item stays
 open in `signoff/pending` as a tool limit.
 
+## Doubled wire loads
+
+No analog block is drawn on ASAP7, so every local net carries an estimated
+wire load instead, the corner parameter `cwire`. The study that stands in for
+layout doubles that load. `make wire-loads` runs every bench that carries a
+row at each of the four sign-off corners with `--at cwire=0.3e-15`, `JOBS` at
+a time, and records each run as `runs/wire/BENCH.CORNER_double_wire.txt` in
+the same form as the crossed corners, a failed run included.
+
+`make wire-table` then writes [doc/wire_loads.rst](doc/wire_loads.rst) from
+the configuration's rows, the CI records under `runs/` and the study's records
+under `runs/wire/`. For every row at every corner it applies to, the page gives
+the limit, the figure at each load with the record it came from, whether each
+meets the limit, and how far the figure moved. A line whose bench has no
+record, whose run failed or whose record lacks the figure says so and is
+counted as met at neither load. The page holds no figure typed by hand, so it
+is written again whenever either set of records changes. Its generator is
+`model/wire_table.py`, tested in `tests/test_wire_table.py`.
+
 ## CPU time
 
 Every bench prints `cpu_s` and `wall_s`. The command benches take them from
@@ -301,5 +320,5 @@ pulse responses) alone take about 8 minutes.
 | `model/` | signalling code, channel model, measurement code, ngspice runner, and the timing model (CTLE fit, peak distortion, pass table, error-rate estimate, replay) |
 | `tests/` | pytest tests |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design failures, the model, plots |
+| `doc/` | design review, design failures, the model, the doubled-wire-load table (generated), plots |
 | `runs/` | the recorded output of the runs that the documents quote |
