@@ -211,7 +211,8 @@ def build_lines(corners, rows, nominal, doubled):
         bench, figure = row["figure"].split(".", 1)
         for corner in row.get("corners", list(corners)):
             for settings in combinations(row):
-                if settings:
+                # a row held at the doubled load itself reads the same records as a row without settings
+                if settings and not same_settings(settings, doubled.settings_of(corner)):
                     missing = f"no record at {setting_text(settings)}"
                     both = (Reading("", missing=missing), Reading("", missing=missing))
                 else:

@@ -19,3 +19,12 @@ reason = "test case"
 name = "clock_partial_spacings"
 figure = "clock_path.partial_spacings"
 max = 0
+
+[[spec]]
+name = "wire_code0_edge"
+figure = "clock_path.code0_edge_ps"
+unit = "ps"
+max = 48.5
+corners = ["tt"]
+at = { cwire = 0.3e-15 }
+reason = "test case"
