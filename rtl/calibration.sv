@@ -1,9 +1,11 @@
-// Calibration loop. The sweep steps its own register over all 64 hold codes for
-// each of the four eq settings. At every setting it pulses cdr_en, waits to settle
-// and has the PRBS7 checker count errors over a fixed number of words, and a refclk
-// time-out fails a setting whose words stop. The centre (rounded down) of the
-// longest error-free run, ties to the lower eq, is checked once more, and only a
-// clean check writes the trained register and its flag.
+// Calibration loop. It first shorts the comparator inputs and finds the three
+// offset trims by successive approximation, then steps its own register over all
+// 64 hold codes for each of the four eq settings. At every setting it pulses
+// cdr_en, waits to settle and has the PRBS7 checker count errors over a fixed
+// number of words, and a refclk time-out fails a setting whose words stop. The
+// centre (rounded down) of the longest error-free run, ties to the lower eq, is
+// checked once more, and only a clean check writes the trims, code, eq and the
+// trained flag to the trained register.
 module calibration (
     input  logic        refclk,
     input  logic        rst_n,
@@ -13,17 +15,23 @@ module calibration (
     input  logic [15:0] word_timeout,
     input  logic        check_done,
     input  logic [15:0] check_errors,
+    input  logic [2:0]  sense,
     output logic        busy,
     output logic        drive,
+    output logic        trim_drive,
+    output logic        shorted,
     output logic        live,
     output logic        check_start,
     output logic [5:0]  sweep_code,
     output logic [1:0]  sweep_eq,
+    output logic [2:0][5:0] search_trim,
     output logic        passed,
     output logic        failed,
     output logic        trained,
     output logic [5:0]  trained_code,
     output logic [1:0]  trained_eq,
+    output logic [2:0][5:0] trained_trim,
+    output logic [2:0]  trim_ends,
     output logic        window_found,
     output logic [5:0]  window_first,
     output logic [5:0]  window_last,
@@ -35,7 +43,15 @@ module calibration (
     output logic        result_timeout
 );
 
-  typedef enum logic [2:0] {IDLE, STEP, SETTLE, CHECK, RECORD, CHOOSE} cal_state_t;
+  typedef enum logic [3:0] {IDLE, STEP, SETTLE, CHECK, RECORD, CHOOSE, TRIM_START, TRIM_BIT,
+                            TRIM_RELEASE} cal_state_t;
+
+  // Each trim decision is taken 8 cycles after its trial code is set. Behind the
+  // output flop and the synchroniser that leaves the comparator 5 cycles (50 ns)
+  // to settle, where it needs a few ns.
+  localparam logic [15:0] TRIM_WAIT    = 16'd8;
+  localparam logic [15:0] RELEASE_WAIT = 16'd8;
+  localparam logic [5:0]  TRIM_DEFAULT = 6'd32;
 
   cal_state_t  state;
   logic [15:0] timer;
@@ -47,7 +63,9 @@ module calibration (
   logic [5:0]  best_first;
   logic [6:0]  best_length;
   logic [1:0]  best_eq;
+  logic [5:0]  trim_mask;
 
+  logic        trimming;
   logic        clean;
   logic [6:0]  grown;
   logic [5:0]  grown_first;
@@ -55,7 +73,8 @@ module calibration (
   logic [5:0]  centre;
 
   assign busy        = state != IDLE;
-  assign live        = state != STEP;
+  assign trimming    = state == TRIM_START || state == TRIM_BIT || state == TRIM_RELEASE;
+  assign live        = state != STEP && !trimming;
   assign check_start = state == CHECK;
 
   assign clean       = !result_timeout && result_errors == 16'd0;
@@ -68,7 +87,13 @@ module calibration (
     if (!rst_n) begin
       state          <= IDLE;
       drive          <= 1'b0;
+      trim_drive     <= 1'b0;
+      shorted        <= 1'b0;
       timer          <= 16'd0;
+      trim_mask      <= 6'd0;
+      search_trim    <= {3{TRIM_DEFAULT}};
+      trained_trim   <= {3{TRIM_DEFAULT}};
+      trim_ends      <= 3'd0;
       target_code    <= 6'd0;
       target_eq      <= 2'd0;
       final_check    <= 1'b0;
@@ -99,13 +124,16 @@ module calibration (
       result_valid <= 1'b0;
 
       if (abort) begin
-        state <= IDLE;
-        drive <= 1'b0;
+        state      <= IDLE;
+        drive      <= 1'b0;
+        trim_drive <= 1'b0;
+        shorted    <= 1'b0;
       end else begin
         case (state)
           IDLE:
             if (start) begin
-              state        <= STEP;
+              state        <= TRIM_START;
+              trim_ends    <= 3'd0;
               target_code  <= 6'd0;
               target_eq    <= 2'd0;
               final_check  <= 1'b0;
@@ -114,6 +142,43 @@ module calibration (
               window_found <= 1'b0;
               any_timeout  <= 1'b0;
             end
+
+          // Inputs shorted and the first trial (the MSB) set one cycle after
+          // cdr_en falls.
+          TRIM_START: begin
+            state       <= TRIM_BIT;
+            trim_drive  <= 1'b1;
+            shorted     <= 1'b1;
+            trim_mask   <= 6'b100000;
+            search_trim <= {3{6'b100000}};
+            timer       <= 16'd0;
+          end
+
+          // successive approximation, three comparators at once
+          TRIM_BIT: begin
+            timer <= timer + 16'd1;
+            if (timer + 16'd1 >= TRIM_WAIT) begin
+              timer     <= 16'd0;
+              trim_mask <= trim_mask >> 1;
+              for (int k = 0; k < 3; k++)
+                search_trim[k] <= (sense[k] ? search_trim[k] & ~trim_mask : search_trim[k]) | (trim_mask >> 1);
+              if (trim_mask == 6'b000001) begin
+                state   <= TRIM_RELEASE;
+                shorted <= 1'b0;
+              end
+            end
+          end
+
+          // A trim at either end of its range is flagged and training goes on,
+          // because the sweep will still show whether a window is left.
+          TRIM_RELEASE: begin
+            timer <= timer + 16'd1;
+            if (timer + 16'd1 >= RELEASE_WAIT) begin
+              state <= STEP;
+              for (int k = 0; k < 3; k++)
+                trim_ends[k] <= search_trim[k] == 6'd0 || search_trim[k] == 6'd63;
+            end
+          end
 
           // The code changes one cycle after cdr_en falls and one before it rises.
           STEP: begin
@@ -153,13 +218,15 @@ module calibration (
             if (result_timeout) any_timeout <= 1'b1;
 
             if (final_check) begin
-              state <= IDLE;
-              drive <= 1'b0;
+              state      <= IDLE;
+              drive      <= 1'b0;
+              trim_drive <= 1'b0;
               if (clean) begin
                 passed       <= 1'b1;
                 trained      <= 1'b1;
                 trained_code <= sweep_code;
                 trained_eq   <= sweep_eq;
+                trained_trim <= search_trim;
               end else begin
                 failed <= 1'b1;
               end
@@ -195,9 +262,10 @@ module calibration (
             window_last  <= best_last;
             window_eq    <= best_eq;
             if (best_length == 7'd0) begin
-              state  <= IDLE;
-              drive  <= 1'b0;
-              failed <= 1'b1;
+              state      <= IDLE;
+              drive      <= 1'b0;
+              trim_drive <= 1'b0;
+              failed     <= 1'b1;
             end else begin
               state        <= STEP;
               window_found <= 1'b1;
@@ -208,8 +276,10 @@ module calibration (
           end
 
           default: begin
-            state <= IDLE;
-            drive <= 1'b0;
+            state      <= IDLE;
+            drive      <= 1'b0;
+            trim_drive <= 1'b0;
+            shorted    <= 1'b0;
           end
         endcase
       end

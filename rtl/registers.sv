@@ -23,6 +23,8 @@ module registers (
     input  logic        trained,
     input  logic [5:0]  trained_code,
     input  logic [1:0]  trained_eq,
+    input  logic [2:0][5:0] trained_trim,
+    input  logic [2:0]  trim_ends,
     input  logic        sync_seen,
     input  logic        sync_missing,
     input  logic        any_timeout,
@@ -53,6 +55,8 @@ module registers (
   localparam logic [3:0] ERRORS         = 4'hA;
   localparam logic [3:0] SWEEP          = 4'hB;
   localparam logic [3:0] CHECKS         = 4'hC;
+  localparam logic [3:0] TRIM_AB_BC     = 4'hD;
+  localparam logic [3:0] TRIM_CA        = 4'hE;
 
   logic [15:0] checks;
 
@@ -95,14 +99,16 @@ module registers (
         WORDS_PER_CODE: reg_rdata <= words_per_code;
         WORD_TIMEOUT:   reg_rdata <= word_timeout;
         SYNC_TIMEOUT:   reg_rdata <= sync_timeout;
-        STATUS:         reg_rdata <= {5'd0, result_final, cal_busy, any_timeout, sync_missing, sync_seen,
-                                      trained, cal_fail, lock, power_state};
+        STATUS:         reg_rdata <= {2'd0, trim_ends, result_final, cal_busy, any_timeout, sync_missing,
+                                      sync_seen, trained, cal_fail, lock, power_state};
         TRAINED:        reg_rdata <= {trained, 5'd0, trained_eq, 2'd0, trained_code};
         WINDOW:         reg_rdata <= {2'd0, window_last, 2'd0, window_first};
         WINDOW_EQ:      reg_rdata <= {window_found, 13'd0, window_eq};
         ERRORS:         reg_rdata <= last_errors;
         SWEEP:          reg_rdata <= {last_timeout, 5'd0, sweep_eq, 2'd0, sweep_code};
         CHECKS:         reg_rdata <= checks;
+        TRIM_AB_BC:     reg_rdata <= {2'd0, trained_trim[1], 2'd0, trained_trim[0]};
+        TRIM_CA:        reg_rdata <= {10'd0, trained_trim[2]};
         default:        reg_rdata <= 16'd0;
       endcase
     end

@@ -1,6 +1,7 @@
 // Receiver logic: registers, sequencer and calibration on refclk; decoder,
 // aligner, word divider and PRBS7 checker on the falling edge of sym_clk. The
 // recovered-clock side is held in asynchronous clear whenever cdr_en is low.
+// The comparators' sense outputs are synchronised on refclk for the offset trim.
 module rx_logic (
     input  logic        refclk,
     input  logic        rst_n,
@@ -19,6 +20,14 @@ module rx_logic (
     output logic [5:0]  hold_code,
     output logic [1:0]  eq,
 
+    output logic        cal,
+    output logic [5:0]  trim_ab,
+    output logic [5:0]  trim_bc,
+    output logic [5:0]  trim_ca,
+    input  logic        sense_ab,
+    input  logic        sense_bc,
+    input  logic        sense_ca,
+
     output logic        word_clk,
     output logic [31:0] word,
     output logic        word_valid,
@@ -34,6 +43,10 @@ module rx_logic (
 
   // calibration
   logic        cal_start, cal_abort, cal_busy, cal_drive, cal_live, cal_passed, cal_failed;
+  logic        cal_trim_drive, cal_shorted;
+  logic [2:0]  sense;
+  logic [2:0][5:0] search_trim, trained_trim, trim;
+  logic [2:0]  trim_ends;
   logic        check_start, check_done, check_done_ref;
   logic [15:0] check_errors;
   logic [5:0]  sweep_code, trained_code, window_first, window_last;
@@ -74,6 +87,8 @@ module rx_logic (
       .trained        (trained),
       .trained_code   (trained_code),
       .trained_eq     (trained_eq),
+      .trained_trim   (trained_trim),
+      .trim_ends      (trim_ends),
       .sync_seen      (sync_seen),
       .sync_missing   (sync_missing),
       .any_timeout    (any_timeout),
@@ -101,6 +116,8 @@ module rx_logic (
       .sync_seen    (sync_seen),
       .cal_busy     (cal_busy),
       .cal_drive    (cal_drive),
+      .cal_trim_drive (cal_trim_drive),
+      .cal_shorted  (cal_shorted),
       .cal_live     (cal_live),
       .cal_passed   (cal_passed),
       .cal_failed   (cal_failed),
@@ -109,6 +126,8 @@ module rx_logic (
       .sweep_eq     (sweep_eq),
       .trained_code (trained_code),
       .trained_eq   (trained_eq),
+      .search_trim  (search_trim),
+      .trained_trim (trained_trim),
       .cal_start    (cal_start),
       .cal_abort    (cal_abort),
       .bias_en      (bias_en),
@@ -117,6 +136,8 @@ module rx_logic (
       .word_clear_n (word_clear_n),
       .hold_code    (hold_code),
       .eq           (eq),
+      .cal          (cal),
+      .trim         (trim),
       .lock         (lock),
       .cal_fail     (cal_fail),
       .sync_missing (sync_missing),
@@ -132,17 +153,23 @@ module rx_logic (
       .word_timeout   (word_timeout),
       .check_done     (check_done_ref),
       .check_errors   (check_errors),
+      .sense          (sense),
       .busy           (cal_busy),
       .drive          (cal_drive),
+      .trim_drive     (cal_trim_drive),
+      .shorted        (cal_shorted),
       .live           (cal_live),
       .check_start    (check_start),
       .sweep_code     (sweep_code),
       .sweep_eq       (sweep_eq),
+      .search_trim    (search_trim),
       .passed         (cal_passed),
       .failed         (cal_failed),
       .trained        (trained),
       .trained_code   (trained_code),
       .trained_eq     (trained_eq),
+      .trained_trim   (trained_trim),
+      .trim_ends      (trim_ends),
       .window_found   (window_found),
       .window_first   (window_first),
       .window_last    (window_last),
@@ -153,6 +180,15 @@ module rx_logic (
       .result_errors  (result_errors),
       .result_timeout (result_timeout)
   );
+
+  assign trim_ab = trim[0];
+  assign trim_bc = trim[1];
+  assign trim_ca = trim[2];
+
+  // comparator sense to refclk
+  sync_bit sense_ab_sync (.clk (refclk), .clear_n (rst_n), .d (sense_ab), .q (sense[0]));
+  sync_bit sense_bc_sync (.clk (refclk), .clear_n (rst_n), .d (sense_bc), .q (sense[1]));
+  sync_bit sense_ca_sync (.clk (refclk), .clear_n (rst_n), .d (sense_ca), .q (sense[2]));
 
   // refclk to the word path
   sync_bit #(.FALLING(1'b1)) check_start_sync (

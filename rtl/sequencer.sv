@@ -15,6 +15,8 @@ module sequencer (
     input  logic        sync_seen,
     input  logic        cal_busy,
     input  logic        cal_drive,
+    input  logic        cal_trim_drive,
+    input  logic        cal_shorted,
     input  logic        cal_live,
     input  logic        cal_passed,
     input  logic        cal_failed,
@@ -23,6 +25,8 @@ module sequencer (
     input  logic [1:0]  sweep_eq,
     input  logic [5:0]  trained_code,
     input  logic [1:0]  trained_eq,
+    input  logic [2:0][5:0] search_trim,
+    input  logic [2:0][5:0] trained_trim,
     output logic        cal_start,
     output logic        cal_abort,
     output logic        bias_en,
@@ -31,6 +35,8 @@ module sequencer (
     output logic        word_clear_n,
     output logic [5:0]  hold_code,
     output logic [1:0]  eq,
+    output logic        cal,
+    output logic [2:0][5:0] trim,
     output logic        lock,
     output logic        cal_fail,
     output logic        sync_missing,
@@ -43,6 +49,7 @@ module sequencer (
   logic [15:0]  timer;
   logic         live, live_before;
   logic         sweep_owned, sweep_held;
+  logic         trim_owned, trim_held;
 
   assign power_state = state;
   assign cal_abort   = !run;
@@ -53,6 +60,7 @@ module sequencer (
   // Once the sweep has driven hold_code and eq it keeps them until cdr_en is
   // low, so the trained setting comes back a cycle after the clock path stops.
   assign sweep_held  = cal_drive || (sweep_owned && cdr_en);
+  assign trim_held   = cal_trim_drive || (trim_owned && cdr_en);
 
   always_comb begin
     next = state;
@@ -84,6 +92,9 @@ module sequencer (
       sweep_owned  <= 1'b0;
       hold_code    <= 6'd0;
       eq           <= 2'd0;
+      cal          <= 1'b0;
+      trim_owned   <= 1'b0;
+      trim         <= {3{6'd32}};
       lock         <= 1'b0;
       cal_fail     <= 1'b0;
       sync_missing <= 1'b0;
@@ -106,6 +117,12 @@ module sequencer (
       sweep_owned <= sweep_held;
       hold_code   <= sweep_held ? sweep_code : trained_code;
       eq          <= sweep_held ? sweep_eq : trained_eq;
+
+      // Trims follow the search from the trim phase to the end of the sweep, so
+      // the sweep trains the hold code on the new trims.
+      cal        <= cal_shorted && next == TRAIN;
+      trim_owned <= trim_held;
+      trim       <= trim_held ? search_trim : trained_trim;
 
       if (next == TRAIN && state != TRAIN) cal_fail <= 1'b0;
       else if (next == ACTIVE)             cal_fail <= 1'b0;

@@ -2,7 +2,9 @@
 // as seen by the logic. The host sends the PRBS7 training states or framed bursts,
 // both computed by the signalling model and read from memory files. The receiver
 // side takes states only while cdr_en is high and the pass table does not stall
-// the current hold code and eq, and loads four at a time as demux4 does.
+// the current hold code and eq, and loads four at a time as demux4 does. With
+// cal high each comparator's sense is high when its trim code is above its trip
+// code.
 `timescale 1ps / 1ps
 
 module frontend_model #(
@@ -12,11 +14,22 @@ module frontend_model #(
     parameter int    STATE_DEPTH   = 65536,
     parameter int    TRAINING_LENGTH = 762,
     parameter int    TABLE_COUNT   = 16,
-    parameter int    SEED          = 16'hACE1
+    parameter int    SEED          = 16'hACE1,
+    parameter int    SENSE_DELAY_PS = 45000
 ) (
     input  logic        cdr_en,
     input  logic [5:0]  hold_code,
     input  logic [1:0]  eq,
+    input  logic        cal,
+    input  logic [5:0]  trim_ab,
+    input  logic [5:0]  trim_bc,
+    input  logic [5:0]  trim_ca,
+    input  int          trip_ab,
+    input  int          trip_bc,
+    input  int          trip_ca,
+    output logic        sense_ab,
+    output logic        sense_bc,
+    output logic        sense_ca,
     input  logic [1:0]  mode,           // 0 line held, 1 training, 2 bursts
     input  logic [3:0]  table_select,
     input  logic        burst_go,       // each change sends one burst
@@ -69,6 +82,7 @@ module frontend_model #(
   logic [11:0] group;
   int         count;
   int         setting;
+  logic [2:0] line_state = 3'd0;
   event       load;
 
   initial begin
@@ -114,6 +128,8 @@ module frontend_model #(
       count = 0;
     end
 
+    if (count > 0) line_state = group[2:0];
+
     setting = int'(settings[{table_select, eq, hold_code}]);
     if (setting == PASS_ONCE) setting = visits[{eq, hold_code}] <= 1 ? PASS : FAIL;
 
@@ -130,6 +146,14 @@ module frontend_model #(
       end
     end
   end
+
+  // Sense follows a trim change 45 ns late, nearly all of the 50 ns that the
+  // logic allows, so a trim wait one cycle shorter gives wrong codes.
+  logic [2:0] tripped, tripped_late;
+
+  assign tripped = {int'(trim_ca) > trip_ca, int'(trim_bc) > trip_bc, int'(trim_ab) > trip_ab};
+  assign #(SENSE_DELAY_PS) tripped_late = tripped;
+  assign {sense_ca, sense_bc, sense_ab} = cal ? tripped_late : line_state;
 
   // sym changes about 11 ps before sym_clk rises, which is high for two symbols
   always @(load) begin

@@ -10,8 +10,15 @@ module logic_tb;
   // register map
   localparam logic [3:0] CONTROL = 4'h0, BIAS_WAIT = 4'h1, SETTLE_WAIT = 4'h2,
                          WORDS_PER_CODE = 4'h3, WORD_TIMEOUT = 4'h4, SYNC_TIMEOUT = 4'h5,
-                         STATUS = 4'h6, TRAINED = 4'h7, WINDOW = 4'h8, WINDOW_EQ = 4'h9;
+                         STATUS = 4'h6, TRAINED = 4'h7, WINDOW = 4'h8, WINDOW_EQ = 4'h9,
+                         TRIM_AB_BC = 4'hD, TRIM_CA = 4'hE;
   localparam logic [15:0] RUN = 16'h1, ADDRESSED = 16'h2, RETRAIN = 16'h4;
+
+  // trim phase: cal high for six decisions of 8 cycles, and a retrain's first
+  // cdr_en gap grows by the whole phase
+  localparam int CAL_CYCLES = 48;
+  localparam int TRIM_PHASE_CYCLES = 57;
+  localparam int TRIM_RELEASE = 8;
 
   logic        refclk = 1'b0;
   logic        rst_n = 1'b0;
@@ -24,6 +31,9 @@ module logic_tb;
   logic        bias_en, term_en, cdr_en;
   logic [5:0]  hold_code;
   logic [1:0]  eq;
+  logic        cal;
+  logic [5:0]  trim_ab, trim_bc, trim_ca;
+  logic        sense_ab, sense_bc, sense_ca;
   logic        word_clk;
   logic [31:0] word;
   logic        word_valid, lock, cal_fail;
@@ -36,13 +46,15 @@ module logic_tb;
   logic        phase_go = 1'b0;
   logic [1:0]  demux_phase = 2'd0;
   logic        burst_busy;
+  int          trip_ab = 24, trip_bc = 40, trip_ca = 31;
 
   always #(REFCLK_PS / 2) refclk = ~refclk;
 
   rx_logic dut (.*);
 
   frontend_model #(.STATE_DEPTH(STATE_TOTAL)) model (
-      .cdr_en, .hold_code, .eq, .mode, .table_select, .burst_go, .burst_first,
+      .cdr_en, .hold_code, .eq, .cal, .trim_ab, .trim_bc, .trim_ca, .trip_ab, .trip_bc, .trip_ca,
+      .sense_ab, .sense_bc, .sense_ca, .mode, .table_select, .burst_go, .burst_first,
       .burst_count, .phase_go, .demux_phase, .burst_busy, .sym_clk, .sym
   );
 
@@ -69,45 +81,73 @@ module logic_tb;
 
   // control timing, watched between refclk edges in every case
   int   timing_faults = 0;
-  logic [5:0] fault_kinds = 6'd0;
+  logic [8:0] fault_kinds = 9'd0;
   int   low_cycles = 0;
   int   clear_cycles = 0;
+  int   cal_cycles = 0;
+  int   cal_rises = 0;
   bit   low_in_sweep = 1'b0;
+  bit   cal_in_gap = 1'b0;
   logic last_cdr = 1'b0;
+  logic last_cal = 1'b0;
   logic [5:0] last_code = 6'd0;
   logic [1:0] last_eq = 2'd0;
+  logic [17:0] last_trims = 18'd0;
 
   always @(negedge refclk)
     if (rst_n === 1'b1) begin
       // the code moves only while the clock path is held
       if (cdr_en && last_cdr && (hold_code != last_code || eq != last_eq)) begin timing_faults++; fault_kinds[0] = 1'b1; end
+      if (cdr_en && last_cdr && {trim_ca, trim_bc, trim_ab} != last_trims) begin timing_faults++; fault_kinds[6] = 1'b1; end
 
-      // cdr_en falls with the clear, and inside a sweep stays low two cycles
+      // cal only with the clock path held, and for the whole trim phase unless abandoned
+      if (cal !== 1'b0 && cdr_en !== 1'b0) begin timing_faults++; fault_kinds[7] = 1'b1; end
+      if (cal && !last_cal) begin
+        cal_rises++;
+        cal_cycles = 0;
+      end
+      if (cal) begin
+        cal_cycles++;
+        cal_in_gap = 1'b1;
+      end
+      if (!cal && last_cal && bias_en && cal_cycles != CAL_CYCLES) begin timing_faults++; fault_kinds[8] = 1'b1; end
+
+      // cdr_en falls with the clear, and inside a sweep stays low two cycles,
+      // or two and the trim phase for the first setting of a retrain
       if (!cdr_en && last_cdr) begin
         if (dut.word_clear_n !== 1'b0) begin timing_faults++; fault_kinds[1] = 1'b1; end
         low_in_sweep = dut.cal_busy === 1'b1;
         low_cycles = 0;
+        cal_in_gap = 1'b0;
       end
       if (!cdr_en) low_cycles++;
+      if (!bias_en) low_in_sweep = 1'b0;
 
       // the clear is released one cycle before cdr_en rises
       if (dut.word_clear_n === 1'b1 && !cdr_en) clear_cycles++;
       if (cdr_en && !last_cdr) begin
         if (clear_cycles != 1) begin timing_faults++; fault_kinds[2] = 1'b1; end
-        if (low_in_sweep && dut.cal_busy === 1'b1 && low_cycles != 2) begin timing_faults++; fault_kinds[3] = 1'b1; end
+        if (low_in_sweep && dut.cal_busy === 1'b1 && low_cycles != (cal_in_gap ? 2 + TRIM_PHASE_CYCLES : 2)) begin
+          timing_faults++;
+          fault_kinds[3] = 1'b1;
+        end
       end
       if (dut.word_clear_n !== 1'b1) clear_cycles = 0;
 
       if (lock && !cdr_en) begin timing_faults++; fault_kinds[4] = 1'b1; end
       if (word_valid === 1'b1 && lock !== 1'b1) begin timing_faults++; fault_kinds[5] = 1'b1; end
 
-      last_cdr  = cdr_en;
-      last_code = hold_code;
-      last_eq   = eq;
+      last_cdr   = cdr_en;
+      last_cal   = cal;
+      last_code  = hold_code;
+      last_eq    = eq;
+      last_trims = {trim_ca, trim_bc, trim_ab};
     end else begin
       last_cdr = 1'b0;
+      last_cal = 1'b0;
       clear_cycles = 0;
       low_in_sweep = 1'b0;
+      cal_in_gap = 1'b0;
       low_cycles = 0;
     end
 
@@ -115,7 +155,7 @@ module logic_tb;
     if (cases > 0)
       check("control_timing", timing_faults == 0, $sformatf("faults=%0d kinds=%b", timing_faults, fault_kinds));
     timing_faults = 0;
-    fault_kinds = 6'd0;
+    fault_kinds = 9'd0;
   endtask
 
   task automatic begin_case(input string name);
@@ -131,13 +171,13 @@ module logic_tb;
     $display("check %s.%s %s %s", case_name, what, ok ? "pass" : "fail", detail);
   endtask
 
-  // outputs the reset test looks at, 63 bits
+  // outputs the reset test looks at, 82 bits
   function automatic int unknown_bits();
-    logic [62:0] outputs;
-    outputs = {reg_rdata, bias_en, term_en, cdr_en, hold_code, eq, word_clk, word,
-               word_valid, lock, cal_fail};
+    logic [81:0] outputs;
+    outputs = {reg_rdata, bias_en, term_en, cdr_en, hold_code, eq, cal, trim_ab, trim_bc, trim_ca,
+               word_clk, word, word_valid, lock, cal_fail};
     unknown_bits = 0;
-    for (int k = 0; k < 63; k++)
+    for (int k = 0; k < 82; k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown_bits++;
   endfunction
 
@@ -303,6 +343,63 @@ module logic_tb;
           $sformatf("read=%04h %04h", window, window_eq));
     check("outputs_follow", hold_code == 6'(expected_of(index, 4)) && eq == 2'(expected_of(index, 3)),
           $sformatf("hold_code=%0d eq=%0d", hold_code, eq));
+    expect_trained_trims("trained_trims", trim_of(trip_ab), trim_of(trip_bc), trim_of(trip_ca));
+  endtask
+
+  // offset trims
+  function automatic int trim_of(input int trip);
+    trim_of = trip < 0 ? 0 : trip > 63 ? 63 : trip;
+  endfunction
+
+  function automatic bit at_end(input int trip);
+    at_end = trim_of(trip) == 0 || trim_of(trip) == 63;
+  endfunction
+
+  task automatic set_trips(input int ab, input int bc, input int ca);
+    trip_ab = ab;
+    trip_bc = bc;
+    trip_ca = ca;
+  endtask
+
+  task automatic expect_trims(input string what, input int ab, input int bc, input int ca);
+    check(what, trim_ab === 6'(ab) && trim_bc === 6'(bc) && trim_ca === 6'(ca) && cal === 1'b0,
+          $sformatf("trims=%0d,%0d,%0d expected %0d,%0d,%0d cal=%b", trim_ab, trim_bc, trim_ca, ab, bc, ca, cal));
+  endtask
+
+  // register and outputs once the training has ended
+  task automatic expect_trained_trims(input string what, input int ab, input int bc, input int ca);
+    logic [15:0] ab_bc, ca_read;
+    read_reg(TRIM_AB_BC, ab_bc);
+    read_reg(TRIM_CA, ca_read);
+    check({what, "_registers"}, ab_bc == {2'd0, 6'(bc), 2'd0, 6'(ab)} && ca_read == {10'd0, 6'(ca)},
+          $sformatf("read=%04h %04h expected %0d,%0d,%0d", ab_bc, ca_read, ab, bc, ca));
+    expect_trims({what, "_outputs"}, ab, bc, ca);
+  endtask
+
+  task automatic expect_trim_ends(input string what, input bit ab, input bit bc, input bit ca);
+    logic [15:0] status;
+    read_reg(STATUS, status);
+    check(what, status[13:11] == {ca, bc, ab}, $sformatf("status=%04h expected ends %b%b%b", status, ca, bc, ab));
+  endtask
+
+  // from the start of training to the sweep's first step
+  task automatic wait_trim_phase(output bit found);
+    int waited;
+    waited = 0;
+    while (cal !== 1'b1 && waited < 1000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    while (cal === 1'b1 && waited < 1000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    while (dut.calibration.state == 4'(TRIM_RELEASE) && waited < 1000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    @(negedge refclk);
+    found = waited < 1000;
   endtask
 
   task automatic expect_outputs(input string what, input int code_value, input int eq_value);
@@ -399,6 +496,7 @@ module logic_tb;
     check("idle_after_reset", status == 16'd0 && trained == 16'd0 && bias_en === 1'b0
           && cdr_en === 1'b0 && term_en === 1'b0 && lock === 1'b0 && word_valid === 1'b0,
           $sformatf("status=%04h trained=%04h", status, trained));
+    expect_trained_trims("mid_trims", 32, 32, 32);
   endtask
 
   task automatic case_corner(input string name, input int index);
@@ -596,6 +694,100 @@ module logic_tb;
     select_table(TABLE_HOME);
   endtask
 
+  // The SAR from several trip sets, each phase then abandoned in the sweep, which
+  // restores the reset trims as nothing is trained; the last set trains.
+  task automatic case_trim_search();
+    int trips [5][3] = '{'{-1, 0, 31}, '{62, 63, 5}, '{63, -1, 62}, '{17, 44, 0}, '{31, 9, 50}};
+    bit found, locked;
+    begin_case("trim_search");
+    reset_dut();
+    select_table(TABLE_HOME);
+    mode = 2'd1;
+
+    for (int k = 0; k < 5; k++) begin
+      string name;
+      name = $sformatf("set_%0d", k);
+      set_trips(trips[k][0], trips[k][1], trips[k][2]);
+      write_reg(CONTROL, RUN | ADDRESSED);
+      wait_trim_phase(found);
+      check({name, "_phase"}, found);
+      expect_trims({name, "_found"}, trim_of(trips[k][0]), trim_of(trips[k][1]), trim_of(trips[k][2]));
+      expect_trim_ends({name, "_ends"}, at_end(trips[k][0]), at_end(trips[k][1]), at_end(trips[k][2]));
+      if (k < 4) begin
+        cycles(20 + 10 * k);
+        check({name, "_in_sweep"}, dut.cal_busy === 1'b1 && dut.calibration.drive === 1'b1);
+        go_idle();
+        expect_trims({name, "_idle_restores_mid"}, 32, 32, 32);
+      end
+    end
+
+    wait_lock(locked);
+    check("trained", locked);
+    check_trained(TABLE_HOME);
+  endtask
+
+  // Trained trims survive idle in every part of a retraining and come back on wake
+  // without another trim phase; a completed retrain replaces them.
+  task automatic case_trim_restore();
+    bit finished, found, locked;
+    int rises;
+    begin_case("trim_restore");
+    reset_dut();
+    set_trips(12, 50, 33);
+    train(TABLE_HOME, finished);
+    check("trained", finished && lock === 1'b1);
+    check_trained(TABLE_HOME);
+    set_trips(40, 3, 58);
+
+    // idle after three decisions, in the release wait and in the sweep
+    for (int part = 0; part < 3; part++) begin
+      string name;
+      int waited;
+      name = part == 0 ? "trim_phase" : part == 1 ? "release_wait" : "sweep";
+      write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+      waited = 0;
+      while (!(part == 0 ? cal === 1'b1 && dut.calibration.trim_mask == 6'b000100
+               : part == 1 ? dut.calibration.state == 4'(TRIM_RELEASE)
+               : dut.cal_busy === 1'b1 && cdr_en === 1'b1 && hold_code == 6'd20 && eq == 2'd0)
+             && waited < 20000) begin
+        @(posedge refclk);
+        waited++;
+      end
+      check({name, "_reached"}, waited < 20000 && trim_ab != 6'd12);
+      go_idle();
+      expect_trims({name, "_idle_restores"}, 12, 50, 33);
+      rises = cal_rises;
+      wake();
+      wait_lock(locked);
+      cycles(4);
+      check({name, "_wake_reuses"}, locked && dut.cal_busy === 1'b0 && cal_rises == rises,
+            $sformatf("cal rises=%0d", cal_rises - rises));
+      expect_trained_trims({name, "_wake"}, 12, 50, 33);
+    end
+
+    // a retrain that finishes takes the new trims, and a wake keeps them
+    retrain(TABLE_HOME, finished);
+    check("retrained", finished && lock === 1'b1);
+    check_trained(TABLE_HOME);
+    set_trips(1, 2, 3);
+    go_idle();
+    rises = cal_rises;
+    wake();
+    wait_lock(locked);
+    cycles(4);
+    check("wake_keeps_retrained", locked && cal_rises == rises, $sformatf("cal rises=%0d", cal_rises - rises));
+    expect_trained_trims("after_wake", 40, 3, 58);
+
+    // a failed retrain keeps them too
+    set_trips(63, 61, -1);
+    retrain(TABLE_NO_WINDOW, finished);
+    cycles(4);
+    check("retrain_fails", finished && cal_fail === 1'b1);
+    expect_trained_trims("after_fail", 40, 3, 58);
+    expect_trim_ends("ends_of_failed_phase", 1'b1, 1'b0, 1'b1);
+    set_trips(24, 40, 31);
+  endtask
+
   task automatic case_tie();
     bit finished;
     begin_case("tie_lower_eq");
@@ -697,7 +889,8 @@ module logic_tb;
     check({what, "_known"}, unknown_bits() == 0, $sformatf("unknown=%0d", unknown_bits()));
     check({what, "_values"}, bias_en === 1'b0 && term_en === 1'b0 && cdr_en === 1'b0 && hold_code === 6'd0
           && eq === 2'd0 && word_clk === 1'b0 && word_valid === 1'b0 && lock === 1'b0
-          && cal_fail === 1'b0 && word === 32'd0);
+          && cal_fail === 1'b0 && word === 32'd0 && cal === 1'b0 && trim_ab === 6'd32
+          && trim_bc === 6'd32 && trim_ca === 6'd32);
     cycles(2);
     @(negedge refclk);
     rst_n = 1'b1;
@@ -706,6 +899,7 @@ module logic_tb;
     read_reg(TRAINED, trained);
     check({what, "_registers"}, status == 16'd0 && trained == 16'd0,
           $sformatf("status=%04h trained=%04h", status, trained));
+    expect_trained_trims({what, "_trims"}, 32, 32, 32);
     configure_fast();
   endtask
 
@@ -753,6 +947,24 @@ module logic_tb;
       reset_now($sformatf("calibration_step_%0d", step));
     end
 
+    // the trim phase after two decisions, and its release wait
+    set_trips(20, 45, 7);
+    for (int step = 7; step <= 8; step++) begin
+      int waited;
+      select_table(TABLE_HOME);
+      mode = 2'd1;
+      write_reg(CONTROL, RUN | ADDRESSED);
+      waited = 0;
+      while (!(dut.calibration.state == 4'(step) && (step == 8 || dut.calibration.trim_mask == 6'b001000))
+             && waited < 2000) begin
+        @(posedge refclk);
+        waited++;
+      end
+      check($sformatf("trim_step_%0d_reached", step), waited < 2000 && (step == 8 || cal === 1'b1));
+      reset_now($sformatf("trim_step_%0d", step));
+    end
+    set_trips(24, 40, 31);
+
     train(TABLE_NO_WINDOW, finished);
     check("failed_reached", cal_fail === 1'b1 && dut.sequencer.state == 3'd4);
     reset_now("failed");
@@ -772,6 +984,8 @@ module logic_tb;
     if (wanted("ss_cold")) case_corner("ss_cold", TABLE_SS_COLD);
     if (wanted("ff_cold")) case_corner("ff_cold", TABLE_FF_COLD);
     if (wanted("tie")) case_tie();
+    if (wanted("trim_search")) case_trim_search();
+    if (wanted("trim_restore")) case_trim_restore();
     if (wanted("stall_timeout")) case_stall_timeout();
     if (wanted("check_fails")) case_check_fails();
     if (wanted("no_window")) case_no_window();

@@ -77,6 +77,27 @@ def table_from_windows(windows, stall_from, fail_codes=()):
     return table
 
 
+# Offset trims
+
+TRIM_CODES = 64
+
+
+def check_trips(trips):
+    """Three trip codes (A-B, B-C, C-A), each -1 to 63. A comparator's sense is
+    high while its trim is above its trip, so -1 is high at every code and 63 at
+    none."""
+    if not isinstance(trips, (list, tuple)) or len(trips) != 3:
+        raise StimulusError("trips are three codes, one a comparator")
+    for trip in trips:
+        if isinstance(trip, bool) or not isinstance(trip, int) or not -1 <= trip < TRIM_CODES:
+            raise StimulusError(f"trip code {trip!r} is not an integer from -1 to {TRIM_CODES - 1}")
+
+
+def expected_trim(trip):
+    """The largest code at which sense is low, 0 if there is none."""
+    return min(max(trip, 0), TRIM_CODES - 1)
+
+
 def table_digits(table):
     return [f"{SETTINGS[entry]:x}" for row in table for entry in row]
 

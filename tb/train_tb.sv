@@ -1,4 +1,5 @@
-// One training run from reset on the pass table in slot 0, for tb/training.py
+// One training run from reset on the pass table in slot 0, for tb/training.py.
+// The comparators' trip codes come as +trip_ab=, +trip_bc= and +trip_ca=.
 `timescale 1ps / 1ps
 
 module train_tb;
@@ -19,6 +20,10 @@ module train_tb;
   logic        bias_en, term_en, cdr_en;
   logic [5:0]  hold_code;
   logic [1:0]  eq;
+  logic        cal;
+  logic [5:0]  trim_ab, trim_bc, trim_ca;
+  logic        sense_ab, sense_bc, sense_ca;
+  int          trip_ab, trip_bc, trip_ca;
   logic        word_clk;
   logic [31:0] word;
   logic        word_valid, lock, cal_fail;
@@ -29,7 +34,8 @@ module train_tb;
   rx_logic dut (.*);
 
   frontend_model #(.STATE_DEPTH(STATE_TOTAL)) model (
-      .cdr_en, .hold_code, .eq, .mode(2'd1), .table_select(4'd0), .burst_go(1'b0),
+      .cdr_en, .hold_code, .eq, .cal, .trim_ab, .trim_bc, .trim_ca, .trip_ab, .trip_bc, .trip_ca,
+      .sense_ab, .sense_bc, .sense_ca, .mode(2'd1), .table_select(4'd0), .burst_go(1'b0),
       .burst_first(32'd0), .burst_count(32'd0), .phase_go(1'b0), .demux_phase(2'd0),
       .burst_busy, .sym_clk, .sym
   );
@@ -62,8 +68,14 @@ module train_tb;
   endtask
 
   initial begin
-    logic [15:0] trained, window, window_eq, status;
+    logic [15:0] trained, window, window_eq, status, trim_ab_bc, trim_ca_read;
     int waited;
+
+    if (!($value$plusargs("trip_ab=%d", trip_ab) && $value$plusargs("trip_bc=%d", trip_bc)
+          && $value$plusargs("trip_ca=%d", trip_ca))) begin
+      $display("trip codes missing");
+      $finish;
+    end
 
     // reset, addressed, run
     repeat (3) @(posedge refclk);
@@ -86,8 +98,12 @@ module train_tb;
     read_reg(4'h8, window);
     read_reg(4'h9, window_eq);
     read_reg(4'h6, status);
+    read_reg(4'hD, trim_ab_bc);
+    read_reg(4'hE, trim_ca_read);
     $display("final hold_code=%0d eq=%0d lock=%0d cal_fail=%0d trained=%04h window=%04h window_eq=%04h status=%04h",
              hold_code, eq, lock, cal_fail, trained, window, window_eq, status);
+    $display("trims ab=%0d bc=%0d ca=%0d registers=%04h %04h", trim_ab, trim_bc, trim_ca,
+             trim_ab_bc, trim_ca_read);
     $finish;
   end
 

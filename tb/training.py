@@ -17,6 +17,7 @@ BENCH = [ROOT / "tb" / "frontend_model.sv", ROOT / "tb" / "train_tb.sv"]
 RESULT = re.compile(r"^result (\d) (\d+) (\d+|timeout)$")
 FINAL = re.compile(r"^final hold_code=(\d+) eq=(\d) lock=([01]) cal_fail=([01]) trained=([0-9a-f]{4}) "
                    r"window=([0-9a-f]{4}) window_eq=([0-9a-f]{4}) status=([0-9a-f]{4})$")
+TRIMS = re.compile(r"^trims ab=(\d+) bc=(\d+) ca=(\d+) registers=([0-9a-f]{4}) ([0-9a-f]{4})$")
 CHATTER = re.compile(r"^\S+: \$finish called at \d+ \(\d+\w*s\)$")
 
 
@@ -40,7 +41,7 @@ def parse(text):
     """The training result from the bench's log; anything unexpected raises."""
     errors = [[None] * stimulus.CODES for _ in range(stimulus.EQS)]
     seen = set()
-    final = None
+    final = trims = None
     for line in text.splitlines():
         if match := RESULT.match(line):
             eq, code = int(match[1]), int(match[2])
@@ -52,10 +53,16 @@ def parse(text):
             if final is not None:
                 raise TrainingError("two final lines")
             final = match
+        elif match := TRIMS.match(line):
+            if trims is not None:
+                raise TrainingError("two trim lines")
+            trims = match
         elif line.strip() and not CHATTER.match(line):
             raise TrainingError(f"unparsed line {line!r}")
     if final is None:
         raise TrainingError("the training did not finish")
+    if trims is None:
+        raise TrainingError("no trim line")
     if len(seen) != stimulus.EQS * stimulus.CODES:
         raise TrainingError(f"the sweep reported {len(seen)} settings, not {stimulus.EQS * stimulus.CODES}")
 
@@ -66,13 +73,22 @@ def parse(text):
     if lock == cal_fail:
         raise TrainingError(f"lock {lock} and cal_fail {cal_fail} together")
     chosen = (window & 0x3F, window >> 8 & 0x3F, window_eq & 3) if window_eq >> 15 else None
+
+    # the trims at the outputs must be the trained ones once the training ends
+    outputs = tuple(int(trims[k]) for k in range(1, 4))
+    ab_bc, ca = int(trims[4], 16), int(trims[5], 16)
+    registers = (ab_bc & 0x3F, ab_bc >> 8 & 0x3F, ca & 0x3F)
+    if outputs != registers or ab_bc & 0xC0C0 or ca & 0xFFC0:
+        raise TrainingError(f"trims {outputs} at the outputs and registers {ab_bc:04x} {ca:04x}")
     return {"code": hold_code, "eq": eq, "lock": bool(lock), "cal_fail": bool(cal_fail),
-            "errors": errors, "window": chosen}
+            "errors": errors, "window": chosen, "trims": outputs}
 
 
-def train(table, folder):
-    """Train the logic from reset on table (4 rows of 64 "pass", "fail" or "stall")."""
+def train(table, folder, trips=(31, 31, 31)):
+    """Train the logic from reset on table (4 rows of 64 "pass", "fail" or "stall"),
+    with the comparators tripping above the codes in trips (A-B, B-C, C-A)."""
     stimulus.check_table(table)
+    stimulus.check_trips(trips)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = stimulus.Stimulus()
@@ -84,6 +100,7 @@ def train(table, folder):
             raise TrainingError(f"{name} is not on PATH")
     output = folder / "train_tb.vvp"
     _run(["iverilog", "-g2012", "-I", folder, "-o", output, *rtl_files(), *BENCH], folder, 120)
-    log = _run(["vvp", "-n", output], folder, 300)
+    plusargs = [f"+trip_{name}={trip}" for name, trip in zip(("ab", "bc", "ca"), trips)]
+    log = _run(["vvp", "-n", output, *plusargs], folder, 300)
     (folder / "train.log").write_text(log)
     return parse(log)

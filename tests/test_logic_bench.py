@@ -36,6 +36,20 @@ def test_expected_window_splits_on_a_stall_and_ends_at_63():
     assert stimulus.expected_window([row(1, 0)] * 4) is None
 
 
+# The offset trim the bench expects of the logic
+
+def test_expected_trim_is_the_trip_within_the_range():
+    assert [stimulus.expected_trim(trip) for trip in (-1, 0, 1, 31, 62, 63)] == [0, 0, 1, 31, 62, 63]
+
+
+def test_trips_are_checked():
+    stimulus.check_trips((-1, 63, 17))
+    stimulus.check_trips([0, 0, 0])
+    for trips in ((1, 2), (1, 2, 3, 4), (64, 0, 0), (0, -2, 0), (0, 0, 1.5), (0, False, 0), None):
+        with pytest.raises(stimulus.StimulusError):
+            stimulus.check_trips(trips)
+
+
 def test_training_stream_closes_and_holds_no_sync_word():
     states = stimulus.training_states()
     assert len(states) == stimulus.TRAINING_LENGTH
