@@ -842,3 +842,16 @@ Chance pass never passed
    now starts afresh whenever the bench selects a table. Moving the count into
    two processes of its own later failed the same case in Verilator alone,
    where both wrote one array, so the count stays in the model's main loop.
+
+Sweep gap rule counted across an idle
+   The trim cases go idle in a sweep step, where cdr_en is already low, and
+   then wake into a new training. The control-timing monitor took the whole
+   gap, through idle, wake and the next trim phase, for one sweep gap and
+   flagged it at 71 cycles, although the logic was right. The monitor now
+   drops the sweep-gap rule for any gap in which bias_en falls.
+
+Check name with a minus sign
+   The first full run of the bench with the trim cases stopped, because a
+   check named after a trip of -1 held a minus sign, and ``tb/logic.py``
+   refuses any line it does not parse. The trip sets are now named by their
+   index.

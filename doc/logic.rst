@@ -2,8 +2,8 @@ Receiver logic
 ==============
 
 The logic in ``rtl/`` turns the states that demux4 delivers into 32-bit words,
-trains the hold code and the CTLE trim (eq), and sequences the analog blocks
-through power-up, training and idle. It has two clock domains. The registers,
+trains the comparators' offset trims, the hold code and the CTLE trim (eq), and
+sequences the analog blocks through power-up, training and idle. It has two clock domains. The registers,
 the power-state sequencer and the calibration loop run on refclk (100 MHz,
 always on). The decoder, aligner, word divider and PRBS7 checker run on the
 falling edge of sym_clk (2 GHz), because demux4 changes sym about 11 ps before
@@ -18,7 +18,8 @@ File                    Contents
 ``rx_logic.sv``         top level
 ``registers.sv``        register file on refclk
 ``sequencer.sv``        power states, analog controls, word-path clear, lock
-``calibration.sv``      sweep, window search, final check, trained register
+``calibration.sv``      offset trim, sweep, window search, final check, trained
+                        register
 ``sync_bit.sv``         two-flop synchroniser with asynchronous clear
 ``word_divider.sv``     word_clk = sym_clk / 4
 ``symbol_decoder.sv``   four states to four symbols and their code errors
@@ -49,6 +50,16 @@ term_en                out        termination enable
 cdr_en                 out        clock recovery enable (one-shot released)
 hold_code[5:0]         out        hold delay code
 eq[1:0]                out        CTLE zero trim
+cal                    out        shorts the inputs of all three comparators for
+                                  the offset trim
+trim_ab[5:0]           out        offset trim of comparator A-B, offset binary,
+                                  32 after reset
+trim_bc[5:0]           out        offset trim of comparator B-C
+trim_ca[5:0]           out        offset trim of comparator C-A
+sense_ab               in         output of comparator A-B for the offset trim,
+                                  asynchronous to refclk
+sense_bc               in         the same for B-C
+sense_ca               in         the same for C-A
 word_clk               out        sym_clk / 4, 500 MHz
 word[31:0]             out        payload word, first symbol in bits 1:0
 word_valid             out        word holds a payload word
@@ -66,49 +77,78 @@ Registers
 ---------
 
 Every register is 16 bits wide. Writes to a read-only address are ignored, and
-addresses 0xD to 0xF read 0.
+address 0xF reads 0.
 
-=======  ==============  ======  =====  ===========================================
-Address  Name            Access  Reset  Contents
-=======  ==============  ======  =====  ===========================================
-0x0      CONTROL         rw      0      bit 0 run (0 is idle), bit 1 addressed
-                                        (term_en), bit 2 retrain request (write 1,
-                                        reads 0)
-0x1      BIAS_WAIT       rw      2      refclk cycles from bias_en to term_en
-0x2      SETTLE_WAIT     rw      4      refclk cycles after cdr_en rises before
-                                        the checker starts
-0x3      WORDS_PER_CODE  rw      16     words the checker counts at each setting
-0x4      WORD_TIMEOUT    rw      64     refclk cycles from the start of a check
-                                        until the setting fails as stalled
-0x5      SYNC_TIMEOUT    rw      200    refclk cycles after a wake without a sync
-                                        word before sync-missing is set
-0x6      STATUS          ro      0      bits 2:0 power state (0 off, 1 bias wait,
-                                        2 training, 3 active, 4 failed), 3 lock,
-                                        4 cal_fail, 5 trained flag, 6 sync found in
-                                        this wake, 7 sync missing, 8 a setting timed
-                                        out in the last training, 9 calibration
-                                        busy, 10 last result was the final check
-0x7      TRAINED         ro      0      bits 5:0 trained code, 9:8 trained eq,
-                                        15 trained flag
-0x8      WINDOW          ro      0      bits 5:0 first and 13:8 last code of the
-                                        window the last sweep chose
-0x9      WINDOW_EQ       ro      0      bits 1:0 eq of that window, 15 window found
-0xA      ERRORS          ro      0      PRBS7 errors at the last setting checked,
-                                        saturating at 0xFFFF (0 after a time-out)
-0xB      SWEEP           ro      0      bits 5:0 code and 9:8 eq of the sweep
-                                        register, 15 last setting timed out
-0xC      CHECKS          ro      0      settings checked since the last training
-                                        started
-=======  ==============  ======  =====  ===========================================
+=======  ==============  ======  ======  ===========================================
+Address  Name            Access  Reset   Contents
+=======  ==============  ======  ======  ===========================================
+0x0      CONTROL         rw      0       bit 0 run (0 is idle), bit 1 addressed
+                                         (term_en), bit 2 retrain request (write 1,
+                                         reads 0)
+0x1      BIAS_WAIT       rw      2       refclk cycles from bias_en to term_en
+0x2      SETTLE_WAIT     rw      4       refclk cycles after cdr_en rises before
+                                         the checker starts
+0x3      WORDS_PER_CODE  rw      16      words the checker counts at each setting
+0x4      WORD_TIMEOUT    rw      64      refclk cycles from the start of a check
+                                         until the setting fails as stalled
+0x5      SYNC_TIMEOUT    rw      200     refclk cycles after a wake without a sync
+                                         word before sync-missing is set
+0x6      STATUS          ro      0       bits 2:0 power state (0 off, 1 bias wait,
+                                         2 training, 3 active, 4 failed), 3 lock,
+                                         4 cal_fail, 5 trained flag, 6 sync found in
+                                         this wake, 7 sync missing, 8 a setting timed
+                                         out in the last training, 9 calibration
+                                         busy, 10 last result was the final check,
+                                         11 to 13 the trim of A-B, B-C or C-A
+                                         ended at 0 or 63 in the last trim phase
+0x7      TRAINED         ro      0       bits 5:0 trained code, 9:8 trained eq,
+                                         15 trained flag
+0x8      WINDOW          ro      0       bits 5:0 first and 13:8 last code of the
+                                         window the last sweep chose
+0x9      WINDOW_EQ       ro      0       bits 1:0 eq of that window, 15 window found
+0xA      ERRORS          ro      0       PRBS7 errors at the last setting checked,
+                                         saturating at 0xFFFF (0 after a time-out)
+0xB      SWEEP           ro      0       bits 5:0 code and 9:8 eq of the sweep
+                                         register, 15 last setting timed out
+0xC      CHECKS          ro      0       settings checked since the last training
+                                         started
+0xD      TRIM_AB_BC      ro      0x2020  bits 5:0 trained trim of A-B, 13:8 of B-C
+0xE      TRIM_CA         ro      0x20    bits 5:0 trained trim of C-A
+=======  ==============  ======  ======  ===========================================
 
 Operation
 ---------
 
-After reset the receiver is off, with every analog control low. Setting run
-raises bias_en. Once BIAS_WAIT cycles have passed (20 ns at the reset value,
-against the 5 ns start-up limit), term_en follows if addressed is set, and then
-cdr_en. If the trained flag is set, the stored code and eq are reused and lock
-rises together with cdr_en. Otherwise the calibration runs.
+After reset the receiver is off, with every analog enable low and the trims at
+the mid code 32. Setting run raises bias_en. Once BIAS_WAIT cycles have passed
+(20 ns at the reset value, against the 5 ns start-up limit), term_en follows if
+addressed is set, and then cdr_en. If the trained flag is set, the stored trims,
+code and eq are reused and lock rises together with cdr_en. Otherwise the
+calibration runs, starting with the offset trim.
+
+The offset trim runs with cdr_en low. One cycle after cdr_en is low, cal rises
+and shorts every comparator's inputs, and the three trims are found at once by
+successive approximation from the MSB. Each step sets the next bit of the trial
+code, waits 8 refclk cycles, and then keeps the bit if the synchronised sense is
+still low or clears it if sense is high. The 8 cycles are one for the output
+flop, five (50 ns) for the comparator to settle, which takes a few ns, and two
+for the synchroniser. After six steps each trim is the largest code at which its
+comparator's sense is low, 0 if sense is high at every code and 63 if it is low
+at every code. For example, a comparator that goes high above code 40 is tried
+at 32 (low, kept), 48 (high, cleared), 40 (low, kept), 44, 42 and 41 (all high,
+cleared) and ends at 40. cal then falls, and 8 cycles later the sweep below
+starts with the new trims in place.
+
+cal is high for 48 cycles (six steps of 8), and the trim phase adds 57 refclk
+cycles (570 ns) to every training. In a retrain from the active state the first
+cdr_en gap of the sweep therefore lasts 59 cycles instead of 2.
+
+A trim of 0 or 63 may mean that the offset lies at or beyond the end of the
+trim's range. The comparator's bit in STATUS (bits 11 to 13) is set at the end
+of the trim phase, and training goes on, because the sweep will still show
+whether the lane has a window left. Note that a comparator which turns high
+exactly at code 1 also gives 0, so the bit marks the end of the range and not a
+certain overflow. The bits are cleared when a training starts.
 
 The calibration owns a sweep register apart from the trained register. It steps
 that register over all 64 codes for eq 0, then eq 1 and so on. At every setting
@@ -125,20 +165,25 @@ The longest run of passing codes within one eq wins. A later run replaces it onl
 if it is strictly longer, so ties go to the lower eq and then to the lower code.
 The centre of the run, rounded down, is loaded into the sweep register and
 checked once more after another cdr_en pulse. For example, a window of codes 10
-to 21 at eq 2 gives code 15 at eq 2. Only if that check is clean are code, eq and
-the trained flag written to the trained register, and lock raised. A failed
-check, or a sweep with no passing code at all, sets cal_fail and leaves the
-trained register as it was. Lock and word_valid then stay low and cdr_en stays
-off until a retrain request or the next wake.
+to 21 at eq 2 gives code 15 at eq 2. Only if that check is clean are the trims,
+code, eq and the trained flag written to the trained register, and lock raised.
+A failed check, or a sweep with no passing code at all, sets cal_fail and leaves
+the trained register as it was. Lock and word_valid then stay low and cdr_en
+stays off until a retrain request or the next wake.
 
 hold_code and eq are driven from the sweep register from the first setting of a
 sweep until cdr_en is low after it ends, and from the trained register at every
-other time. An abandoned or failed sweep and every wake therefore restore both
-together, always while the clock path is held.
+other time. The trims follow the same rule from the start of the trim phase, so
+the sweep trains code and eq on the new trims. An abandoned or failed training
+and every wake therefore restore trims, code and eq together, always while the
+clock path is held, and the trims never change while cdr_en is high.
 
-Clearing run at any time drops bias_en, term_en and cdr_en and abandons a sweep.
-The next wake reuses the trained setting if the flag is set and trains again if
-it is not. The trained register is cleared only by rst_n.
+Clearing run at any time drops bias_en, term_en, cdr_en and cal and abandons a
+training, in the trim phase as well as in the sweep. The next wake reuses the
+trained setting, trims included, if the flag is set, and trains again from the
+trim phase if it is not. A retrain request also runs the trim phase again. The
+trained register is cleared only by rst_n, which sets the trained trims and the
+trim outputs to the mid code 32 and the code and eq to 0.
 
 The decoder turns each group of four states into four symbols, the first using
 the last state of the group before. The aligner keeps the last 19 symbols and,
@@ -162,6 +207,8 @@ lock (gates word_valid)       refclk to word   two-flop synchroniser, cleared wi
                                                the word path
 checker done                  word to refclk   two-flop synchroniser
 sync found                    word to refclk   two-flop synchroniser
+sense_ab, sense_bc, sense_ca  from analog      two-flop synchroniser, read only once
+                                               the comparator has settled
 checker error count           word to refclk   read only once done has crossed, and
                                                held from done until the next clear
 word-path clear               refclk to word   asynchronous assert, and the release
@@ -187,6 +234,13 @@ The model loads the states into its demux four at a time from any of the four
 ring phases. The host keeps sending while the receiver is not listening, as a
 real host would.
 
+Each comparator in the model has a trip code, set by the bench for each case
+(24, 40 and 31 unless a case sets others). While cal is high its sense is high
+when its trim is above the trip, so the logic should find the trip itself,
+clamped to 0 to 63. The model's sense follows a trim change 45 ns late. That is
+nearly all of the 50 ns the logic allows, so a wait one cycle shorter gives
+wrong trims. While cal is low, sense follows the line's state.
+
 ``tb/logic.py`` writes the stimulus, runs the bench in Icarus and in Verilator
 and synthesises ``rtl/`` with Yosys. It prints the failed checks over all three
 (a synthesis error or any latch counts as a failure), the cases, the unknown
@@ -201,11 +255,14 @@ stalled code costs the simulators almost nothing. Cases that only need a
 trained receiver share one, trained on a copy of the tt windows.
 
 Every case also ends with a ``control_timing`` check of a monitor that watches
-the outputs between refclk edges. hold_code and eq must never change while cdr_en
-is high, cdr_en must fall together with the word-path clear, the clear must be
-released exactly one cycle before cdr_en rises, and every cdr_en gap inside a
-sweep must last exactly two cycles. lock must never be high without cdr_en, and
-word_valid never without lock.
+the outputs between refclk edges. hold_code, eq and the trims must never change
+while cdr_en is high, cdr_en must fall together with the word-path clear, the
+clear must be released exactly one cycle before cdr_en rises, and every cdr_en
+gap inside a sweep must last exactly two cycles, or 59 where it holds the trim
+phase. cal must never be high with cdr_en, and a trim phase that is not
+abandoned must hold cal for exactly 48 cycles. lock must never be high without
+cdr_en, and word_valid never without lock. Every training case also checks the
+trained trims in the registers and at the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +272,8 @@ word_valid never without lock.
      - What it checks
      - Finding
    * - reset_outputs
-     - No x or z on any output after reset, and the idle outputs.
+     - No x or z on any output after reset, the idle outputs, and the
+       trims at 32 in the registers and at the outputs.
      -
    * - train_tt, train_ss_hot, train_ss_cold, train_ff_cold
      - Training on a corner table. Every setting comes out as the table
@@ -226,6 +284,21 @@ word_valid never without lock.
    * - tie_lower_eq
      - Equal windows at eq 1 and eq 2 train eq 1.
      -
+   * - trim_search
+     - From an untrained receiver, trim phases with the trips (-1, 0,
+       31), (62, 63, 5), (63, -1, 62), (17, 44, 0) and (31, 9, 50).
+       Each finds the expected trims and end bits. The first four are
+       abandoned by idle in the sweep, which puts back the mid code, and
+       the last trains and writes its trims to the registers.
+     - R17, R9
+   * - trim_restore
+     - Trained trims (12, 50, 33), then retrains on other trips abandoned
+       by idle after three trim decisions, in the release wait and at
+       code 20 of the sweep. Each idle restores the trained trims and
+       each wake reuses them with no trim phase. A finished retrain takes
+       the new trims and a wake keeps them. A failed retrain keeps them
+       and sets the end bits of its own phase.
+     - R9, R17
    * - no_window
      - No passing code gives cal_fail, lock low, no word_valid and the
        trained register unchanged, first empty from reset and then
@@ -269,8 +342,9 @@ word_valid never without lock.
        word pass through.
      - C1
    * - reset_every_state
-     - rst_n in off, bias wait, every calibration step, active in mid-
-       burst and failed gives no unknown output, the reset values and
+     - rst_n in off, bias wait, every calibration step, the trim phase
+       after two decisions and its release wait, active in mid-burst and
+       failed gives no unknown output, the reset values (trims at 32) and
        registers at reset.
      -
 
@@ -283,16 +357,21 @@ The results below come from the RTL and the bench model alone, and no transistor
 or gate-level netlist took part. Run ``PATH=/work/venv/bin:$PATH signoff sim
 signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
 
-=======================================  ======================
+=======================================  ==========================================
 Figure                                   Value
-=======================================  ======================
+=======================================  ==========================================
 failed checks, Icarus, Verilator, Yosys  0
-checks in Icarus and in Verilator        268 each
-cases                                    16
+checks in Icarus and in Verilator        388 each
+cases                                    18
 unknown output bits after reset          0
-Yosys cells after ``synth``, latches     2794, 0
-CPU time of the bench                    88.3 s (wall 90.1 s)
-=======================================  ======================
+Yosys cells after ``synth``, latches     3118, 0
+CPU time of the bench, two runs          93.8 and 107.2 s (wall 93.9 and 108.2 s)
+=======================================  ==========================================
+
+We also ran the two trim cases in Icarus alone on three altered copies of the
+RTL, and each copy failed checks in both cases. The copies took the decision 7
+cycles after the trial code, swapped keep and clear, and held cal high with
+cdr_en during the sweep.
 
 What has not been run: no gate-level simulation and no formal check of the
 clock-domain crossings. The OpenROAD flow and its timing are a separate script.
@@ -303,10 +382,13 @@ Training harness
 ----------------
 
 ``tb/training.py`` gives the lane and model benches the calibration as built.
-``train(table, folder)`` takes four rows (eq 0 to 3) of 64 entries, each
-``"pass"``, ``"fail"`` or ``"stall"``. It compiles ``tb/train_tb.sv`` with
-``rtl/`` and the front-end model in Icarus in ``folder``, and runs reset, then
-addressed, then run, with the registers at their reset values. It returns:
+``train(table, folder, trips=(31, 31, 31))`` takes four rows (eq 0 to 3) of 64
+entries, each ``"pass"``, ``"fail"`` or ``"stall"``, and the trip codes of the
+comparators A-B, B-C and C-A, each an integer from -1 to 63. It compiles
+``tb/train_tb.sv`` with ``rtl/`` and the front-end model in Icarus in
+``folder``, passes the trips as plusargs, and runs reset, then addressed, then
+run, with the registers at their reset values. The model and lane benches call
+it with the default trips. It returns:
 
 ==========  ===================================================================
 Key         Value
@@ -318,11 +400,15 @@ cal_fail    cal_fail after training (True and lock False for a table with no
 errors      4 by 64 list of the error counts the checker reported at each
             setting, None where the setting timed out
 window      (first code, last code, eq) of the window the logic chose, or None
+trims       (ab, bc, ca) at the logic's outputs after training, which must equal
+            registers 0xD and 0xE (32 each after a training that failed)
 ==========  ===================================================================
 
 Every value is read from the simulation. A missing tool, a failed compile or
 run, an unfinished training or any line of the log it can't parse raises an
-exception. A training on the tt corner table takes about 70 us of simulated time
-and about 6 CPU seconds. ``tests/test_training.py`` checks a window's centre
-rounded down, ties to the lower eq, a longer window winning at a higher eq, and
-cal_fail with no pass.
+exception, and so do trips out of range or of the wrong type. A training on the
+tt corner table takes 70.7 us of simulated time and 6.2 CPU seconds.
+``tests/test_training.py`` checks a window's centre rounded down, ties to the
+lower eq, a longer window winning at a higher eq, cal_fail with no pass, trims
+found at both ends of the range and inside it, the mid trims kept by a failed
+training, and garbled trips and logs refused.
