@@ -285,9 +285,10 @@ trained trims in the registers and at the outputs.
      - Equal windows at eq 1 and eq 2 train eq 1.
      -
    * - trim_search
-     - From an untrained receiver, trim phases with the trips (-1, 0,
-       31), (62, 63, 5), (63, -1, 62), (17, 44, 0) and (31, 9, 50).
-       Each finds the expected trims and end bits. The first four are
+     - From an untrained receiver, an idle after one trim decision puts
+       back the mid code. Then trim phases with the trips (-1, 0, 31),
+       (62, 63, 5), (63, -1, 62), (17, 44, 0) and (31, 9, 50) each find
+       the expected trims and end bits. The first four are
        abandoned by idle in the sweep, which puts back the mid code, and
        the last trains and writes its trims to the registers.
      - R17, R9
@@ -361,11 +362,11 @@ signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
 Figure                                   Value
 =======================================  ==========================================
 failed checks, Icarus, Verilator, Yosys  0
-checks in Icarus and in Verilator        388 each
+checks in Icarus and in Verilator        390 each
 cases                                    18
 unknown output bits after reset          0
 Yosys cells after ``synth``, latches     3118, 0
-CPU time of the bench, two runs          93.8 and 107.2 s (wall 93.9 and 108.2 s)
+CPU time of the bench                    109.8 s (wall 112.4 s)
 =======================================  ==========================================
 
 We also ran the two trim cases in Icarus alone on three altered copies of the

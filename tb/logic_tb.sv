@@ -704,6 +704,23 @@ module logic_tb;
     select_table(TABLE_HOME);
     mode = 2'd1;
 
+    // idle while cal is high, with nothing trained
+    begin
+      int waited;
+      set_trips(5, 50, 20);
+      write_reg(CONTROL, RUN | ADDRESSED);
+      waited = 0;
+      while (!(cal === 1'b1 && dut.calibration.trim_mask == 6'b010000) && waited < 1000) begin
+        @(posedge refclk);
+        waited++;
+      end
+      cycles(2);
+      check("idle_in_phase_reached", waited < 1000 && cal === 1'b1 && trim_ab == 6'd16 && trim_bc == 6'd48
+            && trim_ca == 6'd16, $sformatf("trims=%0d,%0d,%0d", trim_ab, trim_bc, trim_ca));
+      go_idle();
+      expect_trims("idle_in_phase_restores_mid", 32, 32, 32);
+    end
+
     for (int k = 0; k < 5; k++) begin
       string name;
       name = $sformatf("set_%0d", k);
