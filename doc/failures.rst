@@ -594,6 +594,81 @@ Shorter rclk times in the delay table
    1.5 ps runs this deck with little to spare, so any change to its timing
    or to hold_delay needs an ff_cold run, and trap at 1.2 ps is the fallback.
 
+Clock stopped at code 0 on doubled wire loads (open)
+   With every local net at 0.3 fF the clock_path bench stopped at tt with
+   "the symbol at 1950 ps produced no full clock cycle", and so did ff_cold
+   with 100 C and 0.665 V at the nominal loads. We reran the tt code-0 deck
+   with dyn, done, rearm and the hold-delay latches saved. At code 0 the
+   rearm comes about 24 ps after rclk rises, while done is still rising
+   through its 1-fin pull-up. Npq_d, gated by done, is then still on and
+   fights the start, so pre_n falls 4 to 16 ps after the rearm and only to
+   0.10 to 0.18 V (0.03 V at code 16, where done has settled). In the
+   failing symbol a second toggle of the same symbol reaches `edge` 46 ps
+   after the first, and its stack is open through the weak precharge. dyn
+   rises to 0.45 V against it, done falls at about 0.4 V and ends the
+   precharge, and once the stack closes dyn and rclk rest at 0.39 and
+   0.41 V, the balance point of the output inverter and the 1-fin keeper.
+   dyn takes about 50 ps to fall from there. The hold delay's retry rearm
+   comes meanwhile, but with dyn above the done trip, done is low and no
+   precharge starts, so rclk stays high through the next symbol.
+
+   All three attempts gave the precharge start and end separate nodes, so
+   that a slowly rising done no longer fights the start. Each made the
+   bench complete on the doubled loads at tt, and each left a partial
+   spacing at tt on the nominal loads, each where the set pulse overlaps the
+   release by 2 to 4 ps. In the spacing deck of attempt 1 at tt, rerun with
+   dyn saved, such a stack holds dyn near 0.5 V against the full precharge.
+   After the release it drags dyn down to the keeper's balance point and
+   closes, dyn hangs there for about 20 ps, and the symbol is sampled 7 to
+   9 ps late. Attempts 2 and 3 were not traced this far. We take it that the old netlist escapes this because
+   done trips at a lower dyn, where a stack that is still open wins
+   outright, but its spacing deck was not rerun with dyn saved. The netlist
+   is left as it was.
+
+   The table gives the clock_path figures on the schematic from
+   ``signoff sim signoff/dhotrio.toml clock_path``. The "before" column at
+   nominal loads is the CI run in `runs/`, and "stopped" means the bench
+   ended on the full-cycle check.
+
+   ========================  ===========  ============  ============  ============
+   Setting, figure           Before       Attempt 1     Attempt 2     Attempt 3
+   ========================  ===========  ============  ============  ============
+   tt, code-0 edge           48.10 ps     49.68 ps      48.31 ps      48.09 ps
+   tt, edge spread           2.65 ps      3.71 ps       2.75 ps       2.60 ps
+   tt, t_p                   13.41 ps     14.55 ps      13.58 ps      13.40 ps
+   tt, caught spacing        70.06 ps     70.73 ps      72.21 ps      70.41 ps
+   tt, partial spacings      0            1             1             1
+   tt at 0.3 fF              stopped      2 partial     0 partial     1 partial
+   ========================  ===========  ============  ============  ============
+
+   Attempt 1 drove Npq_d from its own inverter on dyn (2-fin pull-up and
+   4-fin pull-down), with done left on the start device alone. The extra
+   gate load on dyn cost 1.1 ps of t_p. Attempt 2 pulled that node up from
+   rclk_n through a 1-fin lvt device, so that only its 3-fin pull-down sits
+   on dyn, and cut done to 2 fins. t_p came back to within 0.2 ps, but the
+   release moved 0.7 ps later at code 16, and the catch limit 2 ps later.
+   Its runs at the other corners were not completed. Attempt 3 kept that topology with a
+   3-fin done and a 3-fin Nout_n, whose higher trip gives t_p back and lets
+   rclk fall after the release again, as in the old netlist. Its other
+   runs are below, with the old netlist where we ran it. The bench
+   completed in all nine, but ff_cold gained two partial spacings and a
+   catch limit 3.1 ps later, and the code-0 edge at ss_cold grew by 0.1 ps.
+
+   =========================  ==============  ==============  ==============
+   Setting                    Code-0 edge     Caught spacing  Partial
+                              before, after   before, after   before, after
+   =========================  ==============  ==============  ==============
+   ss_hot                     56.92, 56.84    71.50, 70.67    0, 0
+   ss_cold                    52.35, 52.46    72.82, 73.33    0, 0
+   ff_cold                    43.56, 43.59    70.21, 73.33    0, 2
+   ss_hot at 0.3 fF           not run, 62.84  not run, 72.39  not run, 0
+   ss_cold at 0.3 fF          not run, 57.77  not run, 74.48  not run, 0
+   ff_cold at 0.3 fF          not run, 47.05  not run, 73.10  not run, 2
+   ff_cold at 100 C, 0.665 V  stopped, 48.08  stopped, 72.87  stopped, 2
+   =========================  ==============  ==============  ==============
+
+   Times are in ps.
+
 Sampler and demultiplexer
 -------------------------
 
