@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only
 the requirements and the plan and who worked concrete cases through it. Each
 finding below was fixed in the plan. A second reading of the plan added C1 to
-C3, a review of the first lane added R18 to R25, and T1 was found while
-training was brought up. The last column says which test or run covers the
+C3, a review of the first lane added R18 to R25, T1 was found while
+training was brought up, and M1 came from the first mismatch run. The last column says which test or run covers the
 finding and whether it exists yet. Results quoted here are from the schematic
 at tt unless a row says otherwise; the runs are named in the README's results
 table.
@@ -176,7 +176,8 @@ table.
      - degrades margin
      - The budget is the honest sum, carried into the model as skew; an
        offset trim follows only if the model shows the margin missing.
-     - ``mismatch`` bench and mismatch_margin, not built yet.
+     - ``mismatch`` bench and mismatch_margin (the split is printed by the
+       bench); the offsets called for the trim of M1.
    * - C1
      - Every 32-bit value is a legal payload word, so a payload word equal
        to the end word cut the burst short; 127 symbols also end mid-word.
@@ -305,3 +306,18 @@ table.
      - ``tests/test_budget.py`` (training-stream timing by hand, the table
        it gives); the model bench prints window_codes_eqN and
        worst_window_codes_eqN at every corner.
+   * - M1
+     - The mismatch bench (tt, ten seeds, 15 mV for one fin) found offsets
+       of 34 mV sigma and up to 109 mV, almost all from the stages after the
+       CTLE, whose DC gain is about 0.35. Three seeds of ten found no
+       passing code at any eq, so the lane would not train.
+     - blocks the product
+     - A 6-bit offset trim in each comparator: current steering at the CTLE
+       sources, an input short closed by ``cal`` and a ``sense`` output. The
+       logic finds the three codes by successive approximation with the
+       inputs shorted, before the hold-code sweep, and keeps them with the
+       trained code through idle. The step must stay at or under 4 mV, which
+       a unit copied from the gm reference cannot hold over temperature.
+     - Logic bench cases trim_search and trim_restore (in the product);
+       comp_ramp trim rows, the lane trained on measured trip codes and
+       mismatch_margin with the trim, on the trial circuit only. Open.

@@ -376,8 +376,30 @@ Offset ramps stopped on "timestep too small"
 
 Offsets beyond the first sweep range
    The first ramps covered plus and minus 80 mV. One comparator of seed 5
-   stayed high over all of it, so its offset is below -80 mV. The ramp now
-   covers plus and minus 200 mV, the whole legal pair difference.
+   stayed high over all of it, so its offset is below -80 mV. The ramp then
+   covered plus and minus 200 mV, the whole legal pair difference, and now
+   covers 150 mV at the same 0.2 mV/ps, past the largest offset found
+   (109 mV), to save CPU time.
+
+Offsets too large for the sampling margin (mismatch_margin, attempt 1)
+   With no trim, ten comparator seeds at tt gave offsets of 34.2 mV sigma and
+   up to 107 mV. In the model four seeds of ten found no passing code at any
+   eq, and the worst calibrated margin was -398.1 ps against 15 ps (margin
+   15.03 ps with no offsets, ``signoff sim`` of the mismatch bench). With the
+   second stage left nominal the sigma fell to 5.6 mV, with the pair or the
+   tails nominal it stayed near 30 mV (two seeds split). The level shift,
+   mirror and TIA devices sit behind a CTLE whose DC gain is about 0.35, so
+   their offsets are multiplied by about three at the input. Growing them
+   would cost power and load for a square-root return, so a 6-bit offset
+   trim at the CTLE sources, trained by the logic with the inputs shorted,
+   is the fix (design review M1). The logic for it is in. The circuit is
+   built as a trial but not yet in the product. Its range is 121 to 182 mV
+   over the corners, but its largest step is 5.07 mV at tt and 5.85 mV at
+   ss_hot against 4 mV, because the unit current times Rs grows with
+   temperature. With it in, the clock path bench found one partial spacing at
+   tt, ss_hot and ff_cold (the sweep moved by about half a picosecond into
+   the one-shot's narrow zone between masked and caught), and each lane
+   carries about 108 more transistors, which the CPU budget cannot take yet.
 
 Bias (bias_gen)
 ---------------
@@ -899,6 +921,32 @@ Coarser step in the channel pulse run
    A 1 ps step in the channel pulse run saved about 3 CPU seconds and moved
    the eq 0 training-stream L at tt by 0.6 ps, and eq 2's eye by 0.2 ps. The
    run keeps 0.5 ps.
+
+Doubled wire loads
+------------------
+
+Lanes and block benches at 0.3 fF a local net
+   ``make wire-loads`` ran every bench that carries a row at every corner
+   with ``--at cwire=0.3e-15`` (records in runs/wire, the table in
+   doc/wire_loads.rst). At 0.15 fF every lane delivered all 127 symbols. At
+   0.3 fF the tt lane stopped in its clock path measurement at code 0, the
+   way the crossed ff, 100 C corner stops (see Clock stopped at code 0 on
+   doubled wire loads). The ss_hot lane trained at code 11 and sampled every
+   `out` at least 19 ps from its transitions, but demux4 delivered seven
+   wrong words of 46, each right after a dclk low phase of 32 to 33 ps that
+   follows a symbol sampled about 30 ps late, so no sync word was found. The
+   ff_cold lane gave 18 errors. There a first edge came 26 ps after the
+   previous dclk rose, while dclk was still high, and gave no clock of its
+   own, so the next symbol's clock came 220 ps later (not traced further).
+   The ss_cold lane passed with an eye of 0.436 UI.
+
+   The block rows move as wire delay adds up. D reaches 28.1 ps at ss_hot
+   and 26.1 ps at ss_cold against 25 ps, while ff_cold keeps 15 ps as its
+   lower end, so no single set of split loads holds 15 to 25 ps over both
+   loads. The code-0 edge grows by 5 to 6 ps at the slow corners (57.7 ps at
+   ss_cold against 55 ps). The catch margin falls to 13.5 ps in the ss_hot
+   lane and to 10.5 and 13.2 ps in the model at ss_hot and ss_cold. None of
+   these is mended yet. The one-shot attempts are under Clock path.
 
 Logic (rtl/ and its bench)
 --------------------------

@@ -259,6 +259,64 @@ counted as met at neither load. The page holds no figure typed by hand, so it
 is written again whenever either set of records changes. Its generator is
 `model/wire_table.py`, tested in `tests/test_wire_table.py`.
 
+The study on the comparator without the offset trim (schematic, runs/wire,
+2026-12-20) does not hold the design at 0.3 fF. The ss_cold lane passes (0
+errors over 127 symbols, eye 0.436 UI, setup 19.3 ps, hold 30.5 ps, catch
+18.6 ps). The tt lane stops in its clock path measurement at code 0, the ss_hot
+lane delivers no payload because demux4 drops words after a 32 ps dclk low
+phase, and the ff_cold lane gives 18 errors from a missing clock. Comparator D
+reaches 28.1 ps at ss_hot against 25 ps, and the code-0 edge 57.7 ps at ss_cold
+against 55 ps. `doc/failures.rst` (Doubled wire loads) gives the causes found
+so far.
+
+The slow-corner margins at 0.3 fF gate in CI on the model bench, as rows of
+the project's own (wire_setup_margin, wire_hold_margin, wire_catch_margin and
+wire_eye_width, `at = {cwire = 0.3e-15}` at ss_hot and ss_cold). Each is the
+model's replay of the lane's PRBS7 burst at the code and eq that the logic
+trained on the model measured at 0.3 fF, so it is measured as the lane
+measures itself. Against the lanes of the study:
+
+| Corner | model setup / hold (ps) | lane setup / hold (ps) | model catch (ps) | lane catch (ps) | model eye (UI) | lane eye (UI) |
+|---|---|---|---|---|---|---|
+| ss_hot | 22.8 / 19.3 | 22.2 / 19.3 | 10.5 | 13.5 | 0.338 | 0.361 |
+| ss_cold | 16.5 / 26.1 | 19.3 / 30.5 | 13.2 | 18.6 | 0.361 | 0.436 |
+
+Setup and hold are met at both corners. The catch margin and the eye are not,
+and stay on `signoff/pending`. The model's eye is 3 to 9 ps narrower than the
+lane's, and its catch margin 3 to 5 ps smaller.
+
+## Mismatch
+
+The `mismatch` command bench draws threshold mismatch at tt with `delvtrand`
+on every transistor of the three comparators and of the hold delay, 15 mV for
+one fin over the square root of the fin count, from fixed seeds (comparator
+seeds 1 to 10, the R17 split on seeds 1 and 2, delay seed 101). It finds each
+comparator's offset on a slow differential ramp, the hold delay's table and its
+non-monotonic steps, and the model's calibrated margin with each seed's offsets
+as decision levels. `doc/model.rst` (Mismatch) describes it.
+
+Its run on the comparator without the offset trim (`signoff sim
+signoff/dhotrio.toml mismatch --corner tt`, schematic offsets through the
+model, 2026-12-20) gave offsets of 34.2 mV sigma and up to 107.4 mV, 5.6 mV
+sigma with the stages after the CTLE left nominal, 0 non-monotonic steps
+(mismatch_monotonic met) and a calibrated margin of -398.1 ps against 15 ps
+(mismatch_margin, on `signoff/pending`). Four seeds of ten find no passing code.
+The offset trim of design review M1 answers it: the logic that trains it is
+in, and the circuit is still a trial. The run took 823 CPU seconds against the
+plan's 600.
+
+## Area
+
+Nothing is drawn, so `make area` (`model/area.py`) estimates the front end's
+area from the netlists of `analog/`. Each transistor takes fingers of three
+fins in half a row of the kit's standard-cell site (54 nm by 270 nm), one gate
+pitch a finger at 20 nm length, plus a diffusion break, and twice that for
+placement, wells, taps and local wiring. The kit has no capacitor or resistor
+device, so we assume 2 fF/um2 for a metal finger capacitor and 500 Ohm a square
+for a 0.1 um resistor strip at twice its width in pitch. The estimate is
+1662 um2, of which 1000 um2 is the termination's 2 pF star capacitor and 483
+um2 the comparators' resistors (mostly the 1 MOhm bleeds of the eq trim).
+
 ## CPU time
 
 Every bench prints `cpu_s` and `wall_s`. The command benches take them from
