@@ -410,8 +410,8 @@ current by 28.0%, the same as the gate shift to the printed digits.
 
 We find a comparator's input offset from a slow transient rather than a DC
 sweep, because the DC sweep of the drawn comparators did not converge. The
-pair difference starts at -200 mV about a 0.2 V common mode, ramps to
-+200 mV over 2 ns and back over 2 ns, and `edge` is read at half the supply.
+pair difference starts at -150 mV about a 0.2 V common mode, ramps to
++150 mV over 1.5 ns and back over 1.5 ns, and `edge` is read at half the supply.
 The offset is the mean of the two trips, which takes the comparator delay
 out. All three comparators sit on the same inputs in one deck, with
 bias_gen nominal. For the split of the offset, the first seeds are run
@@ -423,8 +423,9 @@ offset Vos decides where its CTLE output crosses K Vos, with K the fitted DC
 gain of the eq setting, so rising and falling crossings move in opposite
 directions. ``replay.pattern_timing`` takes one level per comparator and
 finds the training stream's crossings at those levels. The pulse responses,
-the CTLE fits, the edge law and the delay table are those of the nominal
-blocks, measured at tt in the same run as the model bench measures them.
+the CTLE fits and the edge law are those of the nominal blocks, measured at
+tt in the same run as the model bench measures them, and the delay table is
+the drawn delay line's.
 Each seed's pass table then goes through ``budget.window``, as the
 calibration would, and the seed's margin is the worst of setup, hold and
 catch at the chosen eq and centre code. ``mismatch.margin_ps`` is the worst
@@ -432,155 +433,127 @@ seed, and ``mismatch.nonmonotonic_steps`` the most non-monotonic steps of
 the 64-code table over the delay seeds, each table from the delay bench's
 deck with the drawn hold delay.
 
-We use ten comparator seeds (1 to 10), five of them split by group, and one
-delay seed (101). A comparator sweep costs about 15 CPU seconds at the 1.5
-ps step it needs, a delay table about three CPU minutes, and the nominal
-blocks about seven, so more delay seeds do not fit.
+We use ten comparator seeds (1 to 10), two of them split by group, and one
+delay seed (101), whose table the model takes in place of a nominal one. A
+delay table costs about three CPU minutes, so more delay seeds do not fit.
 
 Results
 ~~~~~~~
 
-The figures below come from one ``signoff sim`` run of the bench at tt on
-this branch (``runs/mismatch.tt.txt``). The offsets are from the schematic
-alone. The margins are from the model, fed with those offsets and with the
-nominal blocks measured in the same run.
+The figures below come from one ``signoff sim signoff/dhotrio.toml mismatch
+--corner tt`` run on the comparator without the offset trim, which CI repeats
+(``runs/mismatch.tt.txt``). The offsets are from the schematic alone. The
+margins are from the model, fed with those offsets and with the blocks
+measured in the same run (nominal comparators and clock path, the drawn delay
+line's table).
 
-.. list-table:: Comparator offsets per seed (schematic, tt, run build/runs/mismatch)
+.. list-table:: Offsets and calibrated margin per comparator seed (schematic offsets, model margins, tt)
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 8 14 14 14 18 14 14
 
    * - Seed
      - ab (mV)
      - bc (mV)
      - ca (mV)
-   * - 1
-     - +70.52
-     - -1.04
-     - +62.70
-   * - 2
-     - +39.97
-     - -6.25
-     - +11.15
-   * - 3
-     - -10.93
-     - -15.88
-     - +26.28
-   * - 4
-     - +15.45
-     - -12.34
-     - -23.29
-   * - 5
-     - +4.73
-     - +24.60
-     - -109.26
-   * - 6
-     - +23.92
-     - -25.72
-     - +8.60
-   * - 7
-     - -33.18
-     - +16.44
-     - -14.27
-   * - 8
-     - -16.70
-     - +12.05
-     - -10.30
-   * - 9
-     - +43.74
-     - -15.60
-     - +29.69
-   * - 10
-     - +27.13
-     - +47.97
-     - +54.57
-
-Over the 30 comparators the offset sigma is 34.6 mV and the largest offset
-is 109.3 mV (seed 5, comparator ca). This is far above the 28 to 31 mV at
-3 sigma that the offset budget carried. The split on seeds 1 to 5 shows
-where it comes from:
-
-.. list-table:: Offset sigma over seeds 1 to 5 with one group left nominal
-   :header-rows: 1
-   :widths: 50 50
-
-   * - Mismatch in
-     - Offset sigma (mV)
-   * - Every device
-     - 40.7
-   * - All but the input pair
-     - 40.7
-   * - All but the tails
-     - 37.4
-   * - All but the second stage
-     - 12.3
-
-So the second stage (level shift, mirror and the inverter chain) sets about
-39 mV of the sigma, and the input pair adds almost nothing. An offset trim
-at the CTLE sources would need to cover at least the 109 mV seen here, and
-about 3 sigma, near 105 to 120 mV, at the input. We have not built one.
-
-The delay seed 101 gave a table from 35.40 ps at code 0 to 218.49 ps at code
-63 with a smallest step of 2.400 ps, so no step is non-monotonic.
-
-Without offsets the model calibrates to eq 1, code 14, with a margin of
-15.69 ps. With each seed's offsets it gives:
-
-.. list-table:: Calibrated margin per comparator seed (model with schematic blocks, tt, run build/runs/mismatch)
-   :header-rows: 1
-   :widths: 12 30 24 34
-
-   * - Seed
      - Setting
      - Margin (ps)
      - Calibration
    * - 1
-     - eq 2, code 16
-     - -70.55
+     - +70.00
+     - -1.30
+     - +62.12
+     - eq 1, code 15
+     - -71.32
      - fails
    * - 2
-     - eq 1, code 13
-     - 5.02
+     - +39.90
+     - -5.75
+     - +10.67
+     - eq 1, code 12
+     - 6.26
      - passes
    * - 3
-     - eq 1, code 14
-     - 12.72
+     - -10.70
+     - -14.95
+     - +26.15
+     - eq 1, code 13
+     - 13.88
      - passes
    * - 4
+     - +15.95
+     - -12.98
+     - -22.36
      - eq 1, code 13
-     - 9.82
+     - 9.88
      - passes
    * - 5
+     - +4.36
+     - +24.80
+     - -107.40
      - eq 0, code 0
-     - -398.63
+     - -398.06
      - fails
    * - 6
-     - eq 2, code 13
-     - 9.80
+     - +23.96
+     - -25.26
+     - +8.30
+     - eq 1, code 12
+     - 9.81
      - passes
    * - 7
-     - eq 1, code 13
-     - 7.08
+     - -32.74
+     - +15.35
+     - -13.86
+     - eq 1, code 12
+     - 8.50
      - passes
    * - 8
-     - eq 3, code 13
-     - 9.99
+     - -16.93
+     - +12.49
+     - -10.21
+     - eq 2, code 12
+     - 12.72
      - passes
    * - 9
-     - eq 0, code 12
-     - 1.51
-     - passes
+     - +43.65
+     - -15.09
+     - +29.63
+     - eq 1, code 25
+     - -32.78
+     - fails
    * - 10
+     - +26.42
+     - +48.04
+     - +53.83
      - eq 0, code 13
-     - -23.84
+     - -24.07
      - fails
 
+Over the 30 comparators the offset sigma is 34.2 mV and the largest offset
+is 107.4 mV (seed 5, comparator ca), far above the 28 to 31 mV at 3 sigma
+that the offset budget carried. The split on seeds 1 and 2 shows where it
+comes from. Over those six comparators the sigma is 29.9 mV with every device
+drawn, 29.8 mV with the input pair left nominal, 30.1 mV with the tails left
+nominal and 5.6 mV with the second stage (level shift, mirror and the inverter
+chain) left nominal. So the second stage sets almost all of it, because the
+CTLE in front of it has a DC gain of about 0.35. Six comparators make a coarse
+split. An offset trim at the CTLE sources must cover about 110 to 120 mV at
+the input (design review M1).
+
 Where no code passes, the setting is the one with the best worst-of-three
-margin, which is then not positive. mismatch_margin misses its 15 ps at
-every seed. The worst is seed 5 at -398.63 ps, set by comparator ca at
--109.3 mV, and even the best seed (3) is 2.3 ps short. The run took 1131 CPU
-seconds against a budget of 600. About 350 went to the 25 offset sweeps,
-170 to the delay seed, 460 to the nominal blocks and their CTLE fits, and
-150 to the margins per seed.
+margin, which is then not positive. Without offsets the model calibrates to
+eq 2, code 13, with a margin of 15.03 ps (15.69 ps with the nominal delay
+table). mismatch_margin misses its 15 ps at every seed, the worst being seed
+5 at -398.06 ps. The delay seed 101 gave a table from 35.40 ps at code 0 to
+218.49 ps at code 63 with a smallest step of 2.400 ps and a mid-code shift of
+0.30 ps for 10 mV, so no step is non-monotonic.
+
+The run took 823 CPU seconds against a budget of 600. About 195 went to the
+16 offset sweeps, 180 to the delay seed, 285 to the nominal comparators, the
+clock path and the CTLE fits, and 160 to the margins per seed. The
+comparators need the clock path and CTLE fits of the model, so the bench
+cannot drop them, and a sweep costs about 12 CPU seconds at the 1.5 ps step
+it needs.
 
 Inputs
 ------
