@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was designed, by readers who had only
 the requirements and the plan and who worked concrete cases through it. Each
 finding below was fixed in the plan. A second reading of the plan added C1 to
 C3, a review of the first lane added R18 to R25, T1 was found while
-training was brought up, and M1 came from the first mismatch run. The last column says which test or run covers the
+training was brought up, and M1 came from the first mismatch run. The trial
+circuit for M1 was then reviewed by a reader who had no part in it, by reading
+and arithmetic and a numpy Monte Carlo of the logic's search, with no circuit
+simulated, which found M2 to M7. The last column says which test or run covers the
 finding and whether it exists yet. Results quoted here are from the schematic
 at tt unless a row says otherwise; the runs are named in the README's results
 table.
@@ -320,4 +323,60 @@ table.
        a unit copied from the gm reference cannot hold over temperature.
      - Logic bench cases trim_search and trim_restore (in the product);
        comp_ramp trim rows, the lane trained on measured trip codes and
-       mismatch_margin with the trim, on the trial circuit only. Open.
+       mismatch_margin with the trim, on the trial circuit only. Open, with
+       M2 to M7.
+   * - M2
+     - The input short is three 1-fin transmission gates of about 6 kOhm
+       across pairs driven from about 50 Ohm, so each comparator still sees
+       98.7% of the line. With the host holding 0.3, 0.2 and 0.1 V, A-B and
+       B-C train onto the weak 100 mV level and C-A ends at code 63, and no
+       hold code then passes.
+     - blocks the product
+     - Open series switches of about 100 Ohm ahead of the CTLE gates while
+       cal is high and tie both gates to the termination's star node.
+     - Trim trips and the logic bench's front-end model with the line held
+       and with PRBS7 during cal. Not built.
+   * - M3
+     - The search keeps the largest code with sense low, so every residual
+       is 0 to +1 step of one sign, up to about 5 mV over 30 comparators
+       even with an ideal trim, 1.3 to 1.9 ps of crossing shift against a
+       margin of 15.03 ps with no offset.
+     - blocks mismatch_margin
+     - A half-step unit switched by cal to centre the residual, and 7 bits.
+       The row still needs about 1 ps more nominal margin.
+     - mismatch_margin with the trim.
+   * - M4
+     - Units of one fin in moderate inversion have about 30% current sigma,
+       so the 31 to 32 carry has a sigma of 2.4 steps. A Monte Carlo of the
+       search on 200k comparators gives a residual of 18 mV at the 99th
+       percentile, and the mismatch bench's first trim run found a sense
+       that fell again as the code rose.
+     - degrades margin
+     - Thermometer-code the top three bits and give the units four times
+       the area in stronger inversion (carry sigma about 0.6 step).
+     - The trial mismatch bench runs the logic's search on the drawn
+       comparators' decisions. Not in the product yet.
+   * - M5
+     - The trim step follows the gm reference times Rs, 3.96 mV at ss_cold
+       and 5.85 mV at ss_hot, while the offset holds over temperature. A
+       3-sigma comparator trained at -20 C and run at 100 C keeps 51 mV,
+       13 to 20 ps of crossing shift.
+     - blocks the product
+     - Take the unit current from the bench current (bias_n), so the step
+       moves only with the resistor corner, which training absorbs.
+     - comp_trim_step at every corner and a trained-cold, run-hot case.
+   * - M6
+     - The range at ss_cold is 121.2 mV and the trim's own error at its end
+       has a sigma of 1.2 steps, against offsets up to 107 mV, so about 0.5%
+       of lanes end a comparator at the end of its range.
+     - degrades margin
+     - The 7-bit trim of M3.
+     - comp_trim_range at every corner.
+   * - M7
+     - The trial measurement functions raised on a sense that falls again
+       with the code (most drawn comparators, M4) and on a sense resting
+       near half the supply at its trip code.
+     - cosmetic
+     - Read sense as a flop would and run the search on the decisions.
+     - Tests of the trial bench's reading and search, with the trial
+       circuit. Not in the product yet.
