@@ -6,8 +6,8 @@ Np y a vdd vdd pmos_lvt l=20n nfin={pf} $ pf fins: set by the instance
 .ends demux4_inv
 
 .subckt demux4_nor2 a b y vdd vss
-Na y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives two mux gates
-Nb y b vss vss nmos_lvt l=20n nfin=1 $ 1 fin: as Na
+Na y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins: the falling edge ends the load and has the least time
+Nb y b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Na
 Npa y a mid vdd pmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-up
 Npb mid b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-up
 Cw_mid mid vss {cwire}
@@ -16,21 +16,21 @@ Cw_mid mid vss {cwire}
 * True single-phase clock flop, rising edge. The output node gets a keeper for the low
 * phase (pull-up on q low and clk low, pull-down on q high and y high), so the flop is
 * static while clk rests low and the operating point has no floating node to settle.
-.subckt demux4_flop clk d q vdd vss
+.subckt demux4_flop clk d q vdd vss drive=1
 Npd1 n1 d vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: input stage, transparent while clk is low
 Npd2 x clk n1 vdd pmos_lvt l=20n nfin=1 $ 1 fin: opens the input stage when clk rises
 Nd1 x d vss vss nmos_lvt l=20n nfin=1 $ 1 fin: input stage pull-down
 Npp1 y clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharges y over the low phase
 Ne1 y x n2 vss nmos_lvt l=20n nfin=2 $ 2 fins: y must fall before qn sags, and sets the hold time
 Ne2 n2 clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Ne1
-Npo1 qn y vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: output stage pull-up, the slower edge
-No1 qn clk n3 vss nmos_lvt l=20n nfin=1 $ 1 fin: clocked output pull-down
-No2 n3 y vss vss nmos_lvt l=20n nfin=1 $ 1 fin: output pull-down
+Npo1 qn y vdd vdd pmos_lvt l=20n nfin={2*drive} $ 2 fins a unit of drive: output stage pull-up, the slower edge
+No1 qn clk n3 vss nmos_lvt l=20n nfin={drive} $ 1 fin a unit of drive: clocked output pull-down
+No2 n3 y vss vss nmos_lvt l=20n nfin={drive} $ 1 fin a unit of drive: output pull-down
 Nkn qn q n3 vss nmos_lvt l=20n nfin=1 $ 1 fin: keeper pull-down, shares No2
 Npk1 qn q nk vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper pull-up
 Npk2 nk clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: releases the keeper while clk is high
-Nq q qn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives a 3-fin logic input plus wire
-Npq q qn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Nq
+Nq q qn vss vss nmos_lvt l=20n nfin={2*drive} $ 2 fins a unit of drive: a 3-fin logic input plus wire
+Npq q qn vdd vdd pmos_lvt l=20n nfin={2*drive} $ as Nq
 Cw_n1 n1 vss {cwire}
 Cw_x x vss {cwire}
 Cw_y y vss {cwire}
@@ -55,7 +55,7 @@ Cw_mx mx vss {cwire}
 
 * clock buffer
 xclk1 clk clk_n vdd vss demux4_inv nf=3 pf=3 $ 3+3 fins: light load on dclk
-xclk2 clk_n clk_in vdd vss demux4_inv nf=12 pf=12 $ 12+12 fins: drives 23 flops
+xclk2 clk_n clk_in vdd vss demux4_inv nf=12 pf=12 $ 12+12 fins: drives 24 flops
 
 * Each symbol's bits are taken on the next clk rising edge, because the falling edge
 * can come only 25 ps after the rise. Four inverters delay q so that it reaches the
@@ -77,11 +77,14 @@ xinc4 qc_3 qc vdd vss demux4_inv nf=2 pf=2 $ 2+2 fins: as xina4
 * form one cycle, so there is no unused state to lock into, and no reset is needed.
 xdiva clk_in div_bn div_a vdd vss demux4_flop
 xdivb clk_in div_a div_b vdd vss demux4_flop
-xdivn div_b div_bn vdd vss demux4_inv nf=1 pf=1 $ 1+1 fins: feedback to one flop
+xdivn div_b div_bn vdd vss demux4_inv nf=2 pf=2 $ 2+2 fins: feedback to one flop and the load decode
 
-* load once in four, on the edge that takes the ring out of state 00
-xload div_a div_b load vdd vss demux4_nor2
-xloadn load load_n vdd vss demux4_inv nf=2 pf=2 $ 2+2 fins: drives 12 mux gates
+* Load once in four, on the edge that takes the ring out of state 00. load is
+* registered from state 01, so that a short clk period after a late symbol
+* leaves the word register only a flop and an inverter behind its clock.
+xloadnext div_a div_bn load_next vdd vss demux4_nor2
+xload clk_in load_next load vdd vss demux4_flop drive=2 $ twice the drive: 12 mux gates and xloadn, within a 30 ps clk high phase
+xloadn load load_n vdd vss demux4_inv nf=4 pf=4 $ 4+4 fins: drives 12 mux gates
 
 * symbol clock, rising with the load edge
 xsym1 div_a sym_clk_n vdd vss demux4_inv nf=1 pf=1 $ 1+1 fins: light load on the ring
@@ -130,6 +133,7 @@ Cw_qc qc vss {cwire}
 Cw_div_a div_a vss {cwire}
 Cw_div_b div_b vss {cwire}
 Cw_div_bn div_bn vss {cwire}
+Cw_load_next load_next vss {cwire}
 Cw_load load vss {cwire}
 Cw_load_n load_n vss {cwire}
 Cw_sym_clk_n sym_clk_n vss {cwire}

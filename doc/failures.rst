@@ -612,6 +612,68 @@ PMOS instance names
    Instances named P... gave a model type mismatch, because with OSDI on this
    kit every transistor name must start with N.
 
+Wrong words after a late symbol
+   The transistor lane at ss_hot with 0.3 fF on every local net delivered
+   wrong words, although every `out` was sampled at least 19 ps from its
+   transitions. Read from its waveforms against the states at `out` at each
+   dclk rise, six of the 45 words checked were wrong. Each sat next to a dclk
+   period of 92 to 94 ps (60 ps high, 32 to 34 ps low), which follows a
+   symbol whose dclk came about 30 ps late. The good words' load edges were
+   followed by periods of 99.6 ps or more. The late_symbol bench replays that timing at each
+   phase of the divide-by-4 ring and gave two wrong words of four there.
+
+   The samplers were not the cause. In the replay their outputs precharged
+   within about 10 ps of dclk falling. The word register's load came too late. It ran
+   from the ring flops through the NOR and the 2+2-fin load_n inverter into
+   24 mux gates, and settled about 72 ps after the demux's buffered clock. A
+   short period just after the load edge loaded the word twice, and one just
+   before it missed the load.
+
+   We now register load from ring state 01, decoded by a 2-fin NOR from a
+   2+2-fin div_bn inverter, in a flop of twice the output drive with a
+   4+4-fin load_n inverter behind it. Three other changes were tried and
+   dropped:
+
+   #. A load flop with only its output inverter at 4 fins, together with the
+      second change, never raised load in a scratch run of the sampler_demux
+      deck at ss_hot, where dclk is high for about 30 ps. The heavier
+      inverter hangs on an output node that a 1-fin stack pulls down within
+      that high phase, so the whole output stage is doubled instead.
+   #. With the load registered, the next limit is the TSPC flops themselves.
+      Their x node can rise, and their y node precharge, only while clk is
+      low, and the demux's clock buffer cut a 22 ps dclk low phase to a 14 ps
+      runt at clk_in, so the ring skipped a state. A 2-fin input stage and y
+      precharge in every flop, with the clock buffer of the third item,
+      passed a 22 ps low phase at ss_hot with 0.3 fF. Without that buffer and
+      with the final load flop, the 48 fins it added to clk_in left only a
+      0.57 V pulse there for the 30 ps dclk high time of the sampler_demux
+      deck at ss_hot, and the ring stopped.
+   #. A clock buffer skewed to keep clk_in's low phase (3+4 and 16+12 fins)
+      passed a 22 ps low phase in a scratch run together with the change
+      above. It was dropped untested on its own, because it shortens clk_in's
+      high phase by as much and adds a fin to the dclk pin.
+
+   With the registered load, late_symbol delivers every word at all four
+   corners at 0.15 and 0.3 fF, and sampler_demux still delivers every symbol
+   at tt and ss_hot. The table gives the shortest low phase that
+   late_symbol_sweep still passes, with dclk high for 60 ps and 0.3 fF a
+   local net (`signoff sim signoff/dhotrio.toml late_symbol_sweep --corner C
+   --at cwire=0.3e-15`). The sweep bisects from 44 ps and stops within
+   2.75 ps, so the next shorter low phase it tried failed. The old demux was
+   run from a copy of the previous commit.
+
+   ========  ===========  ==========
+   Corner    Before (ps)  After (ps)
+   ========  ===========  ==========
+   ss_hot    38.5         27.5
+   ========  ===========  ==========
+
+   The sweep was not run at the other corners.
+
+   In a scratch run of the first registered-load version, words at a 22 ps
+   low phase went wrong in the TSPC flops, as in the second item above. The
+   final version was not probed at its own failing low phase.
+
 Lane
 ----
 

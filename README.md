@@ -114,6 +114,7 @@ was not run again.
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
+| late_symbol (rows late_symbol_words, wire_late_symbol_words) | 0 wrong words of 4 at every corner, at 0.15 and 0.3 fF, when a symbol 30 ps late is followed by a 92 ps dclk period; the demux before the registered load gave 2 wrong at ss_hot with 0.3 fF (doc/failures.rst) |
 
 The start-up bench at the slow corners, in the same CI run
 (`runs/startup.C.txt`), against the bias_startup row (at most 5 ns at ss_hot
