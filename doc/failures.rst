@@ -666,9 +666,11 @@ Wrong words after a late symbol
    Corner    Before (ps)  After (ps)
    ========  ===========  ==========
    ss_hot    38.5         27.5
+   ss_cold   30.25        22.0
+   tt        19.25        19.25
    ========  ===========  ==========
 
-   The sweep was not run at the other corners.
+   The sweep was not run at ff_cold. At tt the load was never the limit.
 
    In a scratch run of the first registered-load version, words at a 22 ps
    low phase went wrong in the TSPC flops, as in the second item above. The
