@@ -998,7 +998,9 @@ Lanes and block benches at 0.3 fF a local net
    doubled wire loads). The ss_hot lane trained at code 11 and sampled every
    `out` at least 19 ps from its transitions, but demux4 delivered seven
    wrong words of 46, each right after a dclk low phase of 32 to 33 ps that
-   follows a symbol sampled about 30 ps late, so no sync word was found. The
+   follows a symbol sampled about 30 ps late, so no sync word was found
+   (mended, see Wrong words after a late symbol under Sampler and
+   demultiplexer). The
    ff_cold lane gave 18 errors. There a first edge came 26 ps after the
    previous dclk rose, while dclk was still high, and gave no clock of its
    own, so the next symbol's clock came 220 ps later (not traced further).
