@@ -401,6 +401,22 @@ Offsets too large for the sampling margin (mismatch_margin, attempt 1)
    the one-shot's narrow zone between masked and caught), and each lane
    carries about 108 more transistors, which the CPU budget cannot take yet.
 
+Trial offset trim in the mismatch bench (mismatch_margin, attempt 2)
+   With the trial trim in every drawn comparator, the bench found each
+   comparator's code as the logic does (successive approximation on the
+   decisions read with the inputs shorted, 200 ps a code) and took the model
+   margin at the offsets left. The worst seed gave 10.02 ps against 15 ps,
+   with offsets of up to 15.1 mV left and 14.32 ps with no offsets, since the
+   trial comparator itself costs 0.7 ps (``signoff sim`` on the trial circuit,
+   1178 CPU seconds while other runs shared the machine). The offsets left
+   have both signs, although the search should leave each one between zero
+   and one step. A comparator a few millivolts from its trip does not settle
+   within the 200 ps the bench gives a code, where the logic waits 50 ns, so
+   the bench reads some decisions too early and the figure is pessimistic.
+   The review of the trim (design review M3 and M4) shows that a 6-bit
+   binary trim with one-fin units cannot reach 15 ps anyway, so the trim is
+   being redesigned rather than this bench made slower.
+
 Bias (bias_gen)
 ---------------
 
