@@ -1020,7 +1020,8 @@ Lanes and block benches at 0.3 fF a local net
    ff_cold lane gave 18 errors. There a first edge came 26 ps after the
    previous dclk rose, while dclk was still high, and gave no clock of its
    own, so the next symbol's clock came 220 ps later (not traced further).
-   The ss_cold lane passed with an eye of 0.436 UI.
+   The ss_cold lane passed with an eye of 0.436 UI, and the ss_hot lane,
+   rerun on the demux with its registered load, delivered every symbol.
 
    The block rows move as wire delay adds up. D reaches 28.1 ps at ss_hot
    and 26.1 ps at ss_cold against 25 ps, while ff_cold keeps 15 ps as its

@@ -440,9 +440,9 @@ delay table costs about three CPU minutes, so more delay seeds do not fit.
 Results
 ~~~~~~~
 
-The figures below come from one ``signoff sim signoff/dhotrio.toml mismatch
---corner tt`` run on the comparator without the offset trim, which CI repeats
-(``runs/mismatch.tt.txt``). The offsets are from the schematic alone. The
+The figures below come from the CI run of 2026-12-20 on the comparator without
+the offset trim (``runs/mismatch.tt.txt``), which gave the same figures as a
+design run of ``signoff sim signoff/dhotrio.toml mismatch --corner tt``. The offsets are from the schematic alone. The
 margins are from the model, fed with those offsets and with the blocks
 measured in the same run (nominal comparators and clock path, the drawn delay
 line's table).
@@ -548,9 +548,11 @@ table). mismatch_margin misses its 15 ps at every seed, the worst being seed
 218.49 ps at code 63 with a smallest step of 2.400 ps and a mid-code shift of
 0.30 ps for 10 mV, so no step is non-monotonic.
 
-The run took 823 CPU seconds against a budget of 600. About 195 went to the
-16 offset sweeps, 180 to the delay seed, 285 to the nominal comparators, the
-clock path and the CTLE fits, and 160 to the margins per seed. The
+The design run of the bench took 823 CPU seconds against a budget of 600.
+About 195 went to the 16 offset sweeps, 180 to the delay seed, 285 to the
+nominal comparators, the clock path and the CTLE fits, and 160 to the margins
+per seed. With each eq's summed training stream kept across seeds, the CI run
+took 674 CPU seconds. The
 comparators need the clock path and CTLE fits of the model, so the bench
 cannot drop them, and a sweep costs about 12 CPU seconds at the 1.5 ps step
 it needs.

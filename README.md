@@ -36,10 +36,10 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.381 | 21.8 | 25.0 | 20.3 | 9.1 | 44.4 | 92.0 | 14, 1 | 1 | 19.7 / 23.3 | 9.6 | 0.0827 | 23.7 |
-| ss_hot | 0 / 127 | 0.382 | 22.5 | 22.6 | 16.8 | 8.8 | 45.2 | 93.0 | 13, 0 | 1 | 22.1 / 20.1 | 10.7 | 0.0739 | 23.2 |
-| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.4 | 17.8 | 7.2 | 43.6 | 95.7 | 13, 0 | 1 | 19.9 / 23.2 | 12.1 | 0.0553 | 23.9 |
-| ff_cold | 0 / 127 | 0.362 | 23.9 | 21.9 | 19.9 | 11.5 | 44.0 | 89.2 | 15, 2 | 1 | 21.1 / 23.2 | 11.9 | 0.1038 | 24.1 |
+| tt | 0 / 127 | 0.381 | 21.8 | 25.0 | 20.3 | 9.1 | 44.4 | 92.0 | 14, 1 | 1 | 19.7 / 23.3 | 9.6 | 0.0829 | 22.1 |
+| ss_hot | 0 / 127 | 0.382 | 22.5 | 22.6 | 16.8 | 8.8 | 45.2 | 93.0 | 13, 0 | 1 | 22.1 / 20.1 | 10.7 | 0.0741 | 21.5 |
+| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.4 | 17.8 | 7.2 | 43.6 | 95.7 | 13, 0 | 1 | 19.9 / 23.2 | 12.1 | 0.0555 | 22.4 |
+| ff_cold | 0 / 127 | 0.362 | 23.9 | 21.9 | 19.9 | 11.5 | 44.0 | 89.2 | 15, 2 | 1 | 21.1 / 23.2 | 11.9 | 0.1041 | 22.6 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
@@ -260,12 +260,15 @@ counted as met at neither load. The page holds no figure typed by hand, so it
 is written again whenever either set of records changes. Its generator is
 `model/wire_table.py`, tested in `tests/test_wire_table.py`.
 
-The study on the comparator without the offset trim (schematic, runs/wire,
-2026-12-20) does not hold the design at 0.3 fF. The ss_cold lane passes (0
-errors over 127 symbols, eye 0.436 UI, setup 19.3 ps, hold 30.5 ps, catch
-18.6 ps). The tt lane stops in its clock path measurement at code 0, the ss_hot
-lane delivers no payload because demux4 drops words after a 32 ps dclk low
-phase, and the ff_cold lane gives 18 errors from a missing clock. Comparator D
+The study (schematic, runs/wire, 2026-12-20; the lanes rerun on the demux
+with its registered load) does not yet hold the design at 0.3 fF. The ss_hot
+and ss_cold lanes deliver every symbol (0 errors over 127, eye 0.361 and 0.436
+UI, setup 22.2 and 19.3 ps, hold 19.3 and 30.5 ps, catch 13.5 and 18.6 ps).
+The ss_hot lane first delivered no payload, because demux4 loaded its word
+register too late after a 32 ps dclk low phase; the registered load mended it,
+and the late_symbol bench now holds it (rows late_symbol_words and
+wire_late_symbol_words). The tt lane stops in its clock path measurement at
+code 0, and the ff_cold lane gives errors from a missing clock. Comparator D
 reaches 28.1 ps at ss_hot against 25 ps, and the code-0 edge 57.7 ps at ss_cold
 against 55 ps. `doc/failures.rst` (Doubled wire loads) gives the causes found
 so far.
@@ -277,14 +280,20 @@ model's replay of the lane's PRBS7 burst at the code and eq that the logic
 trained on the model measured at 0.3 fF, so it is measured as the lane
 measures itself. Against the lanes of the study:
 
-| Corner | model setup / hold (ps) | lane setup / hold (ps) | model catch (ps) | lane catch (ps) | model eye (UI) | lane eye (UI) |
+| Corner, load | model setup / hold (ps) | lane setup / hold (ps) | model catch (ps) | lane catch (ps) | model eye (UI) | lane eye (UI) |
 |---|---|---|---|---|---|---|
-| ss_hot | 22.8 / 19.3 | 22.2 / 19.3 | 10.5 | 13.5 | 0.338 | 0.361 |
-| ss_cold | 16.5 / 26.1 | 19.3 / 30.5 | 13.2 | 18.6 | 0.361 | 0.436 |
+| ss_hot, 0.3 fF | 22.8 / 19.3 | 22.2 / 19.3 | 10.5 | 13.5 | 0.338 | 0.361 |
+| ss_cold, 0.3 fF | 16.5 / 26.1 | 19.3 / 30.5 | 13.2 | 18.6 | 0.361 | 0.436 |
+| ss_hot, 0.15 fF | 22.1 / 20.1 | 22.5 / 22.6 | 13.6 | 16.8 | 0.353 | 0.382 |
+| ss_cold, 0.15 fF | 19.9 / 23.2 | 21.9 / 26.4 | 13.5 | 17.8 | 0.361 | 0.417 |
 
-Setup and hold are met at both corners. The catch margin and the eye are not,
-and stay on `signoff/pending`. The model's eye is 3 to 9 ps narrower than the
-lane's, and its catch margin 3 to 5 ps smaller.
+The 0.3 fF model rows and lanes are from the study, and the 0.15 fF rows from
+the CI run (`runs/model.C.txt`, `runs/lane.C.txt`), all trained by the logic on
+the model at that load. Setup and hold are met at both corners. The catch
+margin and the eye are not, and stay on `signoff/pending`. The model reads the
+catch margin 3 to 5 ps lower and the eye 4 to 9 ps narrower than the lane at
+both loads, so at 0.15 fF it misses both where the lanes meet the catch margin
+and, at ss_cold, the eye. We have not traced the difference yet.
 
 ## Mismatch
 
@@ -296,14 +305,13 @@ comparator's offset on a slow differential ramp, the hold delay's table and its
 non-monotonic steps, and the model's calibrated margin with each seed's offsets
 as decision levels. `doc/model.rst` (Mismatch) describes it.
 
-Its run on the comparator without the offset trim (`signoff sim
-signoff/dhotrio.toml mismatch --corner tt`, schematic offsets through the
-model, 2026-12-20) gave offsets of 34.2 mV sigma and up to 107.4 mV, 5.6 mV
+Its run on the comparator without the offset trim (the CI run of
+2026-12-20, `runs/mismatch.tt.txt`, schematic offsets through the model) gave offsets of 34.2 mV sigma and up to 107.4 mV, 5.6 mV
 sigma with the stages after the CTLE left nominal, 0 non-monotonic steps
 (mismatch_monotonic met) and a calibrated margin of -398.1 ps against 15 ps
 (mismatch_margin, on `signoff/pending`). Four seeds of ten find no passing code.
 The offset trim of design review M1 answers it: the logic that trains it is
-in, and the circuit is still a trial. The run took 823 CPU seconds against the
+in, and the circuit is still a trial. The run took 674 CPU seconds against the
 plan's 600.
 
 ## Area
@@ -360,15 +368,16 @@ eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
 the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) took
-1733 s in all, of which the sign-off took 1510 s and 161 CPU minutes over all
-benches; the crossed-corner study ran beside its last 15 minutes. The run
-ended SIGNOFF FAIL only because model_agreement, met at every corner in that
-run, was still on `signoff/pending`; the row is gone, and every other failing
-item was on the list. The lane bench took 23.2 to 24.1 CPU minutes a corner
-and the model bench 8.0 to 8.4, over the plan's 18 and 4, because the block
-measurements (comparator steps on their real loads, delay table, clock path,
-pulse responses) alone take about 8 minutes.
+`.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) ended
+SIGNOFF OPEN, every failing item on `signoff/pending`, in 2317 s, of which the
+sign-off took 2094 s and 179 CPU minutes over all benches. Four lanes of the
+doubled-load study and two design runs shared the machine for the whole run,
+so its wall time is longer than a run alone would take. The lane bench took
+21.5 to 22.6 CPU minutes a corner, the model bench 7.2 to 7.9 (six runs, two
+of them at 0.3 fF), mismatch 11.2 and the late-symbol bench about 0.9 a run,
+over the plan's 18, 4 and 10 minutes for the first three. At 179 CPU minutes the
+whole sign-off cannot take less than about 22 minutes on 8 cores, and about 90
+on 2.
 
 ## Layout
 
