@@ -370,9 +370,9 @@ does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) ended
 SIGNOFF OPEN, every failing item on `signoff/pending`, in 2317 s, of which the
-sign-off took 2094 s and 179 CPU minutes over all benches. Four lanes of the
-doubled-load study and two design runs shared the machine for the whole run,
-so its wall time is longer than a run alone would take. The lane bench took
+sign-off took 2094 s and 179 CPU minutes over all benches. Lanes of the
+doubled-load study, two at a time, and other design runs shared the machine
+for the whole run, so its wall time is longer than a run alone would take. The lane bench took
 21.5 to 22.6 CPU minutes a corner, the model bench 7.2 to 7.9 (six runs, two
 of them at 0.3 fF), mismatch 11.2 and the late-symbol bench about 0.9 a run,
 over the plan's 18, 4 and 10 minutes for the first three. At 179 CPU minutes the
