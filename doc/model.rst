@@ -551,8 +551,8 @@ table). mismatch_margin misses its 15 ps at every seed, the worst being seed
 The design run of the bench took 823 CPU seconds against a budget of 600.
 About 195 went to the 16 offset sweeps, 180 to the delay seed, 285 to the
 nominal comparators, the clock path and the CTLE fits, and 160 to the margins
-per seed. With each eq's summed training stream kept across seeds, the CI run
-took 674 CPU seconds. The
+per seed. With each eq's summed training stream kept across seeds, two CI
+runs took 674 and 729 CPU seconds. The
 comparators need the clock path and CTLE fits of the model, so the bench
 cannot drop them, and a sweep costs about 12 CPU seconds at the 1.5 ps step
 it needs.

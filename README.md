@@ -305,14 +305,15 @@ comparator's offset on a slow differential ramp, the hold delay's table and its
 non-monotonic steps, and the model's calibrated margin with each seed's offsets
 as decision levels. `doc/model.rst` (Mismatch) describes it.
 
-Its run on the comparator without the offset trim (the CI run of
-2026-12-20, `runs/mismatch.tt.txt`, schematic offsets through the model) gave offsets of 34.2 mV sigma and up to 107.4 mV, 5.6 mV
-sigma with the stages after the CTLE left nominal, 0 non-monotonic steps
+Its run on the comparator without the offset trim (the CI run of 2026-12-20,
+`runs/mismatch.tt.txt`, schematic offsets through the model) gave offsets of
+34.2 mV sigma and up to 107.4 mV, 5.6 mV sigma with the stages after the CTLE
+left nominal, 0 non-monotonic steps
 (mismatch_monotonic met) and a calibrated margin of -398.1 ps against 15 ps
 (mismatch_margin, on `signoff/pending`). Four seeds of ten find no passing code.
 The offset trim of design review M1 answers it: the logic that trains it is
-in, and the circuit is still a trial. The run took 674 CPU seconds against the
-plan's 600.
+in, and the circuit is still a trial. The bench took 674 and 729 CPU seconds
+in two CI runs, against the plan's 600.
 
 ## Area
 
@@ -368,16 +369,16 @@ eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
 the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores) ended
-SIGNOFF OPEN, every failing item on `signoff/pending`, in 2317 s, of which the
-sign-off took 2094 s and 179 CPU minutes over all benches. Lanes of the
-doubled-load study, two at a time, and other design runs shared the machine
-for the whole run, so its wall time is longer than a run alone would take. The lane bench took
-21.5 to 22.6 CPU minutes a corner, the model bench 7.2 to 7.9 (six runs, two
-of them at 0.3 fF), mismatch 11.2 and the late-symbol bench about 0.9 a run,
-over the plan's 18, 4 and 10 minutes for the first three. At 179 CPU minutes the
-whole sign-off cannot take less than about 22 minutes on 8 cores, and about 90
-on 2.
+`.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores, nothing
+else running) ended SIGNOFF OPEN, every failing item on `signoff/pending`, in
+1619 s, of which the sign-off took 1417 s and 181 CPU minutes over all
+benches. The lane bench took 21.4 to 23.3 CPU minutes a corner, the model bench
+7.2 to 8.1 (six runs, two of them at 0.3 fF), mismatch 12.1 and the
+late-symbol bench about 0.9 a run, over the plan's 18, 4 and 10 minutes for the
+first three. An earlier run of the same benches, which shared the machine with
+the doubled-load lanes, took 2317 s with 179 CPU minutes. At 181 CPU minutes
+the sign-off cannot take less than about 23 minutes on 8 cores, and about 91 on
+2.
 
 ## Layout
 
