@@ -324,7 +324,7 @@ pitch a finger at 20 nm length, plus a diffusion break, and twice that for
 placement, wells, taps and local wiring. The kit has no capacitor or resistor
 device, so we assume 2 fF/um2 for a metal finger capacitor and 500 Ohm a square
 for a 0.1 um resistor strip at twice its width in pitch. The estimate is
-1662 um2, of which 1000 um2 is the termination's 2 pF star capacitor and 483
+1663 um2, of which 1000 um2 is the termination's 2 pF star capacitor and 483
 um2 the comparators' resistors (mostly the 1 MOhm bleeds of the eq trim).
 
 ## CPU time
