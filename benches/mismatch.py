@@ -129,16 +129,20 @@ def eq_pulses(found):
 
 
 def calibrated_margin(found, pulses_per_eq, levels):
-    """Eq, code and the worst of setup, hold and catch at the code the calibration picks, in seconds.
+    """Eq, code and the worst of setup, hold and catch at the code the calibration picks, in seconds."""
+    patterns = [replay.pattern_timing(pulses, law=law, clock=found.clock,
+                                      levels=[fit.ctle.gain * level for level in levels])
+                for fit, law, pulses in zip(found.fits, found.laws, pulses_per_eq)]
+    return pattern_margin(found, patterns)
+
+
+def pattern_margin(found, patterns):
+    """The calibration's eq, code and worst of setup, hold and catch for one training-stream timing per eq.
 
     With no passing code at any eq, the calibration fails, and the seed's
     margin is the best worst-of-three over every code, which is then not positive.
     """
-    patterns, rows = [], []
-    for fit, law, pulses in zip(found.fits, found.laws, pulses_per_eq):
-        pattern = replay.pattern_timing(pulses, law=law, clock=found.clock,
-                                        levels=[fit.ctle.gain * level for level in levels])
-        patterns.append(pattern)
+    rows = []
     table = budget.pass_table(patterns, found.clock, found.terms)
     for pattern in patterns:
         if pattern.missing:
@@ -187,8 +191,9 @@ def main():
     pulse_time, responses = channel.pair_pulse_responses()
     found = corner.run(records, pulse_time, responses, clock, budget.Terms(delay_sensitivity=sensitivity),
                        echo=lambda line: print(f"model: {line}"))
+    # the model's own training-stream timing has no offsets
+    eq, code, nominal, passed = pattern_margin(found, found.patterns)
     pulses_per_eq = eq_pulses(found)
-    eq, code, nominal, passed = calibrated_margin(found, pulses_per_eq, [0.0, 0.0, 0.0])
     print(f"no offsets: eq {eq}, code {code}, margin {nominal * 1e12:.2f} ps")
 
     support.stage("model margin per comparator seed")
