@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from support import MeasurementError, clock_path_timing, spice  # noqa: E402
+from support import MeasurementError, clock_path_timing, spice, straddle_sweep  # noqa: E402
 from model import cost  # noqa: E402
 
 PICOSECONDS = {
@@ -36,6 +36,17 @@ def main():
     print(f"catch_to_sample_ps = {(timing['catch_limit_s'] - timing['centre_edge_s']) * 1e12:.2f}")
     print(f"partial_spacings = {timing['partial_spacings']}")
     print(f"stalled_spacings = {timing['stalled_spacings']}")
+
+    straddle = straddle_sweep(spice.corner_parameter("vdd"), timing)
+    for spacing, outcome, late in straddle["rows"]:
+        lateness = f", sampled {late * 1e12:.2f} ps late" if outcome == "caught" else ""
+        print(f"straddle {spacing * 1e12:.2f} ps {outcome}{lateness}")
+    print(f"straddle_partial = {straddle['partial']}")
+    print(f"straddle_stalled = {straddle['stalled']}")
+    print(f"straddle_caught = {straddle['caught']}")
+    if straddle["caught"]:
+        print(f"straddle_latest_catch_ps = {straddle['latest_catch_s'] * 1e12:.2f}")
+    print(f"rclk_mid_level_ps = {straddle['mid_level_s'] * 1e12:.2f}")
     print("\n".join(cost.report()))
 
 

@@ -582,13 +582,14 @@ CLOCK_PATH_VECTORS = (["v(a)", "v(b)", "v(c)", "v(out_a)", "v(out_b)", "v(out_c)
                       + [f"v(xshot.x{name}.{node})" for name in INPUTS for node in ("in_t", "in_n", "r3", "f3")])
 
 
-def simulate_clock_path(name, start, symbols, schedule, start_code, supply, stop, bias_gm):
-    """Crossings of vdd/2 of every saved node: (up, down), each {vector: times}."""
+def simulate_clock_path(name, start, symbols, schedule, start_code, supply, stop, bias_gm, keep_waves=False):
+    """Crossings of vdd/2 of every saved node: (up, down), each {vector: times}, and the waveforms if asked."""
     # The operating point of comparators, bias and clock path together does not
     # converge, so we ramp the supply from 0 V instead.
     body = clock_path_deck(start, symbols, schedule, start_code, supply, bias_gm)
     waves = spice.run(name, body, CLOCK_PATH_VECTORS, f"{stop * 1e12:.0f}p", step="0.5p", tmax=TMAX, uic=True)
-    return crossing_sets(waves, supply)
+    up, down = crossing_sets(waves, supply)
+    return (up, down, waves) if keep_waves else (up, down)
 
 
 def crossing_sets(waves, supply):
@@ -831,6 +832,7 @@ def clock_path_timing(supply):
     masked, caught = catch_limits(outcomes)
     law = edge_law(code0, symbol_timing(up, down, pairs[sweep - 1][1], pairs[sweep:]))
     kinds = [kind for _, kind, _ in outcomes]
+    sweep = [(offset, spacing, kind) for offset, (spacing, kind, _) in zip(spacings, outcomes)]
 
     samples = [row["sample"] for row in code0]
     widths = [width for row in code0 for width in row["widths"]]
@@ -852,4 +854,72 @@ def clock_path_timing(supply):
         "partial_spacings": kinds.count("partial"),
         "stalled_spacings": kinds.count("stalled"),
         "outcomes": outcomes,
+        "sweep": sweep,
+        "deck": {"origin": origin, "warm_up": warm_up, "start": start, "begin": begin, "bias_gm": bias_gm},
     } | law
+
+
+# straddle sweep
+
+STRADDLE_STEP = 0.5e-12
+STRADDLE_REACH = 2e-12  # beyond the last masked and the first caught spacing of the catch sweep
+MID_BAND = (0.2, 0.8)  # of vdd: rclk between these is neither set nor armed
+
+
+def pair_outcome(rclk, dclk):
+    """Outcome of one symbol pair from the swings of rclk and dclk over its window.
+
+    masked: one whole rclk and dclk cycle; caught: two of each; stalled: rclk
+    still set when the window ends; partial: anything else.
+    """
+    kinds = [kind for _, kind in rclk] + [kind for _, kind in dclk]
+    if rclk and rclk[-1][1] in ("rise", "unfinished"):
+        return "stalled"
+    if any(kind.startswith("partial") or kind == "unfinished" for kind in kinds):
+        return "partial"
+    rises = ([kind for _, kind in rclk].count("rise"), [kind for _, kind in dclk].count("rise"))
+    return {(1, 1): "masked", (2, 2): "caught"}.get(rises, "partial")
+
+
+def straddle_offsets(sweep):
+    """Input offsets in STRADDLE_STEP steps from STRADDLE_REACH below the last masked spacing of the catch
+    sweep to STRADDLE_REACH beyond the first caught one."""
+    masked, caught = catch_limits([(spacing, kind, None) for _, spacing, kind in sweep])
+    offset = {spacing: value for value, spacing, _ in sweep}
+    low, high = offset[masked[0]] - STRADDLE_REACH, offset[caught[0]] + STRADDLE_REACH
+    return list(np.arange(low, high + STRADDLE_STEP / 2, STRADDLE_STEP))
+
+
+def straddle_sweep(supply, timing):
+    """The next first edge stepped across the one-shot's release at the catch code.
+
+    Returns the outcome and lateness of each pair, the counts, and the
+    longest time rclk rests inside MID_BAND over the whole sweep.
+    """
+    deck = timing["deck"]
+    pairs, stop = spacing_walk(deck["start"], straddle_offsets(timing["sweep"]), deck["begin"])
+    up, down, waves = simulate_clock_path("clock_path_straddle", deck["origin"], deck["warm_up"] + pairs, [],
+                                          timing["catch_code"], supply, stop + 100e-12, deck["bias_gm"],
+                                          keep_waves=True)
+    time = waves["time"]
+    low, high = MID_BAND[0] * supply, MID_BAND[1] * supply
+    rows, previous = [], tuple(deck["start"])
+    for index in range(0, len(pairs), 2):
+        first, second = pairs[index], pairs[index + 1]
+        following = pairs[index + 2][0] if index + 2 < len(pairs) else stop
+        edge, _, _ = symbol_edges(up, down, previous, first, second[0])[0]
+        later, _, _ = symbol_edges(up, down, first[1], second, following)[0]
+        previous = second[1]
+        inside = (time >= first[0]) & (time <= following)
+        rclk = measure.swings(time[inside], waves["v(rclk)"][inside], low, high)
+        dclk = measure.swings(time[inside], waves["v(dclk)"][inside], low, high)
+        outcome = pair_outcome(rclk, dclk)
+        rises = [at for at, kind in dclk if kind == "rise"]
+        late = rises[1] - later - timing["centre_edge_s"] if outcome == "caught" else np.nan
+        rows.append((later - edge, outcome, late))
+    kinds = [outcome for _, outcome, _ in rows]
+    settled = time >= pairs[0][0]
+    return {"rows": rows, "partial": kinds.count("partial"), "stalled": kinds.count("stalled"),
+            "caught": kinds.count("caught"),
+            "latest_catch_s": max((late for _, _, late in rows if not np.isnan(late)), default=np.nan),
+            "mid_level_s": measure.longest_between(time[settled], waves["v(rclk)"][settled], low, high)}

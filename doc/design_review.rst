@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by readers who had only
 the requirements and the plan and who worked concrete cases through it. Each
 finding below was fixed in the plan. A second reading of the plan added C1 to
 C3, a review of the first lane added R18 to R25, T1 was found while
-training was brought up, and M1 came from the first mismatch run. The trial
+training was brought up, and M1 came from the first mismatch run. R26 and
+R27 came from the review of the trained lane. The trial
 circuit for M1 was then reviewed by a reader who had no part in it, by reading
 and arithmetic and a numpy Monte Carlo of the logic's search, with no circuit
 simulated, which found M2 to M7. The last column says which test or run covers the
@@ -294,6 +295,31 @@ table.
        later, so it was not kept. Open.
      - ``clock_path`` edge_spread_ps (row clock_edge_spread) and the lane's
        edge_spread_ps (row edge_spread) at both slow corners, on
+       signoff/pending.
+   * - R26
+     - A set that straddles the one-shot's release leaves dyn and rclk at
+       their balance point, about 0.4 V, and the retried rearm cannot start
+       a precharge because done stays low. The clock stops at tt with
+       0.3 fF on every local net and at ff, 100 C, 0.665 V.
+     - blocks the product
+     - A one-shot whose state regenerates, whose reset does not end on the
+       node it resets, and whose stuck timer recovers any level. Not built
+       yet. A fixed-width reset with a foot on the set stacks and a latch
+       on rclk was tried and did not hold the catch limit
+       (``doc/failures.rst``).
+     - The straddle sweep of ``clock_path`` (0.5 ps steps across the
+       release): rows clock_straddle_partial, clock_straddle_stalled and
+       clock_rclk_mid_level at every corner, and their wire_ rows at
+       0.3 fF. All fail on the present one-shot and are on
+       signoff/pending.
+   * - R27
+     - The sampling edge moves 7 to 12 ps with the pattern, because two
+       toggles discharge the shared node faster and a first edge soon
+       after the previous dclk comes early.
+     - degrades margin
+     - The regenerating state of R26, so that the trip does not depend on
+       how many stacks open. Not built yet.
+     - Rows clock_edge_spread and edge_spread at both slow corners, on
        signoff/pending.
    * - T1
      - Trained on peak distortion over every history, the window was one

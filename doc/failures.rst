@@ -730,6 +730,70 @@ Clock stopped at code 0 on doubled wire loads (open)
 
    Times are in ps.
 
+Straddled sets leave rclk part-way (open)
+   The straddle sweep of clock_path steps the next first edge in 0.5 ps
+   across the release and counts a pair as partial when rclk or dclk leaves
+   one rail band (below 20% or above 80% of vdd) and comes back without
+   reaching the other. On the present one-shot most pairs near the release
+   are partial. A second edge that arrives during the precharge pulls rclk
+   part-way down and back, and one caught just after the release does not
+   let rclk fall below 20% first, so no pair of the sweep counts as a whole
+   catch. rclk also rests between the bands for 30 to 48 ps. These are
+   the figures of the straddle rows on `signoff/pending`.
+
+   We tried a new one-shot whose reset is a pulse of fixed width from the
+   rearm's rising edge, three gate delays long, with no end taken from the
+   node it resets. It had no stuck state in any run, but none of the
+   variants held the catch limit or resolved a straddled set in time. All
+   were run through ``signoff sim signoff/dhotrio.toml clock_path`` on the
+   schematic at tt, ss_hot, ss_cold and ff_cold, at 0.15 and 0.3 fF, and a
+   few through a scratch deck of the one-shot alone with inverter-driven
+   inputs and rearm, which was not kept. None of these runs was recorded in
+   `runs/`.
+
+   - Attempt 1 gated every set stack through one 24-fin foot that the reset
+     turns off, so a reset never fights a set, with the 1-fin keeper as the
+     latch. ff_cold completed at both loads with no partial or stalled
+     spacing and an edge spread of 1.22 ps (1.45 ps before), t_p unchanged.
+     But the release came 8 ps later against the sampling edge
+     (catch_to_sample -2.2 ps against -13.5 ps), and the other corners
+     found no caught spacing in the sweep. At tt a straddled set left dyn at
+     0.4 V and rclk at 0.16 V for 60 ps, because the 1-fin keeper is all
+     that regenerates dyn.
+   - Attempt 2 held rclk in a NAND latch with the reset
+     (rclk = !(dyn & held_n), held_n = !(rclk & pre_n)) and dropped the
+     foot. An open stack then fought the precharge within the short reset,
+     rclk dipped only to 0.3 to 0.6 V, and the hold delay, which holds the
+     rearm high while rclk is high, retried with rearm dips of about 4 ps
+     that were too short to start another pulse. The code-0 patterns
+     stopped at every corner. Taking the reset from the rearm's level
+     instead put the release 14 ps after dclk at tt.
+   - Attempt 3 put the foot back, pulled rclk down directly during the pulse
+     and tried pulse widths of one and three gates. One gate was too short
+     to reset rclk (it dipped to 0.63 V). Three gates of 2 fins put the
+     release 17.5 ps after the rearm at tt, against 14 ps before. With
+     3-fin gates t_p grew from 13.4 to 14.8 ps at tt and the catch limit
+     moved from 13.8 ps ahead of the sampling edge to 5.3 ps. The straddle
+     sweep still found 4 partial pairs and 1 stalled at tt, and rclk
+     resting part-way for 27 ps.
+   - Without the foot, with the NAND latch and no low keeper, t_p held
+     (13.9 ps at tt) but the catch limit stayed 4.7 ps ahead of the
+     sampling edge, and rclk rested part-way for 25 to 37 ps. Stronger
+     keepers on dyn, a stronger latch on rclk, a Schmitt stage on dyn and a
+     three-stage keeper loop (dyn, rclk, held_n, set) each either left
+     straddled pairs partial for 18 to 45 ps or stopped normal sets. A
+     Schmitt input added too much gate load to dyn for a set pulse to
+     discharge it.
+
+   What every variant shares is the cause. When the release cuts a set pulse,
+   the stack discharges dyn only part-way, and dyn is a large node (six
+   6-fin stacks and a 12-fin output gate) whose keepers must stay weak so
+   that a set can win. Every loop that regenerates through dyn is slow or
+   has little gain where dyn rests. The decision has to be taken on small
+   nodes that dyn only pushes, without adding a stage to t_p or delaying the
+   release. That design is not done, and the present one-shot stays in the
+   product.
+
 Sampler and demultiplexer
 -------------------------
 

@@ -310,6 +310,81 @@ def sampling_margins(transitions, edges):
     return Margins(float(np.min(setup)) * 1e12, float(np.min(hold)) * 1e12, taken)
 
 
+# Clock swings
+
+def swings(time, wave, low, high):
+    """Each excursion of wave from one rail band to the other or back.
+
+    Returns [(time, kind)], kind 'rise', 'fall', 'partial rise' (left the low
+    band and fell back) or 'partial fall', timed at the middle of low and high
+    for a whole swing and at the return for a partial one. A wave that ends
+    between the bands adds 'unfinished' at its last sample.
+    """
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and wave must be one-dimensional, of equal length and longer than one sample")
+    if not low < high:
+        raise MeasurementError(f"the low band edge {low:.3g} is not below the high one {high:.3g}")
+    band = np.where(wave <= low, -1, np.where(wave >= high, 1, 0))
+    middle = (low + high) / 2
+    found, rail, left = [], int(band[0]), None
+    for index in range(1, band.size):
+        if band[index] == band[index - 1]:
+            continue
+        if band[index] != 0 and rail == 0:
+            rail = band[index]
+        elif band[index] != 0 and band[index] != rail:
+            at = first_crossing(time, wave, middle, left if left is not None else index - 1, index)
+            found.append((at, "rise" if band[index] > 0 else "fall"))
+            rail = band[index]
+        elif band[index] != 0:
+            found.append((time[index], "partial rise" if rail < 0 else "partial fall"))
+        if band[index] == 0:
+            left = index - 1
+        elif band[index - 1] != 0:
+            left = None
+    if band[-1] == 0 and rail != 0:
+        found.append((time[-1], "unfinished"))
+    return found
+
+
+def first_crossing(time, wave, level, start, stop):
+    """The first crossing of level between samples start and stop, linearly interpolated."""
+    for index in range(start, stop):
+        before, after = wave[index], wave[index + 1]
+        if (before - level) * (after - level) <= 0 and before != after:
+            return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+    return time[stop]
+
+
+def longest_between(time, wave, low, high):
+    """Longest continuous time that wave spends strictly between low and high, in seconds."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and wave must be one-dimensional, of equal length and longer than one sample")
+    inside = (wave > low) & (wave < high)
+    longest, index = 0.0, 0
+    while index < wave.size:
+        if not inside[index]:
+            index += 1
+            continue
+        end = index
+        while end + 1 < wave.size and inside[end + 1]:
+            end += 1
+        begin = time[0] if index == 0 else band_exit(time, wave, low, high, index, index - 1)
+        finish = time[-1] if end == wave.size - 1 else band_exit(time, wave, low, high, end, end + 1)
+        longest = max(longest, finish - begin)
+        index = end + 1
+    return longest
+
+
+def band_exit(time, wave, low, high, inside, outside):
+    """Where the wave crosses the band edge between an inside and an outside sample."""
+    level = low if wave[outside] <= low else high
+    fraction = (level - wave[inside]) / (wave[outside] - wave[inside])
+    return time[inside] + fraction * (time[outside] - time[inside])
+
+
 # Energy
 
 def supply_charge(time, current, window):

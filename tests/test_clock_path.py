@@ -161,3 +161,36 @@ def test_delay_deck_settles_longer_at_a_new_row_and_lowers_vdd_once():
     supply = next(line for line in body.split("\n") if line.startswith("Vdd "))
     assert "0.69" in supply and supply.count("0.69") == 1
     assert support.delay_deck(codes, 0.7)[0].split("\n")[0].count("0.69") == 0
+
+
+def swing(*kinds, start=1000 * PS, step=20 * PS):
+    return [(start + index * step, kind) for index, kind in enumerate(kinds)]
+
+
+@pytest.mark.parametrize("rclk, dclk, expected", [
+    (swing("rise", "fall"), swing("rise", "fall"), "masked"),
+    (swing("rise", "fall", "rise", "fall"), swing("rise", "fall", "rise", "fall"), "caught"),
+    (swing("rise", "fall", "rise"), swing("rise", "fall", "rise", "fall"), "stalled"),
+    (swing("rise", "unfinished"), swing("rise", "fall"), "stalled"),
+    (swing("rise", "partial fall", "fall"), swing("rise", "fall"), "partial"),
+    (swing("rise", "fall"), swing("rise", "fall", "partial rise"), "partial"),
+    (swing("rise", "fall", "rise", "fall"), swing("rise", "fall"), "partial"),
+    (swing("rise", "fall"), swing("rise", "fall", "rise", "fall"), "partial"),
+])
+def test_pair_outcome(rclk, dclk, expected):
+    assert support.pair_outcome(rclk, dclk) == expected
+
+
+def test_straddle_offsets_reach_past_both_catch_limits_in_either_order():
+    sweep = [(60 * PS, 66 * PS, "masked"), (61.5 * PS, 67.5 * PS, "masked"), (63 * PS, 69 * PS, "caught"),
+             (64.5 * PS, 70.5 * PS, "caught")]
+    for order in (sweep, sweep[::-1]):
+        offsets = np.array(support.straddle_offsets(order)) / PS
+        assert offsets[0] == pytest.approx(61.5 - support.STRADDLE_REACH / PS)
+        assert offsets[-1] == pytest.approx(63 + support.STRADDLE_REACH / PS)
+        assert np.diff(offsets) == pytest.approx(support.STRADDLE_STEP / PS)
+
+
+def test_straddle_offsets_need_a_masked_and_a_caught_spacing():
+    with pytest.raises(support.MeasurementError):
+        support.straddle_offsets([(60 * PS, 66 * PS, "caught"), (61.5 * PS, 67.5 * PS, "caught")])
