@@ -21,7 +21,7 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # the main job: blocks, model, training in the logic, then the transistor lane at one corner
-LANE_FIGURES := symbol_errors,symbols_checked,eye_ui,setup_margin_ps,hold_margin_ps,energy_pj_per_bit,l_ps,n_ps,edge_spread_ps,hold_code,eq_setting,lock,catch_margin_ps,margin_model_error_pct,cpu_s
+LANE_FIGURES := symbol_errors,symbols_checked,eye_ui,setup_margin_ps,hold_margin_ps,energy_pj_per_bit,l_ps,n_ps,edge_spread_ps,hold_code,eq_setting,lock,catch_margin_ps,margin_model_error_pct,catch_model_error_pct,cpu_s
 lane: venv
 	rm -rf build/runs/lane_$(CORNER)
 	$(VENV)/bin/python benches/follow.py build/runs/lane_$(CORNER)/spec/lane/$(CORNER)/command.log $(LANE_FIGURES) -- \

@@ -54,5 +54,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, MeasurementError) as error:
+        # the time spent is still reported, so that a stopped clock path counts in the sign-off's CPU
+        print("\n".join(cost.report()))
         print(f"clock_path bench failed: {error}", file=sys.stderr)
         sys.exit(1)

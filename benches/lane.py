@@ -22,6 +22,24 @@ def print_figures(figures, prefix=""):
             print(f"lane: {name} not measured, {value}")
 
 
+def catch_trace(lane, model, first):
+    """Where the lane and the model put each payload symbol's next first edge at `edge`, symbol by symbol."""
+    if model is None or len(model) != len(lane):
+        print(f"catch trace: the model gave {'no' if model is None else len(model)} spacings against the "
+              f"lane's {len(lane)}, so they are not compared")
+        return
+    lane, model = np.asarray(lane) * 1e12, np.asarray(model) * 1e12
+    difference = model - lane
+    for side, values in (("lane", lane), ("model", model)):
+        index = int(np.argmin(values))
+        print(f"catch trace: the {side}'s closest next first edge follows symbol {first + index}, "
+              f"lane {lane[index]:.2f} ps, model {model[index]:.2f} ps")
+    print(f"catch trace: model less lane over {len(lane)} symbols, mean {np.mean(difference):.2f} ps, "
+          f"from {np.min(difference):.2f} to {np.max(difference):.2f} ps")
+    for index in np.argsort(difference)[:3]:
+        print(f"catch trace: symbol {first + index}, lane {lane[index]:.2f} ps, model {model[index]:.2f} ps")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stand-in", default=os.environ.get("DHOTRIO_STAND_IN", ""),
@@ -81,14 +99,20 @@ def main():
     if found is not None:
         catch_limit = found.clock.catch()[hold_code]
         replay = found.replay(burst, eq, hold_code)
+        catch = (float(np.min(at_edge.spacing)) - catch_limit) * 1e12
+        model_catch = (replay.edge_spacing - catch_limit) * 1e12
         figures |= {
             "lock": int(trained["lock"]),
-            "catch_margin_ps": (float(np.min(at_edge.spacing)) - catch_limit) * 1e12,
+            "catch_margin_ps": catch,
             "model_setup_margin_ps": replay.setup * 1e12,
             "model_hold_margin_ps": replay.hold * 1e12,
             "margin_model_error_pct": budget.margin_model_error_pct(replay.setup * 1e12, replay.hold * 1e12,
                                                                     margins.setup_ps, margins.hold_ps),
+            "model_catch_margin_ps": model_catch,
+            "catch_model_error_pct": budget.catch_model_error_pct(model_catch, catch),
         }
+    if found is not None:
+        catch_trace(at_edge.spacing, replay.edge_spacings, burst.parts["payload"].start)
     print_figures(figures, prefix="dev_" if stand_ins else "")
     print("\n".join(cost.report()))
 

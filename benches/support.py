@@ -862,7 +862,7 @@ def clock_path_timing(supply):
 # straddle sweep
 
 STRADDLE_STEP = 0.5e-12
-STRADDLE_REACH = 2e-12  # beyond the last masked and the first caught spacing of the catch sweep
+STRADDLE_REACH = 1.5e-12  # beyond the last masked and the first caught spacing of the catch sweep
 MID_BAND = (0.2, 0.8)  # of vdd: rclk between these is neither set nor armed
 
 

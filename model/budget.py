@@ -380,11 +380,21 @@ def ber_log10(found, clock, terms, code, jitter=RANDOM_JITTER, noise=INPUT_NOISE
 
 def margin_model_error_pct(setup_model, hold_model, setup_lane, hold_lane):
     """100 * the larger relative difference of the setup and hold margins, model against lane."""
-    values = {"setup_model": setup_model, "hold_model": hold_model, "setup_lane": setup_lane, "hold_lane": hold_lane}
+    check_margins({"setup_model": setup_model, "hold_model": hold_model, "setup_lane": setup_lane,
+                   "hold_lane": hold_lane})
+    return 100 * max(abs(setup_model - setup_lane) / abs(setup_lane), abs(hold_model - hold_lane) / abs(hold_lane))
+
+
+def catch_model_error_pct(catch_model, catch_lane):
+    """100 * the relative difference of the catch margin, model against lane."""
+    check_margins({"catch_model": catch_model, "catch_lane": catch_lane})
+    return 100 * abs(catch_model - catch_lane) / abs(catch_lane)
+
+
+def check_margins(values):
     bad = [name for name, value in values.items()
            if value is None or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value)]
     if bad:
         raise BudgetError(f"model agreement needs finite margins: {', '.join(bad)} missing or not finite")
-    if setup_lane == 0 or hold_lane == 0:
+    if any(value == 0 for name, value in values.items() if name.endswith("_lane")):
         raise BudgetError("a lane margin of zero leaves the agreement undefined")
-    return 100 * max(abs(setup_model - setup_lane) / abs(setup_lane), abs(hold_model - hold_lane) / abs(hold_lane))

@@ -22,6 +22,7 @@ class Replay:
     missing: int
     sampling_edge: float
     edge_spacing: float = math.nan
+    edge_spacings: np.ndarray | None = None
 
 
 def comparator_signals(pulses, states, lead=LEAD_UIS, levels=None):
@@ -234,7 +235,7 @@ def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_s
         sampling_edge += delay_sensitivity * (supply - table_supply)
 
     edges = clock.edges if clock is not None else None
-    edge_spacing = math.nan
+    edge_spacing, edge_spacings = math.nan, None
     if edges is None:
         found = transitions(pulses, burst, law)
         sampled = found.first[:-1] + sampling_edge
@@ -244,12 +245,14 @@ def replay(pulses, burst, sampling_edge, supply=None, table_supply=None, delay_s
         if timing.seen is not None:
             sampled = sampling_edges(timing.seen, edges, clock.delay(sampling_edge))
         if not timing.edge.missing:
-            edge_spacing = float(np.min(timing.edge.spacing))
+            edge_spacings = np.asarray(timing.edge.spacing, float)
+            edge_spacing = float(np.min(edge_spacings))
     if found.missing:
         return Replay(-math.inf, -math.inf, math.inf, -math.inf, found.glitches, found.missing, sampling_edge)
     margins = measure.sampling_margins(found, sampled)
     return Replay(margins.setup_ps * 1e-12, margins.hold_ps * 1e-12, float(np.max(found.settle)),
-                  float(np.min(found.spacing)), found.glitches, found.missing, sampling_edge, edge_spacing)
+                  float(np.min(found.spacing)), found.glitches, found.missing, sampling_edge, edge_spacing,
+                  edge_spacings)
 
 
 # the training pattern

@@ -267,6 +267,22 @@ def test_agreement_refuses_missing_margins(values):
         budget.margin_model_error_pct(*values)
 
 
+
+def test_catch_agreement_is_relative_to_the_lane_in_either_order():
+    assert budget.catch_model_error_pct(13.6, 16.8) == pytest.approx(100 * 3.2 / 16.8)
+    assert budget.catch_model_error_pct(16.8, 13.6) == pytest.approx(100 * 3.2 / 13.6)
+
+
+def test_catch_agreement_catches_a_factor_of_two():
+    assert budget.catch_model_error_pct(30.0, 15.0) == pytest.approx(100.0)
+    assert budget.catch_model_error_pct(7.5, 15.0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("values", [(None, 15.0), (15.0, math.nan), (math.inf, 15.0), ("15", 15.0), (15.0, 0.0)])
+def test_catch_agreement_refuses_missing_margins(values):
+    with pytest.raises(budget.BudgetError):
+        budget.catch_model_error_pct(*values)
+
 # replay
 
 def replay_pulses():
