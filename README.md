@@ -197,6 +197,42 @@ are run (A-B at +200 mV and at -200 mV), so every output reaches both rails,
 and the worse of the two is printed. The bench probes only the ports of
 bias_gen and comp_pair, so it does not depend on their inner sizes.
 
+## The clock-path bench
+
+`benches/clock_path.py` drives edge_oneshot and hold_delay from three
+comp_pair comparators, loaded by the three samplers and demux4's clock input.
+At code 0 it sends every first edge, rising and falling, alone and with a
+second toggle 0, 20 and 40 ps later (code-0 edge, its spread, t_p, the set
+pulse width, the data delay). At the code nearest an 85 ps sampling edge it
+then sends symbol pairs whose second first edge steps in 1.5 ps across the
+catch limit (caught, masked, partial or stalled spacings) and four pairs that
+follow the previous dclk closely, which give the edge law that the model uses.
+
+A third transient is the straddle sweep. It steps the second first edge in
+0.5 ps from 1.5 ps below the last masked spacing to 1.5 ps past the first
+caught one, so that its set pulse ends at every point around the one-shot's
+release. For each pair the bench reads rclk and dclk against two bands, below
+20% and above 80% of vdd. A pair is masked when each gives one whole swing
+from band to band and back, caught when each gives two, stalled when rclk is
+still set as the next pair begins, and partial otherwise, for example when
+rclk leaves a band and comes back without reaching the other one. The bench
+prints each pair's outcome (with the lateness of a caught sample against the
+centred sampling edge), the counts, and the longest time rclk rests between
+the bands anywhere in the sweep (`model/measure.py`, `swings` and
+`longest_between`, tested in `tests/test_swings.py`). Rows of the project's
+own hold no partial or stalled pair and at most 10 ps between the bands at
+every corner, at 0.15 fF and, as the wire_ rows, at 0.3 fF.
+
+STRADDLE_TABLE
+
+The present one-shot misses all of them (design review R26, on
+`signoff/pending`). A second edge that reaches the one-shot during its
+precharge pulls rclk part-way down and back, and one that is caught just
+after the release sets rclk again before it has fallen below 20%. At tt with
+0.3 fF the bench stops in its code-0 patterns, as recorded before. The
+regenerating one-shot that answers R26 is not built yet; the attempts so far
+are in `doc/failures.rst` (Straddled sets leave rclk part-way).
+
 ## Crossed corners
 
 The four sign-off corners move process, supply, temperature and the R and C
