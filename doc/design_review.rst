@@ -304,9 +304,9 @@ table.
      - blocks the product
      - A one-shot whose state regenerates, whose reset does not end on the
        node it resets, and whose stuck timer recovers any level. Not built
-       yet. A fixed-width reset with a foot on the set stacks and a latch
-       on rclk was tried and did not hold the catch limit
-       (``doc/failures.rst``).
+       yet. Five attempts with a reset pulse of fixed width are recorded in
+       ``doc/failures.rst``; the last met the straddle targets on the
+       one-shot alone but caught a code-0 second toggle in clock_path.
      - The straddle sweep of ``clock_path`` (0.5 ps steps across the
        release): rows clock_straddle_partial, clock_straddle_stalled and
        clock_rclk_mid_level at every corner, and their wire_ rows at

@@ -738,8 +738,9 @@ Straddled sets leave rclk part-way (open)
    are partial. A second edge that arrives during the precharge pulls rclk
    part-way down and back, and one caught just after the release does not
    let rclk fall below 20% first, so no pair of the sweep counts as a whole
-   catch. rclk also rests between the bands for 30 to 48 ps. These are
-   the figures of the straddle rows on `signoff/pending`.
+   catch. rclk also rests between the bands for 26 to 50 ps at 0.15 fF.
+   The README gives the figures of the CI run at every corner and load, and
+   the straddle rows are on `signoff/pending`.
 
    We tried a new one-shot whose reset is a pulse of fixed width from the
    rearm's rising edge, three gate delays long, with no end taken from the
@@ -784,6 +785,48 @@ Straddled sets leave rclk part-way (open)
      straddled pairs partial for 18 to 45 ps or stopped normal sets. A
      Schmitt input added too much gate load to dyn for a set pulse to
      discharge it.
+
+   - Attempt 4, run only in the scratch deck of the one-shot alone, moved the
+     decision onto a small latch (s, sb, 2-fin devices) that dyn pushes
+     through a 10-fin PMOS. Once s flips, a 6-fin keeper pulls dyn fully
+     down, so a set no longer depends on how far its stack got, and during
+     the reset a 20-fin pull-down holds rclk low whatever dyn does. At tt
+     (0.15 fF) no pair of a sweep across the release was partial, rclk
+     rested between the bands for at most 7.6 ps, and t_p was 13.5 ps
+     against 12.0 to 12.9 ps for the present one-shot in the same deck.
+     At ss_hot with 0.3 fF three pairs were partial and rclk rested for up
+     to 43 ps, and sets that reached the one-shot up to 16 ps before the
+     release were still caught, up to 18 ps late. The short reset could not
+     undo the latch while dyn was still low, because the push outweighed
+     the latch's own reset, and the inverter that makes the reset's active
+     high copy was too weak to follow the pulse. With the push cut during
+     the reset, that inverter at 12 and 10 fins, and rclk's pull-up taken
+     through a PMOS on sb, so that rclk rises only once the latch has
+     decided, no pair was partial at tt or at ss_hot with 0.3 fF and rclk
+     rested between the bands for at most 7.4 and 10.5 ps, but t_p grew to
+     24 ps at tt, since the latch then sits in the set path. Without that
+     PMOS, rclk follows dyn again and 3 to 4 pairs were partial.
+   - Attempt 5 (branch `oneshot`) keeps rclk one inverter from dyn and
+     finishes a set from dyn itself: a skewed inverter of dyn (3-fin
+     pull-up, 1-fin pull-down) drives a 5-fin pull-down on dyn that the
+     reset cuts off, the stacks grow to 7 fins, and an 8-fin device holds
+     rclk low for the reset pulse and one gate delay after it. In the
+     scratch deck, with the rearm from an inverter, no pair of the sweep
+     was partial at any corner or load, rclk rested between the bands for
+     at most 8.4 ps, t_p was 0.4 to 0.8 ps shorter than the present
+     one-shot's except at ss_hot (0.6 and 1.3 ps longer) and the release
+     came 0.5 to 4.8 ps earlier. Edges that reached the one-shot up to
+     12 ps before the rearm still left dyn and rclk resting for 15 to
+     21 ps at ss_hot. In clock_path it stopped at code 0 at every corner
+     and both loads. At tt a second toggle 46 ps after the first reached
+     the one-shot during its 8 ps code-0 reset and was completed as a new
+     cycle, so rclk was high again before the hold delay's rearm fell. The
+     hold delay then retried the rearm with dips of about 2.5 ps, too short
+     to start another pulse, and the next two symbols got no clock. So
+     the reset must outlast a second toggle of the same symbol at low
+     codes and must restart on a retried rearm, not only on a clean rising
+     edge. The present one-shot masks such a toggle because its
+     precharge ends on dyn, later at code 0.
 
    What every variant shares is the cause. When the release cuts a set pulse,
    the stack discharges dyn only part-way, and dyn is a large node (six

@@ -24,7 +24,8 @@ All figures below come from the schematic (hand-written SPICE, no layout
 extracted), except those marked as the model's. The lane and model figures
 were printed by the clean-clone run of `.ci/run` on 2026-12-20
 (`signoff run signoff/dhotrio.toml`), recorded under `runs/lane.C.txt` and
-`runs/model.C.txt`. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
+`runs/model.C.txt`. The run of 2026-12-21 gave the same lane figures and
+added the model's catch margin, which `runs/lane.C.txt` now holds. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
 it proves the lane carries data; it proves no low error rate.
 
 The trained lane at every corner. Code and eq are the ones the logic found on
@@ -48,6 +49,27 @@ model's agreement within 20% at every corner (met). The eye row (at least
 0.40 UI at ss_hot and ss_cold) is met at ss_cold (0.417 UI) and not at ss_hot
 (0.382 UI), which stays on `signoff/pending` with the lane's edge spread (row
 edge_spread, 1.5 ps) and the comparator and clock-path rows below.
+
+The model's catch margin against the lane's (row catch_agreement, at most
+20%), from the same replay of each lane's burst:
+
+| Corner | lane catch (ps) | model catch (ps) | agreement (%) | symbol that sets the model's minimum: lane / model spacing at `edge` (ps) |
+|---|---|---|---|---|
+| tt | 20.33 | 17.30 | 14.9 | 147: 91.74 / 88.71 |
+| ss_hot | 16.78 | 13.56 | 19.2 | 147: 91.84 / 88.62 |
+| ss_cold | 17.77 | 13.49 | 24.1 | 147: 93.77 / 89.48 |
+| ff_cold | 19.88 | 18.31 | 7.9 | 147: 90.43 / 88.52 (the lane's own minimum is symbol 117) |
+
+The trace shows that the gap is one symbol, not a shift of every symbol.
+Over the payload the model's next-first-edge spacing at `edge` matches the
+lane's on average to 0.01 ps, and at every corner the model's minimum falls
+after symbol 147, whose first edge the model places 2.2 to 4.8 ps late (a
+single toggle of the A-B comparator crossing at 0.5 to 0.8 mV/ps at the CTLE
+output, where the delay law is at the end of its fitted range). At three
+corners that symbol also sets the lane's minimum. The first-edge and slope
+figures come from a scratch analysis of the same runs' waveforms through the
+rebuilt model, which is not kept in the project. The row is missed at
+ss_cold and stays on `signoff/pending`; the model was not changed.
 
 The model at every corner (model bench in the same run). L and N count from
 each symbol's first transition; "every history" is peak distortion over every
@@ -152,7 +174,12 @@ line as each starts:
 4. Runs one transistor lane at that code and eq, compares the payload, and
    measures eye, margins, catch margin, the spread of the sampling edge and
    energy. The model replays the lane's exact burst at the same setting for
-   the agreement row.
+   the agreement rows: setup and hold (model_agreement) and the catch margin
+   (catch_agreement, at most 20% at every corner). For the catch margin the
+   lane also prints a trace, symbol by symbol, of the next first edge at
+   `edge` as the lane and the model place it: the symbol that sets each
+   side's minimum, the mean and range of the model's difference over the
+   payload, and the three symbols where the model falls furthest short.
 
 The `model` bench (`benches/model_bench.py`) stops after stage 3 and prints
 the model's figures: L and N per eq over every history and over the training
@@ -223,7 +250,26 @@ the bands anywhere in the sweep (`model/measure.py`, `swings` and
 own hold no partial or stalled pair and at most 10 ps between the bands at
 every corner, at 0.15 fF and, as the wire_ rows, at 0.3 fF.
 
-STRADDLE_TABLE
+The straddle sweep on the present one-shot, in the clean-clone CI run of
+2026-12-21 (schematic, `runs/clock_path.C.txt` and
+`runs/wire/clock_path.C_double_wire.txt`). Partial and stalled count pairs of
+the sweep; the last column is the catch sweep's own partial and stalled
+spacings (rows clock_partial_spacings and clock_stalled_spacings):
+
+| Corner, load | pairs | partial | stalled | caught | rclk between the bands (ps) | catch sweep partial / stalled |
+|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 10 | 7 | 0 | 0 | 33.9 | 0 / 0 |
+| ss_hot, 0.15 fF | 16 | 13 | 3 | 0 | 26.4 | 0 / 0 |
+| ss_cold, 0.15 fF | 10 | 7 | 0 | 0 | 45.2 | 0 / 0 |
+| ff_cold, 0.15 fF | 10 | 7 | 0 | 0 | 50.0 | 0 / 0 |
+| tt, 0.3 fF | stopped in the code-0 patterns | | | | | |
+| ss_hot, 0.3 fF | 16 | 8 | 8 | 0 | 17.2 | 1 / 0 |
+| ss_cold, 0.3 fF | 10 | 4 | 2 | 0 | 53.7 | 0 / 0 |
+| ff_cold, 0.3 fF | 16 | 7 | 0 | 3 | 26.5 | 2 / 0 |
+
+The sweep has 10 pairs where the catch sweep's last masked and first caught
+spacings lie 1.5 ps apart, and 16 where they lie further apart. The bench
+took 2.5 to 3.3 CPU minutes a run, and 0.8 where it stopped.
 
 The present one-shot misses all of them (design review R26, on
 `signoff/pending`). A second edge that reaches the one-shot during its
@@ -405,8 +451,16 @@ eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
 the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-20, 8 cores, nothing
-else running) ended SIGNOFF OPEN, every failing item on `signoff/pending`, in
+`.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, with one
+to three design simulations beside it) ended SIGNOFF OPEN, every failing item
+on `signoff/pending`, in 2421 s, of which the sign-off took 2153 s and 207 CPU
+minutes over all benches, 7 over the plan's 200. The clock-path bench, now
+with its straddle sweep and run at 0.3 fF as well, took 2.5 to 3.3 CPU minutes
+at each of seven settings and 0.8 where it stopped, about 21 in all against 9
+before. The lanes took 24.0 to 24.6 CPU minutes, against 21.4 to 23.3 in the
+quiet run below, so part of the excess is the shared machine.
+
+The run before, on 2026-12-20 with nothing else running, ended SIGNOFF OPEN in
 1619 s, of which the sign-off took 1417 s and 181 CPU minutes over all
 benches. The lane bench took 21.4 to 23.3 CPU minutes a corner, the model bench
 7.2 to 8.1 (six runs, two of them at 0.3 fF), mismatch 12.1 and the
