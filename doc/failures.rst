@@ -737,20 +737,21 @@ Straddled sets leave rclk part-way (open)
    reaching the other. On the present one-shot most pairs near the release
    are partial. A second edge that arrives during the precharge pulls rclk
    part-way down and back, and one caught just after the release does not
-   let rclk fall below 20% first, so no pair of the sweep counts as a whole
-   catch. rclk also rests between the bands for 26 to 50 ps at 0.15 fF.
+   let rclk fall below 20% first, so hardly any pair counts as a whole catch
+   (3 of 16 at ff_cold with 0.3 fF, none elsewhere). rclk also rests between the bands for 26 to 50 ps at 0.15 fF.
    The README gives the figures of the CI run at every corner and load, and
    the straddle rows are on `signoff/pending`.
 
    We tried a new one-shot whose reset is a pulse of fixed width from the
-   rearm's rising edge, three gate delays long, with no end taken from the
-   node it resets. It had no stuck state in any run, but none of the
-   variants held the catch limit or resolved a straddled set in time. All
-   were run through ``signoff sim signoff/dhotrio.toml clock_path`` on the
-   schematic at tt, ss_hot, ss_cold and ff_cold, at 0.15 and 0.3 fF, and a
-   few through a scratch deck of the one-shot alone with inverter-driven
-   inputs and rearm, which was not kept. None of these runs was recorded in
-   `runs/`.
+   rearm's rising edge, mostly three gate delays long, with no end taken
+   from the node it resets. None of the variants both held the catch limit
+   and resolved a straddled set in time. Attempts 1 to 3 and 5 were run
+   through ``signoff sim signoff/dhotrio.toml clock_path`` on the schematic
+   at tt, ss_hot, ss_cold and ff_cold, at 0.15 and 0.3 fF. Attempts 4 and 5
+   were also run through a scratch deck of the one-shot alone, with its
+   inputs and rearm driven by inverters and the next edge stepped in 0.5 ps
+   across the release, which was not kept. None of these runs was recorded
+   in `runs/`.
 
    - Attempt 1 gated every set stack through one 24-fin foot that the reset
      turns off, so a reset never fights a set, with the 1-fin keeper as the
@@ -782,10 +783,9 @@ Straddled sets leave rclk part-way (open)
      sampling edge, and rclk rested part-way for 25 to 37 ps. Stronger
      keepers on dyn, a stronger latch on rclk, a Schmitt stage on dyn and a
      three-stage keeper loop (dyn, rclk, held_n, set) each either left
-     straddled pairs partial for 18 to 45 ps or stopped normal sets. A
+     straddled pairs partial for 18 to 51 ps or stopped normal sets. A
      Schmitt input added too much gate load to dyn for a set pulse to
      discharge it.
-
    - Attempt 4, run only in the scratch deck of the one-shot alone, moved the
      decision onto a small latch (s, sb, 2-fin devices) that dyn pushes
      through a 10-fin PMOS. Once s flips, a 6-fin keeper pulls dyn fully
@@ -793,10 +793,10 @@ Straddled sets leave rclk part-way (open)
      the reset a 20-fin pull-down holds rclk low whatever dyn does. At tt
      (0.15 fF) no pair of a sweep across the release was partial, rclk
      rested between the bands for at most 7.6 ps, and t_p was 13.5 ps
-     against 12.0 to 12.9 ps for the present one-shot in the same deck.
+     against about 12.3 ps for the present one-shot in the same deck.
      At ss_hot with 0.3 fF three pairs were partial and rclk rested for up
      to 43 ps, and sets that reached the one-shot up to 16 ps before the
-     release were still caught, up to 18 ps late. The short reset could not
+     release were still caught, up to 19 ps late. The short reset could not
      undo the latch while dyn was still low, because the push outweighed
      the latch's own reset, and the inverter that makes the reset's active
      high copy was too weak to follow the pulse. With the push cut during
@@ -822,7 +822,7 @@ Straddled sets leave rclk part-way (open)
      the one-shot during its 8 ps code-0 reset and was completed as a new
      cycle, so rclk was high again before the hold delay's rearm fell. The
      hold delay then retried the rearm with dips of about 2.5 ps, too short
-     to start another pulse, and the next two symbols got no clock. So
+     to start another pulse, and the next symbols got no clock. So
      the reset must outlast a second toggle of the same symbol at low
      codes and must restart on a retried rearm, not only on a clean rising
      edge. The present one-shot masks such a toggle because its

@@ -268,16 +268,18 @@ spacings (rows clock_partial_spacings and clock_stalled_spacings):
 | ff_cold, 0.3 fF | 16 | 7 | 0 | 3 | 26.5 | 2 / 0 |
 
 The sweep has 10 pairs where the catch sweep's last masked and first caught
-spacings lie 1.5 ps apart, and 16 where they lie further apart. The bench
+spacings are neighbours in its 1.5 ps steps, and 16 where they are three steps
+apart. The bench
 took 2.5 to 3.3 CPU minutes a run, and 0.8 where it stopped.
 
-The present one-shot misses all of them (design review R26, on
+The present one-shot misses all six straddle rows (design review R26, on
 `signoff/pending`). A second edge that reaches the one-shot during its
 precharge pulls rclk part-way down and back, and one that is caught just
 after the release sets rclk again before it has fallen below 20%. At tt with
 0.3 fF the bench stops in its code-0 patterns, as recorded before. The
-regenerating one-shot that answers R26 is not built yet; the attempts so far
-are in `doc/failures.rst` (Straddled sets leave rclk part-way).
+regenerating one-shot that answers R26 is not built yet. The attempts so far
+are in `doc/failures.rst` (Straddled sets leave rclk part-way), and the last
+of them is on the branch `oneshot`.
 
 ## Crossed corners
 
