@@ -453,24 +453,21 @@ eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
 the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, with one
-to three design simulations beside it) ended SIGNOFF OPEN, every failing item
-on `signoff/pending`, in 2421 s, of which the sign-off took 2153 s and 207 CPU
-minutes over all benches, 7 over the plan's 200. The clock-path bench, now
-with its straddle sweep and run at 0.3 fF as well, took 2.5 to 3.3 CPU minutes
-at each of seven settings and 0.8 where it stopped, about 21 in all against 9
-before. The lanes took 24.0 to 24.6 CPU minutes, against 21.4 to 23.3 in the
-quiet run below, so part of the excess is the shared machine.
+`.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, nothing
+else running, on 10d3591, whose figures the commits after it leave unchanged)
+ended SIGNOFF OPEN, every failing item on `signoff/pending`, in 1590 s, of
+which the sign-off took 1417 s and 173 CPU minutes over all benches. The
+clock-path bench, now with its straddle sweep and run at 0.3 fF as well, took
+2.6 to 3.6 CPU minutes at each of seven settings and 0.7 where it stopped,
+about 22 in all against 9 before. The lanes took 19.0 to 20.6 CPU minutes a
+corner, the model bench 5.7 to 7.9 a run, mismatch 10.0. An earlier run of the
+same benches, with one to three design simulations beside it, took 2421 s and
+207 CPU minutes, so a shared machine adds about a fifth.
 
-The run before, on 2026-12-20 with nothing else running, ended SIGNOFF OPEN in
-1619 s, of which the sign-off took 1417 s and 181 CPU minutes over all
-benches. The lane bench took 21.4 to 23.3 CPU minutes a corner, the model bench
-7.2 to 8.1 (six runs, two of them at 0.3 fF), mismatch 12.1 and the
-late-symbol bench about 0.9 a run, over the plan's 18, 4 and 10 minutes for the
-first three. An earlier run of the same benches, which shared the machine with
-the doubled-load lanes, took 2317 s with 179 CPU minutes. At 181 CPU minutes
-the sign-off cannot take less than about 23 minutes on 8 cores, and about 91 on
-2.
+The run of 2026-12-20, before the straddle sweep, took 1619 s and 181 CPU
+minutes on the same machine with nothing else running, so the run-to-run
+spread of these figures is several CPU minutes. At 173 CPU minutes the
+sign-off cannot take less than about 22 minutes on 8 cores, and about 87 on 2.
 
 ## Layout
 
