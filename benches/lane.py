@@ -111,7 +111,6 @@ def main():
             "model_catch_margin_ps": model_catch,
             "catch_model_error_pct": budget.catch_model_error_pct(model_catch, catch),
         }
-    if found is not None:
         catch_trace(at_edge.spacing, replay.edge_spacings, burst.parts["payload"].start)
     print_figures(figures, prefix="dev_" if stand_ins else "")
     print("\n".join(cost.report()))

@@ -832,7 +832,7 @@ def clock_path_timing(supply):
     masked, caught = catch_limits(outcomes)
     law = edge_law(code0, symbol_timing(up, down, pairs[sweep - 1][1], pairs[sweep:]))
     kinds = [kind for _, kind, _ in outcomes]
-    sweep = [(offset, spacing, kind) for offset, (spacing, kind, _) in zip(spacings, outcomes)]
+    catch_sweep = [(offset, spacing, kind) for offset, (spacing, kind, _) in zip(spacings, outcomes)]
 
     samples = [row["sample"] for row in code0]
     widths = [width for row in code0 for width in row["widths"]]
@@ -854,7 +854,7 @@ def clock_path_timing(supply):
         "partial_spacings": kinds.count("partial"),
         "stalled_spacings": kinds.count("stalled"),
         "outcomes": outcomes,
-        "sweep": sweep,
+        "sweep": catch_sweep,
         "deck": {"origin": origin, "warm_up": warm_up, "start": start, "begin": begin, "bias_gm": bias_gm},
     } | law
 

@@ -320,9 +320,7 @@ def swings(time, wave, low, high):
     for a whole swing and at the return for a partial one. A wave that ends
     between the bands adds 'unfinished' at its last sample.
     """
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
-        raise MeasurementError("time and wave must be one-dimensional, of equal length and longer than one sample")
+    time, wave = sampled_wave(time, wave)
     if not low < high:
         raise MeasurementError(f"the low band edge {low:.3g} is not below the high one {high:.3g}")
     band = np.where(wave <= low, -1, np.where(wave >= high, 1, 0))
@@ -334,7 +332,8 @@ def swings(time, wave, low, high):
         if band[index] != 0 and rail == 0:
             rail = band[index]
         elif band[index] != 0 and band[index] != rail:
-            at = first_crossing(time, wave, middle, left if left is not None else index - 1, index)
+            start = left if left is not None else index - 1
+            at = crossings(time[start:index + 1], wave[start:index + 1], middle)[0]
             found.append((at, "rise" if band[index] > 0 else "fall"))
             rail = band[index]
         elif band[index] != 0:
@@ -348,20 +347,17 @@ def swings(time, wave, low, high):
     return found
 
 
-def first_crossing(time, wave, level, start, stop):
-    """The first crossing of level between samples start and stop, linearly interpolated."""
-    for index in range(start, stop):
-        before, after = wave[index], wave[index + 1]
-        if (before - level) * (after - level) <= 0 and before != after:
-            return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
-    return time[stop]
+def sampled_wave(time, wave):
+    """time and wave as arrays, checked to be one record of two samples or more."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and wave must be one-dimensional, of equal length and longer than one sample")
+    return time, wave
 
 
 def longest_between(time, wave, low, high):
     """Longest continuous time that wave spends strictly between low and high, in seconds."""
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
-        raise MeasurementError("time and wave must be one-dimensional, of equal length and longer than one sample")
+    time, wave = sampled_wave(time, wave)
     inside = (wave > low) & (wave < high)
     longest, index = 0.0, 0
     while index < wave.size:
