@@ -730,6 +730,13 @@ Clock stopped at code 0 on doubled wire loads (open)
 
    Times are in ps.
 
+Stopped clock path gave the sign-off no CPU figure
+   Once clock_path ran at 0.3 fF in CI, its tt run stopped in the code-0
+   patterns before it printed `cpu_s`, and `.ci/bench_times.py` failed the
+   run for the missing figure. The bench now prints its CPU and wall time
+   before it exits on a failure, so a stopped run still counts in the CPU
+   sum while its rows fail.
+
 Straddled sets leave rclk part-way (open)
    The straddle sweep of clock_path steps the next first edge in 0.5 ps
    across the release and counts a pair as partial when rclk or dclk leaves
