@@ -464,10 +464,12 @@ corner, the model bench 5.7 to 7.9 a run, mismatch 10.0. An earlier run of the
 same benches, with one to three design simulations beside it, took 2421 s and
 207 CPU minutes, so a shared machine adds about a fifth.
 
-The run of 2026-12-20, before the straddle sweep, took 1619 s and 181 CPU
-minutes on the same machine with nothing else running, so the run-to-run
-spread of these figures is several CPU minutes. At 173 CPU minutes the
-sign-off cannot take less than about 22 minutes on 8 cores, and about 87 on 2.
+A second quiet run, on ed5b1a8, gave the same figures in 1885 s with 211 CPU
+minutes, the lanes taking 23.6 to 24.7 CPU minutes a corner. The run of
+2026-12-20, before the straddle sweep, took 1619 s and 181 CPU minutes. The
+same benches thus vary by about a fifth from run to run on this machine, and
+the sign-off sits at the plan's 200 CPU minutes rather than under it: between
+about 22 and 27 minutes on 8 cores, and between about 87 and 105 on 2.
 
 ## Layout
 
