@@ -167,30 +167,20 @@ Nreset ramp rin vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds the ramp low betwe
 * its 48 fins of gate stay off the dclk path.
 Nreset_early ramp empty vss vss nmos_lvt l=20n nfin=16 $ 16 fins: empties the ramp from the delay end
 
-* rearm latch, trip = !((ramp & rclk) | (rearm & rearm_live))
+* rearm, trip = !(ramp & rclk)
 * trip is skewed to fall well below the y trip, so the one-shot is released
 * ahead of the sampling edge by a share of the ramp. That moves the catch
 * limit about one data delay ahead of dclk at the trained codes.
-* trip falls at the ramp trip and holds until rearm_live, rearm three gates
-* late, falls, so the rearm pulse does not wait for rclk. If the one-shot has
-* not precharged by then, the ramp starts again while rclk is high and the
-* next trip rearms once more, so the clock cannot stop.
+* rearm stays high until rclk falls, so it ends a few gates after the
+* one-shot's reset has taken rclk down. If the ramp empties first, rearm
+* drops, the ramp starts again while rclk is high and the next trip rearms
+* once more, so the clock cannot stop.
 Ntrip_na trip ramp trip_a vss nmos_slvt l=20n nfin=6 $ 6 fins: against the 1-fin Ntrip_pa, trips low on the ramp
 Ntrip_nb trip_a rclk vss vss nmos_slvt l=20n nfin=4 $ 4 fins: series pair, light load on rclk
-Ntrip_nc trip rearm trip_b vss nmos_slvt l=20n nfin=2 $ 2 fins: holds the trip
-Ntrip_nd trip_b rearm_live vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the hold
-Ntrip_pa trip ramp trip_p vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak, so the rearm trips ahead of y
-Ntrip_pb trip rclk trip_p vdd pmos_slvt l=20n nfin=6 $ 6 fins: ends the rearm soon after rclk falls, before a next rclk
-Ntrip_pc trip_p rearm vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins: wide so the trip level stays near a plain NAND
-Ntrip_pd trip_p rearm_live vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: ends the hold
-Nrearm_p rearm trip vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: drives the one-shot precharge gate
+Ntrip_pa trip ramp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak, so the rearm trips ahead of y
+Ntrip_pb trip rclk vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: ends the rearm soon after rclk falls, before a next rclk
+Nrearm_p rearm trip vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: drives the one-shot reset gates
 Nrearm_n rearm trip vss vss nmos_slvt l=20n nfin=6 $ 6 fins: ends the rearm
-Nrl1_p rearm_l1 rearm vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
-Nrl1_n rearm_l1 rearm vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
-Nrl2_p rearm_l2 rearm_l1 vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
-Nrl2_n rearm_l2 rearm_l1 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
-Nrl3_p rearm_live rearm_l2 vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
-Nrl3_n rearm_live rearm_l2 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: rearm pulse width
 
 * dclk latch, y = !((ramp & run) | (dclk_set & dclk_live))
 Ny_na y ramp y_a vss nmos_slvt l=20n nfin=4 $ 4 fins: faster y fall for the code-0 edge
@@ -206,7 +196,7 @@ Nempty_p empty y vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: early reset, kept off 
 Nempty_n empty y vss vss nmos_slvt l=20n nfin=3 $ 3 fins: ends the early reset in time for a next symbol's ramp
 Nds_n dclk_set y vss vss nmos_slvt l=20n nfin=4 $ 4 fins: latch feedback
 Ndl_p dclk_live dclk_set vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: early reset time
-Ndl_n dclk_live dclk_set vss vss nmos_slvt l=20n nfin=2 $ 2 fins: ends the early reset before a next symbol's rclk
+Ndl_n dclk_live dclk_set vss vss nmos_slvt l=20n nfin=4 $ 4 fins: ends the early reset before a set caught just after the release raises rclk
 
 * dclk stretch, dclk = dclk_set | late
 * y holds only until shortly after the release, because it also drives the
@@ -349,11 +339,6 @@ Cw_starve starve vss {cwire}
 Cw_ramp ramp vss {cwire}
 Cw_trip trip vss {cwire}
 Cw_trip_a trip_a vss {cwire}
-Cw_trip_b trip_b vss {cwire}
-Cw_trip_p trip_p vss {cwire}
-Cw_rearm_l1 rearm_l1 vss {cwire}
-Cw_rearm_l2 rearm_l2 vss {cwire}
-Cw_rearm_live rearm_live vss {cwire}
 Cw_y y vss {cwire}
 Cw_y_a y_a vss {cwire}
 Cw_y_b y_b vss {cwire}

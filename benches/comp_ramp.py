@@ -81,12 +81,21 @@ Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen
 Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair
 
 * one-shot on edge
-* The other inputs rest low. With cdr_en and rearm held high the one-shot
-* precharges itself after every set, so edge drives a dynamic node that
-* falls and recovers as in the lane.
-Xshot edge 0 0 vdd vdd rclk vdd 0 edge_oneshot
+* The other inputs rest low. rclk delayed by two inverters stands in for the
+* hold delay's rearm, so the one-shot resets itself after every set and edge
+* drives a dynamic node that falls and recovers as in the lane. cdr_en rises
+* only after the operating point, which does not converge with the one-shot
+* free to rest set or armed.
+Vcdr_en cdr_en 0 pwl(0 0 20p 0 30p {{vdd}})
+Xshot edge 0 0 rearm cdr_en rclk vdd 0 edge_oneshot
+Nrearm1_p rearm_n rclk vdd vdd pmos_slvt l=20n nfin=2
+Nrearm1_n rearm_n rclk 0 0 nmos_slvt l=20n nfin=2
+Nrearm2_p rearm rearm_n vdd vdd pmos_slvt l=20n nfin=4
+Nrearm2_n rearm rearm_n 0 0 nmos_slvt l=20n nfin=4
 Cw_edge edge 0 {{cwire}}
 Cw_rclk rclk 0 {{cwire}}
+Cw_rearm rearm 0 {{cwire}}
+Cw_rearm_n rearm_n 0 {{cwire}}
 
 * sampler on out and outb
 * Its clock rests low, so it never switches during the crossings and the

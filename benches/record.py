@@ -9,8 +9,12 @@ bench, corner, folder = sys.argv[1], sys.argv[2], Path(sys.argv[3])
 settings = sys.argv[4:]  # NAME=VALUE pairs that the run gave signoff sim with --at
 run = folder / "spec" / bench / corner
 if settings:
-    # signoff names the folder after the corner and the settings, so we take the only one there
-    found = sorted(path for path in (folder / "spec" / bench).glob(f"{corner}_*") if path.is_dir())
+    # signoff names the folder after the corner and each setting as key_value,
+    # and a bench with wire rows also runs at cwire, so the folder whose keys
+    # are exactly the given ones is taken
+    keys = sorted(setting.split("=")[0] for setting in settings)
+    found = sorted(path for path in (folder / "spec" / bench).glob(f"{corner}_*")
+                   if path.is_dir() and sorted(path.name[len(corner) + 1:].split("_")[::2]) == keys)
     if len(found) != 1:
         sys.exit(f"record: {len(found)} runs of {bench} at {corner} with settings in {folder}, not one")
     run = found[0]

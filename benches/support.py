@@ -61,10 +61,10 @@ def dclk_loads():
 
 
 def rearm_load():
-    """The precharge gate input of edge_oneshot."""
-    return ["* rearm load: edge_oneshot precharge gate",
-            "Nrearm_p rearm_load rearm vdd vdd pmos_slvt l=20n nfin=2",
-            "Nrearm_n rearm_load rearm vss vss nmos_slvt l=20n nfin=8",
+    """The reset pulse gates of edge_oneshot on rearm."""
+    return ["* rearm load: edge_oneshot reset pulse gates",
+            "Nrearm_p rearm_load rearm vdd vdd pmos_slvt l=20n nfin=4",
+            "Nrearm_n rearm_load rearm vss vss nmos_slvt l=20n nfin=31",
             "Cw_rearm rearm vss {cwire}", "Cw_rearm_load rearm_load vss {cwire}"]
 
 
@@ -116,11 +116,10 @@ def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
 def delays(name, codes, supply, lowered=None, cell="hold_delay", netlist=None):
     """rclk rise to dclk rise at each code, in ps, from one transient."""
     body, stop, rises = delay_deck(codes, supply, lowered, cell)
-    # Trapezoidal integration at 1.5 ps has a fifth fewer time points than gear
-    # at 1.2 ps and moves the table by 0.13 ps at most. Gear at 1.5 ps and trap
-    # at 2 ps both stop at ff_cold with "timestep too small" on rclk, and so
-    # did trap at 1.5 ps once the rclk timing was trimmed.
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.5p", tmax="1.5p", options="method=trap",
+    # Trapezoidal integration has fewer time points than gear at the same step.
+    # At 1.5 ps it stopped at ff_cold with "timestep too small" on rclk once the
+    # rearm became a plain NAND of ramp and rclk, so the step is 1.2 ps.
+    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.2p", tmax="1.2p", options="method=trap",
                       netlist=netlist)
     time = waves["time"]
     result = []
@@ -183,11 +182,16 @@ def comparator_step_deck(eq, supply):
         "Rsource_p wire_p inp 50", "Rsource_n wire_n inn 50",
         "Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen",
         "Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair",
-        "* loads: a self-rearming one-shot on edge, a sampler with its clock low on out and outb",
-        "Xshot edge 0 0 vdd vdd rclk vdd 0 edge_oneshot",
+        "* loads: a one-shot on edge that rclk rearms through two inverters, a sampler with its clock low",
+        "* (cdr_en rises after the operating point, as in the comparator ramp bench)",
+        f"Vcdr_en cdr_en 0 pwl(0 0 20p 0 30p {supply:.6g})",
+        "Xshot edge 0 0 rearm cdr_en rclk vdd 0 edge_oneshot",
+        "Nrearm1_p rearm_n rclk vdd vdd pmos_slvt l=20n nfin=2", "Nrearm1_n rearm_n rclk 0 0 nmos_slvt l=20n nfin=2",
+        "Nrearm2_p rearm rearm_n vdd vdd pmos_slvt l=20n nfin=4", "Nrearm2_n rearm rearm_n 0 0 nmos_slvt l=20n nfin=4",
         "Xsample 0 out outb sample_q sample_qb vdd 0 sampler_sa",
         *(f"Cw_{net} {net} 0 {{cwire}}"
-          for net in ("edge", "out", "outb", "rclk", "sample_q", "sample_qb", "bias_n", "bias_gm"))])
+          for net in ("edge", "out", "outb", "rclk", "rearm", "rearm_n", "sample_q", "sample_qb", "bias_n",
+                      "bias_gm"))])
     return body, stop
 
 
@@ -830,7 +834,8 @@ def clock_path_timing(supply):
     centre = symbol_timing(up, down, start, pairs, count=1)[0]
     outcomes = spacing_pairs(up, down, start, pairs[:sweep], centre["sample"])
     masked, caught = catch_limits(outcomes)
-    law = edge_law(code0, symbol_timing(up, down, pairs[sweep - 1][1], pairs[sweep:]))
+    recovery = symbol_timing(up, down, pairs[sweep - 1][1], pairs[sweep:])
+    law = edge_law(code0, recovery)
     kinds = [kind for _, kind, _ in outcomes]
     catch_sweep = [(offset, spacing, kind) for offset, (spacing, kind, _) in zip(spacings, outcomes)]
 
@@ -843,9 +848,12 @@ def clock_path_timing(supply):
         "catch_code": catch_code,
         "catch_limit_s": caught[0],
         "masked_limit_s": masked[0],
-        "rearm_release_s": centre["release"],
+        # The reset holds while a set pulse is in flight, so a release is read
+        # only where the next first edge comes after it: on the single toggles
+        # at code 0 and on the first symbol of each recovery pair.
+        "rearm_release_s": float(np.mean([row["release"] for row in recovery[::2]])),
         "centre_edge_s": centre["sample"],
-        "rearm_code0_s": max(row["release"] for row in code0),
+        "rearm_code0_s": max(row["release"] for row in code0 if np.isnan(row["second"])),
         "pulse_delay_s": max(row["pulse_delay"] for row in code0),
         "pulse_width_s": max(widths),
         "pulse_width_min_s": min(widths),
@@ -881,6 +889,21 @@ def pair_outcome(rclk, dclk):
     return {(1, 1): "masked", (2, 2): "caught"}.get(rises, "partial")
 
 
+def pair_windows(firsts, end):
+    """(start, stop) of each pair's window: from its first edge to the next pair's, the last to end
+    (which may be infinite, for the end of the record).
+
+    Swings are found over the whole record and each is counted in the window
+    where it crosses the middle (or returns, for a partial one). A window
+    that cut the record instead would leave the dclk of a caught second
+    symbol, often still falling as the next pair begins, unfinished.
+    """
+    bounds = list(firsts) + [end]
+    if not firsts or any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise MeasurementError("pair windows need first edges in time order, before the end of the record")
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
 def straddle_offsets(sweep):
     """Input offsets in STRADDLE_STEP steps from STRADDLE_REACH below the last masked spacing of the catch
     sweep to STRADDLE_REACH beyond the first caught one."""
@@ -903,22 +926,25 @@ def straddle_sweep(supply, timing):
                                           keep_waves=True)
     time = waves["time"]
     low, high = MID_BAND[0] * supply, MID_BAND[1] * supply
-    rows, previous = [], tuple(deck["start"])
+    firsts, previous = [], tuple(deck["start"])
     for index in range(0, len(pairs), 2):
         first, second = pairs[index], pairs[index + 1]
         following = pairs[index + 2][0] if index + 2 < len(pairs) else stop
         edge, _, _ = symbol_edges(up, down, previous, first, second[0])[0]
         later, _, _ = symbol_edges(up, down, first[1], second, following)[0]
+        firsts.append((edge, later))
         previous = second[1]
-        inside = (time >= first[0]) & (time <= following)
-        rclk = measure.swings(time[inside], waves["v(rclk)"][inside], low, high)
-        dclk = measure.swings(time[inside], waves["v(dclk)"][inside], low, high)
+
+    settled = time >= pairs[0][0]
+    found = {net: measure.swings(time[settled], waves[f"v({net})"][settled], low, high) for net in ("rclk", "dclk")}
+    rows = []
+    for (edge, later), (start, end) in zip(firsts, pair_windows([edge for edge, _ in firsts], np.inf)):
+        rclk, dclk = ([(at, kind) for at, kind in found[net] if start <= at < end] for net in ("rclk", "dclk"))
         outcome = pair_outcome(rclk, dclk)
         rises = [at for at, kind in dclk if kind == "rise"]
         late = rises[1] - later - timing["centre_edge_s"] if outcome == "caught" else np.nan
         rows.append((later - edge, outcome, late))
     kinds = [outcome for _, outcome, _ in rows]
-    settled = time >= pairs[0][0]
     return {"rows": rows, "partial": kinds.count("partial"), "stalled": kinds.count("stalled"),
             "caught": kinds.count("caught"),
             "latest_catch_s": max((late for _, _, late in rows if not np.isnan(late)), default=np.nan),

@@ -302,23 +302,25 @@ table.
        a precharge because done stays low. The clock stops at tt with
        0.3 fF on every local net and at ff, 100 C, 0.665 V.
      - blocks the product
-     - A one-shot whose state regenerates, whose reset does not end on the
-       node it resets, and whose stuck timer recovers any level. Not built
-       yet. Five attempts with a reset pulse of fixed width are recorded in
-       ``doc/failures.rst``; the last met the straddle targets on the
-       one-shot alone but caught a code-0 second toggle in clock_path.
+     - A one-shot whose reset is a pulse of fixed width, held only while a
+       set pulse is in flight so that the release never cuts one, whose set
+       is finished by a pull-down once a sense inverter trips, and whose
+       stuck timer counts rclk resting part-way as set. Built (note below).
      - The straddle sweep of ``clock_path`` (0.5 ps steps across the
        release): rows clock_straddle_partial, clock_straddle_stalled and
        clock_rclk_mid_level at every corner, and their wire_ rows at
-       0.3 fF. All fail on the present one-shot and are on
-       signoff/pending.
+       0.3 fF, with the catch sweep's partial and stalled spacings. At
+       0.3 fF rclk still rests part-way for more than 10 ps at tt and
+       ss_hot, on signoff/pending.
    * - R27
      - The sampling edge moves 7 to 12 ps with the pattern, because two
        toggles discharge the shared node faster and a first edge soon
        after the previous dclk comes early.
      - degrades margin
      - The regenerating state of R26, so that the trip does not depend on
-       how many stacks open. Not built yet.
+       how many stacks open. The trip is now the sense inverter's, but the
+       discharge to it still runs faster with two stacks open, and the
+       spread did not fall (note below).
      - Rows clock_edge_spread and edge_spread at both slow corners, on
        signoff/pending.
    * - T1
@@ -406,3 +408,33 @@ table.
      - Read sense as a flop would and run the search on the decisions.
      - Tests of the trial bench's reading and search, with the trial
        circuit. Not in the product yet.
+
+One-shot with a held reset (R26)
+--------------------------------
+
+The failing case was a set pulse cut part-way by the one-shot's release. At
+tt with 0.3 fF on every local net, a second toggle 46 ps after the first
+met the precharge of the old one-shot, dyn and rclk came to rest near 0.4 V,
+and the clock stopped in the code-0 patterns of clock_path. On the nominal
+load the same cut left rclk part-way on most pairs of the straddle sweep.
+
+The one-shot now resets with a pulse of three gate delays from the rising
+edge of rearm, which does not look at dyn. The pulse is held longer only
+while one of the six set stacks is open (busy, an AOI22 on each input and a
+NAND3), so a pulse that opened before the release is masked whole and one
+that opens after it sets the one-shot whole. The race that is left, a pulse
+that opens just as the release comes, is decided in the loop of pre_n and
+reset. A sense inverter of dyn that trips high drives a pull-down that
+finishes any set that reaches it. rclk is pulled down from the rearm and
+from the reset until one gate past the release, so a set caught just after
+the release starts from a low rclk. In the hold delay the rearm is a plain
+NAND of ramp and rclk and ends as soon as rclk is low, so a set caught after
+the short code-0 reset is a cycle of its own, and the early reset ends
+sooner, so such a set is not sampled late. The stuck timer's inverter trips
+below half the supply, so rclk resting part-way counts as set.
+
+The test is the straddle sweep of clock_path at every corner and at 0.15
+and 0.3 fF, with the catch sweep's partial and stalled spacings, the code-0
+patterns, and the lanes. The figures are in the README (The clock-path
+bench) and the attempts that led here in ``doc/failures.rst`` (Straddled
+sets leave rclk part-way).

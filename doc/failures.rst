@@ -655,7 +655,7 @@ Shorter rclk times in the delay table
    1.5 ps runs this deck with little to spare, so any change to its timing
    or to hold_delay needs an ff_cold run, and trap at 1.2 ps is the fallback.
 
-Clock stopped at code 0 on doubled wire loads (open)
+Clock stopped at code 0 on doubled wire loads (mended in clock_path)
    With every local net at 0.3 fF the clock_path bench stopped at tt with
    "the symbol at 1950 ps produced no full clock cycle", and so did ff_cold
    with 100 C and 0.665 V at the nominal loads. We reran the tt code-0 deck
@@ -730,6 +730,11 @@ Clock stopped at code 0 on doubled wire loads (open)
 
    Times are in ps.
 
+   The one-shot with a held reset (attempt 7 under Straddled sets leave rclk
+   part-way) completes the clock-path bench at tt with 0.3 fF (signoff run of
+   2026-12-21) and at ff, 100 C, 0.665 V at both loads (signoff sim of the
+   same day). The lanes at 0.3 fF and `make wire-loads` were not rerun on it.
+
 Stopped clock path gave the sign-off no CPU figure
    Once clock_path ran at 0.3 fF in CI, its tt run stopped in the code-0
    patterns before it printed `cpu_s`, and `.ci/bench_times.py` failed the
@@ -737,17 +742,17 @@ Stopped clock path gave the sign-off no CPU figure
    before it exits on a failure, so a stopped run still counts in the CPU
    sum while its rows fail.
 
-Straddled sets leave rclk part-way (open)
+Straddled sets leave rclk part-way (open at 0.3 fF)
    The straddle sweep of clock_path steps the next first edge in 0.5 ps
    across the release and counts a pair as partial when rclk or dclk leaves
    one rail band (below 20% or above 80% of vdd) and comes back without
-   reaching the other. On the present one-shot most pairs near the release
-   are partial. A second edge that arrives during the precharge pulls rclk
-   part-way down and back, and one caught just after the release does not
-   let rclk fall below 20% first, so hardly any pair counts as a whole catch
-   (3 of 16 at ff_cold with 0.3 fF, none elsewhere). rclk also rests between the bands for 26 to 50 ps at 0.15 fF.
-   The README gives the figures of the CI run at every corner and load, and
-   the straddle rows are on `signoff/pending`.
+   reaching the other. On the one-shot that precharged dyn until done fell,
+   most pairs near the release were partial. A second edge that arrived
+   during the precharge pulled rclk part-way down and back, and one caught
+   just after the release did not let rclk fall below 20% first, so hardly
+   any pair counted as a whole catch (3 of 16 at ff_cold with 0.3 fF, none
+   elsewhere), and rclk rested between the bands for 26 to 50 ps at
+   0.15 fF (CI run of 2026-12-21, before attempt 7).
 
    We tried a new one-shot whose reset is a pulse of fixed width from the
    rearm's rising edge, mostly three gate delays long, with no end taken
@@ -800,7 +805,7 @@ Straddled sets leave rclk part-way (open)
      the reset a 20-fin pull-down holds rclk low whatever dyn does. At tt
      (0.15 fF) no pair of a sweep across the release was partial, rclk
      rested between the bands for at most 7.6 ps, and t_p was 13.5 ps
-     against about 12.3 ps for the present one-shot in the same deck.
+     against about 12.3 ps for the one-shot of the time in the same deck.
      At ss_hot with 0.3 fF three pairs were partial and rclk rested for up
      to 43 ps, and sets that reached the one-shot up to 16 ps before the
      release were still caught, up to 19 ps late. The short reset could not
@@ -832,17 +837,107 @@ Straddled sets leave rclk part-way (open)
      to start another pulse, and the next symbols got no clock. So
      the reset must outlast a second toggle of the same symbol at low
      codes and must restart on a retried rearm, not only on a clean rising
-     edge. The present one-shot masks such a toggle because its
-     precharge ends on dyn, later at code 0.
+     edge. The one-shot of the time masked such a toggle because its
+     precharge ended on dyn, later at code 0.
 
-   What every variant shares is the cause. When the release cuts a set pulse,
-   the stack discharges dyn only part-way, and dyn is a large node (six
-   6-fin stacks and a 12-fin output gate) whose keepers must stay weak so
-   that a set can win. Every loop that regenerates through dyn is slow or
-   has little gain where dyn rests. The decision has to be taken on small
-   nodes that dyn only pushes, without adding a stage to t_p or delaying the
-   release. That design is not done, and the present one-shot stays in the
-   product.
+   - Attempt 6 (branch `oneshot6`, not merged) kept the core of attempt 5
+     and took the reset from the rearm's level, pre_n = !(rearm | hold), so
+     that the reset lasts while the hold delay holds rearm and starts again
+     on any retry. With the hold delay's three-gate minimum rearm width in
+     place the release came 28 ps after the rearm at tt and the next symbol
+     was masked. With the trip made a plain NAND of ramp and rclk, rearm
+     falls once rclk is low, the code-0 patterns completed at tt and
+     ff_cold at both loads, and a second toggle of the same symbol at code 0
+     is either masked or completed as a cycle of its own. But the release
+     still came 23 ps after the rearm at tt (catch_to_sample -2.6 ps against
+     -13.8), and a set cut by the release left dyn near 0.40 V for about
+     15 ps. A DC sweep at tt showed why: the sense inverter of dyn tripped
+     at 0.418 V, where rclk also leaves its low band (0.417 V).
+
+     We then pulled rclk down from the reset (8 fins), widened rclk's
+     pull-down to 8 fins (rclk leaves its low band at dyn 0.375 V), raised
+     the sense trip to 0.45 V (12-fin and 2-fin sense inverter, Nfb 12
+     fins) and doubled the trip's ramp device for an earlier rearm. With
+     the catch sweep centred 4 ps ahead of the release, as the later catch
+     needs, this met every straddle row at ss_hot and ss_cold at both loads
+     (no partial or stalled pair, rclk between the bands for at most 5.9 to
+     7.7 ps), and at tt rclk rested there for at most 6.1 ps. Three things
+     stopped it. A set cut at the release still leaves dyn near the sense
+     trip for 15 to 30 ps before it resolves, so caught symbols were sampled
+     up to 33 ps late and the catch sweep counted one to three partial
+     spacings at ss_hot and ss_cold at both loads (0 before at 0.15 fF). The set needs
+     7 to 9 ps of overlap with the release, so the catch limit moved towards
+     the sampling edge (catch_to_sample -5.8 ps at ss_cold against -11.4).
+     And the larger devices on dyn, rclk and the ramp put the code-0 edge at
+     55.2 ps at ss_cold (row 55, met before at 52.4) and 59.9 ps at ss_hot.
+     Quadrupling the trip device and widening the release device moved
+     catch_to_sample by 2 ps at ss_cold but put the code-0 edge at 57.4 ps.
+     A 3-fin slvt keeper in place of the 1-fin one stopped normal sets at
+     ss_cold.
+
+     Two variants moved the decision onto a small latch that the sense
+     inverter sets and the reset clears, driving Nfb. A NAND latch on dyn
+     itself took t_p to 19.8 ps at tt with 0.3 fF. Behind the sense
+     inverter, with 2- to 6-fin latch devices, the latch's input sat at
+     its own trip while dyn rested near the sense trip, so the latch drifted
+     for 15 ps before it regenerated, rclk rested between the bands for up
+     to 12.8 ps, and caught symbols came up to 28 ps late.
+
+     These runs were `signoff sim signoff/dhotrio.toml clock_path` on the
+     schematic in scratch copies, each at 0.15 and 0.3 fF and at one to
+     four of the corners, and none is recorded in `runs/`.
+
+   - Attempt 7 is the one-shot now in the product. It keeps the core and
+     the three-gate reset pulse of attempt 5, and changes three things. The
+     hold delay's trip is a plain NAND of ramp and rclk, so rearm falls as
+     soon as the reset has taken rclk down, and a second toggle of the same
+     symbol that comes after the short code-0 reset is a cycle of its own
+     instead of a set that rearm still covers. The reset lasts longer while
+     any set pulse is in flight (busy, from each input's two stacks through
+     an AOI22 and a NAND3), so the release never cuts a pulse part-way: a
+     pulse that opened before the release is masked whole. And rclk is
+     pulled down from the rearm itself (12 fins) beside the reset's 8 fins,
+     so it reaches its low band before a set caught just after the release
+     raises it again. On the way there, a reset that waited for busy in a
+     latch of its own put the release 17 to 28 ps after the sampling edge;
+     without the pull-down from the rearm, caught pairs at 0.15 fF left rclk
+     above its low band; waiting for rclk to fall below 20% made the release
+     so late that symbols were lost; and a stronger pre_n and reset loop
+     lost symbols at tt and ss_cold. With the pull-down in, the catch sweep
+     still counted one late catch at tt and ff_cold (9.3 ps late against
+     8 ps), because the set was caught while the hold delay's early reset
+     still emptied the ramp. A 4-fin Ndl_n, which ends that reset sooner,
+     removed it. The figures of the sign-off run are in the README (The
+     clock-path bench). What is left is rclk resting between the bands for
+     more than 10 ps at 0.3 fF at tt and ss_hot, and a code-0 edge 2 to 3 ps
+     later than before. In the one such case we traced (ss_cold at 0.3 fF,
+     before the Ndl_n change) rclk rested while pre_n and reset sat near
+     mid-supply for 14 ps, in the race between busy and the release that
+     their loop decides.
+
+   What the variants before attempt 7 share is the cause. When the release
+   cuts a set pulse, the stack discharges dyn only part-way, and dyn is a
+   large node (six stacks of 6 to 7 fins and a 12-fin output gate) whose
+   keepers must stay weak so that a set can win. After the stack closes
+   nothing drives dyn strongly, so it rests where it was left and every
+   element that reads it sits at its own trip. Attempt 6 kept rclk clean
+   while that lasted, but not the time it took. Attempt 7 does not let the
+   release cut a pulse at all, so that only the race of a pulse opening just
+   as the release comes is left to decide.
+
+Straddle windows cut a caught symbol's dclk
+   In the attempt 6 runs at 0.3 fF most caught pairs of the straddle sweep
+   were counted partial. Each pair's window ended at the next pair's input,
+   and a caught second symbol's dclk (45 ps high at 0.3 fF) was still high
+   there, so its last swing was unfinished. Ending the window at the next
+   pair's first `edge` instead was not enough at ff_cold, where a caught
+   dclk was still falling at that point. The sweep now finds the swings of
+   rclk and dclk over the whole record and counts each in the window where
+   it crosses the middle, or returns for a partial one (`pair_windows` in
+   `benches/support.py`, tested in `tests/test_clock_path.py`). Offline, on
+   the waveforms of the same runs, the attempt 6 run at tt with 0.3 fF went
+   from 9 partial pairs of 16 to none, and the attempt 7 run at ff_cold with
+   0.15 fF from 8 of 10 to none.
 
 Sampler and demultiplexer
 -------------------------

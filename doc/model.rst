@@ -177,8 +177,10 @@ where :math:`t_k` is the hold-delay table (rclk rise to dclk rise) and
 one-shot catches a next first `edge` only if it comes at least the catch limit
 C after this symbol's first `edge`. C and the rearm release R are measured at
 one code and move with the table, by the share of each step that the release
-follows between code 0 and that code (about half, because the rearm latch
-trips early on the ramp). With the budget terms summed into
+follows between code 0 and that code (about three quarters at tt, because the
+rearm trips early on the ramp and the reset is a pulse of fixed width behind
+it). The one-shot holds its reset while a set pulse is in flight, so R is read
+only on symbols whose next first `edge` comes after the release. With the budget terms summed into
 :math:`\Delta`, and :math:`\Delta_c` the same less the sampler aperture,
 because the one-shot sees `edge` and no sampler:
 

@@ -194,3 +194,16 @@ def test_straddle_offsets_reach_past_both_catch_limits_in_either_order():
 def test_straddle_offsets_need_a_masked_and_a_caught_spacing():
     with pytest.raises(support.MeasurementError):
         support.straddle_offsets([(60 * PS, 66 * PS, "caught"), (61.5 * PS, 67.5 * PS, "caught")])
+
+
+def test_pair_windows_run_from_first_edge_to_first_edge():
+    windows = support.pair_windows([100 * PS, 300 * PS, 520 * PS], 700 * PS)
+    assert (np.array(windows).ravel() / PS) == pytest.approx([100, 300, 300, 520, 520, 700])
+    assert support.pair_windows([100 * PS, 300 * PS], np.inf)[-1] == (300 * PS, np.inf)
+
+
+@pytest.mark.parametrize("firsts, end", [([], 700 * PS), ([300 * PS, 100 * PS], 700 * PS),
+                                         ([100 * PS, 300 * PS], 250 * PS)])
+def test_pair_windows_need_ordered_edges_before_the_end(firsts, end):
+    with pytest.raises(support.MeasurementError):
+        support.pair_windows(firsts, end)

@@ -50,3 +50,14 @@ def test_run_with_settings_needs_exactly_one_folder(tmp_path):
     done = subprocess.run([sys.executable, str(RECORD), "term", "ff_cold", str(tmp_path), "temp=100"],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_run_with_settings_leaves_out_the_wire_load_run(tmp_path):
+    for name, value in (("ss_cold_cscale_0.85_rscale_0.85", "52.27"),
+                        ("ss_cold_cscale_0.85_cwire_3e-16_rscale_0.85", "57.1")):
+        (tmp_path / "spec" / "clock_path" / name).mkdir(parents=True)
+        (tmp_path / "spec" / "clock_path" / name / "command.log").write_text(f"code0_edge_ps = {value}\n")
+    done = subprocess.run([sys.executable, str(RECORD), "clock_path", "ss_cold", str(tmp_path), "rscale=0.85",
+                           "cscale=0.85"], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[1:] == ["code0_edge_ps = 52.27"]

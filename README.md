@@ -132,7 +132,7 @@ was not run again.
 | comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 30 mV at ss_hot (level-shift pair) |
 | comp_ramp (R5, R15), loaded by an edge_oneshot and a sampler_sa | data delay D 18.6 to 20.0 ps (15.3 at ff_cold to 24.7 at ss_hot); spread after the CTLE crossing 4.07 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 2.95 ps at ff_cold, 5.06 ps at ss_cold and 6.21 ps at ss_hot; 0.34 mW a comparator |
 | delay | range 177 ps over 64 codes, largest step 3.30 ps, monotonic, 0.22 ps shift for 10 mV of supply, 2.9 CPU minutes |
-| clock_path (R2, R19, R23), comp_pair drivers | code-0 edge 48.1 ps after the comparator's early `edge` output; at code 13 the sampling edge is 83.8 ps, the rearm release 78.6 ps, a next first edge 70.1 ps later still caught and 68.8 ps masked; edge spread 2.7 ps over the input patterns (4.1 ps at ss_hot); code-0 edge 56.9 ps at ss_hot; 2.3 CPU minutes |
+| clock_path (R2, R19, R23, R26), comp_pair drivers | code-0 edge 50.0 ps after the comparator's early `edge` output; at code 13 the sampling edge is 85.4 ps, the rearm release 78.5 ps, a next first edge 70.0 ps later still caught and 68.6 ps masked; edge spread 3.0 ps over the input patterns (4.9 ps at ss_hot); code-0 edge 59.8 ps at ss_hot; straddle sweep with no partial or stalled pair; 2.9 CPU minutes |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
@@ -238,48 +238,56 @@ follow the previous dclk closely, which give the edge law that the model uses.
 A third transient is the straddle sweep. It steps the second first edge in
 0.5 ps from 1.5 ps below the last masked spacing to 1.5 ps past the first
 caught one, so that its set pulse ends at every point around the one-shot's
-release. For each pair the bench reads rclk and dclk against two bands, below
-20% and above 80% of vdd. A pair is masked when each gives one whole swing
-from band to band and back, caught when each gives two, stalled when rclk is
-still set as the next pair begins, and partial otherwise, for example when
-rclk leaves a band and comes back without reaching the other one. The bench
-prints each pair's outcome (with the lateness of a caught sample against the
-centred sampling edge), the counts, and the longest time rclk rests between
-the bands anywhere in the sweep (`model/measure.py`, `swings` and
-`longest_between`, tested in `tests/test_swings.py`). Rows of the project's
-own hold no partial or stalled pair and at most 10 ps between the bands at
-every corner, at 0.15 fF and, as the wire_ rows, at 0.3 fF.
+release. The bench reads rclk and dclk over the whole record against two
+bands, below 20% and above 80% of vdd, and counts each swing in the window
+of the pair where it crosses the middle, each window running from one
+pair's first `edge` to the next pair's. A pair is masked when each gives one
+whole swing from band to band and back, caught when each gives two, stalled
+when rclk is still set as the next pair begins, and partial otherwise, for
+example when rclk leaves a band and comes back without reaching the other
+one. The bench prints each pair's outcome (with the lateness of a caught
+sample against the centred sampling edge), the counts, and the longest time
+rclk rests between the bands anywhere in the sweep (`model/measure.py`,
+`swings` and `longest_between`, tested in `tests/test_swings.py`). Rows of
+the project's own hold no partial or stalled pair and at most 10 ps between
+the bands at every corner, at 0.15 fF and, as the wire_ rows, at 0.3 fF.
 
-The straddle sweep on the present one-shot, in the clean-clone CI run of
-2026-12-21 (schematic, `runs/clock_path.C.txt` and
-`runs/wire/clock_path.C_double_wire.txt`). Partial and stalled count pairs of
-the sweep; the last column is the catch sweep's own partial and stalled
-spacings (rows clock_partial_spacings and clock_stalled_spacings):
+The one-shot resets with a pulse of three gate delays from the rising edge
+of rearm, and holds the reset longer only while one of its six set stacks
+is open, so the release never cuts a set pulse part-way (design review,
+One-shot with a held reset). The hold delay's rearm is a plain NAND of ramp
+and rclk and ends once rclk is low. Because the reset is held through a
+pulse in flight, the bench reads the release only where the next first edge
+comes after it, on the single toggles at code 0 and on the first symbol of
+each recovery pair.
 
-| Corner, load | pairs | partial | stalled | caught | rclk between the bands (ps) | catch sweep partial / stalled |
-|---|---|---|---|---|---|---|
-| tt, 0.15 fF | 10 | 7 | 0 | 0 | 33.9 | 0 / 0 |
-| ss_hot, 0.15 fF | 16 | 13 | 3 | 0 | 26.4 | 0 / 0 |
-| ss_cold, 0.15 fF | 10 | 7 | 0 | 0 | 45.2 | 0 / 0 |
-| ff_cold, 0.15 fF | 10 | 7 | 0 | 0 | 50.0 | 0 / 0 |
-| tt, 0.3 fF | stopped in the code-0 patterns | | | | | |
-| ss_hot, 0.3 fF | 16 | 8 | 8 | 0 | 17.2 | 1 / 0 |
-| ss_cold, 0.3 fF | 10 | 4 | 2 | 0 | 53.7 | 0 / 0 |
-| ff_cold, 0.3 fF | 16 | 7 | 0 | 3 | 26.5 | 2 / 0 |
+The clock-path bench with this one-shot, in `signoff run
+signoff/dhotrio.toml` on the schematic, 2026-12-21 (`runs/clock_path.C.txt`
+and `runs/wire/clock_path.C_double_wire.txt`). Every sweep has 10 pairs. The
+last two columns are the catch sweep's own partial and stalled spacings
+(rows clock_partial_spacings and clock_stalled_spacings) and its catch limit
+against the sampling edge:
 
-The sweep has 10 pairs where the catch sweep's last masked and first caught
-spacings are neighbours in its 1.5 ps steps, and 16 where they are three steps
-apart. The bench
-took 2.5 to 3.3 CPU minutes a run, and 0.8 where it stopped.
+| Corner, load | partial | stalled | caught | rclk between the bands (ps) | latest catch (ps late) | catch sweep partial / stalled | catch limit to sampling edge (ps) | code-0 edge (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 0 | 0 | 7 | 6.67 | 7.27 | 0 / 0 | -15.44 | 49.96 |
+| ss_hot, 0.15 fF | 0 | 0 | 5 | 7.70 | 5.53 | 0 / 0 | -16.68 | 59.81 |
+| ss_cold, 0.15 fF | 0 | 0 | 5 | 7.13 | 4.49 | 0 / 0 | -14.18 | 54.57 |
+| ff_cold, 0.15 fF | 0 | 0 | 6 | 6.88 | 8.10 | 0 / 0 | -16.59 | 44.93 |
+| tt, 0.3 fF | 0 | 0 | 7 | **11.26** | 8.34 | 0 / 0 | -15.30 | 54.62 |
+| ss_hot, 0.3 fF | 0 | 0 | 7 | **12.37** | 15.31 | 0 / 0 | -14.54 | 66.24 |
+| ss_cold, 0.3 fF | 0 | 0 | 7 | 7.50 | 3.33 | 0 / 0 | -12.12 | 60.17 |
+| ff_cold, 0.3 fF | 0 | 0 | 9 | 6.96 | 9.84 | 0 / 0 | -15.59 | 48.55 |
 
-The present one-shot misses all six straddle rows (design review R26, on
-`signoff/pending`). A second edge that reaches the one-shot during its
-precharge pulls rclk part-way down and back, and one that is caught just
-after the release sets rclk again before it has fallen below 20%. At tt with
-0.3 fF the bench stops in its code-0 patterns, as recorded before. The
-regenerating one-shot that answers R26 is not built yet. The attempts so far
-are in `doc/failures.rst` (Straddled sets leave rclk part-way), and the last
-of them is on the branch `oneshot`.
+Figures in bold miss a row (at most 10 ps), and those two rows are on
+`signoff/pending`. The bench took 2.6 to 2.9 CPU minutes a run. Against the
+one-shot it replaces (CI run of 2026-12-21, before the change) the catch
+limit sits 1.7 to 3.1 ps further ahead of the sampling edge and the
+code-0 edge comes 1.4 to 2.9 ps later at 0.15 fF (row clock_code0_edge,
+at most 55 ps at the slow corners: met at ss_cold, missed at ss_hot as
+before). At tt with 0.3 fF the bench no longer stops. The attempts that led
+here are in `doc/failures.rst` (Straddled sets leave rclk part-way), and two
+earlier trials are on the branches `oneshot6` and `oneshot7`.
 
 ## Crossed corners
 
@@ -304,8 +312,13 @@ non-zero at the end with the failures listed. `CROSSED_BENCHES` and
 
 The schematic results with the present blocks (`make crossed-corners JOBS=3`
 on 2026-12-20, after the comparator got its own data inverter and the
-comparator benches their real loads). Figures in bold miss a row of the project's own; these misses
-are listed in `signoff/pending` and not mended yet.
+comparator benches their real loads). Only clock_path was rerun on the
+one-shot with a held reset and its hold delay, by `signoff sim` at each
+crossing on 2026-12-21, which also runs its wire rows at 0.3 fF; the other
+rows are from before that change. Figures in bold miss a row of the project's own; these misses
+are listed in `signoff/pending` and not mended yet. The partial spacing at
+ff_hot_low_supply is a caught symbol sampled 9.3 ps late, against the 8 ps
+that the catch sweep allows.
 
 | Bench | ff_hot_low_supply | ss_cold_low_rc | ff_cold_high_rc |
 |---|---|---|---|
@@ -315,7 +328,7 @@ are listed in `signoff/pending` and not mended yet.
 | comp_ramp | spread after the CTLE **5.68 ps** (at most 4), D 18.1 to 19.6 ps | **4.38 ps**, D 21.2 to 22.9 ps | 3.45 ps, D 15.3 to 17.0 ps |
 | startup | valid_ns 0.495, bias_gm settled 2.98 ns | 0.484, 3.00 ns | 0.479, 2.30 ns |
 | delay | range 153.8 ps, steps 1.91 to 3.51 ps, monotonic, 0.24 ps for 10 mV | 166.0 ps, 2.05 to 3.17 ps, monotonic, 0.14 ps | 197.8 ps, 2.53 to 3.93 ps, monotonic, 0.39 ps |
-| clock_path | **stopped**: a symbol at 1950 ps gave no full clock cycle | code-0 edge 52.3 ps, catch limit 10.4 ps before the sampling edge, **1 partial spacing** | 45.0 ps, 13.2 ps, none partial or stalled |
+| clock_path (rerun 2026-12-21, held reset) | code-0 edge 49.9 ps, catch limit 16.7 ps before the sampling edge, **1 partial spacing**, no straddle pair partial or stalled, rclk part-way 9.3 ps (0.3 fF: 54.1 ps, **1 partial spacing**, 7.0 ps) | 54.5 ps, 12.6 ps, none partial or stalled, 7.4 ps (0.3 fF: 60.1 ps, **1 partial straddle pair**, 7.6 ps) | 45.1 ps, 17.6 ps, none partial or stalled, 5.9 ps (0.3 fF: 48.7 ps, none, 8.1 ps) |
 | sampler_demux | 0 wrong symbols of 180, setup -4.8 ps, hold 6.3 ps | refused by signoff | refused by signoff |
 
 signoff refuses `--at rscale` and `--at cscale` for a deck bench whose own
