@@ -267,8 +267,9 @@ table.
        window. The data path has its own inverter on tia2, so `out` no longer
        waits on the one-shot's load, and the comparator benches carry the
        one-shot and a sampler as loads.
-     - comp_ac rows of the project's own at every corner; eye_width, met at
-       ss_cold (0.417 UI) and open at ss_hot (0.382 UI).
+     - comp_ac rows of the project's own at every corner; eye_width, open at
+       ss_hot (0.383 UI) and, since the one-shot with a held reset moved
+       training to eq 1 there, at ss_cold (0.376 UI; 0.417 at eq 0 before).
    * - R23
      - The design benches never ran in CI, and the clock path was driven by
        stand-in inverters.
@@ -320,7 +321,8 @@ table.
      - The regenerating state of R26, so that the trip does not depend on
        how many stacks open. The trip is now the sense inverter's, but the
        discharge to it still runs faster with two stacks open, and the
-       spread did not fall (note below).
+       spread did not fall (clock_edge_spread 4.9 ps at ss_hot and 4.3 ps
+       at ss_cold, lane edge_spread 10.9 and 3.3 ps).
      - Rows clock_edge_spread and edge_spread at both slow corners, on
        signoff/pending.
    * - T1

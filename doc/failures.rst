@@ -641,8 +641,10 @@ Trapezoidal delay table at 2 ps
    stopped at 842 ps. At tt, ss_hot and ss_cold 2 ps ran about a fifth
    faster again, but moved the table by up to 0.22 ps (ss_cold, code 61) and
    the shift by up to 0.045 ps, more than the 0.2 ps we allow a step change.
-   The deck now runs trap at 1.5 ps at every corner, which leaves the table
-   at about four fifths of its former CPU, not half.
+   The deck ran trap at 1.5 ps at every corner, which left the table at
+   about four fifths of its former CPU, not half, until the rearm became a
+   plain NAND of ramp and rclk; it has run at 1.2 ps since (Straddled sets
+   leave rclk part-way, attempt 7).
 
 Shorter rclk times in the delay table
    We tried a 50 ps rclk low time within a row (from 70 ps) and a high time
@@ -914,6 +916,20 @@ Straddled sets leave rclk part-way (open at 0.3 fF)
      before the Ndl_n change) rclk rested while pre_n and reset sat near
      mid-supply for 14 ps, in the race between busy and the release that
      their loop decides.
+
+     Three more things came with it. The release now follows about three
+     quarters of each delay step (half before), so the model's training
+     window at 0.3 fF ends lower and the setup margin there fell to 13.7 ps
+     at ss_cold (row wire_setup_margin, 16.5 ps before), and at ss_cold the
+     window at eq 1 came out one code longer than at eq 0, so the logic took
+     eq 1, whose lane eye is 0.376 UI (0.417 at eq 0 before). An rvt
+     pull-up in the trip, for an earlier rearm that would lift the window,
+     left a partial spacing at ss_hot and ff_cold and was not kept. The
+     comparator benches, which load the comparator with a one-shot, did not
+     reach an operating point at ss_cold once the one-shot could rest set
+     or armed, so they now enable it after the operating point and rearm it
+     from rclk through two inverters. And the delay table stopped at ff_cold
+     with "timestep too small" on rclk at 1.5 ps, so it runs at 1.2 ps.
 
    What the variants before attempt 7 share is the cause. When the release
    cuts a set pulse, the stack discharges dyn only part-way, and dyn is a

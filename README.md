@@ -22,11 +22,11 @@ inside the symbol. The hold code is what the logic trains.
 
 All figures below come from the schematic (hand-written SPICE, no layout
 extracted), except those marked as the model's. The lane and model figures
-were printed by the clean-clone run of `.ci/run` on 2026-12-20
-(`signoff run signoff/dhotrio.toml`), recorded under `runs/lane.C.txt` and
-`runs/model.C.txt`. The run of 2026-12-21 gave the same lane figures and
-added the model's catch margin, which `runs/lane.C.txt` now holds. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
-it proves the lane carries data; it proves no low error rate.
+were printed by the clean-clone run of `.ci/run` on 2026-12-21 with the
+one-shot with a held reset (`signoff run signoff/dhotrio.toml`), recorded
+under `runs/lane.C.txt` and `runs/model.C.txt`. A lane run sends 127 PRBS7
+payload symbols, 254 bits, so it proves the lane carries data; it proves no
+low error rate.
 
 The trained lane at every corner. Code and eq are the ones the logic found on
 the model (lock 1 at every corner); setup, hold and catch margins are the worst
@@ -37,39 +37,45 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.381 | 21.8 | 25.0 | 20.3 | 9.1 | 44.4 | 92.0 | 14, 1 | 1 | 19.7 / 23.3 | 9.6 | 0.0829 | 22.1 |
-| ss_hot | 0 / 127 | 0.382 | 22.5 | 22.6 | 16.8 | 8.8 | 45.2 | 93.0 | 13, 0 | 1 | 22.1 / 20.1 | 10.7 | 0.0741 | 21.5 |
-| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.4 | 17.8 | 7.2 | 43.6 | 95.7 | 13, 0 | 1 | 19.9 / 23.2 | 12.1 | 0.0555 | 22.4 |
-| ff_cold | 0 / 127 | 0.362 | 23.9 | 21.9 | 19.9 | 11.5 | 44.0 | 89.2 | 15, 2 | 1 | 21.1 / 23.2 | 11.9 | 0.1041 | 22.6 |
+| tt | 0 / 127 | 0.380 | 21.5 | 26.0 | 21.9 | 7.4 | 44.5 | 92.0 | 13, 1 | 1 | 18.3 / 23.9 | 14.9 | 0.0862 | 24.4 |
+| ss_hot | 0 / 127 | 0.383 | 20.9 | 23.0 | 16.2 | 10.9 | 45.2 | 93.0 | 12, 0 | 1 | 20.9 / 20.1 | 12.7 | 0.0767 | 24.2 |
+| ss_cold | 0 / 127 | 0.376 | 20.6 | 26.5 | 18.9 | 3.3 | 43.4 | 90.5 | 11, 1 | 1 | 17.1 / 24.9 | 17.3 | 0.0579 | 25.0 |
+| ff_cold | 0 / 127 | 0.359 | 24.5 | 20.7 | 21.3 | 3.6 | 43.9 | 88.7 | 15, 3 | 1 | 22.8 / 23.7 | 14.7 | 0.1083 | 25.3 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
 both slow corners (met), energy at most 1.0 pJ/bit at tt (met), and the
 model's agreement within 20% at every corner (met). The eye row (at least
-0.40 UI at ss_hot and ss_cold) is met at ss_cold (0.417 UI) and not at ss_hot
-(0.382 UI), which stays on `signoff/pending` with the lane's edge spread (row
-edge_spread, 1.5 ps) and the comparator and clock-path rows below.
+0.40 UI at ss_hot and ss_cold) is missed at both slow corners, and stays on
+`signoff/pending` with the lane's edge spread (row edge_spread, 1.5 ps) and
+the comparator and clock-path rows below. At ss_cold the model's training
+window at eq 1 is now one code longer than at eq 0 (codes 7 to 16 against
+8 to 16), so the logic takes eq 1, whose eye the transistors make narrower;
+at eq 0 and code 13 the same corner gave 0.417 UI with the one-shot before
+(design review R31).
 
 The model's catch margin against the lane's (row catch_agreement, at most
 20%), from the same replay of each lane's burst:
 
 | Corner | lane catch (ps) | model catch (ps) | agreement (%) | symbol that sets the model's minimum: lane / model spacing at `edge` (ps) |
 |---|---|---|---|---|
-| tt | 20.33 | 17.30 | 14.9 | 147: 91.74 / 88.71 |
-| ss_hot | 16.78 | 13.56 | 19.2 | 147: 91.84 / 88.62 |
-| ss_cold | 17.77 | 13.49 | 24.1 | 147: 93.77 / 89.48 |
-| ff_cold | 19.88 | 18.31 | 7.9 | 147: 90.43 / 88.52 (the lane's own minimum is symbol 117) |
+| tt | 21.95 | 18.70 | 14.8 | 147: 91.93 / 88.69 |
+| ss_hot | 16.18 | 12.74 | 21.2 | 147: 92.10 / 88.66 |
+| ss_cold | 18.91 | 16.00 | 15.4 | 117: 91.41 / 88.50 |
+| ff_cold | 21.29 | 22.56 | 6.0 | 147: 97.15 / 90.59 (the lane's own minimum is symbol 117) |
 
 The trace shows that the gap is one symbol, not a shift of every symbol.
 Over the payload the model's next-first-edge spacing at `edge` matches the
-lane's on average to 0.01 ps, and at every corner the model's minimum falls
-after symbol 147, whose first edge the model places 2.2 to 4.8 ps late (a
+lane's on average to 0.01 ps, and at three corners the model's minimum falls
+after symbol 147, which it places 3.2 to 6.6 ps closer than the lane. Before
+the one-shot changed, a scratch analysis of that symbol (not kept) found a
 single toggle of the A-B comparator crossing at 0.5 to 0.8 mV/ps at the CTLE
-output, where the delay law is at the end of its fitted range). At three
-corners that symbol also sets the lane's minimum. The first-edge and slope
-figures come from a scratch analysis of the same runs' waveforms through the
-rebuilt model, which is not kept in the project. The row is missed at
-ss_cold and stays on `signoff/pending`; the model was not changed.
+output, where the delay law is at the end of its fitted range. The row is
+missed at ss_hot and stays on `signoff/pending`. A model that takes the
+stages after the CTLE as one pole, fitted with the delay law on the step
+records, is on the branch `model-catch`; in offline replays of the lanes
+before the change it brought the agreement within 20% at every corner, but
+it moves the trained setting at two corners and was not merged.
 
 The model at every corner (model bench in the same run). L and N count from
 each symbol's first transition; "every history" is peak distortion over every
@@ -79,27 +85,27 @@ pass table (see `doc/model.rst`):
 
 | Corner | eq | L / N every history (ps) | worst-case window (codes) | L / N training stream (ps) | training window | 
 |---|---|---|---|---|---|
-| tt | 0 | 49.1 / 80.6 | 6 | 157.7 / 86.8 | none |
-| tt | 1 | 48.3 / 81.6 | 6 | 44.4 / 88.7 | 9 to 20 |
-| tt | 2 | 48.5 / 80.3 | 6 | 42.7 / 88.4 | 8 to 19 |
-| tt | 3 | 50.5 / 78.0 | 4 | 42.3 / 85.5 | 8 to 18 |
-| ss_hot | 0 | 48.0 / 81.8 | 3 | 44.7 / 88.6 | 9 to 17 |
-| ss_hot | 1 | 47.8 / 79.9 | 3 | 43.9 / 88.0 | 9 to 17 |
-| ss_hot | 2 | 49.6 / 77.0 | 0 | 43.4 / 83.9 | 9 to 16 |
-| ss_hot | 3 | glitch | 0 | 44.8 / 80.9 | 9 to 15 |
-| ss_cold | 0 | 48.0 / 82.1 | 4 | 44.7 / 89.5 | 9 to 18 |
-| ss_cold | 1 | 48.4 / 80.0 | 2 | 42.5 / 88.3 | 8 to 17 |
-| ss_cold | 2 | glitch | 0 | 42.5 / 83.8 | 8 to 16 |
-| ss_cold | 3 | glitch | 0 | 44.5 / 80.4 | 9 to 14 |
-| ff_cold | 0 | 49.4 / 79.8 | 5 | 153.7 / 84.6 | none |
-| ff_cold | 1 | 48.9 / 80.8 | 6 | 156.3 / 86.6 | none |
-| ff_cold | 2 | 48.6 / 81.5 | 7 | 44.4 / 88.5 | 9 to 21 |
-| ff_cold | 3 | 48.4 / 81.6 | 7 | 43.5 / 90.4 | 9 to 21 |
+| tt | 0 | 49.1 / 80.6 | 5 | 157.7 / 86.8 | none |
+| tt | 1 | 48.3 / 81.5 | 5 | 44.4 / 88.7 | 8 to 19 |
+| tt | 2 | 48.5 / 80.3 | 5 | 42.7 / 88.4 | 8 to 19 |
+| tt | 3 | 50.4 / 77.9 | 3 | 42.3 / 85.5 | 8 to 18 |
+| ss_hot | 0 | 48.0 / 81.8 | 2 | 44.7 / 88.7 | 8 to 16 |
+| ss_hot | 1 | 47.8 / 79.9 | 1 | 43.9 / 88.0 | 7 to 15 |
+| ss_hot | 2 | 49.5 / 77.0 | 0 | 43.4 / 83.9 | 7 to 13 |
+| ss_hot | 3 | glitch | 0 | 44.8 / 80.9 | 8 to 12 |
+| ss_cold | 0 | 48.0 / 82.1 | 3 | 44.7 / 89.5 | 8 to 16 |
+| ss_cold | 1 | 48.4 / 80.0 | 2 | 42.6 / 88.3 | 7 to 16 |
+| ss_cold | 2 | glitch | 0 | 42.5 / 83.8 | 7 to 14 |
+| ss_cold | 3 | glitch | 0 | 44.5 / 80.4 | 8 to 13 |
+| ff_cold | 0 | 49.4 / 79.8 | 4 | 153.7 / 84.6 | none |
+| ff_cold | 1 | 48.9 / 80.8 | 5 | 156.3 / 86.6 | none |
+| ff_cold | 2 | 48.5 / 81.5 | 6 | 44.4 / 88.5 | 9 to 20 |
+| ff_cold | 3 | 48.4 / 81.6 | 6 | 43.5 / 90.4 | 9 to 21 |
 
 The error-rate estimate at the trained setting (model, 0.5 ps rms random
 jitter and 1.5 mV rms input noise on every edge, averaged over the enumerated
-histories) is 1e-4.1 at tt, 1e-6.8 at ss_hot, 1e-4.1 at ss_cold and 1e-9.0 at
-ff_cold, far from the stretch row's 1e-12. It is set by symbols that toggle one
+histories) is 1e-4.0 at tt, 1e-4.5 at ss_hot, 1e-4.4 at ss_cold and 1e-10.3
+at ff_cold, far from the stretch row's 1e-12. It is set by symbols that toggle one
 pair whose only crossing is shallow. "glitch" marks an eq at which peak
 distortion lets a pair that keeps its bit cross zero in some history, so no
 code passes in the every-history table there; a training-stream L above a UI
@@ -130,9 +136,9 @@ was not run again.
 |---|---|
 | comp_ac (R13, R16, R22) | CTLE peaking 12.66, 12.53, 12.47, 12.41 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37 GHz; every comp_ac row met at all four corners |
 | comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 30 mV at ss_hot (level-shift pair) |
-| comp_ramp (R5, R15), loaded by an edge_oneshot and a sampler_sa | data delay D 18.6 to 20.0 ps (15.3 at ff_cold to 24.7 at ss_hot); spread after the CTLE crossing 4.07 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 2.95 ps at ff_cold, 5.06 ps at ss_cold and 6.21 ps at ss_hot; 0.34 mW a comparator |
-| delay | range 177 ps over 64 codes, largest step 3.30 ps, monotonic, 0.22 ps shift for 10 mV of supply, 2.9 CPU minutes |
-| clock_path (R2, R19, R23, R26), comp_pair drivers | code-0 edge 50.0 ps after the comparator's early `edge` output; at code 13 the sampling edge is 85.4 ps, the rearm release 78.5 ps, a next first edge 70.0 ps later still caught and 68.6 ps masked; edge spread 3.0 ps over the input patterns (4.9 ps at ss_hot); code-0 edge 59.8 ps at ss_hot; straddle sweep with no partial or stalled pair; 2.9 CPU minutes |
+| comp_ramp (R5, R15), loaded by an edge_oneshot rearmed from rclk through two inverters and a sampler_sa | data delay D 18.4 to 19.5 ps (15.2 at ff_cold to 24.0 at ss_hot); spread after the CTLE crossing 4.42 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 3.45 ps at ff_cold, 5.09 ps at ss_cold and 6.79 ps at ss_hot; 0.35 mW a comparator with its one-shot load |
+| delay | range 177 ps over 64 codes, largest step 3.32 ps, monotonic, 0.23 ps shift for 10 mV of supply, trapezoidal at 1.2 ps, 3.4 CPU minutes |
+| clock_path (R2, R19, R23, R26), comp_pair drivers | code-0 edge 50.0 ps after the comparator's early `edge` output; at code 13 the sampling edge is 85.4 ps, the rearm release 78.5 ps, a next first edge 70.0 ps later still caught and 68.6 ps masked; edge spread 3.0 ps over the input patterns (4.9 ps at ss_hot); code-0 edge 59.8 ps at ss_hot; straddle sweep with no partial or stalled pair; 3.0 CPU minutes |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
@@ -280,7 +286,7 @@ against the sampling edge:
 | ff_cold, 0.3 fF | 0 | 0 | 9 | 6.96 | 9.84 | 0 / 0 | -15.59 | 48.55 |
 
 Figures in bold miss a row (at most 10 ps), and those two rows are on
-`signoff/pending`. The bench took 2.6 to 2.9 CPU minutes a run. Against the
+`signoff/pending`. The bench took 3.0 to 3.5 CPU minutes a run in the CI run. Against the
 one-shot it replaces (CI run of 2026-12-21, before the change) the catch
 limit sits 1.7 to 3.1 ps further ahead of the sampling edge and the
 code-0 edge comes 1.4 to 2.9 ps later at 0.15 fF (row clock_code0_edge,
@@ -358,7 +364,12 @@ is written again whenever either set of records changes. Its generator is
 `model/wire_table.py`, tested in `tests/test_wire_table.py`.
 
 The study (schematic, runs/wire, 2026-12-20; the lanes rerun on the demux
-with its registered load) does not yet hold the design at 0.3 fF. The ss_hot
+with its registered load) ran on the one-shot before the held reset and was
+not run again on it. Only the benches that CI runs at 0.3 fF (clock_path,
+model and late_symbol) have new records. On them the clock-path bench now
+completes at every corner with no partial or stalled spacing. The rest of
+this paragraph is the study as it was, which did not hold the design at
+0.3 fF. The ss_hot
 and ss_cold lanes deliver every symbol (0 errors over 127, eye 0.361 and 0.436
 UI, setup 22.2 and 19.3 ps, hold 19.3 and 30.5 ps, catch 13.5 and 18.6 ps).
 The ss_hot lane first delivered no payload, because demux4 loaded its word
@@ -379,18 +390,23 @@ measures itself. Against the lanes of the study:
 
 | Corner, load | model setup / hold (ps) | lane setup / hold (ps) | model catch (ps) | lane catch (ps) | model eye (UI) | lane eye (UI) |
 |---|---|---|---|---|---|---|
-| ss_hot, 0.3 fF | 22.8 / 19.3 | 22.2 / 19.3 | 10.5 | 13.5 | 0.338 | 0.361 |
-| ss_cold, 0.3 fF | 16.5 / 26.1 | 19.3 / 30.5 | 13.2 | 18.6 | 0.361 | 0.436 |
-| ss_hot, 0.15 fF | 22.1 / 20.1 | 22.5 / 22.6 | 13.6 | 16.8 | 0.353 | 0.382 |
-| ss_cold, 0.15 fF | 19.9 / 23.2 | 21.9 / 26.4 | 13.5 | 17.8 | 0.361 | 0.417 |
+| ss_hot, 0.3 fF | 18.8 / 23.5 | 22.2 / 19.3 (before) | 12.1 | 13.5 (before) | 0.355 | 0.361 (before) |
+| ss_cold, 0.3 fF | **13.7** / 27.4 | 19.3 / 30.5 (before) | 12.9 | 18.6 (before) | 0.361 | 0.436 (before) |
+| ss_hot, 0.15 fF | 20.9 / 20.1 | 20.9 / 23.0 | 12.7 | 16.2 | 0.354 | 0.383 |
+| ss_cold, 0.15 fF | 17.1 / 24.9 | 20.6 / 26.5 | 16.0 | 18.9 | 0.351 | 0.376 |
 
-The 0.3 fF model rows and lanes are from the study, and the 0.15 fF rows from
-the CI run (`runs/model.C.txt`, `runs/lane.C.txt`), all trained by the logic on
-the model at that load. Setup and hold are met at both corners. The catch
-margin and the eye are not, and stay on `signoff/pending`. The model reads the
-catch margin 3 to 5 ps lower and the eye 4 to 9 ps narrower than the lane at
-both loads, so at 0.15 fF it misses both where the lanes meet the catch margin
-and, at ss_cold, the eye. We have not traced the difference yet.
+The model figures and the 0.15 fF lanes are from the CI run of 2026-12-21
+with the one-shot with a held reset (`runs/wire/model.C_double_wire.txt`,
+`runs/model.C.txt`, `runs/lane.C.txt`); the 0.3 fF lanes marked "before" are
+from the study, on the one-shot before, and are not comparable setting for
+setting. All are trained by the logic on the model at that load. Hold is met
+at both corners and loads. Setup at 0.3 fF is met at ss_hot and missed at
+ss_cold (13.7 ps, 16.5 before), because the release now follows about three
+quarters of each delay step and the training window ends lower (row
+wire_setup_margin, on `signoff/pending`). The catch margin and the eye at
+0.3 fF are not met either, and stay on `signoff/pending`. At 0.15 fF the
+model reads the catch margin 2.9 to 3.4 ps lower and the eye 3 to 4 ps
+narrower than the lanes. We have not traced the difference yet.
 
 ## Mismatch
 
@@ -402,15 +418,15 @@ comparator's offset on a slow differential ramp, the hold delay's table and its
 non-monotonic steps, and the model's calibrated margin with each seed's offsets
 as decision levels. `doc/model.rst` (Mismatch) describes it.
 
-Its run on the comparator without the offset trim (the CI run of 2026-12-20,
-`runs/mismatch.tt.txt`, schematic offsets through the model) gave offsets of
-34.2 mV sigma and up to 107.4 mV, 5.6 mV sigma with the stages after the CTLE
-left nominal, 0 non-monotonic steps
-(mismatch_monotonic met) and a calibrated margin of -398.1 ps against 15 ps
-(mismatch_margin, on `signoff/pending`). Four seeds of ten find no passing code.
-The offset trim of design review M1 answers it: the logic that trains it is
-in, and the circuit is still a trial. The bench took 674 and 729 CPU seconds
-in two CI runs, against the plan's 600.
+Its run on the comparator without the offset trim (the CI run of 2026-12-21
+with the one-shot with a held reset, `runs/mismatch.tt.txt`, schematic
+offsets through the model) gave offsets of 34.2 mV sigma and up to 107.4 mV,
+5.6 mV sigma with the stages after the CTLE left nominal, 0 non-monotonic
+steps (mismatch_monotonic met) and a calibrated margin of -389.8 ps against
+15 ps (mismatch_margin, on `signoff/pending`; -398.1 ps before the one-shot
+changed). Three seeds of ten find no passing code (four before). The offset trim of design review M1 answers it: the logic that
+trains it is in, and the circuit is still a trial. The bench took 894 CPU
+seconds in that run, against the plan's 600.
 
 ## Area
 
@@ -421,7 +437,7 @@ pitch a finger at 20 nm length, plus a diffusion break, and twice that for
 placement, wells, taps and local wiring. The kit has no capacitor or resistor
 device, so we assume 2 fF/um2 for a metal finger capacitor and 500 Ohm a square
 for a 0.1 um resistor strip at twice its width in pitch. The estimate is
-1663 um2, of which 1000 um2 is the termination's 2 pF star capacitor and 483
+1665 um2 (the run of 2026-12-21, with the one-shot with a held reset), of which 1000 um2 is the termination's 2 pF star capacitor and 483
 um2 the comparators' resistors (mostly the 1 MOhm bleeds of the eq trim).
 
 ## CPU time
@@ -467,7 +483,21 @@ the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, nothing
-else running, on 10d3591, whose figures the commits after it leave unchanged)
+else running, on 01cef94, the one-shot with a held reset) ended SIGNOFF OPEN,
+every failing item on `signoff/pending`, in 2182 s, of which the sign-off
+took 1911 s and 240 CPU minutes over all benches: the lanes 26.3 to 27.4 CPU
+minutes a corner, the model bench 8.9 to 10.4 a run, mismatch 14.9, the
+clock-path bench 3.0 to 3.5 at each of eight settings, comp_ramp 3.4 to 3.6
+and the delay table 3.2 to 3.4 a corner. That is about 30 minutes more than
+the quiet runs before the change and 40 over the plan's 200. We have not
+split how much of it comes from the one-shot's larger netlist (in every
+clock-path simulation of the lane, model and mismatch benches), from the
+delay table at 1.2 ps, and from the comparator benches' rearmed one-shot
+load. On 2 cores this run would take about 120 minutes, the whole of CI's
+limit.
+
+The runs before the change: `.ci/run` on a clean clone with an empty HOME
+(2026-12-21, 8 cores, nothing else running, on 10d3591)
 ended SIGNOFF OPEN, every failing item on `signoff/pending`, in 1590 s, of
 which the sign-off took 1417 s and 173 CPU minutes over all benches. The
 clock-path bench, now with its straddle sweep and run at 0.3 fF as well, took
