@@ -267,12 +267,12 @@ pulse in flight, the bench reads the release only where the next first edge
 comes after it, on the single toggles at code 0 and on the first symbol of
 each recovery pair.
 
-The clock-path bench with this one-shot, in `signoff run
-signoff/dhotrio.toml` on the schematic, 2026-12-21 (`runs/clock_path.C.txt`
-and `runs/wire/clock_path.C_double_wire.txt`). Every sweep has 10 pairs. The
-last two columns are the catch sweep's own partial and stalled spacings
-(rows clock_partial_spacings and clock_stalled_spacings) and its catch limit
-against the sampling edge:
+The clock-path bench with this one-shot, in the clean-clone CI run of
+2026-12-21 (`signoff run signoff/dhotrio.toml`, schematic,
+`runs/clock_path.C.txt` and `runs/wire/clock_path.C_double_wire.txt`). Every
+sweep has 10 pairs. The last three columns are the catch sweep's own partial
+and stalled spacings (rows clock_partial_spacings and clock_stalled_spacings),
+its catch limit against the sampling edge, and the code-0 edge:
 
 | Corner, load | partial | stalled | caught | rclk between the bands (ps) | latest catch (ps late) | catch sweep partial / stalled | catch limit to sampling edge (ps) | code-0 edge (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -285,8 +285,9 @@ against the sampling edge:
 | ss_cold, 0.3 fF | 0 | 0 | 7 | 7.50 | 3.33 | 0 / 0 | -12.12 | 60.17 |
 | ff_cold, 0.3 fF | 0 | 0 | 9 | 6.96 | 9.84 | 0 / 0 | -15.59 | 48.55 |
 
-Figures in bold miss a row (at most 10 ps), and those two rows are on
-`signoff/pending`. The bench took 3.0 to 3.5 CPU minutes a run in the CI run. Against the
+Figures in bold miss the row wire_clock_rclk_mid_level (at most 10 ps),
+which stays on `signoff/pending`. The bench took 3.0 to 3.5 CPU minutes a
+run. Against the
 one-shot it replaces (CI run of 2026-12-21, before the change) the catch
 limit sits 1.7 to 3.1 ps further ahead of the sampling edge and the
 code-0 edge comes 1.4 to 2.9 ps later at 0.15 fF (row clock_code0_edge,
