@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import support  # noqa: E402
 from model import cost, spice  # noqa: E402
 
 SLOPES_MV_PER_PS = (1.5, 3.0, 5.0, 8.0)
@@ -63,6 +65,7 @@ def level_at(time, wave, when):
 
 
 def circuit(wire_p, wire_n):
+    loads = "\n".join(support.comparator_loads("{vdd}"))
     return f"""
 Vsupply vdd 0 {{vdd}}
 Vsupply_bias vdd_bias 0 {{vdd}}
@@ -80,33 +83,7 @@ Rsource_n wire_n inn 50
 Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen
 Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair
 
-* one-shot on edge
-* The other inputs rest low. rclk delayed by two inverters stands in for the
-* hold delay's rearm, so the one-shot resets itself after every set and edge
-* drives a dynamic node that falls and recovers as in the lane. cdr_en rises
-* only after the operating point, which does not converge with the one-shot
-* free to rest set or armed.
-Vcdr_en cdr_en 0 pwl(0 0 20p 0 30p {{vdd}})
-Xshot edge 0 0 rearm cdr_en rclk vdd 0 edge_oneshot
-Nrearm1_p rearm_n rclk vdd vdd pmos_slvt l=20n nfin=2
-Nrearm1_n rearm_n rclk 0 0 nmos_slvt l=20n nfin=2
-Nrearm2_p rearm rearm_n vdd vdd pmos_slvt l=20n nfin=4
-Nrearm2_n rearm rearm_n 0 0 nmos_slvt l=20n nfin=4
-Cw_edge edge 0 {{cwire}}
-Cw_rclk rclk 0 {{cwire}}
-Cw_rearm rearm 0 {{cwire}}
-Cw_rearm_n rearm_n 0 {{cwire}}
-
-* sampler on out and outb
-* Its clock rests low, so it never switches during the crossings and the
-* input pair sees the precharged inner nodes.
-Xsample 0 out outb sample_q sample_qb vdd 0 sampler_sa
-Cw_sample_q sample_q 0 {{cwire}}
-Cw_sample_qb sample_qb 0 {{cwire}}
-Cw_out out 0 {{cwire}}
-Cw_outb outb 0 {{cwire}}
-Cw_bias_n bias_n 0 {{cwire}}
-Cw_bias_gm bias_gm 0 {{cwire}}
+{loads}
 """
 
 

@@ -182,17 +182,32 @@ def comparator_step_deck(eq, supply):
         "Rsource_p wire_p inp 50", "Rsource_n wire_n inn 50",
         "Xbias ibias bias_en bias_n bias_gm vdd_bias 0 bias_gen",
         "Xcomp inp inn bias_n bias_gm eq1 eq0 bias_en edge out outb vdd 0 comp_pair",
-        "* loads: a one-shot on edge that rclk rearms through two inverters, a sampler with its clock low",
-        "* (cdr_en rises after the operating point, as in the comparator ramp bench)",
-        f"Vcdr_en cdr_en 0 pwl(0 0 20p 0 30p {supply:.6g})",
+        *comparator_loads(f"{supply:.6g}")])
+    return body, stop
+
+
+def comparator_loads(supply):
+    """A one-shot on edge and a sampler on out and outb, as the comparator sees them in the lane.
+
+    The one-shot's other inputs rest low, and rclk through two inverters
+    stands in for the hold delay's rearm, so the one-shot resets itself after
+    every set and edge drives a dynamic node that falls and recovers. cdr_en
+    rises only after the operating point, which does not converge with the
+    one-shot free to rest set or armed. The sampler's clock rests low, so the
+    comparator sees its precharged inner nodes. supply is the deck text of
+    the supply voltage.
+    """
+    return [
+        "* one-shot on edge",
+        f"Vcdr_en cdr_en 0 pwl(0 0 20p 0 30p {supply})",
         "Xshot edge 0 0 rearm cdr_en rclk vdd 0 edge_oneshot",
         "Nrearm1_p rearm_n rclk vdd vdd pmos_slvt l=20n nfin=2", "Nrearm1_n rearm_n rclk 0 0 nmos_slvt l=20n nfin=2",
         "Nrearm2_p rearm rearm_n vdd vdd pmos_slvt l=20n nfin=4", "Nrearm2_n rearm rearm_n 0 0 nmos_slvt l=20n nfin=4",
+        "* sampler on out and outb",
         "Xsample 0 out outb sample_q sample_qb vdd 0 sampler_sa",
         *(f"Cw_{net} {net} 0 {{cwire}}"
           for net in ("edge", "out", "outb", "rclk", "rearm", "rearm_n", "sample_q", "sample_qb", "bias_n",
-                      "bias_gm"))])
-    return body, stop
+                      "bias_gm"))]
 
 
 def comparator_steps(supply):
