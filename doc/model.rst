@@ -293,22 +293,47 @@ CPU seconds against 90 in the CI run, and the whole bench 391 against 376.
      - Setup plus hold of the sampler at tt (-5.2 and 7.7 ps, sampler_demux
        run).
 
-The stages after the CTLE take longer to switch on a slow crossing, so the
-comparator's delay behind the fitted CTLE falls with the CTLE output's slope
-s at the crossing. ``ctle.delay_law`` fits
+The stages after the CTLE (level shift, mirror and the inverters) do not
+follow the CTLE output at once. We model them as one pole with time constant
+:math:`\tau`, behind which `edge` switches a fixed delay :math:`d_0` after the
+pole's output crosses zero:
 
 .. math::
 
-   d(s) = d_0 + \frac{k}{s}
+   \tau \frac{dv_p}{dt} = v_\text{ctle} - v_p
 
-to the step records by least squares, holding d at its value for the slowest
-slope measured when a crossing is slower still. At ss_hot and eq 0, for
-example, the CI run's steps behind the limiting fit give 18.9 ps plus 7.4 mV
-over the slope: 23.5 ps on a 1.6 mV/ps crossing and 19.4 ps on a 13 mV/ps
-one. The constant part cancels,
-because every time counts from a first crossing, but the slope part makes a
-slow latest crossing later than a fast first one. The training stream, the
-replay and peak distortion all delay each crossing by :math:`k/s`.
+A ramp at the CTLE output therefore reaches `edge` :math:`\tau + d_0` after
+its own crossing, whatever its slope. A crossing that follows soon after the
+one before comes sooner, because the pole's output has not gone far, and an
+excursion through zero that is short against :math:`\tau` is lost, as the
+comparator swallows it. The stages are the same at every eq setting, so
+``ctle.delay_law`` fits one :math:`\tau` to the four step records at once,
+driven by the measured CTLE output, by least squares on the spread of the
+delays. :math:`d_0` and the residual are then taken behind each eq's fitted
+CTLE. On the step records of the 0.3 fF lane runs :math:`\tau` is 5.1, 8.0,
+6.1 and 3.4 ps at tt, ss_hot, ss_cold and ff_cold. The constant part cancels,
+because every time counts from a first crossing. The training stream and the
+replay pass each comparator's summed CTLE output through the pole, and peak
+distortion passes the pulse responses through it behind the CTLE's
+small-signal part, because the pole is linear.
+
+The step records' crossings run at 4.6 to 15 V/ns at the CTLE output, while
+the lane's run at 0.4 to 2.3 V/ns. An earlier law, :math:`d_0 + k/s` in the
+slope s and fitted to each eq on its own, took its slope term from the fast
+steps and from a few glitches through zero, and it kept glitches that the
+comparator swallows. At ss_cold (0.3 fF) it put the latest crossing of the
+lane's two-toggle symbols a median 5.7 ps late at `out`, and the pole brings
+this to 3.3 ps. The rest is on slow crossings. Three comp_pair instances
+with the lane's clock path, each driven through 50 Ohm with the model's pair
+difference of that lane's burst (a run outside CI), reach `edge` within
+1.2 ps rms of the lane, so neither the channel nor the supply explains it.
+On those waves the delay of `edge` behind the transistors' own CTLE output
+scatters by 4.3 ps rms with no pole, 2.3 ps behind a 6 ps pole and 2.2 ps
+behind an 8 ps one, so the pole fitted on the steps holds there too. Against them the model
+places crossings under 1 V/ns 2.7 ps late on average, of which 0.8 ps is the
+fitted CTLE and the rest the pole, which lags a crossing that slows as it
+nears zero by more than the comparator does. Crossings at 2 V/ns and faster
+are within 0.4 ps.
 
 Offset skew is not in the table, because the lane that the table trains has no
 mismatch. The mismatch bench must add it.
@@ -368,8 +393,8 @@ Replay for the agreement row
 
 ``replay.replay`` superposes the pulse responses for the lane's exact states
 (``code.burst``), held before and after the burst, with no random terms. It
-finds every comparator crossing at zero, delays it by the comparator's law,
-and measures the crossings with the lane's own
+passes each comparator's CTLE output through the pole of the comparator's
+law, finds the crossings at zero, and measures them with the lane's own
 ``measure.comparator_transitions`` twice. At `edge` it finds each symbol's
 first edge, its direction and the spacing of the second toggle. At `out`
 each crossing also moves by the data delay of its direction, and a pulse

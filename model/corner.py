@@ -45,13 +45,13 @@ def run(records, pulse_time, responses, clock, terms, echo=print):
     cancels, because every time counts from a first crossing of one eq.
     """
     fits = ctle.fit_ctles(records, echo=echo)
-    laws = [ctle.delay_law(fit.ctle, records[eq]) for eq, fit in enumerate(fits)]
+    laws = ctle.delay_law(fits, records)
     spreads = [law.spread for law in laws]
     terms = replace(terms, comparator_spread=max(spreads))
     if echo:
+        echo(f"comparator pole behind the CTLE {laws[0].time_constant * 1e12:.2f} ps, every eq")
         for eq, law in enumerate(laws):
-            echo(f"eq {eq}: comparator delay {law.offset * 1e12:.2f} ps + {law.factor * 1e3:.2f} mV / slope, "
-                 f"residual {law.spread * 1e12:.2f} ps")
+            echo(f"eq {eq}: comparator delay {law.offset * 1e12:.2f} ps, residual {law.spread * 1e12:.2f} ps")
         echo(f"comparator residual {max(spreads) * 1e12:.2f} ps measured, budget "
              f"{budget.COMPARATOR_BUDGET * 1e12:.1f} ps")
     distortions = distortion.distortion_per_eq(pulse_time, responses, [fit.ctle for fit in fits], echo=echo,

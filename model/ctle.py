@@ -364,76 +364,125 @@ def lead_lag_lead(zero, pole, start=-0.2, slope=1.5e9):
 
 # comparator delay behind the fitted CTLE
 
-def delay_after_ctle(ctle, record, search=60e-12):
-    """edge crossing less the fitted CTLE's crossing, for every edge the record holds."""
-    return edge_delays(ctle, record, search)[0]
+@dataclass
+class DelayLaw:
+    """The comparator behind its CTLE: one pole, then a fixed delay.
+
+    The level shift and mirror after the CTLE settle with time_constant (s),
+    and `edge` switches when that pole's output crosses zero, offset (s)
+    later. A ramp at the CTLE output therefore comes one time constant
+    behind its own crossing whatever its slope, a crossing that follows soon
+    after the one before comes sooner, and an excursion through zero that is
+    short against the time constant is lost. spread, the range of what is
+    left over on the step records, is in s.
+    """
+    offset: float
+    time_constant: float
+    spread: float = 0.0
+
+    def __post_init__(self):
+        values = (self.offset, self.time_constant, self.spread)
+        if not all(math.isfinite(value) for value in values) or self.time_constant < 0 or self.spread < 0:
+            raise CtleError(f"not a usable delay law: offset {self.offset} s, time constant "
+                            f"{self.time_constant} s, spread {self.spread} s")
+
+    def stage(self, time, signals):
+        """The pole's output for signals on a uniform grid (last axis time), settled at the first value.
+
+        Each signal is taken as linear between samples, so the result is
+        exact at the samples.
+        """
+        time, signals = np.asarray(time, float), np.asarray(signals, float)
+        if self.time_constant == 0:
+            return signals
+        step = time[1] - time[0]
+        decay = math.exp(-step / self.time_constant)
+        share = self.time_constant * (1 - decay) / step
+        numerator, denominator = [1 - share, share - decay], [1.0, -decay]
+        start = scipy.signal.lfilter_zi(numerator, denominator) * signals[..., :1]
+        return scipy.signal.lfilter(numerator, denominator, signals, axis=-1, zi=start)[0]
 
 
-def edge_delays(ctle, record, search=60e-12):
-    """Delays of `edge` behind the fitted CTLE's crossings, and the fitted output's slope there (V/s).
+def edge_delays(law, ctle, record, search=60e-12, output=None):
+    """Delays of each `edge` behind the zero crossings of the law's pole, driven by output (the fitted
+    CTLE's by default).
 
-    Each edge is paired with the fitted output's nearest earlier zero crossing
-    within search seconds, in the same direction when the record gives the
-    edges' directions. An edge with none raises.
+    Each edge is paired with the nearest earlier crossing within search
+    seconds, in the same direction when the record gives the edges'
+    directions. An edge with none raises.
     """
     time, wave, _ = check_record(record)
-    output = ctle.filter(time, wave)
-    gradient = np.abs(np.gradient(output, time))
-    sign = output >= 0
-    at = np.flatnonzero(sign[1:] != sign[:-1])
-    zeros = time[at] + (time[at + 1] - time[at]) * output[at] / (output[at] - output[at + 1])
-    upward = sign[at + 1]
+    if output is None:
+        output = ctle.filter(time, wave)
+    zeros, upward = crossing_times(time, law.stage(time, output))
     edges = np.asarray(record.edges, float)
     if not edges.size:
         raise CtleError("the record holds no edge crossings")
     rising = None if record.rising is None else np.asarray(record.rising, bool)
     if rising is not None and rising.shape != edges.shape:
         raise CtleError("the record's edge directions do not match its edges")
-    delays, slopes = [], []
+    delays = []
     for index, edge in enumerate(edges):
         candidates = (zeros <= edge) & (zeros > edge - search)
         if rising is not None:
             candidates &= upward == rising[index]
         if not candidates.any():
-            raise CtleError(f"edge at {edge * 1e12:.1f} ps has no fitted CTLE crossing in the "
-                            f"{search * 1e12:.0f} ps before it")
-        zero = zeros[candidates][-1]
-        delays.append(edge - zero)
-        slopes.append(np.interp(zero, time, gradient))
-    return np.array(delays), np.array(slopes)
+            raise CtleError(f"edge at {edge * 1e12:.1f} ps has no CTLE crossing behind the comparator's pole in "
+                            f"the {search * 1e12:.0f} ps before it")
+        delays.append(edge - zeros[candidates][-1])
+    return np.array(delays)
 
 
-@dataclass
-class DelayLaw:
-    """The comparator's delay behind the fitted CTLE, offset + factor / slope, and what is left over.
+def crossing_times(time, wave):
+    sign = wave >= 0
+    at = np.flatnonzero(sign[1:] != sign[:-1])
+    return time[at] + (time[at + 1] - time[at]) * wave[at] / (wave[at] - wave[at + 1]), sign[at + 1]
 
-    A slow crossing takes longer to drive the stages after the CTLE through
-    their trip points, so the delay falls with the CTLE output's slope.
-    offset is in s, factor in V and spread, the range of the residual, in s.
-    Below the slowest slope measured (V/s) the delay is held at its value
-    there, because a crossing that barely reaches zero is not a step the law
-    was fitted to.
+
+def delay_after_ctle(ctle, record, search=60e-12):
+    """`edge` crossing less the fitted CTLE's crossing, for every edge the record holds."""
+    return edge_delays(DelayLaw(0.0, 0.0), ctle, record, search)
+
+
+LONGEST_TIME_CONSTANT = 50e-12
+
+
+def delay_law(fits, records):
+    """The pole and delay behind the CTLE, fitted to every eq setting's steps at once, with each setting's
+    spread behind its fitted CTLE.
+
+    The stages after the CTLE are the same at every eq setting, so one time
+    constant serves them all. It is fitted to the measured CTLE output, which
+    is what those stages see, by least squares on the spread of the delays.
+    Returns one law an eq setting.
     """
-    offset: float
-    factor: float
-    spread: float
-    slowest: float
+    records = [records[eq] for eq in range(len(fits))]
+    if sum(np.size(record.edges) for record in records) < 3:
+        raise CtleError("the delay law needs three or more edges")
 
-    def lag(self, slope):
-        """The part of the delay that depends on the slope, in s."""
-        return self.factor / np.maximum(np.abs(slope), self.slowest)
+    def delays(time_constant, fitted=False):
+        law = DelayLaw(0.0, time_constant)
+        return [edge_delays(law, fit.ctle, record, output=None if fitted else record.output)
+                for fit, record in zip(fits, records)]
 
+    def scatter(time_constant):
+        # a long time constant can swallow a short glitch that the comparator did pass
+        try:
+            return float(np.var(np.concatenate(delays(time_constant))))
+        except CtleError:
+            return math.inf
 
-def delay_law(ctle, record):
-    """Least-squares fit of offset + factor / slope to the record's edge delays."""
-    delays, slopes = edge_delays(ctle, record)
-    if len(delays) < 3 or np.any(~(slopes > 0)):
-        raise CtleError("the delay law needs three or more edges with a crossing slope")
-    basis = np.column_stack([np.ones_like(slopes), 1 / slopes])
-    (offset, factor), *_ = np.linalg.lstsq(basis, delays, rcond=None)
-    factor = max(float(factor), 0.0)
-    offset = float(np.mean(delays - factor / slopes))
-    return DelayLaw(offset, factor, float(np.ptp(delays - factor / slopes)), float(slopes.min()))
+    # every edge needs a CTLE crossing before it, or this raises
+    delays(0.0)
+
+    # The spread can have a shallow second minimum in the time constant, so a coarse scan comes first.
+    grid = np.linspace(0.0, LONGEST_TIME_CONSTANT, 26)
+    best = grid[int(np.argmin([scatter(value) for value in grid]))]
+    found = scipy.optimize.minimize_scalar(scatter, bounds=(max(best - 2e-12, 0.0), best + 2e-12), method="bounded",
+                                           options={"xatol": 1e-15})
+    time_constant = float(found.x) if found.fun <= scatter(best) else float(best)
+    return [DelayLaw(float(np.mean(behind)), time_constant, float(np.ptp(behind)))
+            for behind in delays(time_constant, fitted=True)]
 
 
 def residual_spreads(fits, records):

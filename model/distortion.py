@@ -1,7 +1,7 @@
 """Peak-distortion timing of the three comparators, relative to each symbol's first crossing."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -190,10 +190,6 @@ class Histories:
     next_slope: np.ndarray
     glitching: np.ndarray
     one_edge: np.ndarray
-    law: object = None
-
-    def lag(self, slope):
-        return self.law.lag(slope) if self.law is not None else 0.0
 
     @property
     def failing(self):
@@ -202,13 +198,11 @@ class Histories:
 
     @property
     def settle(self):
-        return np.where(self.failing, math.inf, self.latest + self.lag(self.latest_slope)
-                        - self.first - self.lag(self.first_slope))
+        return np.where(self.failing, math.inf, self.latest - self.first)
 
     @property
     def spacing(self):
-        return np.where(self.failing, -math.inf, self.next_first + self.lag(self.next_slope)
-                        - self.first_late - self.lag(self.first_slope))
+        return np.where(self.failing, -math.inf, self.next_first - self.first_late)
 
 
 @dataclass
@@ -257,7 +251,7 @@ def sequences(history=HISTORY, following=FOLLOWING):
     return runs
 
 
-def peak_distortion(pulses, history=HISTORY, law=None):
+def peak_distortion(pulses, history=HISTORY):
     """L and N over every legal history, each sequence's crossings taken from that one sequence.
 
     We enumerate every legal sequence of history states before the cursor,
@@ -278,8 +272,6 @@ def peak_distortion(pulses, history=HISTORY, law=None):
     and the next symbol's from the early ones. A pair that keeps its bit
     glitches if its late envelope reaches zero. So L is an upper bound and N
     a lower bound over all histories, and without a far tail both are exact.
-
-    law is the comparator's delay law: each crossing comes its lag later.
     """
     if pulses.after is not None:
         raise DistortionError("peak distortion superposes pulses, so it needs a linear CTLE")
@@ -357,7 +349,7 @@ def peak_distortion(pulses, history=HISTORY, law=None):
     histories = Histories(np.array(STATES)[runs], history, first, first_late, latest, next_first, first_slope,
                           latest_slope,
                           next_slope, glitch_pairs.any(axis=1),
-                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair], law)
+                          (first_pair == latest_pair) & single[np.arange(len(runs)), first_pair])
     return summarise(histories, results, toggles, glitch_pairs, ui, pulses.gain, float(far_tail.max()))
 
 
@@ -419,13 +411,17 @@ def summarise(histories, results, toggles, glitch_pairs, ui, gain, far_tail):
 def distortion_per_eq(time, responses, ctles, echo=print, laws=None):
     """Peak distortion through each eq setting's CTLE, printing L and N.
 
-    laws are the comparators' delay laws, one an eq setting. A limiting CTLE
-    is taken at small signal, because the histories are superposed.
+    laws are the comparators' delay laws, one an eq setting, whose pole
+    goes into the pulses behind the CTLE. A limiting CTLE is taken at small
+    signal, because the histories are superposed.
     """
     results = []
     for eq, ctle in enumerate(ctles):
         linear = ctle.small_signal() if ctle.limited else ctle
-        found = peak_distortion(from_channel(time, responses, linear), law=laws[eq] if laws else None)
+        pulses = from_channel(time, responses, linear)
+        if laws:
+            pulses = replace(pulses, waves=laws[eq].stage(time, pulses.waves))
+        found = peak_distortion(pulses)
         if echo:
             echo(f"eq {eq}: {found.summary()}")
         results.append(found)

@@ -71,16 +71,10 @@ def summed(pulses, states, lead):
 
 
 def crossing_events(time, signals, law=None):
-    """Each comparator's zero crossings, delayed by law.lag(slope): [(times, rising)], one per comparator."""
-    step = time[1] - time[0]
-    events = []
-    for signal in signals:
-        times, rising = measure.crossing_edges(time, signal, 0.0)
-        if law is not None:
-            slopes = np.abs(np.interp(times, time, np.gradient(signal, step)))
-            times = times + law.lag(slopes)
-        events.append((times, rising))
-    return events
+    """Each comparator's zero crossings behind the pole of its delay law: [(times, rising)], one per comparator."""
+    if law is not None:
+        signals = law.stage(time, signals)
+    return [measure.crossing_edges(time, signal, 0.0) for signal in signals]
 
 
 def swallowed(times, rising):
@@ -119,7 +113,7 @@ def outputs_from_events(time, signals, events):
 
 
 def delayed_outputs(time, signals, law, edges=None):
-    """Comparator outputs (+1 or -1) that switch law.lag(slope) after each zero crossing of the signals.
+    """Comparator outputs (+1 or -1) that switch where the pole of the delay law crosses zero.
 
     This is the comparator's delay law less its constant part. With the
     clock path's edge law, each switching moves on by the data delay of its
@@ -175,7 +169,7 @@ def symbol_edges(events, first, tolerance=1e-12):
 def transitions(pulses, burst, law=None, levels=None):
     """First and latest crossings of the burst's payload symbols, found as the lane finds them.
 
-    With the comparator's delay law, each crossing is delayed by its lag.
+    With the comparator's delay law, the crossings are those of its pole.
     """
     states = [burst.start] + list(burst.states)
     time, signals = comparator_signals(pulses, states, levels=levels)

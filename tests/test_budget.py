@@ -364,15 +364,16 @@ def test_unknown_settle_raises():
         budget.margins(math.nan, 94.5 * PS, clock(), TERMS)
 
 
-def test_delayed_outputs_move_each_crossing_by_factor_over_slope():
-    # ramps of 2 and 8 mV/ps through zero at 100 and 300 ps; a 4 mV factor delays them 2 and 0.5 ps,
-    # and the law's slowest slope of 1 mV/ps leaves both alone
-    time = np.arange(0.0, 500 * PS, 0.5 * PS)
-    wave = np.where(time < 200 * PS, np.clip((time - 100 * PS) * 2e9, -0.1, 0.1),
-                    np.clip(-(time - 300 * PS) * 8e9, -0.1, 0.1))
-    outputs = replay.delayed_outputs(time, wave[None, :], ctle.DelayLaw(15e-12, 4e-3, 0.0, 1e9))
+def test_delayed_outputs_follow_the_comparator_pole():
+    # ramps of 2 and 8 mV/ps through zero at 150 and 400 ps come out one 4 ps time constant later,
+    # and a 3 ps dip through zero at 300 ps is lost
+    time = np.arange(0.0, 600 * PS, 0.5 * PS)
+    wave = np.where(time < 250 * PS, np.clip((time - 150 * PS) * 2e9, -0.2, 0.2),
+                    np.clip(-(time - 400 * PS) * 8e9, -0.2, 0.2))
+    wave = np.where((time >= 300 * PS) & (time < 303 * PS), -0.02, wave)
+    outputs = replay.delayed_outputs(time, wave[None, :], ctle.DelayLaw(15 * PS, 4 * PS))
     crossings, rising = measure_crossings(time, outputs[0])
-    assert crossings == pytest.approx([102 * PS, 300.5 * PS], abs=0.01 * PS)
+    assert crossings == pytest.approx([154 * PS, 404 * PS], abs=0.01 * PS)
     assert list(rising) == [True, False]
 
 

@@ -182,26 +182,69 @@ def test_delay_after_ctle_needs_edges():
         ctle.delay_after_ctle(KNOWN, record_from(KNOWN))
 
 
-def test_delay_law_recovers_offset_and_factor():
-    # edges 15 ps + 2 mV over the fitted slope behind each crossing
+def pole_edges(record, time_constant, delay=15 * PS):
+    """Edges a fixed delay behind the zero crossings of a one-pole filter on the record's CTLE output."""
+    law = ctle.DelayLaw(0.0, time_constant)
+    zeros, rising = ctle.crossing_times(record.time, law.stage(record.time, record.output))
+    return record_with_edges(record, zeros + delay, rising)
+
+
+@pytest.mark.parametrize("time_constant", [4 * PS, 8 * PS])
+def test_delay_law_recovers_a_known_pole(time_constant):
+    records = {eq: pole_edges(record_from(KNOWN, eq=eq), time_constant) for eq in range(4)}
+    fits = [ctle.Fit(KNOWN, 0.0, 0.0, 0.0, eq) for eq in range(4)]
+    laws = ctle.delay_law(fits, records)
+    assert len(laws) == 4
+    for law in laws:
+        assert law.time_constant == pytest.approx(time_constant, abs=0.1 * PS)
+        assert law.offset == pytest.approx(15 * PS, abs=0.1 * PS)
+        assert law.spread < 0.2 * PS
+
+
+def test_delay_law_without_a_pole():
     record = record_from(KNOWN)
-    output = KNOWN.filter(record.time, record.input)
-    slope = np.abs(np.gradient(output, record.time))
-    sign = output >= 0
-    at = np.flatnonzero(sign[1:] != sign[:-1])
-    zeros = record.time[at] + GRID * output[at] / (output[at] - output[at + 1])
-    record.edges = zeros + 15 * PS + 2e-3 / np.interp(zeros, record.time, slope)
-    record.rising = sign[at + 1]
-    law = ctle.delay_law(KNOWN, record)
-    assert law.offset == pytest.approx(15 * PS, abs=0.1 * PS)
-    assert law.factor == pytest.approx(2e-3, rel=0.05)
-    assert law.spread < 0.2 * PS
-    flat = ctle.delay_law(KNOWN, record_with_edges(record, zeros + 15 * PS))
-    assert flat.factor == pytest.approx(0.0, abs=1e-5) and flat.spread < 0.1 * PS
+    zeros, rising = ctle.crossing_times(record.time, record.output)
+    laws = ctle.delay_law([ctle.Fit(KNOWN, 0.0, 0.0, 0.0, 1)], {0: record_with_edges(record, zeros + 15 * PS, rising)})
+    assert laws[0].time_constant < 0.3 * PS and laws[0].spread < 0.1 * PS
 
 
-def record_with_edges(record, edges):
-    return ctle.StepRecord(record.time, record.input, record.output, edges, record.rising, record.eq)
+def test_delay_law_needs_edges():
+    with pytest.raises(ctle.CtleError, match="edge"):
+        ctle.delay_law([ctle.Fit(KNOWN, 0.0, 0.0, 0.0, 1)], {0: record_from(KNOWN)})
+
+
+def test_pole_lags_a_ramp_by_its_time_constant_whatever_the_slope():
+    time = np.arange(0.0, 600 * PS, GRID)
+    law = ctle.DelayLaw(0.0, 6 * PS)
+    for slope, crossing in ((1e9, 300 * PS), (8e9, 200 * PS)):
+        ramp = np.clip((time - crossing) * slope, -0.4, 0.4)
+        zeros, rising = ctle.crossing_times(time, law.stage(time, ramp))
+        assert zeros == pytest.approx([crossing + 6 * PS], abs=0.01 * PS) and list(rising) == [True]
+
+
+def test_pole_loses_a_short_excursion_through_zero():
+    # 20 mV below zero for 3 ps out of a 50 mV level
+    time = np.arange(0.0, 300 * PS, GRID)
+    wave = np.where((time >= 100 * PS) & (time < 103 * PS), -0.02, 0.05)
+    assert len(ctle.crossing_times(time, wave)[0]) == 2
+    assert len(ctle.crossing_times(time, ctle.DelayLaw(0.0, 6 * PS).stage(time, wave))[0]) == 0
+
+
+def test_pole_starts_settled_and_filters_every_row():
+    time = np.arange(0.0, 100 * PS, GRID)
+    rows = np.array([np.full(len(time), 0.1), np.full(len(time), -0.2)])
+    assert ctle.DelayLaw(0.0, 6 * PS).stage(time, rows) == pytest.approx(rows)
+
+
+@pytest.mark.parametrize("values", [(15 * PS, -1 * PS, 0.0), (math.nan, 6 * PS, 0.0), (15 * PS, 6 * PS, -1 * PS)])
+def test_garbled_delay_law_fails(values):
+    with pytest.raises(ctle.CtleError):
+        ctle.DelayLaw(*values)
+
+
+def record_with_edges(record, edges, rising=None):
+    return ctle.StepRecord(record.time, record.input, record.output, edges,
+                           record.rising if rising is None else rising, record.eq)
 
 
 # limiting pair

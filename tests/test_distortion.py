@@ -301,18 +301,27 @@ def test_channel_responses_need_every_pair():
         distortion.from_channel(TIME, responses)
 
 
-def test_delay_law_lags_each_crossing_by_factor_over_slope():
-    # each sequence's L grows by the factor times the difference of the
-    # inverse slopes of its latest and first crossings
-    plain = distortion.peak_distortion(hand_pulses(0.0), EXACT)
-    law = ctle.DelayLaw(15e-12, 1e-3, 0.0, 1e6)
-    lagged = distortion.peak_distortion(hand_pulses(0.0), EXACT, law=law)
-    assert lagged.settle > plain.settle
-    histories = lagged.histories
-    extra = histories.settle - (histories.latest - histories.first)
-    expected = law.lag(histories.latest_slope) - law.lag(histories.first_slope)
-    finite = np.isfinite(extra)
-    assert np.allclose(extra[finite], expected[finite])
+def test_comparator_pole_moves_ramp_crossings_together():
+    # every crossing of the hand pulses lies on a 30 ps edge, so a 3 ps pole
+    # delays each by about 3 ps and L and N stay put
+    plain = distortion.peak_distortion(hand_pulses(0.2), EXACT)
+    pulses = hand_pulses(0.2)
+    law = ctle.DelayLaw(15 * PS, 3 * PS)
+    slowed = distortion.peak_distortion(distortion.Pulses(TIME, law.stage(TIME, pulses.waves), UI, START), EXACT)
+    assert slowed.settle == pytest.approx(plain.settle, abs=0.2 * PS)
+    assert slowed.spacing == pytest.approx(plain.spacing, abs=0.2 * PS)
+    first = np.nanmin(slowed.histories.first) - np.nanmin(plain.histories.first)
+    assert first == pytest.approx(3 * PS, abs=0.3 * PS)
+
+
+def test_distortion_per_eq_puts_the_pole_into_the_pulses(monkeypatch):
+    seen = []
+    monkeypatch.setattr(distortion, "peak_distortion", lambda pulses: seen.append(pulses) or "done")
+    law = ctle.DelayLaw(15 * PS, 5 * PS)
+    linear = ctle.Ctle(0.3, 2.0e9, (8.0e9, 60e9))
+    distortion.distortion_per_eq(TIME, hand_responses(), [linear], echo=None, laws=[law])
+    expected = law.stage(TIME, distortion.from_channel(TIME, hand_responses(), linear).waves)
+    assert np.allclose(seen[0].waves, expected)
 
 
 # a CTLE that limits
@@ -347,7 +356,7 @@ def test_peak_distortion_refuses_pulses_before_a_limiting_ctle():
 
 def test_peak_distortion_takes_a_limiting_ctle_at_small_signal(monkeypatch):
     seen = []
-    monkeypatch.setattr(distortion, "peak_distortion", lambda pulses, law=None: seen.append(pulses) or "done")
+    monkeypatch.setattr(distortion, "peak_distortion", lambda pulses: seen.append(pulses) or "done")
     distortion.distortion_per_eq(TIME, hand_responses(), [LIMITING], echo=None)
     assert seen[0].after is None
     small = distortion.from_channel(TIME, hand_responses(), LIMITING.small_signal())
