@@ -115,8 +115,9 @@ CTLE's crossing leads the input on a linear ramp. For example, a 12 dB
 lead-lag filter with its zero at 3.0 GHz (time constants 53.1 and 13.3 ps)
 leads a -200 mV, 1.5 mV/ps ramp by 39.7 ps, which is their difference less a
 decay of exp(-93.6 / 13.3). ``ctle.delay_after_ctle``
-gives the delay from the fitted crossing to each `edge` crossing, and its
-spread is the comparator residual that the budget carries.
+gives the delay from the fitted crossing to each `edge` crossing. The spread
+of the delay behind the fitted CTLE and the comparator's pole (below) is the
+comparator residual that the budget carries.
 
 Peak distortion
 ---------------
