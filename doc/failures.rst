@@ -941,6 +941,53 @@ Straddled sets leave rclk part-way (open at 0.3 fF)
    release cut a pulse at all, so that only the race of a pulse opening just
    as the release comes is left to decide.
 
+Reset loop undecided at 0.3 fF (rclk mid-level, open)
+   At 0.3 fF a local net the straddle sweep finds rclk between its bands for
+   11.3 ps at tt and 12.4 ps at ss_hot (row 10 ps), and at ss, -20 C with R
+   and C at -15% one pair is partial. All three are the same race. The
+   three-gate reset pulse ends before reset, a 3-fin inverter of pre_n
+   driving 22 fins of gate, has passed 0.48 V, so the loop of pre_n and reset
+   is not yet set. On a rising input busy follows in_t, the slow pass-gate
+   copy of the input (20 to 25 ps ramps at 0.3 fF), and while busy is
+   between the rails the 24-fin Npq_g and the 6-fin Npq_i are both part on,
+   so pre_n follows busy's level and rests near 0.35 V with reset for 8 to
+   20 ps. The half-open precharge holds dyn near the sense trip, so rclk
+   either rises slowly or leaves its low band and falls back (the partial
+   pair at the crossing, whose comparator edge came late).
+
+   The attempts ran `signoff sim signoff/dhotrio.toml clock_path` on the
+   schematic in scratch copies, at tt and ss_hot with 0.3 fF and at the
+   crossing with 0.3 fF, and at other corners where a candidate held there.
+   None is recorded in `runs/`.
+
+   - A 16-fin Nreset (8 before) keeps rclk low through the undecided loop.
+     It met ss_hot (9.3 ps), ss_cold (7.7 ps) and the crossing (7.7 ps, no
+     partial pair), but at tt with 0.3 fF a spacing that was masked became
+     a catch sampled more than 8 ps late (partial spacing), because the
+     extra gate load on reset tips the loop towards the release. 12 fins
+     left 11.0 ps at ss_hot and 12.5 ps at the crossing, 24 fins 15.8 ps at
+     ss_hot, and a 16-fin Nreset with a 4-fin reset pull-up 10.4 ps at
+     ss_hot with the catch limit one sweep step later at tt.
+   - A stronger reset inverter (8 fins) with 12-fin busy pull-ups gave 7.1 ps
+     at tt and 9.3 ps at the crossing, but the catch limit moved 0.5 to 2 ps
+     later, and at ss_hot busy lingered after each set, so a held reset was
+     released only through the 2-fin Npq_e after the rearm fell and every
+     spacing of the catch sweep stalled.
+   - A small latch beside pre_n, set by the pulse, hold or busy and gating
+     Npq_h and Npq_j, left pre_n its own release path through busy, which
+     sometimes rose before the latch decided to hold: one partial straddle
+     pair at ss_hot, ss_cold and the crossing and two partial spacings at
+     ff_cold with 0.3 fF. A second 8-fin Nreset on its own inverter of pre_n
+     left 11.7 ps at ss_hot and put the code-0 edge 0.35 ps later.
+
+   A scratch deck of the straddle pairs alone (not kept) tried further
+   sizings of the loop, of busy's end and of the rearm chain. Each either
+   masked or stalled every pair, or let Nfb finish a set on a dyn that the
+   pulse had precharged only to 0.52 to 0.65 V after a caught set at tt,
+   which is the second margin that limits every fix. A reset whose end is
+   decided by a regenerating element, and a busy that does not follow the
+   slow pass-gate copy, are what remains to try.
+
 Straddle windows cut a caught symbol's dclk
    In the attempt 6 runs at 0.3 fF most caught pairs of the straddle sweep
    were counted partial. Each pair's window ended at the next pair's input,
@@ -1226,6 +1273,33 @@ Coarser step in the channel pulse run
    A 1 ps step in the channel pulse run saved about 3 CPU seconds and moved
    the eq 0 training-stream L at tt by 0.6 ps, and eq 2's eye by 0.2 ps. The
    run keeps 0.5 ps.
+
+Model read the margins low with doubled wire loads
+   At 0.3 fF a local net the replay gave setup and catch up to 5.7 ps below
+   the transistor lanes at ss_hot and ss_cold (model agreement 28.6% and
+   catch agreement 30.5% at ss_cold), and at 0.15 fF the catch agreement
+   missed at ss_hot (21.2%). The same symbol set the catch at ss_hot,
+   ss_cold and ff_cold, a single falling toggle at 0.48 to 0.68 V/ns whose
+   first edge the model put 5.6 to 5.9 ps late. Setup at ss_hot and ss_cold
+   was set by a symbol whose comparator falls, rises and falls again within
+   27 ps in the model, a glitch that the lane's comparator swallows. The
+   cause was the delay law d0 + k/s, fitted to each eq on steps that cross
+   at 4.6 to 15 V/ns and stretched to the lane's 0.4 to 2.3 V/ns. Its slope
+   factor fell from 9.6 mV at eq 0 to zero at eq 3, so it was taking up fit
+   error of the CTLE, not the comparator. The stages after the CTLE are now
+   one pole fitted once a corner over the four eq settings on the measured
+   CTLE output (3.3 to 8.0 ps), which swallows short glitches as the
+   comparator does. Replayed offline on the lanes of the same day this gave
+   11.1% and 18.8% at ss_cold with 0.3 fF and at most 16.1% and 14.6% at
+   every corner at 0.15 fF, and the model bench at ss_cold with 0.3 fF gave
+   setup 17.05 ps (13.69 before) and catch 15.11 ps. The trained setting
+   moved at tt with 0.3 fF and at ss_hot, ss_cold and ff_cold with 0.15 fF,
+   so those lanes were run again (README, Results). The comparator residual
+   that the budget carries grew by 0.4 to 1.5 ps, because the old slope term
+   had hidden fit error, and is above its 4 ps budget at ss_hot. Crossings
+   under 1 V/ns still come 2.7 ps late on average against the transistors,
+   and the lane samples 0.5 to 1.5 ps later after the first edge than the
+   model, which is not traced.
 
 Doubled wire loads
 ------------------
