@@ -6,7 +6,8 @@ the requirements and the plan and who worked concrete cases through it. Each
 finding below was fixed in the plan. A second reading of the plan added C1 to
 C3, a review of the first lane added R18 to R25, T1 was found while
 training was brought up, and M1 came from the first mismatch run. R26 and
-R27 came from the review of the trained lane. The trial
+R27 came from the review of the trained lane, and R28 from the review of the
+doubled wire loads. The trial
 circuit for M1 was then reviewed by a reader who had no part in it, by reading
 and arithmetic and a numpy Monte Carlo of the logic's search, with no circuit
 simulated, which found M2 to M7. The last column says which test or run covers the
@@ -325,6 +326,19 @@ table.
        at ss_cold, lane edge_spread 10.9 and 3.3 ps).
      - Rows clock_edge_spread and edge_spread at both slow corners, on
        signoff/pending.
+   * - R28
+     - The model read the catch margin and the eye 3 to 5 ps lower than the
+       lanes at the same code and eq, so the doubled-load rows, which are
+       model figures, failed where the lanes passed, and the agreement row,
+       which compares setup and hold, did not see it.
+     - blocks the doubled-load gates
+     - The lane prints the model's catch margin beside its own and traces
+       the symbol that sets it. The trace found the comparator's delay law
+       fitted on fast steps and stretched to the lane's slow crossings, and
+       the model now takes the stages after the CTLE as one pole fitted on
+       the step records (``doc/model.rst``).
+     - Rows catch_agreement and model_agreement at every corner, and the
+       model's wire_ margin rows at 0.3 fF at both slow corners.
    * - T1
      - Trained on peak distortion over every history, the window was one
        code or none: in a model run at ss_cold, before the comparator's

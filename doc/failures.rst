@@ -988,6 +988,42 @@ Reset loop undecided at 0.3 fF (rclk mid-level, open)
    decided by a regenerating element, and a busy that does not follow the
    slow pass-gate copy, are what remains to try.
 
+Late catch behind the early reset at ff, 100 C, 0.665 V (open)
+   At this crossing the catch sweep counts one partial spacing at both
+   loads: a next symbol caught just after the release is sampled 9.3 ps late
+   (limit 8 ps). Traced at 0.15 fF, its rclk rises about 11 ps after y falls,
+   while the hold delay's early reset still drains the ramp. The run latch
+   therefore never ends, and the second ramp starts only when empty falls,
+   27 ps after y and from about 0.06 V. empty reaches only 0.53 V, because
+   the hold of y ends 2.4 ps after dclk_set rises, and its end waits on y
+   climbing through the 3-fin Ny_pa as the ramp drains. Of the lateness,
+   4.75 ps is the hold delay's and 3.5 ps the one-shot's, whose edge to rclk
+   grows to 24 to 44 ps at the exact catch boundary.
+
+   Three attempts, each run through `signoff sim signoff/dhotrio.toml
+   clock_path` at the four corners and the crossing at both loads and
+   through the delay bench at ss_hot and ff_cold (schematic, scratch
+   copies, not recorded in `runs/`), cleared the late catch at the crossing
+   and cost something elsewhere.
+
+   - A 4-fin Nempty_n and 5-fin Nempty_p, which end the early reset sooner,
+     left charge in the buses at ss_hot: codes after a 70 ps rclk low time
+     came out up to 0.65 ps short and the largest step was 5.18 ps (row
+     5 ps). The shift after a first edge 2 ps behind the previous dclk grew
+     from -4.1 to -6.8 ps at ss_hot.
+   - An slvt Nreset_early (16 fins, lvt before), which empties the ramp
+     faster, leaked at ss_hot, where every code came out about 0.1 ps longer
+     and the first code of each row 0.42 ps longer, so the largest step was
+     5.08 ps. rclk also rested between the bands for 10.05 ps at the
+     crossing with 0.3 fF.
+   - An 8-fin slvt Nreset_early left the first caught pair at the crossing
+     7.7 ps late against 8, one partial spacing at ss_cold with 0.15 fF, and
+     rclk between the bands for 10.1 ps at ff_cold with 0.3 fF.
+
+   The pairs at the boundary stay late or rest part-way because the
+   one-shot itself is slow there (Reset loop undecided at 0.3 fF), so the
+   mend needs both blocks.
+
 Straddle windows cut a caught symbol's dclk
    In the attempt 6 runs at 0.3 fF most caught pairs of the straddle sweep
    were counted partial. Each pair's window ended at the next pair's input,

@@ -317,25 +317,24 @@ of signoff's report and of the bench's logs, and the target goes on and exits
 non-zero at the end with the failures listed. `CROSSED_BENCHES` and
 `CROSSINGS` pick a subset.
 
-The schematic results with the present blocks (`make crossed-corners JOBS=3`
-on 2026-12-20, after the comparator got its own data inverter and the
-comparator benches their real loads). Only clock_path was rerun on the
-one-shot with a held reset and its hold delay, by `signoff sim` at each
-crossing on 2026-12-21, which also runs its wire rows at 0.3 fF; the other
-rows are from before that change. Figures in bold miss a row of the project's own; these misses
-are listed in `signoff/pending` and not mended yet. The partial spacing at
-ff_hot_low_supply is a caught symbol sampled 9.3 ps late, against the 8 ps
-that the catch sweep allows.
+The schematic results with the present blocks (`make crossed-corners JOBS=2`
+on 2026-12-21, on the one-shot with a held reset; clock_path also runs its
+wire rows at 0.3 fF there). Figures in bold miss a row of the project's own;
+these misses are listed in `signoff/pending` and not mended yet. The partial
+spacing at ff_hot_low_supply is a caught symbol sampled 9.3 ps late, against
+the 8 ps that the catch sweep allows, and the partial straddle pair at
+ss_cold_low_rc with 0.3 fF is the reset loop left undecided
+(`doc/failures.rst`, Clock path).
 
 | Bench | ff_hot_low_supply | ss_cold_low_rc | ff_cold_high_rc |
 |---|---|---|---|
 | term | legs 42.6 to 44.3 Ohm | refused by signoff | refused by signoff |
 | comp_dc | no wrong output | refused by signoff | refused by signoff |
 | comp_ac | peaking **11.54 to 11.74 dB** (12 to 13), zero at eq 3 **2.02 GHz** (at most 2) | refused by signoff | refused by signoff |
-| comp_ramp | spread after the CTLE **5.68 ps** (at most 4), D 18.1 to 19.6 ps | **4.38 ps**, D 21.2 to 22.9 ps | 3.45 ps, D 15.3 to 17.0 ps |
+| comp_ramp | spread after the CTLE **6.31 ps** (at most 4), D 17.9 to 18.9 ps | **4.74 ps**, D 20.8 to 22.4 ps | 3.47 ps, D 15.2 to 16.7 ps |
 | startup | valid_ns 0.495, bias_gm settled 2.98 ns | 0.484, 3.00 ns | 0.479, 2.30 ns |
-| delay | range 153.8 ps, steps 1.91 to 3.51 ps, monotonic, 0.24 ps for 10 mV | 166.0 ps, 2.05 to 3.17 ps, monotonic, 0.14 ps | 197.8 ps, 2.53 to 3.93 ps, monotonic, 0.39 ps |
-| clock_path (rerun 2026-12-21, held reset) | code-0 edge 49.9 ps, catch limit 16.7 ps before the sampling edge, **1 partial spacing**, no straddle pair partial or stalled, rclk part-way 9.3 ps (0.3 fF: 54.1 ps, **1 partial spacing**, 7.0 ps) | 54.5 ps, 12.6 ps, none partial or stalled, 7.4 ps (0.3 fF: 60.1 ps, **1 partial straddle pair**, 7.6 ps) | 45.1 ps, 17.6 ps, none partial or stalled, 5.9 ps (0.3 fF: 48.7 ps, none, 8.1 ps) |
+| delay | range 153.7 ps, steps 1.81 to 3.66 ps, monotonic, 0.25 ps for 10 mV | 165.9 ps, 2.05 to 3.19 ps, monotonic, 0.19 ps | 197.9 ps, 2.52 to 4.01 ps, monotonic, 0.44 ps |
+| clock_path | code-0 edge 49.9 ps, catch limit 16.7 ps before the sampling edge, **1 partial spacing**, no straddle pair partial or stalled, rclk part-way 9.3 ps (0.3 fF: **1 partial spacing**, 7.0 ps) | 54.5 ps, 12.6 ps, none partial or stalled, 7.4 ps (0.3 fF: **1 partial straddle pair**, 7.6 ps) | 45.1 ps, 17.6 ps, none partial or stalled, 5.9 ps (0.3 fF: none, 8.1 ps) |
 | sampler_demux | 0 wrong symbols of 180, setup -4.8 ps, hold 6.3 ps | refused by signoff | refused by signoff |
 
 signoff refuses `--at rscale` and `--at cscale` for a deck bench whose own
