@@ -1419,3 +1419,44 @@ Check name with a minus sign
    check named after a trip of -1 held a minus sign, and ``tb/logic.py``
    refuses any line it does not parse. The trip sets are now named by their
    index.
+
+Training hung at the longest settling wait
+   With SETTLE_WAIT at 0xFFFE or 0xFFFF the calibration was still settling
+   after 200,000 refclk cycles, with no cal_fail. The 16-bit timer was
+   compared with SETTLE_WAIT + 2 in 17 bits, so it wrapped before it reached
+   the limit. The calibration's timer is now 17 bits wide, and every wait
+   register is run at 0xFFFF in the bench.
+
+Errored words delivered as clean
+   A symbol with a code error came out as 00 inside a word with word_valid
+   high, and nothing told the consumer. The aligner had the error flags but
+   used them only for the sync and length words. A word_error output now
+   comes with word_valid for any word that holds an errored symbol.
+
+Words per code changed under the checker
+   WORDS_PER_CODE went raw from the register into the checker on the word
+   clock and could be written while a sweep ran, so a write could cross in
+   the middle of a count. The checker now reads a copy that is taken when a
+   training starts, and a write counts from the next training on.
+
+Retrain request lost
+   The request was a one-cycle pulse that the sequencer read only in active
+   and failed. Written with run from off or during the bias wait, it was
+   lost, and with the trained flag set the wake reused the old setting. The
+   request is now held until a training starts, and one written during a
+   training starts another once it ends.
+
+Clock path on a dead bias at idle
+   bias_en and term_en followed the next state and cdr_en and the word-path
+   clear the present one, so on the way to idle the bias went off one cycle
+   (10 ns) before the clock path stopped. cdr_en and the clear now fall on
+   the first edge that sees run low, and bias_en and term_en one cycle later.
+   The bench's cal rule took a fall of cal with bias_en still high for a
+   finished trim phase and then flagged every idle in the trim phase, so it
+   now looks at run instead.
+
+Stale window after a sweep with no window
+   After a retrain that found no window, WINDOW and WINDOW_EQ still showed
+   edges left from the training before, because the best run was not cleared
+   when a training started. Both are now cleared at the start and written
+   only when a window is found.

@@ -63,6 +63,8 @@ sense_ca               in         the same for C-A
 word_clk               out        sym_clk / 4, 500 MHz
 word[31:0]             out        payload word, first symbol in bits 1:0
 word_valid             out        word holds a payload word
+word_error             out        with word_valid, at least one symbol of word
+                                  had a code error and came out as 00
 lock                   out        trained setting in use and the clock path
                                   enabled
 cal_fail               out        the last training found no window or failed
@@ -70,8 +72,8 @@ cal_fail               out        the last training found no window or failed
 =====================  =========  ============================================
 
 All analog controls and status outputs come straight from refclk flops, so
-they never glitch. word and word_valid change on the falling edge of word_clk
-and are stable for half a word either side of its rising edge.
+they never glitch. word, word_valid and word_error change on the falling edge
+of word_clk and are stable for half a word either side of its rising edge.
 
 Registers
 ---------
@@ -84,11 +86,12 @@ Address  Name            Access  Reset   Contents
 =======  ==============  ======  ======  ===========================================
 0x0      CONTROL         rw      0       bit 0 run (0 is idle), bit 1 addressed
                                          (term_en), bit 2 retrain request (write 1,
-                                         reads 0)
+                                         reads 1 until a training starts)
 0x1      BIAS_WAIT       rw      2       refclk cycles from bias_en to term_en
 0x2      SETTLE_WAIT     rw      4       refclk cycles after cdr_en rises before
                                          the checker starts
-0x3      WORDS_PER_CODE  rw      16      words the checker counts at each setting
+0x3      WORDS_PER_CODE  rw      16      words the checker counts at each setting,
+                                         taken when a training starts
 0x4      WORD_TIMEOUT    rw      64      refclk cycles from the start of a check
                                          until the setting fails as stalled
 0x5      SYNC_TIMEOUT    rw      200     refclk cycles after a wake without a sync
@@ -104,8 +107,10 @@ Address  Name            Access  Reset   Contents
 0x7      TRAINED         ro      0       bits 5:0 trained code, 9:8 trained eq,
                                          15 trained flag
 0x8      WINDOW          ro      0       bits 5:0 first and 13:8 last code of the
-                                         window the last sweep chose
-0x9      WINDOW_EQ       ro      0       bits 1:0 eq of that window, 15 window found
+                                         window the last sweep chose, 0 if it found
+                                         none
+0x9      WINDOW_EQ       ro      0       bits 1:0 eq of that window, 15 window found,
+                                         0 if none was found
 0xA      ERRORS          ro      0       PRBS7 errors at the last setting checked,
                                          saturating at 0xFFFF (0 after a time-out)
 0xB      SWEEP           ro      0       bits 5:0 code and 9:8 eq of the sweep
@@ -122,9 +127,14 @@ Operation
 After reset the receiver is off, with every analog enable low and the trims at
 the mid code 32. Setting run raises bias_en. Once BIAS_WAIT cycles have passed
 (20 ns at the reset value, against the 5 ns start-up limit), term_en follows if
-addressed is set, and then cdr_en. If the trained flag is set, the stored trims,
-code and eq are reused and lock rises together with cdr_en. Otherwise the
-calibration runs, starting with the offset trim.
+addressed is set, and then cdr_en. If the trained flag is set and no retrain
+request is pending, the stored trims, code and eq are reused and lock rises
+together with cdr_en. Otherwise the calibration runs, starting with the offset
+trim.
+
+Every wait on refclk ends whatever its register holds, 0xFFFF included. The
+settling wait is compared with SETTLE_WAIT + 2, so the calibration's timer is
+17 bits wide.
 
 The offset trim runs with cdr_en low. One cycle after cdr_en is low, cal rises
 and shorts every comparator's inputs, and the three trims are found at once by
@@ -179,9 +189,20 @@ and every wake therefore restore trims, code and eq together, always while the
 clock path is held, and the trims never change while cdr_en is high.
 
 Clearing run at any time drops bias_en, term_en, cdr_en and cal and abandons a
-training, in the trim phase as well as in the sweep. The next wake reuses the
+training, in the trim phase as well as in the sweep. cdr_en, the word-path
+clear, lock and cal fall on the first refclk edge that sees run low, and
+bias_en and term_en one cycle later, so the clock path never runs on a bias
+that is already off. The next wake reuses the
 trained setting, trims included, if the flag is set, and trains again from the
-trim phase if it is not. A retrain request also runs the trim phase again. The
+trim phase if it is not. A retrain request also runs the trim phase again.
+
+A retrain request is held until a training starts, and CONTROL bit 2 reads 1
+while it is pending. Written from off (with run or before it) or during the bias
+wait, it makes the wake train even with the flag set. Written from active or
+failed, it starts a training on the next cycle as before. Written during a
+training, it starts another as soon as that one ends, straight from the
+training state, so lock does not rise in between. The result of the first
+training is still written to the trained register if its check was clean. The
 trained register is cleared only by rst_n, which sets the trained trims and the
 trim outputs to the mid code 32 and the code and eq to 0.
 
@@ -191,7 +212,10 @@ while hunting, compares the sync word at each of the four symbol offsets of the
 newest group. The word 16 symbols after the sync word at the same offset must be
 a valid length word (count in bits 15:0, its complement in bits 31:16). The
 aligner then hands exactly that many payload words to the word register and goes
-back to hunting. It never matches the end word. Counting the pipeline stages,
+back to hunting. A symbol with a code error comes out as 00, and word_error is
+asserted with word_valid for every word that holds one. For example, one illegal
+state in the middle of a word spoils the two symbols decoded from it and flags
+that word alone. It never matches the end word. Counting the pipeline stages,
 the last payload word reaches the word_clk rising edge about 37 symbols after
 its last symbol, within the 48 symbols of end word and flush that follow it,
 and the burst cases below confirm it at every offset.
@@ -214,10 +238,14 @@ checker error count           word to refclk   read only once done has crossed, 
 word-path clear               refclk to word   asynchronous assert, and the release
                                                comes while cdr_en is low, when no
                                                sym_clk edge can arrive
-WORDS_PER_CODE                refclk to word   static while a sweep runs
+WORDS_PER_CODE                refclk to word   a copy taken when a training starts,
+                                               while the checker waits, and static
+                                               until the next one
 ============================  ===============  ======================================
 
-The clear release and the two static values are timing exceptions for the flow.
+The clear release, the held error count and the copy of WORDS_PER_CODE are
+timing exceptions for the flow. The register itself can be written at any time, and the written
+value counts from the next training on.
 
 Testbench
 ---------
@@ -232,7 +260,9 @@ states, and a fail setting replaces a state in about one group of four in two
 with a wrong legal state from a seeded LFSR. A stall setting gives no sym_clk.
 The model loads the states into its demux four at a time from any of the four
 ring phases. The host keeps sending while the receiver is not listening, as a
-real host would.
+real host would. For the long register waits the model can also sleep with the
+line held, which costs the simulators almost nothing but shifts its later load
+times.
 
 Each comparator in the model has a trip code, set by the bench for each case
 (24, 40 and 31 unless a case sets others). While cal is high its sense is high
@@ -260,7 +290,7 @@ while cdr_en is high, cdr_en must fall together with the word-path clear, the
 clear must be released exactly one cycle before cdr_en rises, and every cdr_en
 gap inside a sweep must last exactly two cycles, or 59 where it holds the trim
 phase. cal must never be high with cdr_en, and a trim phase that is not
-abandoned must hold cal for exactly 48 cycles. lock must never be high without
+abandoned (run still set when cal falls) must hold cal for exactly 48 cycles. lock must never be high without
 cdr_en, and word_valid never without lock. Every training case also checks the
 trained trims in the registers and at the outputs.
 
@@ -303,8 +333,10 @@ trained trims in the registers and at the outputs.
    * - no_window
      - No passing code gives cal_fail, lock low, no word_valid and the
        trained register unchanged, first empty from reset and then
-       holding a stored setting. After cal_fail, idle and wake train
-       again without a stored setting and reuse a stored one.
+       holding a stored setting. WINDOW and WINDOW_EQ read 0 after the
+       retrain, with no window left over from the training before. After
+       cal_fail, idle and wake train again without a stored setting and
+       reuse a stored one.
      - R9, C2
    * - idle_in_sweep
      - Idle at sweep codes 0, 20 and 63 of eq 0 (trained at eq 1) and in
@@ -342,6 +374,37 @@ trained trims in the registers and at the outputs.
      - Payload words equal to the end word, the sync word and a length
        word pass through.
      - C1
+   * - word_error
+     - A clean burst raises no word_error. A burst with one illegal state
+       in the middle of payload word 2 flags that word alone, and every
+       other word equals its payload word.
+     -
+   * - words_frozen
+     - WORDS_PER_CODE written at code 5 of a retrain's sweep (4 to 8)
+       reads back at once, but the checker counts 4 words at every setting
+       of that sweep and 8 at the first ten settings of the next retrain.
+       Both run on the table with no window.
+     -
+   * - retrain_held
+     - A retrain request written with run from off, during a 50-cycle bias
+       wait and at code 5 of a training, each with the trained flag set.
+       Each starts a trim phase, the one during the training as soon as
+       that training ends, and the request reads back while pending. A
+       wake afterwards reuses the stored setting.
+     -
+   * - idle_order
+     - Idle from active, bias wait, trim phase, sweep, settling wait and
+       failed. cdr_en and the clear fall on the first edge after run is
+       cleared, bias_en and term_en on the second.
+     -
+   * - longest_waits
+     - Every wait register at 0xFFFF and a wake from reset on a held
+       line. term_en rises after 65535 cycles, and 200,000 cycles after
+       the wake the first setting has settled and timed out and the
+       second is settling. Short SETTLE_WAIT and WORD_TIMEOUT then let the
+       training end and lock, and sync-missing is set 65535 cycles after
+       lock.
+     -
    * - reset_every_state
      - rst_n in off, bias wait, every calibration step, the trim phase
        after two decisions and its release wait, active in mid-burst and
@@ -362,17 +425,20 @@ signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
 Figure                                   Value
 =======================================  ==========================================
 failed checks, Icarus, Verilator, Yosys  0
-checks in Icarus and in Verilator        390 each
-cases                                    18
+checks in Icarus and in Verilator        436 each
+cases                                    23
 unknown output bits after reset          0
-Yosys cells after ``synth``, latches     3118, 0
-CPU time of the bench                    109.8 s (wall 112.4 s)
+Yosys cells after ``synth``, latches     3157, 0
+CPU time of the bench                    122.7 s (wall 123.8 s)
 =======================================  ==========================================
 
 We also ran the two trim cases in Icarus alone on three altered copies of the
 RTL, and each copy failed checks in both cases. The copies took the decision 7
 cycles after the trial code, swapped keep and clear, and held cal high with
-cdr_en during the sweep.
+cdr_en during the sweep. The present bench was also run on the RTL from before
+word_error, the held retrain request, the copy of WORDS_PER_CODE, the idle order
+and the wider timer, and there each of the five newest cases and the window
+check of no_window failed in both simulators.
 
 What has not been run: no gate-level simulation and no formal check of the
 clock-domain crossings. The OpenROAD flow and its timing are a separate script.

@@ -53,8 +53,10 @@ module calibration (
   localparam logic [15:0] RELEASE_WAIT = 16'd8;
   localparam logic [5:0]  TRIM_DEFAULT = 6'd32;
 
+  // One bit wider than the wait registers, so that a settling wait of 0xFFFE or
+  // 0xFFFF still ends.
   cal_state_t  state;
-  logic [15:0] timer;
+  logic [16:0] timer;
   logic [5:0]  target_code;
   logic [1:0]  target_eq;
   logic        final_check;
@@ -89,7 +91,7 @@ module calibration (
       drive          <= 1'b0;
       trim_drive     <= 1'b0;
       shorted        <= 1'b0;
-      timer          <= 16'd0;
+      timer          <= 17'd0;
       trim_mask      <= 6'd0;
       search_trim    <= {3{TRIM_DEFAULT}};
       trained_trim   <= {3{TRIM_DEFAULT}};
@@ -138,8 +140,13 @@ module calibration (
               target_eq    <= 2'd0;
               final_check  <= 1'b0;
               run_length   <= 7'd0;
+              best_first   <= 6'd0;
               best_length  <= 7'd0;
+              best_eq      <= 2'd0;
               window_found <= 1'b0;
+              window_first <= 6'd0;
+              window_last  <= 6'd0;
+              window_eq    <= 2'd0;
               any_timeout  <= 1'b0;
             end
 
@@ -151,14 +158,14 @@ module calibration (
             shorted     <= 1'b1;
             trim_mask   <= 6'b100000;
             search_trim <= {3{6'b100000}};
-            timer       <= 16'd0;
+            timer       <= 17'd0;
           end
 
           // successive approximation, three comparators at once
           TRIM_BIT: begin
-            timer <= timer + 16'd1;
-            if (timer + 16'd1 >= TRIM_WAIT) begin
-              timer     <= 16'd0;
+            timer <= timer + 17'd1;
+            if (timer + 17'd1 >= 17'(TRIM_WAIT)) begin
+              timer     <= 17'd0;
               trim_mask <= trim_mask >> 1;
               for (int k = 0; k < 3; k++)
                 search_trim[k] <= (sense[k] ? search_trim[k] & ~trim_mask : search_trim[k]) | (trim_mask >> 1);
@@ -172,8 +179,8 @@ module calibration (
           // A trim at either end of its range is flagged and training goes on,
           // because the sweep will still show whether a window is left.
           TRIM_RELEASE: begin
-            timer <= timer + 16'd1;
-            if (timer + 16'd1 >= RELEASE_WAIT) begin
+            timer <= timer + 17'd1;
+            if (timer + 17'd1 >= 17'(RELEASE_WAIT)) begin
               state <= STEP;
               for (int k = 0; k < 3; k++)
                 trim_ends[k] <= search_trim[k] == 6'd0 || search_trim[k] == 6'd63;
@@ -186,26 +193,26 @@ module calibration (
             drive      <= 1'b1;
             sweep_code <= target_code;
             sweep_eq   <= target_eq;
-            timer      <= 16'd0;
+            timer      <= 17'd0;
           end
 
           SETTLE: begin
-            timer <= timer + 16'd1;
-            if ({1'b0, timer} >= {1'b0, settle_wait} + 17'd2) begin
+            timer <= timer + 17'd1;
+            if (timer >= 17'(settle_wait) + 17'd2) begin
               state <= CHECK;
-              timer <= 16'd0;
+              timer <= 17'd0;
             end
           end
 
           CHECK: begin
-            timer <= timer + 16'd1;
+            timer <= timer + 17'd1;
             if (check_done) begin
               state          <= RECORD;
               result_valid   <= 1'b1;
               result_final   <= final_check;
               result_errors  <= check_errors;
               result_timeout <= 1'b0;
-            end else if (timer >= word_timeout) begin
+            end else if (timer >= 17'(word_timeout)) begin
               state          <= RECORD;
               result_valid   <= 1'b1;
               result_final   <= final_check;
@@ -257,10 +264,8 @@ module calibration (
             end
           end
 
+          // WINDOW and WINDOW_EQ stay at 0 after a sweep with no window
           CHOOSE: begin
-            window_first <= best_first;
-            window_last  <= best_last;
-            window_eq    <= best_eq;
             if (best_length == 7'd0) begin
               state      <= IDLE;
               drive      <= 1'b0;
@@ -269,6 +274,9 @@ module calibration (
             end else begin
               state        <= STEP;
               window_found <= 1'b1;
+              window_first <= best_first;
+              window_last  <= best_last;
+              window_eq    <= best_eq;
               target_code  <= centre;
               target_eq    <= best_eq;
               final_check  <= 1'b1;

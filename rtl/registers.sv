@@ -13,6 +13,7 @@ module registers (
     output logic [15:0] bias_wait,
     output logic [15:0] settle_wait,
     output logic [15:0] words_per_code,
+    output logic [15:0] check_words,
     output logic [15:0] word_timeout,
     output logic [15:0] sync_timeout,
 
@@ -68,6 +69,7 @@ module registers (
       bias_wait      <= 16'd2;
       settle_wait    <= 16'd4;
       words_per_code <= 16'd16;
+      check_words    <= 16'd16;
       word_timeout   <= 16'd64;
       sync_timeout   <= 16'd200;
       reg_rdata      <= 16'd0;
@@ -76,7 +78,14 @@ module registers (
       if (cal_start)         checks <= 16'd0;
       else if (result_valid) checks <= checks + 16'd1;
 
-      retrain <= reg_we && reg_addr == CONTROL && reg_wdata[2];
+      // The request is held until a training starts, whatever the state it
+      // was written in.
+      if (reg_we && reg_addr == CONTROL && reg_wdata[2]) retrain <= 1'b1;
+      else if (cal_start)                               retrain <= 1'b0;
+
+      // The checker counts on the word clock, so it reads a copy that changes
+      // only when a training starts and never while it counts.
+      if (cal_start) check_words <= words_per_code;
 
       if (reg_we)
         case (reg_addr)
@@ -93,7 +102,7 @@ module registers (
         endcase
 
       case (reg_addr)
-        CONTROL:        reg_rdata <= {14'd0, addressed, run};
+        CONTROL:        reg_rdata <= {13'd0, retrain, addressed, run};
         BIAS_WAIT:      reg_rdata <= bias_wait;
         SETTLE_WAIT:    reg_rdata <= settle_wait;
         WORDS_PER_CODE: reg_rdata <= words_per_code;

@@ -31,13 +31,14 @@ module rx_logic (
     output logic        word_clk,
     output logic [31:0] word,
     output logic        word_valid,
+    output logic        word_error,
     output logic        lock,
     output logic        cal_fail
 );
 
   // registers
   logic        run, addressed, retrain;
-  logic [15:0] bias_wait, settle_wait, words_per_code, word_timeout, sync_timeout;
+  logic [15:0] bias_wait, settle_wait, words_per_code, check_words, word_timeout, sync_timeout;
   logic [2:0]  power_state;
   logic        sync_missing;
 
@@ -78,6 +79,7 @@ module rx_logic (
       .bias_wait      (bias_wait),
       .settle_wait    (settle_wait),
       .words_per_code (words_per_code),
+      .check_words    (check_words),
       .word_timeout   (word_timeout),
       .sync_timeout   (sync_timeout),
       .power_state    (power_state),
@@ -231,6 +233,7 @@ module rx_logic (
       .deliver     (deliver_word),
       .word        (word),
       .word_valid  (word_valid),
+      .word_error  (word_error),
       .sync_found  (sync_found),
       .raw_word    (raw_word),
       .raw_errors  (raw_errors)
@@ -243,7 +246,7 @@ module rx_logic (
       .boundary       (boundary),
       .raw_word       (raw_word),
       .raw_errors     (raw_errors),
-      .words_per_code (words_per_code),
+      .words_per_code (check_words),
       .done           (check_done),
       .errors         (check_errors)
   );

@@ -3,7 +3,8 @@
 // (trained flag set) or runs the calibration. Dropping run returns to off from
 // any state and abandons a sweep. The word path's clear is released one refclk
 // cycle before cdr_en rises, while the one-shot is still held precharged, so no
-// recovered clock edge can come near the release.
+// recovered clock edge can come near the release. On the way to off cdr_en and
+// the clear fall first, and bias_en and term_en a cycle later.
 module sequencer (
     input  logic        refclk,
     input  logic        rst_n,
@@ -50,12 +51,19 @@ module sequencer (
   logic         live, live_before;
   logic         sweep_owned, sweep_held;
   logic         trim_owned, trim_held;
+  logic         ended, starting;
 
   assign power_state = state;
   assign cal_abort   = !run;
   // Between a retrain request and the first setting cdr_en keeps its level, so
   // the first code's pulse is two cycles like every other.
-  assign live        = state == ACTIVE || (state == TRAIN && (cal_busy ? cal_live : cal_start && live_before));
+  assign live        = run && (state == ACTIVE
+                               || (state == TRAIN && (cal_busy ? cal_live : cal_start && live_before)));
+
+  // A retrain request is held until a training starts. One that comes during a
+  // training starts another as soon as it ends, with no pass through active.
+  assign ended       = state == TRAIN && (cal_passed || cal_failed);
+  assign starting    = next == TRAIN && (state != TRAIN || ended);
 
   // Once the sweep has driven hold_code and eq it keeps them until cdr_en is
   // low, so the trained setting comes back a cycle after the clock path stops.
@@ -67,10 +75,11 @@ module sequencer (
     case (state)
       OFF:     if (run) next = BIAS;
       BIAS:    if (timer + 16'd1 >= bias_wait) begin
-                 if (trained) next = ACTIVE;
-                 else         next = TRAIN;
+                 if (trained && !retrain) next = ACTIVE;
+                 else                     next = TRAIN;
                end
-      TRAIN:   if (cal_passed) next = ACTIVE;
+      TRAIN:   if (ended && retrain) next = TRAIN;
+               else if (cal_passed) next = ACTIVE;
                else if (cal_failed) next = FAILED;
       ACTIVE:  if (retrain) next = TRAIN;
       FAILED:  if (retrain) next = TRAIN;
@@ -101,10 +110,11 @@ module sequencer (
     end else begin
       state     <= next;
       timer     <= next != state ? 16'd0 : timer + 16'd1;
-      cal_start <= next == TRAIN && state != TRAIN;
+      cal_start <= starting;
 
-      bias_en <= next != OFF;
-      term_en <= addressed && next != OFF && next != BIAS;
+      // bias and termination stay up for the cycle in which cdr_en falls
+      bias_en <= next != OFF || state != OFF;
+      term_en <= (addressed && next != OFF && next != BIAS) || (term_en && next == OFF && state != OFF);
       lock    <= next == ACTIVE && live && live_before;
 
       // clear released a cycle before cdr_en rises, both fall together
@@ -124,7 +134,7 @@ module sequencer (
       trim_owned <= trim_held;
       trim       <= trim_held ? search_trim : trained_trim;
 
-      if (next == TRAIN && state != TRAIN) cal_fail <= 1'b0;
+      if (starting)                        cal_fail <= 1'b0;
       else if (next == ACTIVE)             cal_fail <= 1'b0;
       else if (state == TRAIN && cal_failed) cal_fail <= 1'b1;
 

@@ -13,6 +13,7 @@ module word_aligner (
     input  logic        deliver,
     output logic [31:0] word,
     output logic        word_valid,
+    output logic        word_error,
     output logic        sync_found,
     output logic [31:0] raw_word,
     output logic [15:0] raw_errors
@@ -32,6 +33,7 @@ module word_aligner (
   logic [15:0] remaining;
   logic [31:0] pending;
   logic        pending_full;
+  logic        pending_error;
 
   // the checker reads the newest whole window
   assign raw_word   = history[37:6];
@@ -50,15 +52,17 @@ module word_aligner (
   // framing; window j ends j symbols before the newest
   always_ff @(negedge sym_clk or negedge clear_n)
     if (!clear_n) begin
-      state        <= HUNT;
-      offset       <= 2'd0;
-      group_count  <= 2'd0;
-      remaining    <= 16'd0;
-      sync_found   <= 1'b0;
-      pending      <= 32'd0;
-      pending_full <= 1'b0;
-      word         <= 32'd0;
-      word_valid   <= 1'b0;
+      state         <= HUNT;
+      offset        <= 2'd0;
+      group_count   <= 2'd0;
+      remaining     <= 16'd0;
+      sync_found    <= 1'b0;
+      pending       <= 32'd0;
+      pending_full  <= 1'b0;
+      pending_error <= 1'b0;
+      word          <= 32'd0;
+      word_valid    <= 1'b0;
+      word_error    <= 1'b0;
     end else begin
       logic [31:0] chosen;
       logic        chosen_clean;
@@ -102,10 +106,12 @@ module word_aligner (
       if (boundary) begin
         word       <= pending;
         word_valid <= pending_full && deliver;
+        word_error <= pending_full && deliver && pending_error;
       end
       if (state == PAYLOAD && word_done) begin
-        pending      <= chosen;
-        pending_full <= 1'b1;
+        pending       <= chosen;
+        pending_full  <= 1'b1;
+        pending_error <= !chosen_clean;
       end else if (boundary) begin
         pending_full <= 1'b0;
       end

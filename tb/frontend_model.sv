@@ -30,7 +30,7 @@ module frontend_model #(
     output logic        sense_ab,
     output logic        sense_bc,
     output logic        sense_ca,
-    input  logic [1:0]  mode,           // 0 line held, 1 training, 2 bursts
+    input  logic [1:0]  mode,           // 0 line held, 1 training, 2 bursts, 3 asleep
     input  logic [3:0]  table_select,
     input  logic        burst_go,       // each change sends one burst
     input  logic [31:0] burst_first,
@@ -101,6 +101,11 @@ module frontend_model #(
   always @(phase_go) ring = demux_phase;
 
   always begin
+    // Asleep the line is held as in mode 0, but the loop stops until the mode
+    // changes, so that the long register waits cost the simulators almost
+    // nothing. The load times after it are shifted.
+    if (mode == 2'd3) wait (mode != 2'd3);
+
     // symbols to the next demux load
     count = 4 - int'(ring);
     #(UI_PS * count);

@@ -14,11 +14,19 @@ module logic_tb;
                          TRIM_AB_BC = 4'hD, TRIM_CA = 4'hE;
   localparam logic [15:0] RUN = 16'h1, ADDRESSED = 16'h2, RETRAIN = 16'h4;
 
-  // trim phase: cal high for six decisions of 8 cycles, and a retrain's first
-  // cdr_en gap grows by the whole phase
+  // state indices of the sequencer and the calibration
+  localparam logic [2:0] POWER_OFF = 3'd0, POWER_BIAS = 3'd1, POWER_TRAIN = 3'd2, POWER_ACTIVE = 3'd3,
+                         POWER_FAILED = 3'd4;
+  localparam logic [3:0] CAL_IDLE = 4'd0, CAL_STEP = 4'd1, CAL_SETTLE = 4'd2, CAL_CHECK = 4'd3,
+                         CAL_RECORD = 4'd4, CAL_CHOOSE = 4'd5, CAL_TRIM_START = 4'd6, CAL_TRIM_BIT = 4'd7,
+                         CAL_TRIM_RELEASE = 4'd8;
+
+  // cycle counts: cal high for six decisions of 8 cycles, and a retrain's first
+  // cdr_en gap grows by the whole trim phase
   localparam int CAL_CYCLES = 48;
   localparam int TRIM_PHASE_CYCLES = 57;
-  localparam int TRIM_RELEASE = 8;
+  localparam int LONGEST_WAIT = 65535;
+  localparam int LONG_RUN_CYCLES = 200000;
 
   logic        refclk = 1'b0;
   logic        rst_n = 1'b0;
@@ -36,7 +44,7 @@ module logic_tb;
   logic        sense_ab, sense_bc, sense_ca;
   logic        word_clk;
   logic [31:0] word;
-  logic        word_valid, lock, cal_fail;
+  logic        word_valid, word_error, lock, cal_fail;
 
   logic [1:0]  mode = 2'd0;
   logic [3:0]  table_select = 4'd0;
@@ -49,6 +57,10 @@ module logic_tb;
   int          trip_ab = 24, trip_bc = 40, trip_ca = 31;
 
   always #(REFCLK_PS / 2) refclk = ~refclk;
+
+  int cycle_count = 0;
+
+  always @(posedge refclk) cycle_count++;
 
   rx_logic dut (.*);
 
@@ -110,7 +122,7 @@ module logic_tb;
         cal_cycles++;
         cal_in_gap = 1'b1;
       end
-      if (!cal && last_cal && bias_en && cal_cycles != CAL_CYCLES) begin timing_faults++; fault_kinds[8] = 1'b1; end
+      if (!cal && last_cal && dut.run && cal_cycles != CAL_CYCLES) begin timing_faults++; fault_kinds[8] = 1'b1; end
 
       // cdr_en falls with the clear, and inside a sweep stays low two cycles,
       // or two and the trim phase for the first setting of a retrain
@@ -171,27 +183,34 @@ module logic_tb;
     $display("check %s.%s %s %s", case_name, what, ok ? "pass" : "fail", detail);
   endtask
 
-  // outputs the reset test looks at, 82 bits
+  // outputs the reset test looks at, 83 bits
   function automatic int unknown_bits();
-    logic [81:0] outputs;
+    logic [82:0] outputs;
     outputs = {reg_rdata, bias_en, term_en, cdr_en, hold_code, eq, cal, trim_ab, trim_bc, trim_ca,
-               word_clk, word, word_valid, lock, cal_fail};
+               word_clk, word, word_valid, word_error, lock, cal_fail};
     unknown_bits = 0;
-    for (int k = 0; k < 82; k++)
+    for (int k = 0; k < 83; k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown_bits++;
   endfunction
 
   // words out
   logic [31:0] captured [4096];
+  bit          captured_error [4096];
   int          captured_count = 0;
   int          valid_count = 0;
+  int          error_count = 0;
 
-  always @(posedge word_clk)
+  always @(posedge word_clk) begin
+    if (word_error === 1'b1) error_count++;
     if (word_valid === 1'b1) begin
-      if (captured_count < 4096) captured[captured_count] = word;
+      if (captured_count < 4096) begin
+        captured[captured_count] = word;
+        captured_error[captured_count] = word_error === 1'b1;
+      end
       captured_count++;
       valid_count++;
     end
+  end
 
   // per-setting results of the sweep, read from the calibration
   int results_errors  [256];
@@ -214,7 +233,20 @@ module logic_tb;
       end
     end
 
+  // words the checker counted at each setting, as it raises done
+  int done_words_min = 0;
+  int done_words_max = 0;
+
+  always @(posedge dut.check_done) begin
+    if (done_words_max == 0 || int'(dut.prbs7_checker.words_per_code) < done_words_min)
+      done_words_min = int'(dut.prbs7_checker.words_per_code);
+    if (int'(dut.prbs7_checker.words_per_code) > done_words_max)
+      done_words_max = int'(dut.prbs7_checker.words_per_code);
+  end
+
   task automatic clear_results();
+    done_words_min = 0;
+    done_words_max = 0;
     for (int k = 0; k < 256; k++) begin
       results_errors[k] = 0;
       results_timeout[k] = 1'b0;
@@ -394,7 +426,7 @@ module logic_tb;
       @(posedge refclk);
       waited++;
     end
-    while (dut.calibration.state == 4'(TRIM_RELEASE) && waited < 1000) begin
+    while (dut.calibration.state == CAL_TRIM_RELEASE && waited < 1000) begin
       @(posedge refclk);
       waited++;
     end
@@ -541,6 +573,13 @@ module logic_tb;
     check("retrain_fails", finished && cal_fail === 1'b1 && lock === 1'b0);
     check("trained_unchanged", trained == {1'b1, 5'd0, 2'(expected_of(TABLE_HOME, 3)), 2'd0,
           6'(expected_of(TABLE_HOME, 4))}, $sformatf("trained=%04h", trained));
+    begin
+      logic [15:0] window, window_eq;
+      read_reg(WINDOW, window);
+      read_reg(WINDOW_EQ, window_eq);
+      check("no_stale_window", window == 16'd0 && window_eq == 16'd0,
+            $sformatf("window=%04h window_eq=%04h", window, window_eq));
+    end
     expect_outputs("outputs_restored", expected_of(TABLE_HOME, 4), expected_of(TABLE_HOME, 3));
     check("cdr_off_after_fail", cdr_en === 1'b0);
 
@@ -614,7 +653,7 @@ module logic_tb;
       bit found;
       wait_sweep_at(5, 0, found);
       cycles(5);
-      check("settle_reached", found && dut.calibration.state == 3'd2);
+      check("settle_reached", found && dut.calibration.state == CAL_SETTLE);
     end
     go_idle();
     expect_outputs("settle_restored", code_tt, eq_tt);
@@ -764,7 +803,7 @@ module logic_tb;
       write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
       waited = 0;
       while (!(part == 0 ? cal === 1'b1 && dut.calibration.trim_mask == 6'b000100
-               : part == 1 ? dut.calibration.state == 4'(TRIM_RELEASE)
+               : part == 1 ? dut.calibration.state == CAL_TRIM_RELEASE
                : dut.cal_busy === 1'b1 && cdr_en === 1'b1 && hold_code == 6'd20 && eq == 2'd0)
              && waited < 20000) begin
         @(posedge refclk);
@@ -906,7 +945,7 @@ module logic_tb;
     check({what, "_known"}, unknown_bits() == 0, $sformatf("unknown=%0d", unknown_bits()));
     check({what, "_values"}, bias_en === 1'b0 && term_en === 1'b0 && cdr_en === 1'b0 && hold_code === 6'd0
           && eq === 2'd0 && word_clk === 1'b0 && word_valid === 1'b0 && lock === 1'b0
-          && cal_fail === 1'b0 && word === 32'd0 && cal === 1'b0 && trim_ab === 6'd32
+          && cal_fail === 1'b0 && word === 32'd0 && word_error === 1'b0 && cal === 1'b0 && trim_ab === 6'd32
           && trim_bc === 6'd32 && trim_ca === 6'd32);
     cycles(2);
     @(negedge refclk);
@@ -946,17 +985,17 @@ module logic_tb;
     write_reg(BIAS_WAIT, 16'd50);
     write_reg(CONTROL, RUN | ADDRESSED);
     cycles(10);
-    check("bias_reached", dut.sequencer.state == 3'd1);
+    check("bias_reached", dut.sequencer.state == POWER_BIAS);
     reset_now("bias");
 
     // every calibration step, the last at the end of a sweep with no window
-    for (int step = 1; step <= 5; step++) begin
+    for (logic [3:0] step = CAL_STEP; step <= CAL_CHOOSE; step++) begin
       int waited;
-      select_table(step == 5 ? TABLE_NO_WINDOW : TABLE_HOME);
+      select_table(step == CAL_CHOOSE ? TABLE_NO_WINDOW : TABLE_HOME);
       mode = 2'd1;
       write_reg(CONTROL, RUN | ADDRESSED);
       waited = 0;
-      while (!(dut.calibration.state == 3'(step) && (hold_code == 6'd3 || step == 5)) && waited < 20000) begin
+      while (!(dut.calibration.state == step && (hold_code == 6'd3 || step == CAL_CHOOSE)) && waited < 20000) begin
         @(posedge refclk);
         waited++;
       end
@@ -966,25 +1005,293 @@ module logic_tb;
 
     // the trim phase after two decisions, and its release wait
     set_trips(20, 45, 7);
-    for (int step = 7; step <= 8; step++) begin
+    for (logic [3:0] step = CAL_TRIM_BIT; step <= CAL_TRIM_RELEASE; step++) begin
       int waited;
       select_table(TABLE_HOME);
       mode = 2'd1;
       write_reg(CONTROL, RUN | ADDRESSED);
       waited = 0;
-      while (!(dut.calibration.state == 4'(step) && (step == 8 || dut.calibration.trim_mask == 6'b001000))
+      while (!(dut.calibration.state == step && (step == CAL_TRIM_RELEASE || dut.calibration.trim_mask == 6'b001000))
              && waited < 2000) begin
         @(posedge refclk);
         waited++;
       end
-      check($sformatf("trim_step_%0d_reached", step), waited < 2000 && (step == 8 || cal === 1'b1));
+      check($sformatf("trim_step_%0d_reached", step), waited < 2000 && (step == CAL_TRIM_RELEASE || cal === 1'b1));
       reset_now($sformatf("trim_step_%0d", step));
     end
     set_trips(24, 40, 31);
 
     train(TABLE_NO_WINDOW, finished);
-    check("failed_reached", cal_fail === 1'b1 && dut.sequencer.state == 3'd4);
+    check("failed_reached", cal_fail === 1'b1 && dut.sequencer.state == POWER_FAILED);
     reset_now("failed");
+  endtask
+
+  // Every wait register at 0xFFFF through one wake from reset. A sleeping model
+  // gives no sym_clk, so the first setting of the sweep settles, times out and
+  // the next one settles.
+  task automatic case_longest_waits();
+    int waited, locked_at;
+    bit locked;
+    begin_case("longest_waits");
+    reset_dut();
+    select_table(TABLE_HOME);
+    write_reg(BIAS_WAIT, 16'hFFFF);
+    write_reg(SETTLE_WAIT, 16'hFFFF);
+    write_reg(WORD_TIMEOUT, 16'hFFFF);
+    write_reg(SYNC_TIMEOUT, 16'hFFFF);
+    clear_results();
+    mode = 2'd3;
+    write_reg(CONTROL, RUN | ADDRESSED);
+    waited = 0;
+    while (term_en !== 1'b1 && waited < 2 * LONGEST_WAIT) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check("bias_wait_ends", term_en === 1'b1 && waited >= LONGEST_WAIT - 1 && waited <= LONGEST_WAIT + 2,
+          $sformatf("cycles=%0d", waited));
+    cycles(LONG_RUN_CYCLES - waited);
+    check("settle_and_timeout_end", results_count == 1 && results_timeout[0] && dut.calibration.state == CAL_SETTLE
+          && hold_code == 6'd1, $sformatf("settings=%0d state=%0d code=%0d", results_count,
+          dut.calibration.state, hold_code));
+
+    // short waits again, so the training can end
+    write_reg(SETTLE_WAIT, 16'd0);
+    write_reg(WORD_TIMEOUT, 16'd16);
+    mode = 2'd1;
+    wait_lock(locked);
+    locked_at = cycle_count;
+    check("training_ends", locked && cal_fail === 1'b0);
+    check_trained(TABLE_HOME);
+
+    // the training stream holds no sync word
+    mode = 2'd3;
+    waited = 0;
+    while (dut.sync_missing !== 1'b1 && waited < 2 * LONGEST_WAIT) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check("sync_timeout_ends", dut.sync_missing === 1'b1 && cycle_count - locked_at >= LONGEST_WAIT - 2
+          && cycle_count - locked_at <= LONGEST_WAIT + 2, $sformatf("cycles=%0d", cycle_count - locked_at));
+    mode = 2'd0;
+  endtask
+
+  // Symbols out equal symbols in, or word_error says they don't
+  task automatic case_word_error();
+    int start, word_first, wrong, flagged;
+    begin_case("word_error");
+    trained_receiver();
+    send_burst(END_WORD_BURST, "clean_burst");
+    check("clean_burst_no_error", error_count == 0, $sformatf("errors=%0d", error_count));
+
+    start = captured_count;
+    word_first = int'(bursts[ERROR_BURST * 4 + 2]);
+    send_burst(ERROR_BURST, "", 1'b0);
+    wrong = 0;
+    flagged = 0;
+    for (int k = 0; k < captured_count - start; k++) begin
+      if (captured_error[start + k]) flagged++;
+      if (captured_error[start + k] != (k == ERROR_WORD)) wrong++;
+      if (k != ERROR_WORD && captured[start + k] !== words[word_first + k]) wrong++;
+    end
+    check("only_errored_word_flagged", captured_count - start == int'(bursts[ERROR_BURST * 4 + 3])
+          && wrong == 0 && flagged == 1, $sformatf("words=%0d wrong=%0d flagged=%0d",
+          captured_count - start, wrong, flagged));
+    check("error_only_with_valid", error_count == 1, $sformatf("errors=%0d", error_count));
+  endtask
+
+  // until a training has started and ended
+  task automatic wait_training_end();
+    int waited;
+    waited = 0;
+    while (dut.cal_busy !== 1'b1 && waited < 200) begin
+      @(posedge refclk);
+      waited++;
+    end
+    while (!(dut.cal_busy === 1'b0 && (cal_fail === 1'b1 || lock === 1'b1)) && waited < 40000) begin
+      @(posedge refclk);
+      waited++;
+    end
+  endtask
+
+  // WORDS_PER_CODE written during a sweep counts from the next training on. The
+  // table has no window, which keeps both retrains short.
+  task automatic case_words_frozen();
+    bit found;
+    logic [15:0] value;
+    begin_case("words_frozen");
+    trained_receiver();
+    clear_results();
+    select_table(TABLE_NO_WINDOW);
+    mode = 2'd1;
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_sweep_at(5, 0, found);
+    write_reg(WORDS_PER_CODE, 16'd8);
+    read_reg(WORDS_PER_CODE, value);
+    check("write_taken", found && value == 16'd8, $sformatf("read=%04h", value));
+    wait_training_end();
+    check_sweep(TABLE_NO_WINDOW);
+    check("sweep_unchanged", cal_fail === 1'b1 && done_words_min == 4 && done_words_max == 4,
+          $sformatf("words=%0d..%0d", done_words_min, done_words_max));
+
+    // the next training, abandoned after its first ten settings
+    clear_results();
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_sweep_at(10, 0, found);
+    check("next_training_counts_new", found && done_words_min == 8 && done_words_max == 8,
+          $sformatf("words=%0d..%0d", done_words_min, done_words_max));
+    go_idle();
+    write_reg(WORDS_PER_CODE, 16'd4);
+    select_table(TABLE_HOME);
+  endtask
+
+  // A retrain request written with run from off, during the bias wait and
+  // during a training each leads to a training, trained flag set. The first two
+  // are abandoned once their trim phase starts, and the training that takes the
+  // third request runs on the table with no window to keep it short.
+  task automatic wait_trim_start(output bit started);
+    int waited;
+    waited = 0;
+    while (cal !== 1'b1 && waited < 200) begin
+      @(posedge refclk);
+      waited++;
+    end
+    started = cal === 1'b1;
+  endtask
+
+  task automatic case_retrain_held();
+    int rises;
+    bit locked, found, started;
+    logic [15:0] control;
+    begin_case("retrain_held");
+    trained_receiver();
+    select_table(TABLE_NO_WINDOW);
+    mode = 2'd1;
+
+    go_idle();
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_trim_start(started);
+    check("from_off_trains", started && lock === 1'b0);
+    go_idle();
+
+    write_reg(BIAS_WAIT, 16'd50);
+    wake();
+    cycles(10);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    read_reg(CONTROL, control);
+    check("in_bias_pending", dut.sequencer.state == POWER_BIAS && control[2] === 1'b1,
+          $sformatf("control=%04h", control));
+    cycles(40);
+    wait_trim_start(started);
+    check("in_bias_trains", started && lock === 1'b0);
+    write_reg(BIAS_WAIT, 16'd2);
+    go_idle();
+
+    wake();
+    wait_lock(locked);
+    rises = cal_rises;
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_sweep_at(5, 0, found);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    while (dut.cal_busy === 1'b1) @(posedge refclk);
+    wait_trim_start(started);
+    read_reg(CONTROL, control);
+    check("in_training_trains_again", found && started && cal_rises == rises + 2 && lock === 1'b0
+          && control[2] === 1'b0, $sformatf("trim phases=%0d control=%04h", cal_rises - rises, control));
+
+    // the stored setting is still there
+    select_table(TABLE_HOME);
+    go_idle();
+    wake();
+    wait_lock(locked);
+    check("wake_reuses", locked && dut.cal_busy === 1'b0);
+    expect_outputs("stored_outputs", expected_of(TABLE_HOME, 4), expected_of(TABLE_HOME, 3));
+  endtask
+
+  // Going idle drops cdr_en and the clear first and bias_en and term_en one
+  // cycle later, whatever the state.
+  task automatic idle_order(input string what);
+    int bias_fall, term_fall, cdr_fall, clear_fall;
+    bit cdr_before, term_before, ok;
+    @(negedge refclk);
+    cdr_before = cdr_en;
+    term_before = term_en;
+    bias_fall = 0;
+    term_fall = 0;
+    cdr_fall = 0;
+    clear_fall = 0;
+    reg_addr = CONTROL;
+    reg_wdata = ADDRESSED;
+    reg_we = 1'b1;
+    @(negedge refclk);
+    reg_we = 1'b0;
+    for (int k = 1; k <= 4; k++) begin
+      @(negedge refclk);
+      if (bias_fall == 0 && bias_en === 1'b0) bias_fall = k;
+      if (term_fall == 0 && term_en === 1'b0) term_fall = k;
+      if (cdr_fall == 0 && cdr_en === 1'b0) cdr_fall = k;
+      if (clear_fall == 0 && dut.word_clear_n === 1'b0) clear_fall = k;
+    end
+    ok = bias_fall == 2 && term_fall == (term_before ? 2 : 1) && clear_fall == 1 && cdr_fall == 1;
+    check({what, "_order"}, ok && bias_en === 1'b0 && term_en === 1'b0 && cdr_en === 1'b0
+          && lock === 1'b0 && cal === 1'b0,
+          $sformatf("cdr_en was %b, falls bias=%0d term=%0d cdr=%0d clear=%0d", cdr_before, bias_fall,
+                    term_fall, cdr_fall, clear_fall));
+    cycles(3);
+  endtask
+
+  task automatic case_idle_order();
+    bit found, locked, finished;
+    begin_case("idle_order");
+    trained_receiver();
+    idle_order("active");
+
+    write_reg(BIAS_WAIT, 16'd50);
+    wake();
+    cycles(10);
+    check("bias_reached", dut.sequencer.state == POWER_BIAS);
+    idle_order("bias");
+    write_reg(BIAS_WAIT, 16'd2);
+    wake();
+    wait_lock(locked);
+
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    begin
+      int waited;
+      waited = 0;
+      while (cal !== 1'b1 && waited < 1000) begin
+        @(posedge refclk);
+        waited++;
+      end
+      check("trim_phase_reached", cal === 1'b1);
+    end
+    idle_order("trim_phase");
+    wake();
+    wait_lock(locked);
+
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_sweep_at(3, 0, found);
+    check("sweep_reached", found);
+    idle_order("sweep");
+    wake();
+    wait_lock(locked);
+
+    write_reg(SETTLE_WAIT, 16'd40);
+    write_reg(CONTROL, RUN | ADDRESSED | RETRAIN);
+    wait_sweep_at(3, 0, found);
+    cycles(5);
+    check("settle_reached", found && dut.calibration.state == CAL_SETTLE);
+    idle_order("settle");
+    write_reg(SETTLE_WAIT, 16'd0);
+    wake();
+    wait_lock(locked);
+
+    retrain(TABLE_NO_WINDOW, finished);
+    check("failed_reached", finished && dut.sequencer.state == POWER_FAILED);
+    idle_order("failed");
+    select_table(TABLE_HOME);
+    wake();
+    wait_lock(locked);
+    check("wake_reuses", locked);
   endtask
 
   string only = "";
@@ -1012,6 +1319,11 @@ module logic_tb;
     if (wanted("wake_phases")) case_wake_phases();
     if (wanted("sync_missing")) case_sync_missing();
     if (wanted("end_word_payload")) case_end_word_payload();
+    if (wanted("word_error")) case_word_error();
+    if (wanted("words_frozen")) case_words_frozen();
+    if (wanted("retrain_held")) case_retrain_held();
+    if (wanted("idle_order")) case_idle_order();
+    if (wanted("longest_waits")) case_longest_waits();
     if (wanted("reset_every_state")) case_reset_every_state();
     end_case();
     $display("summary checks=%0d failures=%0d cases=%0d reset_unknown_outputs=%0d",

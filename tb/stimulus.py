@@ -206,6 +206,11 @@ CORNER_TABLES = {
     "ff_cold": ([(14, 22), (13, 23), (12, 24), (11, 27)], [56, 56, 57, 58]),
 }
 
+# the errored burst: an illegal state (all comparators high) in this payload word
+ERROR_WORD = 2
+ILLEGAL_STATE = 0b111
+
+
 
 def bench_stimulus(seed=7):
     rng = random.Random(seed)
@@ -264,6 +269,13 @@ def bench_stimulus(seed=7):
     # a long burst to reset in the middle of
     stimulus.groups["long_burst"] = stimulus.add_burst(
         *framed_burst([rng.randrange(4) for _ in range(1600)]))
+
+    # one illegal state inside payload word 2, which spoils two of its symbols
+    symbols, words = framed_burst(prbs[:96])
+    stimulus.groups["error_burst"] = stimulus.add_burst(symbols, words)
+    start = stimulus.bursts[-1][0] + code.burst(prbs[:96]).parts["payload"].start
+    stimulus.states[start + ERROR_WORD * code.WORD_SYMBOLS + 5] = ILLEGAL_STATE
+    stimulus.groups["error_word"] = ERROR_WORD
 
     check_training_stream()
     return stimulus

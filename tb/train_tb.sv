@@ -26,7 +26,7 @@ module train_tb;
   int          trip_ab, trip_bc, trip_ca;
   logic        word_clk;
   logic [31:0] word;
-  logic        word_valid, lock, cal_fail;
+  logic        word_valid, word_error, lock, cal_fail;
   logic        burst_busy;
 
   always #(REFCLK_PS / 2) refclk = ~refclk;
