@@ -192,9 +192,9 @@ Clearing run at any time drops bias_en, term_en, cdr_en and cal and abandons a
 training, in the trim phase as well as in the sweep. cdr_en, the word-path
 clear, lock and cal fall on the first refclk edge that sees run low, and
 bias_en and term_en one cycle later, so the clock path never runs on a bias
-that is already off. The next wake reuses the
-trained setting, trims included, if the flag is set, and trains again from the
-trim phase if it is not. A retrain request also runs the trim phase again.
+that is already off. The next wake reuses the trained setting, trims included,
+if the flag is set, and trains again from the trim phase if it is not. A
+retrain request also runs the trim phase again.
 
 A retrain request is held until a training starts, and CONTROL bit 2 reads 1
 while it is pending. Written from off (with run or before it) or during the bias
@@ -212,13 +212,15 @@ while hunting, compares the sync word at each of the four symbol offsets of the
 newest group. The word 16 symbols after the sync word at the same offset must be
 a valid length word (count in bits 15:0, its complement in bits 31:16). The
 aligner then hands exactly that many payload words to the word register and goes
-back to hunting. A symbol with a code error comes out as 00, and word_error is
-asserted with word_valid for every word that holds one. For example, one illegal
-state in the middle of a word spoils the two symbols decoded from it and flags
-that word alone. It never matches the end word. Counting the pipeline stages,
+back to hunting. It never matches the end word. Counting the pipeline stages,
 the last payload word reaches the word_clk rising edge about 37 symbols after
 its last symbol, within the 48 symbols of end word and flush that follow it,
 and the burst cases below confirm it at every offset.
+
+A symbol with a code error comes out as 00, and word_error is asserted with
+word_valid for every word that holds one. For example, one illegal state in the
+middle of a word spoils the two symbols decoded from it and flags that word
+alone.
 
 Clock-domain crossings
 ----------------------
@@ -244,8 +246,8 @@ WORDS_PER_CODE                refclk to word   a copy taken when a training star
 ============================  ===============  ======================================
 
 The clear release, the held error count and the copy of WORDS_PER_CODE are
-timing exceptions for the flow. The register itself can be written at any time, and the written
-value counts from the next training on.
+timing exceptions for the flow. The register itself can be written at any
+time, and the written value counts from the next training on.
 
 Testbench
 ---------
@@ -290,8 +292,8 @@ while cdr_en is high, cdr_en must fall together with the word-path clear, the
 clear must be released exactly one cycle before cdr_en rises, and every cdr_en
 gap inside a sweep must last exactly two cycles, or 59 where it holds the trim
 phase. cal must never be high with cdr_en, and a trim phase that is not
-abandoned (run still set when cal falls) must hold cal for exactly 48 cycles. lock must never be high without
-cdr_en, and word_valid never without lock. Every training case also checks the
+abandoned (run still set when cal falls) must hold cal for exactly 48 cycles.
+lock must never be high without cdr_en, and word_valid never without lock. Every training case also checks the
 trained trims in the registers and at the outputs.
 
 .. list-table::

@@ -211,7 +211,6 @@ ERROR_WORD = 2
 ILLEGAL_STATE = 0b111
 
 
-
 def bench_stimulus(seed=7):
     rng = random.Random(seed)
     stimulus = Stimulus()
