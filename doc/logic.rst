@@ -420,8 +420,10 @@ the positions at which the line stopped before idle, which is what decides the
 demux ring and the word alignment that the receiver finds after wake.
 
 The results below come from the RTL and the bench model alone, and no transistor
-or gate-level netlist took part. Run ``PATH=/work/venv/bin:$PATH signoff sim
-signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
+or gate-level netlist took part. The figures are from the bench's run in the
+clean-clone CI run of 2026-12-21 (``signoff run signoff/dhotrio.toml``). To
+run the bench alone, put the project's environment (``make venv``) on PATH and
+run ``signoff sim signoff/dhotrio.toml logic --corner tt --out build/runs/logic``.
 
 =======================================  ==========================================
 Figure                                   Value

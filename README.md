@@ -23,10 +23,10 @@ inside the symbol. The hold code is what the logic trains.
 All figures below come from the schematic (hand-written SPICE, no layout
 extracted), except those marked as the model's. The lane and model figures
 were printed by the clean-clone run of `.ci/run` on 2026-12-21 with the
-one-shot with a held reset (`signoff run signoff/dhotrio.toml`), recorded
-under `runs/lane.C.txt` and `runs/model.C.txt`. A lane run sends 127 PRBS7
-payload symbols, 254 bits, so it proves the lane carries data; it proves no
-low error rate.
+comparator modelled as one pole behind its CTLE (`signoff run
+signoff/dhotrio.toml`), recorded under `runs/lane.C.txt` and
+`runs/model.C.txt`. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
+it proves the lane carries data; it proves no low error rate.
 
 The trained lane at every corner. Code and eq are the ones the logic found on
 the model (lock 1 at every corner); setup, hold and catch margins are the worst
@@ -37,45 +37,43 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.380 | 21.5 | 26.0 | 21.9 | 7.4 | 44.5 | 92.0 | 13, 1 | 1 | 18.3 / 23.9 | 14.9 | 0.0862 | 24.4 |
-| ss_hot | 0 / 127 | 0.383 | 20.9 | 23.0 | 16.2 | 10.9 | 45.2 | 93.0 | 12, 0 | 1 | 20.9 / 20.1 | 12.7 | 0.0767 | 24.2 |
-| ss_cold | 0 / 127 | 0.376 | 20.6 | 26.5 | 18.9 | 3.3 | 43.4 | 90.5 | 11, 1 | 1 | 17.1 / 24.9 | 17.3 | 0.0579 | 25.0 |
-| ff_cold | 0 / 127 | 0.359 | 24.5 | 20.7 | 21.3 | 3.6 | 43.9 | 88.7 | 15, 3 | 1 | 22.8 / 23.7 | 14.7 | 0.1083 | 25.3 |
+| tt | 0 / 127 | 0.380 | 21.5 | 26.0 | 21.9 | 7.4 | 44.5 | 92.0 | 13, 1 | 1 | 20.0 / 25.4 | 7.2 | 0.0862 | 21.4 |
+| ss_hot | 0 / 127 | 0.365 | 18.8 | 24.1 | 16.0 | 7.0 | 44.0 | 89.5 | 11, 1 | 1 | 19.7 / 23.9 | 4.6 | 0.0764 | 19.8 |
+| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.9 | 18.9 | 6.7 | 43.6 | 95.7 | 12, 0 | 1 | 20.7 / 25.9 | 5.5 | 0.0581 | 21.2 |
+| ff_cold | 0 / 127 | 0.357 | 22.4 | 23.3 | 23.2 | 3.1 | 44.1 | 88.7 | 14, 3 | 1 | 21.6 / 26.5 | 13.9 | 0.1082 | 21.4 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
 both slow corners (met), energy at most 1.0 pJ/bit at tt (met), and the
 model's agreement within 20% at every corner (met). The eye row (at least
-0.40 UI at ss_hot and ss_cold) is missed at both slow corners, and stays on
-`signoff/pending` with the lane's edge spread (row edge_spread, 1.5 ps) and
-the comparator and clock-path rows below. At ss_cold the model's training
-window at eq 1 is now one code longer than at eq 0 (codes 7 to 16 against
-8 to 16), so the logic takes eq 1, whose eye the transistors make narrower;
-at eq 0 and code 13 the same corner gave 0.417 UI with the one-shot before
-(design review R31).
+0.40 UI at ss_hot and ss_cold) is met at ss_cold and missed at ss_hot, and
+stays on `signoff/pending` with the lane's edge spread (row edge_spread,
+1.5 ps) and the comparator and clock-path rows below. With the comparator
+modelled as a pole, the model's training window at ss_hot is one code longer
+at eq 1 than at eq 0 (codes 6 to 16 against 7 to 16), so the logic takes
+eq 1, whose eye the transistors make narrower; at eq 0 and code 12 the same
+corner gave 0.383 UI before the change. At ss_cold it now takes eq 0, and the
+eye is 0.417 UI (0.376 UI at eq 1 before) (design review R31).
 
 The model's catch margin against the lane's (row catch_agreement, at most
 20%), from the same replay of each lane's burst:
 
-| Corner | lane catch (ps) | model catch (ps) | agreement (%) | symbol that sets the model's minimum: lane / model spacing at `edge` (ps) |
-|---|---|---|---|---|
-| tt | 21.95 | 18.70 | 14.8 | 147: 91.93 / 88.69 |
-| ss_hot | 16.18 | 12.74 | 21.2 | 147: 92.10 / 88.66 |
-| ss_cold | 18.91 | 16.00 | 15.4 | 117: 91.41 / 88.50 |
-| ff_cold | 21.29 | 22.56 | 6.0 | 147: 97.15 / 90.59 (the lane's own minimum is symbol 117) |
+| Corner | lane catch (ps) | model catch (ps) | agreement (%) |
+|---|---|---|---|
+| tt | 21.95 | 20.21 | 7.9 |
+| ss_hot | 16.02 | 14.97 | 6.5 |
+| ss_cold | 18.94 | 16.41 | 13.3 |
+| ff_cold | 23.25 | 25.47 | 9.6 |
 
-The trace shows that the gap is one symbol, not a shift of every symbol.
-Over the payload the model's next-first-edge spacing at `edge` matches the
-lane's on average to 0.01 ps, and at three corners the model's minimum falls
-after symbol 147, which it places 3.2 to 6.6 ps closer than the lane. Before
-the one-shot changed, a scratch analysis of that symbol (not kept) found a
-single toggle of the A-B comparator crossing at 0.5 to 0.8 mV/ps at the CTLE
-output, where the delay law is at the end of its fitted range. The row is
-missed at ss_hot and stays on `signoff/pending`. A model that takes the
-stages after the CTLE as one pole, fitted with the delay law on the step
-records, is on the branch `model-catch`; in offline replays of the lanes
-before the change it brought the agreement within 20% at every corner, but
-it moves the trained setting at two corners and was not merged.
+The row is met at every corner. Before, the model read the catch margin 2.9
+to 3.4 ps lower than the lanes at the slow corners (21.2% at ss_hot), and the
+lane's trace put the model's closest next first edge after symbol 147, a
+single toggle that crosses at 0.5 to 0.7 V/ns at the CTLE output, 3 to 7 ps
+too close. The comparator's delay law had been fitted on steps that cross at
+4.6 to 15 V/ns. The stages after the CTLE are now one pole, fitted on the
+step records of every eq at once, which also swallows short glitches through
+zero as the comparator does (`doc/model.rst`, Sampling edge and margins;
+`doc/failures.rst`, Model read the margins low with doubled wire loads).
 
 The model at every corner (model bench in the same run). L and N count from
 each symbol's first transition; "every history" is peak distortion over every
@@ -85,28 +83,27 @@ pass table (see `doc/model.rst`):
 
 | Corner | eq | L / N every history (ps) | worst-case window (codes) | L / N training stream (ps) | training window | 
 |---|---|---|---|---|---|
-| tt | 0 | 49.1 / 80.6 | 5 | 157.7 / 86.8 | none |
-| tt | 1 | 48.3 / 81.5 | 5 | 44.4 / 88.7 | 8 to 19 |
-| tt | 2 | 48.5 / 80.3 | 5 | 42.7 / 88.4 | 8 to 19 |
-| tt | 3 | 50.4 / 77.9 | 3 | 42.3 / 85.5 | 8 to 18 |
-| ss_hot | 0 | 48.0 / 81.8 | 2 | 44.7 / 88.7 | 8 to 16 |
-| ss_hot | 1 | 47.8 / 79.9 | 1 | 43.9 / 88.0 | 7 to 15 |
-| ss_hot | 2 | 49.5 / 77.0 | 0 | 43.4 / 83.9 | 7 to 13 |
-| ss_hot | 3 | glitch | 0 | 44.8 / 80.9 | 8 to 12 |
-| ss_cold | 0 | 48.0 / 82.1 | 3 | 44.7 / 89.5 | 8 to 16 |
-| ss_cold | 1 | 48.4 / 80.0 | 2 | 42.6 / 88.3 | 7 to 16 |
-| ss_cold | 2 | glitch | 0 | 42.5 / 83.8 | 7 to 14 |
-| ss_cold | 3 | glitch | 0 | 44.5 / 80.4 | 8 to 13 |
-| ff_cold | 0 | 49.4 / 79.8 | 4 | 153.7 / 84.6 | none |
-| ff_cold | 1 | 48.9 / 80.8 | 5 | 156.3 / 86.6 | none |
-| ff_cold | 2 | 48.5 / 81.5 | 6 | 44.4 / 88.5 | 9 to 20 |
-| ff_cold | 3 | 48.4 / 81.6 | 6 | 43.5 / 90.4 | 9 to 21 |
+| tt | 0 | 49.2 / 81.2 | 4 | 150.7 / 87.8 | none |
+| tt | 1 | 48.4 / 82.0 | 4 | 43.1 / 90.2 | 8 to 19 |
+| tt | 2 | 48.9 / 80.5 | 4 | 41.8 / 88.7 | 8 to 18 |
+| tt | 3 | 50.7 / 77.4 | 1 | 41.9 / 85.3 | 8 to 17 |
+| ss_hot | 0 | 48.3 / 82.3 | 2 | 42.8 / 90.5 | 7 to 16 |
+| ss_hot | 1 | 48.7 / 80.7 | 2 | 41.6 / 88.7 | 6 to 16 |
+| ss_hot | 2 | 51.0 / 76.2 | 0 | 43.2 / 83.7 | 7 to 13 |
+| ss_hot | 3 | 53.2 / 72.4 | 0 | 45.1 / 80.3 | 8 to 11 |
+| ss_cold | 0 | 48.4 / 82.5 | 2 | 42.8 / 91.5 | 8 to 16 |
+| ss_cold | 1 | 49.1 / 80.3 | 1 | 41.1 / 88.7 | 7 to 15 |
+| ss_cold | 2 | 52.9 / 74.9 | 0 | 42.3 / 83.3 | 8 to 13 |
+| ss_cold | 3 | glitch | 0 | 44.7 / 79.8 | 8 to 12 |
+| ff_cold | 0 | 49.4 / 80.0 | 4 | 153.9 / 84.9 | none |
+| ff_cold | 1 | 49.1 / 81.1 | 5 | 158.1 / 87.1 | none |
+| ff_cold | 2 | 48.7 / 81.8 | 5 | 43.9 / 89.3 | 9 to 21 |
+| ff_cold | 3 | 48.3 / 81.9 | 6 | 42.7 / 91.0 | 8 to 21 |
 
 The error-rate estimate at the trained setting (model, 0.5 ps rms random
 jitter and 1.5 mV rms input noise on every edge, averaged over the enumerated
-histories) is 1e-4.0 at tt, 1e-4.5 at ss_hot, 1e-4.4 at ss_cold and 1e-10.3
-at ff_cold, far from the stretch row's 1e-12. It is set by symbols that toggle one
-pair whose only crossing is shallow. "glitch" marks an eq at which peak
+histories) is 1e-6.4 at tt, 1e-5.2 at ss_hot, 1e-6.5 at ss_cold and 1e-8.2
+at ff_cold, far from the stretch row's 1e-12. "glitch" marks an eq at which peak
 distortion lets a pair that keeps its bit cross zero in some history, so no
 code passes in the every-history table there; a training-stream L above a UI
 marks such a glitch in the stream itself.
@@ -419,14 +416,16 @@ non-monotonic steps, and the model's calibrated margin with each seed's offsets
 as decision levels. `doc/model.rst` (Mismatch) describes it.
 
 Its run on the comparator without the offset trim (the CI run of 2026-12-21
-with the one-shot with a held reset, `runs/mismatch.tt.txt`, schematic
-offsets through the model) gave offsets of 34.2 mV sigma and up to 107.4 mV,
-5.6 mV sigma with the stages after the CTLE left nominal, 0 non-monotonic
-steps (mismatch_monotonic met) and a calibrated margin of -389.8 ps against
-15 ps (mismatch_margin, on `signoff/pending`; -398.1 ps before the one-shot
-changed). Three seeds of ten find no passing code (four before). The offset trim of design review M1 answers it: the logic that
-trains it is in, and the circuit is still a trial. The bench took 894 CPU
-seconds in that run, against the plan's 600.
+with the comparator modelled as a pole behind its CTLE, `runs/mismatch.tt.txt`,
+schematic offsets through the model) gave offsets of 34.2 mV sigma and up to
+107.4 mV, 5.6 mV sigma with the stages after the CTLE left nominal, 0
+non-monotonic steps (mismatch_monotonic met) and a calibrated margin of
+-392.8 ps against 15 ps (mismatch_margin, on `signoff/pending`; -389.8 ps
+with the delay law before). Four seeds of ten find no passing code (three
+before), and the margin with no offsets is 14.6 ps. The offset trim of design
+review M1 answers it: the logic that trains it is in, and the circuit is
+still a trial. The bench took 715 CPU seconds in that run, against the
+plan's 600.
 
 ## Area
 
