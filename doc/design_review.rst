@@ -268,9 +268,10 @@ table.
        window. The data path has its own inverter on tia2, so `out` no longer
        waits on the one-shot's load, and the comparator benches carry the
        one-shot and a sampler as loads.
-     - comp_ac rows of the project's own at every corner; eye_width, open at
-       ss_hot (0.383 UI) and, since the one-shot with a held reset moved
-       training to eq 1 there, at ss_cold (0.376 UI; 0.417 at eq 0 before).
+     - comp_ac rows of the project's own at every corner; eye_width, met at
+       ss_cold (0.417 UI at eq 0) and open at ss_hot, where the model with
+       the comparator as a pole behind its CTLE trains eq 1 (0.365 UI;
+       0.383 at eq 0 before).
    * - R23
      - The design benches never ran in CI, and the clock path was driven by
        stand-in inverters.

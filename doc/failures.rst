@@ -1366,6 +1366,17 @@ Lanes and block benches at 0.3 fF a local net
    lane and to 10.5 and 13.2 ps in the model at ss_hot and ss_cold. None of
    these is mended yet. The one-shot attempts are under Clock path.
 
+   The study was run again on 2026-12-21 with the one-shot with a held reset
+   and the comparator modelled as a pole behind its CTLE. Every lane at
+   0.3 fF delivered all 127 symbols, the tt lane's clock path completed at
+   code 0, and the ff_cold lane, trained at eq 3 in place of eq 2, had a
+   clock for every symbol. D is 27.4 ps at ss_hot and 25.5 ps at ss_cold, and
+   the code-0 edge 60.2 ps at ss_cold. The hold delay's largest step at
+   ss_hot with 0.3 fF grew from 4.76 to 5.40 ps (row 5 ps, met at 0.15 fF
+   with 4.68 ps). It came with the hold-delay changes for the held reset (the
+   plain NAND trip, the 4-fin Ndl_n) or with the delay table's 1.2 ps step,
+   and it has not been traced.
+
 Logic (rtl/ and its bench)
 --------------------------
 

@@ -181,7 +181,10 @@ one code and move with the table, by the share of each step that the release
 follows between code 0 and that code (about three quarters at tt, because the
 rearm trips early on the ramp and the reset is a pulse of fixed width behind
 it). The one-shot holds its reset while a set pulse is in flight, so R is read
-only on symbols whose next first `edge` comes after the release. With the budget terms summed into
+only on symbols whose next first `edge` comes after the release. A
+clock_path run at ss_cold with 0.3 fF whose catch sweep was moved to code
+12 (a scratch copy, not recorded) found the catch limit 0.6 ps earlier than
+the share measured up to code 8 predicts there. With the budget terms summed into
 :math:`\Delta`, and :math:`\Delta_c` the same less the sampler aperture,
 because the one-shot sees `edge` and no sampler:
 

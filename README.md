@@ -360,50 +360,54 @@ counted as met at neither load. The page holds no figure typed by hand, so it
 is written again whenever either set of records changes. Its generator is
 `model/wire_table.py`, tested in `tests/test_wire_table.py`.
 
-The study (schematic, runs/wire, 2026-12-20; the lanes rerun on the demux
-with its registered load) ran on the one-shot before the held reset and was
-not run again on it. Only the benches that CI runs at 0.3 fF (clock_path,
-model and late_symbol) have new records. On them the clock-path bench now
-completes at every corner with no partial or stalled spacing. The rest of
-this paragraph is the study as it was, which did not hold the design at
-0.3 fF. The ss_hot
-and ss_cold lanes deliver every symbol (0 errors over 127, eye 0.361 and 0.436
-UI, setup 22.2 and 19.3 ps, hold 19.3 and 30.5 ps, catch 13.5 and 18.6 ps).
-The ss_hot lane first delivered no payload, because demux4 loaded its word
-register too late after a 32 ps dclk low phase; the registered load mended it,
-and the late_symbol bench now holds it (rows late_symbol_words and
-wire_late_symbol_words). The tt lane stops in its clock path measurement at
-code 0, and the ff_cold lane gives errors from a missing clock. Comparator D
-reaches 28.1 ps at ss_hot against 25 ps, and the code-0 edge 57.7 ps at ss_cold
-against 55 ps. `doc/failures.rst` (Doubled wire loads) gives the causes found
-so far.
+The study (schematic, `make wire-loads JOBS=4` on 2026-12-21, with the
+one-shot with a held reset and the comparator modelled as a pole behind its
+CTLE, records under `runs/wire`) ran every bench that carries a row at all
+four corners. Every lane at 0.3 fF delivers all 127 symbols, each trained by
+the logic on the model measured at that load:
+
+| Corner, 0.3 fF | errors / symbols | code, eq | eye (UI) | setup / hold (ps) | catch (ps) | edge spread (ps) | agreement, margins / catch (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 127 | 11, 1 | 0.383 | 21.1 / 25.3 | 19.4 | 7.6 | 5.2 / 13.8 |
+| ss_hot | 0 / 127 | 9, 0 | 0.394 | 17.7 / 27.5 | 16.4 | 8.9 | 12.6 / 14.4 |
+| ss_cold | 0 / 127 | 9, 0 | 0.437 | 19.2 / 31.8 | 18.6 | 4.4 | 11.1 / 18.8 |
+| ff_cold | 0 / 127 | 12, 3 | 0.362 | 24.2 / 21.3 | 19.0 | 4.0 | 11.9 / 9.1 |
+
+Before, the tt lane stopped in its clock-path measurement at code 0 and the
+ff_cold lane lost 18 symbols to a missing clock. The clock-path bench
+completes at every corner with no partial or stalled spacing. What the
+doubled load still breaks, row by row in `doc/wire_loads.rst`: rclk rests
+between its bands for 11.3 ps at tt and 12.4 ps at ss_hot in the straddle
+sweep (10 ps), the code-0 edge is 60.2 ps at ss_cold (55 ps), comparator D
+reaches 27.4 ps at ss_hot and 25.5 ps at ss_cold (25 ps), and the hold
+delay's largest step at ss_hot is 5.40 ps (5 ps; 4.76 ps in the study
+before the hold delay's changes for the held reset, not traced yet).
+`doc/failures.rst` (Doubled wire loads, and Clock path) gives the causes
+found so far.
 
 The slow-corner margins at 0.3 fF gate in CI on the model bench, as rows of
 the project's own (wire_setup_margin, wire_hold_margin, wire_catch_margin and
 wire_eye_width, `at = {cwire = 0.3e-15}` at ss_hot and ss_cold). Each is the
 model's replay of the lane's PRBS7 burst at the code and eq that the logic
 trained on the model measured at 0.3 fF, so it is measured as the lane
-measures itself. Against the lanes of the study:
+measures itself:
 
 | Corner, load | model setup / hold (ps) | lane setup / hold (ps) | model catch (ps) | lane catch (ps) | model eye (UI) | lane eye (UI) |
 |---|---|---|---|---|---|---|
-| ss_hot, 0.3 fF | 18.8 / 23.5 | 22.2 / 19.3 (before) | 12.1 | 13.5 (before) | 0.355 | 0.361 (before) |
-| ss_cold, 0.3 fF | **13.7** / 27.4 | 19.3 / 30.5 (before) | 12.9 | 18.6 (before) | 0.361 | 0.436 (before) |
-| ss_hot, 0.15 fF | 20.9 / 20.1 | 20.9 / 23.0 | 12.7 | 16.2 | 0.354 | 0.383 |
-| ss_cold, 0.15 fF | 17.1 / 24.9 | 20.6 / 26.5 | 16.0 | 18.9 | 0.351 | 0.376 |
+| ss_hot, 0.3 fF | 19.9 / 25.5 | 17.7 / 27.5 | **14.1** | 16.4 | **0.390** | 0.394 |
+| ss_cold, 0.3 fF | 17.1 / 29.6 | 19.2 / 31.8 | 15.1 | 18.6 | **0.396** | 0.437 |
+| ss_hot, 0.15 fF | 19.7 / 23.9 | 18.8 / 24.1 | 15.0 | 16.0 | 0.371 | 0.365 |
+| ss_cold, 0.15 fF | 20.7 / 25.9 | 21.9 / 26.9 | 16.4 | 18.9 | 0.392 | 0.417 |
 
-The model figures and the 0.15 fF lanes are from the CI run of 2026-12-21
-with the one-shot with a held reset (`runs/wire/model.C_double_wire.txt`,
-`runs/model.C.txt`, `runs/lane.C.txt`); the 0.3 fF lanes marked "before" are
-from the study, on the one-shot before, and are not comparable setting for
-setting. All are trained by the logic on the model at that load. Hold is met
-at both corners and loads. Setup at 0.3 fF is met at ss_hot and missed at
-ss_cold (13.7 ps, 16.5 before), because the release now follows about three
-quarters of each delay step and the training window ends lower (row
-wire_setup_margin, on `signoff/pending`). The catch margin and the eye at
-0.3 fF are not met either, and stay on `signoff/pending`. At 0.15 fF the
-model reads the catch margin 2.9 to 3.4 ps lower and the eye 3 to 4 ps
-narrower than the lanes. We have not traced the difference yet.
+The model figures at 0.3 fF are from the model bench of the study
+(`runs/wire/model.C_double_wire.txt`), which CI also runs and which gave the
+same figures there; those at 0.15 fF and the 0.15 fF lanes are from the CI
+run above (`runs/model.C.txt`, `runs/lane.C.txt`). Setup and hold are met at
+both corners and loads. The catch margin at 0.3 fF is met at ss_cold and
+missed at ss_hot by 0.9 ps, and the model's eye is below 0.40 UI at both
+corners at 0.3 fF; both stay on `signoff/pending`. With the delay law before
+the pole the model read setup at ss_cold with 0.3 fF 5.5 ps lower than the
+lane (13.7 ps, row missed), and the catch 3 to 6 ps lower at both corners.
 
 ## Mismatch
 
