@@ -820,7 +820,7 @@ Straddled sets leave rclk part-way (open at 0.3 fF)
      rested between the bands for at most 7.4 and 10.5 ps, but t_p grew to
      24 ps at tt, since the latch then sits in the set path. Without that
      PMOS, rclk follows dyn again and 3 to 4 pairs were partial.
-   - Attempt 5 (branch `oneshot`) keeps rclk one inverter from dyn and
+   - Attempt 5 (not merged) keeps rclk one inverter from dyn and
      finishes a set from dyn itself: a skewed inverter of dyn (3-fin
      pull-up, 1-fin pull-down) drives a 5-fin pull-down on dyn that the
      reset cuts off, the stacks grow to 7 fins, and an 8-fin device holds
@@ -842,7 +842,7 @@ Straddled sets leave rclk part-way (open at 0.3 fF)
      edge. The one-shot of the time masked such a toggle because its
      precharge ended on dyn, later at code 0.
 
-   - Attempt 6 (branch `oneshot6`, not merged) kept the core of attempt 5
+   - Attempt 6 (not merged) kept the core of attempt 5
      and took the reset from the rearm's level, pre_n = !(rearm | hold), so
      that the reset lasts while the hold delay holds rearm and starts again
      on any retry. With the hold delay's three-gate minimum rearm width in

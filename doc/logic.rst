@@ -433,7 +433,7 @@ checks in Icarus and in Verilator        436 each
 cases                                    23
 unknown output bits after reset          0
 Yosys cells after ``synth``, latches     3157, 0
-CPU time of the bench                    122.7 s (wall 123.8 s)
+CPU time of the bench                    140.7 s (wall 142.6 s)
 =======================================  ==========================================
 
 We also ran the two trim cases in Icarus alone on three altered copies of the

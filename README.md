@@ -37,10 +37,10 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.380 | 21.5 | 26.0 | 21.9 | 7.4 | 44.5 | 92.0 | 13, 1 | 1 | 20.0 / 25.4 | 7.2 | 0.0862 | 21.4 |
-| ss_hot | 0 / 127 | 0.365 | 18.8 | 24.1 | 16.0 | 7.0 | 44.0 | 89.5 | 11, 1 | 1 | 19.7 / 23.9 | 4.6 | 0.0764 | 19.8 |
-| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.9 | 18.9 | 6.7 | 43.6 | 95.7 | 12, 0 | 1 | 20.7 / 25.9 | 5.5 | 0.0581 | 21.2 |
-| ff_cold | 0 / 127 | 0.357 | 22.4 | 23.3 | 23.2 | 3.1 | 44.1 | 88.7 | 14, 3 | 1 | 21.6 / 26.5 | 13.9 | 0.1082 | 21.4 |
+| tt | 0 / 127 | 0.380 | 21.5 | 26.0 | 21.9 | 7.4 | 44.5 | 92.0 | 13, 1 | 1 | 20.0 / 25.4 | 7.2 | 0.0862 | 21.6 |
+| ss_hot | 0 / 127 | 0.365 | 18.8 | 24.1 | 16.0 | 7.0 | 44.0 | 89.5 | 11, 1 | 1 | 19.7 / 23.9 | 4.6 | 0.0764 | 20.1 |
+| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.9 | 18.9 | 6.7 | 43.6 | 95.7 | 12, 0 | 1 | 20.7 / 25.9 | 5.5 | 0.0581 | 21.9 |
+| ff_cold | 0 / 127 | 0.357 | 22.4 | 23.3 | 23.2 | 3.1 | 44.1 | 88.7 | 14, 3 | 1 | 21.6 / 26.5 | 13.9 | 0.1082 | 21.9 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
@@ -134,8 +134,8 @@ was not run again.
 | comp_ac (R13, R16, R22) | CTLE peaking 12.66, 12.53, 12.47, 12.41 dB and zero 2.85, 2.12, 1.69, 1.41 GHz at eq 0 to 3; pole to tia1 37 GHz; every comp_ac row met at all four corners |
 | comp_dc (R14) | no wrong output over every legal pair of wire levels at all four corners; smallest Vds - Vdsat 45 mV at tt and 30 mV at ss_hot (level-shift pair) |
 | comp_ramp (R5, R15), loaded by an edge_oneshot rearmed from rclk through two inverters and a sampler_sa | data delay D 18.4 to 19.5 ps (15.2 at ff_cold to 24.0 at ss_hot); spread after the CTLE crossing 4.42 ps over 1.5 to 8 mV/ps and 30 to 150 mV, 3.45 ps at ff_cold, 5.09 ps at ss_cold and 6.79 ps at ss_hot; 0.35 mW a comparator with its one-shot load |
-| delay | range 177 ps over 64 codes, largest step 3.32 ps, monotonic, 0.23 ps shift for 10 mV of supply, trapezoidal at 1.2 ps, 3.4 CPU minutes |
-| clock_path (R2, R19, R23, R26), comp_pair drivers | code-0 edge 50.0 ps after the comparator's early `edge` output; at code 13 the sampling edge is 85.4 ps, the rearm release 78.5 ps, a next first edge 70.0 ps later still caught and 68.6 ps masked; edge spread 3.0 ps over the input patterns (4.9 ps at ss_hot); code-0 edge 59.8 ps at ss_hot; straddle sweep with no partial or stalled pair; 3.0 CPU minutes |
+| delay | range 177 ps over 64 codes, largest step 3.32 ps, monotonic, 0.23 ps shift for 10 mV of supply, trapezoidal at 1.2 ps, 2.6 CPU minutes |
+| clock_path (R2, R19, R23, R26), comp_pair drivers | code-0 edge 50.0 ps after the comparator's early `edge` output; at code 13 the sampling edge is 85.4 ps, the rearm release 78.5 ps, a next first edge 70.0 ps later still caught and 68.6 ps masked; edge spread 3.0 ps over the input patterns (4.9 ps at ss_hot); code-0 edge 59.8 ps at ss_hot; straddle sweep with no partial or stalled pair; 3.1 CPU minutes |
 | hold_code_steps (R1) | dclk toggled in every 4-UI window over codes 1, 4, 6, 10, 63, 1 (0 stopped windows) |
 | term | leg resistance 49.4 to 50.9 Ohm |
 | sampler_demux | 0 wrong symbols of 180 |
@@ -266,7 +266,8 @@ each recovery pair.
 
 The clock-path bench with this one-shot, in the clean-clone CI run of
 2026-12-21 (`signoff run signoff/dhotrio.toml`, schematic,
-`runs/clock_path.C.txt` and `runs/wire/clock_path.C_double_wire.txt`). Every
+`runs/clock_path.C.txt`; the doubled-load study's runs at 0.3 fF,
+`runs/wire/clock_path.C_double_wire.txt`, gave the same figures). Every
 sweep has 10 pairs. The last three columns are the catch sweep's own partial
 and stalled spacings (rows clock_partial_spacings and clock_stalled_spacings),
 its catch limit against the sampling edge, and the code-0 edge:
@@ -283,15 +284,15 @@ its catch limit against the sampling edge, and the code-0 edge:
 | ff_cold, 0.3 fF | 0 | 0 | 9 | 6.96 | 9.84 | 0 / 0 | -15.59 | 48.55 |
 
 Figures in bold miss the row wire_clock_rclk_mid_level (at most 10 ps),
-which stays on `signoff/pending`. The bench took 3.0 to 3.5 CPU minutes a
+which stays on `signoff/pending`. The bench took 2.8 to 3.1 CPU minutes a
 run. Against the
 one-shot it replaces (CI run of 2026-12-21, before the change) the catch
 limit sits 1.7 to 3.1 ps further ahead of the sampling edge and the
 code-0 edge comes 1.4 to 2.9 ps later at 0.15 fF (row clock_code0_edge,
 at most 55 ps at the slow corners: met at ss_cold, missed at ss_hot as
 before). At tt with 0.3 fF the bench no longer stops. The attempts that led
-here are in `doc/failures.rst` (Straddled sets leave rclk part-way), and two
-earlier trials are on the branches `oneshot6` and `oneshot7`.
+here are in `doc/failures.rst` (Straddled sets leave rclk part-way), and the
+attempts at the mid-level at 0.3 fF under Reset loop undecided at 0.3 fF.
 
 ## Crossed corners
 
@@ -428,7 +429,7 @@ non-monotonic steps (mismatch_monotonic met) and a calibrated margin of
 with the delay law before). Four seeds of ten find no passing code (three
 before), and the margin with no offsets is 14.6 ps. The offset trim of design
 review M1 answers it: the logic that trains it is in, and the circuit is
-still a trial. The bench took 715 CPU seconds in that run, against the
+still a trial. The bench took 657 CPU seconds in that run, against the
 plan's 600.
 
 ## Area
@@ -473,7 +474,7 @@ On a fresh machine, from the repository's root:
 | `make test` | the pytest tests of the model, the channel, the measurement code, the training harness and the bench helpers |
 
 Both create `.venv` with the Python packages first. `make lane` prints a line
-as each stage starts (about 24 CPU minutes in all) and ends with the figures.
+as each stage starts (about 22 CPU minutes in all) and ends with the figures.
 It exits 0 when the lane ran and printed every figure, whatever rows the
 corner misses (signoff's own verdict is printed above it), and 1 when a
 simulation failed or a figure is missing. `make lane CORNER=ss_hot` runs
@@ -486,18 +487,25 @@ the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, nothing
-else running, on 01cef94, the one-shot with a held reset) ended SIGNOFF OPEN,
-every failing item on `signoff/pending`, in 2182 s, of which the sign-off
-took 1911 s and 240 CPU minutes over all benches: the lanes 26.3 to 27.4 CPU
-minutes a corner, the model bench 8.9 to 10.4 a run, mismatch 14.9, the
-clock-path bench 3.0 to 3.5 at each of eight settings, comp_ramp 3.4 to 3.6
-and the delay table 3.2 to 3.4 a corner. That is about 30 minutes more than
-the quiet runs before the change and 40 over the plan's 200. We have not
-split how much of it comes from the one-shot's larger netlist (in every
-clock-path simulation of the lane, model and mismatch benches), from the
-delay table at 1.2 ps, and from the comparator benches' rearmed one-shot
-load. On 2 cores this run would take about 120 minutes, the whole of CI's
-limit.
+else running, on 1c5c8a9, with the comparator modelled as a pole behind its
+CTLE and the logic's five repairs) ended SIGNOFF OPEN, every failing item on
+`signoff/pending`, in 1690 s, of which the sign-off took 1513 s and 191 CPU
+minutes over all benches: the lanes 20.1 to 21.9 CPU minutes a corner, the
+model bench 6.9 to 8.5 a run, mismatch 11.0, the clock-path bench 2.8 to 3.1
+at each of eight settings, comp_ramp 2.3 to 2.6 and the delay table 2.4 to
+2.6 a corner, and the logic bench 2.3. That is within the plan's 200, with
+9 to spare, against 240 in the run on 01cef94 below, which ran the same
+circuits. On 2 cores this run would take about 96 minutes.
+
+The run on 01cef94, the one-shot with a held reset as first landed, ended
+SIGNOFF OPEN in 2182 s, of which the sign-off took 1911 s and 240 CPU minutes
+over all benches: the lanes 26.3 to 27.4 CPU minutes a corner, the model
+bench 8.9 to 10.4 a run, mismatch 14.9, the clock-path bench 3.0 to 3.5 at
+each of eight settings, comp_ramp 3.4 to 3.6 and the delay table 3.2 to 3.4
+a corner. The same circuits took 189 CPU minutes in the CI run on 9485a11,
+with the doubled-load study running beside it, and 191 in the run above, so
+the 240 was not the circuits' own cost; we have not found what made that run
+slower.
 
 The runs before the change: `.ci/run` on a clean clone with an empty HOME
 (2026-12-21, 8 cores, nothing else running, on 10d3591)
