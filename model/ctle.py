@@ -7,6 +7,8 @@ import numpy as np
 import scipy.optimize
 import scipy.signal
 
+from model import measure
+
 AC_START, AC_STOP, AC_POINTS_PER_DECADE = 10e6, 300e9, 50
 SMALLEST_STEP = 0.05
 SMALLEST_OUTPUT = 5e-3
@@ -414,7 +416,7 @@ def edge_delays(law, ctle, record, search=60e-12, output=None):
     time, wave, _ = check_record(record)
     if output is None:
         output = ctle.filter(time, wave)
-    zeros, upward = crossing_times(time, law.stage(time, output))
+    zeros, upward = measure.crossing_edges(time, law.stage(time, output), 0.0)
     edges = np.asarray(record.edges, float)
     if not edges.size:
         raise CtleError("the record holds no edge crossings")
@@ -431,12 +433,6 @@ def edge_delays(law, ctle, record, search=60e-12, output=None):
                             f"the {search * 1e12:.0f} ps before it")
         delays.append(edge - zeros[candidates][-1])
     return np.array(delays)
-
-
-def crossing_times(time, wave):
-    sign = wave >= 0
-    at = np.flatnonzero(sign[1:] != sign[:-1])
-    return time[at] + (time[at + 1] - time[at]) * wave[at] / (wave[at] - wave[at + 1]), sign[at + 1]
 
 
 def delay_after_ctle(ctle, record, search=60e-12):

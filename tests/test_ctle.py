@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import ctle
+from model import ctle, measure
 
 PS = 1e-12
 GRID = 0.5 * PS
@@ -185,7 +185,7 @@ def test_delay_after_ctle_needs_edges():
 def pole_edges(record, time_constant, delay=15 * PS):
     """Edges a fixed delay behind the zero crossings of a one-pole filter on the record's CTLE output."""
     law = ctle.DelayLaw(0.0, time_constant)
-    zeros, rising = ctle.crossing_times(record.time, law.stage(record.time, record.output))
+    zeros, rising = measure.crossing_edges(record.time, law.stage(record.time, record.output), 0.0)
     return record_with_edges(record, zeros + delay, rising)
 
 
@@ -203,7 +203,7 @@ def test_delay_law_recovers_a_known_pole(time_constant):
 
 def test_delay_law_without_a_pole():
     record = record_from(KNOWN)
-    zeros, rising = ctle.crossing_times(record.time, record.output)
+    zeros, rising = measure.crossing_edges(record.time, record.output, 0.0)
     laws = ctle.delay_law([ctle.Fit(KNOWN, 0.0, 0.0, 0.0, 1)], {0: record_with_edges(record, zeros + 15 * PS, rising)})
     assert laws[0].time_constant < 0.3 * PS and laws[0].spread < 0.1 * PS
 
@@ -218,7 +218,7 @@ def test_pole_lags_a_ramp_by_its_time_constant_whatever_the_slope():
     law = ctle.DelayLaw(0.0, 6 * PS)
     for slope, crossing in ((1e9, 300 * PS), (8e9, 200 * PS)):
         ramp = np.clip((time - crossing) * slope, -0.4, 0.4)
-        zeros, rising = ctle.crossing_times(time, law.stage(time, ramp))
+        zeros, rising = measure.crossing_edges(time, law.stage(time, ramp), 0.0)
         assert zeros == pytest.approx([crossing + 6 * PS], abs=0.01 * PS) and list(rising) == [True]
 
 
@@ -226,8 +226,8 @@ def test_pole_loses_a_short_excursion_through_zero():
     # 20 mV below zero for 3 ps out of a 50 mV level
     time = np.arange(0.0, 300 * PS, GRID)
     wave = np.where((time >= 100 * PS) & (time < 103 * PS), -0.02, 0.05)
-    assert len(ctle.crossing_times(time, wave)[0]) == 2
-    assert len(ctle.crossing_times(time, ctle.DelayLaw(0.0, 6 * PS).stage(time, wave))[0]) == 0
+    assert len(measure.crossing_edges(time, wave, 0.0)[0]) == 2
+    assert len(measure.crossing_edges(time, ctle.DelayLaw(0.0, 6 * PS).stage(time, wave), 0.0)[0]) == 0
 
 
 def test_pole_starts_settled_and_filters_every_row():
