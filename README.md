@@ -495,7 +495,11 @@ model bench 6.9 to 8.5 a run, mismatch 11.0, the clock-path bench 2.8 to 3.1
 at each of eight settings, comp_ramp 2.3 to 2.6 and the delay table 2.4 to
 2.6 a corner, and the logic bench 2.3. That is within the plan's 200, with
 9 to spare, against 240 in the run on 01cef94 below, which ran the same
-circuits. On 2 cores this run would take about 96 minutes.
+circuits. On 2 cores this run would take about 96 minutes. A later run of
+the same circuits on 9a411ba, whose only change is in the model's code and
+gives the same crossings, took 2256 s and 240 CPU minutes, so the sign-off
+still varies between about 190 and 240 CPU minutes from run to run and is
+not reliably within the plan's 200.
 
 The run on 01cef94, the one-shot with a held reset as first landed, ended
 SIGNOFF OPEN in 2182 s, of which the sign-off took 1911 s and 240 CPU minutes
