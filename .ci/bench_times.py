@@ -1,4 +1,5 @@
-"""Prints the CPU and wall minutes of every bench at every corner of a signoff run folder, and their CPU sum."""
+"""Prints the CPU and wall minutes of every bench at every corner of a signoff run folder, and their CPU sum,
+also counted in tt lanes of the same run."""
 
 import math
 import re
@@ -37,7 +38,7 @@ def main(argv):
         print(f"ci: FAIL: no bench runs under {folder}")
         return 1
 
-    total, failures = 0.0, []
+    total, failures, lane = 0.0, [], None
     for bench, corner, log in runs:
         text = log.read_text(errors="replace") if log.is_file() else ""
         cpu, wall = figure(text, "cpu_s"), figure(text, "wall_s")
@@ -47,9 +48,17 @@ def main(argv):
             print(f"ci: bench {bench} at {corner}: no {missing} in {log}")
             continue
         total += cpu
+        if (bench, corner) == ("lane", "tt"):
+            lane = cpu
         print(f"ci: bench {bench} at {corner}: cpu {cpu / 60:.2f} min, wall {wall / 60:.2f} min")
 
     print(f"ci: CPU over all benches {total / 60:.2f} min")
+    # Hosts differ up to eightfold in CPU seconds for the same run, so the sum
+    # is also given in tt lanes, which compare across hosts.
+    if lane:
+        print(f"ci: CPU over all benches {total / lane:.2f} tt lanes of this run (lane at tt {lane / 60:.2f} min)")
+    else:
+        failures.append("the lane at tt, which the sum is counted in")
     if failures:
         print(f"ci: FAIL: no CPU or wall figure from {', '.join(failures)}")
         return 1

@@ -19,6 +19,7 @@ def test_minutes_of_each_bench_and_their_sum():
         "ci: bench lane at tt: cpu 16.00 min, wall 16.50 min",
         "ci: bench term at tt: cpu 0.05 min, wall 0.06 min",
         "ci: CPU over all benches 18.55 min",
+        "ci: CPU over all benches 1.16 tt lanes of this run (lane at tt 16.00 min)",
     ]
 
 
@@ -43,3 +44,30 @@ def test_an_empty_or_absent_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     assert bench_times(tmp_path).returncode != 0
     assert bench_times(tmp_path / "absent").returncode != 0
+
+
+def test_the_sum_needs_a_tt_lane(tmp_path):
+    for bench, corner, cpu in (("lane", "ss_hot", 960.0), ("delay", "tt", 150.0)):
+        run = tmp_path / "spec" / bench / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"cpu_s = {cpu}\nwall_s = 1.0\n")
+    done = bench_times(tmp_path)
+    assert done.returncode != 0
+    assert "tt lanes" not in done.stdout and "the lane at tt" in done.stdout.splitlines()[-1]
+
+
+def test_a_zero_tt_lane_fails(tmp_path):
+    run = tmp_path / "spec" / "lane" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("cpu_s = 0\nwall_s = 1.0\n")
+    assert bench_times(tmp_path).returncode != 0
+
+
+def test_lanes_count_the_tt_lane_not_another_corner(tmp_path):
+    for bench, corner, cpu in (("lane", "tt", 120.0), ("lane", "ss_hot", 480.0)):
+        run = tmp_path / "spec" / bench / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"cpu_s = {cpu}\nwall_s = 1.0\n")
+    done = bench_times(tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert done.stdout.splitlines()[-1] == "ci: CPU over all benches 5.00 tt lanes of this run (lane at tt 2.00 min)"
