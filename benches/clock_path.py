@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from support import MeasurementError, clock_path_timing, spice, straddle_sweep  # noqa: E402
+from support import (MeasurementError, clock_path_timing, delays, matched_symbol, spice, straddle_sweep,  # noqa: E402
+                     table_check)
 from model import cost  # noqa: E402
 
 PICOSECONDS = {
@@ -36,6 +37,19 @@ def main():
     print(f"catch_to_sample_ps = {(timing['catch_limit_s'] - timing['centre_edge_s']) * 1e12:.2f}")
     print(f"partial_spacings = {timing['partial_spacings']}")
     print(f"stalled_spacings = {timing['stalled_spacings']}")
+
+    # table check: one kind of symbol at code 0 and at the centre code, against the delay deck at both
+    centre = timing["centre_row"]
+    first = matched_symbol(timing["code0_rows"], centre)
+    edges = (first["sample"] * 1e12, centre["sample"] * 1e12)
+    table = delays("clock_path_table", [0, timing["catch_code"]], spice.corner_parameter("vdd"))
+    print(f"table check on a single {'rising' if centre['rising'] else 'falling'} toggle of {centre['name']} "
+          f"from {centre['before']}, codes 0 and {timing['catch_code']}")
+    print(f"table_edge_code0_ps = {edges[0]:.2f}")
+    print(f"table_edge_centre_ps = {edges[1]:.2f}")
+    print(f"table_delay_code0_ps = {table[0]:.2f}")
+    print(f"table_delay_centre_ps = {table[1]:.2f}")
+    print(f"table_check_ps = {table_check(edges, table):.2f}")
 
     straddle = straddle_sweep(spice.corner_parameter("vdd"), timing)
     for spacing, outcome, late in straddle["rows"]:

@@ -41,15 +41,6 @@ def code_sources(schedule, supply, start=0, edge=10e-12):
     return lines
 
 
-def bias_reference():
-    # The wire capacitance also keeps the operating point from running away:
-    # an ideal current source into a gate node has nothing else to hold it.
-    return ["* bias_n reference, as bias_gen gives it",
-            "Ibias vdd bias_n 20u", "Rbias vdd bias_n 1meg",
-            "Nbias bias_n bias_n vss vss nmos_lvt l=20n nfin=4",
-            "Cw_bias_n bias_n vss {cwire}", ".nodeset v(bias_n)=0.3"]
-
-
 def dclk_loads():
     """Gate loads of three sampler clocks (8 fins each) and the demux clock (16 fins)."""
     lines = ["* dclk loads: sampler_sa and demux4 clock gates"]
@@ -60,81 +51,151 @@ def dclk_loads():
     return lines
 
 
-def rearm_load():
-    """The reset pulse gates of edge_oneshot on rearm."""
-    return ["* rearm load: edge_oneshot reset pulse gates",
-            "Nrearm_p rearm_load rearm vdd vdd pmos_slvt l=20n nfin=4",
-            "Nrearm_n rearm_load rearm vss vss nmos_slvt l=20n nfin=31",
-            "Cw_rearm rearm vss {cwire}", "Cw_rearm_load rearm_load vss {cwire}"]
-
-
 # hold delay table
 
-# rclk low: the ramp empties and the decoder settles on the new code. A new row
-# also turns every column line around, and their 1-fin drivers need longer.
-DELAY_SETTLE, DELAY_ROW_SETTLE = 70e-12, 160e-12
-DELAY_HIGH_BASE, DELAY_HIGH_STEP = 50e-12, 3.5e-12  # rclk falls after the delay of its code
-DELAY_EDGE = 15e-12
-SUPPLY_DROP, SUPPLY_EDGE = 0.010, 15e-12
+# The table runs on the product's own rearm loop: edge_oneshot makes rclk from
+# one input toggled once a code, and the hold delay's rearm resets it. Each
+# cycle is timed from the circuit, because a fixed schedule would wait for the
+# slowest corner at every code. A count of dclk edges sets the code, and the
+# next toggle follows the dclk by a settle time. The upper codes came out
+# short after 50 ps, and a new row turns every column line around through its
+# 1-fin drivers.
+DELAY_SETTLES = (40e-12, 90e-12, 110e-12)  # codes below 32, codes from 32, the first code of a row
+UPPER_CODES = 32
+DELAY_START = 80e-12  # first toggle, after cdr_en has risen and the one-shot is armed
+DELAY_ENABLE = 20e-12
+DELAY_STOP = 400e-12  # run length per code if the count never ends it
+COUNT_GATE = (0.3, 0.7)  # of vdd: the count's two halves never track at once
+SUPPLY_DROP = 0.010
 SHIFT_PATTERN = [31, 32, 31, 32]
 
 
-def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
-    """One rclk pulse per code. From the code at index lowered on, vdd sits 10 mV lower.
+def steps(levels, width=0.1, at=0.5):
+    """pwl() points that hold levels[k] for a count near k, moving to levels[k + 1] around k + at,
+    and hold the end levels beyond."""
+    points = [(-1.0, levels[0])]
+    for index in range(len(levels) - 1):
+        points += [(index + at - width / 2, levels[index]), (index + at + width / 2, levels[index + 1])]
+    points.append((len(levels) + 1.0, levels[-1]))
+    return ", ".join(f"{x:.3g}, {y:.5g}" for x, y in points)
 
-    Returns the deck body, the stop time and the rclk rise times.
+
+def settle_classes(codes):
+    """Index into DELAY_SETTLES of each code's settle time; the first code has none and gets 0."""
+    classes = [0]
+    for previous, value in zip(codes, codes[1:]):
+        classes.append(2 if value >> 3 != previous >> 3 else int(value >= UPPER_CODES))
+    return classes
+
+
+def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
+    """One edge_oneshot cycle per code. From the code at index lowered on, vdd sits 10 mV lower.
+
+    Returns the deck body, the longest stop time and the condition that ends the run.
     """
-    time, rises = 20e-12, []
-    rclk_drive = [(0.0, supply)]
-    vdd_points = [(0.0, supply)]
-    schedule = []
-    previous = codes[0]
-    for index, value in enumerate(codes):
-        schedule.append((time + 20e-12, value))
-        if index == lowered:
-            vdd_points += [(time, supply), (time + SUPPLY_EDGE, supply - SUPPLY_DROP)]
-        time += DELAY_ROW_SETTLE if value >> 3 != previous >> 3 else DELAY_SETTLE
-        previous = value
-        rises.append(time)
-        high = DELAY_HIGH_BASE + DELAY_HIGH_STEP * value
-        rclk_drive += [(time, supply), (time + DELAY_EDGE, 0.0), (time + high, 0.0), (time + high + DELAY_EDGE, supply)]
-        time += high + DELAY_EDGE
-    stop = time + 60e-12
-    body = [f"Vdd vdd 0 {pwl(vdd_points)}", "Vss vss 0 0",
-            "* rclk from an inverter sized like the one-shot output",
-            f"Vrclk rclk_drive 0 {pwl(rclk_drive)}",
-            "Nrclk_p rclk rclk_drive vdd vdd pmos_slvt l=20n nfin=8",
-            "Nrclk_n rclk rclk_drive vss vss nmos_slvt l=20n nfin=4",
-            "Cw_rclk rclk vss {cwire}", "Cw_rclk_drive rclk_drive vss {cwire}"]
-    body += code_sources(schedule, supply, start=codes[0])
-    body += bias_reference()
-    body += [f"xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss {cell}"]
-    body += dclk_loads() + rearm_load()
-    return "\n".join(body), f"{stop * 1e12:.0f}p", rises
+    if not codes or any(not 0 <= value < 64 for value in codes):
+        raise MeasurementError(f"the delay deck needs codes 0 to 63, got {codes}")
+    count = len(codes)
+    gate = [supply * level for level in COUNT_GATE]
+    body = ["Vss vss 0 0"]
+
+    # supply, 10 mV lower from the cycle of code index lowered
+    drop = [0.0] * count if lowered is None else [0.0] * lowered + [SUPPLY_DROP] * (count - lowered)
+    body += [f"Bvdd_level vdd_level 0 V = {supply:.6g} - pwl(v(count), {steps(drop)})",
+             "Rvdd_level vdd_level vdd_slow 1k", "Cvdd_level vdd_slow 0 10f", "Evdd vdd 0 vdd_slow 0 1"]
+
+    # dclk count: count_next follows count + 1 while dclk is low, count follows count_next while it is high
+    low, high = (f"(1 {sign} tanh((v(dclk) - {level:.4g}) / 0.01)) / 2" for sign, level in zip("-+", gate))
+    body += [f"Bcount_next 0 count_next I = 1m * (v(count) + 1 - v(count_next)) * {low}",
+             f"Bcount 0 count I = 1m * (v(count_next) - v(count)) * {high}",
+             "Ccount_next count_next 0 1f", "Ccount count 0 1f", "Rcount count 0 1e12", "Rcount_next count_next 0 1e12",
+             "Ecount count_copy 0 count 0 1"]
+    for index, settle in enumerate(DELAY_SETTLES):
+        body += [f"Rcount{index} count_copy count{index}_line 50",
+                 f"Tcount{index} count{index}_line 0 count{index} 0 z0=50 td={settle * 1e12:.1f}p rel=10"]
+
+    # code lines from the count
+    for bit in range(6):
+        levels = [supply * ((value >> bit) & 1) for value in codes]
+        body += [f"Bcode{bit} code{bit}_source 0 V = pwl(v(count), {steps(levels)})",
+                 f"Rcode{bit} code{bit}_source code{bit} 1k"]
+
+    # Input toggle. The newest dclk is due once its copy through the code's own
+    # settle line has arrived. The class moves late in the count's step, where
+    # every line reads at least one count behind, so no toggle is lost or doubled.
+    classes = settle_classes(codes)
+    late = [f"pwl(v(count), {steps([float(kind == index) for kind in classes], at=0.75)}) * "
+            f"pwl(v(count) - v(count{index}), -1, 0, 0.4, 0, 0.6, 1, {count + 1}, 1)"
+            for index in range(len(DELAY_SETTLES))]
+    due = f"(v(count) - {' - '.join(late)})"
+    parity = [index % 2 for index in range(count + 1)]
+    body += [f"Vstart start 0 pwl(0 0 {DELAY_START * 1e12:.0f}p 0 {DELAY_START * 1e12 + 5:.0f}p 1)",
+             f"Bdrive drive_level 0 V = {supply:.6g} * pwl({due} + v(start), {steps(parity)})",
+             "Rdrive drive_level drive 1k", "Cdrive drive 0 3f",
+             "* input edge from an inverter sized like the comparator's edge output",
+             "Nedge_p a drive vdd vdd pmos_lvt l=20n nfin=4", "Nedge_n a drive vss vss nmos_slvt l=20n nfin=8",
+             "Cw_a a vss {cwire}",
+             f"Venable enable_source 0 pwl(0 0 {DELAY_ENABLE * 1e12:.0f}p 0 {DELAY_ENABLE * 1e12 + 10:.0f}p {supply:.6g})",
+             "Renable enable_source cdr_en 1k"]
+
+    body += bias_lines()
+    body += ["* the product's rearm loop, b and c held at rail levels as comparator outputs rest",
+             "xshot a vdd vss rearm cdr_en rclk vdd vss edge_oneshot",
+             f"xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss {cell}",
+             "Cw_rclk rclk vss {cwire}", "Cw_rearm rearm vss {cwire}"]
+    body += dclk_loads()
+    stop = DELAY_START + DELAY_STOP * count
+    return "\n".join(body), f"{stop * 1e12:.0f}p", f"v(count0) > {count - 0.5}"
+
+
+# Trapezoidal, largest step 1.5 ps. The open-loop deck needed 1.2 ps at ff_cold,
+# where its inverter held rclk high against the rearm. On the closed loop 1.5 ps
+# runs at every corner and moves each code by about 0.1 ps, mostly as an offset.
+DELAY_STEP = "1.5p"
+DELAY_VECTORS = ["v(a)", "v(rclk)", "v(dclk)", "v(count0)"]
+
+
+def cycle_delays(time, waves, levels, name="delay"):
+    """rclk rise to dclk rise of each input toggle's cycle, in ps.
+
+    levels holds each cycle's crossing level. Each cycle runs from its toggle at
+    `a` to the next one, and must hold exactly one rclk rise and fall and one
+    dclk rise, in that order.
+    """
+    if not levels:
+        raise MeasurementError(f"{name}: no codes to measure")
+    toggles = np.sort(np.concatenate([crossings(time, waves["v(a)"], levels[0], direction=direction)
+                                      for direction in (1, -1)]))
+    if len(toggles) != len(levels):
+        raise MeasurementError(f"{name}: {len(toggles)} input toggles for {len(levels)} codes")
+    bounds = list(toggles) + [time[-1]]
+    result = []
+    for index, level in enumerate(levels):
+        start, end = bounds[index], bounds[index + 1]
+        found = {}
+        for key, direction in (("rise", 1), ("fall", -1)):
+            for net in ("rclk", "dclk"):
+                edges = crossings(time, waves[f"v({net})"], level, direction=direction)
+                found[net, key] = edges[(edges >= start) & (edges < end)]
+        rises, falls, samples = found["rclk", "rise"], found["rclk", "fall"], found["dclk", "rise"]
+        if len(rises) != 1 or len(samples) != 1:
+            raise MeasurementError(f"{name}: cycle {index} gave {len(rises)} rclk and {len(samples)} dclk rises")
+        if len(falls) != 1 or falls[0] < rises[0]:
+            raise MeasurementError(f"{name}: rclk did not fall once after its rise in cycle {index}")
+        if samples[0] < rises[0]:
+            raise MeasurementError(f"{name}: dclk rose before rclk in cycle {index}")
+        result.append((samples[0] - rises[0]) * 1e12)
+    return result
 
 
 def delays(name, codes, supply, lowered=None, cell="hold_delay", netlist=None):
-    """rclk rise to dclk rise at each code, in ps, from one transient."""
-    body, stop, rises = delay_deck(codes, supply, lowered, cell)
-    # Trapezoidal integration has fewer time points than gear at the same step.
-    # At 1.5 ps it stopped at ff_cold with "timestep too small" on rclk once the
-    # rearm became a plain NAND of ramp and rclk, so the step is 1.2 ps.
-    waves = spice.run(name, body, ["v(rclk)", "v(dclk)"], stop, step="1.2p", tmax="1.2p", options="method=trap",
-                      netlist=netlist)
-    time = waves["time"]
-    result = []
-    for index, (value, rise) in enumerate(zip(codes, rises)):
-        # crossings at half of the supply that the code sees
-        level = (supply - SUPPLY_DROP if lowered is not None and index >= lowered else supply) / 2
-        start = first_after(crossings(time, waves["v(rclk)"], level, direction=1), rise - 5e-12)
-        end = first_after(crossings(time, waves["v(rclk)"], level, direction=-1), start) if start is not None else None
-        dclk_up = crossings(time, waves["v(dclk)"], level, direction=1)
-        edge = first_after(dclk_up, start, end) if end is not None else None
-        if edge is None:
-            raise MeasurementError(f"{name}: no dclk edge while rclk was high at code {value}")
-        result.append((edge - start) * 1e12)
-    return result
-
+    """rclk rise to dclk rise at each code, in ps, from one transient of the closed loop."""
+    body, stop, until = delay_deck(codes, supply, lowered, cell)
+    waves = spice.run(name, body, DELAY_VECTORS, stop, step=DELAY_STEP, tmax=DELAY_STEP, options="method=trap",
+                      netlist=netlist, until=until)
+    levels = [(supply - SUPPLY_DROP if lowered is not None and index >= lowered else supply) / 2
+              for index in range(len(codes))]
+    return cycle_delays(waves["time"], waves, levels, name)
 
 
 def delay_table(supply, name="delay_table", cell="hold_delay", netlist=None):
@@ -672,10 +733,11 @@ def symbol_timing(up, down, start, symbols, count=None):
     """Per symbol (the first count only, if given): first edge and its direction, t_p, sampling edge,
     release, dclk high time, data delay, set pulse widths and the second toggle's spacing (nan for one
     toggle). A symbol's clock cycle must begin before the next first edge."""
-    firsts, previous = [], tuple(start)
+    firsts, befores, previous = [], [], tuple(start)
     for index, symbol in enumerate(symbols):
         until = symbols[index + 1][0] if index + 1 < len(symbols) else np.inf
         firsts.append(symbol_edges(up, down, previous, symbol, until))
+        befores.append(previous)
         previous = symbol[1]
     rows = []
     for index, edges in enumerate(firsts[:count]):
@@ -693,8 +755,34 @@ def symbol_timing(up, down, start, symbols, count=None):
             widths.append(closed - opened)
         rows.append({"edge": edge, "pulse_delay": rclk - edge, "sample": dclk - edge, "release": release - edge,
                      "dclk_high": dclk_end - dclk, "data_delay": out - edge, "widths": widths, "rising": rising,
-                     "second": edges[1][0] - edge if len(edges) > 1 else np.nan})
+                     "second": edges[1][0] - edge if len(edges) > 1 else np.nan, "name": name,
+                     "before": befores[index]})
     return rows
+
+
+def matched_symbol(rows, reference):
+    """The first row that is the same kind of symbol as reference: a single toggle of the same
+    comparator, the same way, from the same wire state."""
+    if not np.isnan(reference["second"]):
+        raise MeasurementError("the reference symbol is not a single toggle")
+    kind = (reference["name"], reference["rising"], tuple(reference["before"]))
+    for row in rows:
+        if np.isnan(row["second"]) and (row["name"], row["rising"], tuple(row["before"])) == kind:
+            return row
+    raise MeasurementError(f"no single toggle of {kind[0]} {'rising' if kind[1] else 'falling'} from {kind[2]} "
+                           "among the code-0 symbols")
+
+
+def table_check(edges, table):
+    """Sampling-edge step from code 0 to the centre code less the delay table's step, in ps.
+
+    edges and table are (code 0, centre code) pairs, in ps: the clock path's sampling edges of one
+    kind of symbol, and rclk to dclk on the delay deck.
+    """
+    values = [float(value) for value in (*edges, *table)]
+    if len(values) != 4 or not all(np.isfinite(values)):
+        raise MeasurementError(f"the table check needs two edges and two delays, got {edges} and {table}")
+    return (values[1] - values[0]) - (values[3] - values[2])
 
 
 def catch_outcome(again, sampled, release):
@@ -879,6 +967,8 @@ def clock_path_timing(supply):
         "outcomes": outcomes,
         "sweep": catch_sweep,
         "deck": {"origin": origin, "warm_up": warm_up, "start": start, "begin": begin, "bias_gm": bias_gm},
+        "code0_rows": code0,
+        "centre_row": centre,
     } | law
 
 

@@ -10,7 +10,8 @@ R27 came from the review of the trained lane, and R28 from the review of the
 doubled wire loads. The trial
 circuit for M1 was then reviewed by a reader who had no part in it, by reading
 and arithmetic and a numpy Monte Carlo of the logic's search, with no circuit
-simulated, which found M2 to M7. The last column says which test or run covers the
+simulated, which found M2 to M7. R37 came from a reading of the clock core
+and its benches after the one-shot with a held reset landed. The last column says which test or run covers the
 finding and whether it exists yet. Results quoted here are from the schematic
 at tt unless a row says otherwise; the runs are named in the README's results
 table.
@@ -340,6 +341,30 @@ table.
        the step records (``doc/model.rst``).
      - Rows catch_agreement and model_agreement at every corner, and the
        model's wire_ margin rows at 0.3 fF at both slow corners.
+   * - R37
+     - The hold delay's table was measured with an rclk the product does not
+       make. The delay deck drove rclk from a PWL inverter held high for
+       50 ps plus 3.5 ps a code and loaded the rearm with gates only, while
+       in the product the rearm pulls rclk down (Nreset_a) as the ramp
+       trips. At each delay end of the deck rclk was still high, so the
+       rearm, the retry marker and the early reset passed through states
+       the product never reaches. The table feeds the binding delay rows and
+       the model's per-code edges. At ss_hot the steps became 4.68 and
+       1.37 ps with the held reset, and 5.40 ps at 0.3 fF, all at code 56 on
+       that deck (``doc/failures.rst``, Delay table measured on an open
+       rearm loop).
+     - mismeasures binding rows
+     - The delay deck closes the loop. edge_oneshot makes rclk from one
+       input toggled once a code through an inverter, the hold delay's rearm
+       resets it, and bias_gen gives bias_n from the bench current. Each
+       toggle follows the previous dclk by a settle time, so every cycle
+       ends as in the product.
+     - The delay rows on the closed deck at every corner, and clock_path's
+       table check (rows table_check and wire_table_check, within 1 ps at
+       every corner at 0.15 and 0.3 fF): the sampling-edge step of one kind
+       of single toggle from code 0 to the centre code, less the closed
+       deck's step at the same two codes. Figures in the README (The delay
+       bench).
    * - T1
      - Trained on peak distortion over every history, the window was one
        code or none: in a model run at ss_cold, before the comparator's

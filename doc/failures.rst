@@ -1038,6 +1038,80 @@ Straddle windows cut a caught symbol's dclk
    from 9 partial pairs of 16 to none, and the attempt 7 run at ff_cold with
    0.15 fF from 8 of 10 to none.
 
+Delay table measured on an open rearm loop
+   The delay deck drove rclk from a PWL inverter held high for 50 ps plus
+   3.5 ps a code, and loaded the rearm with gates only. In the product the
+   rearm takes rclk down (Nreset_a) as the ramp trips, but in the deck rclk
+   was still high at every delay end. The rearm stayed high after each dclk,
+   the retry marker was set (0.69 V at code 55 at ss_hot, against 0.05 V on
+   the closed loop), and the time to the next rclk came from the deck's own
+   schedule of 70 ps of rclk low, or 160 ps before a new row.
+
+   On that deck the ss_hot steps of 1.37 and 4.68 ps are the two steps
+   around code 56, the first code of row 7, and the 5.40 ps step at ss_hot
+   with 0.3 fF is 55 to 56 as well. Against the closed loop (same bias
+   reference in both decks) code 56 read 1.21 ps long and code 55 0.56 ps
+   short at ss_hot (1.38 and 1.03 ps at 0.3 fF), and codes 40 and 48 show
+   the same excess of about 1.1 ps. The rest of the difference drifts along
+   the table, from -0.6 ps at code 0 to +1.4 ps in row 3 and -1.5 ps at
+   code 63. We saved the hold delay's inner nodes for code 56 at ss_hot on
+   both decks. At its rclk rise the ramp and every bus were empty to 2 mV
+   and the column lines had settled on both, and its ramp matched to 1 mV for
+   200 ps, so neither the row change nor a column line nor charge left in a
+   bus made the step. On the open deck the ramp ran 1.7 to 2.3 ps ahead at
+   codes 54, 55 and 57 and not at 56, with the ramp source's gate (bias_p) at
+   0.2533 V there and 0.2526 V at code 56. On the closed loop bias_p starts
+   every code at 0.2528 V. The open deck's steps thus carried the ramp's
+   history under a schedule the product never runs, and we did not trace
+   that history further. The table is now measured on the closed loop
+   (README, The delay bench), where the steps 55 to 56 and 56 to 57 are 2.99
+   and 3.65 ps at ss_hot, and 3.00 and 4.90 ps at 0.3 fF. Runs: the delay bench of e7e7c56 and of this
+   deck at ss_hot at both loads, each `signoff sim signoff/dhotrio.toml
+   delay`, schematic, not recorded in runs/.
+
+Upper codes short after a 50 ps settle
+   The first closed-loop deck gave every code 50 ps from its dclk to the
+   next input toggle, and 140 ps before a new row. Against 100 and 250 ps,
+   codes above 37 came out short, by up to 1.0 ps at code 62 (tt), with the
+   last codes of each row worst. 80 ps left 0.11 ps. The codes in the middle
+   of a row (x2 to x4) read 0.13 ps long at 50 ps against 120 ps, and 40 ps
+   added only 0.05 ps more. The settle is now 40 ps for codes below 32,
+   90 ps from 32 on and 110 ps for the first code of a row, which leaves each
+   code within about 0.1 ps of a deck with 120, 160 and 300 ps (tt, trap at
+   1.2 ps, scratch runs).
+
+Stimulus delay lines cut the time step
+   The settle times come from ideal T lines on a copy of the dclk count. With
+   the default breakpoint control a quarter of the time points at tt fell
+   below the largest step, and a deck with a 300 ps line stopped at 10.65 ns
+   with "timestep too small" on vss#branch. With `rel=10`, as in the
+   channel's line, both went away.
+
+Closed loop at 1.2 ps cost half as much again
+   The closed loop has 427 transistors against 297, and each Newton
+   iteration cost 1.40 to 1.54 times as much in paired runs. At 1.2 ps it
+   took 52537 iterations against the open deck's 50899. At 1.5 ps it takes
+   about 35000, and the table at every corner moves by 0.07 to 0.09 ps on
+   average against 1.2 ps, by at most 0.16 ps a code and 0.15 ps a step
+   (ff_cold), which only the code-0 figure sees, since the rows and the
+   model take differences of the table. 1.8 ps moved the steps by 0.14 ps at
+   tt and was not taken. On the final deck at ss_hot with 0.3 fF, where the
+   largest step is closest to its row, 1.2 ps gives 4.86 ps against 4.90 ps.
+   The 1.5 ps failure on the open deck (Delay table
+   stopped at ff_cold with 1.5 ps steps) came from the inverter that held
+   rclk high against the rearm. The closed loop ran at 1.5 ps at all four
+   corners at both loads.
+
+Delay deck's bias reference ran the ramp fast
+   The first clock_path runs with the table check read 1.16 ps at tt (1.09
+   at 0.3 fF) and 1.56 ps at ss_hot, against 1 ps. The delay deck fed an
+   ideal 20 uA into a 4-fin diode, with 1 MOhm from vdd, which put bias_n
+   2.5 mV above bias_gen's with the same 20 uA bench current (0.3384 against
+   0.3359 V at tt), and the ramp mirror drew 3.2% more current. The table's
+   steps were short by that share, and by more at ss_hot. The deck now
+   runs bias_gen from the bench current, as clock_path does, and the range
+   at tt went from 175.8 to 181.0 ps.
+
 Sampler and demultiplexer
 -------------------------
 
@@ -1374,8 +1448,9 @@ Lanes and block benches at 0.3 fF a local net
    the code-0 edge 60.2 ps at ss_cold. The hold delay's largest step at
    ss_hot with 0.3 fF grew from 4.76 to 5.40 ps (row 5 ps, met at 0.15 fF
    with 4.68 ps). It came with the hold-delay changes for the held reset (the
-   plain NAND trip, the 4-fin Ndl_n) or with the delay table's 1.2 ps step,
-   and it has not been traced.
+   plain NAND trip, the 4-fin Ndl_n) and the delay table's 1.2 ps step, and
+   was traced later to the open delay deck (Delay table measured on an open
+   rearm loop).
 
 Logic (rtl/ and its bench)
 --------------------------

@@ -54,11 +54,14 @@ def batch(deck, log, name):
     return text
 
 
-def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", options="", netlist=None, uic=False, tmax=None):
+def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", options="", netlist=None, uic=False, tmax=None,
+        until=None):
     """Run one transient deck and return its waveforms.
 
     body holds the circuit; includes are project files; vectors are written
     with wrdata. The run must reach stop, print no error and write every vector.
+    With until, an ngspice condition, the run ends where it is met instead, and
+    it must be met before stop.
     """
     header, given_netlist, run_folder = environment()
     netlist = netlist or given_netlist
@@ -69,13 +72,17 @@ def run(name, body, vectors, stop, includes=(), folder=None, step="0.5p", option
     lines += [f'.include "{project_file(path)}"' for path in includes]
     lines += [body, f".options {options}" if options else "", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {' '.join(vectors)}",
+              f"stop when {until}" if until else "",
               f"tran {step} {stop} 0 {tmax or step}{' uic' if uic else ''}",
               f"wrdata {data} {' '.join(vectors)}", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    batch(deck, log, name)
+    text = batch(deck, log, name)
     waves = wavefile.read(data)
     end = waves["time"][-1]
-    if end < parse_time(stop) * (1 - 1e-6):
+    if until:
+        if "condition met" not in text:
+            raise SimulationError(f"{name}: the run ended at {end:.4g} s without {until}; see {log}")
+    elif end < parse_time(stop) * (1 - 1e-6):
         raise SimulationError(f"{name}: the run ended at {end:.4g} s, short of {stop}; see {log}")
     missing = [vector for vector in vectors if column_name(vector) not in waves]
     if missing:

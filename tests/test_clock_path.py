@@ -152,15 +152,107 @@ def test_catch_limits_need_both_ends():
         support.catch_limits([])
 
 
-def test_delay_deck_settles_longer_at_a_new_row_and_lowers_vdd_once():
-    codes = [6, 7, 8, 9]
-    body, stop, rises = support.delay_deck(codes, 0.7, lowered=2)
-    highs = [support.DELAY_HIGH_BASE + support.DELAY_HIGH_STEP * value + support.DELAY_EDGE for value in codes]
-    gaps = [rises[index + 1] - rises[index] - highs[index] for index in range(len(codes) - 1)]
-    assert gaps == pytest.approx([support.DELAY_SETTLE, support.DELAY_ROW_SETTLE, support.DELAY_SETTLE])
-    supply = next(line for line in body.split("\n") if line.startswith("Vdd "))
-    assert "0.69" in supply and supply.count("0.69") == 1
-    assert support.delay_deck(codes, 0.7)[0].split("\n")[0].count("0.69") == 0
+def test_settle_classes_mark_row_starts_and_upper_codes():
+    assert support.settle_classes([6, 7, 8, 9, 31, 32, 33, 31]) == [0, 0, 2, 0, 2, 2, 1, 2]
+    assert support.settle_classes([0]) == [0]
+
+
+def test_steps_hold_each_level_near_its_count():
+    points = [float(value) for value in support.steps([0.0, 0.7, 0.0], at=0.75).split(", ")]
+    counts, levels = points[0::2], points[1::2]
+    assert np.interp([0.0, 0.6, 1.0, 1.6, 2.0, 5.0], counts, levels) == pytest.approx([0, 0, 0.7, 0.7, 0, 0])
+    assert np.interp(0.75, counts, levels) == pytest.approx(0.35)
+
+
+def test_delay_deck_lowers_vdd_from_its_cycle_and_closes_the_loop():
+    body, stop, until = support.delay_deck([6, 7, 8, 9], 0.7, lowered=2)
+    supply = next(line for line in body.split("\n") if line.startswith("Bvdd_level"))
+    points = [float(value) for value in supply.split("pwl(v(count), ")[1].rstrip(")").split(", ")]
+    assert np.interp([0, 1, 2, 3, 4], points[0::2], points[1::2]) == pytest.approx([0, 0, 0.01, 0.01, 0.01])
+    assert until == "v(count0) > 3.5"
+    assert "xshot a vdd vss rearm cdr_en rclk vdd vss edge_oneshot" in body
+    assert not any(line.startswith("Vrclk") for line in body.split("\n"))
+    plain = support.delay_deck([6, 7], 0.7)[0]
+    assert "0.01" not in next(line for line in plain.split("\n") if line.startswith("Bvdd_level"))
+
+
+@pytest.mark.parametrize("codes", [[], [64], [3, -1]])
+def test_delay_deck_refuses_codes_off_the_table(codes):
+    with pytest.raises(support.MeasurementError):
+        support.delay_deck(codes, 0.7)
+
+
+def pulses(time, edges, width=8 * PS):
+    """A 0 to 0.7 V waveform that rises at each (start, end) pair's start and falls at its end."""
+    level = np.zeros_like(time)
+    for start, end in edges:
+        level += np.clip((time - start) / width + 0.5, 0, 1) - np.clip((time - end) / width + 0.5, 0, 1)
+    return 0.7 * level
+
+
+def cycle_waves(toggles, rclk, dclk):
+    time = np.arange(0, 1000 * PS, 0.25 * PS)
+    edges = list(zip(toggles[0::2], toggles[1::2] + [2000 * PS]))
+    return time, {"v(a)": pulses(time, edges), "v(rclk)": pulses(time, rclk), "v(dclk)": pulses(time, dclk)}
+
+
+def test_cycle_delays_of_a_rising_and_a_falling_toggle():
+    time, waves = cycle_waves([100 * PS, 400 * PS], [(115 * PS, 150 * PS), (416 * PS, 460 * PS)],
+                              [(160 * PS, 190 * PS), (481 * PS, 520 * PS)])
+    assert support.cycle_delays(time, waves, [0.35, 0.35]) == pytest.approx([45, 65], abs=0.01)
+
+
+@pytest.mark.parametrize("rclk, dclk", [
+    ([(115 * PS, 150 * PS), (416 * PS, 460 * PS)], [(160 * PS, 190 * PS)]),
+    ([(115 * PS, 150 * PS), (416 * PS, 460 * PS)], [(160 * PS, 190 * PS), (330 * PS, 350 * PS), (481 * PS, 520 * PS)]),
+    ([(115 * PS, 150 * PS), (200 * PS, 230 * PS), (416 * PS, 460 * PS)], [(160 * PS, 190 * PS), (481 * PS, 520 * PS)]),
+    ([(115 * PS, 150 * PS), (416 * PS, 2000 * PS)], [(160 * PS, 190 * PS), (481 * PS, 520 * PS)]),
+    ([(115 * PS, 150 * PS), (490 * PS, 520 * PS)], [(160 * PS, 190 * PS), (470 * PS, 500 * PS)]),
+])
+def test_cycle_delays_need_one_whole_cycle_a_toggle(rclk, dclk):
+    time, waves = cycle_waves([100 * PS, 400 * PS], rclk, dclk)
+    with pytest.raises(support.MeasurementError):
+        support.cycle_delays(time, waves, [0.35, 0.35])
+
+
+def test_cycle_delays_need_a_toggle_a_code():
+    time, waves = cycle_waves([100 * PS, 400 * PS], [(115 * PS, 150 * PS), (416 * PS, 460 * PS)],
+                              [(160 * PS, 190 * PS), (481 * PS, 520 * PS)])
+    with pytest.raises(support.MeasurementError):
+        support.cycle_delays(time, waves, [0.35, 0.35, 0.35])
+    with pytest.raises(support.MeasurementError):
+        support.cycle_delays(time, waves, [])
+
+
+def row(name, rising, before, sample, second=np.nan):
+    return {"name": name, "rising": rising, "before": before, "sample": sample, "second": second}
+
+
+def test_matched_symbol_takes_the_same_kind_only():
+    centre = row("a", False, (1, 0, 1), 85 * PS)
+    rows = [row("a", False, (1, 0, 1), 48 * PS, second=20 * PS), row("a", True, (0, 0, 1), 49 * PS),
+            row("b", False, (1, 0, 1), 51 * PS), row("a", False, (1, 1, 0), 52 * PS),
+            row("a", False, (1, 0, 1), 50 * PS), row("a", False, (1, 0, 1), 47 * PS)]
+    assert support.matched_symbol(rows, centre)["sample"] == pytest.approx(50 * PS)
+    with pytest.raises(support.MeasurementError):
+        support.matched_symbol(rows[:4], centre)
+    with pytest.raises(support.MeasurementError):
+        support.matched_symbol(rows, row("a", False, (1, 0, 1), 85 * PS, second=10 * PS))
+
+
+def test_table_check_is_the_edge_step_less_the_table_step():
+    assert support.table_check((50.0, 85.0), (35.0, 69.5)) == pytest.approx(0.5)
+    assert support.table_check((50.0, 85.0), (35.0, 70.5)) == pytest.approx(-0.5)
+    # a table step of half the edge step, or the same step the other way, is far off
+    assert support.table_check((50.0, 85.0), (35.0, 52.5)) == pytest.approx(17.5)
+    assert support.table_check((85.0, 50.0), (35.0, 70.0)) == pytest.approx(-70.0)
+
+
+@pytest.mark.parametrize("edges, table", [((50.0, np.nan), (35.0, 70.0)), ((50.0,), (35.0, 70.0)),
+                                          ((50.0, 85.0), (35.0, None)), ((50.0, 85.0), ("x", 70.0))])
+def test_table_check_refuses_missing_or_garbled_figures(edges, table):
+    with pytest.raises((support.MeasurementError, TypeError, ValueError)):
+        support.table_check(edges, table)
 
 
 def swing(*kinds, start=1000 * PS, step=20 * PS):

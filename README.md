@@ -294,6 +294,76 @@ before). At tt with 0.3 fF the bench no longer stops. The attempts that led
 here are in `doc/failures.rst` (Straddled sets leave rclk part-way), and the
 attempts at the mid-level at 0.3 fF under Reset loop undecided at 0.3 fF.
 
+## The delay bench
+
+`benches/delay.py` measures the hold delay's table on the product's own
+rearm loop. edge_oneshot makes rclk from its input `a`, which an inverter
+sized like the comparator's `edge` output toggles once a code, while `b` and
+`c` rest at vdd and vss as comparator outputs do. The hold delay's rearm
+resets the one-shot, so rclk falls as the ramp trips and every cycle ends as
+in the product. bias_gen gives bias_n from the 20 uA bench current, dclk
+carries the gates of the three sampler clocks and the demux clock, and
+cdr_en rises 20 ps into the run.
+
+The deck times itself from the circuit. A count of dclk edges sets the code
+lines, and the next toggle follows each dclk by a settle time: 40 ps for
+codes below 32, 90 ps from 32 on, where 50 ps left the codes up to 1 ps
+short, and 110 ps before the first code of a row, where every column line
+turns around. A fixed schedule would have to wait for the slowest corner at every
+code. One transient runs codes 0 to 63 and then 31, 32, 31, 32 with vdd
+10 mV lower for the last two, and stops 50 ps after the last dclk. Each
+code's delay is rclk rising through vdd/2 to dclk rising through vdd/2, and
+each cycle must hold exactly one rclk rise and fall and one dclk rise, or
+the bench fails. It runs trapezoidal integration with a largest step of
+1.5 ps (`doc/failures.rst`, Closed loop at 1.2 ps cost half as much again).
+
+The table on the closed loop (schematic, each `signoff sim
+signoff/dhotrio.toml delay --corner C`, with `--at cwire=0.3e-15` for
+0.3 fF, on this deck, not yet recorded under `runs/`). The largest and
+smallest steps name their codes, and the shift is the larger change of codes
+31 and 32 for 10 mV of supply:
+
+| Corner, load | range (ps) | largest step (ps) | smallest step (ps) | non-monotonic | shift (ps) |
+|---|---|---|---|---|---|
+| tt, 0.15 fF | 180.97 | 3.37 (55 to 56) | 2.46 (4 to 5) | 0 | 0.32 |
+| ss_hot, 0.15 fF | 194.75 | 3.74 (40 to 41) | 2.14 (0 to 1) | 0 | 0.29 |
+| ss_cold, 0.15 fF | 199.71 | 3.82 (8 to 9) | 2.52 (5 to 6) | 0 | 0.18 |
+| ff_cold, 0.15 fF | 174.33 | 3.86 (31 to 32) | 2.26 (28 to 29) | 0 | 0.34 |
+| tt, 0.3 fF | 214.35 | 3.89 (8 to 9) | 2.86 (5 to 6) | 0 | 0.39 |
+| ss_hot, 0.3 fF | 228.38 | 4.90 (56 to 57) | 1.97 (0 to 1) | 0 | 0.31 |
+| ss_cold, 0.3 fF | 234.84 | 4.47 (56 to 57) | 2.80 (0 to 1) | 0 | 0.14 |
+| ff_cold, 0.3 fF | 207.70 | 4.44 (55 to 56) | 2.85 (6 to 7) | 0 | 0.46 |
+
+Every delay row is met at both loads (range at least 150 ps, step at most
+5 ps, no non-monotonic step, shift at most 1.5 ps). The largest steps are the
+first step of a row or the step into it. At ss_hot with 0.3 fF the first
+step of row 7 (56 to 57) is 4.90 ps, 0.1 ps inside the row, and 4.86 ps with
+a 1.2 ps step. The smallest steps are code 0 to 1 at the slow corners. Code
+0 is the first cycle after cdr_en rises, as is the clock path's matched
+code-0 symbol below, and at ss_hot it reads 0.6 ps longer than on the open
+deck against 0.3 ps at codes 1 and 2, mostly between rclk and the start of
+the ramp. The open deck gave 4.68 and 1.37 ps at ss_hot and 5.40 ps at
+0.3 fF, all around code 56 (`doc/failures.rst`, Delay table measured on an
+open rearm loop). At tt the closed loop took 45.2 CPU seconds against 46.0 for
+the open deck, both run at once through `signoff sim` on one host. ngspice
+counted 35119 Newton iterations on 440 transistors against 50899 on 297.
+
+clock_path checks the table against its own sampling edges. It takes the
+first symbol of its catch sweep at the centre code and the code-0 symbol of
+the same kind (a single toggle of the same comparator, the same way, from the
+same wire state, here a falling `a` after the enable), runs this deck at
+codes 0 and the centre code, and prints table_check_ps, the edge step less
+the table step. Rows table_check and wire_table_check hold it within 1 ps
+at every corner. From `signoff sim signoff/dhotrio.toml clock_path --corner C`
+(schematic, not yet recorded):
+
+| Corner | centre code, 0.15 / 0.3 fF | table_check_ps, 0.15 fF | table_check_ps, 0.3 fF |
+|---|---|---|---|
+| tt | 13 / 10 | 0.06 | 0.05 |
+| ss_hot | 10 / 7 | 0.77 | 0.56 |
+| ss_cold | 11 / 8 | 0.42 | 0.31 |
+| ff_cold | 15 / 12 | -0.06 | 0.02 |
+
 ## Crossed corners
 
 The four sign-off corners move process, supply, temperature and the R and C
@@ -381,8 +451,8 @@ doubled load still breaks, row by row in `doc/wire_loads.rst`: rclk rests
 between its bands for 11.3 ps at tt and 12.4 ps at ss_hot in the straddle
 sweep (10 ps), the code-0 edge is 60.2 ps at ss_cold (55 ps), comparator D
 reaches 27.4 ps at ss_hot and 25.5 ps at ss_cold (25 ps), and the hold
-delay's largest step at ss_hot is 5.40 ps (5 ps; 4.76 ps in the study
-before the hold delay's changes for the held reset, not traced yet).
+delay's largest step at ss_hot was 5.40 ps (5 ps) on the open delay deck,
+which the closed loop puts at 4.90 ps (The delay bench).
 `doc/failures.rst` (Doubled wire loads, and Clock path) gives the causes
 found so far.
 
