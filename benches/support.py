@@ -779,8 +779,11 @@ def table_check(edges, table):
     edges and table are (code 0, centre code) pairs, in ps: the clock path's sampling edges of one
     kind of symbol, and rclk to dclk on the delay deck.
     """
-    values = [float(value) for value in (*edges, *table)]
-    if len(values) != 4 or not all(np.isfinite(values)):
+    try:
+        values = [float(value) for value in (*edges, *table)]
+    except (TypeError, ValueError):
+        values = []
+    if len(edges) != 2 or len(table) != 2 or len(values) != 4 or not all(np.isfinite(values)):
         raise MeasurementError(f"the table check needs two edges and two delays, got {edges} and {table}")
     return (values[1] - values[0]) - (values[3] - values[2])
 

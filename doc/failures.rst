@@ -1065,9 +1065,10 @@ Delay table measured on an open rearm loop
    history under a schedule the product never runs, and we did not trace
    that history further. The table is now measured on the closed loop
    (README, The delay bench), where the steps 55 to 56 and 56 to 57 are 2.99
-   and 3.65 ps at ss_hot, and 3.00 and 4.90 ps at 0.3 fF. Runs: the delay bench of e7e7c56 and of this
-   deck at ss_hot at both loads, each `signoff sim signoff/dhotrio.toml
-   delay`, schematic, not recorded in runs/.
+   and 3.65 ps at ss_hot, and 3.00 and 4.90 ps at 0.3 fF. Runs: the delay
+   bench of e7e7c56 and of the closed loop at ss_hot at both loads, each
+   `signoff sim signoff/dhotrio.toml delay`, and the same decks run again in
+   ngspice with the inner nodes saved, schematic, not recorded in runs/.
 
 Upper codes short after a 50 ps settle
    The first closed-loop deck gave every code 50 ps from its dclk to the
@@ -1078,7 +1079,7 @@ Upper codes short after a 50 ps settle
    added only 0.05 ps more. The settle is now 40 ps for codes below 32,
    90 ps from 32 on and 110 ps for the first code of a row, which leaves each
    code within about 0.1 ps of a deck with 120, 160 and 300 ps (tt, trap at
-   1.2 ps, scratch runs).
+   1.2 ps, the bench's deck run directly in ngspice, not recorded).
 
 Stimulus delay lines cut the time step
    The settle times come from ideal T lines on a copy of the dclk count. With
@@ -1087,20 +1088,21 @@ Stimulus delay lines cut the time step
    with "timestep too small" on vss#branch. With `rel=10`, as in the
    channel's line, both went away.
 
-Closed loop at 1.2 ps cost half as much again
+Closed loop at 1.2 ps cost a fifth more CPU
    The closed loop has 427 transistors against 297, and each Newton
-   iteration cost 1.40 to 1.54 times as much in paired runs. At 1.2 ps it
-   took 52537 iterations against the open deck's 50899. At 1.5 ps it takes
-   about 35000, and the table at every corner moves by 0.07 to 0.09 ps on
-   average against 1.2 ps, by at most 0.16 ps a code and 0.15 ps a step
-   (ff_cold), which only the code-0 figure sees, since the rows and the
-   model take differences of the table. 1.8 ps moved the steps by 0.14 ps at
-   tt and was not taken. On the final deck at ss_hot with 0.3 fF, where the
-   largest step is closest to its row, 1.2 ps gives 4.86 ps against 4.90 ps.
-   The 1.5 ps failure on the open deck (Delay table
-   stopped at ff_cold with 1.5 ps steps) came from the inverter that held
-   rclk high against the rearm. The closed loop ran at 1.5 ps at all four
-   corners at both loads.
+   iteration cost 1.40 to 1.54 times as much when both decks ran side by
+   side. At 1.2 ps its table took 13377 time points at tt against the open
+   deck's 15930, so about a fifth more CPU. At 1.5 ps it takes about 10000
+   points and 35000 iterations against 50899. Against 1.2 ps the table at
+   every corner moves by 0.07 to 0.09 ps on average, by at most 0.16 ps a
+   code and 0.15 ps a step (ff_cold). The offset shows only in the code-0
+   figure, because the rows and the model take differences of the table. On
+   the final deck at ss_hot with 0.3 fF, where the largest step is closest
+   to its row, 1.2 ps gives 4.86 ps against 4.90 ps. 1.8 ps moved the steps
+   by 0.14 ps at tt and was not taken. The 1.5 ps failure on the open deck
+   (Delay table stopped at ff_cold with 1.5 ps steps) came from the
+   inverter that held rclk high against the rearm, and the closed loop ran
+   at 1.5 ps at all four corners at both loads.
 
 Delay deck's bias reference ran the ramp fast
    The first clock_path runs with the table check read 1.16 ps at tt (1.09

@@ -249,9 +249,10 @@ def test_table_check_is_the_edge_step_less_the_table_step():
 
 
 @pytest.mark.parametrize("edges, table", [((50.0, np.nan), (35.0, 70.0)), ((50.0,), (35.0, 70.0)),
-                                          ((50.0, 85.0), (35.0, None)), ((50.0, 85.0), ("x", 70.0))])
+                                          ((50.0, 85.0), (35.0, None)), ((50.0, 85.0), ("x", 70.0)),
+                                          ((50.0, 85.0, 90.0), (35.0,))])
 def test_table_check_refuses_missing_or_garbled_figures(edges, table):
-    with pytest.raises((support.MeasurementError, TypeError, ValueError)):
+    with pytest.raises(support.MeasurementError):
         support.table_check(edges, table)
 
 

@@ -309,13 +309,13 @@ The deck times itself from the circuit. A count of dclk edges sets the code
 lines, and the next toggle follows each dclk by a settle time: 40 ps for
 codes below 32, 90 ps from 32 on, where 50 ps left the codes up to 1 ps
 short, and 110 ps before the first code of a row, where every column line
-turns around. A fixed schedule would have to wait for the slowest corner at every
-code. One transient runs codes 0 to 63 and then 31, 32, 31, 32 with vdd
+turns around. A fixed schedule would have to wait for the slowest corner
+at every code. One transient runs codes 0 to 63 and then 31, 32, 31, 32 with vdd
 10 mV lower for the last two, and stops 50 ps after the last dclk. Each
 code's delay is rclk rising through vdd/2 to dclk rising through vdd/2, and
 each cycle must hold exactly one rclk rise and fall and one dclk rise, or
 the bench fails. It runs trapezoidal integration with a largest step of
-1.5 ps (`doc/failures.rst`, Closed loop at 1.2 ps cost half as much again).
+1.5 ps (`doc/failures.rst`, Closed loop at 1.2 ps cost a fifth more CPU).
 
 The table on the closed loop (schematic, each `signoff sim
 signoff/dhotrio.toml delay --corner C`, with `--at cwire=0.3e-15` for
@@ -338,14 +338,15 @@ Every delay row is met at both loads (range at least 150 ps, step at most
 5 ps, no non-monotonic step, shift at most 1.5 ps). The largest steps are the
 first step of a row or the step into it. At ss_hot with 0.3 fF the first
 step of row 7 (56 to 57) is 4.90 ps, 0.1 ps inside the row, and 4.86 ps with
-a 1.2 ps step. The smallest steps are code 0 to 1 at the slow corners. Code
-0 is the first cycle after cdr_en rises, as is the clock path's matched
+a 1.2 ps step. The smallest step is code 0 to 1 at ss_hot, and at ss_cold
+with 0.3 fF. Code 0 is the first cycle after cdr_en rises, as is the clock path's matched
 code-0 symbol below, and at ss_hot it reads 0.6 ps longer than on the open
 deck against 0.3 ps at codes 1 and 2, mostly between rclk and the start of
 the ramp. The open deck gave 4.68 and 1.37 ps at ss_hot and 5.40 ps at
 0.3 fF, all around code 56 (`doc/failures.rst`, Delay table measured on an
-open rearm loop). At tt the closed loop took 45.2 CPU seconds against 46.0 for
-the open deck, both run at once through `signoff sim` on one host. ngspice
+open rearm loop). At tt the closed loop took 45.2 CPU seconds against 46.0
+for the open deck, both run at once through `signoff sim` on one host, whose
+load from other jobs moves such figures by a fifth between runs. ngspice
 counted 35119 Newton iterations on 440 transistors against 50899 on 297.
 
 clock_path checks the table against its own sampling edges. It takes the
