@@ -237,6 +237,8 @@ pulse width, the data delay). At the code nearest an 85 ps sampling edge it
 then sends symbol pairs whose second first edge steps in 1.5 ps across the
 catch limit (caught, masked, partial or stalled spacings) and four pairs that
 follow the previous dclk closely, which give the edge law that the model uses.
+It also checks the hold delay's table against its own sampling edges (The
+delay bench).
 
 A third transient is the straddle sweep. It steps the second first edge in
 0.5 ps from 1.5 ps below the last masked spacing to 1.5 ps past the first
@@ -348,6 +350,12 @@ open rearm loop). At tt the closed loop took 45.2 CPU seconds against 46.0
 for the open deck, both run at once through `signoff sim` on one host, whose
 load from other jobs moves such figures by a fifth between runs. ngspice
 counted 35119 Newton iterations on 440 transistors against 50899 on 297.
+The lane, model and mismatch benches take their table from this deck as
+well. At tt the model bench trained code 13 at eq 1 with lock, as in the CI
+run, and the mismatch bench counted no non-monotonic step on delay seed 101,
+with a margin of 14.97 ps with no offsets against 14.61 ps before (each
+`signoff sim signoff/dhotrio.toml BENCH --corner tt`, schematic, not
+recorded).
 
 clock_path checks the table against its own sampling edges. It takes the
 first symbol of its catch sweep at the centre code and the code-0 symbol of
