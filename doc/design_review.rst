@@ -365,6 +365,21 @@ table.
        of single toggle from code 0 to the centre code, less the closed
        deck's step at the same two codes. Figures in the README (The delay
        bench).
+   * - R38
+     - CPU minutes depend on the host. The same commit, with identical
+       figures, took 1293 CPU seconds for the tt lane on one host and 165 on
+       another, and the whole sign-off 191 to 240 CPU minutes against 33.
+       The Icarus logic bench differed only 1.5 times, so the sum in tt lanes
+       of the same run was 8.8 to 8.9 on the first host and 9.7 on the
+       second. A budget in minutes measured on a fast host can pass and still
+       miss CI's 120 minutes on a slow 2-core machine.
+     - blocks landing
+     - The budget stays 200 CPU minutes on the slowest host recorded, where a
+       tt lane took up to 27.4 minutes. Every CI run also prints its sum as
+       a count of tt lanes of the same run, which reads the same on any host.
+     - ``.ci/bench_times.py`` prints both (tests in
+       ``tests/test_bench_times.py``), and the README gives both with the
+       host of the run.
    * - T1
      - Trained on peak distortion over every history, the window was one
        code or none: in a model run at ss_cold, before the comparator's
