@@ -66,7 +66,7 @@ crossed-corners: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python bash benches/corner_study.sh
 
 # every bench that carries a row, at every corner with each local net's load doubled, recorded under runs/wire/
-WIRE_BENCHES := lane model delay startup comp_dc comp_ac comp_ramp clock_path late_symbol
+WIRE_BENCHES := lane model delay startup comp_dc comp_ac comp_ramp clock_path trip_margin late_symbol
 WIRE_CORNERS := tt_double_wire ss_hot_double_wire ss_cold_double_wire ff_cold_double_wire
 wire-loads: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH JOBS=$(JOBS) PYTHON=$(abspath $(VENV))/bin/python \

@@ -65,7 +65,7 @@ xb b dyn busy_b vdd vss edge_oneshot_input
 xc c dyn busy_c vdd vss edge_oneshot_input
 
 * dyn
-Npre dyn pre_n vdd vdd pmos_slvt l=20n nfin=16 $ 16 fins: precharges dyn within the three-gate reset
+Npre dyn pre_n vdd vdd pmos_slvt l=20n nfin=20 $ 20 fins: the three-gate reset leaves dyn at 0.575 V at tt, 0.529 V at the lowest (ff, 100 C, 0.665 V), 77 mV or more above the held loop balance
 Nkeep dyn held vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds dyn high while armed, loses to any set stack
 
 * set completion
@@ -75,12 +75,16 @@ Nfb_a dyn held fbs vss nmos_slvt l=20n nfin=5 $ 5 fins: pulls a part-way dyn to 
 Nfb_b fbs pre_n vss vss nmos_slvt l=20n nfin=5 $ 5 fins: series pair, off during the reset
 
 * dyn sense
-Nsense_p held dyn vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: skews the trip high
-Nsense_n held dyn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: with Nsense_p sets the trip
+* held trips at least three sigma of mismatch above rclk's low-band exit, so
+* Nfb finishes every set that lifts rclk, and the loop of held, Nkeep and Nfb
+* balances well below the dyn a reset leaves, so Nfb finishes no other set.
+Nsense_p held dyn vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins: held at vdd/2 at dyn 0.445 V at tt (0.409 to 0.457 V over the corners), 25 mV or 3.5 sigma or more above rclk's exit
+Nsense_pl held dyn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: trims the trip 2 mV higher, as a sixth slvt fin made catches at the boundary late at ff_cold
+Nsense_n held dyn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak, so the trip sits high
 
 * output
-Nout_p rclk dyn vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: fast rclk rise into the hold delay
-Nout_n rclk dyn vss vss nmos_slvt l=20n nfin=4 $ 4 fins: keeps rclk low while dyn dips part-way
+Nout_p rclk dyn vdd vdd pmos_slvt l=20n nfin=12 $ 12 fins: fast rclk rise into the hold delay; rclk leaves 20% of vdd at dyn 0.416 V at tt (0.379 to 0.431 V over the corners)
+Nout_n rclk dyn vss vss nmos_slvt l=20n nfin=4 $ 4 fins: a wider pull-down lowers the exit but costs the code-0 edge
 
 * busy = !(busy_a & busy_b & busy_c), high while any set stack is open
 Nbusy_pa busy busy_a vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: fast rise into the reset gate

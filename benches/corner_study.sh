@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-read -r -a benches <<< "${BENCHES:-term comp_dc comp_ac comp_ramp startup delay clock_path sampler_demux}"
+read -r -a benches <<< "${BENCHES:-term comp_dc comp_ac comp_ramp startup delay clock_path trip_margin sampler_demux}"
 read -r -a crossings <<< "${CROSSINGS:-ff_hot_low_supply ss_cold_low_rc ff_cold_high_rc}"
 jobs=${JOBS:-4}
 python=${PYTHON:-python3}

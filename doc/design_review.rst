@@ -6,8 +6,9 @@ the requirements and the plan and who worked concrete cases through it. Each
 finding below was fixed in the plan. A second reading of the plan added C1 to
 C3, a review of the first lane added R18 to R25, T1 was found while
 training was brought up, and M1 came from the first mismatch run. R26 and
-R27 came from the review of the trained lane, and R28 from the review of the
-doubled wire loads. The trial
+R27 came from the review of the trained lane, R28 from the review of the
+doubled wire loads, and R36 from the review of the one-shot with a held
+reset. The trial
 circuit for M1 was then reviewed by a reader who had no part in it, by reading
 and arithmetic and a numpy Monte Carlo of the logic's search, with no circuit
 simulated, which found M2 to M7. The last column says which test or run covers the
@@ -340,6 +341,31 @@ table.
        the step records (``doc/model.rst``).
      - Rows catch_agreement and model_agreement at every corner, and the
        model's wire_ margin rows at 0.3 fF at both slow corners.
+   * - R36
+     - The one-shot's sense trip and rclk's low band sat at the same level of
+       dyn: held crossed vdd/2 at 0.418 V and rclk left 20% of vdd at
+       0.416 V at tt (0.13 mV apart at ff_cold, 5 mV the wrong way at ff,
+       100 C, 0.665 V), against 8.7 mV of threshold sigma, so on many dies
+       a dip lifted rclk part-way before Nfb could finish the set. The trip
+       also has a ceiling: a reset restored dyn only to 0.47 to 0.55 V, and
+       a sense trip near that lets Nfb finish a set that no edge made.
+     - causes partial cycles
+     - The sense trip at least three sigma (root-sum-square of each device
+       shifted by its own sigma) above rclk's low-band exit, and the loop of
+       held, keeper and Nfb balancing at least three sigma below the lowest
+       dyn at a release, at every corner and crossing. Output-side fixes
+       cost the code-0 edge more than its row had left, so the trip was
+       raised (5-fin slvt and 1-fin lvt Nsense_p) and the ceiling with it
+       (20-fin Npre); ``doc/failures.rst``, Sense trip on rclk's low-band
+       exit.
+     - The ``trip_margin`` bench at every corner and crossing: both trips
+       from a DC sweep of copies of the product's devices with their loads,
+       each device shifted by its own sigma, ten fixed seeds, and a
+       caught-set transient of the one-shot for the restored level. Rows
+       trip_low_margin and trip_high_margin (3 sigma; 3.50 to 4.26 and 12.5
+       to 25.8 on the schematic), trip_caught_partial and
+       trip_seed_caught_partial (0), with the straddle and catch sweeps of
+       ``clock_path``.
    * - T1
      - Trained on peak distortion over every history, the window was one
        code or none: in a model run at ss_cold, before the comparator's

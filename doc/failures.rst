@@ -1038,6 +1038,95 @@ Straddle windows cut a caught symbol's dclk
    from 9 partial pairs of 16 to none, and the attempt 7 run at ff_cold with
    0.15 fF from 8 of 10 to none.
 
+Sense trip on rclk's low-band exit (design review R36)
+   The set completion (Nfb, turned on by the sense inverter's output held)
+   makes a whole cycle only if held trips before rclk leaves its low band.
+   Swept on copies of the two inverters, held crossed vdd/2 at dyn 0.418 V
+   and rclk left 20% of vdd at 0.416 V at tt, 0.13 mV apart at ff_cold and
+   5 mV the wrong way round at ff, 100 C, 0.665 V, against a sigma of
+   8.7 mV (root-sum-square of each of the four devices shifted by its own
+   15 mV / sqrt(nfin)); on five of ten mismatch seeds rclk left first even
+   at tt. There is a ceiling too: after a reset, held must fall again before
+   the release turns Nfb_b on, or Nfb finishes a set that no edge made.
+
+   ``benches/trip_margin.py`` now measures both sides at every corner (rows
+   trip_low_margin and trip_high_margin, 3 sigma, and trip_caught_partial
+   and trip_seed_caught_partial, 0). The high side is taken from the balance
+   of the loop (held, the keeper and Nfb with the reset released), which sits
+   6 to 10 mV above the sense trip, against the lowest dyn at any release in
+   a transient that steps the next edge across the release. The attempts
+   below ran that bench, and where named ``signoff sim signoff/dhotrio.toml
+   clock_path`` at tt, ss_hot, ss_cold and ff_cold with 0.15 and 0.3 fF, on
+   the schematic in scratch copies; none is recorded in `runs/`. "First set"
+   is the bench's input-to-rclk delay at ss_cold, 17.71 ps before, against
+   which the code-0 edge had 0.43 ps left under its 55 ps row.
+
+   - The output side first. A 6-fin Nout_n left 2.6 sigma at ff, 100 C,
+     0.665 V for 1.1 ps more first set, an 8-fin one 5 sigma for 2.5 ps, an
+     lvt Nout_p of 14 fins 3.8 sigma for 2.3 ps, and a 10-fin Nout_p with a
+     5-fin Nout_n 2.6 sigma for 0.9 ps. Every one that reached 3 sigma cost
+     the code-0 edge more than the row had left.
+   - A 5-fin Nout_n with a 4-fin Nsense_p (3.2 sigma at the worst setting)
+     gave a code-0 edge of 54.90 ps at ss_cold, but one partial spacing
+     there (a catch at the boundary sampled more than 8 ps late,
+     catch_to_sample -13.2 ps against -14.2), and on the seed with the
+     highest balance at ff_cold Nfb finished sets that no edge made in 3 of
+     14 pairs, with 69 mV (9.9 sigma) of static margin.
+   - The sense trip higher. With a 5-fin Nsense_p and 5-fin Nout_n (trip
+     0.454 V at ff_cold) or an rvt Nsense_n alone, the reset after a caught
+     set left dyn at 0.51 to 0.53 V at ff_cold, held had not fallen when the
+     release turned Nfb_b on, and Nfb pulled dyn back down: 3 of 14 pairs
+     partial, with dyn 54 to 67 mV above the balance. A 6 or 8-fin Nfb, or a 2-fin keeper (which also
+     slowed the first set by 9 ps), did the same. Enabling Nfb only after
+     the rearm (a third stack device from an inverter of rearm) added load on
+     dyn, and the reset then restored it only to 0.45 V at ff, 100 C, 0.665 V
+     (0.3 sigma). 7-fin set stacks sped the first set by 1.5 ps but left dyn
+     at 0.44 V after a reset and made sets at ff_cold. A 2-fin Nsense_n with an
+     8-fin Nsense_p cut the sigma to 6.3 mV but cost 0.6 ps of first set,
+     and up to 1.5 ps with the wider Nout_n it then needed.
+   - The ceiling raised. Npre of 18 to 20 fins restores dyn 40 to 80 mV
+     higher (0.52 to 0.57 to 0.60 V at ff_cold), and no seed tried made a
+     set on its own after that, for about 0.07 ps of first set a fin. In
+     clock_path: a 6-fin Nsense_p with a 20-fin Npre (4.4 sigma) left one
+     partial spacing at ff_cold with 0.3 fF (a set overlapping the release
+     by 4.2 ps, caught and sampled late), and without the wider Npre it left
+     a partial straddle pair at ff_cold and catch_to_sample -13.9 ps against
+     -16.6. A 5-fin Nsense_p, 20-fin Npre and 11-fin Nout_p (3.7 sigma) met
+     every partial and stalled row but put the code-0 edge at 55.03 ps at
+     ss_cold; with an 18 or 19-fin Npre the edge was 54.88 and 54.95 ps but
+     rclk rested between its bands for 11.2 and 10.4 ps at ss_cold with
+     0.3 fF (7.5 before). A 5-fin Nsense_p and 20-fin Npre alone gave 2.97
+     sigma at ff, 100 C, 0.665 V and the partial spacing at ff_cold with
+     0.3 fF again.
+
+   The one-shot now has a 5-fin slvt Nsense_p with a 1-fin lvt Nsense_pl
+   beside it, which trims the trip about 2 mV higher, and a 20-fin Npre; the
+   output inverter is unchanged. The sense trip is 0.445 V at tt (0.409 V at
+   ss_cold to 0.457 V at ff_cold), 25 to 32 mV above rclk's exit, 3.50 sigma
+   at ff_cold, 3.59 at ff, 100 C, 0.665 V and 3.9 to 4.3 at tt, ss_hot and
+   ss_cold, with a sigma of 7.2 to 7.5 mV; the worst of ten seeds keeps
+   9.7 mV. The lowest dyn at a release is 0.529 V (ff, 100 C, 0.665 V) to
+   0.598 V, 12.5 sigma or more above the balance, and no pair of the
+   transient, nominal or on the worst seed, is partial at any setting. The
+   R and C crossings give the figures of their corners, since only the stuck
+   timer's resistor and capacitor scale in the one-shot. In clock_path the
+   code-0 edge is 54.97 ps at ss_cold (row 55) and 60.27 ps at ss_hot
+   (59.81 before), catch_to_sample moves by 0.1 ps at most, no spacing or
+   straddle pair is partial or stalled at the four corners and both loads,
+   and rclk's longest rest at 0.3 fF is 8.0 ps at tt (11.3 before), 11.1 ps
+   at ss_hot (12.4), 9.0 ps at ss_cold (7.5) and 6.3 ps at ff_cold (7.0).
+   At the three crossings it met what it met before, and the partial
+   straddle pair at ss, -20 C with R and C at 0.85 and 0.3 fF is gone; the
+   late catch at ff, 100 C, 0.665 V is still there at both loads.
+
+   Three costs remain. The higher trip catches a set that overlaps the
+   release by about a picosecond less, and such a catch resolves slowly:
+   the straddle sweep's latest catch at ss_cold is sampled 14.3 ps late
+   (4.5 before) and at 0.3 fF 10.8 ps (3.3). No row reads that figure, and
+   the catch margin keeps the lane's next edges away from the boundary.
+   rclk's longest rest at 0.15 fF rose to 9.1 ps at ss_hot (7.7 before).
+   And the code-0 edge at ss_cold has 0.03 ps left under its row.
+
 Sampler and demultiplexer
 -------------------------
 

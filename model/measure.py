@@ -405,3 +405,94 @@ def energy_per_bit(time, current, vdd, window, bits):
     if charge <= 0:
         raise MeasurementError(f"the supply delivered {charge:.3g} C, so its current sign is wrong")
     return charge * vdd / bits * 1e12
+
+
+# Trip levels
+
+def trip_input(sweep, output, level):
+    """The swept input at which output crosses level, linearly interpolated.
+
+    The output of a DC sweep of an inverter must cross level exactly once;
+    none, several, unequal or non-finite arrays raise.
+    """
+    sweep, output = sampled_wave(sweep, output)
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(output))):
+        raise MeasurementError("the sweep or its output is not finite")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasurementError("the sweep does not rise")
+    above = output > level
+    at = np.flatnonzero(above[1:] != above[:-1])
+    if at.size != 1:
+        raise MeasurementError(f"the output crosses {level:.4g} V {at.size} times over the sweep, not once")
+    at = int(at[0])
+    fraction = (level - output[at]) / (output[at + 1] - output[at])
+    return float(sweep[at] + fraction * (sweep[at + 1] - sweep[at]))
+
+
+def root_sum_square(contributions):
+    """Root-sum-square of each device's own shift of a figure, {device: shift} or a list of shifts."""
+    values = list(contributions.values()) if isinstance(contributions, dict) else list(contributions)
+    if not values:
+        raise MeasurementError("no shifts to take the root-sum-square of")
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"a shift is not finite: {values}")
+    return math.sqrt(sum(value * value for value in values))
+
+
+def margin_sigma(nominal, shifted):
+    """Sigma of a margin from its nominal value and its value with each device shifted by its own sigma.
+
+    shifted maps each device to the margin with that device alone shifted;
+    the sigma is the root-sum-square of the changes.
+    """
+    if not math.isfinite(nominal):
+        raise MeasurementError(f"the nominal margin is not finite ({nominal})")
+    if not shifted:
+        raise MeasurementError("no device was shifted")
+    return root_sum_square({device: value - nominal for device, value in shifted.items()})
+
+
+def levels_at(time, wave, times):
+    """The wave's level at each of times, linearly interpolated; a time outside the record raises."""
+    time, wave = sampled_wave(time, wave)
+    times = np.asarray(times, float)
+    if times.ndim != 1 or not times.size:
+        raise MeasurementError("no times to read the wave at")
+    if not (np.all(np.isfinite(times)) and np.all(times >= time[0]) and np.all(times <= time[-1])):
+        raise MeasurementError(f"a time is outside the record {time[0]:.4g}..{time[-1]:.4g} s")
+    return [float(value) for value in np.interp(times, time, wave)]
+
+
+def lowest_restored(time, dyn, releases):
+    """(index, level) of the release at which dyn is lowest: the least level a reset restored dyn to.
+
+    releases are the times at which the reset ends (pre_n back through vdd/2).
+    """
+    levels = levels_at(time, dyn, releases)
+    index = int(np.argmin(levels))
+    return index, levels[index]
+
+
+def balance_level(sweep, current, above):
+    """The first swept level above a given one where current falls through zero.
+
+    current is what a forced node takes from its source at each level,
+    positive while the circuit pulls the node down. Where it turns negative
+    the circuit holds the node up on its own: the balance of a keeper
+    against a pull-down. None found, or arrays that do not match, raise.
+    """
+    sweep, current = sampled_wave(sweep, current)
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(current))):
+        raise MeasurementError("the sweep or the current is not finite")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasurementError("the sweep does not rise")
+    # samples of exactly zero current are left out, so a fall through a zero sample counts once and a
+    # current that only reaches zero at the end of the sweep counts as none
+    sweep, current = sweep[current != 0], current[current != 0]
+    falls = np.flatnonzero((current[:-1] > 0) & (current[1:] < 0) & (sweep[1:] > above))
+    if not falls.size:
+        raise MeasurementError(f"the current does not fall through zero above {above:.4g} V")
+    at = int(falls[0])
+    fraction = current[at] / (current[at] - current[at + 1])
+    return float(sweep[at] + fraction * (sweep[at + 1] - sweep[at]))

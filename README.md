@@ -294,6 +294,59 @@ before). At tt with 0.3 fF the bench no longer stops. The attempts that led
 here are in `doc/failures.rst` (Straddled sets leave rclk part-way), and the
 attempts at the mid-level at 0.3 fF under Reset loop undecided at 0.3 fF.
 
+## The trip-margin bench
+
+The one-shot's set completion (Nfb, turned on by the sense inverter's output
+held) finishes a set only if held trips before rclk leaves its low band, and
+after a reset held must fall again before the release enables Nfb, or Nfb
+finishes a set that no edge made. `benches/trip_margin.py` measures both
+sides at the corner from the devices of the product's netlist. One DC sweep
+of dyn drives copies of the sense inverter, the output inverter and the held
+loop (Nkeep and the Nfb stack, released), each with its product loads, and
+finds the sense trip (held at vdd/2), rclk's low-band exit (rclk at 20% of
+vdd) and the loop's balance (where the forced dyn's current changes sign).
+The same sweep holds copies with each device shifted alone by its own
+threshold sigma (15 mV over the root of its fin count), whose root-sum-square
+is the sigma of each margin, and copies drawn on ten fixed seeds. A
+transient of the one-shot, its inputs driven by the comparator's edge
+inverter and its rearm made by the hold delay's own trip gate, steps a next
+edge in 1 ps across the release and reads dyn at every release. The low
+margin is the sense trip less the exit, and the high margin is the lowest
+dyn at a release less the balance, which sits 6 to 10 mV above the sense
+trip. Because the loop decides in time, the transient is run again on the
+seed with the highest balance, and a pair that is neither masked nor caught
+counts against the rows.
+
+Rows trip_low_margin and trip_high_margin ask for 3 sigma at every corner,
+and trip_caught_partial and trip_seed_caught_partial for no partial pair.
+The figures on the schematic (`signoff sim signoff/dhotrio.toml trip_margin`
+at each corner and crossing, 2026-12-21, 31 to 33 CPU seconds a run with
+other simulations beside it):
+
+| Setting | sense trip (V) | rclk exit (V) | low margin (mV, sigma) | lowest dyn at a release (V) | high margin (mV, sigma) | worst of ten seeds, low / high (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.445 | 0.416 | 28.7, 3.93 | 0.575 | 124.8, 20.2 | 12.6 / 118.9 |
+| ss_hot | 0.443 | 0.411 | 31.5, 4.26 | 0.537 | 86.3, 13.7 | 14.9 / 80.1 |
+| ss_cold | 0.409 | 0.379 | 30.5, 4.07 | 0.578 | 165.3, 25.8 | 13.3 / 159.3 |
+| ff_cold | 0.457 | 0.431 | 25.3, 3.50 | 0.598 | 135.8, 22.3 | 9.7 / 130.3 |
+| ff_hot_low_supply | 0.442 | 0.415 | 26.3, 3.59 | 0.529 | 77.6, 12.5 | 10.3 / 71.7 |
+
+ss_cold_low_rc and ff_cold_high_rc give the figures of their corners,
+because only the stuck timer's resistor and capacitor scale in the one-shot.
+No pair of the transient is partial at any setting. Before the change the
+sense trip sat 0.13 to 11 mV above the exit at the corners and 5 mV below it
+at ff_hot_low_supply, against a sigma of 8.7 mV. Output-side fixes that
+reached 3 sigma cost the code-0 edge more than its row had left, and a higher
+sense trip alone let Nfb finish sets that no edge made at ff_cold, so the
+sense trip was raised (a 5-fin slvt and a 1-fin lvt Nsense_p) together with
+the level the reset restores (a 20-fin Npre). With it clock_path gives a
+code-0 edge of 54.97 ps at ss_cold and 60.27 ps at ss_hot, no partial or
+stalled spacing or straddle pair at the four corners and both loads, and
+rclk's longest rest at 0.3 fF of 8.0 ps at tt, 11.1 ps at ss_hot, 9.0 ps at
+ss_cold and 6.3 ps at ff_cold (`signoff sim` on the schematic, 2026-12-21,
+not recorded in `runs/`). Design failures, Sense trip on rclk's low-band
+exit, has the attempts and what they cost.
+
 ## Crossed corners
 
 The four sign-off corners move process, supply, temperature and the R and C
@@ -308,7 +361,7 @@ corner's process as named and moving the rest with `--at`:
 | ff_cold_high_rc | `signoff sim signoff/dhotrio.toml BENCH --corner ff_cold --at rscale=1.15 --at cscale=1.15` |
 
 The benches are term, comp_dc, comp_ac and comp_ramp, startup, delay,
-clock_path and sampler_demux. They run side by side, `JOBS` at a time (4 at
+clock_path, trip_margin and sampler_demux. They run side by side, `JOBS` at a time (4 at
 most), and each run is recorded as `runs/crossed/BENCH.CROSSING.txt` with the
 crossing in its header line. A run that fails is recorded too, with the tails
 of signoff's report and of the bench's logs, and the target goes on and exits
