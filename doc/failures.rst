@@ -1117,7 +1117,11 @@ Sense trip on rclk's low-band exit (design review R36)
    at ss_hot (12.4), 9.0 ps at ss_cold (7.5) and 6.3 ps at ff_cold (7.0).
    At the three crossings it met what it met before, and the partial
    straddle pair at ss, -20 C with R and C at 0.85 and 0.3 fF is gone; the
-   late catch at ff, 100 C, 0.665 V is still there at both loads.
+   late catch at ff, 100 C, 0.665 V is still there at both loads. At 0.3 fF
+   the trip margins are 3.50 sigma and 21.8 sigma at the worst corner. The
+   ss_hot lane on this one-shot trained code 11 at eq 0 and delivered all
+   127 symbols with a catch margin of 18.1 ps (16.0 before, at eq 1) and an
+   eye of 0.384 UI; its edge spread is 10.0 ps at eq 0 (7.0 at eq 1).
 
    Three costs remain. The higher trip catches a set that overlaps the
    release by about a picosecond less, and such a catch resolves slowly:

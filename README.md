@@ -333,7 +333,9 @@ other simulations beside it):
 
 ss_cold_low_rc and ff_cold_high_rc give the figures of their corners,
 because only the stuck timer's resistor and capacitor scale in the one-shot.
-No pair of the transient is partial at any setting. Before the change the
+No pair of the transient is partial at any setting. At 0.3 fF a local net
+(`--at cwire=0.3e-15`) the low margins are the same, as they are DC figures,
+and the high margins are 21.8 to 26.2 sigma at the four corners. Before the change the
 sense trip sat 0.13 to 11 mV above the exit at the corners and 5 mV below it
 at ff_hot_low_supply, against a sigma of 8.7 mV. Output-side fixes that
 reached 3 sigma cost the code-0 edge more than its row had left, and a higher
@@ -344,7 +346,11 @@ code-0 edge of 54.97 ps at ss_cold and 60.27 ps at ss_hot, no partial or
 stalled spacing or straddle pair at the four corners and both loads, and
 rclk's longest rest at 0.3 fF of 8.0 ps at tt, 11.1 ps at ss_hot, 9.0 ps at
 ss_cold and 6.3 ps at ff_cold (`signoff sim` on the schematic, 2026-12-21,
-not recorded in `runs/`). Design failures, Sense trip on rclk's low-band
+not recorded in `runs/`). The ss_hot lane on it (`signoff sim ... lane`, same
+day, not recorded) delivers all 127 symbols at code 11 and eq 0 with a catch
+margin of 18.1 ps (16.0 in the CI run), setup and hold margins of 19.0 and
+25.9 ps and an eye of 0.384 UI; its edge spread is 10.0 ps at eq 0 (7.0 ps at
+eq 1 in the CI run). Design failures, Sense trip on rclk's low-band
 exit, has the attempts and what they cost.
 
 ## Crossed corners
