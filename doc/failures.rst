@@ -1076,8 +1076,8 @@ Sense trip on rclk's low-band exit (design review R36)
      0.454 V at ff_cold) or an rvt Nsense_n alone, the reset after a caught
      set left dyn at 0.51 to 0.53 V at ff_cold, held had not fallen when the
      release turned Nfb_b on, and Nfb pulled dyn back down: 3 of 14 pairs
-     partial, with dyn 54 to 67 mV above the balance. A 6 or 8-fin Nfb, or a 2-fin keeper (which also
-     slowed the first set by 9 ps), did the same. Enabling Nfb only after
+     partial, with dyn 54 to 67 mV above the balance. A 6 or 8-fin Nfb, or
+     a 2-fin keeper (which also slowed the first set by 9 ps), did the same. Enabling Nfb only after
      the rearm (a third stack device from an inverter of rearm) added load on
      dyn, and the reset then restored it only to 0.45 V at ff, 100 C, 0.665 V
      (0.3 sigma). 7-fin set stacks sped the first set by 1.5 ps but left dyn
@@ -1111,7 +1111,7 @@ Sense trip on rclk's low-band exit (design review R36)
    R and C crossings give the figures of their corners, since only the stuck
    timer's resistor and capacitor scale in the one-shot. In clock_path the
    code-0 edge is 54.97 ps at ss_cold (row 55) and 60.27 ps at ss_hot
-   (59.81 before), catch_to_sample moves by 0.1 ps at most, no spacing or
+   (59.81 before), catch_to_sample moves by 0.13 ps at most, no spacing or
    straddle pair is partial or stalled at the four corners and both loads,
    and rclk's longest rest at 0.3 fF is 8.0 ps at tt (11.3 before), 11.1 ps
    at ss_hot (12.4), 9.0 ps at ss_cold (7.5) and 6.3 ps at ff_cold (7.0).
