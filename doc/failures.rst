@@ -1119,9 +1119,11 @@ Sense trip on rclk's low-band exit (design review R36)
    straddle pair at ss, -20 C with R and C at 0.85 and 0.3 fF is gone; the
    late catch at ff, 100 C, 0.665 V is still there at both loads. At 0.3 fF
    the trip margins are 3.50 sigma and 21.8 sigma at the worst corner. The
-   ss_hot lane on this one-shot trained code 11 at eq 0 and delivered all
-   127 symbols with a catch margin of 18.1 ps (16.0 before, at eq 1) and an
-   eye of 0.384 UI; its edge spread is 10.0 ps at eq 0 (7.0 at eq 1).
+   lanes on this one-shot (signoff sim at each corner, not recorded)
+   delivered all 127 symbols and met and missed the same rows as before,
+   with catch margins of 21.7, 18.1, 18.5 and 23.0 ps at tt, ss_hot, ss_cold
+   and ff_cold (21.9, 16.0, 18.9 and 23.2 before). At ss_hot the logic took
+   eq 0 instead of eq 1, and the edge spread there is 10.0 ps (7.0).
 
    Three costs remain. The higher trip catches a set that overlaps the
    release by about a picosecond less, and such a catch resolves slowly:

@@ -346,11 +346,13 @@ code-0 edge of 54.97 ps at ss_cold and 60.27 ps at ss_hot, no partial or
 stalled spacing or straddle pair at the four corners and both loads, and
 rclk's longest rest at 0.3 fF of 8.0 ps at tt, 11.1 ps at ss_hot, 9.0 ps at
 ss_cold and 6.3 ps at ff_cold (`signoff sim` on the schematic, 2026-12-21,
-not recorded in `runs/`). The ss_hot lane on it (`signoff sim ... lane`, same
-day, not recorded) delivers all 127 symbols at code 11 and eq 0 with a catch
-margin of 18.1 ps (16.0 in the CI run), setup and hold margins of 19.0 and
-25.9 ps and an eye of 0.384 UI; its edge spread is 10.0 ps at eq 0 (7.0 ps at
-eq 1 in the CI run). Design failures, Sense trip on rclk's low-band
+not recorded in `runs/`). The lanes on it (`signoff sim ... lane` at each
+corner, same day, not recorded) deliver all 127 symbols at every corner and
+meet and miss the same rows as the CI run. Their catch margins are 21.7 ps at
+tt, 18.1 at ss_hot, 18.5 at ss_cold and 23.0 at ff_cold (21.9, 16.0, 18.9
+and 23.2 in the CI run), and the eye at ss_cold is 0.417 UI as before. At
+ss_hot the logic now trains eq 0 rather than eq 1 (code 11 both times), and
+the eye there is 0.384 UI (0.365) with an edge spread of 10.0 ps (7.0). Design failures, Sense trip on rclk's low-band
 exit, has the attempts and what they cost.
 
 ## Crossed corners
