@@ -77,7 +77,7 @@ def steps(levels, width=0.1, at=0.5):
     for index in range(len(levels) - 1):
         points += [(index + at - width / 2, levels[index]), (index + at + width / 2, levels[index + 1])]
     points.append((len(levels) + 1.0, levels[-1]))
-    return ", ".join(f"{x:.3g}, {y:.5g}" for x, y in points)
+    return ", ".join(f"{x:.6g}, {y:.5g}" for x, y in points)
 
 
 def settle_classes(codes):
@@ -138,7 +138,9 @@ def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
              f"Venable enable_source 0 pwl(0 0 {DELAY_ENABLE * 1e12:.0f}p 0 {DELAY_ENABLE * 1e12 + 10:.0f}p {supply:.6g})",
              "Renable enable_source cdr_en 1k"]
 
-    body += bias_lines()
+    # Without a start for bias_n the operating point failed at ss_cold with R
+    # and C at -15%, through gmin and source stepping alike.
+    body += bias_lines() + [".nodeset v(bias_n)=0.3"]
     body += ["* the product's rearm loop, b and c held at rail levels as comparator outputs rest",
              "xshot a vdd vss rearm cdr_en rclk vdd vss edge_oneshot",
              f"xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss {cell}",

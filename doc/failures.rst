@@ -1209,6 +1209,21 @@ Delay deck's bias reference ran the ramp fast
    runs bias_gen from the bench current, as clock_path does, and the range
    at tt went from 175.8 to 181.0 ps.
 
+Closed delay deck found no operating point with R and C low
+   The crossed-corner study (make crossed-corners) stopped the delay and
+   clock_path benches at ss_cold with R and C at 0.85, both in the closed
+   delay deck: ngspice gave "Timestep too small; initial timepoint: trouble
+   with node count" through gmin and source stepping. With bias_gen in the
+   deck, bias_n starts from zero and the ring of one-shot, hold delay and
+   rearm has no unique start. A .nodeset of bias_n at 0.3 V (0.336 V at tt
+   in the operating point) gives the solver a start; the deck's
+   operating point converges at that crossing and both benches run
+   (runs/crossed). At tt the delay figures are unchanged with it, to the
+   last printed digit. The same run found that the PWL steps of the counter
+   were printed with three significant figures, so that from count 10 on a
+   step's two points could fall on one value; they are now printed with six,
+   and the delay bench at tt gave the same figures with either.
+
 Sampler and demultiplexer
 -------------------------
 
