@@ -62,8 +62,9 @@ def dclk_loads():
 # 1-fin drivers.
 DELAY_SETTLES = (40e-12, 90e-12, 110e-12)  # codes below 32, codes from 32, the first code of a row
 UPPER_CODES = 32
-DELAY_START = 80e-12  # first toggle, after cdr_en has risen and the one-shot is armed
-DELAY_ENABLE = 20e-12
+DELAY_RAMP = 100e-12  # supply ramp from 0 V
+DELAY_ENABLE = 1510e-12  # cdr_en low until then: the one-shot starts precharged, and bias_n has settled
+DELAY_START = DELAY_ENABLE + 60e-12  # first toggle, once the one-shot is armed
 DELAY_STOP = 400e-12  # run length per code if the count never ends it
 COUNT_GATE = (0.3, 0.7)  # of vdd: the count's two halves never track at once
 SUPPLY_DROP = 0.010
@@ -88,8 +89,10 @@ def settle_classes(codes):
     return classes
 
 
-def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
+def delay_deck(codes, supply, bias_gm, lowered=None, cell="hold_delay"):
     """One edge_oneshot cycle per code. From the code at index lowered on, vdd sits 10 mV lower.
+
+    bias_gm is bias_gen's operating point, from which the supply ramp starts it.
 
     Returns the deck body, the longest stop time and the condition that ends the run.
     """
@@ -99,15 +102,24 @@ def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
     gate = [supply * level for level in COUNT_GATE]
     body = ["Vss vss 0 0"]
 
-    # supply, 10 mV lower from the cycle of code index lowered
+    # Supply ramped from 0 V, 10 mV lower from the cycle of code index lowered.
+    # The operating point of bias, one-shot and hold delay together failed at
+    # ss_cold, through gmin and source stepping, for some circuits and not others.
+    # As in the clock-path bench, bias_gm starts at its operating point less vdd,
+    # so the ramp carries it there through its decoupling capacitor.
     drop = [0.0] * count if lowered is None else [0.0] * lowered + [SUPPLY_DROP] * (count - lowered)
-    body += [f"Bvdd_level vdd_level 0 V = {supply:.6g} - pwl(v(count), {steps(drop)})",
+    body += [f"Vramp vdd_ramp 0 pwl(0 0 {DELAY_RAMP * 1e12:.0f}p {supply:.6g})",
+             f".ic v(bias_gm)={bias_gm - supply:.5f}",
+             f"Bvdd_level vdd_level 0 V = v(vdd_ramp) - pwl(v(count), {steps(drop)})",
              "Rvdd_level vdd_level vdd_slow 1k", "Cvdd_level vdd_slow 0 10f", "Evdd vdd 0 vdd_slow 0 1"]
 
-    # dclk count: count_next follows count + 1 while dclk is low, count follows count_next while it is high
+    # dclk count: count_next follows count + 1 while dclk is low, count follows count_next while it is high.
+    # The count is held at 0 until count_run rises, so that no dclk of the supply ramp is counted.
     low, high = (f"(1 {sign} tanh((v(dclk) - {level:.4g}) / 0.01)) / 2" for sign, level in zip("-+", gate))
-    body += [f"Bcount_next 0 count_next I = 1m * (v(count) + 1 - v(count_next)) * {low}",
-             f"Bcount 0 count I = 1m * (v(count_next) - v(count)) * {high}",
+    run_at = (DELAY_ENABLE - 10e-12) * 1e12
+    body += [f"Vcount_run count_run 0 pwl(0 0 {run_at:.0f}p 0 {run_at + 5:.0f}p 1)",
+             f"Bcount_next 0 count_next I = 1m * (v(count) + 1 - v(count_next)) * ({low} * v(count_run) + 1 - v(count_run))",
+             f"Bcount 0 count I = 1m * ((v(count_next) - v(count)) * {high} * v(count_run) - v(count) * (1 - v(count_run)))",
              "Ccount_next count_next 0 1f", "Ccount count 0 1f", "Rcount count 0 1e12", "Rcount_next count_next 0 1e12",
              "Ecount count_copy 0 count 0 1"]
     for index, settle in enumerate(DELAY_SETTLES):
@@ -138,9 +150,7 @@ def delay_deck(codes, supply, lowered=None, cell="hold_delay"):
              f"Venable enable_source 0 pwl(0 0 {DELAY_ENABLE * 1e12:.0f}p 0 {DELAY_ENABLE * 1e12 + 10:.0f}p {supply:.6g})",
              "Renable enable_source cdr_en 1k"]
 
-    # Without a start for bias_n the operating point failed at ss_cold with R
-    # and C at -15%, through gmin and source stepping alike.
-    body += bias_lines() + [".nodeset v(bias_n)=0.3"]
+    body += bias_lines()
     body += ["* the product's rearm loop, b and c held at rail levels as comparator outputs rest",
              "xshot a vdd vss rearm cdr_en rclk vdd vss edge_oneshot",
              f"xhold rclk code5 code4 code3 code2 code1 code0 bias_n dclk rearm vdd vss {cell}",
@@ -157,17 +167,19 @@ DELAY_STEP = "1.5p"
 DELAY_VECTORS = ["v(a)", "v(rclk)", "v(dclk)", "v(count0)"]
 
 
-def cycle_delays(time, waves, levels, name="delay"):
+def cycle_delays(time, waves, levels, name="delay", after=0.0):
     """rclk rise to dclk rise of each input toggle's cycle, in ps.
 
     levels holds each cycle's crossing level. Each cycle runs from its toggle at
     `a` to the next one, and must hold exactly one rclk rise and fall and one
-    dclk rise, in that order.
+    dclk rise, in that order. Crossings of `a` before after (s) are the supply
+    ramp's, not toggles.
     """
     if not levels:
         raise MeasurementError(f"{name}: no codes to measure")
     toggles = np.sort(np.concatenate([crossings(time, waves["v(a)"], levels[0], direction=direction)
                                       for direction in (1, -1)]))
+    toggles = toggles[toggles >= after]
     if len(toggles) != len(levels):
         raise MeasurementError(f"{name}: {len(toggles)} input toggles for {len(levels)} codes")
     bounds = list(toggles) + [time[-1]]
@@ -192,12 +204,12 @@ def cycle_delays(time, waves, levels, name="delay"):
 
 def delays(name, codes, supply, lowered=None, cell="hold_delay", netlist=None):
     """rclk rise to dclk rise at each code, in ps, from one transient of the closed loop."""
-    body, stop, until = delay_deck(codes, supply, lowered, cell)
+    body, stop, until = delay_deck(codes, supply, bias_point(supply, f"{name}_bias"), lowered, cell)
     waves = spice.run(name, body, DELAY_VECTORS, stop, step=DELAY_STEP, tmax=DELAY_STEP, options="method=trap",
-                      netlist=netlist, until=until)
+                      netlist=netlist, until=until, uic=True)
     levels = [(supply - SUPPLY_DROP if lowered is not None and index >= lowered else supply) / 2
               for index in range(len(codes))]
-    return cycle_delays(waves["time"], waves, levels, name)
+    return cycle_delays(waves["time"], waves, levels, name, after=DELAY_ENABLE)
 
 
 def delay_table(supply, name="delay_table", cell="hold_delay", netlist=None):
@@ -624,11 +636,11 @@ def comparator_lines(start, symbols):
     return lines
 
 
-def bias_point(supply):
+def bias_point(supply, name="clock_path_bias"):
     """bias_gm at the operating point of bias_gen alone."""
     body = [f"Vdd vdd 0 {supply:.6g}", "Vss vss 0 0"] + bias_lines() + [
         ".control", "op", "let bias_gm_volts = v(bias_gm)", "print bias_gm_volts", ".endc"]
-    figures = spice.run_deck("clock_path_bias", "\n".join(body))
+    figures = spice.run_deck(name, "\n".join(body))
     if "bias_gm_volts" not in figures:
         raise MeasurementError("the bias operating point printed no bias_gm")
     return figures["bias_gm_volts"]

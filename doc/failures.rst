@@ -1209,20 +1209,26 @@ Delay deck's bias reference ran the ramp fast
    runs bias_gen from the bench current, as clock_path does, and the range
    at tt went from 175.8 to 181.0 ps.
 
-Closed delay deck found no operating point with R and C low
+Closed delay deck found no operating point at ss_cold
    The crossed-corner study (make crossed-corners) stopped the delay and
    clock_path benches at ss_cold with R and C at 0.85, both in the closed
    delay deck: ngspice gave "Timestep too small; initial timepoint: trouble
-   with node count" through gmin and source stepping. With bias_gen in the
-   deck, bias_n starts from zero and the ring of one-shot, hold delay and
-   rearm has no unique start. A .nodeset of bias_n at 0.3 V (0.336 V at tt
-   in the operating point) gives the solver a start; the deck's
-   operating point converges at that crossing and both benches run
-   (runs/crossed). At tt the delay figures are unchanged with it, to the
-   last printed digit. The same run found that the PWL steps of the counter
-   were printed with three significant figures, so that from count 10 on a
-   step's two points could fall on one value; they are now printed with six,
-   and the delay bench at tt gave the same figures with either.
+   with node count" after gmin and source stepping had failed. A .nodeset
+   of bias_n let that crossing run, but the planted hold-delay fault then
+   failed the same way at plain ss_cold, and a larger set of nodesets mended
+   the fault and broke the crossing again. The operating point of bias_gen,
+   one-shot and hold delay together has no robust start, and the dclk
+   counter has no DC solution while dclk sits between its two gates. The
+   deck now ramps the supply from 0 V with bias_gm started at its own
+   operating point less vdd, as the clock-path bench does, holds the count
+   at 0 until 10 ps before cdr_en rises, and raises cdr_en at 1.51 ns. At
+   0.51 ns bias_n had not settled and the code-0 delay at ss_hot read 0.28
+   ps long; at 1.51 ns every figure of the delay bench is within 0.07 ps of
+   the operating-point deck at the four corners (signoff sim, 2026-12-21).
+   The same run found that the PWL steps of the counter were printed with
+   three significant figures, so that from count 10 on a step's two points
+   could fall on one value; they are now printed with six, and the delay
+   bench at tt gave the same figures with either.
 
 Sampler and demultiplexer
 -------------------------

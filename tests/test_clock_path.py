@@ -165,21 +165,21 @@ def test_steps_hold_each_level_near_its_count():
 
 
 def test_delay_deck_lowers_vdd_from_its_cycle_and_closes_the_loop():
-    body, stop, until = support.delay_deck([6, 7, 8, 9], 0.7, lowered=2)
+    body, stop, until = support.delay_deck([6, 7, 8, 9], 0.7, 0.45, lowered=2)
     supply = next(line for line in body.split("\n") if line.startswith("Bvdd_level"))
     points = [float(value) for value in supply.split("pwl(v(count), ")[1].rstrip(")").split(", ")]
     assert np.interp([0, 1, 2, 3, 4], points[0::2], points[1::2]) == pytest.approx([0, 0, 0.01, 0.01, 0.01])
     assert until == "v(count0) > 3.5"
     assert "xshot a vdd vss rearm cdr_en rclk vdd vss edge_oneshot" in body
     assert not any(line.startswith("Vrclk") for line in body.split("\n"))
-    plain = support.delay_deck([6, 7], 0.7)[0]
+    plain = support.delay_deck([6, 7], 0.7, 0.45)[0]
     assert "0.01" not in next(line for line in plain.split("\n") if line.startswith("Bvdd_level"))
 
 
 @pytest.mark.parametrize("codes", [[], [64], [3, -1]])
 def test_delay_deck_refuses_codes_off_the_table(codes):
     with pytest.raises(support.MeasurementError):
-        support.delay_deck(codes, 0.7)
+        support.delay_deck(codes, 0.7, 0.45)
 
 
 def pulses(time, edges, width=8 * PS):
@@ -213,6 +213,20 @@ def test_cycle_delays_need_one_whole_cycle_a_toggle(rclk, dclk):
     time, waves = cycle_waves([100 * PS, 400 * PS], rclk, dclk)
     with pytest.raises(support.MeasurementError):
         support.cycle_delays(time, waves, [0.35, 0.35])
+
+
+def test_cycle_delays_skip_the_supply_ramp():
+    time, waves = cycle_waves([100 * PS, 400 * PS, 700 * PS], [(415 * PS, 450 * PS), (716 * PS, 760 * PS)],
+                              [(460 * PS, 490 * PS), (781 * PS, 820 * PS)])
+    with pytest.raises(support.MeasurementError):
+        support.cycle_delays(time, waves, [0.35, 0.35])
+    assert support.cycle_delays(time, waves, [0.35, 0.35], after=300 * PS) == pytest.approx([45, 65], abs=0.01)
+
+
+def test_delay_deck_ramps_the_supply_from_the_bias_point():
+    lines = support.delay_deck([6, 7], 0.7, 0.45)[0].split("\n")
+    assert ".ic v(bias_gm)=-0.25000" in lines
+    assert next(line for line in lines if line.startswith("Vramp")).endswith("pwl(0 0 100p 0.7)")
 
 
 def test_cycle_delays_need_a_toggle_a_code():

@@ -365,8 +365,12 @@ sized like the comparator's `edge` output toggles once a code, while `b` and
 `c` rest at vdd and vss as comparator outputs do. The hold delay's rearm
 resets the one-shot, so rclk falls as the ramp trips and every cycle ends as
 in the product. bias_gen gives bias_n from the 20 uA bench current, dclk
-carries the gates of the three sampler clocks and the demux clock, and
-cdr_en rises 20 ps into the run.
+carries the gates of the three sampler clocks and the demux clock. The
+supply ramps from 0 V in 100 ps with bias_gm started near its operating
+point, as in the clock-path bench, and cdr_en rises at 1.51 ns, once bias_n
+has settled. The operating point of the closed loop did not converge at
+ss_cold for every circuit (`doc/failures.rst`, Closed delay deck found no
+operating point at ss_cold).
 
 The deck times itself from the circuit. A count of dclk edges sets the code
 lines, and the next toggle follows each dclk by a settle time: 40 ps for
