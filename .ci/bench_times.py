@@ -1,5 +1,5 @@
-"""Prints the CPU and wall minutes of every bench at every corner of a signoff run folder, and their CPU sum,
-also counted in tt lanes of the same run."""
+"""Prints the CPU and wall minutes of every bench at every corner of a signoff run folder, the planted faults'
+reruns included, and their CPU sum, also counted in tt lanes of the same run."""
 
 import math
 import re
@@ -37,6 +37,9 @@ def main(argv):
     if not runs:
         print(f"ci: FAIL: no bench runs under {folder}")
         return 1
+    # each planted fault reruns its rows' benches in a copy of its own
+    for fault in sorted(path for path in (Path(argv[1]) / "faults").glob("*/run/spec") if path.is_dir()):
+        runs += [(f"{bench} (fault {fault.parent.parent.name})", corner, log) for bench, corner, log in bench_logs(fault)]
 
     total, failures, lane = 0.0, [], None
     for bench, corner, log in runs:

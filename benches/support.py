@@ -82,10 +82,15 @@ def steps(levels, width=0.1, at=0.5):
 
 
 def settle_classes(codes):
-    """Index into DELAY_SETTLES of each code's settle time; the first code has none and gets 0."""
+    """Index into DELAY_SETTLES of each code's settle time; the first code has none and gets 0.
+
+    A new row, or a jump of more than one code, turns several column lines
+    around and takes the longest settle.
+    """
     classes = [0]
     for previous, value in zip(codes, codes[1:]):
-        classes.append(2 if value >> 3 != previous >> 3 else int(value >= UPPER_CODES))
+        turned = value >> 3 != previous >> 3 or abs(value - previous) > 1
+        classes.append(2 if turned else int(value >= UPPER_CODES))
     return classes
 
 

@@ -1230,6 +1230,19 @@ Closed delay deck found no operating point at ss_cold
    could fall on one value; they are now printed with six, and the delay
    bench at tt gave the same figures with either.
 
+Table check read an unsettled jump of the code
+   After the supply ramp went into the delay deck, the table check at ss_hot
+   with 0.3 fF moved from 0.16 to -0.81 ps, although every figure of the
+   64-code table moved by less than 0.07 ps. The check runs the deck at code
+   0 and then at the centre code (7 there), and that jump turns seven column
+   lines around in one step, but the deck gave it the 40 ps settle of a step
+   of one code. Code 7 read 67.73 ps on the ramped deck and 66.69 ps on the
+   deck before, against 66.31 ps in the table. A jump of more than one code
+   now takes the 110 ps settle of a new row, and code 7 reads 65.99 ps
+   (66.12 ps with 300 ps). What remains is the delay's own dependence on the
+   time since the last cycle, and the check reads 0.93 ps there (signoff
+   sim of clock_path at ss_hot with 0.3 fF, 2026-12-21).
+
 Sampler and demultiplexer
 -------------------------
 

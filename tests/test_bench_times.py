@@ -71,3 +71,26 @@ def test_lanes_count_the_tt_lane_not_another_corner(tmp_path):
     done = bench_times(tmp_path)
     assert done.returncode == 0, done.stdout
     assert done.stdout.splitlines()[-1] == "ci: CPU over all benches 5.00 tt lanes of this run (lane at tt 2.00 min)"
+
+
+def test_the_faults_reruns_count_in_the_sum(tmp_path):
+    for folder, bench, corner, cpu in ((tmp_path / "spec", "lane", "tt", 600.0),
+                                       (tmp_path / "faults" / "unit" / "run" / "spec", "delay", "ss_hot", 150.0)):
+        run = folder / bench / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"cpu_s = {cpu}\nwall_s = 1.0\n")
+    done = bench_times(tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert "ci: bench delay (fault unit) at ss_hot: cpu 2.50 min, wall 0.02 min" in done.stdout
+    assert "ci: CPU over all benches 12.50 min" in done.stdout
+
+
+def test_a_fault_rerun_without_cpu_fails(tmp_path):
+    for folder, bench, text in ((tmp_path / "spec", "lane", "cpu_s = 600\nwall_s = 1\n"),
+                                (tmp_path / "faults" / "unit" / "run" / "spec", "delay", "wall_s = 1\n")):
+        run = folder / bench / "tt"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(text)
+    done = bench_times(tmp_path)
+    assert done.returncode != 0
+    assert "delay (fault unit) at tt" in done.stdout.splitlines()[-1]

@@ -155,6 +155,7 @@ def test_catch_limits_need_both_ends():
 def test_settle_classes_mark_row_starts_and_upper_codes():
     assert support.settle_classes([6, 7, 8, 9, 31, 32, 33, 31]) == [0, 0, 2, 0, 2, 2, 1, 2]
     assert support.settle_classes([0]) == [0]
+    assert support.settle_classes([0, 7, 6, 40, 41]) == [0, 2, 0, 2, 1]
 
 
 def test_steps_hold_each_level_near_its_count():
