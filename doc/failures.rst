@@ -1123,7 +1123,10 @@ Sense trip on rclk's low-band exit (design review R36)
    delivered all 127 symbols and met and missed the same rows as before,
    with catch margins of 21.7, 18.1, 18.5 and 23.0 ps at tt, ss_hot, ss_cold
    and ff_cold (21.9, 16.0, 18.9 and 23.2 before). At ss_hot the logic took
-   eq 0 instead of eq 1, and the edge spread there is 10.0 ps (7.0).
+   eq 0 instead of eq 1, and the edge spread there is 10.0 ps (7.0). With
+   the closed delay deck as well, the clean-clone CI run of 2026-12-21
+   trained eq 1 at ss_hot again (code 11, catch margin 15.7 ps, edge spread
+   6.7 ps, eye 0.364 UI).
 
    Three costs remain. The higher trip catches a set that overlaps the
    release by about a picosecond less, and such a catch resolves slowly:

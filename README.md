@@ -22,10 +22,12 @@ inside the symbol. The hold code is what the logic trains.
 
 All figures below come from the schematic (hand-written SPICE, no layout
 extracted), except those marked as the model's. The lane and model figures
-were printed by the clean-clone run of `.ci/run` on 2026-12-21 with the
-comparator modelled as one pole behind its CTLE (`signoff run
+were printed by the clean-clone run of `.ci/run` on 2026-12-21 on the
+one-shot with the raised sense trip and the closed delay deck (`signoff run
 signoff/dhotrio.toml`), recorded under `runs/lane.C.txt` and
-`runs/model.C.txt`. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
+`runs/model.C.txt`. That run used the faster ngspice build of this machine's
+sessions, whose figures equal the stock build's and whose CPU seconds are
+about a ninth of them (CPU time, below). A lane run sends 127 PRBS7 payload symbols, 254 bits, so
 it proves the lane carries data; it proves no low error rate.
 
 The trained lane at every corner. Code and eq are the ones the logic found on
@@ -37,10 +39,10 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.380 | 21.5 | 26.0 | 21.9 | 7.4 | 44.5 | 92.0 | 13, 1 | 1 | 20.0 / 25.4 | 7.2 | 0.0862 | 21.6 |
-| ss_hot | 0 / 127 | 0.365 | 18.8 | 24.1 | 16.0 | 7.0 | 44.0 | 89.5 | 11, 1 | 1 | 19.7 / 23.9 | 4.6 | 0.0764 | 20.1 |
-| ss_cold | 0 / 127 | 0.417 | 21.9 | 26.9 | 18.9 | 6.7 | 43.6 | 95.7 | 12, 0 | 1 | 20.7 / 25.9 | 5.5 | 0.0581 | 21.9 |
-| ff_cold | 0 / 127 | 0.357 | 22.4 | 23.3 | 23.2 | 3.1 | 44.1 | 88.7 | 14, 3 | 1 | 21.6 / 26.5 | 13.9 | 0.1082 | 21.9 |
+| tt | 0 / 127 | 0.380 | 21.9 | 25.8 | 21.7 | 6.8 | 44.5 | 92.0 | 13, 1 | 1 | 21.4 / 24.1 | 6.3 | 0.0862 | 2.3 |
+| ss_hot | 0 / 127 | 0.364 | 19.5 | 23.8 | 15.7 | 6.7 | 44.0 | 89.5 | 11, 1 | 1 | 20.8 / 23.3 | 6.7 | 0.0765 | 2.2 |
+| ss_cold | 0 / 127 | 0.417 | 20.9 | 29.7 | 21.1 | 5.1 | 43.6 | 95.8 | 11, 0 | 1 | 20.1 / 27.5 | 7.4 | 0.0580 | 2.3 |
+| ff_cold | 0 / 127 | 0.360 | 22.6 | 23.5 | 23.5 | 6.2 | 44.2 | 89.2 | 14, 2 | 1 | 21.9 / 23.8 | 3.4 | 0.1084 | 2.2 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
@@ -60,10 +62,10 @@ The model's catch margin against the lane's (row catch_agreement, at most
 
 | Corner | lane catch (ps) | model catch (ps) | agreement (%) |
 |---|---|---|---|
-| tt | 21.95 | 20.21 | 7.9 |
-| ss_hot | 16.02 | 14.97 | 6.5 |
-| ss_cold | 18.94 | 16.41 | 13.3 |
-| ff_cold | 23.25 | 25.47 | 9.6 |
+| tt | 21.73 | 19.99 | 8.0 |
+| ss_hot | 15.74 | 14.70 | 6.6 |
+| ss_cold | 21.10 | 18.55 | 12.1 |
+| ff_cold | 23.47 | 23.02 | 1.9 |
 
 The row is met at every corner. Before, the model read the catch margin 2.9
 to 3.4 ps lower than the lanes at the slow corners (21.2% at ss_hot), and the
@@ -347,15 +349,17 @@ the level the reset restores (a 20-fin Npre). With it clock_path gives a
 code-0 edge of 54.97 ps at ss_cold and 60.27 ps at ss_hot, no partial or
 stalled spacing or straddle pair at the four corners and both loads, and
 rclk's longest rest at 0.3 fF of 8.0 ps at tt, 11.1 ps at ss_hot, 9.0 ps at
-ss_cold and 6.3 ps at ff_cold (`signoff sim` on the schematic, 2026-12-21,
-not recorded in `runs/`). The lanes on it (`signoff sim ... lane` at each
-corner, same day, not recorded) deliver all 127 symbols at every corner and
-meet and miss the same rows as the CI run. Their catch margins are 21.7 ps at
-tt, 18.1 at ss_hot, 18.5 at ss_cold and 23.0 at ff_cold (21.9, 16.0, 18.9
-and 23.2 in the CI run), and the eye at ss_cold is 0.417 UI as before. At
-ss_hot the logic now trains eq 0 rather than eq 1 (code 11 both times), and
-the eye there is 0.384 UI (0.365) with an edge spread of 10.0 ps (7.0). Design failures, Sense trip on rclk's low-band
-exit, has the attempts and what they cost.
+ss_cold and 6.3 ps at ff_cold (clean-clone CI run of 2026-12-21, schematic,
+`runs/clock_path.C.txt` and `runs/wire/clock_path.C_double_wire.txt`). The
+lanes of that run deliver all 127 symbols at every corner and meet and miss
+the same rows as before the change. Their catch margins are 21.7 ps at tt,
+15.7 at ss_hot, 21.1 at ss_cold and 23.5 at ff_cold (21.9, 16.0, 18.9 and
+23.2 before), and at ss_hot the logic trains code 11 at eq 1 as before, with
+an eye of 0.364 UI. A `signoff sim` lane at ss_hot on the sense trip alone,
+before the closed delay deck landed, trained eq 0 and gave 0.384 UI, so the
+choice of eq there turns on a fraction of a picosecond of the table. Design
+failures, Sense trip on rclk's low-band exit, has the attempts and what they
+cost.
 
 ## The delay bench
 
@@ -384,43 +388,37 @@ each cycle must hold exactly one rclk rise and fall and one dclk rise, or
 the bench fails. It runs trapezoidal integration with a largest step of
 1.5 ps (`doc/failures.rst`, Closed loop at 1.2 ps cost a fifth more CPU).
 
-The table on the closed loop (schematic, each `signoff sim
-signoff/dhotrio.toml delay --corner C`, with `--at cwire=0.3e-15` for
-0.3 fF, on this deck, not yet recorded under `runs/`). The largest and
-smallest steps name their codes, and the shift is the larger change of codes
-31 and 32 for 10 mV of supply:
+The table on the closed loop, from the clean-clone CI run of 2026-12-21
+(`runs/delay.C.txt`) and from `make wire-loads` the same day at 0.3 fF
+(`runs/wire/delay.C_double_wire.txt`), schematic. The shift is the larger
+change of codes 31 and 32 for 10 mV of supply:
 
-| Corner, load | range (ps) | largest step (ps) | smallest step (ps) | non-monotonic | shift (ps) |
-|---|---|---|---|---|---|
-| tt, 0.15 fF | 180.97 | 3.37 (55 to 56) | 2.46 (4 to 5) | 0 | 0.32 |
-| ss_hot, 0.15 fF | 194.75 | 3.74 (40 to 41) | 2.14 (0 to 1) | 0 | 0.29 |
-| ss_cold, 0.15 fF | 199.71 | 3.82 (8 to 9) | 2.52 (5 to 6) | 0 | 0.18 |
-| ff_cold, 0.15 fF | 174.33 | 3.86 (31 to 32) | 2.26 (28 to 29) | 0 | 0.34 |
-| tt, 0.3 fF | 214.35 | 3.89 (8 to 9) | 2.86 (5 to 6) | 0 | 0.39 |
-| ss_hot, 0.3 fF | 228.38 | 4.90 (56 to 57) | 1.97 (0 to 1) | 0 | 0.31 |
-| ss_cold, 0.3 fF | 234.84 | 4.47 (56 to 57) | 2.80 (0 to 1) | 0 | 0.14 |
-| ff_cold, 0.3 fF | 207.70 | 4.44 (55 to 56) | 2.85 (6 to 7) | 0 | 0.46 |
+| Corner, load | range (ps) | largest step (ps) | smallest step (ps) | non-monotonic | code 0 (ps) | shift (ps) |
+|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 181.00 | 3.37 | 2.44 | 0 | 35.47 | 0.31 |
+| ss_hot, 0.15 fF | 194.82 | 3.77 | 2.17 | 0 | 41.43 | 0.32 |
+| ss_cold, 0.15 fF | 199.84 | 3.77 | 2.54 | 0 | 37.94 | 0.09 |
+| ff_cold, 0.15 fF | 174.34 | 3.89 | 2.25 | 0 | 32.95 | 0.32 |
+| tt, 0.3 fF | 214.40 | 3.89 | 2.84 | 0 | 38.66 | 0.37 |
+| ss_hot, 0.3 fF | 228.68 | 4.84 | 2.29 | 0 | 45.80 | 0.31 |
+| ss_cold, 0.3 fF | 234.88 | 4.47 | 2.90 | 0 | 41.74 | 0.14 |
+| ff_cold, 0.3 fF | 207.76 | 4.45 | 2.88 | 0 | 35.44 | 0.49 |
 
 Every delay row is met at both loads (range at least 150 ps, step at most
-5 ps, no non-monotonic step, shift at most 1.5 ps). The largest steps are the
-first step of a row or the step into it. At ss_hot with 0.3 fF the first
-step of row 7 (56 to 57) is 4.90 ps, 0.1 ps inside the row, and 4.86 ps with
-a 1.2 ps step. The smallest step is code 0 to 1 at ss_hot, and at ss_cold
-with 0.3 fF. Code 0 is the first cycle after cdr_en rises, as is the clock path's matched
-code-0 symbol below, and at ss_hot it reads 0.6 ps longer than on the open
-deck against 0.3 ps at codes 1 and 2, mostly between rclk and the start of
-the ramp. The open deck gave 4.68 and 1.37 ps at ss_hot and 5.40 ps at
-0.3 fF, all around code 56 (`doc/failures.rst`, Delay table measured on an
-open rearm loop). At tt the closed loop took 45.2 CPU seconds against 46.0
-for the open deck, both run at once through `signoff sim` on one host, whose
-load from other jobs moves such figures by a fifth between runs. ngspice
-counted 35119 Newton iterations on 440 transistors against 50899 on 297.
-The lane, model and mismatch benches take their table from this deck as
-well. At tt the model bench trained code 13 at eq 1 with lock, as in the CI
-run, and the mismatch bench counted no non-monotonic step on delay seed 101,
-with a margin of 14.97 ps with no offsets against 14.61 ps before (each
-`signoff sim signoff/dhotrio.toml BENCH --corner tt`, schematic, not
-recorded).
+5 ps, no non-monotonic step, shift at most 1.5 ps). In the `signoff sim` runs
+of the deck as first closed, which named the codes, the largest steps were
+the first step of a row or the step into it (56 to 57 at ss_hot with 0.3 fF)
+and the smallest was code 0 to 1 at ss_hot. Code 0 is the first cycle after
+cdr_en rises, as is the clock path's matched code-0 symbol below, and at
+ss_hot it read 0.6 ps longer than on the open deck against 0.3 ps at codes 1
+and 2, mostly between rclk and the start of the ramp. The open deck gave
+4.68 and 1.37 ps at ss_hot and 5.40 ps at 0.3 fF, all around code 56
+(`doc/failures.rst`, Delay table measured on an open rearm loop). At tt the
+closed loop took 45.2 CPU seconds against 46.0 for the open deck, both run at
+once through `signoff sim` on one host, whose load from other jobs moves such
+figures by a fifth between runs. ngspice counted 35119 Newton iterations on
+440 transistors against 50899 on 297. The lane, model and mismatch benches
+take their table from this deck as well.
 
 clock_path checks the table against its own sampling edges. It takes the
 first symbol of its catch sweep at the centre code and the code-0 symbol of
@@ -428,15 +426,20 @@ the same kind (a single toggle of the same comparator, the same way, from the
 same wire state, here a falling `a` after the enable), runs this deck at
 codes 0 and the centre code, and prints table_check_ps, the edge step less
 the table step. Rows table_check and wire_table_check hold it within 1 ps
-at every corner. From `signoff sim signoff/dhotrio.toml clock_path --corner C`
-(schematic, not yet recorded):
+at every corner. From the clean-clone CI run of 2026-12-21
+(`runs/clock_path.C.txt`) and `make wire-loads` the same day
+(`runs/wire/clock_path.C_double_wire.txt`), schematic:
 
 | Corner | centre code, 0.15 / 0.3 fF | table_check_ps, 0.15 fF | table_check_ps, 0.3 fF |
 |---|---|---|---|
-| tt | 13 / 10 | 0.06 | 0.05 |
-| ss_hot | 10 / 7 | 0.77 | 0.56 |
-| ss_cold | 11 / 8 | 0.42 | 0.31 |
-| ff_cold | 15 / 12 | -0.06 | 0.02 |
+| tt | 13 / 10 | -0.02 | 0.01 |
+| ss_hot | 10 / 7 | 0.77 | 0.93 |
+| ss_cold | 11 / 8 | 0.32 | 0.24 |
+| ff_cold | 15 / 11 | -0.04 | -0.01 |
+
+At the three crossings the check reads -0.07 to 0.13 ps (`runs/crossed`).
+The jump from code 0 to the centre code takes the deck's longest settle
+(`doc/failures.rst`, Table check read an unsettled jump of the code).
 
 ## Crossed corners
 
@@ -629,6 +632,22 @@ under `runs/`, `make hold-code-steps` runs the hold-code stepping check, `make
 eye-plot` draws the eye of the last `make lane`, `make crossed-corners` runs
 the crossed-corner study, and `make signoff` runs the whole sign-off, as CI
 does (`.ci/run`).
+
+`.ci/bench_times.py` also prints the sum as a count of tt lanes of the same
+run, because hosts differ up to eightfold in CPU seconds for the same
+figures, and it counts the benches that the planted faults rerun. `.ci/run`
+on a clean clone of 13c2d30 with an empty HOME (2026-12-21, 8 cores, the
+faster ngspice build of this machine's sessions, with a flow run beside it)
+ended SIGNOFF OPEN, every failing item on `signoff/pending` and both planted
+faults caught, in 415 s: 27.3 CPU minutes over all benches, 11.6 tt lanes of
+that run (the tt lane 2.34 CPU minutes, the lanes 2.3 a corner, the model
+bench 1.0 a run and 1.9 once, mismatch 2.0, the logic bench 1.0, the two
+faults' reruns 2.2). The stock build gave the same figures in the runs below, with tt lanes
+of 20 to 27 CPU minutes; the plan's budget is 200 CPU minutes on the slowest
+host recorded, where a tt lane took 27.4, about 7.3 tt lanes, so the
+sign-off is over it by that count. The Icarus and Verilator logic bench gains
+nothing from the faster ngspice, so it weighs about twice as many tt lanes on
+this build.
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, nothing
 else running, on 1c5c8a9, with the comparator modelled as a pole behind its
