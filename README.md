@@ -591,6 +591,21 @@ for a 0.1 um resistor strip at twice its width in pitch. The estimate is
 1665 um2 (the run of 2026-12-21, with the one-shot with a held reset), of which 1000 um2 is the termination's 2 pF star capacitor and 483
 um2 the comparators' resistors (mostly the 1 MOhm bleeds of the eq trim).
 
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that signoff's faults
+check applies to a copy of the project, and the row named in its `[[fault]]`
+entry must then fail where it passed. None is a switch in the product.
+
+| Fault | Patch | Row that catches it |
+|---|---|---|
+| Unit 33 of the hold delay with its column and spare switches swapped | `delay_unit_polarity.patch` | delay_monotonic (one non-monotonic step at each corner, -2.4 to -2.8 ps) |
+| Calibration writes the first code of the window instead of its centre | `calibration_window_edge.patch` | logic_failures (94 failed checks) |
+
+Both were caught in the clean-clone CI run of 2026-12-21 (faults check 2 of
+2). The comparator's fault waits for the offset trim, and the flow's for
+the flow (`signoff/pending`).
+
 ## CPU time
 
 Every bench prints `cpu_s` and `wall_s`. The command benches take them from
