@@ -1,7 +1,8 @@
 // PRBS7 checker. After start it seeds its generator from the last seven bits
 // of the first whole word, then compares the next words_per_code words with the
 // generator, counting wrong bits and code errors, and raises done. The generator
-// runs from its own state after the seed, so one wrong symbol counts once.
+// runs from its own state after the seed, so one wrong symbol counts once. It
+// works one word behind the stream, so that the count has a whole word to settle.
 module prbs7_checker (
     input  logic        sym_clk,
     input  logic        clear_n,
@@ -21,6 +22,9 @@ module prbs7_checker (
   logic [15:0]  words;
   logic [31:0]  expected;
   logic [6:0]   advanced;
+  logic [31:0]  taken;
+  logic [15:0]  taken_errors;
+  logic         taken_start;
 
   prbs7_generator generator (
       .state      (register),
@@ -36,6 +40,20 @@ module prbs7_checker (
     end
   endfunction
 
+  // A word is taken at one boundary and checked at the next. Every register
+  // here loads only on boundary, and the flow's constraints give the paths
+  // among them four sym_clk periods.
+  always_ff @(negedge sym_clk or negedge clear_n)
+    if (!clear_n) begin
+      taken        <= 32'd0;
+      taken_errors <= 16'd0;
+      taken_start  <= 1'b0;
+    end else if (boundary) begin
+      taken        <= arrival_order(raw_word);
+      taken_errors <= raw_errors;
+      taken_start  <= start;
+    end
+
   always_ff @(negedge sym_clk or negedge clear_n)
     if (!clear_n) begin
       state    <= WAIT;
@@ -44,19 +62,17 @@ module prbs7_checker (
       errors   <= 16'd0;
       done     <= 1'b0;
     end else if (boundary) begin
-      logic [31:0] arrival;
       logic [16:0] total;
 
-      arrival = arrival_order(raw_word);
-      total   = {1'b0, errors} + 17'($countones(arrival ^ expected)) + 17'($countones(raw_errors));
+      total = {1'b0, errors} + 17'($countones(taken ^ expected)) + 17'($countones(taken_errors));
 
       case (state)
         WAIT:
-          if (start) begin
+          if (taken_start) begin
             state    <= COUNT;
-            register <= {arrival[25], arrival[26], arrival[27], arrival[28],
-                         arrival[29], arrival[30], arrival[31]};
-            errors   <= 16'($countones(raw_errors));
+            register <= {taken[25], taken[26], taken[27], taken[28],
+                         taken[29], taken[30], taken[31]};
+            errors   <= 16'($countones(taken_errors));
           end
         COUNT: begin
           register <= advanced;
