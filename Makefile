@@ -6,7 +6,7 @@ SIGNOFF := env PATH=$(abspath $(VENV))/bin:$$PATH signoff
 CORNER ?= tt
 RUNS := runs
 
-.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners wire-loads wire-table area clean
+.PHONY: all venv test lane model eye-plot training-plot signoff benches channel-plot hold-code-steps crossed-corners wire-loads wire-table area flow flow-plot clean
 
 all: test
 
@@ -79,6 +79,15 @@ wire-table: venv
 # area estimate from the netlists
 area: venv
 	$(VENV)/bin/python -m model.area
+
+# the logic through the ASAP7 OpenROAD flow in build/flow, figures from the flow's reports
+flow: venv
+	$(VENV)/bin/python benches/flow.py
+
+# the routed logic from the last `make flow`, drawn by KLayout's Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+flow-plot:
+	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/asap7/rx_logic/base/6_final.gds doc/img/flow_layout.png
 
 channel-plot: venv
 	$(VENV)/bin/python -m model.channel --plot doc/img/channel_loss.png
