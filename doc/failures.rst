@@ -1658,3 +1658,45 @@ Stale window after a sweep with no window
    edges left from the training before, because the best run was not cleared
    when a training started. Both are now cleared at the start and written
    only when a window is found.
+
+Logic flow
+----------
+
+Error count too slow for a symbol period
+   The PRBS7 checker added two population counts (32 wrong bits and 16 code
+   errors) to its 16-bit error count within one sym_clk period, about 1.9 ns
+   of logic at the slow corner against 500 ps. Every checker register loads
+   only on boundary, but the count read the aligner's history, which moves
+   every period, so the path was a true single-cycle one. The checker now
+   takes each word into a register at one boundary and checks it at the
+   next, and the SDC gives the paths inside it four periods. ``python3
+   tb/logic.py`` passed with 0 failures after the change.
+
+Word path too slow on RVT cells
+   With RVT cells, at the slow corner (SS, 0.63 V, 100 C) and before
+   placement, the aligner's remaining count missed 500 ps by about 420 ps,
+   and the checker's word count and the symbol decoder by up to 360 and 155
+   ps. The kit's full-adder cells built the counters as ripple chains. With
+   SLVT cells and the adders left to ABC only the remaining count missed, by
+   12 ps, behind the fan-out of the aligner's offset register. The offset
+   changes only while hunting and is read only at the end of a word, so the
+   SDC gives paths from it four periods, and the routed block meets setup by
+   18 ps.
+
+Two thresholds stopped the placer
+   With cells of two thresholds (LVT and SLVT) the timing-driven global
+   placement aborted inside the timer (sta::RequiredCmp, called from the
+   rebuffering of the resizer). The flow uses SLVT cells alone.
+
+Word count missed the crossing bound
+   The word count of a check went from its refclk register through the
+   checker's increment and compare to done in 570 ps, against the 500 ps
+   bound of the crossings, and missed setup by 70 ps. The count is frozen
+   from the start of a training, long before the checker reads it, so it
+   now has a bound of one word (2 ns).
+
+Flow bench over its CPU budget (open)
+   The flow bench took 931 CPU seconds against the 8 minutes planned, and
+   detailed routing alone took 9.9 minutes of it. Placement densities of
+   0.40 and 0.70, the top routing layer at M5 and one tie cell for all the
+   flops moved the router's time by 12% at most. Not mended.

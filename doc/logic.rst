@@ -166,7 +166,9 @@ it drops cdr_en for two refclk cycles, and the code changes in the middle of tha
 gap. The word path is held in clear while cdr_en is low and released one cycle
 before it rises. After SETTLE_WAIT cycles the checker is started through a
 synchroniser. It takes the first whole word as its seed and then counts wrong
-bits and code errors over WORDS_PER_CODE words. A setting passes only with no
+bits and code errors over WORDS_PER_CODE words. The checker works one word
+behind the stream, so that its count has a whole word to settle at 2 GHz, and
+done comes one word (2 ns) after the last word checked. A setting passes only with no
 error. If the checker has not finished WORD_TIMEOUT cycles after the start, we
 take the setting as stalled and it fails. That is how a code past the rearm
 limit, which stops the recovered clock, is caught.
@@ -436,6 +438,10 @@ Yosys cells after ``synth``, latches     3157, 0
 CPU time of the bench                    140.7 s (wall 142.6 s)
 =======================================  ==========================================
 
+After the checker was moved one word behind the stream, ``python3
+tb/logic.py`` (2026-12-21) gave 0 failures in the same 436 checks and 23
+cases, 3208 Yosys cells and no latch.
+
 We also ran the two trim cases in Icarus alone on three altered copies of the
 RTL, and each copy failed checks in both cases. The copies took the decision 7
 cycles after the trial code, swapped keep and clear, and held cal high with
@@ -445,7 +451,8 @@ and the wider timer, and there each of the five newest cases and the window
 check of no_window failed in both simulators.
 
 What has not been run: no gate-level simulation and no formal check of the
-clock-domain crossings. The OpenROAD flow and its timing are a separate script.
+clock-domain crossings. The OpenROAD flow and its timing are described in Logic
+flow.
 Verilator simulates two-state, so the unknown-output count comes from Icarus
 alone.
 

@@ -150,6 +150,13 @@ and ss_cold) and the plan's 3 ns budget:
 | ss_hot | 0.547 | 3.855 | 22.2 |
 | ss_cold | 0.501 | 3.121 | 22.7 |
 
+The logic (`rtl/`) is placed and routed on ASAP7 by the OpenROAD flow with
+`make flow` (Logic flow, in `doc/`). On the routed layout of the run of
+2026-12-21 it meets setup by 18.4 ps at the slow corner and hold by 7.7 ps at
+the fast corner with a 5% derate, with no routing, DRC or timing violation, in
+5480 cells and 641 um2. The bench took 931 CPU s, against the 8 minutes
+planned.
+
 The bench channel's loss, from `make channel-plot`:
 
 ![Channel loss](doc/img/channel_loss.png)
@@ -612,6 +619,7 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make lane` | the main job at tt: blocks measured, model, the logic trained on it in Icarus, then the transistor lane at the trained code and eq with PRBS7 through the channel, symbols compared |
 | `make test` | the pytest tests of the model, the channel, the measurement code, the training harness and the bench helpers |
+| `make flow` | the logic through the ASAP7 OpenROAD flow in `build/flow`, with slack at the slow and fast corners, violations and derate read from the flow's reports |
 
 Both create `.venv` with the Python packages first. `make lane` prints a line
 as each stage starts (about 22 CPU minutes in all) and ends with the figures.
