@@ -140,6 +140,10 @@ global routing)
 CPU time of the bench                       931 s (wall 421 s)
 ==========================================  ==================
 
+``signoff sim signoff/dhotrio.toml flow`` on the same day gave the same
+figures in 974 CPU s and found the rows flow_setup, flow_hold, flow_violations
+and flow_derate met.
+
 The violations figure adds the detailed router's DRC violations (its report,
 checked against its own count), the nets with antenna violations, the endpoints
 that miss setup or hold at either corner, and the slew, capacitance and fanout
