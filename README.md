@@ -152,6 +152,13 @@ and ss_cold) and the plan's 3 ns budget:
 | ss_hot | 0.547 | 3.855 | 22.2 |
 | ss_cold | 0.501 | 3.121 | 22.7 |
 
+The logic (`rtl/`) is placed and routed on ASAP7 by the OpenROAD flow with
+`make flow` (Logic flow, in `doc/`). On the routed layout of the run of
+2026-12-21 it meets setup by 18.4 ps at the slow corner and hold by 7.7 ps at
+the fast corner with a 5% derate, with no routing, DRC or timing violation, in
+5480 cells and 641 um2. The bench took 931 CPU s, against the 8 minutes
+planned.
+
 The bench channel's loss, from `make channel-plot`:
 
 ![Channel loss](doc/img/channel_loss.png)
@@ -601,10 +608,12 @@ entry must then fail where it passed. None is a switch in the product.
 |---|---|---|
 | Unit 33 of the hold delay with its column and spare switches swapped | `delay_unit_polarity.patch` | delay_monotonic (one non-monotonic step at each corner, -2.4 to -2.8 ps) |
 | Calibration writes the first code of the window instead of its centre | `calibration_window_edge.patch` | logic_failures (94 failed checks) |
+| The flow without hold repair | `flow_no_hold_repair.patch` | flow_hold (-113 ps at the slow corner, 293 endpoints) |
 
-Both were caught in the clean-clone CI run of 2026-12-21 (faults check 2 of
-2). The comparator's fault waits for the offset trim, and the flow's for
-the flow (`signoff/pending`).
+The first two were caught in the clean-clone CI run of 2026-12-21 (faults
+check 2 of 2), and the third in a scratch copy with the patch applied
+(`python3 benches/flow.py`, same day). The comparator's fault waits for the
+offset trim (`signoff/pending`).
 
 ## CPU time
 
@@ -634,6 +643,7 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make lane` | the main job at tt: blocks measured, model, the logic trained on it in Icarus, then the transistor lane at the trained code and eq with PRBS7 through the channel, symbols compared |
 | `make test` | the pytest tests of the model, the channel, the measurement code, the training harness and the bench helpers |
+| `make flow` | the logic through the ASAP7 OpenROAD flow in `build/flow`, with slack at the slow and fast corners, violations and derate read from the flow's reports |
 
 Both create `.venv` with the Python packages first. `make lane` prints a line
 as each stage starts (about 22 CPU minutes in all) and ends with the figures.
