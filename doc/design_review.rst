@@ -90,6 +90,17 @@ table.
      - The planted fault is an input pair left at one fin, which closes the
        weak eye and drops mismatch_margin.
      - Not built yet (the fault needs the model and the mismatch bench).
+   * - R35
+     - A one-fin input pair has a 3-sigma offset near 64 mV, inside the
+       offset trim's range, so once the trim lands mismatch_margin may pass
+       the planted copy for some seeds.
+     - blocks sign-off
+     - The comparator's fault is aimed at something the trim cannot absorb,
+       or at a row that reads the untrimmed offset, and the trim is never
+       narrowed to catch it.
+     - Not built yet: the fault comes with the trim. The other three planted
+       faults are in ``tests/faults/`` and signoff's faults check caught each
+       in the clean-clone CI run of 2026-12-21.
    * - R7
      - When the line stops, the last symbols wait in the data-clocked pipeline
        for the next burst.
