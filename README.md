@@ -25,9 +25,7 @@ extracted), except those marked as the model's. The lane and model figures
 were printed by the clean-clone run of `.ci/run` on 2026-12-21 on the
 one-shot with the raised sense trip and the closed delay deck (`signoff run
 signoff/dhotrio.toml`), recorded under `runs/lane.C.txt` and
-`runs/model.C.txt`. That run used the faster ngspice build of this machine's
-sessions, whose figures equal the stock build's and whose CPU seconds are
-about a ninth of them (CPU time, below). A lane run sends 127 PRBS7 payload symbols, 254 bits, so
+`runs/model.C.txt`. A lane run sends 127 PRBS7 payload symbols, 254 bits, so
 it proves the lane carries data; it proves no low error rate.
 
 The trained lane at every corner. Code and eq are the ones the logic found on
@@ -39,10 +37,10 @@ difference of setup and hold (row model_agreement, at most 20%):
 
 | Corner | errors / symbols | eye (UI) | setup (ps) | hold (ps) | catch (ps) | edge spread (ps) | L (ps) | N (ps) | code, eq | lock | model setup / hold (ps) | agreement (%) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 127 | 0.380 | 21.9 | 25.8 | 21.7 | 6.8 | 44.5 | 92.0 | 13, 1 | 1 | 21.4 / 24.1 | 6.3 | 0.0862 | 2.3 |
-| ss_hot | 0 / 127 | 0.364 | 19.5 | 23.8 | 15.7 | 6.7 | 44.0 | 89.5 | 11, 1 | 1 | 20.8 / 23.3 | 6.7 | 0.0765 | 2.2 |
-| ss_cold | 0 / 127 | 0.417 | 20.9 | 29.7 | 21.1 | 5.1 | 43.6 | 95.8 | 11, 0 | 1 | 20.1 / 27.5 | 7.4 | 0.0580 | 2.3 |
-| ff_cold | 0 / 127 | 0.360 | 22.6 | 23.5 | 23.5 | 6.2 | 44.2 | 89.2 | 14, 2 | 1 | 21.9 / 23.8 | 3.4 | 0.1084 | 2.2 |
+| tt | 0 / 127 | 0.380 | 21.9 | 25.8 | 21.7 | 6.8 | 44.5 | 92.0 | 13, 1 | 1 | 21.4 / 24.1 | 6.3 | 0.0862 | 10.8 |
+| ss_hot | 0 / 127 | 0.364 | 19.5 | 23.8 | 15.7 | 6.7 | 44.0 | 89.5 | 11, 1 | 1 | 20.8 / 23.3 | 6.7 | 0.0765 | 10.6 |
+| ss_cold | 0 / 127 | 0.417 | 20.9 | 29.7 | 21.1 | 5.1 | 43.6 | 95.8 | 11, 0 | 1 | 20.1 / 27.5 | 7.4 | 0.0580 | 10.7 |
+| ff_cold | 0 / 127 | 0.360 | 22.6 | 23.5 | 23.5 | 6.2 | 44.2 | 89.2 | 14, 2 | 1 | 21.9 / 23.8 | 3.4 | 0.1084 | 10.8 |
 
 Against the specification's rows: 0 errors over 127 symbols at every corner
 (prbs_typical, prbs_corners, prbs_symbols), setup and hold at least 15 ps at
@@ -661,18 +659,20 @@ does (`.ci/run`).
 `.ci/bench_times.py` also prints the sum as a count of tt lanes of the same
 run, because hosts differ up to eightfold in CPU seconds for the same
 figures, and it counts the benches that the planted faults rerun. `.ci/run`
-on a clean clone of 13c2d30 with an empty HOME (2026-12-21, 8 cores, the
-faster ngspice build of this machine's sessions, with a flow run beside it)
-ended SIGNOFF OPEN, every failing item on `signoff/pending` and both planted
-faults caught, in 415 s: 27.3 CPU minutes over all benches, 11.6 tt lanes of
-that run (the tt lane 2.34 CPU minutes, the lanes 2.3 a corner, the model
-bench 1.0 a run and 1.9 once, mismatch 2.0, the logic bench 1.0, the two
-faults' reruns 2.2). The stock build gave the same figures in the runs below, with tt lanes
-of 20 to 27 CPU minutes; the plan's budget is 200 CPU minutes on the slowest
-host recorded, where a tt lane took 27.4, about 7.3 tt lanes, so the
-sign-off is over it by that count. The Icarus and Verilator logic bench gains
-nothing from the faster ngspice, so it weighs about twice as many tt lanes on
-this build.
+on a clean clone of 3ade31a with an empty HOME (2026-12-21, 8 cores, the
+stock ngspice build, nothing else running) ended SIGNOFF OPEN, every failing
+item on `signoff/pending` and all three planted faults caught, in 1397 s, of
+which the sign-off took 1302 s. The benches took 132.9 CPU minutes, 12.3 tt
+lanes of that run: the lanes 10.6 to 10.8 CPU minutes a corner, the model
+bench 3.3 to 3.8 a run, mismatch 5.0, the flow 16.7, the logic bench 1.0,
+and the faults' reruns 21.4, of which 15.2 are the flow's. This host ran the
+tt lane about 2.5 times as fast as the host of the runs below. The plan's
+budget is 200 CPU minutes on the slowest host recorded, where a tt lane took
+27.4 minutes, about 7.3 tt lanes, so the sign-off is over it by that count,
+mostly through the flow and its fault (`signoff/pending`, cpu-budget). The
+same commit on the faster ngspice build of this machine's sessions gave the
+same figures in 1029 s, with 60.3 CPU minutes and 25.2 tt lanes, because the
+flow and the logic bench gain nothing from that build.
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, 8 cores, nothing
 else running, on 1c5c8a9, with the comparator modelled as a pole behind its
