@@ -81,8 +81,10 @@ table.
      - Input pair of 36 fins or more; offset skew carried in the model; delay
        spread of at most 4 ps over 1.5 to 8 mV/ps.
      - ``comp_ramp`` bench over slopes and overdrives at all four corners,
-       row comp_delay_spread, pending at 5.6 ps (ss_hot) and 5.2 ps
-       (ss_cold). The ``mismatch`` bench is not built yet.
+       row comp_delay_spread, pending at 6.79 ps (ss_hot) and 5.09 ps
+       (ss_cold) in the clean-clone CI run of 2026-12-21. The ``mismatch``
+       bench carries the offsets through the model (row mismatch_margin,
+       pending until the offset trim).
    * - R6
      - A half-ratio tail mirror as the planted comparator fault slows every
        edge alike, so training absorbs it and nothing fails.
