@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import cost, measure, mismatch, netlist, spice, wavefile  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
+from support import pwl  # noqa: E402
 
 CELL = "edge_oneshot"
 DELAY_CELL = "hold_delay"  # its rclk gates load the output inverter, and it makes the rearm
@@ -187,10 +189,6 @@ def sweep(found, cases, supply):
 
 
 # caught-set transient of the real one-shot
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time * 1e12:.3f}p {value:.5g}" for time, value in points) + ")"
-
 
 def steps(times, supply, start=1):
     """PWL points of a source that toggles at each time, with EDGE ramps."""
